@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+#  Makefile    Snib set-up, tests, sign-off and plots
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/snib.toml
+CORNERS := tt ss_hot ff_cold
+SIMS    := build/signoff/snib.sim
+
+.PHONY: setup test unit signoff lock blocks plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+	signoff run $(CONFIG)
+
+# closed loop of the whole transistor deck at typical
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+
+blocks:
+	signoff sim $(CONFIG) blocks --corner tt
+
+# tuning curves at every corner, then the lock transient at typical
+plots:
+	mkdir -p build/plots
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
+	  cp $(SIMS).blocks/spec/blocks/$$corner/vco/vco_curves.csv build/plots/vco_curves_$$corner.csv || exit 1; \
+	done
+	signoff sim $(CONFIG) loop --corner tt
+	cp $(SIMS).loop/spec/loop/tt/closed.txt build/plots/lock_tt.txt
+	$(PYTHON) doc/plots.py build/plots doc
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+#  blocks.py    block benches of every analog block at one corner
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import sys
+
+import dividers
+import measure
+import pump
+import sim
+import support
+import vco
+
+PARTS = (("support", support), ("vco", vco), ("dividers", dividers), ("pump", pump))
+
+
+def main():
+    ctx = sim.Context.from_env()
+    for name, part in PARTS:
+        figures = part.run(dataclasses.replace(ctx, workdir=ctx.workdir / name))
+        sim.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, measure.MeasureError) as error:
+        print("blocks bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------------
+#  loop.py    closed loop of the whole transistor deck
+# ----------------------------------------------------------------------------
+
+import resource
+import sys
+
+import numpy as np
+
+import measure
+import sim
+import vco
+
+F_REF      = 100e6
+DIVIDE     = 32
+F_OUT      = F_REF * DIVIDE
+PHASE_STEP = 0.5e-9
+RUN_TIME   = 1.6e-6
+OPEN_TIME  = 120e-9
+SETTLED    = 30
+T_STEP_MAX = 6e-12
+PRESET_PPM = 300
+
+REF_LOADS = ("clk_ref", "fb", "ph0", "ph1", "ph2", "ph3")
+
+
+# ----------------------------------------------------------------------------
+#  Deck
+# ----------------------------------------------------------------------------
+
+def deck(ctx, band, trim, vctrl, ref_delay, enable_at, stop, data_file):
+    vdd = ctx.vdd
+    bits = {"band%d" % k: (band >> k) & 1 for k in range(4)}
+    bits.update({"trim%d" % k: (trim >> k) & 1 for k in range(4)})
+    sources = "\n".join("v%s %s 0 %g" % (name, name, vdd * level) for name, level in bits.items())
+    loads = "\n".join("cl_%s %s 0 20f" % (name, name) for name in REF_LOADS)
+    enable = "0 0 %g 0 %g %g" % (enable_at, enable_at + 100e-12, vdd)
+    return f"""* snib loop bench at {ctx.corner}
+{ctx.includes()}.include {ctx.root}/spice/snib.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* reference pad
+vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay} 0.5n 0.5n 4.5n 10n)
+rref refsrc ref_in 50
+cpad ref_in 0 1p
+
+xsnib vdd vss ref_in clk3g2_p clk3g2_n clk1g6 clk_ref fb ph0 ph1 ph2 ph3
++ band0 band1 band2 band3 trim0 trim1 trim2 trim3 cal_lo cal_mid cal_hi cp_en en snib_analog
+
+* pin loads
+cl_p clk3g2_p 0 100f
+cl_n clk3g2_n 0 100f
+cl_1g6 clk1g6 0 150f
+{loads}
+
+* static codes
+{sources}
+vcal_lo cal_lo 0 0
+vcal_mid cal_mid 0 0
+vcal_hi cal_hi 0 0
+ven en 0 {vdd}
+vcp_en cp_en 0 pwl({enable})
+
+.ic v(xsnib.vctrl)={vctrl} v(xsnib.pump)={vctrl} v(xsnib.xlf.{LF_C1_TOP})={vctrl}
+
+* A noiseless run can hold the CML divider at its balanced point.
+.ic v(xsnib.half_p)={vdd - 0.15:.4f} v(xsnib.half_n)={vdd - 0.35:.4f}
+
+* An .ic across the tank would drive amperes through the coil, so a short
+* current pulse starts the oscillator.
+ikick xsnib.p xsnib.n pwl(0 0 20p 0 30p 10m 130p 10m 140p 0)
+
+.options method=trap klu
+.tran 2p {stop} 0 {T_STEP_MAX}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} v(clk_ref) v(fb) v(clk3g2_p) v(clk3g2_n) v(clk1g6) i(vdd) v(xsnib.vctrl)
+.endc
+.end
+"""
+
+
+LF_C1_TOP = "c1"
+
+
+COLUMNS = {"time": "time", "v(clk_ref)": "clk_ref", "v(fb)": "fb", "v(clk3g2_p)": "clk3g2_p",
+           "v(clk3g2_n)": "clk3g2_n", "v(clk1g6)": "clk1g6", "i(vdd)": "i_vdd",
+           "v(xsnib.vctrl)": "vctrl"}
+
+
+def load(path):
+    columns = sim.read_columns(path)
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise sim.SimError("%s lacks %s" % (path, ", ".join(missing)))
+    time = np.asarray(columns["time"])
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return {short: np.asarray(columns[name])[keep] for name, short in COLUMNS.items()}
+
+
+def simulate(ctx, name, **settings):
+    data_file = name + ".txt"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.run(deck(ctx, data_file=data_file, **settings), name, ctx.workdir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return load(ctx.workdir / data_file), cpu
+
+
+# ----------------------------------------------------------------------------
+#  Figures
+# ----------------------------------------------------------------------------
+
+def settled_phase(time, reference, feedback, level, cycles=SETTLED):
+    """Largest |feedback edge - reference edge| over the last cycles (s)."""
+    ref_edges = measure.crossings(time, reference, level)
+    fb_edges = measure.crossings(time, feedback, level)
+    if ref_edges.size < cycles:
+        raise measure.MeasureError("%d reference edges, %d needed" % (ref_edges.size, cycles))
+    _, errors = measure.pair_edges(ref_edges[-cycles:], fb_edges, 1 / F_REF)
+    if errors.size < cycles:
+        raise measure.MeasureError("only %d of %d reference edges have a feedback edge"
+                                   % (errors.size, cycles))
+    return float(np.max(np.abs(errors)))
+
+
+def phase_errors(time, reference, feedback, level):
+    ref_edges = measure.crossings(time, reference, level)
+    fb_edges = measure.crossings(time, feedback, level)
+    return measure.pair_edges(ref_edges, fb_edges, 1 / F_REF)
+
+
+def frequency_error_ppm(time, positive, negative, start, stop, target=F_OUT):
+    time, difference = measure.differential(time, positive, negative)
+    frequency = measure.frequency(time, difference, 0.0, start, stop)
+    return (frequency / target - 1) * 1e6
+
+
+def smallest_cycle_swing(time, values, start, stop, level):
+    """Smallest peak-to-peak of a single period in the window."""
+    time, values = measure.window(time, values, start, stop)
+    edges = measure.crossings(time, values, level)
+    if edges.size < 3:
+        raise measure.MeasureError("fewer than two whole periods in the window")
+    swings = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        part = values[(time >= first) & (time <= second)]
+        if part.size < 4:
+            raise measure.MeasureError("period at %.4g s has %d points" % (first, part.size))
+        swings.append(part.max() - part.min())
+    return float(min(swings))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Supply power from the source current (ngspice's sign: into the + node)."""
+    time, current = measure.window(time, current, start, stop)
+    mean_current = np.trapezoid(current, time) / (time[-1] - time[0])
+    if mean_current >= 0:
+        raise measure.MeasureError("the supply sinks current: %g A" % mean_current)
+    return -mean_current * vdd
+
+
+# ----------------------------------------------------------------------------
+#  Procedure
+# ----------------------------------------------------------------------------
+
+def preset(ctx, band, trim, vctrl, slope):
+    """Open-loop runs of the whole deck until the output is within PRESET_PPM."""
+    runs = []
+    for attempt in range(3):
+        data, cpu = simulate(ctx, "open%d" % attempt, band=band, trim=trim, vctrl=vctrl,
+                             ref_delay=5e-9, enable_at=2 * OPEN_TIME, stop=OPEN_TIME)
+        error = frequency_error_ppm(data["time"], data["clk3g2_p"], data["clk3g2_n"],
+                                    OPEN_TIME / 2, OPEN_TIME)
+        runs.append((vctrl, error, data, cpu))
+        print("open loop %d: vctrl %.4f V, %.0f ppm, %.0f s" % (attempt, vctrl, error, cpu),
+              file=sys.stderr)
+        if abs(error) < PRESET_PPM:
+            return vctrl, data
+        vctrl -= error * 1e-6 * F_OUT / slope
+    raise sim.SimError("open loop still %.0f ppm off after three presets" % runs[-1][1])
+
+
+def align(data, vdd):
+    """Reference delay that puts its edge PHASE_STEP after a feedback edge,
+    and an enable time between two feedback edges."""
+    time = data["time"]
+    fb_edges = measure.crossings(time, data["fb"], vdd / 2)
+    ref_edges = measure.crossings(time, data["clk_ref"], vdd / 2)
+    if fb_edges.size < 4 or ref_edges.size < 4:
+        raise measure.MeasureError("open loop gave too few edges to align")
+    ref_lag = (ref_edges[-1] - 5e-9) % (1 / F_REF)
+    anchor = fb_edges[-2]
+    enable_at = anchor + 0.5 / F_REF
+    ref_delay = (anchor + PHASE_STEP - ref_lag) % (1 / F_REF)
+    return ref_delay, enable_at
+
+
+def main():
+    ctx = sim.Context.from_env()
+    choice = vco.lock_band(ctx)
+    vctrl, open_data = preset(ctx, choice["band"], choice["trim"], choice["vctrl"],
+                              choice["slope"])
+    ref_delay, enable_at = align(open_data, ctx.vdd)
+    stop = enable_at + RUN_TIME
+    data, cpu = simulate(ctx, "closed", band=choice["band"], trim=choice["trim"], vctrl=vctrl,
+                         ref_delay=ref_delay, enable_at=enable_at, stop=stop)
+
+    time = data["time"]
+    half = ctx.vdd / 2
+    settled_from = stop - SETTLED / F_REF
+    figures = {
+        "band": choice["band"],
+        "trim": choice["trim"],
+        "vctrl_preset_v": vctrl,
+        "settled_phase_ps": settled_phase(time, data["clk_ref"], data["fb"], half) * 1e12,
+        "fout_error_ppm": abs(frequency_error_ppm(time, data["clk3g2_p"], data["clk3g2_n"],
+                                                  settled_from, stop)),
+        "power_mw": mean_power(time, data["i_vdd"], ctx.vdd, settled_from, stop) * 1e3,
+        "clk3g2_swing_mv": smallest_cycle_swing(
+            *measure.differential(time, data["clk3g2_p"], data["clk3g2_n"]),
+            settled_from, stop, 0.0) * 1e3,
+        "clk1g6_swing_pct": smallest_cycle_swing(time, data["clk1g6"], settled_from, stop,
+                                                 half) / ctx.vdd * 100,
+        "duty_1g6_pct": measure.duty(time, data["clk1g6"], half, settled_from, stop) * 100,
+        "vctrl_final_v": float(measure.window(time, data["vctrl"], settled_from, stop)[1].mean()),
+        "cpu_s_per_us": cpu / (stop * 1e6),
+    }
+    sim.report(figures)
+    ref_edges, errors = phase_errors(time, data["clk_ref"], data["fb"], half)
+    np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
+               delimiter=",", header="reference_edge_s,phase_error_s", comments="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, measure.MeasureError) as error:
+        print("loop bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

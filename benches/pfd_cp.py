@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+#  pfd_cp.py    static phase error of the PFD and pump
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+# control window, fractions of VDD
+WINDOW = (("lo", 0.25), ("mid", 0.472), ("hi", 0.694))
+
+PERIOD = 10e-9
+FIRST_EDGE = 2e-9
+EDGE = 100e-12
+PIN_LOAD = 20e-15
+STEP = 5e-12
+
+# fb is offset by these two, then once more at their linear zero
+PROBES = (-50e-12, 50e-12)
+
+# the second cycle is measured, from 1 ns after its edges
+CHARGE_FROM = PERIOD + FIRST_EDGE - 1e-9
+CHARGE_TO = 2 * PERIOD - 1e-9
+STOP = 2 * PERIOD
+
+
+def driver(name, source, pin):
+    """Two kit inverters between an ideal clock and a pin, so the pin sees a
+    gate's output impedance and edges."""
+    junction = "ad=%g as=%g pd=%g ps=%g"
+    p = junction % (0.58, 0.58, 4.58, 4.58)
+    n = junction % (0.29, 0.29, 2.58, 2.58)
+    return (f"x{name}1p {name}i {source} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 {p}\n"
+            f"x{name}1n {name}i {source} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 {n}\n"
+            f"x{name}2p {pin} {name}i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 {p}\n"
+            f"x{name}2n {pin} {name}i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 {n}\n"
+            f"c{name}pin {pin} 0 {PIN_LOAD:g}\n")
+
+
+def clocks():
+    """ref and fb at 100 MHz, fb later by the parameter toff."""
+    return (f"vrefs refs 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} "
+            f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\n"
+            f"vfbs fbs 0 pulse(0 {{vdd}} {{{FIRST_EDGE:g}+toff}} {EDGE:g} {EDGE:g} "
+            f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\n"
+            + driver("dref", "refs", "ref") + driver("dfb", "fbs", "fb"))
+
+
+def references():
+    """Bias lines and the lf ladder with its clamp off, as in the top level."""
+    return ("xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias\n"
+            "xlf lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf\n"
+            "vlfcp lfcp 0 {0.472*vdd}\n"
+            "vlfvc lfvc 0 {0.472*vdd}\n")
+
+
+# The PFD's flip-flops start reset, as after any idle cycle. Without this
+# the operating point can settle with both half set, and the first cycle
+# then upsets the replica loop for tens of ns.
+PFD_START = ".ic v(xpfd.qu)=0 v(xpfd.qd)=0\n"
+
+
+def deck(ctx):
+    # Measures live in the plot of their own run, so each result is kept in
+    # a control variable before the next run replaces the plot.
+    lines = []
+    names = []
+    for label, fraction in WINDOW:
+        lines.append("alterparam vout = %.6g" % (fraction * ctx.vdd))
+        for index, offset in enumerate(PROBES):
+            lines += run_lines("%s_%d" % (label, index), "%.6g" % offset, ctx.vdd / 2)
+        lines.append("let zero = %.6g - $q_%s_0 * %.6g / ($q_%s_1 - $q_%s_0)"
+                     % (PROBES[0], label, PROBES[1] - PROBES[0], label, label))
+        lines.append("set t_%s = $&zero" % label)
+        lines += run_lines("%s_2" % label, "$t_%s" % label, ctx.vdd / 2)
+        names += ["%s_%d" % (label, index) for index in range(3)]
+    lines += ["echo q_%s = $q_%s\necho d_%s = $d_%s" % (name, name, name, name) for name in names]
+    control = "\n".join(lines)
+    return f"""* pfd and cp, net charge against fb offset
+{ctx.includes()}
+.param toff=0 vout={{0.472*vdd}}
+vdd vdd 0 {{vdd}}
+{references()}
+{clocks()}
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb out vicp ib_cp vdd vdd 0 cp
+vout hold 0 {{vout}}
+vsense hold out 0
+{PFD_START}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def run_lines(tag, offset, level):
+    return ["alterparam toff = %s" % offset,
+            "reset",
+            "tran %g %g" % (STEP, STOP),
+            "meas tran charge integ i(vsense) from=%g to=%g" % (CHARGE_FROM, CHARGE_TO),
+            "meas tran skew trig v(ref) val=%g rise=2 targ v(fb) val=%g rise=2" % (level, level),
+            "set q_%s = $&charge" % tag,
+            "set d_%s = $&skew" % tag]
+
+
+def zero_offset(points):
+    """Offset at which the net charge per cycle crosses zero.
+
+    points holds (offset, charge) pairs from runs of one circuit. The line
+    through the point of least charge and its nearest neighbour in offset
+    gives the zero. A late fb must pump less charge into the held node,
+    so a charge that rises with offset means swapped edges and raises.
+    """
+    points = sorted((float(offset), float(charge)) for offset, charge in points)
+    if len(points) < 2:
+        raise sim.SimError("a zero needs two runs, got %d" % len(points))
+    best = min(range(len(points)), key=lambda index: abs(points[index][1]))
+    others = [index for index in range(len(points)) if index != best]
+    other = min(others, key=lambda index: abs(points[index][0] - points[best][0]))
+    (x0, y0), (x1, y1) = points[best], points[other]
+    if x1 == x0:
+        raise sim.SimError("two runs at the same offset %.4g s" % x0)
+    slope = (y1 - y0) / (x1 - x0)
+    if not slope < 0:
+        raise sim.SimError("net charge does not fall as fb moves late (slope %.3g C/s)" % slope)
+    return x0 - y0 / slope
+
+
+def worst(errors):
+    """Largest magnitude of the signed errors."""
+    errors = [float(error) for error in errors]
+    if not errors:
+        raise sim.SimError("no phase errors to compare")
+    return max(abs(error) for error in errors)
+
+
+def run(ctx):
+    text = sim.run(deck(ctx), "pfd_cp", ctx.workdir)
+    found = sim.values(text)
+    figures = {}
+    signed = []
+    for label, _ in WINDOW:
+        points = []
+        for index in range(3):
+            charge, offset = sim.need(found, "q_%s_%d" % (label, index), "d_%s_%d" % (label, index))
+            points.append((offset, charge))
+        error = zero_offset(points)
+        signed.append(error)
+        figures["spe_%s_ps" % label] = error * 1e12
+    figures = {"static_phase_error_ps": worst(signed) * 1e12, **figures}
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        sim.report(run(sim.Context.from_env()))
+    except (sim.SimError, OSError) as error:
+        print("pfd_cp: %s" % error, file=sys.stderr)
+        sys.exit(1)

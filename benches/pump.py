@@ -1,0 +1,329 @@
+# ----------------------------------------------------------------------------
+#  pump.py    pump currents, ripple, filter values and clamp
+# ----------------------------------------------------------------------------
+
+import cmath
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import pfd_cp   # noqa: E402
+import sim      # noqa: E402
+
+WINDOW = pfd_cp.WINDOW
+MID = 0.472
+
+# pump current runs
+SWITCH_EDGE = 50e-12
+SWITCH_SOURCE_OHM = 100
+BOTH_ON = (20e-9, 24e-9)
+UP_ON = (60e-9, 64e-9)
+SAMPLE = 1e-9
+
+# locked-like run
+RIPPLE_CYCLES = 8
+RIPPLE_LAST = 3
+RIPPLE_STEP = 5e-12
+
+# stand-in for the varactors on vctrl, within their 0.45 to 0.75 pF
+VCTRL_LOAD_W = 17.17
+
+# filter runs
+F_LOW = 10e3
+F_HIGH = 20e6
+F_C3 = 1e6
+R3_STEP = 0.05
+ROUT_STEP = 10e-6
+
+# clamp run
+CLAMP_SWITCH = 20e-9
+CLAMP_WAIT = 0.3e-6
+DIGITAL_EDGE = 100e-12
+
+
+def vctrl_load(node):
+    return "xvcl %s 0 sky130_fd_pr__cap_mim_m3_1 w=%g l=%g\n" % (node, VCTRL_LOAD_W, VCTRL_LOAD_W)
+
+
+def switch_drive(name, before, after, windows):
+    """A pump input driven through a source resistance. It sits at before
+    and takes after within each (start, stop) of windows."""
+    points = ["0 %.6g" % before]
+    for start, stop in windows:
+        points += ["%g %.6g" % (start, before), "%g %.6g" % (start + SWITCH_EDGE, after),
+                   "%g %.6g" % (stop, after), "%g %.6g" % (stop + SWITCH_EDGE, before)]
+    return ("v%s %s_s 0 pwl(%s)\nr%s %s_s %s %d\n"
+            % (name, name, " ".join(points), name, name, name, SWITCH_SOURCE_OHM))
+
+
+# ----------------------------------------------------------------------------
+#  Pump currents
+# ----------------------------------------------------------------------------
+
+def current_deck(ctx):
+    """One pump a control voltage, each output held by a source. Both
+    currents go to the output first, while the replica loop still holds its
+    idle setting, then up alone."""
+    up_windows = [BOTH_ON, UP_ON]
+    dn_windows = [BOTH_ON]
+    pumps = []
+    measures = []
+    for label, fraction in WINDOW:
+        pumps.append("xcp_%s up upb dn dnb out_%s vicp ib_cp vdd vdd 0 cp\n"
+                     "vhold_%s out_%s 0 %.6g\n" % (label, label, label, label, fraction * ctx.vdd))
+        measures.append(".meas tran net_%s avg i(vhold_%s) from=%g to=%g\n"
+                        % (label, label, BOTH_ON[1] - SAMPLE, BOTH_ON[1]))
+        measures.append(".meas tran up_%s avg i(vhold_%s) from=%g to=%g\n"
+                        % (label, label, UP_ON[1] - SAMPLE, UP_ON[1]))
+    return f"""* pump currents at the window's three voltages
+{ctx.includes()}
+vdd vdd 0 {{vdd}}
+{pfd_cp.references()}
+{switch_drive("up", 0, ctx.vdd, up_windows)}{switch_drive("upb", ctx.vdd, 0, up_windows)}
+{switch_drive("dn", 0, ctx.vdd, dn_windows)}{switch_drive("dnb", ctx.vdd, 0, dn_windows)}
+{"".join(pumps)}
+.tran 20p {UP_ON[1] + SAMPLE:g}
+{"".join(measures)}
+.end
+"""
+
+
+def pump_currents(found):
+    """Up and down currents in uA from the holding sources' currents, which
+    read positive while the pump sources current into them."""
+    currents = {}
+    for label, _ in WINDOW:
+        net, up = sim.need(found, "net_%s" % label, "up_%s" % label)
+        currents[label] = (up * 1e6, (up - net) * 1e6)
+    return currents
+
+
+def mismatch_pct(pairs):
+    """Largest |up - dn| over their mean, in percent, over (up, dn) pairs."""
+    worst = None
+    for up, down in pairs:
+        mean = (up + down) / 2
+        if not mean > 0:
+            raise sim.SimError("pump currents %.4g and %.4g uA have no positive mean" % (up, down))
+        share = 100 * abs(up - down) / mean
+        worst = share if worst is None else max(worst, share)
+    if worst is None:
+        raise sim.SimError("no pump currents to compare")
+    return worst
+
+
+# ----------------------------------------------------------------------------
+#  Locked-like run
+# ----------------------------------------------------------------------------
+
+def ripple_deck(ctx):
+    stop = RIPPLE_CYCLES * pfd_cp.PERIOD
+    vmid = MID * ctx.vdd
+    return f"""* pfd, cp and lf in lock, vctrl preset to V_mid
+{ctx.includes()}
+.param toff=0
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
+{pfd_cp.clocks()}
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb pump vicp ib_cp vdd vdd 0 cp
+xlf pump vctrl 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+{vctrl_load("vctrl")}
+{pfd_cp.PFD_START}.ic v(pump)={vmid:.6g} v(xlf.c1)={vmid:.6g} v(vctrl)={vmid:.6g}
+.control
+tran {RIPPLE_STEP:g} {stop:g}
+wrdata ripple.txt v(vctrl) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def pulse_widths(times, values, level, start):
+    """Widths of the high pulses that rise at or after start and fall
+    before the end of the record."""
+    rises = measure.crossings(times, values, level, rising=True)
+    falls = measure.crossings(times, values, level, rising=False)
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise measure.MeasureError("no whole pulse after %.4g s" % start)
+    return np.asarray(widths)
+
+
+def ripple_figures(table, vdd):
+    """Ripple of vctrl over the last cycles and the narrower of the up and
+    dn pulse widths."""
+    data = np.asarray(table, dtype=float)
+    if data.ndim != 2 or data.shape[1] < 6:
+        raise measure.MeasureError("ripple table needs time and three signals")
+    times = data[:, 0]
+    stop = times[-1]
+    start = stop - RIPPLE_LAST * pfd_cp.PERIOD
+    ripple = measure.swing(times, data[:, 1], start, stop)
+    up = pulse_widths(times, data[:, 3], vdd / 2, start)
+    down = pulse_widths(times, data[:, 5], vdd / 2, start)
+    return ripple, min(up.mean(), down.mean())
+
+
+# ----------------------------------------------------------------------------
+#  Filter values and ladder
+# ----------------------------------------------------------------------------
+
+def filter_deck(ctx):
+    """Three copies of lf, each loaded by a disabled pump: one for the ladder
+    and R3, one with AC at vctrl for C3, one clamped to V_hi for the
+    buffer's output resistance. The first also gets AC at the pump node."""
+    vmid = MID * ctx.vdd
+    return f"""* lf values, ladder and clamp resistance
+{ctx.includes()}
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
+vlow low 0 0
+
+xlfa pa vca low low low vlo vmid vhi vicp ib_reg vdd 0 lf
+xcpa low vdd low vdd pa vicp ib_cp low vdd 0 cp
+vpa pa 0 dc {vmid + R3_STEP:.6g} ac 1
+vvca vca 0 {vmid:.6g}
+
+xlfb pb vcb low low low vlob vmidb vhib vicpb ib_reg vdd 0 lf
+xcpb low vdd low vdd pb vicpb ib_cp low vdd 0 cp
+vpb pb 0 {vmid:.6g}
+vvcb vcb 0 dc {vmid:.6g} ac 1
+
+xlfc pc vcc low low vdd vloc vmidc vhic vicpc ib_reg vdd 0 lf
+xcpc low vdd low vdd pc vicpc ib_cp low vdd 0 cp
+{vctrl_load("vcc")}iinj 0 xlfc.c1 0
+
+.control
+op
+let vlo_v = v(vlo)
+let vmid_v = v(vmid)
+let vhi_v = v(vhi)
+let vicp_v = v(vicp)
+let r3 = {R3_STEP:g} / i(vvca)
+print vlo_v vmid_v vhi_v vicp_v r3
+dc iinj {-ROUT_STEP:g} {ROUT_STEP:g} {2 * ROUT_STEP:g}
+let rout = (v(xlfc.c1)[1] - v(xlfc.c1)[0]) / {2 * ROUT_STEP:g}
+print rout
+ac lin 1 {F_LOW:g} {F_LOW:g}
+let y_low_re = real(-i(vpa))
+let y_low_im = imag(-i(vpa))
+print y_low_re y_low_im
+ac lin 1 {F_HIGH:g} {F_HIGH:g}
+let y_high_re = real(-i(vpa))
+let y_high_im = imag(-i(vpa))
+print y_high_re y_high_im
+ac lin 1 {F_C3:g} {F_C3:g}
+let y_c3_im = imag(-i(vvcb))
+print y_c3_im
+.endc
+.end
+"""
+
+
+def filter_values(y_low, f_low, y_high, f_high, r3):
+    """R1, C1 and C2 from the admittance at the pump node with vctrl held.
+
+    Y = 1/R3 + jwC2 + 1/(R1 + 1/(jwC1)). At f_high C1 is nearly a short,
+    which gives R1 and C2, and at f_low R1 is nearly nothing beside C1,
+    which gives C1; a few rounds remove what each end leaves behind.
+    """
+    if not (f_high > f_low > 0 and r3 > 0):
+        raise sim.SimError("filter fit needs 0 < f_low < f_high and R3 > 0")
+    w_low, w_high = 2 * math.pi * f_low, 2 * math.pi * f_high
+    branch_low = complex(y_low) - 1 / r3
+    branch_high = complex(y_high) - 1 / r3
+    c2 = branch_high.imag / w_high
+    r1 = c1 = None
+    for _ in range(6):
+        series_high = 1 / (branch_high - 1j * w_high * c2)
+        series_low = 1 / (branch_low - 1j * w_low * c2)
+        r1 = series_high.real
+        if not series_low.imag < 0:
+            raise sim.SimError("pump node shows no series capacitor at %.4g Hz" % f_low)
+        c1 = -1 / (w_low * series_low.imag)
+        c2 = (branch_high - 1 / (r1 + 1 / (1j * w_high * c1))).imag / w_high
+    if not (r1 > 0 and c1 > 0 and c2 > 0) or any(map(cmath.isnan, (r1, c1, c2))):
+        raise sim.SimError("filter fit gave R1 %.4g, C1 %.4g, C2 %.4g" % (r1, c1, c2))
+    return r1, c1, c2
+
+
+# ----------------------------------------------------------------------------
+#  Clamp move from V_lo to V_hi
+# ----------------------------------------------------------------------------
+
+def clamp_deck(ctx):
+    vlo = 0.25 * ctx.vdd
+    at = CLAMP_SWITCH + CLAMP_WAIT
+    low_to_high = "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_SWITCH, CLAMP_SWITCH + DIGITAL_EDGE)
+    high_from_low = "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_SWITCH, CLAMP_SWITCH + DIGITAL_EDGE)
+    return f"""* clamp moves the filter from V_lo to V_hi
+{ctx.includes()}
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
+vlow low 0 0
+vcallo cal_lo 0 {low_to_high}
+vcalhi cal_hi 0 {high_from_low}
+xlf pump vctrl cal_lo low cal_hi vlo vmid vhi vicp ib_reg vdd 0 lf
+xcp low vdd low vdd pump vicp ib_cp low vdd 0 cp
+{vctrl_load("vctrl")}
+.ic v(pump)={vlo:.6g} v(xlf.c1)={vlo:.6g} v(vctrl)={vlo:.6g}
+.tran 0.5n {at + 1e-9:g}
+.meas tran pump_at find v(pump) at={at:g}
+.meas tran c1_at find v(xlf.c1) at={at:g}
+.meas tran vhi_at find v(vhi) at={at:g}
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+#  Bench
+# ----------------------------------------------------------------------------
+
+def run(ctx):
+    figures = {}
+
+    found = sim.values(sim.run(current_deck(ctx), "pump_currents", ctx.workdir))
+    currents = pump_currents(found)
+    figures["icp_up_ua"], figures["icp_dn_ua"] = currents["mid"]
+    figures["icp_mismatch_pct"] = mismatch_pct(currents.values())
+
+    sim.run(ripple_deck(ctx), "pump_ripple", ctx.workdir)
+    ripple, reset = ripple_figures(sim.read_table(pathlib.Path(ctx.workdir) / "ripple.txt"), ctx.vdd)
+    figures["pfd_reset_ps"] = reset * 1e12
+    figures["cp_ripple_mv"] = ripple * 1e3
+
+    found = sim.values(sim.run(filter_deck(ctx), "pump_filter", ctx.workdir))
+    (r3, low_re, low_im, high_re, high_im, c3_im, rout, vlo, vmid, vhi, vicp) = sim.need(
+        found, "r3", "y_low_re", "y_low_im", "y_high_re", "y_high_im", "y_c3_im", "rout",
+        "vlo_v", "vmid_v", "vhi_v", "vicp_v")
+    r1, c1, c2 = filter_values(complex(low_re, low_im), F_LOW,
+                               complex(high_re, high_im), F_HIGH, r3)
+    figures["r1_kohm"] = r1 / 1e3
+    figures["c1_pf"] = c1 * 1e12
+    figures["c2_pf"] = c2 * 1e12
+    figures["r3_kohm"] = r3 / 1e3
+    figures["c3_pf"] = c3_im / (2 * math.pi * F_C3) * 1e12
+    figures["vlo_v"], figures["vmid_v"], figures["vhi_v"], figures["vicp_v"] = vlo, vmid, vhi, vicp
+
+    found = sim.values(sim.run(clamp_deck(ctx), "pump_clamp", ctx.workdir))
+    pump_at, c1_at, vhi_at = sim.need(found, "pump_at", "c1_at", "vhi_at")
+    figures["clamp_pump_error_mv"] = abs(pump_at - vhi_at) * 1e3
+    figures["clamp_c1_error_mv"] = abs(c1_at - vhi_at) * 1e3
+    figures["clamp_rout_ohm"] = rout
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        sim.report(run(sim.Context.from_env()))
+    except (sim.SimError, measure.MeasureError, OSError) as error:
+        print("pump: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------------------
+#  sim.py    ngspice runs and printed figures for the benches
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+from dataclasses import dataclass
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Context:
+    header: str
+    netlist: str
+    workdir: pathlib.Path
+    corner: str
+    vdd: float
+    temp: float
+    root: pathlib.Path
+
+    @classmethod
+    def from_env(cls):
+        """Corner and files as signoff hands them to a command bench."""
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimError("not run by signoff: %s unset" % ", ".join(missing))
+        return cls(header=os.environ["SIGNOFF_HEADER"],
+                   netlist=os.environ["SIGNOFF_NETLIST"],
+                   workdir=pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                   corner=os.environ["SIGNOFF_CORNER"],
+                   vdd=float(os.environ["SIGNOFF_VDD"]),
+                   temp=float(os.environ["SIGNOFF_TEMP"]),
+                   root=pathlib.Path(__file__).resolve().parent.parent)
+
+    def includes(self):
+        return ".include %s\n.include %s\n" % (self.header, self.netlist)
+
+
+def run(deck, name, workdir, timeout=3600):
+    """Run one deck in batch mode and return what ngspice printed.
+
+    Any error line, a failed measure or a non-zero exit raises SimError,
+    because a figure from a broken run must never be printed.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    path = workdir / (name + ".sp")
+    path.write_text(deck)
+    log = workdir / (name + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimError("%s: no answer after %d s" % (name, timeout)) from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    problems = [line for line in text.splitlines() if is_error(line)]
+    if result.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or "exit %d" % result.returncode
+        raise SimError("%s failed (%s), log in %s" % (name, detail, log))
+    return text
+
+
+def is_error(line):
+    lowered = line.lower()
+    if "<<nan, error = 7>>" in lowered:
+        # parameter dump of the kit's models, printed with every .op
+        return False
+    if lowered.startswith("warning:") and ("stepping failed" in lowered
+                                           or "singular matrix" in lowered):
+        # one operating-point homotopy gave up and the next is tried; a total
+        # failure ends the run with an error line of its own
+        return False
+    return any(word in lowered for word in ("error", "failed", "fatal", "singular matrix",
+                                            "timestep too small"))
+
+
+def values(text):
+    """Every 'name = number' line, the last one of a name standing."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def need(found, *names):
+    """The named values, or SimError for the first one missing."""
+    result = []
+    for name in names:
+        if name.lower() not in found:
+            raise SimError("no value printed for %s" % name)
+        result.append(found[name.lower()])
+    return result
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file: x1 y1 x2 y2 ... as a list of rows."""
+    return read_table_lines(pathlib.Path(path).read_text().splitlines(), path)
+
+
+def read_table_lines(lines, path):
+    rows = []
+    for line in lines:
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError as error:
+            raise SimError("unparsed line in %s: %r" % (path, line[:80])) from error
+    if not rows:
+        raise SimError("empty table %s" % path)
+    return rows
+
+
+def read_columns(path):
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames, as
+    {vector name: list of values}."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SimError("no data in %s" % path)
+    names = lines[0].split()
+    rows = read_table_lines(lines[1:], path)
+    if any(len(row) != len(names) for row in rows):
+        raise SimError("%s: a row does not have %d columns" % (path, len(names)))
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def report(figures, prefix=""):
+    """Print figures as signoff reads them."""
+    for name, value in figures.items():
+        print("%s%s = %.6g" % (prefix, name, value), flush=True)

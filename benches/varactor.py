@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+#  varactor.py    swing-averaged C-V of one varactor unit
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import sim      # noqa: E402
+
+# unit, as placed in vco_core
+UNIT_W          = 1.0
+UNIT_L          = 1.0
+
+# tank
+TANK_DC         = 1.05
+TANK_HZ         = 3.2e9
+SWING           = 0.5
+PROBE           = 0.01
+
+# control window, fractions of VDD
+V_LO            = 0.25
+V_MID           = 0.472
+V_HI            = 0.694
+POINTS          = 9
+
+# coupled connection
+COUPLING_W      = 4.0
+COUPLING_L      = 4.0
+GATE_BIAS_L     = 20.0
+
+SETTLE_CYCLES   = 5
+MEASURE_CYCLES  = 5
+STEPS_PER_CYCLE = 200
+
+CONNECTIONS = ("direct", "coupled")
+
+
+def unit_lines(connection):
+    w, l = UNIT_W, UNIT_L
+    junction = "ad=%.4g as=%.4g pd=%.4g ps=%.4g" % (0.29 * w, 0.29 * w, 2 * (w + 0.29), 2 * (w + 0.29))
+    if connection == "direct":
+        return "xunit c t c c sky130_fd_pr__pfet_01v8 w=%g l=%g %s\n" % (w, l, junction)
+    if connection == "coupled":
+        return ("xcouple t g sky130_fd_pr__cap_mim_m3_1 w=%g l=%g\n"
+                "xbias g 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=%g\n"
+                "xunit c g c c sky130_fd_pr__pfet_01v8 w=%g l=%g %s\n"
+                % (COUPLING_W, COUPLING_L, GATE_BIAS_L, w, l, junction))
+    raise ValueError("unknown connection %r" % connection)
+
+
+def controls(vdd):
+    return [vdd * (V_LO + (V_HI - V_LO) * k / (POINTS - 1)) for k in range(POINTS)]
+
+
+def deck(ctx, connection, amplitude, tag):
+    period = 1.0 / TANK_HZ
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+    sweep = "".join(
+        "alterparam vc = %.4f\nreset\ntran %.4g %.4g 0 %.4g\nwrdata %s_%s_%d.txt i(vtank)\n"
+        % (level, step, stop, step, connection, tag, index)
+        for index, level in enumerate(controls(ctx.vdd)))
+    return f"""* varactor unit, {connection} connection
+{ctx.includes()}
+.param vc={{0.472*vdd}}
+vtank t 0 sin({TANK_DC} {amplitude} {TANK_HZ})
+vctrl c 0 {{vc}}
+{unit_lines(connection)}
+.control
+{sweep}.endc
+.end
+"""
+
+
+def fundamental_capacitance(times, current, frequency, amplitude, start):
+    """Swing-averaged capacitance of a branch driven by amplitude*sin(2 pi f t).
+
+    The current is the one flowing into the branch. Its component in phase
+    with cos(2 pi f t) over whole cycles from start is the fundamental charge
+    per volt of swing.
+    """
+    if amplitude <= 0 or frequency <= 0:
+        raise measure.MeasureError("amplitude and frequency must be positive")
+    times, current = measure.window(times, current, start, times[-1] if len(times) else start)
+    cycles = int(np.floor((times[-1] - start) * frequency + 1e-6))
+    if cycles < 1:
+        raise measure.MeasureError("less than one whole cycle after %.4g s" % start)
+    stop = start + cycles / frequency
+    times, current = measure.window(times, current, start, stop * (1 + 1e-9))
+    omega = 2 * np.pi * frequency
+    charge = np.trapezoid(current * np.cos(omega * times), times)
+    return 2.0 * charge / (amplitude * omega * (times[-1] - times[0]))
+
+
+def curve(ctx, connection, amplitude, tag):
+    workdir = pathlib.Path(ctx.workdir) / "varactor"
+    for index in range(POINTS):
+        (workdir / ("%s_%s_%d.txt" % (connection, tag, index))).unlink(missing_ok=True)
+    sim.run(deck(ctx, connection, amplitude, tag), "%s_%s" % (connection, tag), workdir)
+    start = SETTLE_CYCLES / TANK_HZ
+    result = []
+    for index in range(POINTS):
+        name = "%s_%s_%d.txt" % (connection, tag, index)
+        rows = np.asarray(sim.read_table(workdir / name))
+        if rows.shape[1] != 2:
+            raise sim.SimError("%s holds %d columns, 2 expected" % (name, rows.shape[1]))
+        # source current is positive into its plus node, so the unit draws minus it
+        result.append(fundamental_capacitance(rows[:, 0], -rows[:, 1], TANK_HZ, amplitude, start))
+    return np.asarray(result)
+
+
+def describe(controls_v, capacitance, vdd):
+    """Figures of one C-V curve: ends, secant and local slopes, and centre.
+
+    Slopes are positive when capacitance falls as the control rises, which
+    is the sense that gives a positive KVCO. The centre is the control
+    voltage at which the curve crosses the mean of its two ends, given
+    relative to V_mid.
+    """
+    controls_v = np.asarray(controls_v, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if controls_v.shape != capacitance.shape or controls_v.size < 3:
+        raise measure.MeasureError("C-V curve needs matching arrays of three points or more")
+    if not np.all(np.isfinite(capacitance)) or np.any(np.diff(controls_v) <= 0):
+        raise measure.MeasureError("C-V curve is not finite or not ordered")
+    span = controls_v[-1] - controls_v[0]
+    secant = (capacitance[0] - capacitance[-1]) / span
+    if secant == 0:
+        raise measure.MeasureError("capacitance does not move over the window")
+    local = -np.diff(capacitance) / np.diff(controls_v)
+    middles = 0.5 * (controls_v[1:] + controls_v[:-1])
+    mid = V_MID * vdd
+    linear = np.abs(middles - mid) <= 0.25 + 1e-9
+    if np.count_nonzero(linear) < 2:
+        raise measure.MeasureError("fewer than two local slopes in the linear window")
+    half = 0.5 * (capacitance[0] + capacitance[-1])
+    # first crossing of the mid level, since a curve can turn near a corner's edge
+    centres = measure.crossings(controls_v, capacitance, half, rising=secant < 0)
+    if centres.size == 0:
+        raise measure.MeasureError("C-V curve never crosses the mean of its ends")
+    centre = centres[0]
+    return {
+        "c_lo_ff": capacitance[0] * 1e15,
+        "c_mid_ff": np.interp(mid, controls_v, capacitance) * 1e15,
+        "c_hi_ff": capacitance[-1] * 1e15,
+        "slope_ff_per_v": secant * 1e15,
+        "slope_max_ff_per_v": local[linear].max() * 1e15,
+        "slope_min_ff_per_v": local[linear].min() * 1e15,
+        "slope_ratio": np.abs(local[linear]).max() / np.abs(local[linear]).min(),
+        "centre_offset_mv": (centre - mid) * 1e3,
+    }
+
+
+def run(ctx):
+    figures = {}
+    levels = controls(ctx.vdd)
+    for connection in CONNECTIONS:
+        for tag, amplitude in (("swing", SWING), ("probe", PROBE)):
+            shape = describe(levels, curve(ctx, connection, amplitude, tag), ctx.vdd)
+            for name, value in shape.items():
+                figures["varactor_%s_%s_%s" % (connection, tag, name)] = value
+    return figures
+
+
+if __name__ == "__main__":
+    sim.report(run(sim.Context.from_env()))

@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------------
+*  vco_tail.spice    4 mA tail mirror of the VCO with enable
+* ----------------------------------------------------------------------------
+
+.subckt vco_tail tail ib en vss
+
+* gate switch
+* With no supply pin there is no inverter, so the mirror gate is passed from
+* ib while en is high and bled to vss through 2 MOhm while en is low.
+xpass gate en   ib  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ a few kOhm, carries only the bleed current
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbleed gate vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=270         $ 2 MOhm, 0.4 % of the line current
+xfilt gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45                 $ 4 pF, bias noise pole near 4 MHz
+
+* mirror
+* The drain sits near 0.4 V, far below the reference diode's 0.77 V, which
+* costs 5 % at this length, so 168 units carry the 4 mA of 160.
+xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=168  $ 4 mA at tt
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+cw_gate gate vss 10f
+cw_tail tail vss 20f
+
+.ends vco_tail

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+#  test_pump.py    figures of the pump and phase error benches
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+import measure
+import pfd_cp
+import pump
+import sim
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+# pump currents
+
+def held_currents(up_ua, down_ua):
+    """What the holding sources read: up alone, then both on."""
+    found = {}
+    for label, _ in pump.WINDOW:
+        found["up_%s" % label] = up_ua * 1e-6
+        found["net_%s" % label] = (up_ua - down_ua) * 1e-6
+    return found
+
+
+def test_pump_currents_recovers_up_and_down():
+    currents = pump.pump_currents(held_currents(400.0, 380.0))
+    assert currents["mid"][0] == pytest.approx(400.0)
+    assert currents["mid"][1] == pytest.approx(380.0)
+
+
+def test_pump_currents_keeps_the_sign_of_the_net_current():
+    currents = pump.pump_currents(held_currents(380.0, 400.0))
+    assert currents["lo"] == pytest.approx((380.0, 400.0))
+
+
+def test_pump_currents_needs_every_voltage():
+    found = held_currents(400.0, 400.0)
+    del found["net_hi"]
+    with pytest.raises(sim.SimError):
+        pump.pump_currents(found)
+
+
+def test_mismatch_takes_the_worst_pair_in_either_order():
+    pairs = [(400.0, 396.0), (400.0, 420.0), (410.0, 410.0)]
+    assert pump.mismatch_pct(pairs) == pytest.approx(100 * 20 / 410)
+    assert pump.mismatch_pct(pairs[::-1]) == pytest.approx(100 * 20 / 410)
+    assert pump.mismatch_pct([(420.0, 400.0)]) == pytest.approx(100 * 20 / 410)
+
+
+def test_mismatch_rejects_missing_or_dead_currents():
+    with pytest.raises(sim.SimError):
+        pump.mismatch_pct([])
+    with pytest.raises(sim.SimError):
+        pump.mismatch_pct([(0.0, 0.0)])
+
+
+# pulse widths and ripple
+
+def pulse_train(widths, period=10e-9, first=2e-9, step=1e-12):
+    stop = first + period * len(widths) + period / 2
+    times = np.arange(0, stop, step)
+    values = np.zeros_like(times)
+    for index, width in enumerate(widths):
+        start = first + index * period
+        values[(times >= start) & (times < start + width)] = VDD
+    return times, values
+
+
+def test_pulse_widths_reads_each_pulse():
+    times, values = pulse_train([250e-12, 300e-12, 350e-12])
+    widths = pump.pulse_widths(times, values, VDD / 2, 0)
+    assert widths == pytest.approx([250e-12, 300e-12, 350e-12], abs=2e-12)
+
+
+def test_pulse_widths_skips_pulses_before_start():
+    times, values = pulse_train([900e-12, 200e-12])
+    widths = pump.pulse_widths(times, values, VDD / 2, 5e-9)
+    assert widths == pytest.approx([200e-12], abs=2e-12)
+
+
+def test_pulse_widths_needs_a_whole_pulse():
+    times = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        pump.pulse_widths(times, np.zeros_like(times), VDD / 2, 0)
+
+
+def ripple_table(up_width, down_width, ripple):
+    times, up = pulse_train([up_width] * 8)
+    _, down = pulse_train([down_width] * 8)
+    vctrl = 0.85 + ripple / 2 * np.sin(2 * np.pi * times / 10e-9)
+    return np.column_stack([times, vctrl, times, up, times, down])
+
+
+def test_ripple_figures_reads_swing_and_narrower_pulse_in_either_order():
+    ripple, reset = pump.ripple_figures(ripple_table(250e-12, 400e-12, 2e-3), VDD)
+    assert ripple == pytest.approx(2e-3, rel=0.01)
+    assert reset == pytest.approx(250e-12, abs=2e-12)
+    _, reset = pump.ripple_figures(ripple_table(400e-12, 250e-12, 2e-3), VDD)
+    assert reset == pytest.approx(250e-12, abs=2e-12)
+
+
+def test_ripple_figures_rejects_a_short_table():
+    table = sim.read_table(CASES / "pump_ripple_two_columns.txt")
+    with pytest.raises(measure.MeasureError):
+        pump.ripple_figures(table, VDD)
+
+
+# filter values
+
+def admittance(frequency, r1, c1, c2, r3):
+    w = 2 * math.pi * frequency
+    return 1 / r3 + 1j * w * c2 + 1 / (r1 + 1 / (1j * w * c1))
+
+
+def test_filter_values_recovers_the_network():
+    r1, c1, c2, r3 = 11e3, 60e-12, 0.6e-12, 2e3
+    low, high = admittance(pump.F_LOW, r1, c1, c2, r3), admittance(pump.F_HIGH, r1, c1, c2, r3)
+    found = pump.filter_values(low, pump.F_LOW, high, pump.F_HIGH, r3)
+    assert found == pytest.approx((r1, c1, c2), rel=1e-3)
+
+
+def test_filter_values_sees_a_tenfold_c2():
+    low = admittance(pump.F_LOW, 11e3, 60e-12, 6e-12, 2e3)
+    high = admittance(pump.F_HIGH, 11e3, 60e-12, 6e-12, 2e3)
+    _, _, c2 = pump.filter_values(low, pump.F_LOW, high, pump.F_HIGH, 2e3)
+    assert c2 == pytest.approx(6e-12, rel=1e-3)
+
+
+def test_filter_values_rejects_swapped_frequencies():
+    low = admittance(pump.F_LOW, 11e3, 60e-12, 0.6e-12, 2e3)
+    high = admittance(pump.F_HIGH, 11e3, 60e-12, 0.6e-12, 2e3)
+    with pytest.raises(sim.SimError):
+        pump.filter_values(high, pump.F_HIGH, low, pump.F_LOW, 2e3)
+
+
+def test_filter_values_rejects_a_node_without_c1():
+    low = 1 / 2e3 + 1 / 11e3 + 1j * 2 * math.pi * pump.F_LOW * 0.6e-12
+    high = 1 / 2e3 + 1 / 11e3 + 1j * 2 * math.pi * pump.F_HIGH * 0.6e-12
+    with pytest.raises(sim.SimError):
+        pump.filter_values(low, pump.F_LOW, high, pump.F_HIGH, 2e3)
+
+
+def test_filter_values_rejects_not_a_number():
+    nan = complex(float("nan"), 0)
+    high = admittance(pump.F_HIGH, 11e3, 60e-12, 0.6e-12, 2e3)
+    with pytest.raises(sim.SimError):
+        pump.filter_values(nan, pump.F_LOW, high, pump.F_HIGH, 2e3)
+
+
+# static phase error
+
+def charge(offset, zero=12e-12, current=400e-6):
+    """Net charge into the held node; a late fb pumps charge out of it."""
+    return -current * (offset - zero)
+
+
+def test_zero_offset_finds_a_late_zero():
+    points = [(offset, charge(offset)) for offset in (-50e-12, 50e-12, 12.5e-12)]
+    assert pfd_cp.zero_offset(points) == pytest.approx(12e-12, abs=0.1e-12)
+
+
+def test_zero_offset_finds_an_early_zero_in_any_order():
+    points = [(offset, charge(offset, zero=-30e-12)) for offset in (50e-12, -29e-12, -50e-12)]
+    assert pfd_cp.zero_offset(points) == pytest.approx(-30e-12, abs=0.1e-12)
+    assert pfd_cp.zero_offset(points[::-1]) == pytest.approx(-30e-12, abs=0.1e-12)
+
+
+def test_zero_offset_rejects_swapped_edges():
+    points = [(offset, -charge(offset)) for offset in (-50e-12, 50e-12)]
+    with pytest.raises(sim.SimError):
+        pfd_cp.zero_offset(points)
+
+
+def test_zero_offset_needs_two_distinct_runs():
+    with pytest.raises(sim.SimError):
+        pfd_cp.zero_offset([(0.0, 1e-15)])
+    with pytest.raises(sim.SimError):
+        pfd_cp.zero_offset([(10e-12, 1e-15), (10e-12, 2e-15)])
+
+
+def test_worst_is_the_largest_magnitude_in_either_order():
+    assert pfd_cp.worst([-30e-12, 12e-12, 5e-12]) == pytest.approx(30e-12)
+    assert pfd_cp.worst([5e-12, 12e-12, -30e-12]) == pytest.approx(30e-12)
+    assert pfd_cp.worst([12e-12, -3e-12]) == pytest.approx(12e-12)
+
+
+def test_worst_needs_an_error():
+    with pytest.raises(sim.SimError):
+        pfd_cp.worst([])

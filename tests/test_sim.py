@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+#  test_sim.py    ngspice runner and printed values
+# ----------------------------------------------------------------------------
+
+import pytest
+
+import sim
+
+DIVIDER = """* divider
+v1 a 0 1.8
+r1 a b 1k
+r2 b 0 2k
+.tran 0.1n 2n
+.control
+run
+meas tran half find v(b) at=1n
+.endc
+.end
+"""
+
+
+def test_values_reads_printed_lines():
+    text = "noise\nv(b) = 1.2\nswing_mv = -3.5e+02 at= 1e-9\nname = word\n"
+    assert sim.values(text) == {"swing_mv": -350.0}
+
+
+def test_values_keeps_the_last_value_of_a_name():
+    assert sim.values("x = 1\nx = 2\n") == {"x": 2.0}
+
+
+def test_need_raises_for_a_missing_value():
+    with pytest.raises(sim.SimError):
+        sim.need({"a": 1.0}, "a", "b")
+    assert sim.need({"a": 1.0, "b": 2.0}, "b", "a") == [2.0, 1.0]
+
+
+def test_run_returns_what_ngspice_printed(tmp_path):
+    text = sim.run(DIVIDER, "divider", tmp_path)
+    assert sim.values(text)["half"] == pytest.approx(1.2)
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_run_raises_on_a_failed_measure(tmp_path):
+    deck = DIVIDER.replace("find v(b) at=1n", "when v(b)=5")
+    with pytest.raises(sim.SimError):
+        sim.run(deck, "divider", tmp_path)
+
+
+def test_run_raises_on_a_missing_model(tmp_path):
+    deck = DIVIDER.replace("r2 b 0 2k", "x2 b 0 nokit_resistor")
+    with pytest.raises(sim.SimError):
+        sim.run(deck, "divider", tmp_path)
+
+
+def test_model_parameter_dump_is_not_an_error():
+    assert not sim.is_error("    lintnoi <<NAN, error = 7>> <<NAN, error = 7>>")
+    assert sim.is_error("Error: measure  t1  when(WHEN) : out of interval")
+    assert sim.is_error(" meas tran t1 when v(a)=2 rise=1 failed!")
+
+
+def test_a_homotopy_that_hands_over_is_not_an_error():
+    assert not sim.is_error("Warning: Dynamic gmin stepping failed")
+    assert not sim.is_error("Warning: singular matrix:  check node xsnib.xconv.bp")
+    assert sim.is_error("Error: Transient op failed, timestep too small")
+
+
+def test_read_table_refuses_garbled_and_empty_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1\n1 2\n")
+    assert sim.read_table(good) == [[0.0, 1.0], [1.0, 2.0]]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1 x\n")
+    with pytest.raises(sim.SimError):
+        sim.read_table(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(sim.SimError):
+        sim.read_table(empty)
+
+
+def test_context_refuses_a_run_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(sim.SimError):
+        sim.Context.from_env()
+
+
+def test_read_columns_by_name(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text(" time  v(a)  v(b)\n 0 1 2\n 1 3 4\n")
+    assert sim.read_columns(table) == {"time": [0.0, 1.0], "v(a)": [1.0, 3.0], "v(b)": [2.0, 4.0]}
+    table.write_text(" time  v(a)  v(b)\n 0 1 2\n 1 3\n")
+    with pytest.raises(sim.SimError):
+        sim.read_columns(table)
+    table.write_text(" time  v(a)\n")
+    with pytest.raises(sim.SimError):
+        sim.read_columns(table)
