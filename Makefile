@@ -7,7 +7,7 @@ CONFIG  := signoff/snib.toml
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock blocks plots clean
+.PHONY: setup test unit signoff lock blocks behavioural plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -28,6 +28,11 @@ lock:
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner tt
+
+# the loop on behavioural blocks at the typical design values
+behavioural:
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../behavioural/loop.sp
 
 # tuning curves at every corner, then the lock transient at typical
 plots:

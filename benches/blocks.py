@@ -10,9 +10,11 @@ import measure
 import pump
 import sim
 import support
+import varactor
 import vco
 
-PARTS = (("support", support), ("vco", vco), ("dividers", dividers), ("pump", pump))
+PARTS = (("support", support), ("varactor", varactor), ("vco", vco), ("dividers", dividers),
+         ("pump", pump))
 
 
 def main():

@@ -369,11 +369,3 @@ def run(ctx):
     for supply in SUPPLIES:
         figures[supply + "_ma"] = -1e3 * average(time, waves[supply], start, stop)
     return figures
-
-
-if __name__ == "__main__":
-    try:
-        sim.report(run(sim.Context.from_env()))
-    except (sim.SimError, measure.MeasureError) as error:
-        print("dividers bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)

@@ -319,11 +319,3 @@ def run(ctx):
     figures["clamp_c1_error_mv"] = abs(c1_at - vhi_at) * 1e3
     figures["clamp_rout_ohm"] = rout
     return figures
-
-
-if __name__ == "__main__":
-    try:
-        sim.report(run(sim.Context.from_env()))
-    except (sim.SimError, measure.MeasureError, OSError) as error:
-        print("pump: %s" % error, file=sys.stderr)
-        sys.exit(1)

@@ -197,11 +197,3 @@ def run(ctx):
     wave = columns(sim.read_table(workdir / "oscillator.txt"), COLUMNS)
     figures.update(oscillator_figures(wave, ctx.vdd, T_STOP))
     return figures
-
-
-if __name__ == "__main__":
-    try:
-        sim.report(run(sim.Context.from_env()))
-    except (sim.SimError, measure.MeasureError) as error:
-        print("support bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)

@@ -360,10 +360,3 @@ def lock_point(controls, freqs, target=F_TARGET):
     segment = int(np.clip(np.searchsorted(controls, vctrl), 1, controls.size - 1))
     slope = (freqs[segment] - freqs[segment - 1]) / (controls[segment] - controls[segment - 1])
     return vctrl, float(slope)
-
-if __name__ == "__main__":
-    try:
-        sim.report(run(sim.Context.from_env()))
-    except (sim.SimError, measure.MeasureError, ValueError) as error:
-        print("vco bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)

@@ -40,9 +40,13 @@ def tuning_curves(source, target):
 def lock_transient(source, target):
     data = loop.load(source / "lock_tt.txt")
     edges, errors = loop.phase_errors(data["time"], data["clk_ref"], data["fb"], 0.9)
+    period = 1 / loop.F_REF
+    starts = np.arange(data["time"][0], data["time"][-1] - period, period)
+    means = [np.mean(data["vctrl"][(data["time"] >= start) & (data["time"] < start + period)])
+             for start in starts]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    upper.plot(data["time"] * 1e6, data["vctrl"], linewidth=0.8)
-    upper.set_ylabel("vctrl (V)")
+    upper.plot((starts + period / 2) * 1e6, means, linewidth=0.8)
+    upper.set_ylabel("vctrl, mean a cycle (V)")
     lower.plot(edges * 1e6, errors * 1e12, ".", markersize=2)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")
