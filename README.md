@@ -42,16 +42,18 @@ whole deck and a 0.5 ns phase error at the pfd, and runs for 1.6 us.
 | clk1g6 duty cycle | 50.2 % | 50.2 % | 50.0 % | 48 to 52 % (stretch) |
 | Power of the analog blocks, locked | 19.5 mW | 15.3 mW | 24.7 mW | at most 36 mW at tt |
 | Lock band and trim | 7 and 8 | 3 and 13 | 10 and 6 | |
-| CPU time per simulated microsecond | 1104 s | 1005 s | 1056 s | |
+| CPU time per simulated microsecond | 591 s | 568 s | 632 s | |
 
 The static phase error of the pfd and pump bench, over the control window with 8 mismatch samples at
 each corner, is at most 32.6 ps (ss_hot) against 40 ps.
 
-At about 1000 to 1100 CPU seconds per simulated microsecond, the 1.6 us closed run of the whole deck
-takes 28 to 31 minutes a corner. The Snib architecture (section 6) sets 25 minutes a corner, and
-the specification 30 minutes, as the point where a settling run with behavioural oscillator and
-dividers and ten reference cycles on transistors take the whole run's place. The CPU times above were
-measured with the other benches of the run sharing the machine.
+The CPU time depends on the load of the machine. The figures above come from the second whole run,
+with the other benches of the run sharing 8 cores, where the 1.6 us closed run of the whole deck took
+16 to 18 minutes a corner. In the first whole run, on a machine loaded with other simulations, the same
+runs took 1004 to 1104 s a simulated microsecond, or 28 to 31 minutes a corner. The Snib architecture
+(section 6) sets 25 minutes a corner, and the specification 30 minutes, as the point where a settling
+run with behavioural oscillator and dividers and ten reference cycles on transistors take the whole
+run's place.
 
 The VCO's tuning curves of all 16 bands over the control window, after the gain trim, are summarised
 below at each corner. KVCO is the local slope over V_mid plus or minus 0.25 V, which is what the loop
