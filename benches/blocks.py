@@ -19,9 +19,14 @@ PARTS = (("support", support), ("varactor", varactor), ("vco", vco), ("dividers"
 
 def main():
     ctx = sim.Context.from_env()
+    measured = {}
+
+    # later parts read the figures and files of the earlier ones
     for name, part in PARTS:
-        figures = part.run(dataclasses.replace(ctx, workdir=ctx.workdir / name))
+        figures = part.run(dataclasses.replace(ctx, workdir=ctx.workdir / name,
+                                               figures=dict(measured)))
         sim.report(figures)
+        measured.update(figures)
 
 
 if __name__ == "__main__":

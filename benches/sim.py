@@ -6,7 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -32,6 +32,7 @@ class Context:
     vdd: float
     temp: float
     root: pathlib.Path
+    figures: dict = field(default_factory=dict)
 
     @classmethod
     def from_env(cls):
