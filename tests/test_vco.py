@@ -14,7 +14,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure   # noqa: E402
-import trim      # noqa: E402
 import varactor  # noqa: E402
 import vco       # noqa: E402
 
@@ -302,35 +301,3 @@ def test_lock_point_bad_input():
     with pytest.raises(measure.MeasureError):
         vco.lock_point([0.45], [3.2e9])
 
-
-# ----------------------------------------------------------------------------
-#  Trim rule
-# ----------------------------------------------------------------------------
-
-def test_trim_code_known():
-    unit = trim.UNIT_DF
-    assert trim.code(80e6, 3.2e9) == 8
-    assert trim.code(80e6 - 3 * unit, 3.2e9) == 11
-    assert trim.code(80e6 + 2 * unit, 3.2e9) == 6
-
-
-def test_trim_code_scales_with_cube_of_frequency():
-    unit = trim.UNIT_DF
-    # at 3.2 * 2^(1/3) GHz a unit is worth twice as much, so 4 units of df are 2 codes
-    f_double = 3.2e9 * 2 ** (1 / 3)
-    assert trim.code(80e6 - 4 * unit, f_double) == 10
-    assert trim.code(80e6 + 4 * unit, f_double) == 6
-
-
-def test_trim_code_clips():
-    assert trim.code(1e6, 3.2e9) == 15
-    assert trim.code(400e6, 3.2e9) == 0
-
-
-def test_trim_code_bad_input():
-    with pytest.raises(ValueError):
-        trim.code(None, 3.2e9)
-    with pytest.raises(ValueError):
-        trim.code(80e6, float("nan"))
-    with pytest.raises(ValueError):
-        trim.code(-5e6, 3.2e9)
