@@ -47,3 +47,17 @@ plots:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+#  Controller
+# ----------------------------------------------------------------------------
+
+LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: rtl
+
+# yosys's abc hangs where TMPDIR is long
+rtl:
+	mkdir -p build/rtl
+	LIBERTY=$(LIBERTY) OUTPUT=build/rtl TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -c rtl/snib_ctrl.tcl
+	@grep -E '^ +[0-9]+ .* cells$$' build/rtl/snib_ctrl.stat
