@@ -34,12 +34,14 @@ def expected(n_lo, n_hi, c0):
     return (0, int(move == 1), int(move == -1), fail, code)
 
 
-def random_cases(count=400, seed=20261):
+def random_cases(seed=20261):
     generator = np.random.default_rng(seed)
-    middle = generator.integers(3600, 4700, count)
-    span = generator.integers(-20, 180, count)
-    c0 = generator.integers(0, 16, count)
-    cases = [(int(m - s // 2), int(m - s // 2 + s), int(c)) for m, s, c in zip(middle, span, c0)]
+    cases = []
+    for count, centre, spread, spans in ((300, 4096, 30, (70, 140)), (100, 4096, 600, (-20, 180))):
+        middle = generator.integers(centre - spread, centre + spread, count)
+        span = generator.integers(*spans, count)
+        c0 = generator.integers(0, 16, count)
+        cases += [(int(m - s // 2), int(m - s // 2 + s), int(c)) for m, s, c in zip(middle, span, c0)]
     wide = generator.integers(0, 16384, (40, 2))
     return cases + [(int(a), int(b), 8) for a, b in wide]
 
