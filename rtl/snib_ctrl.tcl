@@ -4,21 +4,32 @@
 
 set liberty $::env(LIBERTY)
 set output  $::env(OUTPUT)
-set sources {snib_sync snib_reset_sync snib_fb_domain snib_phase snib_trim snib_regs snib_seq snib_ctrl}
+set top     snib_ctrl
+set sources {}
+foreach name {snib_sync snib_reset_sync snib_fb_domain snib_phase snib_trim snib_regs snib_seq snib_ctrl} {
+    lappend sources rtl/$name.sv
+}
+if {[info exists ::env(SOURCES)]} {
+    set sources $::env(SOURCES)
+    set top     $::env(TOP)
+}
 
-yosys read_slang {*}[lmap name $sources {string cat rtl/$name.sv}] --top snib_ctrl
-yosys hierarchy -check -top snib_ctrl
-yosys synth -top snib_ctrl -flatten
+# power-gating and isolation cells are for a flow with switched supplies
+set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*}
+
+yosys read_slang {*}$sources --top $top
+yosys hierarchy -check -top $top
+yosys synth -top $top -flatten
 
 # no latch
 yosys select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_* t:\$_SR_*
 
-yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
+yosys dfflibmap {*}$avoid -liberty $liberty
+yosys abc {*}$avoid -liberty $liberty
 yosys opt_clean
 
 # every cell from the library
 yosys select -assert-none t:\$*
 
-yosys tee -o $output/snib_ctrl.stat stat -liberty $liberty
-yosys write_verilog -noattr $output/snib_ctrl.v
+yosys tee -o $output/$top.stat stat -liberty $liberty
+yosys write_verilog -noattr $output/$top.v

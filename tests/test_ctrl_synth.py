@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+#  test_ctrl_synth.py    synthesis script refuses latches
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIBERTY = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def synthesise(output, **overrides):
+    environment = dict(os.environ, LIBERTY=str(LIBERTY), OUTPUT=str(output), TMPDIR="/tmp")
+    environment.update(overrides)
+    return subprocess.run(["yosys", "-q", "-c", str(ROOT / "rtl" / "snib_ctrl.tcl")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+
+
+def test_controller_maps_to_library_cells(tmp_path):
+    result = synthesise(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    stat = (tmp_path / "snib_ctrl.stat").read_text()
+    cells = int(re.search(r"^\s+(\d+)\s+\S+\s+cells$", stat, re.MULTILINE).group(1))
+    assert 500 < cells < 5000
+    netlist = (tmp_path / "snib_ctrl.v").read_text()
+    assert "sky130_fd_sc_hd__lpflow" not in netlist
+
+
+def test_latch_fails(tmp_path):
+    result = synthesise(tmp_path, SOURCES=str(ROOT / "tests" / "cases" / "latch.sv"), TOP="latch")
+    assert result.returncode != 0
+    assert "selection is not empty" in result.stdout + result.stderr
