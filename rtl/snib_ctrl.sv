@@ -2,6 +2,8 @@
 //  snib_ctrl.sv    Snib calibration and lock controller
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -106,10 +108,8 @@ module snib_ctrl (
         .q     ({lost_seen, gray_synced})
     );
 
-    always_comb begin
-        coarse_now[COUNT_BITS-1] = gray_synced[COUNT_BITS-1];
-        for (int i = COUNT_BITS - 2; i >= 0; i--)
-            coarse_now[i] = coarse_now[i+1] ^ gray_synced[i];
+    for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
+        assign coarse_now[i] = ^gray_synced[COUNT_BITS-1:i];
     end
 
     // a watchdog event restarts the calibration once the reference is back

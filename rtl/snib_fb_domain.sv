@@ -2,6 +2,8 @@
 //  snib_fb_domain.sv    fb cycle counter and reference watchdog
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_fb_domain #(
     parameter int COUNT_BITS = 12,
     parameter int WATCHDOG   = 16

@@ -2,6 +2,8 @@
 //  snib_phase.sv    fine count from the div8 Johnson state
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_phase #(
     parameter int FINE_BITS = 14
 ) (
@@ -15,6 +17,7 @@ module snib_phase #(
 );
 
     logic [3:0] state;
+    logic       upper;
     logic [2:0] index;
     logic [2:0] index_last;
     logic [2:0] anchor;
@@ -23,6 +26,8 @@ module snib_phase #(
     logic [3:0] advance;
 
     snib_sync #(.WIDTH(4)) u_sync (.clk(clk), .rst_n(rst_n), .d(ph), .q(state));
+
+    assign upper = state[3];
 
     // Johnson state to phase
     // 0000 0001 0011 0111 1111 1110 1100 1000 are phases 0 to 7 (ph3..ph0).
@@ -36,7 +41,7 @@ module snib_phase #(
             4'b1110: index = 3'd5;
             4'b1100: index = 3'd6;
             4'b1000: index = 3'd7;
-            default: index = state[3] ? 3'd4 : 3'd0;
+            default: index = upper ? 3'd4 : 3'd0;
         endcase
     end
 

@@ -2,6 +2,8 @@
 //  snib_regs.sv    serial port and register block
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_regs #(
     parameter logic [7:0] ID_VALUE = 8'h53
 ) (
@@ -62,6 +64,8 @@ module snib_regs #(
     logic        loss_of_lock;
     logic        write_frame;
     logic [2:0]  frame_address;
+    logic [2:0]  read_address;
+    logic [7:0]  count_low;
     logic [7:0]  frame_data;
 
     snib_sync #(.WIDTH(3)) u_sync (
@@ -79,18 +83,20 @@ module snib_regs #(
     assign write_frame   = shift_in[15];
     assign frame_address = shift_in[14:12];
     assign frame_data    = shift_in[7:0];
+    assign read_address  = shift_next[6:4];
+    assign count_low     = count[7:0];
 
     // ------------------------------------------------------------------------
     //  Read data
     // ------------------------------------------------------------------------
 
     always_comb begin
-        case (shift_next[6:4])
+        case (read_address)
             ADDR_CTRL:   read_data = {5'b0, manual, auto_recal, 1'b0};
             ADDR_STATUS: read_data = {4'b0, loss_of_lock, cal_fail, cal_done, lock};
             ADDR_BAND:   read_data = {4'b0, band_now};
             ADDR_TRIM:   read_data = {4'b0, trim_now};
-            ADDR_COUNT0: read_data = count[7:0];
+            ADDR_COUNT0: read_data = count_low;
             ADDR_COUNT1: read_data = count_high;
             ADDR_KMEAS:  read_data = kmeas;
             default:     read_data = ID_VALUE;

@@ -2,6 +2,8 @@
 //  snib_reset_sync.sv    asynchronous assert, synchronous release
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_reset_sync (
     input  logic clk,
     input  logic rst_n,

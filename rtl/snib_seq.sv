@@ -2,6 +2,8 @@
 //  snib_seq.sv    calibration and lock detect sequence
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_seq #(
     parameter int START_CYCLES    = 200,
     parameter int SEARCH_SETTLE   = 24,

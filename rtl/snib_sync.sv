@@ -2,6 +2,8 @@
 //  snib_sync.sv    two-flop synchroniser
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_sync #(
     parameter int WIDTH = 1
 ) (

@@ -2,6 +2,8 @@
 //  snib_trim.sv    gain trim code from the V_lo and V_hi counts
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_trim #(
     parameter int COUNT_BITS   = 14,
     parameter int COUNT_TARGET = 4096,
