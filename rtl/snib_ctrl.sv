@@ -32,6 +32,7 @@ module snib_ctrl (
     logic                  count_run;
     logic [COUNT_BITS-1:0] count_gray;
     logic [COUNT_BITS-1:0] gray_synced;
+    logic [COUNT_BITS-1:0] coarse_binary;
     logic [COUNT_BITS-1:0] coarse_now;
     logic                  lost_event;
     logic                  lost_seen;
@@ -109,7 +110,14 @@ module snib_ctrl (
     );
 
     for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
-        assign coarse_now[i] = ^gray_synced[COUNT_BITS-1:i];
+        assign coarse_binary[i] = ^gray_synced[COUNT_BITS-1:i];
+    end
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            coarse_now <= '0;
+        else
+            coarse_now <= coarse_binary;
     end
 
     // a watchdog event restarts the calibration once the reference is back

@@ -19,13 +19,13 @@ set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_
 
 yosys read_slang {*}$sources --top $top
 yosys hierarchy -check -top $top
-yosys synth -top $top -flatten
+yosys synth -top $top -flatten -noabc
 
 # no latch
 yosys select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_* t:\$_SR_*
 
 yosys dfflibmap {*}$avoid -liberty $liberty
-yosys abc {*}$avoid -liberty $liberty
+yosys abc {*}$avoid -D 10000 -liberty $liberty
 yosys opt_clean
 
 # every cell from the library

@@ -13,7 +13,7 @@ module snib_seq #(
     parameter int STEP_BOTTOM     = 17,
     parameter int TRIM_SETTLE     = 30,
     parameter int TRIM_WINDOW     = 512,
-    parameter int READ_CYCLES     = 8,
+    parameter int READ_CYCLES     = 10,
     parameter int RELEASE_CYCLES  = 32,
     parameter int PUMP_LEAD       = 2,
     parameter int ACQUIRE_CYCLES  = 300,
@@ -92,6 +92,8 @@ module snib_seq #(
     logic [COUNT_BITS-1:0]   coarse;
     logic signed [17:0]      mismatch;
     logic                    consistent;
+    logic [FINE_BITS-1:0]    fine_distance;
+    logic [FINE_BITS-1:0]    last_distance;
     logic                    measuring;
     logic                    measured;
     logic                    window_good;
@@ -101,11 +103,16 @@ module snib_seq #(
     logic                    take_upper;
     logic [3:0]              near_band;
     logic [FINE_BITS-1:0]    near_count;
-    logic [FINE_BITS-1:0]    difference;
+    logic [FINE_BITS:0]      difference;
 
     // ------------------------------------------------------------------------
     //  Window
     // ------------------------------------------------------------------------
+
+    function automatic logic [FINE_BITS-1:0] distance(input logic [FINE_BITS-1:0] value);
+        return (value >= FINE_BITS'(SEARCH_TARGET)) ? value - FINE_BITS'(SEARCH_TARGET)
+                                                    : FINE_BITS'(SEARCH_TARGET) - value;
+    endfunction
 
     assign measuring = (state == S_SEARCH) || (state == S_NEAREST) || (state == S_TRIM_LO)
                     || (state == S_TRIM_HI) || (state == S_DETECT) || (state == S_LOCKED);
@@ -116,10 +123,21 @@ module snib_seq #(
 
     // Every window's fine count must agree with the fb counter. A stopped
     // divider leaves the Johnson state still, which unwraps to exactly eight
-    // steps a cycle and would otherwise read as 3.2 GHz.
-    assign coarse     = coarse_now - coarse_start;
-    assign mismatch   = $signed({4'b0, fine}) - $signed({3'b0, coarse, 3'b0});
+    // steps a cycle and would otherwise read as 3.2 GHz. The comparison is
+    // pipelined through the read cycles, while both counts stand still.
     assign consistent = (mismatch >= -CHECK_SLACK) && (mismatch <= CHECK_SLACK);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse        <= '0;
+            mismatch      <= '0;
+            fine_distance <= '0;
+        end else begin
+            coarse        <= coarse_now - coarse_start;
+            mismatch      <= $signed({4'b0, fine}) - $signed({3'b0, coarse, 3'b0});
+            fine_distance <= distance(fine);
+        end
+    end
 
     assign window_good = consistent && !slip
                       && fine >= FINE_BITS'(LOCK_FINE - 1) && fine <= FINE_BITS'(LOCK_FINE + 1);
@@ -131,15 +149,10 @@ module snib_seq #(
     // The search keeps the highest code still at or above 3.2 GHz. Its
     // neighbour across 3.2 GHz is one code up, and one of the two was
     // measured in the last search step.
-    function automatic logic [FINE_BITS-1:0] distance(input logic [FINE_BITS-1:0] value);
-        return (value >= FINE_BITS'(SEARCH_TARGET)) ? value - FINE_BITS'(SEARCH_TARGET)
-                                                    : FINE_BITS'(SEARCH_TARGET) - value;
-    endfunction
-
     assign kept_band   = last_kept ? band - 4'd1 : band;
     assign count_upper = last_kept ? last_count : fine;
     assign count_lower = last_kept ? fine : last_count;
-    assign take_upper  = distance(count_upper) <= distance(count_lower);
+    assign take_upper  = last_kept ? last_distance <= fine_distance : fine_distance <= last_distance;
     assign near_band   = take_upper ? kept_band : kept_band + 4'd1;
     assign near_count  = take_upper ? count_upper : count_lower;
 
@@ -149,7 +162,12 @@ module snib_seq #(
             || (code == 4'd15 && value > FINE_BITS'(SEARCH_TARGET + STEP_BOTTOM));
     endfunction
 
-    assign difference = n_hi - n_lo;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            difference <= '0;
+        else
+            difference <= {1'b0, n_hi} - {1'b0, n_lo};
+    end
 
     // ------------------------------------------------------------------------
     //  Sequence
@@ -163,6 +181,7 @@ module snib_seq #(
             bit_index    <= 2'd3;
             last_kept    <= 1'b0;
             last_count   <= '0;
+            last_distance <= '0;
             second       <= 1'b0;
             good         <= '0;
             coarse_start <= '0;
@@ -224,7 +243,8 @@ module snib_seq #(
 
                 // successive approximation, MSB first
                 S_SEARCH: if (measured) begin
-                    last_count <= fine;
+                    last_count    <= fine;
+                    last_distance <= fine_distance;
                     last_kept  <= fine >= FINE_BITS'(SEARCH_TARGET);
                     timer      <= 10'(SEARCH_SETTLE - 1);
                     if (!consistent) begin
@@ -280,7 +300,7 @@ module snib_seq #(
                 end
 
                 S_TRIM_CALC: if (trim_done) begin
-                    kmeas <= (n_hi <= n_lo) ? 8'd0 : (difference > 255) ? 8'd255 : difference[7:0];
+                    kmeas <= difference[FINE_BITS] ? 8'd0 : (difference > 255) ? 8'd255 : difference[7:0];
                     timer <= 10'(TRIM_SETTLE - 1);
                     if (trim_no_span) begin
                         state <= S_FAIL;

@@ -32,44 +32,40 @@ module snib_trim #(
     localparam int MW = COUNT_BITS;              // middle count
     localparam int XW = 2 * MW + 6;              // UNIT_Q * m**2
     localparam int PW = XW + MW + 1;             // product register
-    localparam int SW = 24;                      // signed working width
+    localparam int DW = COUNT_BITS + 1;          // signed difference
+    localparam int NW = COUNT_BITS + 8;          // signed numerator
+    localparam int RW = 18;                      // remainder after the range check
 
-    typedef enum logic [2:0] {
-        T_IDLE, T_SPAN, T_MULTIPLY, T_SCALE, T_DIVIDE, T_DONE
+    typedef enum logic [3:0] {
+        T_IDLE, T_LOAD, T_SPAN, T_MULTIPLY, T_BASE, T_OFFSET, T_RANGE, T_DIVIDE, T_DONE
     } trim_state_t;
 
     trim_state_t           state;
     logic [MW-1:0]         middle;
-    logic signed [SW-1:0]  difference;
+    logic signed [DW-1:0]  difference;
+    logic signed [DW+2:0]  span_lo;
+    logic signed [DW+2:0]  span_hi;
     logic [PW-1:0]         product;
     logic [1:0]            pass;
     logic [5:0]            bit_count;
     logic [MW:0]           partial;
     logic [12:0]           unit;
-    logic signed [SW-1:0]  remainder;
-    logic [2:0]            quotient_bit;
-    logic signed [SW-1:0]  span_lo;
-    logic signed [SW-1:0]  span_hi;
-    logic signed [SW-1:0]  numerator;
-    logic signed [SW-1:0]  divisor;
-    logic signed [SW-1:0]  shifted;
-    logic signed [SW-1:0]  reduced;
+    logic signed [NW-1:0]  numerator;
+    logic [13:0]           divisor;
+    logic [RW-1:0]         shifted;
+    logic [RW-1:0]         remainder;
+    logic [RW:0]           reduced;
+    logic                  apply;
+    logic [1:0]            step;
     logic [MW:0]           sum;
 
     // ------------------------------------------------------------------------
     //  Datapath
     // ------------------------------------------------------------------------
 
-    assign sum       = n_lo + n_hi;
-    assign span_lo   = $signed(SW'(COUNT_TARGET)) - $signed(SW'(n_lo));
-    assign span_hi   = $signed(SW'(n_hi)) - $signed(SW'(COUNT_TARGET));
-    assign partial   = product[PW-2:XW] + (product[0] ? {1'b0, middle} : '0);
-    assign unit      = 13'(product >> UNIT_SHIFT);
-    assign divisor   = $signed(SW'(unit)) <<< 1;
-    assign numerator = 2 * ($signed(SW'(TARGET_Q)) - 16 * difference)
-                       + $signed(SW'(unit)) + $signed(SW'(c0)) * divisor;
-    assign shifted   = divisor <<< (quotient_bit - 3'd1);
-    assign reduced   = remainder - shifted;
+    assign sum     = n_lo + n_hi;
+    assign partial = product[PW-2:XW] + (product[0] ? {1'b0, middle} : '0);
+    assign unit    = 13'(product >> UNIT_SHIFT);
 
     // ------------------------------------------------------------------------
     //  Sequence
@@ -77,41 +73,50 @@ module snib_trim #(
 
     // UNIT_Q * m**3 is formed by three shift-add passes of XW cycles, each
     // multiplying the low part of the product register by the middle count.
+    // The rest runs one add or compare a cycle to keep within a clk_ref period.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= T_IDLE;
-            middle       <= '0;
-            difference   <= '0;
-            product      <= '0;
-            pass         <= '0;
-            bit_count    <= '0;
-            remainder    <= '0;
-            quotient_bit <= '0;
-            done         <= 1'b0;
-            no_span      <= 1'b0;
-            move_up      <= 1'b0;
-            move_down    <= 1'b0;
-            fail         <= 1'b0;
-            code         <= '0;
+            state      <= T_IDLE;
+            middle     <= '0;
+            difference <= '0;
+            span_lo    <= '0;
+            span_hi    <= '0;
+            product    <= '0;
+            pass       <= '0;
+            bit_count  <= '0;
+            numerator  <= '0;
+            divisor    <= '0;
+            shifted    <= '0;
+            remainder  <= '0;
+            reduced    <= '0;
+            apply      <= 1'b0;
+            step       <= '0;
+            done       <= 1'b0;
+            no_span    <= 1'b0;
+            move_up    <= 1'b0;
+            move_down  <= 1'b0;
+            fail       <= 1'b0;
+            code       <= '0;
         end else begin
             done <= 1'b0;
             case (state)
-                T_IDLE: begin
-                    if (start) begin
-                        middle     <= sum[MW:1];
-                        difference <= $signed(SW'(n_hi)) - $signed(SW'(n_lo));
-                        product    <= PW'(UNIT_Q);
-                        pass       <= '0;
-                        bit_count  <= '0;
-                        state      <= T_SPAN;
-                    end
+                T_IDLE: if (start) begin
+                    middle     <= sum[MW:1];
+                    difference <= $signed({1'b0, n_hi}) - $signed({1'b0, n_lo});
+                    span_lo    <= 4 * ($signed((DW+3)'(COUNT_TARGET)) - $signed((DW+3)'(n_lo)));
+                    span_hi    <= 4 * ($signed((DW+3)'(n_hi)) - $signed((DW+3)'(COUNT_TARGET)));
+                    product    <= PW'(UNIT_Q);
+                    pass       <= '0;
+                    bit_count  <= '0;
+                    state      <= T_LOAD;
                 end
 
-                T_SPAN: begin
+                // span check, and the part of the numerator known so far
+                T_LOAD: begin
                     no_span   <= (difference <= 0);
-                    move_up   <= (difference > 0) && (4 * span_lo < difference);
-                    move_down <= (difference > 0) && (4 * span_lo >= difference)
-                                 && (4 * span_hi < difference);
+                    move_up   <= (difference > 0) && (span_lo < difference);
+                    move_down <= (difference > 0) && (span_lo >= difference) && (span_hi < difference);
+                    numerator <= $signed(NW'(2 * TARGET_Q)) - 32 * NW'(difference);
                     state     <= T_MULTIPLY;
                 end
 
@@ -121,35 +126,60 @@ module snib_trim #(
                         bit_count <= '0;
                         pass      <= pass + 1'b1;
                         if (pass == 2'd2)
-                            state <= T_SCALE;
+                            state <= T_BASE;
                     end else begin
                         bit_count <= bit_count + 1'b1;
                     end
                 end
 
-                T_SCALE: begin
-                    remainder    <= numerator;
-                    quotient_bit <= 3'd4;
-                    code         <= '0;
-                    if (difference <= 0 || unit == 0 || numerator < 0
-                        || numerator >= (divisor <<< 4)) begin
+                T_BASE: begin
+                    numerator <= numerator + $signed(NW'(unit));
+                    divisor   <= {unit, 1'b0};
+                    step      <= '0;
+                    code      <= '0;
+                    if (difference <= 0 || unit == 0) begin
                         fail  <= 1'b1;
                         state <= T_DONE;
                     end else begin
                         fail  <= 1'b0;
+                        state <= T_OFFSET;
+                    end
+                end
+
+                // start code, added as c0 times the divisor
+                T_OFFSET: begin
+                    if (c0[step])
+                        numerator <= numerator + $signed(NW'({divisor, 3'b0} >> (2'd3 - step)));
+                    step <= step + 1'b1;
+                    if (step == 2'd3)
+                        state <= T_RANGE;
+                end
+
+                T_RANGE: begin
+                    remainder <= RW'(numerator);
+                    shifted   <= RW'({divisor, 3'b0});
+                    apply     <= 1'b0;
+                    if (numerator < 0 || numerator >= $signed(NW'({divisor, 4'b0}))) begin
+                        fail  <= 1'b1;
+                        state <= T_DONE;
+                    end else begin
                         state <= T_DIVIDE;
                     end
                 end
 
+                // restoring division, one quotient bit every two cycles, MSB first
                 T_DIVIDE: begin
-                    if (quotient_bit == 3'd0) begin
-                        state <= T_DONE;
+                    apply <= !apply;
+                    if (!apply) begin
+                        reduced <= {1'b0, remainder} - {1'b0, shifted};
                     end else begin
-                        if (reduced >= 0) begin
-                            remainder                <= reduced;
-                            code[quotient_bit - 3'd1] <= 1'b1;
-                        end
-                        quotient_bit <= quotient_bit - 3'd1;
+                        if (!reduced[RW])
+                            remainder <= reduced[RW-1:0];
+                        code    <= {code[2:0], !reduced[RW]};
+                        shifted <= shifted >> 1;
+                        step    <= step + 1'b1;
+                        if (step == 2'd3)
+                            state <= T_DONE;
                     end
                 end
 

@@ -10,7 +10,7 @@ module ctrl_tb;
     //  Controls from plusargs
     // ------------------------------------------------------------------------
 
-    real    f_top        = 3.45e9;    // band 0 at V_mid, Hz
+    real    f_top        = 3.455e9;   // band 0 at V_mid, Hz
     real    f_step       = 33.3e6;    // band step, Hz
     real    kvco         = 95.0e6;    // slope at trim code 8, Hz/V
     real    unit_gain    = 0.04;      // slope added by one trim unit
