@@ -162,6 +162,10 @@ module snib_seq #(
             || (code == 4'd15 && value > FINE_BITS'(SEARCH_TARGET + STEP_BOTTOM));
     endfunction
 
+    // ------------------------------------------------------------------------
+    //  Trim measurement
+    // ------------------------------------------------------------------------
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             difference <= '0;
@@ -175,28 +179,28 @@ module snib_seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= S_START;
-            phase        <= M_SETTLE;
-            timer        <= 10'(START_CYCLES - 1);
-            bit_index    <= 2'd3;
-            last_kept    <= 1'b0;
-            last_count   <= '0;
+            state         <= S_START;
+            phase         <= M_SETTLE;
+            timer         <= 10'(START_CYCLES - 1);
+            bit_index     <= 2'd3;
+            last_kept     <= 1'b0;
+            last_count    <= '0;
             last_distance <= '0;
-            second       <= 1'b0;
-            good         <= '0;
-            coarse_start <= '0;
-            count_run    <= 1'b0;
-            trim_start   <= 1'b0;
-            n_lo         <= '0;
-            n_hi         <= '0;
-            band         <= BAND_START;
-            trim         <= TRIM_START;
-            lock         <= 1'b0;
-            cal_done     <= 1'b0;
-            cal_fail     <= 1'b0;
-            lol_set      <= 1'b0;
-            count        <= '0;
-            kmeas        <= '0;
+            second        <= 1'b0;
+            good          <= '0;
+            coarse_start  <= '0;
+            count_run     <= 1'b0;
+            trim_start    <= 1'b0;
+            n_lo          <= '0;
+            n_hi          <= '0;
+            band          <= BAND_START;
+            trim          <= TRIM_START;
+            lock          <= 1'b0;
+            cal_done      <= 1'b0;
+            cal_fail      <= 1'b0;
+            lol_set       <= 1'b0;
+            count         <= '0;
+            kmeas         <= '0;
         end else begin
             trim_start <= 1'b0;
             lol_set    <= 1'b0;
@@ -245,8 +249,8 @@ module snib_seq #(
                 S_SEARCH: if (measured) begin
                     last_count    <= fine;
                     last_distance <= fine_distance;
-                    last_kept  <= fine >= FINE_BITS'(SEARCH_TARGET);
-                    timer      <= 10'(SEARCH_SETTLE - 1);
+                    last_kept     <= fine >= FINE_BITS'(SEARCH_TARGET);
+                    timer         <= 10'(SEARCH_SETTLE - 1);
                     if (!consistent) begin
                         state <= S_FAIL;
                     end else if (bit_index != 0) begin
