@@ -120,7 +120,7 @@ module snib_ctrl (
             coarse_now <= coarse_binary;
     end
 
-    // a watchdog event restarts the calibration once the reference is back
+    // restart after a watchdog event
     assign restart = lost_seen != ref_ack;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin

@@ -167,7 +167,7 @@ module snib_regs #(
                 end
             end
 
-            // loss of lock, cleared by a whole read of STATUS that saw it set
+            // sticky loss of lock
             if (lol_set)
                 loss_of_lock <= 1'b1;
             else if (frame_end && bit_count == 5'(FRAME_BITS) && !write_frame

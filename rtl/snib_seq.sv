@@ -156,7 +156,7 @@ module snib_seq #(
     assign near_band   = take_upper ? kept_band : kept_band + 4'd1;
     assign near_count  = take_upper ? count_upper : count_lower;
 
-    // a search that ends on the last band must be within a band step
+    // end-band check
     function automatic logic off_end(input logic [3:0] code, input logic [FINE_BITS-1:0] value);
         return (code == 4'd0  && value < FINE_BITS'(SEARCH_TARGET - STEP_TOP))
             || (code == 4'd15 && value > FINE_BITS'(SEARCH_TARGET + STEP_BOTTOM));
@@ -368,7 +368,7 @@ module snib_seq #(
                 default: state <= S_START;
             endcase
 
-            // restart, by register or after the reference returns
+            // restart
             if (start || restart) begin
                 state     <= S_START;
                 phase     <= M_SETTLE;

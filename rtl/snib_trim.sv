@@ -111,7 +111,7 @@ module snib_trim #(
                     state      <= T_LOAD;
                 end
 
-                // span check, and the part of the numerator known so far
+                // span check, numerator base
                 T_LOAD: begin
                     no_span   <= (difference <= 0);
                     move_up   <= (difference > 0) && (span_lo < difference);
@@ -146,7 +146,7 @@ module snib_trim #(
                     end
                 end
 
-                // start code, added as c0 times the divisor
+                // add c0 times the divisor
                 T_OFFSET: begin
                     if (c0[step])
                         numerator <= numerator + $signed(NW'({divisor, 3'b0} >> (2'd3 - step)));
@@ -167,7 +167,7 @@ module snib_trim #(
                     end
                 end
 
-                // restoring division, one quotient bit every two cycles, MSB first
+                // restoring division, MSB first
                 T_DIVIDE: begin
                     apply <= !apply;
                     if (!apply) begin
