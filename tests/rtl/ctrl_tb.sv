@@ -137,15 +137,18 @@ module ctrl_tb;
     //  Serial port
     // ------------------------------------------------------------------------
 
+    // the frame's first bit is word[15]; bits past 16 are sent as 0
     task automatic frame(input integer bits, input logic [15:0] word, output logic [7:0] data);
+        logic [31:0] padded;
+        padded = {word, 16'b0};
         data = '0;
         reg_csn = 1'b0;
         #100;
-        for (int i = 15; i > 15 - bits; i--) begin
-            reg_mosi = word[i];
+        for (int i = 31; i > 31 - bits; i--) begin
+            reg_mosi = padded[i];
             #50;
             reg_sclk = 1'b1;
-            if (i < 8)
+            if (i < 24 && i >= 16)
                 data = {data[6:0], reg_miso};
             #50;
             reg_sclk = 1'b0;
@@ -270,6 +273,7 @@ module ctrl_tb;
             frame(12, {1'b1, 3'd0, 4'b0, 8'h05}, value);
             frame(15, {1'b1, 3'd2, 4'b0, 8'h03}, value);
             frame(1, {1'b1, 15'b0}, value);
+            frame(17, {1'b1, 3'd0, 4'b0, 8'h05}, value);
             write_register(1, 8'hff);
             write_register(4, 8'h00);
             write_register(5, 8'hff);
@@ -311,6 +315,8 @@ module ctrl_tb;
             // loss of lock, sticky until read
             write_register(2, 8'd2);
             #3000;
+            frame(12, {1'b0, 3'd1, 12'b0}, value);
+            frame(17, {1'b0, 3'd1, 12'b0}, value);
             read_register(1, value);
             show("status_lost", value);
             read_register(1, value);
