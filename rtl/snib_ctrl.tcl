@@ -19,7 +19,10 @@ set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_
 
 yosys read_slang {*}$sources --top $top
 yosys hierarchy -check -top $top
-yosys synth -top $top -flatten -noabc
+# parallel-prefix carries, because ripple adders of 15 bits miss 10 ns at the slow corner
+yosys synth -top $top -flatten -run :fine
+yosys techmap -map +/techmap.v -map +/choices/sklansky.v
+yosys synth -top $top -flatten -noabc -run fine:
 
 # no latch
 yosys select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_* t:\$_SR_*
