@@ -10,7 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / (name + ".sv") for name in
-       ("snib_sync", "snib_reset_sync", "snib_fb_domain", "snib_phase", "snib_trim",
+       ("snib_clock_gate", "snib_sync", "snib_reset_sync", "snib_fb_domain", "snib_phase", "snib_trim",
         "snib_regs", "snib_seq", "snib_ctrl")]
 BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 RESULT = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)

@@ -24,7 +24,7 @@ module snib_ctrl (
 );
 
     localparam int FINE_BITS  = 14;
-    localparam int COUNT_BITS = 12;
+    localparam int COUNT_BITS = 10;
 
     logic                  ref_rst_n;
     logic                  ref_toggle;
@@ -34,6 +34,8 @@ module snib_ctrl (
     logic [COUNT_BITS-1:0] gray_synced;
     logic [COUNT_BITS-1:0] coarse_binary;
     logic [COUNT_BITS-1:0] coarse_now;
+    logic                  count_idle;
+    logic                  count_clk;
     logic                  lost_event;
     logic                  lost_seen;
     logic                  ref_lost;
@@ -102,18 +104,24 @@ module snib_ctrl (
         .ref_lost   (ref_lost)
     );
 
-    snib_sync #(.WIDTH(COUNT_BITS + 1)) u_fb_sync (
-        .clk   (clk_ref),
+    snib_sync u_event_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(lost_event), .q(lost_seen));
+
+    // The count is read only while the fb counter stands still, so its
+    // synchroniser is clocked only outside the counting windows.
+    snib_clock_gate u_count_gate (.clk(clk_ref), .enable(count_idle), .gated_clk(count_clk));
+
+    snib_sync #(.WIDTH(COUNT_BITS)) u_count_sync (
+        .clk   (count_clk),
         .rst_n (ref_rst_n),
-        .d     ({lost_event, count_gray}),
-        .q     ({lost_seen, gray_synced})
+        .d     (count_gray),
+        .q     (gray_synced)
     );
 
     for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
         assign coarse_binary[i] = ^gray_synced[COUNT_BITS-1:i];
     end
 
-    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+    always_ff @(posedge count_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
             coarse_now <= '0;
         else
@@ -197,7 +205,8 @@ module snib_ctrl (
         .cal_fail       (cal_fail),
         .lol_set        (lol_set),
         .count          (count),
-        .kmeas          (kmeas)
+        .kmeas          (kmeas),
+        .count_idle     (count_idle)
     );
 
     // ------------------------------------------------------------------------

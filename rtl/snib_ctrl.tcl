@@ -6,7 +6,7 @@ set liberty $::env(LIBERTY)
 set output  $::env(OUTPUT)
 set top     snib_ctrl
 set sources {}
-foreach name {snib_sync snib_reset_sync snib_fb_domain snib_phase snib_trim snib_regs snib_seq snib_ctrl} {
+foreach name {snib_clock_gate snib_sync snib_reset_sync snib_fb_domain snib_phase snib_trim snib_regs snib_seq snib_ctrl} {
     lappend sources rtl/$name.sv
 }
 if {[info exists ::env(SOURCES)]} {
@@ -17,7 +17,9 @@ if {[info exists ::env(SOURCES)]} {
 # power-gating and isolation cells are for a flow with switched supplies
 set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*}
 
-yosys read_slang {*}$sources --top $top
+# the clock gate is the library's cell, read as a black box
+yosys read_liberty -lib $liberty
+yosys read_slang -D SYNTHESIS {*}$sources --top $top
 yosys hierarchy -check -top $top
 # parallel-prefix carries, because ripple adders of 15 bits miss 10 ns at the slow corner
 yosys synth -top $top -flatten -run :fine

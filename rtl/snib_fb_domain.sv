@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module snib_fb_domain #(
-    parameter int COUNT_BITS = 12,
+    parameter int COUNT_BITS = 10,
     parameter int WATCHDOG   = 16
 ) (
     input  logic                  fb,
@@ -25,6 +25,7 @@ module snib_fb_domain #(
     logic                  toggle_last;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] count_next;
+    logic                  count_clk;
     logic [4:0]            idle;
     logic [4:0]            idle_next;
     logic                  lost;
@@ -41,18 +42,21 @@ module snib_fb_domain #(
     );
 
     // cycle counter
-    // The count leaves in Gray code from a register of its own, so the
-    // reference domain never samples more than one changing bit.
+    // The counter is held in Gray code, so the reference domain never
+    // samples more than one changing bit, and is clocked only while it runs.
+    for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
+        assign count[i] = ^count_gray[COUNT_BITS-1:i];
+    end
+
     assign count_next = count + 1'b1;
 
-    always_ff @(posedge fb or negedge fb_rst_n) begin
-        if (!fb_rst_n) begin
-            count      <= '0;
+    snib_clock_gate u_gate (.clk(fb), .enable(run), .gated_clk(count_clk));
+
+    always_ff @(posedge count_clk or negedge fb_rst_n) begin
+        if (!fb_rst_n)
             count_gray <= '0;
-        end else if (run) begin
-            count      <= count_next;
+        else
             count_gray <= count_next ^ (count_next >> 1);
-        end
     end
 
     // reference watchdog

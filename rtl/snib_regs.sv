@@ -63,6 +63,8 @@ module snib_regs #(
     logic [7:0]  count_high;
     logic        loss_of_lock;
     logic        write_frame;
+    logic        active;
+    logic        frame_clk;
     logic [2:0]  frame_address;
     logic [2:0]  read_address;
     logic [7:0]  count_low;
@@ -109,12 +111,26 @@ module snib_regs #(
     //  Frame
     // ------------------------------------------------------------------------
 
-    // Only a frame of exactly 16 bits acts, and only when reg_csn rises, so
-    // a frame cut short or overlong leaves every register unchanged.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sclk_last          <= 1'b0;
-            csn_last           <= 1'b1;
+            sclk_last <= 1'b0;
+            csn_last  <= 1'b1;
+        end else begin
+            sclk_last <= sclk;
+            csn_last  <= csn;
+        end
+    end
+
+    // The frame logic and the registers are clocked only during a frame,
+    // its end and the cycles that set or clear a pulse.
+    assign active = !csn || !csn_last || start || lol_set;
+
+    snib_clock_gate u_gate (.clk(clk), .enable(active), .gated_clk(frame_clk));
+
+    // Only a frame of exactly 16 bits acts, and only when reg_csn rises, so
+    // a frame cut short or overlong leaves every register unchanged.
+    always_ff @(posedge frame_clk or negedge rst_n) begin
+        if (!rst_n) begin
             shift_in           <= '0;
             bit_count          <= '0;
             shift_out          <= '0;
@@ -128,9 +144,7 @@ module snib_regs #(
             band_reg           <= '0;
             trim_reg           <= 4'd8;
         end else begin
-            sclk_last <= sclk;
-            csn_last  <= csn;
-            start     <= 1'b0;
+            start <= 1'b0;
 
             // shift
             if (csn) begin

@@ -21,7 +21,7 @@ module snib_seq #(
     parameter int LOCK_WINDOWS    = 4,
     parameter int CHECK_SLACK     = 12,
     parameter int FINE_BITS       = 14,
-    parameter int COUNT_BITS      = 12
+    parameter int COUNT_BITS      = 10
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -60,7 +60,8 @@ module snib_seq #(
     output logic                  cal_fail,
     output logic                  lol_set,
     output logic [15:0]           count,
-    output logic [7:0]            kmeas
+    output logic [7:0]            kmeas,
+    output logic                  count_idle
 );
 
     // ------------------------------------------------------------------------
@@ -104,6 +105,9 @@ module snib_seq #(
     logic [3:0]              near_band;
     logic [FINE_BITS-1:0]    near_count;
     logic [FINE_BITS:0]      difference;
+    logic                    compare_clk;
+    logic                    capture;
+    logic                    capture_clk;
 
     // ------------------------------------------------------------------------
     //  Window
@@ -124,10 +128,14 @@ module snib_seq #(
     // Every window's fine count must agree with the fb counter. A stopped
     // divider leaves the Johnson state still, which unwraps to exactly eight
     // steps a cycle and would otherwise read as 3.2 GHz. The comparison is
-    // pipelined through the read cycles, while both counts stand still.
+    // pipelined through the read cycles, while both counts stand still, and
+    // its clock is gated off while a window runs.
     assign consistent = (mismatch >= -CHECK_SLACK) && (mismatch <= CHECK_SLACK);
+    assign count_idle = !(measuring && phase == M_RUN);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    snib_clock_gate u_compare_gate (.clk(clk), .enable(count_idle), .gated_clk(compare_clk));
+
+    always_ff @(posedge compare_clk or negedge rst_n) begin
         if (!rst_n) begin
             coarse        <= '0;
             mismatch      <= '0;
@@ -163,14 +171,48 @@ module snib_seq #(
     endfunction
 
     // ------------------------------------------------------------------------
-    //  Trim measurement
+    //  Captured counts
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            difference <= '0;
-        else
-            difference <= {1'b0, n_hi} - {1'b0, n_lo};
+    assign capture = fine_clear || measured || trim_start || (state == S_TRIM_CALC && trim_done);
+
+    snib_clock_gate u_capture_gate (.clk(clk), .enable(capture), .gated_clk(capture_clk));
+
+    always_ff @(posedge capture_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse_start  <= '0;
+            count         <= '0;
+            last_count    <= '0;
+            last_distance <= '0;
+            last_kept     <= 1'b0;
+            n_lo          <= '0;
+            n_hi          <= '0;
+            difference    <= '0;
+            kmeas         <= '0;
+        end else begin
+            if (fine_clear)
+                coarse_start <= coarse_now;
+
+            if (measured) begin
+                count <= 16'(fine);
+                case (state)
+                    S_SEARCH: begin
+                        last_count    <= fine;
+                        last_distance <= fine_distance;
+                        last_kept     <= fine >= FINE_BITS'(SEARCH_TARGET);
+                    end
+                    S_TRIM_LO: n_lo <= fine;
+                    S_TRIM_HI: n_hi <= fine;
+                    default: ;
+                endcase
+            end
+
+            if (trim_start)
+                difference <= {1'b0, n_hi} - {1'b0, n_lo};
+
+            if (state == S_TRIM_CALC && trim_done)
+                kmeas <= difference[FINE_BITS] ? 8'd0 : (difference > 255) ? 8'd255 : difference[7:0];
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -183,24 +225,16 @@ module snib_seq #(
             phase         <= M_SETTLE;
             timer         <= 10'(START_CYCLES - 1);
             bit_index     <= 2'd3;
-            last_kept     <= 1'b0;
-            last_count    <= '0;
-            last_distance <= '0;
             second        <= 1'b0;
             good          <= '0;
-            coarse_start  <= '0;
             count_run     <= 1'b0;
             trim_start    <= 1'b0;
-            n_lo          <= '0;
-            n_hi          <= '0;
             band          <= BAND_START;
             trim          <= TRIM_START;
             lock          <= 1'b0;
             cal_done      <= 1'b0;
             cal_fail      <= 1'b0;
             lol_set       <= 1'b0;
-            count         <= '0;
-            kmeas         <= '0;
         end else begin
             trim_start <= 1'b0;
             lol_set    <= 1'b0;
@@ -212,22 +246,19 @@ module snib_seq #(
             if (measuring) begin
                 case (phase)
                     M_SETTLE: if (timer == 0) begin
-                        coarse_start <= coarse_now;
-                        count_run    <= 1'b1;
-                        phase        <= M_RUN;
-                        timer        <= (state == S_TRIM_LO || state == S_TRIM_HI) ? 10'(TRIM_WINDOW - 1)
-                                      : (state == S_DETECT || state == S_LOCKED) ? 10'(LOCK_WINDOW - 1)
-                                      : 10'(SEARCH_WINDOW - 1);
+                        count_run <= 1'b1;
+                        phase     <= M_RUN;
+                        timer     <= (state == S_TRIM_LO || state == S_TRIM_HI) ? 10'(TRIM_WINDOW - 1)
+                                   : (state == S_DETECT || state == S_LOCKED) ? 10'(LOCK_WINDOW - 1)
+                                   : 10'(SEARCH_WINDOW - 1);
                     end
                     M_RUN: if (timer == 0) begin
                         count_run <= 1'b0;
                         phase     <= M_READ;
                         timer     <= 10'(READ_CYCLES - 1);
                     end
-                    default: if (timer == 0) begin
-                        count <= 16'(fine);
+                    default: if (timer == 0)
                         phase <= M_SETTLE;
-                    end
                 endcase
             end
 
@@ -247,10 +278,7 @@ module snib_seq #(
 
                 // successive approximation, MSB first
                 S_SEARCH: if (measured) begin
-                    last_count    <= fine;
-                    last_distance <= fine_distance;
-                    last_kept     <= fine >= FINE_BITS'(SEARCH_TARGET);
-                    timer         <= 10'(SEARCH_SETTLE - 1);
+                    timer <= 10'(SEARCH_SETTLE - 1);
                     if (!consistent) begin
                         state <= S_FAIL;
                     end else if (bit_index != 0) begin
@@ -286,7 +314,6 @@ module snib_seq #(
 
                 // gain trim at the start code
                 S_TRIM_LO: if (measured) begin
-                    n_lo  <= fine;
                     timer <= 10'(TRIM_SETTLE - 1);
                     if (consistent)
                         state <= S_TRIM_HI;
@@ -295,7 +322,6 @@ module snib_seq #(
                 end
 
                 S_TRIM_HI: if (measured) begin
-                    n_hi       <= fine;
                     trim_start <= consistent;
                     if (consistent)
                         state <= S_TRIM_CALC;
@@ -304,7 +330,6 @@ module snib_seq #(
                 end
 
                 S_TRIM_CALC: if (trim_done) begin
-                    kmeas <= difference[FINE_BITS] ? 8'd0 : (difference > 255) ? 8'd255 : difference[7:0];
                     timer <= 10'(TRIM_SETTLE - 1);
                     if (trim_no_span) begin
                         state <= S_FAIL;

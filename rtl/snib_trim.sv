@@ -58,6 +58,18 @@ module snib_trim #(
     logic                  apply;
     logic [1:0]            step;
     logic [MW:0]           sum;
+    logic                  active;
+    logic                  trim_clk;
+
+    // ------------------------------------------------------------------------
+    //  Clock
+    // ------------------------------------------------------------------------
+
+    // The block runs about 120 cycles a calibration, so its clock is gated
+    // off otherwise. done is held until one more edge clears it.
+    assign active = start || state != T_IDLE || done;
+
+    snib_clock_gate u_gate (.clk(clk), .enable(active), .gated_clk(trim_clk));
 
     // ------------------------------------------------------------------------
     //  Datapath
@@ -74,7 +86,7 @@ module snib_trim #(
     // UNIT_Q * m**3 is formed by three shift-add passes of XW cycles, each
     // multiplying the low part of the product register by the middle count.
     // The rest runs one add or compare a cycle to keep within a clk_ref period.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge trim_clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= T_IDLE;
             middle     <= '0;

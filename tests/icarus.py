@@ -7,7 +7,7 @@ import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = ["snib_sync", "snib_reset_sync", "snib_fb_domain", "snib_phase", "snib_trim",
+RTL = ["snib_clock_gate", "snib_sync", "snib_reset_sync", "snib_fb_domain", "snib_phase", "snib_trim",
        "snib_regs", "snib_seq", "snib_ctrl"]
 LINE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
 

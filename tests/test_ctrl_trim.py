@@ -50,7 +50,7 @@ def run_rtl(tmp_path, cases):
     vectors = tmp_path / "vectors.txt"
     results = tmp_path / "results.txt"
     vectors.write_text("".join("%d %d %d\n" % case for case in cases))
-    image = icarus.compile_bench(BENCH, tmp_path, ["snib_trim"])
+    image = icarus.compile_bench(BENCH, tmp_path, ["snib_clock_gate", "snib_trim"])
     icarus.run(image, "vectors=%s" % vectors, "results=%s" % results)
     rows = [tuple(int(field) for field in line.split()) for line in results.read_text().splitlines()]
     if len(rows) != len(cases):
@@ -88,6 +88,6 @@ def test_comparison_catches_a_difference(tmp_path, monkeypatch):
 def test_garbled_vectors_fail(tmp_path):
     vectors = tmp_path / "vectors.txt"
     vectors.write_text("4045 4147\n")
-    image = icarus.compile_bench(BENCH, tmp_path, ["snib_trim"])
+    image = icarus.compile_bench(BENCH, tmp_path, ["snib_clock_gate", "snib_trim"])
     with pytest.raises(icarus.SimulationError):
         icarus.run(image, "vectors=%s" % vectors, "results=%s" % (tmp_path / "results.txt"))
