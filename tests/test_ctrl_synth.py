@@ -2,21 +2,9 @@
 #  test_ctrl_synth.py    synthesis script refuses latches
 # ----------------------------------------------------------------------------
 
-import os
-import pathlib
 import re
-import subprocess
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIBERTY = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-
-
-def synthesise(output, **overrides):
-    environment = dict(os.environ, LIBERTY=str(LIBERTY), OUTPUT=str(output), TMPDIR="/tmp")
-    environment.update(overrides)
-    return subprocess.run(["yosys", "-q", "-c", str(ROOT / "rtl" / "snib_ctrl.tcl")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+from icarus import ROOT, synthesise
 
 
 def test_controller_maps_to_library_cells(tmp_path):

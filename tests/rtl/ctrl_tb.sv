@@ -230,10 +230,12 @@ module ctrl_tb;
 
     logic [7:0] value;
 
+`ifndef GATES
     function automatic logic [31:0] register_state();
         return {dut.u_regs.auto_recal, dut.u_regs.manual, dut.u_regs.band_reg, dut.u_regs.trim_reg,
                 dut.u_regs.loss_of_lock, dut.u_regs.count_high, 9'b0};
     endfunction
+`endif
 
     task automatic show(input string name, input logic [7:0] data);
         $display("%s = %0d", name, data);
@@ -259,6 +261,7 @@ module ctrl_tb;
         end
     end
 
+`ifndef GATES
     initial begin
         if (scenario == "registers") begin
             #1000;
@@ -338,6 +341,7 @@ module ctrl_tb;
             $display("manual_trim_final = %0d", trim);
         end
     end
+`endif
 
     initial begin
         #(run_us * 1000.0);
@@ -345,12 +349,14 @@ module ctrl_tb;
         $display("lock_time_us = %.3f", lock_at < 0.0 ? -1.0 : (lock_at - released) / 1000.0);
         $display("band = %0d", band);
         $display("trim = %0d", trim);
+        $display("lock_rises = %0d", lock_rises);
+`ifndef GATES
         $display("cal_fail = %0d", dut.cal_fail);
         $display("cal_done = %0d", dut.cal_done);
-        $display("lock_rises = %0d", lock_rises);
         $display("loss_of_lock = %0d", dut.u_regs.loss_of_lock);
         $display("n_lo = %0d", dut.n_lo);
         $display("n_hi = %0d", dut.n_hi);
+`endif
         $display("en = %0d", en);
         $display("cp_en = %0d", cp_en);
         $display("cal_lo = %0d", cal_lo);
