@@ -41,8 +41,7 @@ module snib_fb_domain #(
         .q     ({run, toggle, ack})
     );
 
-    // cycle counter
-    // The counter is held in Gray code, so the reference domain never
+    // The cycle counter is held in Gray code, so the reference domain never
     // samples more than one changing bit, and is clocked only while it runs.
     for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
         assign count[i] = ^count_gray[COUNT_BITS-1:i];
