@@ -34,13 +34,14 @@ behavioural:
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../behavioural/loop.sp
 
-# tuning curves at every corner, then the lock transient at typical
+# tuning curves at every corner, then the phase noise and lock transient at typical
 plots:
 	mkdir -p build/plots
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
 	  cp $(SIMS).blocks/spec/blocks/$$corner/vco/vco_curves.csv build/plots/vco_curves_$$corner.csv || exit 1; \
 	done
+	cp $(SIMS).blocks/spec/blocks/tt/noise/phase_noise.csv build/plots/phase_noise_tt.csv
 	signoff sim $(CONFIG) loop --corner tt
 	cp $(SIMS).loop/spec/loop/tt/closed.txt build/plots/lock_tt.txt
 	$(PYTHON) doc/plots.py build/plots doc

@@ -57,7 +57,32 @@ def lock_transient(source, target):
     figure.savefig(target / "lock_transient.png", dpi=90)
 
 
+def phase_noise(source, target):
+    with open(source / "phase_noise_tt.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit("phase_noise_tt.csv holds no rows")
+    freq = np.array([float(row["freq_hz"]) for row in rows])
+    columns = [name for name in rows[0] if name.endswith("_dbc_hz")]
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for name in columns:
+        label = name[: -len("_dbc_hz")]
+        axis.semilogx(freq, [float(row[name]) for row in rows], label=label,
+                      linewidth=1.6 if label == "total" else 0.9,
+                      color="black" if label == "total" else None)
+    axis.set_xlabel("offset from 3.2 GHz (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_xlim(freq[0], freq[-1])
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.suptitle("Output phase noise by source at tt, estimated from .noise and the VCO's "
+                    "ISF (model)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target / "phase_noise.png", dpi=80)
+
+
 if __name__ == "__main__":
     source, target = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
     tuning_curves(source, target)
     lock_transient(source, target)
+    phase_noise(source, target)

@@ -1,0 +1,303 @@
+# ----------------------------------------------------------------------------
+#  test_noise.py    tests of the jitter estimate's measurements
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+import noise
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+FREQ   = 3.2e9
+CHARGE = 10e-15
+STEP   = 1e-12
+
+
+# ----------------------------------------------------------------------------
+#  Impulse sensitivity
+# ----------------------------------------------------------------------------
+
+def sensitivity(phase):
+    """A known, lopsided sensitivity in rad/C: odd and even parts both."""
+    return 2.0e11 * np.sin(phase) - 0.6e11 * np.cos(2 * phase) + 0.3e11
+
+
+def kicked_record(count=24, spacing=noise.SPACING):
+    """v(p) - v(n) of a noiseless oscillator whose phase steps by
+    h(x) * CHARGE at each kick, and the kick times."""
+    period = 1 / FREQ
+    kicks = [3e-9 + index * spacing * period + (index / count) * period for index in range(count)]
+    time = np.arange(0, kicks[-1] + (spacing + 2) * period, STEP)
+    phase = 2 * math.pi * FREQ * time
+    offset = 0.0
+    for kick in kicks:
+        step = sensitivity((2 * math.pi * FREQ * kick + offset) % (2 * math.pi)) * CHARGE
+        phase = phase + np.where(time >= kick, step, 0.0)
+        offset += step
+    return time, 0.9 * np.sin(phase), kicks
+
+
+def test_isf_recovers_known_sensitivity():
+    time, diff, kicks = kicked_record()
+    coefficients, phases, steps, period = noise.isf(time, diff, kicks, CHARGE, 5)
+    assert period == pytest.approx(1 / FREQ, rel=1e-6)
+    check = np.linspace(0, 2 * math.pi, 50)
+    assert noise.fourier_eval(coefficients, check) == pytest.approx(sensitivity(check),
+                                                                   abs=0.01e11)
+    # a phase lead is positive
+    assert steps[np.argmin(np.abs(phases - math.pi / 2))] > 0
+    assert steps[np.argmin(np.abs(phases - 3 * math.pi / 2))] < 0
+
+
+def test_isf_scales_with_charge():
+    time, diff, kicks = kicked_record()
+    single, *_ = noise.isf(time, diff, kicks, CHARGE, 5)
+    double, *_ = noise.isf(time, diff, kicks, 2 * CHARGE, 5)
+    assert double == pytest.approx(single / 2, rel=1e-9)
+
+
+def test_isf_kick_without_crossings_fails():
+    time, diff, kicks = kicked_record()
+    with pytest.raises(noise.NoiseError):
+        noise.isf(time, diff, kicks + [time[-1] - 0.2e-9], CHARGE, 5)
+
+
+def test_isf_too_few_kicks_fail():
+    time, diff, kicks = kicked_record()
+    with pytest.raises(noise.NoiseError):
+        noise.isf(time, diff, kicks[:8], CHARGE, 5)
+
+
+# ----------------------------------------------------------------------------
+#  Integration and shaping
+# ----------------------------------------------------------------------------
+
+def flat(level_dbc):
+    freq = noise.grid(1e3, 1e8)
+    return freq, np.full(freq.size, 2 * 10 ** (level_dbc / 10))
+
+
+def test_flat_spectrum_jitter():
+    freq, s_phi = flat(-100)
+    expected = math.sqrt(2e-10 * (50e6 - 10e3)) / (2 * math.pi * 3.2e9)
+    assert noise.jitter(freq, s_phi) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(4.973e-12, rel=1e-3)
+
+
+def test_falling_spectrum_jitter():
+    freq = noise.grid(1e3, 1e8)
+    s_phi = 2e-10 * (1e6 / freq) ** 2
+    expected = math.sqrt(2e-10 * 1e12 * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * 3.2e9)
+    assert noise.jitter(freq, s_phi) == pytest.approx(expected, rel=2e-3)
+
+
+def test_integration_needs_the_whole_band():
+    freq = noise.grid(20e3, 1e8)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(freq, np.ones(freq.size))
+
+
+def test_integration_rejects_negative_density():
+    freq, s_phi = flat(-100)
+    s_phi[3] = -1e-12
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(freq, s_phi)
+
+
+def test_dbc_is_single_sideband():
+    assert noise.dbc(2e-10) == pytest.approx(-100.0)
+
+
+def test_shaping_ends():
+    freq = np.array([10e3, 1e9])
+    gain = noise.loop_gain(freq, 400e-6, 100e6, (11e3, 60e-12, 0.6e-12, 2e3, 0.7e-12), 5e-9)
+    high_pass, low_pass = noise.shaping(gain)
+    assert high_pass[0] < 1e-3
+    assert low_pass[0] == pytest.approx(1.0, abs=0.01)
+    assert high_pass[1] == pytest.approx(1.0, abs=0.01)
+    assert low_pass[1] < 1e-3
+
+
+# ----------------------------------------------------------------------------
+#  Noise files
+# ----------------------------------------------------------------------------
+
+def test_raw_elements():
+    total, flicker = noise.element_densities(noise.read_raw(CASES / "noise_two_elements.raw"))
+    assert sorted(total) == ["xcp.xm1", "xlf.xr1"]
+    assert total["xcp.xm1"] == pytest.approx([25e-18, 9e-18])
+    assert total["xlf.xr1"] == pytest.approx([144e-18, 16e-18])
+    assert flicker["xcp.xm1"] == pytest.approx([16e-18, 0.0])
+    assert noise.group(total, include=("xlf.",)) == pytest.approx([144e-18, 16e-18])
+    assert noise.group(total, exclude=("xlf.",)) == pytest.approx([25e-18, 9e-18])
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+def test_truncated_raw_fails(tmp_path):
+    text = (CASES / "noise_two_elements.raw").read_text().splitlines()
+    path = tmp_path / "short.raw"
+    path.write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(path)
+
+
+def test_garbled_raw_value_fails(tmp_path):
+    text = (CASES / "noise_two_elements.raw").read_text().replace("1.2e-08", "1.2e-O8", 1)
+    path = tmp_path / "garbled.raw"
+    path.write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(path)
+
+
+def test_elements_that_do_not_add_up_fail(tmp_path):
+    text = (CASES / "noise_two_elements.raw").read_text().replace("1.3e-08", "2.6e-08", 1)
+    path = tmp_path / "sum.raw"
+    path.write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.element_densities(noise.read_raw(path))
+
+
+# ----------------------------------------------------------------------------
+#  Lock point
+# ----------------------------------------------------------------------------
+
+def test_lock_point_on_trimmed_curve():
+    curves = noise.read_curves(CASES / "noise_curves_two_codes.csv")
+    point = noise.lock_point(curves, 7)
+    assert point["trim"] == 10
+    # 3.2 GHz lies four fifths of the way from 0.85 V to 0.975 V, a slope of 200 MHz/V
+    assert point["vctrl"] == pytest.approx(0.95)
+    assert point["kvco"] == pytest.approx(200e6)
+
+
+def test_lock_point_of_absent_band_fails():
+    curves = noise.read_curves(CASES / "noise_curves_two_codes.csv")
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point(curves, 5)
+
+
+def test_curves_with_wrong_header_fail(tmp_path):
+    path = tmp_path / "curves.csv"
+    path.write_text("band,code,v,f\n0,8,0.45,3.1e9\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_curves(path)
+
+
+# ----------------------------------------------------------------------------
+#  Pump window and edges
+# ----------------------------------------------------------------------------
+
+def test_window_weights_of_half_duty():
+    weights, remainder = noise.window_weights(0.5, 200)
+    assert weights[0] == pytest.approx(0.25)
+    assert weights[1] == pytest.approx(0.25 * (2 / math.pi) ** 2)
+    assert weights[2] == pytest.approx(0.0, abs=1e-20)
+    assert weights[0] + 2 * np.sum(weights[1:]) + remainder == pytest.approx(0.5)
+
+
+def test_white_noise_through_a_window_scales_with_duty():
+    duty = 0.025
+    weights, remainder = noise.window_weights(duty, noise.HARMONICS)
+    harmonics = np.full(noise.HARMONICS, 4e-22)
+    assert noise.folded(np.full(3, 4e-22), harmonics, weights, remainder) == \
+        pytest.approx(np.full(3, duty * 4e-22))
+
+
+def test_slow_noise_through_a_window_scales_with_duty_squared():
+    duty = 0.025
+    weights, remainder = noise.window_weights(duty, noise.HARMONICS)
+    harmonics = np.zeros(noise.HARMONICS)
+    assert noise.folded(np.full(3, 4e-22), harmonics, weights, 0.0) == \
+        pytest.approx(np.full(3, duty ** 2 * 4e-22))
+
+
+def test_slew_of_a_sine():
+    time = np.arange(0, 5e-9, 1e-12)
+    values = 0.9 + 0.9 * np.sin(2 * math.pi * 1e9 * time)
+    expected = 0.9 * 2 * math.pi * 1e9
+    assert noise.slew(time, values, 0.9, 0.5e-9) == pytest.approx(expected, rel=1e-3)
+    assert noise.slew(time, values, 0.9, 0.5e-9, rising=False) == pytest.approx(expected, rel=1e-3)
+
+
+def test_slew_without_edges_fails():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.slew(time, np.full(time.size, 0.2), 0.9, 0.0)
+
+
+def test_edge_timing_white_and_flicker():
+    sweep = noise.grid(1e3, 1e8)
+    freq = noise.grid()
+    white = np.full(sweep.size, 1e-22)
+    slow = 1e-17 / sweep
+    timing = noise.edge_timing(freq, sweep, white + slow, slow, 1e-3, 10e9, 1.8)
+    t_mid = 90e-12
+    sigma_square = 1e-22 * t_mid / (2 * 1e-6)
+    expected = 2 * sigma_square / 100e6 + 1e-17 / freq * t_mid ** 2 / 1e-6
+    assert timing == pytest.approx(expected, rel=1e-3)
+
+
+def test_edge_timing_needs_drive():
+    sweep = noise.grid(1e3, 1e8)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_timing(noise.grid(), sweep, np.ones(sweep.size), 0.0, 0.0, 10e9, 1.8)
+
+
+def test_worst_edge_in_both_orders():
+    low, high = np.full(4, 1.0), np.full(4, 3.0)
+    assert noise.worst([low, high]) == 1
+    assert noise.worst([high, low]) == 0
+    with pytest.raises(noise.NoiseError):
+        noise.worst([])
+
+
+# ----------------------------------------------------------------------------
+#  Loop values
+# ----------------------------------------------------------------------------
+
+FIGURES = {"icp_up_ua": 390.0, "icp_dn_ua": 410.0, "r1_kohm": 11.0, "c1_pf": 60.0, "c2_pf": 0.6,
+           "r3_kohm": 2.0, "c3_pf": 0.2, "vctrl_load_min_ff": 300.0, "vctrl_load_max_ff": 500.0}
+
+
+def test_loop_values_from_figures(tmp_path):
+    icp, values, source = noise.loop_values(FIGURES, tmp_path / "params.json")
+    assert source == "figures"
+    assert icp == pytest.approx(400e-6)
+    assert values == pytest.approx((11e3, 60e-12, 0.6e-12, 2e3, 0.6e-12))
+
+
+def test_loop_values_from_model_file(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"pump": {"i_up": 3.9e-4, "i_dn": 4.1e-4}, "filter": {"r1": 1.1e4, '
+                    '"c1": 6e-11, "c2": 6e-13, "r3": 2e3, "c3": 7e-13}}')
+    icp, values, source = noise.loop_values({}, path)
+    assert source == "model"
+    assert icp == pytest.approx(400e-6)
+    assert values == pytest.approx((1.1e4, 6e-11, 6e-13, 2e3, 7e-13))
+
+
+def test_loop_values_missing_figure_fails(tmp_path):
+    figures = dict(FIGURES)
+    del figures["c2_pf"]
+    with pytest.raises(noise.NoiseError):
+        noise.loop_values(figures, tmp_path / "params.json")
+
+
+def test_loop_values_garbled_model_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"pump": {"i_up": 3.9e-4}, "filter": {}}')
+    with pytest.raises(noise.NoiseError):
+        noise.loop_values(FIGURES, path)
+
+
+def test_missing_curves_file_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_curves(tmp_path / "vco_curves.csv")
