@@ -157,7 +157,8 @@ def zero_crossings(time, values):
 
 def kick_response(times, flags, kick):
     """Phase x of a kick in the cycle (rad from the rising zero crossing of
-    v(p) - v(n)) and the phase it leaves behind (rad, a lead positive).
+    v(p) - v(n)), the phase it leaves behind (rad, a lead positive) and the
+    local period.
 
     The crossings before the kick and those after it has settled are fitted
     with one smooth run of half periods plus a step at the kick.
@@ -355,13 +356,13 @@ def isf_deck(ctx, lock):
     diff, tail, tap_step, park_step, stop = schedule(period)
     current = KICK / (KICK_RISE + KICK_FLAT)
     vpark = V_MID * ctx.vdd
-    step = T_SETTLE / 1000
+    edge = T_SETTLE / 1000
     return f"""* vco kicks and steps at the lock point
 {ctx.includes()}
-{controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + step:.6g} {vpark + STEP_V:.5f})
+{controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + edge:.6g} {vpark + STEP_V:.5f})
 xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
 xtap   vdd 0 ib_reg vtap tap_reg
-vtstep vtap ct pwl(0 0 {tap_step:.6g} 0 {tap_step + step:.6g} {-STEP_V:.5f})
+vtstep vtap ct pwl(0 0 {tap_step:.6g} 0 {tap_step + edge:.6g} {-STEP_V:.5f})
 xtail  tail ib_vco en 0 vco_tail
 xcoil  p n ct 0 coil
 xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
@@ -942,6 +943,10 @@ def run(ctx):
     workdir.mkdir(parents=True, exist_ok=True)
     figures = ctx.figures
 
+    # results of an earlier run must never stand in for a failed one
+    for stale in list(workdir.glob("*.raw")) + [workdir / "isf.txt", workdir / "phase_noise.csv"]:
+        stale.unlink(missing_ok=True)
+
     if "band_3g2" not in figures:
         raise NoiseError("the VCO part printed no band_3g2")
     curves = read_curves(workdir.parent / "vco" / "vco_curves.csv")
@@ -991,7 +996,7 @@ def run(ctx):
                  "pump_pfd": timing["pump"] * edge_to_output},
         "ref_div": {"ref_div": timing["ref_div"] * edge_to_output},
         "bias": {"bias_tail": tail_free * high_pass, "bias_tap": tap_free * high_pass,
-                 "bias_park": park_free * high_pass, "bias_vicp": vicp_current * to_output},
+                 "bias_park": park_free * high_pass, "bias_pump": vicp_current * to_output},
         "filter": {"filter": filter_free * high_pass},
     }
     sources = {name: sum(share.values()) for name, share in parts.items()}
@@ -1005,7 +1010,7 @@ def run(ctx):
         if len(share) > 1:
             for name, values in share.items():
                 result["rj_%s_ps" % name] = jitter(freq, values) * 1e12
-    result["loop_unity_mhz"] = loop.crossover(freq, gain)[0] / 1e6
+    result["noise_loop_unity_mhz"] = loop.crossover(freq, gain)[0] / 1e6
     one_mhz = int(np.argmin(np.abs(freq - 1e6)))
     result["vco_pn_1mhz_dbc"] = float(dbc(vco_free[one_mhz]))
     result["vco_flicker_corner_khz"] = corner / 1e3
