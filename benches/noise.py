@@ -613,7 +613,7 @@ vlfvc lfvc 0 {vmid:.5f}
 # ----------------------------------------------------------------------------
 
 def read_curves(path):
-    """{band: (trim, controls, freqs)} from the VCO part's curves file."""
+    """{band: {trim: [(vctrl, freq), ...]}} from the VCO part's curves file."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise NoiseError("VCO curves file %s is missing" % path)
@@ -639,18 +639,23 @@ def read_curves(path):
 
 def lock_point(curves, band):
     """Trim, vctrl at 3.2 GHz and the local slope there, on the band's
-    trimmed curve (the code with the most points)."""
+    trimmed curve (the code with the most points). A level listed twice, as
+    the trim's end points can be, counts once at its mean."""
     if band not in curves:
         raise NoiseError("no curve for band %d" % band)
     code = max(curves[band], key=lambda c: len(curves[band][c]))
-    points = sorted(curves[band][code])
-    vctrl, slope = vco.lock_point([p[0] for p in points], [p[1] for p in points], F_TARGET)
+    levels = {}
+    for control, freq in curves[band][code]:
+        levels.setdefault(round(control, 6), []).append(freq)
+    controls = sorted(levels)
+    freqs = [float(np.mean(levels[control])) for control in controls]
+    vctrl, slope = vco.lock_point(controls, freqs, F_TARGET)
     return {"band": band, "trim": code, "vctrl": vctrl, "kvco": slope, "freq": F_TARGET}
 
 
 def loop_values(figures, params_path):
-    """Icp, filter (C3 with the vctrl load) and the PFD delay, from the model
-    part's parameter file if there is one, else from the pump part's figures
+    """Icp, the filter (C3 with the vctrl load) and where they came from: the
+    model part's parameter file if there is one, else the pump part's figures
     with the VCO part's mean vctrl load."""
     path = pathlib.Path(params_path)
     if path.is_file():
@@ -696,13 +701,12 @@ def isf_run(ctx, lock, workdir):
     result["tail"] = isf(time, diff, np.array(kicks_tail) + centre, KICK, HARMONICS_TAIL)
 
     # sensitivities to the tap and to vpark
-    def freq(start, stop):
-        return measure.frequency(time, diff, 0.0, start, stop, min_cycles=5)
-    base = freq(tap_step - STEP_MEASURE, tap_step)
+    def before(stop):
+        return measure.frequency(time, diff, 0.0, stop - STEP_MEASURE, stop, min_cycles=5)
+    base = before(tap_step)
     result["freq"] = base
-    result["k_tap"] = (freq(park_step - STEP_MEASURE, park_step) - base) / STEP_V
-    result["k_park"] = (freq(stop - STEP_MEASURE, stop)
-                        - freq(park_step - STEP_MEASURE, park_step)) / STEP_V
+    result["k_tap"] = (before(park_step) - base) / STEP_V
+    result["k_park"] = (before(stop) - before(park_step)) / STEP_V
 
     # operating points of one settled cycle before the first kick
     rises = measure.crossings(time, diff, 0.0, rising=True)

@@ -301,3 +301,11 @@ def test_loop_values_garbled_model_file_fails(tmp_path):
 def test_missing_curves_file_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_curves(tmp_path / "vco_curves.csv")
+
+
+def test_lock_point_with_repeated_end_points():
+    curves = noise.read_curves(CASES / "noise_curves_code_eight.csv")
+    point = noise.lock_point(curves, 3)
+    assert point["trim"] == 8
+    assert point["vctrl"] == pytest.approx(0.9)
+    assert point["kvco"] == pytest.approx(200e6)
