@@ -187,11 +187,16 @@ def kick_response(times, flags, kick):
 
 def fourier_fit(phases, values, harmonics):
     """Coefficients [a0, a1, b1, a2, b2, ...] of a Fourier series through
-    samples at the given phases."""
+    samples at the given phases, which must leave no gap wider than half
+    the period of the highest harmonic."""
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
     if phases.shape != values.shape or phases.size < 2 * harmonics + 2:
         raise NoiseError("%d samples are too few for %d harmonics" % (phases.size, harmonics))
+    ordered = np.sort(np.mod(phases, 2 * math.pi))
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + 2 * math.pi]]))
+    if gaps.max() > math.pi / harmonics:
+        raise NoiseError("kicks leave a gap of %.2f rad in the cycle" % gaps.max())
     return np.linalg.lstsq(fourier_basis(phases, harmonics), values, rcond=None)[0]
 
 

@@ -309,3 +309,23 @@ def test_lock_point_with_repeated_end_points():
     assert point["trim"] == 8
     assert point["vctrl"] == pytest.approx(0.9)
     assert point["kvco"] == pytest.approx(200e6)
+
+
+def test_isf_kicks_at_one_phase_fail():
+    period = 1 / FREQ
+    time, diff, kicks = kicked_record()
+    same = [3e-9 + index * noise.SPACING * period for index in range(24)]
+    with pytest.raises(noise.NoiseError):
+        noise.isf(time, diff, same, CHARGE, 5)
+
+
+def test_record_without_cycles_fails():
+    time = np.arange(0, 2e-10, 1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.zero_crossings(time, np.sin(2 * math.pi * 3.2e9 * time))
+
+
+def test_other_corners_print_nothing():
+    class Context:
+        corner = "ss_hot"
+    assert noise.run(Context()) == {}
