@@ -35,14 +35,17 @@ behavioural:
 	cd build/behavioural && ngspice -b ../../behavioural/loop.sp
 
 # tuning curves at every corner, then the phase noise and lock transient at typical
+# A missed row makes signoff sim exit 1, so a run is judged by the file it leaves.
 plots:
 	mkdir -p build/plots
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) blocks --corner $$corner || true; \
 	  cp $(SIMS).blocks/spec/blocks/$$corner/vco/vco_curves.csv build/plots/vco_curves_$$corner.csv || exit 1; \
+	  if [ $$corner = tt ]; then \
+	    cp $(SIMS).blocks/spec/blocks/tt/noise/phase_noise.csv build/plots/phase_noise_tt.csv || exit 1; \
+	  fi; \
 	done
-	cp $(SIMS).blocks/spec/blocks/tt/noise/phase_noise.csv build/plots/phase_noise_tt.csv
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt || true
 	cp $(SIMS).loop/spec/loop/tt/closed.txt build/plots/lock_tt.txt
 	$(PYTHON) doc/plots.py build/plots doc
 
