@@ -1,0 +1,111 @@
+// ----------------------------------------------------------------------------
+//  filter.sv    loop filter with clamp buffer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1fs
+
+module snib_filter
+  import snib_params::*;
+(
+  input  real  i_cp,
+  input  logic cal_lo,
+  input  logic cal_mid,
+  input  logic cal_hi,
+  input  logic sample,
+  input  real  v_start,
+  output real  vctrl,
+  output real  v_pump
+);
+
+  // The network is linear and its inputs are constant between events, so
+  // the state is advanced exactly in its modes (x = V z, z = W x). Mode
+  // set 0 is the free filter (one mode integrates charge), set 1 is the
+  // clamp buffer driving the pump node and C1's top through its output
+  // resistance, which ties the two and shares their charge on entry.
+
+  real lambda [0:1][0:2];
+  real vec    [0:1][0:2][0:2];
+  real inv    [0:1][0:2][0:2];
+  real gain   [0:1][0:2][0:1];
+
+  real x [0:2];
+  real t_last;
+  real i_now;
+  real v_clamp;
+  int  set;
+  bit  ready = 0;
+
+  // mode tables
+  initial begin
+    for (int s = 0; s < 2; s++)
+      for (int m = 0; m < 3; m++) begin
+        lambda[s][m] = filter_lambda(s, m);
+        for (int k = 0; k < 3; k++) begin
+          vec[s][k][m] = filter_vec(s, k, m);
+          inv[s][m][k] = filter_inv(s, m, k);
+        end
+        gain[s][m][0] = filter_gain(s, m, 0);
+        gain[s][m][1] = filter_gain(s, m, 1);
+      end
+  end
+
+  task automatic advance(input real t);
+    real dt, g, rest, e;
+    real z [0:2];
+    dt = t - t_last;
+    if (dt <= 0.0) return;
+    for (int m = 0; m < 3; m++) begin
+      z[m] = inv[set][m][0] * x[0] + inv[set][m][1] * x[1] + inv[set][m][2] * x[2];
+      g = gain[set][m][0] * i_now + gain[set][m][1] * v_clamp;
+      if (lambda[set][m] == 0.0)
+        z[m] = z[m] + g * dt;
+      else begin
+        rest = -g / lambda[set][m];
+        e    = lambda[set][m] * dt;
+        z[m] = rest + (z[m] - rest) * (e < -700.0 ? 0.0 : $exp(e));
+      end
+    end
+    for (int k = 0; k < 3; k++)
+      x[k] = vec[set][k][0] * z[0] + vec[set][k][1] * z[1] + vec[set][k][2] * z[2];
+    t_last = t;
+  endtask
+
+  // clamp level
+  function automatic int clamp_set(input logic lo, input logic mid, input logic hi);
+    return (lo === 1'b1 || mid === 1'b1 || hi === 1'b1) ? 1 : 0;
+  endfunction
+
+  function automatic real clamp_level(input logic lo, input logic mid, input logic hi);
+    if (lo === 1'b1 && hi !== 1'b1) return V_LO;
+    if (hi === 1'b1 && lo !== 1'b1) return V_HI;
+    return V_MID;
+  endfunction
+
+  initial begin
+    #0;
+    x[0]    = v_start;
+    x[1]    = v_start;
+    x[2]    = v_start;
+    t_last  = $realtime * 1e-9;
+    i_now   = i_cp;
+    set     = clamp_set(cal_lo, cal_mid, cal_hi);
+    v_clamp = clamp_level(cal_lo, cal_mid, cal_hi);
+    vctrl   = x[2];
+    v_pump  = x[1];
+    ready   = 1;
+  end
+
+  // Inputs act from the event on, so the state is first brought up to now
+  // with the old ones.
+  always @(i_cp or cal_lo or cal_mid or cal_hi or sample) begin
+    if (ready) begin
+      advance($realtime * 1e-9);
+      i_now   = i_cp;
+      set     = clamp_set(cal_lo, cal_mid, cal_hi);
+      v_clamp = clamp_level(cal_lo, cal_mid, cal_hi);
+      vctrl   = x[2];
+      v_pump  = x[1];
+    end
+  end
+
+endmodule
