@@ -28,11 +28,13 @@ module snib_filter
   real inv    [0:1][0:2][0:2];
   real gain   [0:1][0:2][0:1];
 
-  real x [0:2];
+  real x     [0:2];
+  real trial [0:2];
   real t_last;
   real i_now;
   real v_clamp;
   int  set;
+  int  pinned = 0;
   bit  ready = 0;
 
   // mode tables
@@ -49,11 +51,10 @@ module snib_filter
       end
   end
 
-  task automatic advance(input real t);
-    real dt, g, rest, e;
+  // modal step of the free or clamped filter into trial
+  task automatic propagate(input real dt);
+    real g, rest, e;
     real z [0:2];
-    dt = t - t_last;
-    if (dt <= 0.0) return;
     for (int m = 0; m < 3; m++) begin
       z[m] = inv[set][m][0] * x[0] + inv[set][m][1] * x[1] + inv[set][m][2] * x[2];
       g = gain[set][m][0] * i_now + gain[set][m][1] * v_clamp;
@@ -66,7 +67,44 @@ module snib_filter
       end
     end
     for (int k = 0; k < 3; k++)
-      x[k] = vec[set][k][0] * z[0] + vec[set][k][1] * z[1] + vec[set][k][2] * z[2];
+      trial[k] = vec[set][k][0] * z[0] + vec[set][k][1] * z[1] + vec[set][k][2] * z[2];
+  endtask
+
+  // The pump cannot drive its node past a rail. While it pushes into one,
+  // the node stays there and C1 and C3 relax towards it through R1 and R3.
+  function automatic bit beyond(input real v);
+    return (i_now < 0.0 && v < 0.0) || (i_now > 0.0 && v > VDD);
+  endfunction
+
+  task automatic advance(input real t);
+    real dt, low, high, middle, rail;
+    dt = t - t_last;
+    if (dt <= 0.0) return;
+    if (pinned == 0) begin
+      propagate(dt);
+      if (set == 0 && beyond(trial[1])) begin
+        low  = 0.0;
+        high = dt;
+        for (int n = 0; n < 40; n++) begin
+          middle = 0.5 * (low + high);
+          propagate(middle);
+          if (beyond(trial[1])) high = middle;
+          else              low  = middle;
+        end
+        propagate(low);
+        for (int k = 0; k < 3; k++) x[k] = trial[k];
+        pinned = (i_now < 0.0) ? -1 : 1;
+        dt     = dt - low;
+      end
+      else
+        for (int k = 0; k < 3; k++) x[k] = trial[k];
+    end
+    if (pinned != 0) begin
+      rail = (pinned < 0) ? 0.0 : VDD;
+      x[0] = rail + (x[0] - rail) * $exp(-dt / (FILTER_R1 * FILTER_C1));
+      x[1] = rail;
+      x[2] = rail + (x[2] - rail) * $exp(-dt / (FILTER_R3 * FILTER_C3));
+    end
     t_last = t;
   endtask
 
@@ -103,6 +141,8 @@ module snib_filter
       i_now   = i_cp;
       set     = clamp_set(cal_lo, cal_mid, cal_hi);
       v_clamp = clamp_level(cal_lo, cal_mid, cal_hi);
+      if (set != 0 || (pinned < 0 && i_now >= 0.0) || (pinned > 0 && i_now <= 0.0))
+        pinned = 0;
       vctrl   = x[2];
       v_pump  = x[1];
     end

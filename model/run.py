@@ -176,6 +176,10 @@ def package(params):
         ("PUMP_I_DN", positive(params, "pump", "i_dn")),
         ("PUMP_OFFSET", value(params, "pump", "offset")),
         ("PFD_RESET", positive(params, "pump", "reset")),
+        ("FILTER_R1", filter_values[0]),
+        ("FILTER_C1", filter_values[1]),
+        ("FILTER_R3", filter_values[3]),
+        ("FILTER_C3", filter_values[4]),
         ("CLAMP_ROUT", rout),
         ("DIV_DELAY", delay),
     ]

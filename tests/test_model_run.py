@@ -203,3 +203,12 @@ def test_static_offset_is_held(tmp_path, offset):
 def test_step_beyond_range_fails(tmp_path):
     with pytest.raises(run.ModelError):
         run.phase_step(LINEAR, 7, 8, 0.85, 5e-9, 0.3e-6, tmp_path)
+
+
+@needs_icarus
+def test_pump_stops_at_the_rail(tmp_path):
+    # band 0 runs 105 MHz fast even at 0 V, so the pump sinks into the rail
+    times, errors = run.phase_step(LINEAR, 0, 8, 0.85, 0.0, 1.0e-6, tmp_path)
+    assert times.size >= 98
+    log = (tmp_path / "tb_phase.log").read_text()
+    assert "ASSERT" not in log
