@@ -6,6 +6,9 @@
 
 module snib_analog
   import snib_params::*;
+#(
+  parameter bit FINE = 1
+)
 (
   input  logic       ref_in,
   input  logic [3:0] band,
@@ -27,11 +30,20 @@ module snib_analog
   logic up, dn;
   real  i_cp;
   real  v_pump;
+  real  v_slope;
+  real  v_bend;
+  real  t_sample;
+  logic refresh;
+  logic half;
   int   failures = 0;
 
   // ----------------------------------------------------------------------------
   //  Blocks
   // ----------------------------------------------------------------------------
+
+  // The filter is sampled at every VCO cycle with FINE set, and otherwise
+  // at every Johnson step, which runs twice as fast and errs by up to 3 ps
+  // on a 0.5 ns step.
 
   snib_refpfd u_refpfd (
     .ref_in  (ref_in),
@@ -49,29 +61,38 @@ module snib_analog
   );
 
   snib_filter u_filter (
-    .i_cp    (i_cp),
-    .cal_lo  (cal_lo),
-    .cal_mid (cal_mid),
-    .cal_hi  (cal_hi),
-    .sample  (vco),
-    .v_start (v_start),
-    .vctrl   (vctrl),
-    .v_pump  (v_pump)
+    .i_cp     (i_cp),
+    .cal_lo   (cal_lo),
+    .cal_mid  (cal_mid),
+    .cal_hi   (cal_hi),
+    .sample   (FINE ? half : ^ph),
+    .refresh  (refresh),
+    .v_start  (v_start),
+    .vctrl    (vctrl),
+    .v_slope  (v_slope),
+    .v_bend   (v_bend),
+    .t_sample (t_sample),
+    .v_pump   (v_pump)
   );
 
   snib_vco u_vco (
-    .en    (en),
-    .band  (band),
-    .trim  (trim),
-    .vctrl (vctrl),
-    .out   (vco)
+    .en       (en),
+    .band     (band),
+    .trim     (trim),
+    .vctrl    (vctrl),
+    .v_slope  (v_slope),
+    .v_bend   (v_bend),
+    .t_sample (t_sample),
+    .out      (vco),
+    .refresh  (refresh)
   );
 
   snib_divider u_divider (
     .vco     (vco),
     .ring_hz (ring_hz),
     .ph      (ph),
-    .fb      (fb)
+    .fb      (fb),
+    .half    (half)
   );
 
   // ----------------------------------------------------------------------------

@@ -10,11 +10,13 @@ module snib_divider
   input  logic       vco,
   input  real        ring_hz,
   output logic [3:0] ph,
-  output logic       fb
+  output logic       fb,
+  output logic       half
 );
 
-  logic       half    = 1'b0;
   logic       quarter = 1'b0;
+
+  initial half = 1'b0;
   logic [3:0] state   = 4'b0000;
   logic       ring    = 1'b0;
 

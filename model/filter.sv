@@ -12,8 +12,12 @@ module snib_filter
   input  logic cal_mid,
   input  logic cal_hi,
   input  logic sample,
+  input  logic refresh,
   input  real  v_start,
   output real  vctrl,
+  output real  v_slope,
+  output real  v_bend,
+  output real  t_sample,
   output real  v_pump
 );
 
@@ -52,31 +56,34 @@ module snib_filter
   end
 
   // modal step of the free or clamped filter into trial
-  task automatic propagate(input real dt);
-    real g, rest, e;
-    real z [0:2];
-    for (int m = 0; m < 3; m++) begin
-      z[m] = inv[set][m][0] * x[0] + inv[set][m][1] * x[1] + inv[set][m][2] * x[2];
-      g = gain[set][m][0] * i_now + gain[set][m][1] * v_clamp;
-      if (lambda[set][m] == 0.0)
-        z[m] = z[m] + g * dt;
-      else begin
-        rest = -g / lambda[set][m];
-        e    = lambda[set][m] * dt;
-        z[m] = rest + (z[m] - rest) * (e < -700.0 ? 0.0 : $exp(e));
-      end
-    end
-    for (int k = 0; k < 3; k++)
-      trial[k] = vec[set][k][0] * z[0] + vec[set][k][1] * z[1] + vec[set][k][2] * z[2];
+  task propagate(input real dt);
+    real z0, z1, z2;
+    z0 = inv[set][0][0] * x[0] + inv[set][0][1] * x[1] + inv[set][0][2] * x[2];
+    z1 = inv[set][1][0] * x[0] + inv[set][1][1] * x[1] + inv[set][1][2] * x[2];
+    z2 = inv[set][2][0] * x[0] + inv[set][2][1] * x[1] + inv[set][2][2] * x[2];
+    z0 = step(0, z0, dt);
+    z1 = step(1, z1, dt);
+    z2 = step(2, z2, dt);
+    trial[0] = vec[set][0][0] * z0 + vec[set][0][1] * z1 + vec[set][0][2] * z2;
+    trial[1] = vec[set][1][0] * z0 + vec[set][1][1] * z1 + vec[set][1][2] * z2;
+    trial[2] = vec[set][2][0] * z0 + vec[set][2][1] * z1 + vec[set][2][2] * z2;
   endtask
+
+  function real step(input int m, input real z, input real dt);
+    real g, rest;
+    g = gain[set][m][0] * i_now + gain[set][m][1] * v_clamp;
+    if (lambda[set][m] == 0.0) return z + g * dt;
+    rest = -g / lambda[set][m];
+    return rest + (z - rest) * (lambda[set][m] * dt < -700.0 ? 0.0 : $exp(lambda[set][m] * dt));
+  endfunction
 
   // The pump cannot drive its node past a rail. While it pushes into one,
   // the node stays there and C1 and C3 relax towards it through R1 and R3.
-  function automatic bit beyond(input real v);
+  function bit beyond(input real v);
     return (i_now < 0.0 && v < 0.0) || (i_now > 0.0 && v > VDD);
   endfunction
 
-  task automatic advance(input real t);
+  task advance(input real t);
     real dt, low, high, middle, rail;
     dt = t - t_last;
     if (dt <= 0.0) return;
@@ -119,6 +126,24 @@ module snib_filter
     return V_MID;
   endfunction
 
+  // The VCO extends vctrl between samples by its first two derivatives.
+  // Both settings of the filter reach vctrl only through R3.
+  task publish;
+    real pump_slope;
+    if (pinned != 0)
+      pump_slope = 0.0;
+    else if (set == 0)
+      pump_slope = (i_now - (x[1] - x[0]) / FILTER_R1 - (x[1] - x[2]) / FILTER_R3) / FILTER_C2;
+    else
+      pump_slope = (i_now + (v_clamp - x[1]) / CLAMP_ROUT - (x[1] - x[2]) / FILTER_R3)
+                   / (FILTER_C1 + FILTER_C2);
+    t_sample = t_last;
+    v_slope  = (x[1] - x[2]) / (FILTER_R3 * FILTER_C3);
+    v_bend   = (pump_slope - v_slope) / (FILTER_R3 * FILTER_C3);
+    v_pump   = x[1];
+    vctrl    = x[2];
+  endtask
+
   initial begin
     #0;
     x[0]    = v_start;
@@ -128,14 +153,13 @@ module snib_filter
     i_now   = i_cp;
     set     = clamp_set(cal_lo, cal_mid, cal_hi);
     v_clamp = clamp_level(cal_lo, cal_mid, cal_hi);
-    vctrl   = x[2];
-    v_pump  = x[1];
+    publish();
     ready   = 1;
   end
 
   // Inputs act from the event on, so the state is first brought up to now
   // with the old ones.
-  always @(i_cp or cal_lo or cal_mid or cal_hi or sample) begin
+  always @(i_cp or cal_lo or cal_mid or cal_hi or sample or refresh) begin
     if (ready) begin
       advance($realtime * 1e-9);
       i_now   = i_cp;
@@ -143,8 +167,7 @@ module snib_filter
       v_clamp = clamp_level(cal_lo, cal_mid, cal_hi);
       if (set != 0 || (pinned < 0 && i_now >= 0.0) || (pinned > 0 && i_now <= 0.0))
         pinned = 0;
-      vctrl   = x[2];
-      v_pump  = x[1];
+      publish();
     end
   end
 

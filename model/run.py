@@ -178,6 +178,7 @@ def package(params):
         ("PFD_RESET", positive(params, "pump", "reset")),
         ("FILTER_R1", filter_values[0]),
         ("FILTER_C1", filter_values[1]),
+        ("FILTER_C2", filter_values[2]),
         ("FILTER_R3", filter_values[3]),
         ("FILTER_C3", filter_values[4]),
         ("CLAMP_ROUT", rout),
