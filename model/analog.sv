@@ -114,7 +114,7 @@ module snib_analog
   always @(en or band or trim or cp_en or cal_lo or cal_mid or cal_hi) begin
     #0;
     if (en === 1'b1 && ((^{band, trim, cp_en, cal_lo, cal_mid, cal_hi}) === 1'bx))
-      fail($sformatf("unknown control while enabled: band %b trim %b cp_en %b cal %b%b%b",
+      fail($sformatf("unknown control while enabled (en %b): band %b trim %b cp_en %b cal %b%b%b", en,
                      band, trim, cp_en, cal_lo, cal_mid, cal_hi));
     if (cal_lo === 1'b1 && cal_hi === 1'b1)
       fail("clamp to V_lo and V_hi at once");

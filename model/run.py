@@ -358,15 +358,21 @@ def phase_step(params, band, trim, vctrl, step, stop, workdir, pump=True):
 
 
 def lock_time(params, workdir):
-    """Cold start from reset release to the lock flag with the controller."""
+    """Cold start from reset release to the lock flag with the controller.
+
+    lock_time_us is None when the calibration fails or lock never comes.
+    """
     params = load(params)
     image = compile_model(params, workdir, "tb_snib", rtl_sources())
     lines, _ = simulate(image, {"case": "cold_start"}, "cold_start.log")
     check(lines)
     found = figures(lines)
     result = {}
-    for key in ("lock_time_us", "band", "trim", "cal_fail", "lock"):
+    for key in ("band", "trim", "cal_fail", "lock"):
         if key not in found:
             raise ModelError("the cold start printed no %s" % key)
-        result[key] = found[key] if key == "lock_time_us" else int(found[key])
+        result[key] = int(found[key])
+    result["lock_time_us"] = found.get("lock_time_us") if result["lock"] else None
+    if result["lock"] and result["lock_time_us"] is None:
+        raise ModelError("the cold start locked but printed no lock_time_us")
     return result
