@@ -92,6 +92,17 @@ def curves(params):
     return table
 
 
+def frequency(params, band, code, vctrl):
+    """VCO frequency as the model computes it, for predictions."""
+    vctrl_points, freq_points, trim, unit = curves(load(params))[band]
+    segment = int(np.clip(np.searchsorted(vctrl_points, vctrl) - 1, 0, vctrl_points.size - 2))
+    slope = ((freq_points[segment + 1] - freq_points[segment])
+             / (vctrl_points[segment + 1] - vctrl_points[segment]))
+    v_mid = value(params, "window", "v_mid")
+    return (freq_points[segment] + slope * (vctrl - vctrl_points[segment])
+            + (code - trim) * unit * (vctrl - v_mid))
+
+
 def filter_modes(r1, c1, c2, r3, c3, rout):
     """Modes of the free and the clamped filter.
 

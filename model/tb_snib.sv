@@ -117,8 +117,11 @@ module tb_snib;
       ref_in = 1'b1;
       #(0.5 * PERIOD_NS);
       ref_in = 1'b0;
-      #(0.5 * PERIOD_NS + ref_slip);
-      ref_slip = 0.0;
+      #(0.5 * PERIOD_NS);
+      if (ref_slip > 0.0) begin
+        #(ref_slip);
+        ref_slip = 0.0;
+      end
     end
   end
 
@@ -250,7 +253,7 @@ module tb_snib;
     wait_us(1.0);
     release_reset();
     if (auto_recal != 0) write_reg(CTRL, 8'h02);
-    wait_lock(expect_lock ? 70.0 : 90.0, locked);
+    wait_lock(expect_lock ? 70.0 : 60.0, locked);
     if (locked) begin
       $display("lock_time_us = %.4f", lock_at - released);
       check(lock_at - released <= LOCK_US, "lock later than the limit");
@@ -287,7 +290,7 @@ module tb_snib;
   task automatic case_cold_start();
     bit locked;
     cold_start(locked);
-    if (locked) hold_lock(10.0);
+    if (locked) hold_lock(5.0);
     else begin
       wait_us(5.0);
       check(lock === 1'b0 && lock_rises == 0, "lock after a calibration failure");

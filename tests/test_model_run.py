@@ -230,3 +230,13 @@ def test_pump_stops_at_the_rail(tmp_path):
     assert times.size >= 98
     log = (tmp_path / "tb_phase.log").read_text()
     assert "ASSERT" not in log
+
+
+def test_frequency_twin_on_straight_curves():
+    assert run.frequency(LINEAR, 7, 8, 0.85) == pytest.approx(3.2e9)
+    assert run.frequency(LINEAR, 8, 8, 0.95) == pytest.approx(3.2e9 - 30e6 + 10e6)
+    # beyond the last point the end segment goes on
+    assert run.frequency(LINEAR, 7, 8, 1.65) == pytest.approx(3.2e9 + 80e6)
+    # two units above the band's trim add twice the unit slope about V_mid
+    assert run.frequency(LINEAR, 7, 10, 1.25) == pytest.approx(3.24e9 + 2 * 3.3e6 * 0.4)
+    assert run.frequency(LINEAR, 7, 10, 0.85) == pytest.approx(3.2e9)

@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+#  logic.py    self-checking controller bench around the model
+# ----------------------------------------------------------------------------
+
+import argparse
+import copy
+import json
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import run    # noqa: E402
+import trim   # noqa: E402
+
+CORNERS      = ("tt", "ss_hot", "ff_cold")
+TARGET       = 3.2e9
+SEARCH_CYCLE = 256
+CASE_TIMEOUT = 300
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+#  Parameter sets
+# ----------------------------------------------------------------------------
+
+def load_corner(folder, corner):
+    path = pathlib.Path(folder) / ("model_params_%s.json" % corner)
+    if not path.is_file():
+        raise BenchError("%s is missing; make model-cases writes it" % path)
+    params = run.load(path)
+    run.curves(params)
+    return params
+
+
+def mid_frequencies(params):
+    v_mid = run.value(params, "window", "v_mid")
+    return np.array([run.frequency(params, band, entry["trim"], v_mid)
+                     for band, entry in enumerate(sorted(params["vco"]["bands"],
+                                                         key=lambda item: item["band"]))])
+
+
+def scaled(params, factor):
+    """Every band's curve moved by a common factor, as the MIM spread does."""
+    moved = copy.deepcopy(params)
+    for entry in moved["vco"]["bands"]:
+        entry["freq"] = [f * factor for f in entry["freq"]]
+    return moved
+
+
+def between(params, band, share):
+    """3.2 GHz placed share of the way from band to band + 1 at V_mid."""
+    mids = mid_frequencies(params)
+    return scaled(params, TARGET / (mids[band] + share * (mids[band + 1] - mids[band])))
+
+
+def flattened(params, gain):
+    """Every curve's slope about V_mid multiplied by gain."""
+    moved = copy.deepcopy(params)
+    v_mid = run.value(params, "window", "v_mid")
+    for index, entry in enumerate(moved["vco"]["bands"]):
+        middle = run.frequency(params, entry["band"], entry["trim"], v_mid)
+        entry["freq"] = [middle + gain * (f - middle) for f in entry["freq"]]
+        moved["vco"]["unit_slope"][index] *= gain
+    return moved
+
+
+def bent(params, curvature):
+    """Curves bent about V_mid: f = f_mid + slope (dv - curvature dv^2)."""
+    moved = copy.deepcopy(params)
+    window = [run.value(params, "window", key) for key in ("v_lo", "v_mid", "v_hi")]
+    for entry in moved["vco"]["bands"]:
+        band, code = entry["band"], entry["trim"]
+        middle = run.frequency(params, band, code, window[1])
+        slope = ((run.frequency(params, band, code, window[2])
+                  - run.frequency(params, band, code, window[0])) / (window[2] - window[0]))
+        entry["freq"] = [middle + slope * ((v - window[1]) - curvature * (v - window[1]) ** 2)
+                         for v in entry["vctrl"]]
+    return moved
+
+
+# ----------------------------------------------------------------------------
+#  Expected calibration
+# ----------------------------------------------------------------------------
+
+def expected(params):
+    """Band and code that the calibration rule gives on exact counts.
+
+    Returns (band, code, moved) or (band, None, moved) for a calibration
+    that must fail.
+    """
+    fref = run.positive(params, "fref")
+    window = {"lo": run.value(params, "window", "v_lo"),
+              "hi": run.value(params, "window", "v_hi")}
+    mids = mid_frequencies(params)
+    fast = [band for band in range(16) if mids[band] >= TARGET]
+    kept = max(fast) if fast else 0
+    pair = [kept, kept + 1] if fast and kept < 15 else [kept]
+    band = min(pair, key=lambda b: abs(trim.count(mids[b], SEARCH_CYCLE, fref)
+                                       - trim.count(TARGET, SEARCH_CYCLE, fref)))
+
+    # a search that ends on the last band must be within a band step
+    if band == 0 and mids[0] < TARGET - (mids[0] - mids[1]):
+        return band, None, False
+    if band == 15 and mids[15] > TARGET + (mids[14] - mids[15]):
+        return band, None, False
+
+    def measure(b, code, level):
+        return trim.count(run.frequency(params, b, code, window[level]), trim.WINDOW, fref)
+
+    # the rule's own steps, so that a failure still names the band it left
+    start = band
+    for attempt in range(2):
+        n_lo, n_hi = measure(band, trim.CODE_NOMINAL, "lo"), measure(band, trim.CODE_NOMINAL, "hi")
+        try:
+            move = trim.span_move(n_lo, n_hi)
+            if not move:
+                return band, trim.code(n_lo, n_hi), band != start
+        except trim.CalibrationFailure:
+            return band, None, band != start
+        if attempt or not 0 <= band + move <= 15:
+            return band, None, band != start
+        band += move
+    return band, None, True
+
+
+# ----------------------------------------------------------------------------
+#  Cases
+# ----------------------------------------------------------------------------
+
+def cases(sets):
+    """(name, scenario, parameter set, plusargs, expected move) of every case."""
+    typical = sets["tt"]
+    listed = []
+
+    def add(name, scenario, params, move=None, **plusargs):
+        listed.append((name, scenario, params, plusargs, move))
+
+    for corner in CORNERS:
+        add("cold_start_" + corner, "cold_start", sets[corner], move=False)
+    add("between_bands_nearer_upper", "cold_start", between(typical, 7, 0.3), move=False)
+    add("between_bands_nearer_lower", "cold_start", between(typical, 7, 0.7), move=False)
+    mids = mid_frequencies(typical)
+    add("band_0_end", "cold_start", scaled(typical, (TARGET - 8e6) / mids[0]), move=False)
+    add("band_15_end", "cold_start", scaled(typical, (TARGET + 8e6) / mids[15]), move=False)
+    curved = bent(typical, 1.0)
+    curved_mids = mid_frequencies(curved)
+    add("second_trim", "cold_start", scaled(curved, TARGET / (curved_mids[7] + 10e6)), move=True)
+    add("band_search_out_of_range", "cold_start", scaled(typical, (TARGET + 60e6) / mids[15]))
+    add("trim_out_of_range", "cold_start", flattened(typical, 0.5))
+    add("loss_of_lock", "loss_of_lock", typical, auto_recal=0)
+    add("loss_of_lock_auto_recal", "loss_of_lock", typical, auto_recal=1)
+    add("reference_stop", "ref_stop", typical)
+    add("vco_stalled", "vco_stall", typical, expect_band=-1, expect_trim=-1)
+    add("vco_stalled_ring_1g6", "vco_stall", typical, ring_mhz=1600, expect_band=-1,
+        expect_trim=-1)
+    add("vco_stalled_ring_2g1", "vco_stall", typical, ring_mhz=2100, expect_band=-1,
+        expect_trim=-1)
+    add("vco_stop_after_lock", "vco_stop", typical)
+    add("reset_in_calibration", "reset_in_calibration", typical)
+    add("registers_manual", "registers", typical)
+    add("no_reference", "no_reference", typical)
+    return listed
+
+
+def run_case(name, scenario, params, plusargs, move, images, workdir):
+    """One case in Icarus; returns (passed, detail, cpu seconds)."""
+    band, code, moved = expected(params)
+    if move is not None and moved != move:
+        return False, "parameter set does not give the intended case (band move %s)" % moved, 0.0
+    settings = {"case": scenario, "expect_band": band, "trim_slack": 1}
+    settings["expect_lock"] = 0 if code is None else 1
+    if code is not None:
+        settings["expect_trim"] = code
+    settings.update(plusargs)
+
+    key = json.dumps(params, sort_keys=True)
+    if key not in images:
+        folder = workdir / ("build%d" % len(images))
+        images[key] = run.compile_model(params, folder, "tb_snib", run.rtl_sources())
+    lines, cpu = run.simulate(images[key], settings, name + ".log", timeout=CASE_TIMEOUT)
+    found = run.figures(lines)
+    problems = [line for line in lines if line.startswith(("check failed", "ASSERT"))]
+    if "done" not in lines or "result = pass" not in lines and "result = fail" not in lines:
+        return False, "run did not finish", cpu
+    passed = "result = pass" in lines and not problems and found.get("checks_failed") == 0
+    summary = ", ".join("%s %g" % (key, found[key]) for key in
+                        ("lock_time_us", "band", "trim", "cal_fail", "phase_error_ps")
+                        if key in found)
+    detail = "; ".join(problems[:3]) if problems else summary
+    if not settings["expect_lock"]:
+        detail += " (calibration must fail)"
+    if settings["expect_band"] >= 0:
+        detail += " (expected band %d" % settings["expect_band"]
+        detail += ", trim %d)" % settings["expect_trim"] if settings.get("expect_trim", -1) >= 0 else ")"
+    return passed, detail, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"),
+                        help="folder of model_params_CORNER.json")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--only", nargs="*", help="case names to run")
+    options = parser.parse_args()
+    if not options.workdir:
+        raise BenchError("no work folder: SIGNOFF_DIR is unset and --workdir not given")
+    workdir = pathlib.Path(options.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    sets = {corner: load_corner(options.cases, corner) for corner in CORNERS}
+    listed = cases(sets)
+    if options.only:
+        listed = [item for item in listed if item[0] in options.only]
+        if not listed:
+            raise BenchError("no case matches %s" % options.only)
+
+    images = {}
+    failures = 0
+    total_cpu = 0.0
+    for name, scenario, params, plusargs, move in listed:
+        try:
+            passed, detail, cpu = run_case(name, scenario, params, plusargs, move, images, workdir)
+        except run.ModelError as error:
+            passed, detail, cpu = False, "model error: %s" % error, 0.0
+        total_cpu += cpu
+        failures += 0 if passed else 1
+        print("case %-28s %s  %s" % (name, "pass" if passed else "FAIL", detail))
+        sys.stdout.flush()
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu of the simulations %.1f s, with compiles %.1f s"
+          % (total_cpu, usage.ru_utime + usage.ru_stime))
+    print("failures = %d" % failures)
+    print("cases = %d" % len(listed))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, run.ModelError) as error:
+        print("logic bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
