@@ -124,8 +124,9 @@ module snib_analog
     if ($realtime > 0 && (en ^ 1'b0) === 1'bx)
       fail("unknown en");
 
-  // The ratio is checked only over fb periods with the VCO running
-  // throughout, because starting, stopping or a ring breaks the count.
+  // The ratio is counted against the divider's own state before its output
+  // delay, and only over fb periods with the VCO running throughout,
+  // because starting, stopping or a ring breaks the count.
   int  cycles = 0;
   bit  whole  = 0;
 
@@ -133,7 +134,7 @@ module snib_analog
 
   always @(negedge en) whole = 0;
 
-  always @(posedge fb) begin
+  always @(posedge u_divider.state[3]) begin
     if (whole && en === 1'b1 && ring_hz == 0.0 && cycles != DIVIDE)
       fail($sformatf("%0d VCO cycles in one fb cycle", cycles));
     whole  = (en === 1'b1 && ring_hz == 0.0);
