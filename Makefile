@@ -7,7 +7,7 @@ CONFIG  := signoff/snib.toml
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock blocks behavioural plots clean
+.PHONY: setup test unit signoff lock blocks behavioural plots model-cases logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -44,6 +44,17 @@ plots:
 	signoff sim $(CONFIG) loop --corner tt
 	cp $(SIMS).loop/spec/loop/tt/closed.txt build/plots/lock_tt.txt
 	$(PYTHON) doc/plots.py build/plots doc
+
+# logic bench parameter sets, from a blocks run at each corner
+model-cases:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
+	  $(PYTHON) model/case_params.py $(SIMS).blocks/spec/blocks/$$corner/model/params.json $$corner \
+	    tests/cases/model_params_$$corner.json || exit 1; \
+	done
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.append(str(ROOT / "model"))
 
 import run    # noqa: E402
 import trim   # noqa: E402
