@@ -23,6 +23,9 @@ TARGET       = 3.2e9
 SEARCH_CYCLE = 256
 CASE_TIMEOUT = 300
 
+# the clamp buffer's largest output resistance that the architecture allows
+CLAMP_ROUT_MAX = 500.0
+
 
 class BenchError(RuntimeError):
     pass
@@ -94,8 +97,10 @@ def bent(params, curvature):
 def expected(params):
     """Band and code that the calibration rule gives on exact counts.
 
-    Returns (band, code, moved) or (band, None, moved) for a calibration
-    that must fail.
+    Returns (band, code, moved, difference): code is None for a calibration
+    that must fail, moved tells a band move after the span check, and
+    difference is the V_hi minus V_lo count of the last trim (None if the
+    search itself fails).
     """
     fref = run.positive(params, "fref")
     window = {"lo": run.value(params, "window", "v_lo"),
@@ -109,9 +114,9 @@ def expected(params):
 
     # a search that ends on the last band must be within a band step
     if band == 0 and mids[0] < TARGET - (mids[0] - mids[1]):
-        return band, None, False
+        return band, None, False, None
     if band == 15 and mids[15] > TARGET + (mids[14] - mids[15]):
-        return band, None, False
+        return band, None, False, None
 
     def measure(b, code, level):
         return trim.count(run.frequency(params, b, code, window[level]), trim.WINDOW, fref)
@@ -123,13 +128,13 @@ def expected(params):
         try:
             move = trim.span_move(n_lo, n_hi)
             if not move:
-                return band, trim.code(n_lo, n_hi), band != start
+                return band, trim.code(n_lo, n_hi), band != start, n_hi - n_lo
         except trim.CalibrationFailure:
-            return band, None, band != start
+            return band, None, band != start, n_hi - n_lo
         if attempt or not 0 <= band + move <= 15:
-            return band, None, band != start
+            return band, None, band != start, n_hi - n_lo
         band += move
-    return band, None, True
+    return band, None, True, None
 
 
 # ----------------------------------------------------------------------------
@@ -154,6 +159,9 @@ def cases(sets):
     curved = bent(typical, 1.0)
     curved_mids = mid_frequencies(curved)
     add("second_trim", "cold_start", scaled(curved, TARGET / (curved_mids[7] + 10e6)), move=True)
+    clamp_limit = copy.deepcopy(typical)
+    clamp_limit["clamp"]["rout"] = CLAMP_ROUT_MAX
+    add("trim_with_clamp_at_limit", "cold_start", clamp_limit, move=False)
     add("band_search_out_of_range", "cold_start", scaled(typical, (TARGET + 60e6) / mids[15]))
     add("trim_out_of_range", "cold_start", flattened(typical, 0.5))
     add("loss_of_lock", "loss_of_lock", typical, auto_recal=0)
@@ -173,19 +181,20 @@ def cases(sets):
 
 def run_case(name, scenario, params, plusargs, move, images, workdir):
     """One case in Icarus; returns (passed, detail, cpu seconds)."""
-    band, code, moved = expected(params)
+    band, code, moved, difference = expected(params)
     if move is not None and moved != move:
         return False, "parameter set does not give the intended case (band move %s)" % moved, 0.0
     settings = {"case": scenario, "expect_band": band, "trim_slack": 1}
     settings["expect_lock"] = 0 if code is None else 1
     if code is not None:
         settings["expect_trim"] = code
+        settings["expect_kmeas"] = difference
     settings.update(plusargs)
 
     key = json.dumps(params, sort_keys=True)
     if key not in images:
         folder = workdir / ("build%d" % len(images))
-        images[key] = run.compile_model(params, folder, "tb_snib", run.rtl_sources())
+        images[key] = run.compile_model(params, folder, "tb_snib", run.controller_sources())
     lines, cpu = run.simulate(images[key], settings, name + ".log", timeout=CASE_TIMEOUT)
     found = run.figures(lines)
     problems = [line for line in lines if line.startswith(("check failed", "ASSERT"))]
@@ -193,7 +202,7 @@ def run_case(name, scenario, params, plusargs, move, images, workdir):
         return False, "run did not finish", cpu
     passed = "result = pass" in lines and not problems and found.get("checks_failed") == 0
     summary = ", ".join("%s %g" % (key, found[key]) for key in
-                        ("lock_time_us", "band", "trim", "cal_fail", "phase_error_ps")
+                        ("lock_time_us", "band", "trim", "kmeas", "cal_fail", "phase_error_ps")
                         if key in found)
     detail = "; ".join(problems[:3]) if problems else summary
     if not settings["expect_lock"]:

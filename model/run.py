@@ -237,11 +237,12 @@ def package(params):
 #  Icarus
 # ----------------------------------------------------------------------------
 
-def rtl_sources():
+def controller_sources():
+    """The controller's RTL and the model top around it."""
     sources = sorted(RTL.glob("*.sv")) if RTL.is_dir() else []
     if not sources:
         raise ModelError("no controller sources in %s" % RTL)
-    return sources
+    return sources + [MODEL / "top.sv"]
 
 
 def compile_model(params, workdir, top, extra=()):
@@ -374,7 +375,7 @@ def lock_time(params, workdir):
     lock_time_us is None when the calibration fails or lock never comes.
     """
     params = load(params)
-    image = compile_model(params, workdir, "tb_snib", rtl_sources())
+    image = compile_model(params, workdir, "tb_snib", controller_sources())
     lines, _ = simulate(image, {"case": "cold_start"}, "cold_start.log")
     check(lines)
     found = figures(lines)

@@ -15,6 +15,7 @@ module tb_snib;
   localparam logic [2:0] STATUS = 3'd1;
   localparam logic [2:0] BAND   = 3'd2;
   localparam logic [2:0] TRIM   = 3'd3;
+  localparam logic [2:0] KMEAS  = 3'd6;
   localparam logic [2:0] ID     = 3'd7;
 
   localparam logic [7:0] ID_VALUE = 8'h53;
@@ -27,6 +28,7 @@ module tb_snib;
   int    expect_lock = 1;
   int    expect_band = -1;
   int    expect_trim = -1;
+  int    expect_kmeas = -1;
   int    trim_slack  = 1;
   int    auto_recal  = 0;
   real   ring_mhz    = 0.0;
@@ -36,6 +38,7 @@ module tb_snib;
     void'($value$plusargs("expect_lock=%d", expect_lock));
     void'($value$plusargs("expect_band=%d", expect_band));
     void'($value$plusargs("expect_trim=%d", expect_trim));
+    void'($value$plusargs("expect_kmeas=%d", expect_kmeas));
     void'($value$plusargs("trim_slack=%d", trim_slack));
     void'($value$plusargs("auto_recal=%d", auto_recal));
     void'($value$plusargs("ring_mhz=%f", ring_mhz));
@@ -54,19 +57,22 @@ module tb_snib;
   logic [3:0] band, trim;
   logic       cal_lo, cal_mid, cal_hi, cp_en, en, lock;
   logic       clk_ref, fb, vco;
-  logic [3:0] ph;
   real        vctrl;
   real        ring_hz  = 0.0;
 
-  snib_ctrl u_ctrl (
-    .clk_ref  (clk_ref),
+  snib_model #(.FINE(0)) u_model (
+    .ref_in   (ref_in),
     .rst_n    (rst_n),
-    .fb       (fb),
-    .ph       (ph),
     .reg_sclk (reg_sclk),
     .reg_csn  (reg_csn),
     .reg_mosi (reg_mosi),
     .reg_miso (reg_miso),
+    .lock     (lock),
+    .v_start  (0.0),
+    .ring_hz  (ring_hz),
+    .clk_ref  (clk_ref),
+    .fb       (fb),
+    .vco      (vco),
     .band     (band),
     .trim     (trim),
     .cal_lo   (cal_lo),
@@ -74,25 +80,7 @@ module tb_snib;
     .cal_hi   (cal_hi),
     .cp_en    (cp_en),
     .en       (en),
-    .lock     (lock)
-  );
-
-  snib_analog #(.FINE(0)) u_analog (
-    .ref_in  (ref_in),
-    .band    (band),
-    .trim    (trim),
-    .cal_lo  (cal_lo),
-    .cal_mid (cal_mid),
-    .cal_hi  (cal_hi),
-    .cp_en   (cp_en),
-    .en      (en),
-    .v_start (0.0),
-    .ring_hz (ring_hz),
-    .clk_ref (clk_ref),
-    .fb      (fb),
-    .ph      (ph),
-    .vco     (vco),
-    .vctrl   (vctrl)
+    .vctrl    (vctrl)
   );
 
   // Edge-triggered flops need a falling edge to see the reset, and the fb
@@ -239,6 +227,11 @@ module tb_snib;
     check(value === {4'b0, band}, $sformatf("BAND reads %h, pins %h", value, band));
     read_reg(TRIM, value);
     check(value === {4'b0, trim}, $sformatf("TRIM reads %h, pins %h", value, trim));
+    read_reg(KMEAS, value);
+    $display("kmeas = %0d", value);
+    if (expect_kmeas >= 0 && expect_lock != 0)
+      check(value !== 8'bx && (int'(value) - expect_kmeas <= 2) && (expect_kmeas - int'(value) <= 2),
+            $sformatf("trim measured %0d counts, expected %0d within 2", value, expect_kmeas));
     if (expect_band >= 0)
       check(band === expect_band, $sformatf("band %0d, expected %0d", band, expect_band));
     if (expect_trim >= 0)
@@ -355,7 +348,7 @@ module tb_snib;
   // VCO silent from the start, with or without the CML ring
   task automatic case_vco_stall();
     bit locked;
-    force u_analog.u_vco.out = 1'b0;
+    force u_model.u_analog.u_vco.out = 1'b0;
     ring_hz = ring_mhz * 1e6;
     expect_lock = 0;
     cold_start(locked);
@@ -371,7 +364,7 @@ module tb_snib;
     if (!locked) return;
     wait_us(3.0);
     stop_at = now_us();
-    force u_analog.u_vco.out = 1'b0;
+    force u_model.u_analog.u_vco.out = 1'b0;
     wait_us(5.0);
     check(lost_at > stop_at && lock === 1'b0, "lock kept with the VCO stopped");
   endtask
@@ -471,7 +464,7 @@ module tb_snib;
     else if (scenario == "registers")            case_registers();
     else if (scenario == "no_reference")         case_no_reference();
     else check(1'b0, {"unknown case '", scenario, "'"});
-    failures += u_analog.failures;
+    failures += u_model.u_analog.failures;
     $display("checks_failed = %0d", failures);
     $display("result = %s", failures == 0 ? "pass" : "fail");
     $display("done");

@@ -15,7 +15,7 @@ LINEAR = json.loads((CASES / "model_params_linear.json").read_text())
 
 
 def test_exact_band_and_nominal_code():
-    assert logic.expected(LINEAR) == (7, 8, False)
+    assert logic.expected(LINEAR) == (7, 8, False, 4147 - 4044)
 
 
 def test_between_bands_in_both_orders():
@@ -27,7 +27,7 @@ def test_between_bands_in_both_orders():
 
 def test_every_band_too_fast_fails_at_band_15():
     mids = logic.mid_frequencies(LINEAR)
-    band, code, moved = logic.expected(logic.scaled(LINEAR, (3.2e9 + 60e6) / mids[15]))
+    band, code, moved, _ = logic.expected(logic.scaled(LINEAR, (3.2e9 + 60e6) / mids[15]))
     assert (band, code) == (15, None)
 
 
@@ -38,12 +38,12 @@ def test_band_15_near_enough_calibrates():
 
 
 def test_half_the_gain_is_a_trim_failure():
-    band, code, moved = logic.expected(logic.flattened(LINEAR, 0.5))
+    band, code, moved, _ = logic.expected(logic.flattened(LINEAR, 0.5))
     assert code is None
 
 
 def test_less_gain_raises_the_code():
-    band, code, moved = logic.expected(logic.flattened(LINEAR, 0.9))
+    band, code, moved, _ = logic.expected(logic.flattened(LINEAR, 0.9))
     # 8 MHz short of 80 MHz is about three units of 2.64 MHz
     assert (band, code) == (7, 11)
 
@@ -51,7 +51,7 @@ def test_less_gain_raises_the_code():
 def test_bent_curves_move_one_band_down():
     curved = logic.bent(LINEAR, 1.0)
     mids = logic.mid_frequencies(curved)
-    band, code, moved = logic.expected(logic.scaled(curved, 3.2e9 / (mids[7] + 10e6)))
+    band, code, moved, _ = logic.expected(logic.scaled(curved, 3.2e9 / (mids[7] + 10e6)))
     assert moved and band == 6 and code is not None
 
 

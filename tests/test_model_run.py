@@ -144,7 +144,7 @@ def test_pairing_signs_and_gaps():
 
 def test_lock_time_reports_missing_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
-    monkeypatch.setattr(run, "rtl_sources", lambda: [])
+    monkeypatch.setattr(run, "controller_sources", lambda: [])
     monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (
         ["band = 7", "trim = 8", "cal_fail = 0", "lock = 1", "done"], 0.0))
     with pytest.raises(run.ModelError, match="lock_time_us"):
@@ -153,7 +153,7 @@ def test_lock_time_reports_missing_figure(monkeypatch, tmp_path):
 
 def test_lock_time_without_lock_has_no_time(monkeypatch, tmp_path):
     monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
-    monkeypatch.setattr(run, "rtl_sources", lambda: [])
+    monkeypatch.setattr(run, "controller_sources", lambda: [])
     monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (
         ["band = 15", "trim = 8", "cal_fail = 1", "lock = 0", "done"], 0.0))
     assert run.lock_time(LINEAR, tmp_path) == {"band": 15, "trim": 8, "cal_fail": 1, "lock": 0,
@@ -162,7 +162,7 @@ def test_lock_time_without_lock_has_no_time(monkeypatch, tmp_path):
 
 def test_lock_time_missing_code_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
-    monkeypatch.setattr(run, "rtl_sources", lambda: [])
+    monkeypatch.setattr(run, "controller_sources", lambda: [])
     monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (
         ["lock_time_us = 30.1", "trim = 8", "cal_fail = 0", "lock = 1", "done"], 0.0))
     with pytest.raises(run.ModelError, match="band"):
