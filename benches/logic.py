@@ -205,16 +205,16 @@ def run_case(name, scenario, params, plusargs, move, images, workdir):
                         ("lock_time_us", "band", "trim", "kmeas", "cal_fail", "phase_error_ps")
                         if key in found)
     detail = "; ".join(problems[:3]) if problems else summary
-    if not settings["expect_lock"]:
-        detail += " (calibration must fail)"
-    if settings["expect_band"] >= 0:
-        detail += " (expected band %d" % settings["expect_band"]
-        detail += ", trim %d)" % settings["expect_trim"] if settings.get("expect_trim", -1) >= 0 else ")"
+    wanted = [] if settings["expect_lock"] else ["calibration failure"]
+    wanted += ["%s %d" % (key, settings["expect_" + key]) for key in ("band", "trim", "kmeas")
+               if settings.get("expect_" + key, -1) >= 0]
+    if wanted:
+        detail += " (expected %s)" % ", ".join(wanted)
     return passed, detail, cpu
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Controller cases around the model")
     parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"),
                         help="folder of model_params_CORNER.json")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))

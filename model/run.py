@@ -86,8 +86,10 @@ def curves(params):
         if np.any(np.diff(vctrl) <= 0):
             raise ModelError("band %d: vctrl must rise" % index)
         trim = entry.get("trim")
-        if not isinstance(trim, int) or not 0 <= trim <= 15:
-            raise ModelError("band %d: trim code %r outside 0 to 15" % (index, trim))
+        if isinstance(trim, float) and trim.is_integer():
+            trim = int(trim)
+        if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim <= 15:
+            raise ModelError("band %d: trim code %r is not a code from 0 to 15" % (index, trim))
         table.append((vctrl, freq, trim, float(units[index])))
     return table
 

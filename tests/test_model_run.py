@@ -52,6 +52,18 @@ def test_falling_control_points_fail():
         run.package(params)
 
 
+def test_trim_code_must_be_a_code():
+    params = copy.deepcopy(LINEAR)
+    params["vco"]["bands"][2]["trim"] = 8.0
+    run.package(params)
+    params["vco"]["bands"][2]["trim"] = 8.5
+    with pytest.raises(run.ModelError, match="band 2"):
+        run.package(params)
+    params["vco"]["bands"][2]["trim"] = 16
+    with pytest.raises(run.ModelError, match="band 2"):
+        run.package(params)
+
+
 def test_unreadable_file_fails(tmp_path):
     with pytest.raises(run.ModelError):
         run.load(tmp_path / "absent.json")
