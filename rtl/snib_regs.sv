@@ -2,6 +2,8 @@
 //  snib_regs.sv    serial port and register block
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_regs #(
     parameter logic [7:0] ID_VALUE = 8'h53
 ) (
@@ -61,7 +63,11 @@ module snib_regs #(
     logic [7:0]  count_high;
     logic        loss_of_lock;
     logic        write_frame;
+    logic        active;
+    logic        frame_clk;
     logic [2:0]  frame_address;
+    logic [2:0]  read_address;
+    logic [7:0]  count_low;
     logic [7:0]  frame_data;
 
     snib_sync #(.WIDTH(3)) u_sync (
@@ -79,18 +85,20 @@ module snib_regs #(
     assign write_frame   = shift_in[15];
     assign frame_address = shift_in[14:12];
     assign frame_data    = shift_in[7:0];
+    assign read_address  = shift_next[6:4];
+    assign count_low     = count[7:0];
 
     // ------------------------------------------------------------------------
     //  Read data
     // ------------------------------------------------------------------------
 
     always_comb begin
-        case (shift_next[6:4])
+        case (read_address)
             ADDR_CTRL:   read_data = {5'b0, manual, auto_recal, 1'b0};
             ADDR_STATUS: read_data = {4'b0, loss_of_lock, cal_fail, cal_done, lock};
             ADDR_BAND:   read_data = {4'b0, band_now};
             ADDR_TRIM:   read_data = {4'b0, trim_now};
-            ADDR_COUNT0: read_data = count[7:0];
+            ADDR_COUNT0: read_data = count_low;
             ADDR_COUNT1: read_data = count_high;
             ADDR_KMEAS:  read_data = kmeas;
             default:     read_data = ID_VALUE;
@@ -103,12 +111,26 @@ module snib_regs #(
     //  Frame
     // ------------------------------------------------------------------------
 
-    // Only a frame of exactly 16 bits acts, and only when reg_csn rises, so
-    // a frame cut short or overlong leaves every register unchanged.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sclk_last          <= 1'b0;
-            csn_last           <= 1'b1;
+            sclk_last <= 1'b0;
+            csn_last  <= 1'b1;
+        end else begin
+            sclk_last <= sclk;
+            csn_last  <= csn;
+        end
+    end
+
+    // The frame logic and the registers are clocked only during a frame,
+    // its end and the cycles that set or clear a pulse.
+    assign active = !csn || !csn_last || start || lol_set;
+
+    snib_clock_gate u_gate (.clk(clk), .enable(active), .gated_clk(frame_clk));
+
+    // Only a frame of exactly 16 bits acts, and only when reg_csn rises, so
+    // a frame cut short or overlong leaves every register unchanged.
+    always_ff @(posedge frame_clk or negedge rst_n) begin
+        if (!rst_n) begin
             shift_in           <= '0;
             bit_count          <= '0;
             shift_out          <= '0;
@@ -122,9 +144,7 @@ module snib_regs #(
             band_reg           <= '0;
             trim_reg           <= 4'd8;
         end else begin
-            sclk_last <= sclk;
-            csn_last  <= csn;
-            start     <= 1'b0;
+            start <= 1'b0;
 
             // shift
             if (csn) begin
@@ -161,7 +181,7 @@ module snib_regs #(
                 end
             end
 
-            // loss of lock, cleared by a whole read of STATUS that saw it set
+            // sticky loss of lock
             if (lol_set)
                 loss_of_lock <= 1'b1;
             else if (frame_end && bit_count == 5'(FRAME_BITS) && !write_frame

@@ -2,6 +2,8 @@
 //  snib_seq.sv    calibration and lock detect sequence
 // ----------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module snib_seq #(
     parameter int START_CYCLES    = 200,
     parameter int SEARCH_SETTLE   = 24,
@@ -9,17 +11,17 @@ module snib_seq #(
     parameter int SEARCH_TARGET   = 2048,
     parameter int STEP_TOP        = 26,
     parameter int STEP_BOTTOM     = 17,
-    parameter int TRIM_SETTLE     = 28,
+    parameter int TRIM_SETTLE     = 30,
     parameter int TRIM_WINDOW     = 512,
-    parameter int READ_CYCLES     = 8,
-    parameter int RELEASE_CYCLES  = 30,
+    parameter int READ_CYCLES     = 10,
+    parameter int RELEASE_CYCLES  = 32,
     parameter int PUMP_LEAD       = 2,
     parameter int ACQUIRE_CYCLES  = 300,
     parameter int LOCK_WINDOW     = 64,
     parameter int LOCK_WINDOWS    = 4,
     parameter int CHECK_SLACK     = 12,
     parameter int FINE_BITS       = 14,
-    parameter int COUNT_BITS      = 12
+    parameter int COUNT_BITS      = 10
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -58,7 +60,8 @@ module snib_seq #(
     output logic                  cal_fail,
     output logic                  lol_set,
     output logic [15:0]           count,
-    output logic [7:0]            kmeas
+    output logic [7:0]            kmeas,
+    output logic                  count_idle
 );
 
     // ------------------------------------------------------------------------
@@ -90,6 +93,8 @@ module snib_seq #(
     logic [COUNT_BITS-1:0]   coarse;
     logic signed [17:0]      mismatch;
     logic                    consistent;
+    logic [FINE_BITS-1:0]    fine_distance;
+    logic [FINE_BITS-1:0]    last_distance;
     logic                    measuring;
     logic                    measured;
     logic                    window_good;
@@ -99,11 +104,19 @@ module snib_seq #(
     logic                    take_upper;
     logic [3:0]              near_band;
     logic [FINE_BITS-1:0]    near_count;
-    logic [FINE_BITS-1:0]    difference;
+    logic [FINE_BITS:0]      difference;
+    logic                    compare_clk;
+    logic                    capture;
+    logic                    capture_clk;
 
     // ------------------------------------------------------------------------
     //  Window
     // ------------------------------------------------------------------------
+
+    function automatic logic [FINE_BITS-1:0] distance(input logic [FINE_BITS-1:0] value);
+        return (value >= FINE_BITS'(SEARCH_TARGET)) ? value - FINE_BITS'(SEARCH_TARGET)
+                                                    : FINE_BITS'(SEARCH_TARGET) - value;
+    endfunction
 
     assign measuring = (state == S_SEARCH) || (state == S_NEAREST) || (state == S_TRIM_LO)
                     || (state == S_TRIM_HI) || (state == S_DETECT) || (state == S_LOCKED);
@@ -114,10 +127,25 @@ module snib_seq #(
 
     // Every window's fine count must agree with the fb counter. A stopped
     // divider leaves the Johnson state still, which unwraps to exactly eight
-    // steps a cycle and would otherwise read as 3.2 GHz.
-    assign coarse     = coarse_now - coarse_start;
-    assign mismatch   = $signed({4'b0, fine}) - $signed({3'b0, coarse, 3'b0});
+    // steps a cycle and would otherwise read as 3.2 GHz. The comparison is
+    // pipelined through the read cycles, while both counts stand still, and
+    // its clock is gated off while a window runs.
     assign consistent = (mismatch >= -CHECK_SLACK) && (mismatch <= CHECK_SLACK);
+    assign count_idle = !(measuring && phase == M_RUN);
+
+    snib_clock_gate u_compare_gate (.clk(clk), .enable(count_idle), .gated_clk(compare_clk));
+
+    always_ff @(posedge compare_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse        <= '0;
+            mismatch      <= '0;
+            fine_distance <= '0;
+        end else begin
+            coarse        <= coarse_now - coarse_start;
+            mismatch      <= $signed({4'b0, fine}) - $signed({3'b0, coarse, 3'b0});
+            fine_distance <= distance(fine);
+        end
+    end
 
     assign window_good = consistent && !slip
                       && fine >= FINE_BITS'(LOCK_FINE - 1) && fine <= FINE_BITS'(LOCK_FINE + 1);
@@ -129,25 +157,63 @@ module snib_seq #(
     // The search keeps the highest code still at or above 3.2 GHz. Its
     // neighbour across 3.2 GHz is one code up, and one of the two was
     // measured in the last search step.
-    function automatic logic [FINE_BITS-1:0] distance(input logic [FINE_BITS-1:0] value);
-        return (value >= FINE_BITS'(SEARCH_TARGET)) ? value - FINE_BITS'(SEARCH_TARGET)
-                                                    : FINE_BITS'(SEARCH_TARGET) - value;
-    endfunction
-
     assign kept_band   = last_kept ? band - 4'd1 : band;
     assign count_upper = last_kept ? last_count : fine;
     assign count_lower = last_kept ? fine : last_count;
-    assign take_upper  = distance(count_upper) <= distance(count_lower);
+    assign take_upper  = last_kept ? last_distance <= fine_distance : fine_distance <= last_distance;
     assign near_band   = take_upper ? kept_band : kept_band + 4'd1;
     assign near_count  = take_upper ? count_upper : count_lower;
 
-    // a search that ends on the last band must be within a band step
+    // end-band check
     function automatic logic off_end(input logic [3:0] code, input logic [FINE_BITS-1:0] value);
         return (code == 4'd0  && value < FINE_BITS'(SEARCH_TARGET - STEP_TOP))
             || (code == 4'd15 && value > FINE_BITS'(SEARCH_TARGET + STEP_BOTTOM));
     endfunction
 
-    assign difference = n_hi - n_lo;
+    // ------------------------------------------------------------------------
+    //  Captured counts
+    // ------------------------------------------------------------------------
+
+    assign capture = fine_clear || measured || trim_start || (state == S_TRIM_CALC && trim_done);
+
+    snib_clock_gate u_capture_gate (.clk(clk), .enable(capture), .gated_clk(capture_clk));
+
+    always_ff @(posedge capture_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse_start  <= '0;
+            count         <= '0;
+            last_count    <= '0;
+            last_distance <= '0;
+            last_kept     <= 1'b0;
+            n_lo          <= '0;
+            n_hi          <= '0;
+            difference    <= '0;
+            kmeas         <= '0;
+        end else begin
+            if (fine_clear)
+                coarse_start <= coarse_now;
+
+            if (measured) begin
+                count <= 16'(fine);
+                case (state)
+                    S_SEARCH: begin
+                        last_count    <= fine;
+                        last_distance <= fine_distance;
+                        last_kept     <= fine >= FINE_BITS'(SEARCH_TARGET);
+                    end
+                    S_TRIM_LO: n_lo <= fine;
+                    S_TRIM_HI: n_hi <= fine;
+                    default: ;
+                endcase
+            end
+
+            if (trim_start)
+                difference <= {1'b0, n_hi} - {1'b0, n_lo};
+
+            if (state == S_TRIM_CALC && trim_done)
+                kmeas <= difference[FINE_BITS] ? 8'd0 : (difference > 255) ? 8'd255 : difference[7:0];
+        end
+    end
 
     // ------------------------------------------------------------------------
     //  Sequence
@@ -155,27 +221,20 @@ module snib_seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= S_START;
-            phase        <= M_SETTLE;
-            timer        <= 10'(START_CYCLES - 1);
-            bit_index    <= 2'd3;
-            last_kept    <= 1'b0;
-            last_count   <= '0;
-            second       <= 1'b0;
-            good         <= '0;
-            coarse_start <= '0;
-            count_run    <= 1'b0;
-            trim_start   <= 1'b0;
-            n_lo         <= '0;
-            n_hi         <= '0;
-            band         <= BAND_START;
-            trim         <= TRIM_START;
-            lock         <= 1'b0;
-            cal_done     <= 1'b0;
-            cal_fail     <= 1'b0;
-            lol_set      <= 1'b0;
-            count        <= '0;
-            kmeas        <= '0;
+            state         <= S_START;
+            phase         <= M_SETTLE;
+            timer         <= 10'(START_CYCLES - 1);
+            bit_index     <= 2'd3;
+            second        <= 1'b0;
+            good          <= '0;
+            count_run     <= 1'b0;
+            trim_start    <= 1'b0;
+            band          <= BAND_START;
+            trim          <= TRIM_START;
+            lock          <= 1'b0;
+            cal_done      <= 1'b0;
+            cal_fail      <= 1'b0;
+            lol_set       <= 1'b0;
         end else begin
             trim_start <= 1'b0;
             lol_set    <= 1'b0;
@@ -187,22 +246,19 @@ module snib_seq #(
             if (measuring) begin
                 case (phase)
                     M_SETTLE: if (timer == 0) begin
-                        coarse_start <= coarse_now;
-                        count_run    <= 1'b1;
-                        phase        <= M_RUN;
-                        timer        <= (state == S_TRIM_LO || state == S_TRIM_HI) ? 10'(TRIM_WINDOW - 1)
-                                      : (state == S_DETECT || state == S_LOCKED) ? 10'(LOCK_WINDOW - 1)
-                                      : 10'(SEARCH_WINDOW - 1);
+                        count_run <= 1'b1;
+                        phase     <= M_RUN;
+                        timer     <= (state == S_TRIM_LO || state == S_TRIM_HI) ? 10'(TRIM_WINDOW - 1)
+                                   : (state == S_DETECT || state == S_LOCKED) ? 10'(LOCK_WINDOW - 1)
+                                   : 10'(SEARCH_WINDOW - 1);
                     end
                     M_RUN: if (timer == 0) begin
                         count_run <= 1'b0;
                         phase     <= M_READ;
                         timer     <= 10'(READ_CYCLES - 1);
                     end
-                    default: if (timer == 0) begin
-                        count <= 16'(fine);
+                    default: if (timer == 0)
                         phase <= M_SETTLE;
-                    end
                 endcase
             end
 
@@ -222,9 +278,7 @@ module snib_seq #(
 
                 // successive approximation, MSB first
                 S_SEARCH: if (measured) begin
-                    last_count <= fine;
-                    last_kept  <= fine >= FINE_BITS'(SEARCH_TARGET);
-                    timer      <= 10'(SEARCH_SETTLE - 1);
+                    timer <= 10'(SEARCH_SETTLE - 1);
                     if (!consistent) begin
                         state <= S_FAIL;
                     end else if (bit_index != 0) begin
@@ -260,7 +314,6 @@ module snib_seq #(
 
                 // gain trim at the start code
                 S_TRIM_LO: if (measured) begin
-                    n_lo  <= fine;
                     timer <= 10'(TRIM_SETTLE - 1);
                     if (consistent)
                         state <= S_TRIM_HI;
@@ -269,7 +322,6 @@ module snib_seq #(
                 end
 
                 S_TRIM_HI: if (measured) begin
-                    n_hi       <= fine;
                     trim_start <= consistent;
                     if (consistent)
                         state <= S_TRIM_CALC;
@@ -278,7 +330,6 @@ module snib_seq #(
                 end
 
                 S_TRIM_CALC: if (trim_done) begin
-                    kmeas <= (n_hi <= n_lo) ? 8'd0 : (difference > 255) ? 8'd255 : difference[7:0];
                     timer <= 10'(TRIM_SETTLE - 1);
                     if (trim_no_span) begin
                         state <= S_FAIL;
@@ -342,7 +393,7 @@ module snib_seq #(
                 default: state <= S_START;
             endcase
 
-            // restart, by register or after the reference returns
+            // restart
             if (start || restart) begin
                 state     <= S_START;
                 phase     <= M_SETTLE;
