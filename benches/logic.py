@@ -167,11 +167,10 @@ def cases(sets):
     add("loss_of_lock", "loss_of_lock", typical, auto_recal=0)
     add("loss_of_lock_auto_recal", "loss_of_lock", typical, auto_recal=1)
     add("reference_stop", "ref_stop", typical)
-    add("vco_stalled", "vco_stall", typical, expect_band=-1, expect_trim=-1)
-    add("vco_stalled_ring_1g6", "vco_stall", typical, ring_mhz=1600, expect_band=-1,
-        expect_trim=-1)
-    add("vco_stalled_ring_2g1", "vco_stall", typical, ring_mhz=2100, expect_band=-1,
-        expect_trim=-1)
+    unknown = dict(expect_band=-1, expect_trim=-1, expect_kmeas=-1)
+    add("vco_stalled", "vco_stall", typical, **unknown)
+    add("vco_stalled_ring_1g6", "vco_stall", typical, ring_mhz=1600, **unknown)
+    add("vco_stalled_ring_2g1", "vco_stall", typical, ring_mhz=2100, **unknown)
     add("vco_stop_after_lock", "vco_stop", typical)
     add("reset_in_calibration", "reset_in_calibration", typical)
     add("registers_manual", "registers", typical)

@@ -42,8 +42,8 @@ module snib_analog
   // ----------------------------------------------------------------------------
 
   // The filter is sampled at every VCO cycle with FINE set, and otherwise
-  // at every Johnson step, which runs twice as fast and errs by up to 3 ps
-  // on a 0.5 ns step.
+  // at every Johnson step, which runs about twice as fast and moves the
+  // response to a 0.5 ns step by up to 2 ps.
 
   snib_refpfd u_refpfd (
     .ref_in  (ref_in),

@@ -66,8 +66,8 @@ module snib_vco
 
   // The first rising edge comes at enable. Each half period is timed from
   // the control voltage at its middle, extended from the filter's last
-  // sample along its first two derivatives, and edges keep absolute times so that the 1 fs
-  // grid does not accumulate.
+  // sample by its first two derivatives. Edges keep absolute times, so the
+  // 1 fs grid does not accumulate.
   always begin
     wait (en === 1'b1 && (^{band, trim}) !== 1'bx);
     edge_time = $realtime * 1e-9;

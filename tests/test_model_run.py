@@ -252,3 +252,19 @@ def test_frequency_twin_on_straight_curves():
     # two units above the band's trim add twice the unit slope about V_mid
     assert run.frequency(LINEAR, 7, 10, 1.25) == pytest.approx(3.24e9 + 2 * 3.3e6 * 0.4)
     assert run.frequency(LINEAR, 7, 10, 0.85) == pytest.approx(3.2e9)
+
+
+@needs_icarus
+def test_cold_start_finds_the_exact_band(tmp_path):
+    result = run.lock_time(LINEAR, tmp_path)
+    assert (result["band"], result["trim"], result["cal_fail"], result["lock"]) == (7, 8, 0, 1)
+    assert 30 < result["lock_time_us"] < 50
+
+
+@needs_icarus
+def test_cold_start_out_of_range_does_not_lock(tmp_path):
+    params = copy.deepcopy(LINEAR)
+    for entry in params["vco"]["bands"]:
+        entry["freq"] = [f * 1.2 for f in entry["freq"]]
+    result = run.lock_time(params, tmp_path)
+    assert (result["cal_fail"], result["lock"], result["lock_time_us"]) == (1, 0, None)
