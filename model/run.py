@@ -96,7 +96,8 @@ def curves(params):
 
 def frequency(params, band, code, vctrl):
     """VCO frequency as the model computes it, for predictions."""
-    vctrl_points, freq_points, trim, unit = curves(load(params))[band]
+    params = load(params)
+    vctrl_points, freq_points, trim, unit = curves(params)[band]
     segment = int(np.clip(np.searchsorted(vctrl_points, vctrl) - 1, 0, vctrl_points.size - 2))
     slope = ((freq_points[segment + 1] - freq_points[segment])
              / (vctrl_points[segment + 1] - vctrl_points[segment]))

@@ -268,3 +268,7 @@ def test_cold_start_out_of_range_does_not_lock(tmp_path):
         entry["freq"] = [f * 1.2 for f in entry["freq"]]
     result = run.lock_time(params, tmp_path)
     assert (result["cal_fail"], result["lock"], result["lock_time_us"]) == (1, 0, None)
+
+
+def test_frequency_twin_reads_a_file():
+    assert run.frequency(CASES / "model_params_linear.json", 7, 8, 0.85) == pytest.approx(3.2e9)
