@@ -69,10 +69,10 @@ def flattened(params, gain):
     """Every curve's slope about V_mid multiplied by gain."""
     moved = copy.deepcopy(params)
     v_mid = run.value(params, "window", "v_mid")
-    for index, entry in enumerate(moved["vco"]["bands"]):
+    for entry in moved["vco"]["bands"]:
         middle = run.frequency(params, entry["band"], entry["trim"], v_mid)
         entry["freq"] = [middle + gain * (f - middle) for f in entry["freq"]]
-        moved["vco"]["unit_slope"][index] *= gain
+        moved["vco"]["unit_slope"][entry["band"]] *= gain
     return moved
 
 
