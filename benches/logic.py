@@ -197,6 +197,7 @@ def run_case(name, scenario, params, plusargs, move, images, workdir):
     lines, cpu = run.simulate(images[key], settings, name + ".log", timeout=CASE_TIMEOUT)
     found = run.figures(lines)
     problems = [line for line in lines if line.startswith(("check failed", "ASSERT"))]
+    problems += run.simulator_errors(lines)
     if "done" not in lines or "result = pass" not in lines and "result = fail" not in lines:
         return False, "run did not finish", cpu
     passed = "result = pass" in lines and not problems and found.get("checks_failed") == 0

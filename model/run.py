@@ -287,13 +287,17 @@ def simulate(image, plusargs, log_name, timeout=TIMEOUT):
     return text.splitlines(), cpu
 
 
+def simulator_errors(lines):
+    return [line for line in lines if line.startswith(("ERROR", "FATAL"))
+            or "error:" in line.lower()]
+
+
 def check(lines):
     """Raise on a fired assertion, a simulator error or a run that did not end."""
     fired = [line for line in lines if line.startswith("ASSERT")]
     if fired:
         raise ModelError("assertion fired: %s" % fired[0])
-    errors = [line for line in lines if line.startswith(("ERROR", "FATAL", "VVP error"))
-              or "error:" in line.lower()]
+    errors = simulator_errors(lines)
     if errors:
         raise ModelError("simulator error: %s" % errors[0])
     if "done" not in lines:

@@ -139,6 +139,11 @@ def test_assertion_fails_the_run():
         run.check(["ASSERT 120 vctrl 1.9 V outside", "done"])
 
 
+def test_simulator_error_fails_the_run():
+    with pytest.raises(run.ModelError, match="simulator"):
+        run.check(["VVP ERROR: %cmp/u operand width mismatch", "done"])
+
+
 def test_run_without_end_fails():
     with pytest.raises(run.ModelError, match="end"):
         run.check(["ref 1e-08"])
