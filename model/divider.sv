@@ -15,10 +15,13 @@ module snib_divider
 );
 
   logic       quarter = 1'b0;
-
-  initial half = 1'b0;
   logic [3:0] state   = 4'b0000;
   logic       ring    = 1'b0;
+
+  initial begin
+    half = 1'b0;
+    ph   = 4'b0000;
+  end
 
   // A running ring replaces the CML stages' output, as cml2cmos would
   // oscillate on its own with a stalled VCO.
@@ -37,7 +40,5 @@ module snib_divider
 
   always @(state) ph <= #(DIV_DELAY * 1e9) state;
   assign fb = ph[3];
-
-  initial ph = 4'b0000;
 
 endmodule
