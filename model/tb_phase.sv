@@ -79,8 +79,8 @@ module tb_phase;
   always @(posedge fb)      $display("fb %.15e", $realtime * 1e-9);
 
   initial begin
-    #1;
-    #(stop * 1e9 - 1.0);
+    #0;
+    #(stop * 1e9);
     $display("failures = %0d", u_analog.failures);
     $display("done");
     $finish;
