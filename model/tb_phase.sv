@@ -78,6 +78,7 @@ module tb_phase;
   always @(posedge clk_ref) $display("ref %.15e", $realtime * 1e-9);
   always @(posedge fb)      $display("fb %.15e", $realtime * 1e-9);
 
+  // stop once the settings are read
   initial begin
     #0;
     #(stop * 1e9);
