@@ -5,7 +5,6 @@
 import copy
 import json
 import pathlib
-import shutil
 
 import numpy as np
 import pytest
@@ -15,9 +14,6 @@ import run
 CASES  = pathlib.Path(__file__).resolve().parent / "cases"
 LINEAR = json.loads((CASES / "model_params_linear.json").read_text())
 PERIOD = 1e-8
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
 
 
 # ----------------------------------------------------------------------------
@@ -190,7 +186,6 @@ def test_lock_time_missing_code_fails(monkeypatch, tmp_path):
 #  Known answers in Icarus
 # ----------------------------------------------------------------------------
 
-@needs_icarus
 def test_open_loop_holds_the_step(tmp_path):
     times, errors = run.phase_step(LINEAR, 7, 8, 0.85, -0.5e-9, 0.5e-6, tmp_path, pump=False)
     assert times[0] == pytest.approx(5.5e-9, abs=1e-15)
@@ -198,7 +193,6 @@ def test_open_loop_holds_the_step(tmp_path):
     assert errors == pytest.approx(np.full(errors.size, -0.5e-9), abs=0.01e-12)
 
 
-@needs_icarus
 def test_open_loop_fast_vco_walks_early(tmp_path):
     # 10 mV above V_mid is 1 MHz fast, so fb comes 3.125 ps earlier a cycle
     times, errors = run.phase_step(LINEAR, 7, 8, 0.86, 0.0, 0.3e-6, tmp_path, pump=False)
@@ -207,7 +201,6 @@ def test_open_loop_fast_vco_walks_early(tmp_path):
                                          rel=0.01)
 
 
-@needs_icarus
 def test_closed_loop_pulls_an_early_fb_back(tmp_path):
     times, errors = run.phase_step(LINEAR, 7, 8, 0.85, -0.5e-9, 1.0e-6, tmp_path)
     assert errors[0] == pytest.approx(-0.5e-9, abs=1e-15)
@@ -215,7 +208,6 @@ def test_closed_loop_pulls_an_early_fb_back(tmp_path):
     assert abs(errors[-5:]).max() < 20e-12
 
 
-@needs_icarus
 def test_more_pump_current_settles_faster(tmp_path):
     strong = copy.deepcopy(LINEAR)
     strong["pump"]["i_up"] *= 1.5
@@ -225,7 +217,6 @@ def test_more_pump_current_settles_faster(tmp_path):
     assert abs(faster[4]) < 0.9 * abs(nominal[4])
 
 
-@needs_icarus
 @pytest.mark.parametrize("offset", [5e-12, -5e-12])
 def test_static_offset_is_held(tmp_path, offset):
     params = copy.deepcopy(LINEAR)
@@ -234,13 +225,11 @@ def test_static_offset_is_held(tmp_path, offset):
     assert errors == pytest.approx(np.full(errors.size, offset), abs=0.3e-12)
 
 
-@needs_icarus
 def test_step_beyond_range_fails(tmp_path):
     with pytest.raises(run.ModelError):
         run.phase_step(LINEAR, 7, 8, 0.85, 5e-9, 0.3e-6, tmp_path)
 
 
-@needs_icarus
 def test_pump_stops_at_the_rail(tmp_path):
     # band 0 runs 105 MHz fast even at 0 V, so the pump sinks into the rail
     times, errors = run.phase_step(LINEAR, 0, 8, 0.85, 0.0, 1.0e-6, tmp_path)
@@ -259,14 +248,12 @@ def test_frequency_twin_on_straight_curves():
     assert run.frequency(LINEAR, 7, 10, 0.85) == pytest.approx(3.2e9)
 
 
-@needs_icarus
 def test_cold_start_finds_the_exact_band(tmp_path):
     result = run.lock_time(LINEAR, tmp_path)
     assert (result["band"], result["trim"], result["cal_fail"], result["lock"]) == (7, 8, 0, 1)
     assert 30 < result["lock_time_us"] < 50
 
 
-@needs_icarus
 def test_cold_start_out_of_range_does_not_lock(tmp_path):
     params = copy.deepcopy(LINEAR)
     for entry in params["vco"]["bands"]:
