@@ -234,12 +234,14 @@ def main():
 
     images = {}
     failures = 0
+    broken = 0
     total_cpu = 0.0
     for name, scenario, params, plusargs, move in listed:
         try:
             passed, detail, cpu = run_case(name, scenario, params, plusargs, move, images, workdir)
         except run.ModelError as error:
             passed, detail, cpu = False, "model error: %s" % error, 0.0
+            broken += 1
         total_cpu += cpu
         failures += 0 if passed else 1
         print("case %-28s %s  %s" % (name, "pass" if passed else "FAIL", detail))
@@ -250,6 +252,8 @@ def main():
           % (total_cpu, usage.ru_utime + usage.ru_stime))
     print("failures = %d" % failures)
     print("cases = %d" % len(listed))
+    if broken:
+        raise BenchError("%d of %d cases could not be simulated" % (broken, len(listed)))
 
 
 if __name__ == "__main__":
