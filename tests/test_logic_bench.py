@@ -64,3 +64,43 @@ def test_garbled_corner_file_fails(tmp_path):
     (tmp_path / "model_params_tt.json").write_text('{"vco": {"bands": []}}')
     with pytest.raises(run.ModelError):
         logic.load_corner(tmp_path, "tt")
+
+
+# ----------------------------------------------------------------------------
+#  Case verdicts
+# ----------------------------------------------------------------------------
+
+PASSED = ["lock_time_us = 35.07", "band = 7", "trim = 8", "checks_failed = 0", "result = pass",
+          "done"]
+
+
+def verdict(monkeypatch, tmp_path, lines):
+    monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
+    monkeypatch.setattr(run, "controller_sources", lambda: [])
+    monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (lines, 1.0))
+    return logic.run_case("cold", "cold_start", LINEAR, {}, False, {}, tmp_path)
+
+
+def test_clean_run_passes(monkeypatch, tmp_path):
+    passed, detail, cpu = verdict(monkeypatch, tmp_path, PASSED)
+    assert passed and "band 7" in detail
+
+
+@pytest.mark.parametrize("extra", ["check failed at 3.000 us: no lock",
+                                   "ASSERT 1200 vctrl 1.9 V outside",
+                                   "VVP ERROR: %cmp/u operand width mismatch"])
+def test_any_problem_line_fails(monkeypatch, tmp_path, extra):
+    passed, detail, _ = verdict(monkeypatch, tmp_path, [extra] + PASSED)
+    assert not passed and extra[:10] in detail
+
+
+def test_run_without_result_fails(monkeypatch, tmp_path):
+    assert not verdict(monkeypatch, tmp_path, PASSED[:-2])[0]
+    assert not verdict(monkeypatch, tmp_path, [line for line in PASSED
+                                               if not line.startswith("checks")])[0]
+
+
+def test_wrong_case_build_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (PASSED, 1.0))
+    passed, detail, _ = logic.run_case("moved", "cold_start", LINEAR, {}, True, {}, tmp_path)
+    assert not passed and "intended" in detail
