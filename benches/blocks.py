@@ -7,6 +7,7 @@ import sys
 
 import dividers
 import measure
+import model
 import pump
 import sim
 import support
@@ -14,7 +15,7 @@ import varactor
 import vco
 
 PARTS = (("support", support), ("varactor", varactor), ("vco", vco), ("dividers", dividers),
-         ("pump", pump))
+         ("pump", pump), ("model", model))
 
 
 def main():

@@ -47,7 +47,7 @@ UNUSED_STATES = tuple(state for state in
 
 SUPPLIES = ("outbuf", "div2_cml", "cml2cmos", "div2_tspc", "div8", "refbuf")
 PROBES   = ("p", "n", "half_p", "half_n", "clk1g6", "fb", "clk3g2_p", "clk3g2_n",
-            "ref_in", "clk_ref")
+            "ref_in", "clk_ref", "clk800")
 
 
 # ----------------------------------------------------------------------------
@@ -101,6 +101,42 @@ def edge_delay(time, source, target, level, span):
             pairs.append(later[0] - edge)
         delays.append(float(np.mean(pairs)))
     return max(delays)
+
+
+def chain_delay(time, stages, levels, start):
+    """Mean delay from a VCO edge to the fb edge it makes, over the fb
+    rising edges after start.
+
+    stages runs from the VCO to fb. Each stage's output edge is taken back
+    to the latest crossing of its input, of either direction, so the
+    delay of every stage must stay under half its input period.
+    """
+    if len(stages) != len(levels) or len(stages) < 2:
+        raise measure.MeasureError("chain delay needs two stages or more, each with a level")
+    edges = [np.sort(np.concatenate([measure.crossings(time, wave, level, True),
+                                     measure.crossings(time, wave, level, False)]))
+             for wave, level in zip(stages[:-1], levels[:-1])]
+    outputs = measure.crossings(time, stages[-1], levels[-1], True)
+    outputs = outputs[outputs >= start]
+    if outputs.size == 0:
+        raise measure.MeasureError("no fb edge after %.4g s" % start)
+    delays = []
+    for output in outputs:
+        moment = output
+        for inputs in reversed(edges):
+            earlier = inputs[inputs < moment]
+            if earlier.size == 0:
+                raise measure.MeasureError("fb edge at %.4g s has no input edge before it" % output)
+            moment = earlier[-1]
+        delays.append(output - moment)
+    return float(np.mean(delays))
+
+
+def fb_delay(time, waves, vdd, start):
+    """VCO edge to fb edge through the chain, from a chain run's waveforms."""
+    stages = [waves["p"] - waves["n"], waves["half_p"] - waves["half_n"], waves["clk1g6"],
+              waves["clk800"], waves["fb"]]
+    return chain_delay(time, stages, [0.0, 0.0, 0.5 * vdd, 0.5 * vdd, 0.5 * vdd], start)
 
 
 def thresholds(time, source, target, level):
@@ -354,6 +390,7 @@ def run(ctx):
     figures["clk1g6_swing_pct"] = 100 * measure.swing(time, waves["clk1g6"], start, stop) / vdd
     figures["duty_1g6_pct"] = 100 * measure.duty(time, waves["clk1g6"], 0.5 * vdd, start, stop)
     figures["outbuf_swing_mv"] = 1e3 * measure.swing(time, output, start, stop)
+    figures["div_delay_ps"] = 1e12 * fb_delay(time, waves, vdd, start)
 
     figures["div8_recovery_max_clocks"] = recovery(ctx)
     figures["div8_unused_states_tried"] = len(UNUSED_STATES)

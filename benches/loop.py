@@ -2,14 +2,22 @@
 #  loop.py    closed loop of the whole transistor deck
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import pathlib
 import resource
 import sys
 
 import numpy as np
 
+import dividers
 import measure
+import model
+import pump
 import sim
 import vco
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import run as model_run  # noqa: E402
 
 F_REF      = 100e6
 DIVIDE     = 32
@@ -200,6 +208,42 @@ def align(data, vdd):
     return ref_delay, enable_at
 
 
+# ----------------------------------------------------------------------------
+#  Model comparison
+# ----------------------------------------------------------------------------
+
+def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at):
+    """The model's response to the same phase step from the same vctrl and
+    codes, with its parameters from this corner's own block runs."""
+    workdir = ctx.workdir / "model"
+    figures = pump.run(dataclasses.replace(ctx, workdir=workdir / "pump"))
+    chain_ctx = dataclasses.replace(ctx, workdir=workdir / "dividers")
+    time, waves, _ = dividers.chain(chain_ctx, dividers.F_NOMINAL, "chain_nominal")
+    fb_edges = measure.crossings(*measure.window(time, waves["fb"], dividers.SETTLE, time[-1]),
+                                 ctx.vdd / 2)
+    if fb_edges.size == 0:
+        raise measure.MeasureError("divider chain gave no fb edge")
+    figures["div_delay_ps"] = 1e12 * dividers.fb_delay(time, waves, ctx.vdd, fb_edges[0])
+
+    curve = choice["curve"]
+    params = model.lock_band_parameters(
+        dataclasses.replace(ctx, workdir=workdir, figures=figures), choice["band"],
+        choice["trim"], curve["controls"], curve["f_hz"], vctrl, workdir / "pump")
+    (workdir / "params.json").write_text(model.json.dumps(params, indent=1) + "\n")
+    try:
+        times, model_errors = model_run.phase_step(params, choice["band"], choice["trim"], vctrl,
+                                                   -PHASE_STEP, RUN_TIME, workdir / "phase_step")
+    except model_run.ModelError as error:
+        raise sim.SimError("model phase step: %s" % error) from error
+    np.savetxt(workdir / "phase_error_model.csv", np.column_stack([times, model_errors]),
+               delimiter=",", header="reference_edge_s,phase_error_s", comments="")
+
+    after = ref_edges > enable_at
+    share = model.step_difference((ref_edges[after] - enable_at, errors[after]),
+                                  (times, model_errors), PHASE_STEP)
+    return {"model_error_pct": 100 * share}
+
+
 def main():
     ctx = sim.Context.from_env()
     choice = vco.lock_band(ctx)
@@ -234,6 +278,7 @@ def main():
     ref_edges, errors = phase_errors(time, data["clk_ref"], data["fb"], half)
     np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="reference_edge_s,phase_error_s", comments="")
+    sim.report(model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at))
 
 
 if __name__ == "__main__":

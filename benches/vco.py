@@ -287,10 +287,10 @@ def band_curve(ctx, band):
     vdd = ctx.vdd
     points = levels(vdd)
     edges = simulate(ctx, band, trim.CODE_NOMINAL, [points[0], points[-1]], "b%02d_cal" % band)
-    df_nominal = edges[1]["f_hz"] - edges[0]["f_hz"]
-    # the mean of the two ends stands in for the V_mid frequency (within 0.1 %)
-    f_centre = 0.5 * (edges[0]["f_hz"] + edges[1]["f_hz"])
-    code = trim.code(df_nominal, f_centre)
+    try:
+        code = trim.code(trim.count(edges[0]["f_hz"]), trim.count(edges[1]["f_hz"]))
+    except trim.CalibrationFailure as error:
+        raise measure.MeasureError("band %d: %s" % (band, error)) from error
 
     mid_index = points.index(V_MID * vdd)
     results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code), load_after=mid_index)
@@ -303,16 +303,21 @@ def band_curve(ctx, band):
         "peak": max(r["peak"] for r in results),
         "supply": results[mid_index]["supply"],
         "load_f": results[mid_index]["load_f"],
+        "nominal": [(points[0], edges[0]["f_hz"]), (points[-1], edges[1]["f_hz"])],
     }
 
 
 def write_curves(path, curves):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "trim", "vctrl", "f_hz"])
+        writer.writerow(["band", "trim", "vctrl_v", "freq_hz"])
         for band in sorted(curves):
             for control, freq in zip(curves[band]["controls"], curves[band]["f_hz"]):
                 writer.writerow([band, curves[band]["code"], "%.5f" % control, "%.6e" % freq])
+
+            # the V_lo and V_hi points at the code the trim was measured at
+            for control, freq in curves[band]["nominal"]:
+                writer.writerow([band, trim.CODE_NOMINAL, "%.5f" % control, "%.6e" % freq])
 
 
 def run(ctx):
@@ -337,7 +342,7 @@ def lock_band(ctx):
     band = nearest_band(f_mid)
     curve = band_curve(ctx, band)
     vctrl, slope = lock_point(curve["controls"], curve["f_hz"])
-    return {"band": band, "trim": curve["code"], "vctrl": vctrl, "slope": slope}
+    return {"band": band, "trim": curve["code"], "vctrl": vctrl, "slope": slope, "curve": curve}
 
 
 def lock_point(controls, freqs, target=F_TARGET):

@@ -6,5 +6,6 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-for folder in ("benches", "model"):
+# benches goes in front, so that its loop bench shadows model/loop.py
+for folder in ("model", "benches"):
     sys.path.insert(0, str(ROOT / folder))

@@ -311,3 +311,51 @@ def test_columns_refuse_text(tmp_path):
     path.write_text("0 1\nnot a number\n")
     with pytest.raises(sim.SimError):
         dividers.columns(path, 1)
+
+
+# ----------------------------------------------------------------------------
+#  Chain delay
+# ----------------------------------------------------------------------------
+
+def toggles(time, edges, first=-1.0):
+    """Square wave of +-1 that changes sign at each edge time."""
+    flips = np.searchsorted(np.sort(edges), time, side="right")
+    return np.where(flips % 2 == 0, first, -first)
+
+
+def chain_waves(delays, f_vco=3.2e9, stop=40e-9, step=0.5e-12):
+    time = np.arange(0, stop, step)
+    vco = np.sin(2 * np.pi * f_vco * time)
+    rises = np.arange(1, int(stop * f_vco)) / f_vco
+    half = rises + delays[0]
+    clk1g6 = half + delays[1]
+    clk800 = clk1g6[::2] + delays[2]
+    fb = clk800[::8] + delays[3]
+    waves = [vco, toggles(time, half), toggles(time, clk1g6), toggles(time, clk800),
+             toggles(time, fb)]
+    return time, waves
+
+
+def test_chain_delay_adds_every_stage():
+    delays = (40e-12, 90e-12, 120e-12, 200e-12)
+    time, waves = chain_waves(delays)
+    found = dividers.chain_delay(time, waves, [0.0] * 5, 5e-9)
+    assert found == pytest.approx(sum(delays), abs=2e-12)
+
+
+def test_chain_delay_sees_a_slower_last_stage():
+    time, waves = chain_waves((40e-12, 90e-12, 120e-12, 400e-12))
+    found = dividers.chain_delay(time, waves, [0.0] * 5, 5e-9)
+    assert found == pytest.approx(650e-12, abs=2e-12)
+
+
+def test_chain_delay_needs_edges_and_stages():
+    time, waves = chain_waves((40e-12, 90e-12, 120e-12, 200e-12))
+    with pytest.raises(measure.MeasureError):
+        dividers.chain_delay(time, waves[:1], [0.0], 5e-9)
+    with pytest.raises(measure.MeasureError):
+        dividers.chain_delay(time, waves, [0.0] * 5, time[-1])
+    silent = list(waves)
+    silent[2] = np.full_like(time, -1.0)
+    with pytest.raises(measure.MeasureError):
+        dividers.chain_delay(time, silent, [0.0] * 5, 5e-9)
