@@ -2,7 +2,6 @@
 #  plots.py    datasheet plots from the bench outputs
 # ----------------------------------------------------------------------------
 
-import csv
 import pathlib
 import sys
 
@@ -12,7 +11,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import loop  # noqa: E402
+import loop   # noqa: E402
+import model  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -20,13 +20,9 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 def tuning_curves(source, target):
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        with open(source / ("vco_curves_%s.csv" % corner)) as handle:
-            rows = [row for row in csv.DictReader(handle)]
-        for band in sorted({int(row["band"]) for row in rows}):
-            points = sorted((float(row["vctrl"]), float(row["f_hz"]))
-                            for row in rows if int(row["band"]) == band)
-            vctrl, frequency = zip(*points)
-            axis.plot(vctrl, np.asarray(frequency) / 1e9, linewidth=0.8)
+        curves = model.read_curves(source / ("vco_curves_%s.csv" % corner))
+        for band in sorted(curves):
+            axis.plot(curves[band]["vctrl"], curves[band]["freq"] / 1e9, linewidth=0.8)
         axis.axhspan(3.13, 3.27, color="0.9", zorder=0)
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")
