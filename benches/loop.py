@@ -215,6 +215,7 @@ def align(data, vdd):
 def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at):
     """The model's response to the same phase step from the same vctrl and
     codes, with its parameters from this corner's own block runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     workdir = ctx.workdir / "model"
     figures = pump.run(dataclasses.replace(ctx, workdir=workdir / "pump"))
     chain_ctx = dataclasses.replace(ctx, workdir=workdir / "dividers")
@@ -241,7 +242,9 @@ def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at):
     after = ref_edges > enable_at
     share = model.step_difference((ref_edges[after] - enable_at, errors[after]),
                                   (times, model_errors), PHASE_STEP)
-    return {"model_error_pct": 100 * share}
+    after_run = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after_run.ru_utime + after_run.ru_stime) - (before.ru_utime + before.ru_stime)
+    return {"model_error_pct": 100 * share, "model_cpu_s": cpu}
 
 
 def main():
