@@ -17,6 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
 import sim      # noqa: E402
+import spur     # noqa: E402
 import trim     # noqa: E402
 import vco      # noqa: E402
 
@@ -459,11 +460,26 @@ def static_offset(time, current, icp, fref=F_REF):
 
 
 def read_current(path):
-    columns = sim.read_columns(path)
-    for name in ("time_s", "current_a"):
-        if name not in columns:
-            raise sim.SimError("%s lacks %s" % (path, name))
-    return np.asarray(columns["time_s"]), np.asarray(columns["current_a"])
+    """time_s and current_a columns of the pump's steady current file."""
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or [field.strip() for field in header] != ["time_s", "current_a"]:
+            raise measure.MeasureError("%s: header %r, not time_s,current_a" % (path, header))
+        rows = []
+        for row in reader:
+            if not row:
+                continue
+            try:
+                if len(row) != 2:
+                    raise ValueError("%d fields" % len(row))
+                rows.append((float(row[0]), float(row[1])))
+            except ValueError as error:
+                raise measure.MeasureError("%s: unparsed row %r (%s)" % (path, row, error)) from error
+    if len(rows) < 3:
+        raise measure.MeasureError("%s holds %d rows" % (path, len(rows)))
+    time, current = (np.asarray(column) for column in zip(*rows))
+    return time, current
 
 
 # ----------------------------------------------------------------------------
@@ -554,19 +570,35 @@ def measured(figures, pump_dir):
         figures, "icp_up_ua", "icp_dn_ua", "pfd_reset_ps", "clamp_rout_ohm",
         "vlo_v", "vmid_v", "vhi_v", "div_delay_ps")
     pump = {"i_up": i_up * 1e-6, "i_dn": i_dn * 1e-6, "offset": 0.0, "reset": reset * 1e-12}
-    steady = pathlib.Path(pump_dir) / "steady_current.csv"
-    if steady.is_file():
-        pump["offset"] = static_offset(*read_current(steady), (pump["i_up"] + pump["i_dn"]) / 2)
-    else:
-        print("model: no %s, static offset taken as zero" % steady, file=sys.stderr)
+    record = steady_record(pump_dir)
+    if record is not None:
+        pump["offset"] = static_offset(*record, (pump["i_up"] + pump["i_dn"]) / 2)
     window = {"v_lo": v_lo, "v_mid": v_mid, "v_hi": v_hi}
-    return pump, window, rout, div_delay * 1e-12
+    return pump, window, rout, div_delay * 1e-12, record
+
+
+def steady_record(pump_dir):
+    """Time and current of the pump part's steady run, or None where the
+    part writes none. Without it the offset stays zero and no spur is
+    printed, so the spur row shows as not measured."""
+    path = pathlib.Path(pump_dir) / "steady_current.csv"
+    if not path.is_file():
+        print("model: no %s, so no spur and a zero static offset" % path, file=sys.stderr)
+        return None
+    return read_current(path)
+
+
+def spur_dbc(record, zt, kvco):
+    try:
+        return spur.dbc(record[0], record[1], F_REF, zt, kvco)
+    except spur.SpurError as error:
+        raise measure.MeasureError("reference spur: %s" % error) from error
 
 
 def lock_band_parameters(ctx, band, code, controls, freqs, vctrl, pump_dir):
     """Parameter set from one band's curve at its own code, the pump part's
     figures and the filter at vctrl."""
-    pump, window, rout, div_delay = measured(ctx.figures, pump_dir)
+    pump, window, rout, div_delay, _ = measured(ctx.figures, pump_dir)
     fits, _, _ = fitted_filters(ctx, band, code, [round(vctrl, 4)])
 
     # phase_step holds the band's own codes, so only its curve is read and
@@ -583,7 +615,7 @@ def run(ctx):
     workdir = pathlib.Path(ctx.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     blocks = workdir.parent
-    pump, window, rout, div_delay = measured(ctx.figures, blocks / "pump")
+    pump, window, rout, div_delay, record = measured(ctx.figures, blocks / "pump")
     icp = (pump["i_up"] + pump["i_dn"]) / 2
 
     # VCO
@@ -609,8 +641,11 @@ def run(ctx):
     (workdir / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     r1, c1, c2, r3, c3 = lock_filter
+    figures = {}
+    if record is not None:
+        figures["ref_spur_dbc"] = spur_dbc(record, zt_ref[round(v_lock, 4)], kvco)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return {
+    return figures | {
         "lock_band": band,
         "lock_trim": code,
         "lock_vctrl_v": v_lock,

@@ -349,3 +349,45 @@ def test_missing_cycles_and_garbled_runs_fail():
     jittered[6] += 0.2 * PERIOD
     with pytest.raises(measure.MeasureError):
         model.step_difference((jittered, errors), (times, errors), STEP)
+
+
+# ----------------------------------------------------------------------------
+#  Steady pump record and spur
+# ----------------------------------------------------------------------------
+
+def write_record(path, time, current, header="time_s,current_a"):
+    lines = [header] + ["%.9e,%.9e" % pair for pair in zip(time, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_spur_of_a_known_current(tmp_path):
+    time = np.linspace(0, 2 * PERIOD, 2001)
+    current = 10e-6 * np.sin(2 * np.pi * model.F_REF * time)
+    write_record(tmp_path / "steady_current.csv", time, current)
+    record = model.steady_record(tmp_path)
+    # 100 MHz/V x 100 Ohm x 10 uA / (2 x 100 MHz) is 5e-4, or -66.0 dBc
+    assert model.spur_dbc(record, 100.0, 100e6) == pytest.approx(-66.02, abs=0.05)
+    doubled = (record[0], 2 * record[1])
+    assert model.spur_dbc(doubled, 100.0, 100e6) == pytest.approx(-66.02 + 6.02, abs=0.05)
+
+
+def test_missing_record_gives_no_spur(tmp_path):
+    assert model.steady_record(tmp_path) is None
+
+
+def test_garbled_records_fail(tmp_path):
+    time = np.linspace(0, 2 * PERIOD, 2001)
+    current = 10e-6 * np.sin(2 * np.pi * model.F_REF * time)
+    write_record(tmp_path / "steady_current.csv", time, current, header="t,i")
+    with pytest.raises(measure.MeasureError):
+        model.steady_record(tmp_path)
+    write_record(tmp_path / "steady_current.csv", time, current)
+    path = tmp_path / "steady_current.csv"
+    path.write_text(path.read_text() + "1e-8,2e-6,7\n")
+    with pytest.raises(measure.MeasureError):
+        model.steady_record(tmp_path)
+    part = time < 1.5 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        model.spur_dbc((time[part], current[part]), 100.0, 100e6)
+    with pytest.raises(measure.MeasureError):
+        model.spur_dbc((time, current), 100.0, -100e6)
