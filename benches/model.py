@@ -16,6 +16,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
+import run as model_run  # noqa: E402
 import sim      # noqa: E402
 import spur     # noqa: E402
 import trim     # noqa: E402
@@ -556,6 +557,25 @@ def parameter_set(ctx, window, curves, slopes, pump, values, rout, div_delay):
     }
 
 
+def cold_start(params, workdir):
+    """Lock time of the model with the controller from reset release.
+
+    A run that fails to calibrate or to lock prints no lock_time_us, so
+    the lock_time row fails as not measured."""
+    try:
+        result = model_run.lock_time(params, workdir)
+    except model_run.ModelError as error:
+        raise sim.SimError("model cold start: %s" % error) from error
+    figures = {"cold_band": result["band"], "cold_trim": result["trim"],
+               "cold_cal_fail": result["cal_fail"], "cold_lock": result["lock"]}
+    if result["lock_time_us"] is None:
+        print("model: the cold start did not lock (cal_fail %d)" % result["cal_fail"],
+              file=sys.stderr)
+    else:
+        figures["lock_time_us"] = float(result["lock_time_us"])
+    return figures
+
+
 def need(figures, *names):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -644,6 +664,7 @@ def run(ctx):
     figures = {}
     if record is not None:
         figures["ref_spur_dbc"] = spur_dbc(record, zt_ref[round(v_lock, 4)], kvco)
+    figures.update(cold_start(params, workdir / "lock_time"))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return figures | {
         "lock_band": band,
