@@ -391,3 +391,31 @@ def test_garbled_records_fail(tmp_path):
         model.spur_dbc((time[part], current[part]), 100.0, 100e6)
     with pytest.raises(measure.MeasureError):
         model.spur_dbc((time, current), 100.0, -100e6)
+
+
+# ----------------------------------------------------------------------------
+#  Cold start
+# ----------------------------------------------------------------------------
+
+def test_cold_start_prints_the_lock_time(monkeypatch, tmp_path):
+    result = {"lock_time_us": 36.5, "band": 7, "trim": 8, "cal_fail": 0, "lock": 1}
+    monkeypatch.setattr(model.model_run, "lock_time", lambda params, workdir: dict(result))
+    figures = model.cold_start({}, tmp_path)
+    assert figures["lock_time_us"] == 36.5
+    assert (figures["cold_band"], figures["cold_trim"], figures["cold_lock"]) == (7, 8, 1)
+
+
+def test_cold_start_without_lock_prints_no_lock_time(monkeypatch, tmp_path):
+    result = {"lock_time_us": None, "band": 15, "trim": 8, "cal_fail": 1, "lock": 0}
+    monkeypatch.setattr(model.model_run, "lock_time", lambda params, workdir: dict(result))
+    figures = model.cold_start({}, tmp_path)
+    assert "lock_time_us" not in figures
+    assert figures["cold_cal_fail"] == 1
+
+
+def test_cold_start_model_error_fails(monkeypatch, tmp_path):
+    def broken(params, workdir):
+        raise model.model_run.ModelError("assertion fired")
+    monkeypatch.setattr(model.model_run, "lock_time", broken)
+    with pytest.raises(model.sim.SimError):
+        model.cold_start({}, tmp_path)
