@@ -86,10 +86,24 @@ def curves(params):
         if np.any(np.diff(vctrl) <= 0):
             raise ModelError("band %d: vctrl must rise" % index)
         trim = entry.get("trim")
-        if not isinstance(trim, int) or not 0 <= trim <= 15:
-            raise ModelError("band %d: trim code %r outside 0 to 15" % (index, trim))
+        if isinstance(trim, float) and trim.is_integer():
+            trim = int(trim)
+        if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim <= 15:
+            raise ModelError("band %d: trim code %r is not a code from 0 to 15" % (index, trim))
         table.append((vctrl, freq, trim, float(units[index])))
     return table
+
+
+def frequency(params, band, code, vctrl):
+    """VCO frequency as the model computes it, for predictions."""
+    params = load(params)
+    vctrl_points, freq_points, trim, unit = curves(params)[band]
+    segment = int(np.clip(np.searchsorted(vctrl_points, vctrl) - 1, 0, vctrl_points.size - 2))
+    slope = ((freq_points[segment + 1] - freq_points[segment])
+             / (vctrl_points[segment + 1] - vctrl_points[segment]))
+    v_mid = value(params, "window", "v_mid")
+    return (freq_points[segment] + slope * (vctrl - vctrl_points[segment])
+            + (code - trim) * unit * (vctrl - v_mid))
 
 
 def filter_modes(r1, c1, c2, r3, c3, rout):
@@ -178,6 +192,7 @@ def package(params):
         ("PFD_RESET", positive(params, "pump", "reset")),
         ("FILTER_R1", filter_values[0]),
         ("FILTER_C1", filter_values[1]),
+        ("FILTER_C2", filter_values[2]),
         ("FILTER_R3", filter_values[3]),
         ("FILTER_C3", filter_values[4]),
         ("CLAMP_ROUT", rout),
@@ -225,11 +240,12 @@ def package(params):
 #  Icarus
 # ----------------------------------------------------------------------------
 
-def rtl_sources():
+def controller_sources():
+    """The controller's RTL and the model top around it."""
     sources = sorted(RTL.glob("*.sv")) if RTL.is_dir() else []
     if not sources:
         raise ModelError("no controller sources in %s" % RTL)
-    return sources
+    return sources + [MODEL / "top.sv"]
 
 
 def compile_model(params, workdir, top, extra=()):
@@ -271,13 +287,17 @@ def simulate(image, plusargs, log_name, timeout=TIMEOUT):
     return text.splitlines(), cpu
 
 
+def simulator_errors(lines):
+    return [line for line in lines if line.startswith(("ERROR", "FATAL"))
+            or "error:" in line.lower()]
+
+
 def check(lines):
     """Raise on a fired assertion, a simulator error or a run that did not end."""
     fired = [line for line in lines if line.startswith("ASSERT")]
     if fired:
         raise ModelError("assertion fired: %s" % fired[0])
-    errors = [line for line in lines if line.startswith(("ERROR", "FATAL", "VVP error"))
-              or "error:" in line.lower()]
+    errors = simulator_errors(lines)
     if errors:
         raise ModelError("simulator error: %s" % errors[0])
     if "done" not in lines:
@@ -357,15 +377,21 @@ def phase_step(params, band, trim, vctrl, step, stop, workdir, pump=True):
 
 
 def lock_time(params, workdir):
-    """Cold start from reset release to the lock flag with the controller."""
+    """Cold start from reset release to the lock flag with the controller.
+
+    lock_time_us is None when the calibration fails or lock never comes.
+    """
     params = load(params)
-    image = compile_model(params, workdir, "tb_snib", rtl_sources())
+    image = compile_model(params, workdir, "tb_snib", controller_sources())
     lines, _ = simulate(image, {"case": "cold_start"}, "cold_start.log")
     check(lines)
     found = figures(lines)
     result = {}
-    for key in ("lock_time_us", "band", "trim", "cal_fail", "lock"):
+    for key in ("band", "trim", "cal_fail", "lock"):
         if key not in found:
             raise ModelError("the cold start printed no %s" % key)
-        result[key] = found[key] if key == "lock_time_us" else int(found[key])
+        result[key] = int(found[key])
+    result["lock_time_us"] = found.get("lock_time_us") if result["lock"] else None
+    if result["lock"] and result["lock_time_us"] is None:
+        raise ModelError("the cold start locked but printed no lock_time_us")
     return result

@@ -52,6 +52,18 @@ def test_falling_control_points_fail():
         run.package(params)
 
 
+def test_trim_code_must_be_a_code():
+    params = copy.deepcopy(LINEAR)
+    params["vco"]["bands"][2]["trim"] = 8.0
+    run.package(params)
+    params["vco"]["bands"][2]["trim"] = 8.5
+    with pytest.raises(run.ModelError, match="band 2"):
+        run.package(params)
+    params["vco"]["bands"][2]["trim"] = 16
+    with pytest.raises(run.ModelError, match="band 2"):
+        run.package(params)
+
+
 def test_unreadable_file_fails(tmp_path):
     with pytest.raises(run.ModelError):
         run.load(tmp_path / "absent.json")
@@ -127,6 +139,11 @@ def test_assertion_fails_the_run():
         run.check(["ASSERT 120 vctrl 1.9 V outside", "done"])
 
 
+def test_simulator_error_fails_the_run():
+    with pytest.raises(run.ModelError, match="simulator"):
+        run.check(["VVP ERROR: %cmp/u operand width mismatch", "done"])
+
+
 def test_run_without_end_fails():
     with pytest.raises(run.ModelError, match="end"):
         run.check(["ref 1e-08"])
@@ -144,10 +161,28 @@ def test_pairing_signs_and_gaps():
 
 def test_lock_time_reports_missing_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
-    monkeypatch.setattr(run, "rtl_sources", lambda: [])
+    monkeypatch.setattr(run, "controller_sources", lambda: [])
     monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (
         ["band = 7", "trim = 8", "cal_fail = 0", "lock = 1", "done"], 0.0))
     with pytest.raises(run.ModelError, match="lock_time_us"):
+        run.lock_time(LINEAR, tmp_path)
+
+
+def test_lock_time_without_lock_has_no_time(monkeypatch, tmp_path):
+    monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
+    monkeypatch.setattr(run, "controller_sources", lambda: [])
+    monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (
+        ["band = 15", "trim = 8", "cal_fail = 1", "lock = 0", "done"], 0.0))
+    assert run.lock_time(LINEAR, tmp_path) == {"band": 15, "trim": 8, "cal_fail": 1, "lock": 0,
+                                               "lock_time_us": None}
+
+
+def test_lock_time_missing_code_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
+    monkeypatch.setattr(run, "controller_sources", lambda: [])
+    monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (
+        ["lock_time_us = 30.1", "trim = 8", "cal_fail = 0", "lock = 1", "done"], 0.0))
+    with pytest.raises(run.ModelError, match="band"):
         run.lock_time(LINEAR, tmp_path)
 
 
@@ -212,3 +247,33 @@ def test_pump_stops_at_the_rail(tmp_path):
     assert times.size >= 98
     log = (tmp_path / "tb_phase.log").read_text()
     assert "ASSERT" not in log
+
+
+def test_frequency_twin_on_straight_curves():
+    assert run.frequency(LINEAR, 7, 8, 0.85) == pytest.approx(3.2e9)
+    assert run.frequency(LINEAR, 8, 8, 0.95) == pytest.approx(3.2e9 - 30e6 + 10e6)
+    # beyond the last point the end segment goes on
+    assert run.frequency(LINEAR, 7, 8, 1.65) == pytest.approx(3.2e9 + 80e6)
+    # two units above the band's trim add twice the unit slope about V_mid
+    assert run.frequency(LINEAR, 7, 10, 1.25) == pytest.approx(3.24e9 + 2 * 3.3e6 * 0.4)
+    assert run.frequency(LINEAR, 7, 10, 0.85) == pytest.approx(3.2e9)
+
+
+@needs_icarus
+def test_cold_start_finds_the_exact_band(tmp_path):
+    result = run.lock_time(LINEAR, tmp_path)
+    assert (result["band"], result["trim"], result["cal_fail"], result["lock"]) == (7, 8, 0, 1)
+    assert 30 < result["lock_time_us"] < 50
+
+
+@needs_icarus
+def test_cold_start_out_of_range_does_not_lock(tmp_path):
+    params = copy.deepcopy(LINEAR)
+    for entry in params["vco"]["bands"]:
+        entry["freq"] = [f * 1.2 for f in entry["freq"]]
+    result = run.lock_time(params, tmp_path)
+    assert (result["cal_fail"], result["lock"], result["lock_time_us"]) == (1, 0, None)
+
+
+def test_frequency_twin_reads_a_file():
+    assert run.frequency(CASES / "model_params_linear.json", 7, 8, 0.85) == pytest.approx(3.2e9)
