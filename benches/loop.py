@@ -18,6 +18,8 @@ PHASE_STEP = 0.5e-9
 RUN_TIME   = 1.6e-6
 OPEN_TIME  = 120e-9
 SETTLED    = 30
+AVERAGED   = 10
+DRIFT_GAP  = 0.3e-6
 T_STEP_MAX = 6e-12
 PRESET_PPM = 300
 
@@ -134,6 +136,42 @@ def phase_errors(time, reference, feedback, level):
     return measure.pair_edges(ref_edges, fb_edges, 1 / F_REF)
 
 
+def settled_mean(edges, errors, cycles=AVERAGED):
+    """Mean phase error of the last cycles (s), keeping its sign."""
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if edges.shape != errors.shape or edges.ndim != 1:
+        raise measure.MeasureError("edges and errors differ in shape")
+    if errors.size < cycles:
+        raise measure.MeasureError("%d phase errors, %d needed" % (errors.size, cycles))
+    if not np.all(np.isfinite(errors[-cycles:])):
+        raise measure.MeasureError("a settled phase error is not a number")
+    return float(errors[-cycles:].mean())
+
+
+def phase_drift(edges, errors, cycles=AVERAGED, gap=DRIFT_GAP, period=1 / F_REF):
+    """Mean of the last cycles against the mean of as many cycles gap
+    earlier, as an absolute difference (s).
+
+    The earlier cycles are found by time, so a reference edge left unpaired
+    can't shift the window; each must lie within a quarter period of its
+    place.
+    """
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    late = settled_mean(edges, errors, cycles)
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("reference edges do not increase")
+    wanted = edges[-cycles:] - gap
+    nearest = np.abs(edges[:, None] - wanted[None, :]).argmin(axis=0)
+    if np.any(np.abs(edges[nearest] - wanted) > period / 4):
+        raise measure.MeasureError("no paired edges %.3g us before the settled cycles" % (gap * 1e6))
+    early = errors[nearest]
+    if not np.all(np.isfinite(early)):
+        raise measure.MeasureError("an earlier phase error is not a number")
+    return abs(late - float(early.mean()))
+
+
 def frequency_error_ppm(time, positive, negative, start, stop, target=F_OUT):
     time, difference = measure.differential(time, positive, negative)
     frequency = measure.frequency(time, difference, 0.0, start, stop)
@@ -230,8 +268,10 @@ def main():
         "vctrl_final_v": float(measure.window(time, data["vctrl"], settled_from, stop)[1].mean()),
         "cpu_s_per_us": cpu / (stop * 1e6),
     }
-    sim.report(figures)
     ref_edges, errors = phase_errors(time, data["clk_ref"], data["fb"], half)
+    figures["phase_error_mean_ps"] = settled_mean(ref_edges, errors) * 1e12
+    figures["phase_drift_ps"] = phase_drift(ref_edges, errors) * 1e12
+    sim.report(figures)
     np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="reference_edge_s,phase_error_s", comments="")
 

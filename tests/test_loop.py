@@ -131,3 +131,73 @@ def test_align_puts_the_reference_edge_after_a_feedback_edge():
     assert (edge_at_pfd - fb_edges[0]) % (1 / loop.F_REF) == \
         pytest.approx(loop.PHASE_STEP, abs=2e-11)
     assert (enable_at - fb_edges[0]) % (1 / loop.F_REF) == pytest.approx(5e-9, abs=2e-11)
+
+
+# settled mean and drift
+
+def settling(start_ps, final_ps, cycles=160, per_cycle_ps=0.0):
+    """Reference edges and errors that step from start to final, then move
+    by per_cycle_ps each cycle."""
+    edges = 5e-9 + np.arange(cycles) / loop.F_REF
+    errors = np.full(cycles, final_ps) + per_cycle_ps * np.arange(cycles)
+    errors[:20] = start_ps
+    return edges, errors * 1e-12
+
+
+def test_settled_mean_keeps_the_sign():
+    edges, errors = settling(500, -12)
+    assert loop.settled_mean(edges, errors) == pytest.approx(-12e-12)
+    edges, errors = settling(-500, 7)
+    assert loop.settled_mean(edges, errors) == pytest.approx(7e-12)
+
+
+def test_settled_mean_averages_the_last_ten():
+    edges, errors = settling(0, 0)
+    errors[-10:] = np.arange(10) * 1e-12
+    errors[-11] = 100e-12
+    assert loop.settled_mean(edges, errors) == pytest.approx(4.5e-12)
+
+
+def test_steady_error_has_no_drift():
+    edges, errors = settling(300, -25)
+    assert loop.phase_drift(edges, errors) == pytest.approx(0, abs=1e-18)
+
+
+def test_drift_over_thirty_cycles_either_way():
+    # 0.3 us is 30 cycles, so 0.05 ps a cycle moves the mean by 1.5 ps
+    edges, errors = settling(0, -20, per_cycle_ps=-0.05)
+    assert loop.phase_drift(edges, errors) == pytest.approx(1.5e-12, rel=1e-6)
+    edges, errors = settling(0, -20, per_cycle_ps=0.05)
+    assert loop.phase_drift(edges, errors) == pytest.approx(1.5e-12, rel=1e-6)
+
+
+def test_drift_finds_the_earlier_window_by_time():
+    edges, errors = settling(0, -20, per_cycle_ps=0.1)
+    keep = np.ones(edges.size, dtype=bool)
+    keep[60] = False
+    assert loop.phase_drift(edges[keep], errors[keep]) == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_drift_needs_the_earlier_cycles():
+    edges, errors = settling(0, 0, cycles=35)
+    with pytest.raises(measure.MeasureError):
+        loop.phase_drift(edges, errors)
+    edges, errors = settling(0, 0)
+    keep = (edges < edges[-35]) | (edges > edges[-25])
+    with pytest.raises(measure.MeasureError):
+        loop.phase_drift(edges[keep], errors[keep])
+
+
+def test_mean_and_drift_reject_garbled_input():
+    edges, errors = settling(0, 0)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_mean(edges[:5], errors[:5])
+    with pytest.raises(measure.MeasureError):
+        loop.settled_mean(edges, errors[:-1])
+    errors[-2] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        loop.settled_mean(edges, errors)
+    edges, errors = settling(0, 0)
+    errors[-32] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        loop.phase_drift(edges, errors)
