@@ -13,14 +13,6 @@ xeninp enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xeninn enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* off state, both sources cut and the output floating
-xoffp  vbp   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffg  rg    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffn  vbn   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * ----------------------------------------------------------------------------
 *  Reference, vicp across a resistor of R1's width
 * ----------------------------------------------------------------------------
@@ -63,10 +55,10 @@ xpd    vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 m=10
 xpu    su    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 m=80
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* 30 uA here and about 20 uA from the replica amplifier set the down
-* current, so the amplifier can trim it by -40 to +40% against mismatch.
-* The sink is long and wide, so it stays saturated at 0.25 VDD.
-xpn    vbn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 m=6
+* 50 uA here set the down current, and the replica amplifier adds or
+* takes up to 40 uA against mismatch. The sink is long and wide, so it
+* stays saturated at 0.25 VDD.
+xpn    vbn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=1 m=10
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnd    vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=10 l=2 m=2
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -89,39 +81,49 @@ xsdo   sw    dn    sd    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15
 xsdd   dum   dnb   sd    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15
 +      ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Output gate. While the pump is off the switches still follow the pfd, and
-* the floating source nodes would share their charge with the filter at
-* every edge, so the output is cut off from them.
+* Output gate. The sources, the replica loop and the switches stay live
+* while the pump is off, so nothing needs to settle at enable. With the
+* gate open, sw is tied to dum and every pulse ends in dum, while the
+* replica holds dum at the clamped output.
 xgon   sw    en    out   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgop   sw    enb   out   vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15
 +      ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgdn   sw    enb   dum   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgdp   sw    en    dum   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 *  Replica amplifier
 * ----------------------------------------------------------------------------
 
-* Between pulses both currents pass through dum, so holding dum at sw
-* trims the down current until it matches the up current at that voltage.
-* Each pulse also moves the switch nodes' charge, about 0.2 pF times
-* (dum - out), onto the output, so the loop gain is set as high as the
-* vbn pole allows.
+* Between pulses both currents pass through dum, so holding dum at the
+* output trims the down current until it matches the up current there.
 * native input pair, because out spans 0.25 to 0.7 VDD. Two ib units
 * keep the loop slow beside the reference period.
 xat    at    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
-xaa    aa    sw    at    vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9
+xaa    aa    out   at    vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 xab    ab    dum   at    vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-* short pfet loads for the least gate voltage, so the pair keeps its
-* drain headroom at V_hi
-xala   aa    aa    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58
-xalb   ab    ab    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58
-xao    vbn   ab    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Low-threshold loads keep the pair's drain headroom at V_hi. Both sides
+* are mirrored four times into vbn with opposite signs, so the amplifier
+* adds nothing at balance and the fixed 50 uA tracks the up current.
+xala   aa    aa    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5
++      ad=5.8 as=5.8 pd=40.58 ps=40.58
+xalb   ab    ab    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5
++      ad=5.8 as=5.8 pd=40.58 ps=40.58
+xao    vbn   ab    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=4
++      ad=5.8 as=5.8 pd=40.58 ps=40.58
+xaom   am    aa    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=4
++      ad=5.8 as=5.8 pd=40.58 ps=40.58
+xamd   am    am    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+xams   vbn   am    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dominant pole of the replica loop, well below the vbn pole
 xcdum  dum   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8

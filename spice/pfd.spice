@@ -209,12 +209,19 @@ xpdt   dx3   vss   dx1   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndt   dx3   vdd   dx1   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The narrow pull-down on dn sets the down switch's turn-off, which
+* balances the charge of the two sides at zero phase error (about 30 ps
+* of offset per um of width).
 xpdo4  dn    dx3   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndo4  dn    dx3   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+      ad=0.145 as=0.145 pd=1.58 ps=1.58
+xndo4  dn    dx3   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate
+* wire estimates
 cw_rstb rstb vss 3f
+cw_up   up   vss 4f
+cw_upb  upb  vss 4f
+cw_dn   dn   vss 4f
+cw_dnb  dnb  vss 4f
 
 .ends pfd
