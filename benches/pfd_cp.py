@@ -2,11 +2,15 @@
 #  pfd_cp.py    static phase error of the PFD and pump
 # ----------------------------------------------------------------------------
 
+import math
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import sim  # noqa: E402
+import sim   # noqa: E402
+import spur  # noqa: E402
 
 # control window, fractions of VDD
 WINDOW = (("lo", 0.25), ("mid", 0.472), ("hi", 0.694))
@@ -15,15 +19,26 @@ PERIOD = 10e-9
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 PIN_LOAD = 20e-15
-STEP = 5e-12
+STEP = 10e-12
 
 # fb is offset by these two, then once more at their linear zero
 PROBES = (-50e-12, 50e-12)
 
-# the second cycle is measured, from 1 ns after its edges
-CHARGE_FROM = PERIOD + FIRST_EDGE - 1e-9
-CHARGE_TO = 2 * PERIOD - 1e-9
-STOP = 2 * PERIOD
+# Whole periods are measured from 1 ns before a reference edge, where the
+# pump is quiet, and the last two must agree. The probes only give the
+# slope, and the replica loop is still taking up their 20 fC a period, so
+# they are held to a looser bound than the run at the zero.
+PERIODS    = 3
+QUIET      = 1e-9
+STOP       = FIRST_EDGE - QUIET + PERIODS * PERIOD
+SETTLED_FC = 0.1
+PROBE_FC   = 1.0
+
+# spur: the largest KVCO the specification allows, and the smallest vctrl
+# load of vco_core over the bands (0.32 pF at tt) as a MIM stand-in
+KVCO_MAX    = 140e6
+VCTRL_LOAD  = 12.3
+F_REF       = 1 / PERIOD
 
 
 def driver(name, source, pin):
@@ -75,8 +90,10 @@ def deck(ctx):
                      % (PROBES[0], label, PROBES[1] - PROBES[0], label, label))
         lines.append("set t_%s = $&zero" % label)
         lines += run_lines("%s_2" % label, "$t_%s" % label, ctx.vdd / 2)
+        lines.append("wrdata steady_%s.txt -i(vsense)" % label)
         names += ["%s_%d" % (label, index) for index in range(3)]
-    lines += ["echo q_%s = $q_%s\necho d_%s = $d_%s" % (name, name, name, name) for name in names]
+    lines += ["echo q_%s = $q_%s\necho p_%s = $p_%s\necho d_%s = $d_%s"
+              % ((name,) * 6) for name in names]
     control = "\n".join(lines)
     return f"""* pfd and cp, net charge against fb offset
 {ctx.includes()}
@@ -96,14 +113,106 @@ vsense hold out 0
 """
 
 
+def steady_deck(ctx, fraction, data_file):
+    """One run at zero fb offset with the output held at fraction of VDD,
+    writing the current into the filter."""
+    lines = run_lines("steady", "0", ctx.vdd / 2)
+    lines += ["wrdata %s -i(vsense)" % data_file,
+              "echo q_steady = $q_steady\necho p_steady = $p_steady"]
+    control = "\n".join(lines)
+    return f"""* pfd and cp in steady state at zero fb offset
+{ctx.includes()}
+.param toff=0 vout={fraction * ctx.vdd:.6g}
+vdd vdd 0 {{vdd}}
+{references()}
+{clocks()}
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb out vicp ib_cp vdd vdd 0 cp
+vout hold 0 {{vout}}
+vsense hold out 0
+{PFD_START}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def period_window(index):
+    """Start and end of whole period index (0 is the first)."""
+    start = FIRST_EDGE - QUIET + index * PERIOD
+    return start, start + PERIOD
+
+
 def run_lines(tag, offset, level):
+    last = period_window(PERIODS - 1)
+    before = period_window(PERIODS - 2)
     return ["alterparam toff = %s" % offset,
             "reset",
             "tran %g %g" % (STEP, STOP),
-            "meas tran charge integ i(vsense) from=%g to=%g" % (CHARGE_FROM, CHARGE_TO),
-            "meas tran skew trig v(ref) val=%g rise=2 targ v(fb) val=%g rise=2" % (level, level),
+            "meas tran charge integ i(vsense) from=%g to=%g" % last,
+            "meas tran previous integ i(vsense) from=%g to=%g" % before,
+            "meas tran skew trig v(ref) val=%g rise=%d targ v(fb) val=%g rise=%d"
+            % (level, PERIODS, level, PERIODS),
             "set q_%s = $&charge" % tag,
+            "set p_%s = $&previous" % tag,
             "set d_%s = $&skew" % tag]
+
+
+def settled(charge, previous, tolerance):
+    """Net charge of the last period, once it agrees with the one before
+    within tolerance (C)."""
+    charge, previous = float(charge), float(previous)
+    if not (math.isfinite(charge) and math.isfinite(previous)):
+        raise sim.SimError("net charge is not a number")
+    if abs(charge - previous) > tolerance:
+        raise sim.SimError("pump not in periodic steady state: %.3f fC then %.3f fC a period"
+                           % (previous * 1e15, charge * 1e15))
+    return charge
+
+
+# ----------------------------------------------------------------------------
+#  Reference spur
+# ----------------------------------------------------------------------------
+
+def filter_deck(ctx):
+    """AC run of lf from pump current to vctrl, loaded as in the top level."""
+    vmid = 0.472 * ctx.vdd
+    return f"""* lf transimpedance at the reference frequency
+{ctx.includes()}
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
+vlow low 0 0
+xlf pump vctrl low low low vlo vmid vhi vicp ib_reg vdd 0 lf
+xcp low vdd low vdd pump vicp ib_cp low vdd 0 cp
+xvcl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={VCTRL_LOAD:g} l={VCTRL_LOAD:g}
+vbias bias 0 {vmid:.6g}
+rbias bias pump 1e12
+iac 0 pump dc 0 ac 1
+.control
+op
+ac lin 1 {F_REF:g} {F_REF:g}
+let zt_re = real(v(vctrl))
+let zt_im = imag(v(vctrl))
+print zt_re zt_im
+.endc
+.end
+"""
+
+
+def last_period(table, start, stop):
+    """Time and current of a wrdata table cut to exactly [start, stop]."""
+    data = np.asarray(table, dtype=float)
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise sim.SimError("current table needs time and current")
+    time, current = data[:, 0], data[:, 1]
+    if time[0] > start or time[-1] < stop:
+        raise sim.SimError("current table covers %.4g to %.4g s, not %.4g to %.4g s"
+                           % (time[0], time[-1], start, stop))
+    keep = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, current)
+    return (np.concatenate([[start], time[keep], [stop]]),
+            np.concatenate([[ends[0]], current[keep], [ends[1]]]))
 
 
 def zero_offset(points):
@@ -138,19 +247,34 @@ def worst(errors):
 
 
 def run(ctx):
+    found = sim.values(sim.run(filter_deck(ctx), "pfd_cp_filter", ctx.workdir))
+    zt = complex(*sim.need(found, "zt_re", "zt_im"))
+
     text = sim.run(deck(ctx), "pfd_cp", ctx.workdir)
     found = sim.values(text)
     figures = {}
     signed = []
+    spurs = []
     for label, _ in WINDOW:
         points = []
         for index in range(3):
-            charge, offset = sim.need(found, "q_%s_%d" % (label, index), "d_%s_%d" % (label, index))
-            points.append((offset, charge))
+            charge, previous, offset = sim.need(found, *("%s_%s_%d" % (kind, label, index)
+                                                         for kind in "qpd"))
+            bound = (PROBE_FC if index < len(PROBES) else SETTLED_FC) * 1e-15
+            points.append((offset, settled(charge, previous, bound)))
         error = zero_offset(points)
         signed.append(error)
         figures["spe_%s_ps" % label] = error * 1e12
+
+        table = sim.read_table(pathlib.Path(ctx.workdir) / ("steady_%s.txt" % label))
+        time, current = last_period(table, *period_window(PERIODS - 1))
+        try:
+            spurs.append(spur.dbc(time, current, F_REF, zt, KVCO_MAX))
+        except spur.SpurError as failure:
+            raise sim.SimError("spur at %s: %s" % (label, failure)) from failure
     figures = {"static_phase_error_ps": worst(signed) * 1e12, **figures}
+    figures["ref_spur_dbc"] = max(spurs)
+    figures["zt_ref_ohm"] = abs(zt)
     return figures
 
 

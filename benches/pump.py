@@ -44,6 +44,14 @@ CLAMP_SWITCH = 20e-9
 CLAMP_WAIT = 0.3e-6
 DIGITAL_EDGE = 100e-12
 
+# Pump enable as the controller releases the loop: cp_en rises just after
+# a reference edge and the clamp lets go two reference cycles later. The
+# enable step is read up to the release, and the release step after it.
+ENABLE_AT    = 4 * pfd_cp.PERIOD + pfd_cp.FIRST_EDGE + 0.5e-9
+RELEASE_LEAD = 2 * pfd_cp.PERIOD
+ENABLE_WATCH = 6 * pfd_cp.PERIOD
+ENABLE_STEP  = 10e-12
+
 
 def vctrl_load(node):
     return "xvcl %s 0 sky130_fd_pr__cap_mim_m3_1 w=%g l=%g\n" % (node, VCTRL_LOAD_W, VCTRL_LOAD_W)
@@ -284,6 +292,75 @@ xcp low vdd low vdd pump vicp ib_cp low vdd 0 cp
 
 
 # ----------------------------------------------------------------------------
+#  Pump enable at V_mid
+# ----------------------------------------------------------------------------
+
+def enable_deck(ctx):
+    vmid = MID * ctx.vdd
+    release = ENABLE_AT + RELEASE_LEAD
+    stop = ENABLE_AT + ENABLE_WATCH
+    rise = "pwl(0 0 %g 0 %g {vdd})" % (ENABLE_AT, ENABLE_AT + DIGITAL_EDGE)
+    fall = "pwl(0 {vdd} %g {vdd} %g 0)" % (release, release + DIGITAL_EDGE)
+    return f"""* pump enabled at V_mid with fb aligned, then the clamp released
+{ctx.includes()}
+.param toff=0
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
+{pfd_cp.clocks()}
+vens ens 0 {rise}
+vmids mids 0 {fall}
+{pfd_cp.driver("den", "ens", "cp_en")}{pfd_cp.driver("dmid", "mids", "cal_mid")}
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb pump vicp ib_cp cp_en vdd 0 cp
+xlf pump vctrl 0 cal_mid 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+{vctrl_load("vctrl")}
+{pfd_cp.PFD_START}.ic v(pump)={vmid:.6g} v(xlf.c1)={vmid:.6g} v(vctrl)={vmid:.6g}
+.control
+tran {ENABLE_STEP:g} {stop:g}
+wrdata enable.txt v(vctrl)
+.endc
+.end
+"""
+
+
+def enable_step(table, enable_at, stop, before=pfd_cp.PERIOD):
+    """Largest deviation of vctrl from its mean over the period before
+    enable_at, from enable_at to stop (V)."""
+    data = np.asarray(table, dtype=float)
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise measure.MeasureError("enable table needs time and vctrl")
+    times, vctrl = data[:, 0], data[:, 1]
+    if not stop > enable_at:
+        raise measure.MeasureError("enable window ends before it starts")
+    if times[0] > enable_at - before or times[-1] < stop:
+        raise measure.MeasureError("enable record covers %.4g to %.4g s, not %.4g to %.4g s"
+                                   % (times[0], times[-1], enable_at - before, stop))
+    held_times, held = measure.window(times, vctrl, enable_at - before, enable_at)
+    level = np.trapezoid(held, held_times) / (held_times[-1] - held_times[0])
+    _, after = measure.window(times, vctrl, enable_at, stop)
+    return float(np.max(np.abs(after - level)))
+
+
+# ----------------------------------------------------------------------------
+#  Steady current for the model
+# ----------------------------------------------------------------------------
+
+def steady_current(ctx):
+    """Last whole period of the current into the held output at V_mid and
+    zero fb offset, written as steady_current.csv."""
+    found = sim.values(sim.run(pfd_cp.steady_deck(ctx, MID, "steady.txt"), "pump_steady",
+                               ctx.workdir))
+    charge, previous = sim.need(found, "q_steady", "p_steady")
+    pfd_cp.settled(charge, previous, pfd_cp.SETTLED_FC * 1e-15)
+    table = sim.read_table(pathlib.Path(ctx.workdir) / "steady.txt")
+    times, current = pfd_cp.last_period(table, *pfd_cp.period_window(pfd_cp.PERIODS - 1))
+    np.savetxt(pathlib.Path(ctx.workdir) / "steady_current.csv",
+               np.column_stack([times, current]), delimiter=",",
+               header="time_s,current_a", comments="", fmt="%.9e")
+    return -charge
+
+
+# ----------------------------------------------------------------------------
 #  Bench
 # ----------------------------------------------------------------------------
 
@@ -318,4 +395,13 @@ def run(ctx):
     figures["clamp_pump_error_mv"] = abs(pump_at - vhi_at) * 1e3
     figures["clamp_c1_error_mv"] = abs(c1_at - vhi_at) * 1e3
     figures["clamp_rout_ohm"] = rout
+
+    sim.run(enable_deck(ctx), "pump_enable", ctx.workdir)
+    table = sim.read_table(pathlib.Path(ctx.workdir) / "enable.txt")
+    release = ENABLE_AT + RELEASE_LEAD
+    figures["vctrl_enable_step_mv"] = enable_step(table, ENABLE_AT, release) * 1e3
+    figures["vctrl_release_step_mv"] = enable_step(table, release,
+                                                   ENABLE_AT + ENABLE_WATCH) * 1e3
+
+    figures["steady_charge_fc"] = steady_current(ctx) * 1e15
     return figures

@@ -193,3 +193,80 @@ def test_worst_is_the_largest_magnitude_in_either_order():
 def test_worst_needs_an_error():
     with pytest.raises(sim.SimError):
         pfd_cp.worst([])
+
+
+# enable step
+
+def enable_record(step_mv, at=40e-9, stop=100e-9, settle=5e-9, ripple_mv=0.0):
+    times = np.arange(0, stop + 1e-9, 0.1e-9)
+    vctrl = 0.85 + ripple_mv * 1e-3 * np.sin(2 * np.pi * times / 10e-9)
+    after = times >= at
+    vctrl[after] += step_mv * 1e-3 * np.exp(-(times[after] - at) / settle)
+    return np.column_stack([times, vctrl])
+
+
+def test_enable_step_reads_a_kick_of_either_sign():
+    assert pump.enable_step(enable_record(8.0), 40e-9, 100e-9) == pytest.approx(8e-3, rel=0.01)
+    assert pump.enable_step(enable_record(-3.0), 40e-9, 100e-9) == pytest.approx(3e-3, rel=0.01)
+
+
+def test_enable_step_measures_from_the_mean_before_enable():
+    # ripple averages out of the level, so only its peak adds to the step
+    step = pump.enable_step(enable_record(0.0, ripple_mv=1.0), 40e-9, 100e-9)
+    assert step == pytest.approx(1e-3, rel=0.02)
+
+
+def test_enable_step_ignores_what_follows_the_window():
+    table = enable_record(2.0)
+    table[table[:, 0] > 80e-9, 1] += 0.05
+    assert pump.enable_step(table, 40e-9, 75e-9) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_enable_step_needs_the_whole_window():
+    with pytest.raises(measure.MeasureError):
+        pump.enable_step(enable_record(2.0, stop=60e-9), 40e-9, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        pump.enable_step(enable_record(2.0), 5e-9, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        pump.enable_step(enable_record(2.0), 60e-9, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        pump.enable_step(enable_record(2.0)[:, :1], 40e-9, 100e-9)
+
+
+# periodic steady state and the current record
+
+def test_settled_returns_the_last_period():
+    assert pfd_cp.settled(-3.70e-15, -3.69e-15, 0.1e-15) == pytest.approx(-3.70e-15)
+    assert pfd_cp.settled(2.0e-15, 2.05e-15, 0.1e-15) == pytest.approx(2.0e-15)
+
+
+def test_settled_fails_while_the_charge_still_moves_either_way():
+    with pytest.raises(sim.SimError):
+        pfd_cp.settled(19.09e-15, 18.94e-15, 0.1e-15)
+    with pytest.raises(sim.SimError):
+        pfd_cp.settled(18.94e-15, 19.09e-15, 0.1e-15)
+    with pytest.raises(sim.SimError):
+        pfd_cp.settled(float("nan"), 1e-15, 0.1e-15)
+
+
+def test_period_windows_are_whole_and_quiet():
+    start, stop = pfd_cp.period_window(pfd_cp.PERIODS - 1)
+    assert stop - start == pytest.approx(pfd_cp.PERIOD)
+    assert stop <= pfd_cp.STOP + 1e-15
+    assert (start - pfd_cp.FIRST_EDGE) % pfd_cp.PERIOD == pytest.approx(pfd_cp.PERIOD - 1e-9)
+
+
+def test_last_period_cuts_exactly_and_interpolates_the_ends():
+    times = np.linspace(0, 31e-9, 311)
+    table = np.column_stack([times, 1e-6 * times / 1e-9])
+    cut_times, current = pfd_cp.last_period(table, 20.95e-9, 30.95e-9)
+    assert cut_times[0] == pytest.approx(20.95e-9) and cut_times[-1] == pytest.approx(30.95e-9)
+    assert current[0] == pytest.approx(20.95e-6) and current[-1] == pytest.approx(30.95e-6)
+
+
+def test_last_period_needs_the_whole_period():
+    times = np.linspace(0, 25e-9, 251)
+    with pytest.raises(sim.SimError):
+        pfd_cp.last_period(np.column_stack([times, times]), 20.95e-9, 30.95e-9)
+    with pytest.raises(sim.SimError):
+        pfd_cp.last_period(np.column_stack([times]), 1e-9, 11e-9)
