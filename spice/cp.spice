@@ -82,9 +82,9 @@ xsdd   dum   dnb   sd    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15
 +      ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Output gate. The sources, the replica loop and the switches stay live
-* while the pump is off, so nothing needs to settle at enable. With the
-* gate open, sw is tied to dum and every pulse ends in dum, while the
-* replica holds dum at the clamped output.
+* while the pump is off, so nothing has to settle at enable. While off, sw
+* is tied to dum instead, so every pulse ends in dum and the replica holds
+* dum at the clamped output.
 xgon   sw    en    out   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgop   sw    enb   out   vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15
