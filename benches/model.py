@@ -653,6 +653,8 @@ def run(ctx):
     fits, fit_error, zt_ref = fitted_filters(ctx, band, code, levels)
     lock_filter = filter_at(fits, v_lock)
 
+    # The reset pulse is left out of the delay: up and down both carry it,
+    # so it does not move the net charge that the filter integrates.
     delay = 0.5 / F_REF + div_delay
     bandwidth, margin = loop_figures(lock_filter, icp, kvco, delay)
     bw_min, bw_max, pm_min = window_extremes(window_points(controls, freqs, span, fits, icp, delay))
