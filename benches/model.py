@@ -115,31 +115,27 @@ def merge_repeats(points):
 def unit_slopes(curves, v_park):
     """Hz/V of slope that one trim unit adds, per band.
 
-    A band trimmed away from the nominal code gives its own slope from the
-    two codes at V_lo and V_hi. A band trimmed to the nominal code holds no
-    such difference, so it takes the cube law of the others, because a
-    unit's share of KVCO grows with the cube of frequency.
+    A unit's share of KVCO grows with the cube of frequency, so one scale
+    k gives every band's slope as k f_mid**3. k is fitted by least squares
+    to the V_lo and V_hi differences between each band's trimmed curve and
+    its points at the nominal code, over all bands at once: one band's
+    difference is a single code's worth, near the VCO bench's own
+    resolution.
     """
-    slopes = {}
+    cubes = {band: float(np.interp(v_park, curve["vctrl"], curve["freq"])) ** 3
+             for band, curve in curves.items()}
+    numerator = denominator = 0.0
     for band, curve in curves.items():
         steps = curve["trim"] - trim.CODE_NOMINAL
-        if steps == 0:
-            continue
-        x = np.asarray([steps * (vctrl - v_park) for vctrl, _ in curve["nominal"]])
-        difference = np.asarray([np.interp(vctrl, curve["vctrl"], curve["freq"]) - freq
-                                 for vctrl, freq in curve["nominal"]])
-        if not np.sum(x * x) > 0:
-            raise measure.MeasureError("band %d: nominal points sit at the park level" % band)
-        slopes[band] = float(np.sum(x * difference) / np.sum(x * x))
-    if not slopes:
+        for vctrl, freq in curve["nominal"]:
+            x = steps * (vctrl - v_park) * cubes[band]
+            numerator += x * (np.interp(vctrl, curve["vctrl"], curve["freq"]) - freq)
+            denominator += x * x
+    if not denominator > 0:
         raise measure.MeasureError("every band is trimmed to code %d, so no unit slope can be fitted"
                                    % trim.CODE_NOMINAL)
-
-    cubes = {band: float(np.interp(v_park, curves[band]["vctrl"], curves[band]["freq"])) ** 3
-             for band in curves}
-    fitted = np.asarray(sorted(slopes))
-    scale = (sum(slopes[b] * cubes[b] for b in fitted) / sum(cubes[b] ** 2 for b in fitted))
-    return [slopes.get(band, scale * cubes[band]) for band in sorted(curves)]
+    scale = numerator / denominator
+    return [scale * cubes[band] for band in sorted(curves)]
 
 
 def band_frequency(curve, unit_slope, code, vctrl, v_park):

@@ -105,15 +105,36 @@ def test_read_curves_case():
     assert curves[2]["nominal"] == [(0.45, 3.1552e9), (1.25, 3.2448e9)]
 
 
-def test_unit_slopes_from_both_codes_and_the_cube_law():
+def cube_curves(scale, trims):
+    """Straight curves whose nominal points put a unit at scale * f_mid**3."""
+    centres = [3.40e9, 3.30e9, 3.20e9, 3.10e9]
+    curves = linear_curves(centres, trims=trims)
+    for band, centre in enumerate(centres):
+        unit = scale * centre ** 3
+        steps = trims[band] - 8
+        curves[band]["nominal"] = [(v, centre + (100e6 - steps * unit) * (v - V_PARK))
+                                   for v in (0.45, 1.25)]
+    return curves
+
+
+def test_unit_slopes_follow_the_cube_law():
+    scale = 4e6 / 3.2e9 ** 3
+    slopes = model.unit_slopes(cube_curves(scale, [9, 8, 6, 11]), V_PARK)
+    expected = [scale * centre ** 3 for centre in (3.40e9, 3.30e9, 3.20e9, 3.10e9)]
+    assert slopes == pytest.approx(expected, rel=1e-9)
+    # band 2 sits two codes under the nominal and band 3 three above, so a
+    # sign slip in either would show
+    assert slopes[2] == pytest.approx(4e6, rel=1e-9)
+
+
+def test_unit_slopes_of_the_case_file():
     curves = model.read_curves(CASES / "model_curves_three_bands.csv")
     slopes = model.unit_slopes(curves, V_PARK)
-    assert slopes[0] == pytest.approx(4e6, rel=1e-6)
-    # band 2 sits two codes under the nominal, so the sign must come out right
-    assert slopes[2] == pytest.approx(6e6, rel=1e-6)
-    cubes = [3.44e9 ** 3, 3.32e9 ** 3, 3.20e9 ** 3]
-    scale = (4e6 * cubes[0] + 6e6 * cubes[2]) / (cubes[0] ** 2 + cubes[2] ** 2)
-    assert slopes[1] == pytest.approx(scale * cubes[1], rel=1e-6)
+    # band 0 gives 4 MHz/V at one code and band 2 6 MHz/V at two codes down
+    cubes = np.asarray([3.44e9, 3.32e9, 3.20e9]) ** 3
+    xs = [(1 * 0.4 * cubes[0], 1.6e6), (2 * 0.4 * cubes[2], 4.8e6)]
+    scale = sum(x * d for x, d in xs) / sum(x * x for x, _ in xs)
+    assert slopes == pytest.approx(list(scale * cubes), rel=1e-6)
 
 
 def test_unit_slopes_need_a_trimmed_band():
