@@ -149,21 +149,23 @@ def band_frequency(curve, unit_slope, code, vctrl, v_park):
 #  Calibration and lock point
 # ----------------------------------------------------------------------------
 
-def calibration(curves, slopes, window, v_park):
+def calibration(curves, window):
     """Band and code that the calibration picks, from the curves' counts.
 
     Band search ends on the band nearest 3.2 GHz at V_mid, and the trim
-    rule then runs its whole sequence on counts of the model's frequencies.
+    rule then runs its whole sequence on counts of the measured points at
+    the nominal code, taken at the clamp levels.
     """
     bands = sorted(curves)
     f_mid = [float(np.interp(window["v_mid"], curves[b]["vctrl"], curves[b]["freq"])) for b in bands]
     start = vco.nearest_band(f_mid)
 
     def count(band, code, level):
-        if band not in curves:
-            raise trim.CalibrationFailure("band %d has no curve" % band)
+        if band not in curves or code != trim.CODE_NOMINAL:
+            raise trim.CalibrationFailure("no measured points for band %d at code %d" % (band, code))
+        (v_lo, f_lo), (v_hi, f_hi) = curves[band]["nominal"]
         level_v = window["v_" + level]
-        return trim.count(band_frequency(curves[band], slopes[band], code, level_v, v_park))
+        return trim.count(f_lo + (f_hi - f_lo) * (level_v - v_lo) / (v_hi - v_lo))
 
     try:
         return trim.calibrate(count, start)
@@ -638,7 +640,7 @@ def run(ctx):
     curves = read_curves(blocks / "vco" / "vco_curves.csv")
     v_park = vco.V_MID * ctx.vdd
     slopes = unit_slopes(curves, v_park)
-    band, code = calibration(curves, slopes, window, v_park)
+    band, code = calibration(curves, window)
     controls, freqs = lock_curve(curves, slopes, band, code, v_park)
     v_lock, _ = vco.lock_point(controls, freqs)
     kvco = local_slope(controls, freqs, v_lock)

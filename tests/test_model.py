@@ -175,22 +175,27 @@ def test_read_curves_refuses_bad_files(tmp_path):
 
 def test_calibration_picks_the_band_nearest_3g2_at_its_nominal_code():
     curves = linear_curves([3.30e9, 3.24e9, 3.19e9, 3.14e9])
-    slopes = [4e6] * 4
-    assert model.calibration(curves, slopes, WINDOW, V_PARK) == (2, 8)
+    assert model.calibration(curves, WINDOW) == (2, 8)
     curves = linear_curves([3.14e9, 3.19e9, 3.24e9, 3.30e9])
-    assert model.calibration(curves, slopes, WINDOW, V_PARK) == (1, 8)
+    assert model.calibration(curves, WINDOW) == (1, 8)
 
 
 def test_calibration_trims_a_steep_band_down():
     # 120 MHz/V gives 96 MHz over the window, six units of 2.64 MHz above 80 MHz
     curves = linear_curves([3.30e9, 3.20e9, 3.10e9], slope=120e6)
-    assert model.calibration(curves, [4e6] * 3, WINDOW, V_PARK) == (1, 2)
+    assert model.calibration(curves, WINDOW) == (1, 2)
+
+
+def test_calibration_reads_the_nominal_points_not_the_trimmed_curve():
+    # trimmed at code 6 to 112 MHz/V; the nominal points rise 120 MHz/V
+    curves = linear_curves([3.30e9, 3.20e9, 3.10e9], slope=112e6, trims=[6, 6, 6])
+    assert model.calibration(curves, WINDOW) == (1, 2)
 
 
 def test_calibration_failure_is_a_measurement_error():
     curves = linear_curves([3.30e9, 3.27e9], slope=20e6)
     with pytest.raises(measure.MeasureError):
-        model.calibration(curves, [4e6] * 2, WINDOW, V_PARK)
+        model.calibration(curves, WINDOW)
 
 
 def test_lock_window_on_a_straight_curve():
