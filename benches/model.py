@@ -36,7 +36,6 @@ equations = _load("loop_equations", HERE.parent / "model" / "loop.py")
 
 F_REF      = 100e6
 DIVIDE     = 32
-F_TARGET   = F_REF * DIVIDE
 CURVE_KEYS = ("band", "trim", "vctrl_v", "freq_hz")
 
 # filter sweep
