@@ -7,6 +7,7 @@ import sys
 
 import dividers
 import measure
+import model
 import noise
 import pump
 import sim
@@ -15,7 +16,7 @@ import varactor
 import vco
 
 PARTS = (("support", support), ("varactor", varactor), ("vco", vco), ("dividers", dividers),
-         ("pump", pump), ("noise", noise))
+         ("pump", pump), ("model", model), ("noise", noise))
 
 
 def main():

@@ -2,14 +2,22 @@
 #  loop.py    closed loop of the whole transistor deck
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import pathlib
 import resource
 import sys
 
 import numpy as np
 
+import dividers
 import measure
+import model
+import pump
 import sim
 import vco
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import run as model_run  # noqa: E402
 
 F_REF      = 100e6
 DIVIDE     = 32
@@ -18,6 +26,8 @@ PHASE_STEP = 0.5e-9
 RUN_TIME   = 1.6e-6
 OPEN_TIME  = 120e-9
 SETTLED    = 30
+AVERAGED   = 10
+DRIFT_GAP  = 0.3e-6
 T_STEP_MAX = 6e-12
 PRESET_PPM = 300
 
@@ -134,6 +144,42 @@ def phase_errors(time, reference, feedback, level):
     return measure.pair_edges(ref_edges, fb_edges, 1 / F_REF)
 
 
+def settled_mean(edges, errors, cycles=AVERAGED):
+    """Mean phase error of the last cycles (s), keeping its sign."""
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if edges.shape != errors.shape or edges.ndim != 1:
+        raise measure.MeasureError("edges and errors differ in shape")
+    if errors.size < cycles:
+        raise measure.MeasureError("%d phase errors, %d needed" % (errors.size, cycles))
+    if not np.all(np.isfinite(errors[-cycles:])):
+        raise measure.MeasureError("a settled phase error is not a number")
+    return float(errors[-cycles:].mean())
+
+
+def phase_drift(edges, errors, cycles=AVERAGED, gap=DRIFT_GAP, period=1 / F_REF):
+    """Mean of the last cycles against the mean of as many cycles gap
+    earlier, as an absolute difference (s).
+
+    The earlier cycles are found by time, so a reference edge left unpaired
+    can't shift the window; each must lie within a quarter period of its
+    place.
+    """
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    late = settled_mean(edges, errors, cycles)
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("reference edges do not increase")
+    wanted = edges[-cycles:] - gap
+    nearest = np.abs(edges[:, None] - wanted[None, :]).argmin(axis=0)
+    if np.any(np.abs(edges[nearest] - wanted) > period / 4):
+        raise measure.MeasureError("no paired edges %.3g us before the settled cycles" % (gap * 1e6))
+    early = errors[nearest]
+    if not np.all(np.isfinite(early)):
+        raise measure.MeasureError("an earlier phase error is not a number")
+    return abs(late - float(early.mean()))
+
+
 def frequency_error_ppm(time, positive, negative, start, stop, target=F_OUT):
     time, difference = measure.differential(time, positive, negative)
     frequency = measure.frequency(time, difference, 0.0, start, stop)
@@ -200,6 +246,45 @@ def align(data, vdd):
     return ref_delay, enable_at
 
 
+# ----------------------------------------------------------------------------
+#  Model comparison
+# ----------------------------------------------------------------------------
+
+def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at):
+    """The model's response to the same phase step from the same vctrl and
+    codes, with its parameters from this corner's own block runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    workdir = ctx.workdir / "model"
+    figures = pump.run(dataclasses.replace(ctx, workdir=workdir / "pump"))
+    chain_ctx = dataclasses.replace(ctx, workdir=workdir / "dividers")
+    time, waves, _ = dividers.chain(chain_ctx, dividers.F_NOMINAL, "chain_nominal")
+    fb_edges = measure.crossings(*measure.window(time, waves["fb"], dividers.SETTLE, time[-1]),
+                                 ctx.vdd / 2)
+    if fb_edges.size == 0:
+        raise measure.MeasureError("divider chain gave no fb edge")
+    figures["div_delay_ps"] = 1e12 * dividers.fb_delay(time, waves, ctx.vdd, fb_edges[0])
+
+    curve = choice["curve"]
+    params = model.lock_band_parameters(
+        dataclasses.replace(ctx, workdir=workdir, figures=figures), choice["band"],
+        choice["trim"], curve["controls"], curve["f_hz"], vctrl, workdir / "pump")
+    (workdir / "params.json").write_text(model.json.dumps(params, indent=1) + "\n")
+    try:
+        times, model_errors = model_run.phase_step(params, choice["band"], choice["trim"], vctrl,
+                                                   -PHASE_STEP, RUN_TIME, workdir / "phase_step")
+    except model_run.ModelError as error:
+        raise sim.SimError("model phase step: %s" % error) from error
+    np.savetxt(workdir / "phase_error_model.csv", np.column_stack([times, model_errors]),
+               delimiter=",", header="reference_edge_s,phase_error_s", comments="")
+
+    after = ref_edges > enable_at
+    share = model.step_difference((ref_edges[after] - enable_at, errors[after]),
+                                  (times, model_errors), PHASE_STEP)
+    after_run = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after_run.ru_utime + after_run.ru_stime) - (before.ru_utime + before.ru_stime)
+    return {"model_error_pct": 100 * share, "model_cpu_s": cpu}
+
+
 def main():
     ctx = sim.Context.from_env()
     choice = vco.lock_band(ctx)
@@ -230,10 +315,13 @@ def main():
         "vctrl_final_v": float(measure.window(time, data["vctrl"], settled_from, stop)[1].mean()),
         "cpu_s_per_us": cpu / (stop * 1e6),
     }
-    sim.report(figures)
     ref_edges, errors = phase_errors(time, data["clk_ref"], data["fb"], half)
+    figures["phase_error_mean_ps"] = settled_mean(ref_edges, errors) * 1e12
+    figures["phase_drift_ps"] = phase_drift(ref_edges, errors) * 1e12
+    sim.report(figures)
     np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="reference_edge_s,phase_error_s", comments="")
+    sim.report(model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at))
 
 
 if __name__ == "__main__":
