@@ -13,7 +13,7 @@ import support
 import varactor
 import vco
 
-PARTS = (("support", support), ("varactor", varactor), ("vco", vco), ("dividers", dividers),
+PARTS = (("support", support), ("vco", vco), ("varactor", varactor), ("dividers", dividers),
          ("pump", pump))
 
 

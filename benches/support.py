@@ -18,7 +18,6 @@ WIDE  = "w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 LONG  = "w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 UNITS = {"ib_vco": WIDE, "ib_cml": WIDE, "ib_buf": WIDE, "ib_reg": LONG, "ib_cp": LONG}
 
-V_MID      = 0.472
 UNIT_VDS   = 0.6
 RAMP       = 10e-6
 AFTER_RAMP = 2e-6
@@ -75,13 +74,12 @@ xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
 
 
 def oscillator_deck(ctx):
-    """Band 15 at V_mid, trim 8, with the tank's real loads.
+    """Band 15 at V_mid, trim 8, with the tank's and ib_reg's real loads.
 
     A short current pulse into p starts the oscillation from the balanced
     operating point, so the regulator and the tail start settled.
     """
     vdd = ctx.vdd
-    mid = V_MID * vdd
     bits = "".join("vb%d b%d 0 %g\n" % (k, k, vdd) for k in range(4))
     bits += "".join("vt%d t%d 0 %g\n" % (k, k, vdd if k == 3 else 0.0) for k in range(4))
     return f"""* centre tap and tail under oscillation
@@ -91,12 +89,15 @@ vddb  vddb  0  {vdd}
 vddt  vddt  0  {vdd}
 vdd   vdd   0  {vdd}
 ven   en    0  {vdd}
-vctrl vctrl 0  {mid:.5f}
-vpark vpark 0  {mid:.5f}
+vcal  cal_mid 0 {vdd}
 {bits}
 * oscillator
 xbias  vddb 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
 xtap   vddt 0 ib_reg vtap tap_reg
+
+* ib_reg also feeds the filter's clamp buffer, which holds vctrl at V_mid as
+* at the start of calibration
+xlf    pump vctrl 0 cal_mid 0 vlo vpark vhi vicp ib_reg vdd 0 lf
 xtail  tailm ib_vco en 0 vco_tail
 vtsense tail tailm 0
 xcoil  p n vtap 0 coil
@@ -113,8 +114,13 @@ xbuf   p n bufp bufn ib_buf vdd 0 outbuf
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
 xdiv   p n divp divn ib_cml vdd 0 div2_cml
-cdivp  divp 0 20f
-cdivn  divn 0 20f
+cwdivp divp 0 5f
+cwdivn divn 0 5f
+xconv  divp divn clk1g6 vdd 0 cml2cmos
+cclk   clk1g6 0 150f
+xtspc  clk1g6 clk800 vdd 0 div2_tspc
+cw800  clk800 0 6f
+.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
 
 .control
 tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}

@@ -16,27 +16,21 @@ UNIT_W          = 1.0
 UNIT_L          = 1.0
 
 # tank
-TANK_DC         = 1.05
 TANK_HZ         = 3.2e9
-SWING           = 0.5
 PROBE           = 0.01
 
-# control window, fractions of VDD
+# control window, fractions of VDD, and the VCO bench's levels around V_mid
 V_LO            = 0.25
 V_MID           = 0.472
 V_HI            = 0.694
-POINTS          = 9
-
-# coupled connection
-COUPLING_W      = 4.0
-COUPLING_L      = 4.0
-GATE_BIAS_L     = 20.0
+OFFSETS         = (-0.25, -0.125, 0.0, 0.125, 0.25)
+LINEAR          = 0.25
 
 SETTLE_CYCLES   = 5
 MEASURE_CYCLES  = 5
 STEPS_PER_CYCLE = 200
 
-CONNECTIONS = ("direct", "coupled")
+CONNECTIONS = ("direct",)
 
 
 def unit_lines(connection):
@@ -44,19 +38,15 @@ def unit_lines(connection):
     junction = "ad=%.4g as=%.4g pd=%.4g ps=%.4g" % (0.29 * w, 0.29 * w, 2 * (w + 0.29), 2 * (w + 0.29))
     if connection == "direct":
         return "xunit c t c c sky130_fd_pr__pfet_01v8 w=%g l=%g %s\n" % (w, l, junction)
-    if connection == "coupled":
-        return ("xcouple t g sky130_fd_pr__cap_mim_m3_1 w=%g l=%g\n"
-                "xbias g 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=%g\n"
-                "xunit c g c c sky130_fd_pr__pfet_01v8 w=%g l=%g %s\n"
-                % (COUPLING_W, COUPLING_L, GATE_BIAS_L, w, l, junction))
     raise ValueError("unknown connection %r" % connection)
 
 
 def controls(vdd):
-    return [vdd * (V_LO + (V_HI - V_LO) * k / (POINTS - 1)) for k in range(POINTS)]
+    mid = V_MID * vdd
+    return [V_LO * vdd] + [mid + offset for offset in OFFSETS] + [V_HI * vdd]
 
 
-def deck(ctx, connection, amplitude, tag):
+def deck(ctx, connection, tank_dc, amplitude, tag):
     period = 1.0 / TANK_HZ
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
@@ -67,7 +57,7 @@ def deck(ctx, connection, amplitude, tag):
     return f"""* varactor unit, {connection} connection
 {ctx.includes()}
 .param vc={{0.472*vdd}}
-vtank t 0 sin({TANK_DC} {amplitude} {TANK_HZ})
+vtank t 0 sin({tank_dc:.5f} {amplitude:.5f} {TANK_HZ})
 vctrl c 0 {{vc}}
 {unit_lines(connection)}
 .control
@@ -96,14 +86,15 @@ def fundamental_capacitance(times, current, frequency, amplitude, start):
     return 2.0 * charge / (amplitude * omega * (times[-1] - times[0]))
 
 
-def curve(ctx, connection, amplitude, tag):
-    workdir = pathlib.Path(ctx.workdir) / "varactor"
-    for index in range(POINTS):
+def curve(ctx, connection, tank_dc, amplitude, tag):
+    workdir = pathlib.Path(ctx.workdir)
+    points = len(controls(ctx.vdd))
+    for index in range(points):
         (workdir / ("%s_%s_%d.txt" % (connection, tag, index))).unlink(missing_ok=True)
-    sim.run(deck(ctx, connection, amplitude, tag), "%s_%s" % (connection, tag), workdir)
+    sim.run(deck(ctx, connection, tank_dc, amplitude, tag), "%s_%s" % (connection, tag), workdir)
     start = SETTLE_CYCLES / TANK_HZ
     result = []
-    for index in range(POINTS):
+    for index in range(points):
         name = "%s_%s_%d.txt" % (connection, tag, index)
         rows = np.asarray(sim.read_table(workdir / name))
         if rows.shape[1] != 2:
@@ -134,7 +125,7 @@ def describe(controls_v, capacitance, vdd):
     local = -np.diff(capacitance) / np.diff(controls_v)
     middles = 0.5 * (controls_v[1:] + controls_v[:-1])
     mid = V_MID * vdd
-    linear = np.abs(middles - mid) <= 0.25 + 1e-9
+    linear = np.abs(middles - mid) <= LINEAR + 1e-9
     if np.count_nonzero(linear) < 2:
         raise measure.MeasureError("fewer than two local slopes in the linear window")
     half = 0.5 * (capacitance[0] + capacitance[-1])
@@ -151,20 +142,35 @@ def describe(controls_v, capacitance, vdd):
         "slope_max_ff_per_v": local[linear].max() * 1e15,
         "slope_min_ff_per_v": local[linear].min() * 1e15,
         "slope_ratio": np.abs(local[linear]).max() / np.abs(local[linear]).min(),
+        "secant_ratio_max": (local[linear] / secant).max(),
+        "secant_ratio_min": (local[linear] / secant).min(),
         "centre_offset_mv": (centre - mid) * 1e3,
     }
 
 
+def operating_point(figures):
+    """Tank DC level and the smallest and largest swing, from the earlier parts."""
+    missing = [name for name in ("vtap_v", "vco_swing_min_mv", "vco_swing_max_mv")
+               if name not in figures]
+    if missing:
+        raise measure.MeasureError("varactor needs %s from the support and vco parts"
+                                   % ", ".join(missing))
+    tank_dc = figures["vtap_v"]
+    low = figures["vco_swing_min_mv"] * 1e-3
+    high = figures["vco_swing_max_mv"] * 1e-3
+    if not (0.5 < tank_dc < 1.8 and 0 < low <= high < 1.0):
+        raise measure.MeasureError("tap %.4g V and swing %.4g to %.4g V out of range"
+                                   % (tank_dc, low, high))
+    return tank_dc, low, high
+
+
 def run(ctx):
+    tank_dc, low, high = operating_point(ctx.figures)
     figures = {}
     levels = controls(ctx.vdd)
     for connection in CONNECTIONS:
-        for tag, amplitude in (("swing", SWING), ("probe", PROBE)):
-            shape = describe(levels, curve(ctx, connection, amplitude, tag), ctx.vdd)
+        for tag, amplitude in (("low", low), ("high", high), ("probe", PROBE)):
+            shape = describe(levels, curve(ctx, connection, tank_dc, amplitude, tag), ctx.vdd)
             for name, value in shape.items():
                 figures["varactor_%s_%s_%s" % (connection, tag, name)] = value
     return figures
-
-
-if __name__ == "__main__":
-    sim.report(run(sim.Context.from_env()))

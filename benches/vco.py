@@ -21,17 +21,19 @@ V_LO  = 0.25
 V_MID = 0.472
 V_HI  = 0.694
 
-# curve points around V_mid, volts, scaled with VDD
+# curve points around V_mid, volts at every supply
 OFFSETS = (-0.25, -0.125, 0.0, 0.125, 0.25)
 LINEAR  = 0.25
 
 BANDS       = 16
 F_TARGET    = 3.2e9
 KICK        = 10e-3
-T_STEP      = 5.6e-12
+T_STEP      = 5e-12
 T_START     = 1.8e-9
 T_SETTLE    = 0.8e-9
 T_MEASURE   = 2.6e-9
+SETTLED     = 5e-4
+HALF_CYCLES = 2
 LOAD_STEP   = 0.025
 LOAD_CYCLES = 5
 F_SLOWEST   = 2.6e9
@@ -43,9 +45,8 @@ F_SLOWEST   = 2.6e9
 
 def levels(vdd):
     """The seven curve points: V_lo, the linear window around V_mid, V_hi."""
-    scale = vdd / 1.8
     mid = V_MID * vdd
-    return [V_LO * vdd] + [mid + offset * scale for offset in OFFSETS] + [V_HI * vdd]
+    return [V_LO * vdd] + [mid + offset for offset in OFFSETS] + [V_HI * vdd]
 
 
 def bit_sources(prefix, code, vdd):
@@ -53,44 +54,44 @@ def bit_sources(prefix, code, vdd):
                    for k in range(4))
 
 
-def staircase(controls, load_after=None):
-    """PWL corners of vctrl, the measuring window of each level, the time of
-    the load step (or None) and the stop time.
+def window():
+    """Measuring window of every level, from the start of its own transient."""
+    start = T_START + T_SETTLE
+    return start, start + T_MEASURE
 
-    Every level holds for T_SETTLE then T_MEASURE, after the oscillator's
-    start-up. After level load_after, vctrl first steps up by LOAD_STEP and
-    holds long enough for the charge windows of the vctrl load.
+
+def load_timing():
+    """Time of the vctrl load step and the stop time of the level that carries it."""
+    step_at = window()[1] + 0.1e-9
+    return step_at, step_at + 0.1e-9 + (LOAD_CYCLES + 1) / F_SLOWEST
+
+
+def deck(ctx, band, code, controls, load_at=None):
+    """One band at one trim code, one transient from its own operating point per level.
+
+    Every level starts afresh, so no level inherits the settling tail of the
+    one before it. The level load_at ends with a LOAD_STEP rise of vctrl for
+    the charge measurement of the vctrl load.
     """
-    corners = []
-    windows = []
-    step_at = None
-    time = 0.0
-    for index, level in enumerate(controls):
-        end = time + (T_START if index == 0 else 0.0) + T_SETTLE + T_MEASURE
-        edge = 0.0 if index == 0 else time + 20e-12
-        corners += [edge, level, end, level]
-        windows.append((end - T_MEASURE, end))
-        time = end
-        if index == load_after:
-            step_at = time + 0.1e-9
-            time = step_at + (LOAD_CYCLES + 1) / F_SLOWEST
-            corners += [step_at, level, step_at + 0.1e-9, level + LOAD_STEP, time, level + LOAD_STEP]
-    return corners, windows, step_at, time
-
-
-def deck(ctx, band, code, controls, load_after=None):
-    """One band at one trim code, vctrl stepped through the levels in one transient."""
     # An .ic on the tank would drive amperes through the coil from the tap, so
     # the oscillation is started by a short current pulse across the tank.
     vdd = ctx.vdd
-    corners, _, _, stop = staircase(controls, load_after)
-    pwl = " ".join("%.6g" % value for value in corners)
+    step_at, load_stop = load_timing()
+    plain_stop = window()[1]
+    runs = ""
+    for index, level in enumerate(controls):
+        loaded = index == load_at
+        runs += ("alterparam vc = %.5f\nalterparam dv = %g\nreset\n"
+                 "tran %.4g %.6g 0 %.4g\nwrdata level%d.txt v(p) v(n) i(vsense) i(vctrl)\n"
+                 % (level, LOAD_STEP if loaded else 0.0, T_STEP,
+                    load_stop if loaded else plain_stop, T_STEP, index))
     return f"""* vco band {band} trim {code}
 {ctx.includes()}
+.param vc={controls[0]:.5f} dv=0
 * supplies and controls
 vdd   vdd   0  {vdd}
 ven   en    0  {vdd}
-vctrl vctrl 0  pwl({pwl})
+vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}})
 vpark vpark 0  {V_MID * vdd:.5f}
 {bit_sources("b", band, vdd)}{bit_sources("t", code, vdd)}
 * oscillator
@@ -101,13 +102,18 @@ xtail  tail ib_vco en 0 vco_tail
 xcoil  p n ct 0 coil
 xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
 
-* tank loads
+* tank loads as in the top
 xbuf   p n bufp bufn ib_buf vdd 0 outbuf
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
 xdiv   p n divp divn ib_cml vdd 0 div2_cml
-cdivp  divp 0 20f
-cdivn  divn 0 20f
+cwdivp divp 0 5f
+cwdivn divn 0 5f
+xconv  divp divn clk1g6 vdd 0 cml2cmos
+cclk   clk1g6 0 150f
+xtspc  clk1g6 clk800 vdd 0 div2_tspc
+cw800  clk800 0 6f
+.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
 
 * Source stepping finds the operating point where dynamic gmin stepping fails
 * (ff_cold with every bank bit set).
@@ -117,9 +123,7 @@ cdivn  divn 0 20f
 ikick  p n pwl(0 0 20p 0 30p {KICK} 130p {KICK} 140p 0)
 
 .control
-tran {T_STEP:.4g} {stop:.6g} 0 {T_STEP:.4g}
-wrdata waves.txt v(p) v(n) i(vsense) i(vctrl)
-.endc
+{runs}.endc
 .end
 """
 
@@ -127,6 +131,17 @@ wrdata waves.txt v(p) v(n) i(vsense) i(vctrl)
 # ----------------------------------------------------------------------------
 #  Measurements
 # ----------------------------------------------------------------------------
+
+def settled_frequency(times, values, start, stop):
+    """Mean frequency over the window, once both halves agree within SETTLED."""
+    middle = 0.5 * (start + stop)
+    first = measure.frequency(times, values, 0.0, start, middle, min_cycles=HALF_CYCLES)
+    second = measure.frequency(times, values, 0.0, middle, stop, min_cycles=HALF_CYCLES)
+    if abs(second - first) > SETTLED * 0.5 * (first + second):
+        raise measure.MeasureError("not settled: %.6g Hz then %.6g Hz in %.4g to %.4g s"
+                                   % (first, second, start, stop))
+    return measure.frequency(times, values, 0.0, start, stop, min_cycles=5)
+
 
 def oscillation(rows, start, stop):
     """Frequency, swings, peak and tap current from start to stop."""
@@ -139,8 +154,9 @@ def oscillation(rows, start, stop):
     _, n_part = measure.window(time, n, start, stop)
     _, tap_part = measure.window(time, tap, start, stop)
     return {
-        "f_hz": measure.frequency(diff_time, diff, 0.0, start, stop, min_cycles=5),
+        "f_hz": settled_frequency(diff_time, diff, start, stop),
         "swing_p": float(p_part.max() - p_part.min()),
+        "amplitude": 0.5 * float(min(p_part.max() - p_part.min(), n_part.max() - n_part.min())),
         "swing_diff": measure.swing(diff_time, diff, start, stop),
         "peak": float(max(p_part.max(), n_part.max())),
         "supply": float(tap_part.mean()),
@@ -216,28 +232,29 @@ def nearest_band(f_mid, target=F_TARGET):
 def summarise(curves, vdd):
     """Figures over all bands from each band's trimmed curve.
 
-    curves maps band to a dict with code, controls, f_hz (ordered as levels()),
-    swing_p, swing_diff, peak, supply, load_f.
+    curves maps band to a dict with code, failed, controls, f_hz (ordered as
+    levels()), amplitude (one a level), swing_diff, peak, supply and load_f.
     """
     bands = sorted(curves)
     if bands != list(range(len(bands))) or len(bands) < 2:
         raise measure.MeasureError("curves must hold bands 0..n-1, two or more")
     mid = V_MID * vdd
-    half = LINEAR * vdd / 1.8
     f_lo = [curves[b]["f_hz"][0] for b in bands]
     f_hi = [curves[b]["f_hz"][-1] for b in bands]
     f_mid = [np.interp(mid, curves[b]["controls"], curves[b]["f_hz"]) for b in bands]
-    local = np.concatenate([local_slopes(curves[b]["controls"], curves[b]["f_hz"], mid, half)
-                            for b in bands])
     secant = np.asarray([(curves[b]["f_hz"][-1] - curves[b]["f_hz"][0])
                          / (curves[b]["controls"][-1] - curves[b]["controls"][0])
                          for b in bands])
+    local = [local_slopes(curves[b]["controls"], curves[b]["f_hz"], mid, LINEAR) for b in bands]
+    ratio = np.concatenate([slopes / slope for slopes, slope in zip(local, secant)])
+    local = np.concatenate(local)
     if np.any(local <= 0) or np.any(secant <= 0):
         raise measure.MeasureError("a curve does not rise with vctrl")
     codes = [curves[b]["code"] for b in bands]
-    pick = nearest_band(f_mid)
+    amplitudes = np.concatenate([np.asarray(curves[b]["amplitude"], dtype=float) for b in bands])
     loads = [curves[b]["load_f"] for b in bands]
-    return {
+    pick = nearest_band(f_mid)
+    figures = {
         "vco_f_low_ghz": min(f_lo) / 1e9,
         "vco_f_high_ghz": max(f_hi) / 1e9,
         "vco_overlap_min_mhz": band_overlaps(f_lo, f_hi).min() / 1e6,
@@ -246,59 +263,88 @@ def summarise(curves, vdd):
         "kvco_spread": local.max() / local.min(),
         "kvco_secant_max_mhz_per_v": secant.max() / 1e6,
         "kvco_secant_min_mhz_per_v": secant.min() / 1e6,
+        "kvco_ratio_max": ratio.max(),
+        "kvco_ratio_min": ratio.min(),
         "trim_code_min": min(codes),
         "trim_code_max": max(codes),
-        "band_3g2": pick,
-        "f_mid_3g2_ghz": f_mid[pick] / 1e9,
-        "trim_3g2": codes[pick],
-        "vco_swing_mv": min(curves[b]["swing_p"] for b in bands) * 1e3,
+        "vco_trim_failures": sum(1 for b in bands if curves[b]["failed"]),
+        "band_nearest": pick,
+        "f_mid_nearest_ghz": f_mid[pick] / 1e9,
+        "vco_swing_min_mv": amplitudes.min() * 1e3,
+        "vco_swing_max_mv": amplitudes.max() * 1e3,
         "div_in_swing_mv": min(curves[b]["swing_diff"] for b in bands) * 1e3,
         "vco_peak_v": max(curves[b]["peak"] for b in bands),
         "vco_supply_ma": curves[pick]["supply"] * 1e3,
         "vctrl_load_min_ff": min(loads) * 1e15,
         "vctrl_load_max_ff": max(loads) * 1e15,
     }
+    for b in bands:
+        figures["vco_swing_b%02d_mv" % b] = min(curves[b]["amplitude"]) * 1e3
+    return figures
 
 
 # ----------------------------------------------------------------------------
 #  Runs
 # ----------------------------------------------------------------------------
 
-def simulate(ctx, band, code, controls, tag, load_after=None):
+def simulate(ctx, band, code, controls, tag, load_at=None):
     workdir = pathlib.Path(ctx.workdir) / tag
-    (workdir / "waves.txt").unlink(missing_ok=True)
-    sim.run(deck(ctx, band, code, controls, load_after), tag, workdir)
-    table = np.asarray(sim.read_table(workdir / "waves.txt"))
-    if table.shape[1] != 8:
-        raise sim.SimError("%s/waves.txt holds %d columns, 8 expected" % (tag, table.shape[1]))
-    # wrdata repeats time before every vector
-    table = table[:, [0, 1, 3, 5, 7]]
-    _, windows, step_at, _ = staircase(controls, load_after)
-    results = [oscillation(table, start, stop) for start, stop in windows]
-    if load_after is not None:
-        results[load_after]["load_f"] = charge_capacitance(
-            table[:, 0], table[:, 4], step_at, LOAD_STEP, 1.0 / results[load_after]["f_hz"],
-            LOAD_CYCLES)
+    for index in range(len(controls)):
+        (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
+    sim.run(deck(ctx, band, code, controls, load_at), tag, workdir)
+    start, stop = window()
+    results = []
+    for index in range(len(controls)):
+        name = "level%d.txt" % index
+        table = np.asarray(sim.read_table(workdir / name))
+        if table.shape[1] != 8:
+            raise sim.SimError("%s/%s holds %d columns, 8 expected" % (tag, name, table.shape[1]))
+        # wrdata repeats time before every vector
+        table = table[:, [0, 1, 3, 5, 7]]
+        result = oscillation(table, start, stop)
+        if index == load_at:
+            step_at, _ = load_timing()
+            result["load_f"] = charge_capacitance(table[:, 0], table[:, 4], step_at, LOAD_STEP,
+                                                  1.0 / result["f_hz"], LOAD_CYCLES)
+        results.append(result)
     return results
 
 
+def calibration_counts(ctx, band):
+    """V_lo and V_hi frequencies at the nominal code, and their counts."""
+    vdd = ctx.vdd
+    edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO * vdd, V_HI * vdd], "b%02d_cal" % band)
+    freqs = (edges[0]["f_hz"], edges[1]["f_hz"])
+    return freqs, {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[1])}
+
+
 def band_curve(ctx, band):
-    """Trim code by the calibration's rule, then the curve at that code."""
+    """Trim code by the calibration's rule, then the curve at that code.
+
+    A band whose code leaves 0..15 is untrimmable. It is measured at the
+    nominal code and marked failed, never clamped.
+    """
     vdd = ctx.vdd
     points = levels(vdd)
-    edges = simulate(ctx, band, trim.CODE_NOMINAL, [points[0], points[-1]], "b%02d_cal" % band)
-    df_nominal = edges[1]["f_hz"] - edges[0]["f_hz"]
-    # the mean of the two ends stands in for the V_mid frequency (within 0.1 %)
-    f_centre = 0.5 * (edges[0]["f_hz"] + edges[1]["f_hz"])
-    code = trim.code(df_nominal, f_centre)
+    cal_freqs, counts = calibration_counts(ctx, band)
+    try:
+        code = trim.code(counts["lo"], counts["hi"], c0=trim.CODE_NOMINAL)
+        failed = False
+    except trim.CalibrationFailure:
+        code = trim.CODE_NOMINAL
+        failed = True
 
-    mid_index = points.index(V_MID * vdd)
-    results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code), load_after=mid_index)
+    mid_index = 3
+    results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code), load_at=mid_index)
     return {
         "code": code,
+        "failed": failed,
+        "counts": counts,
+        "cal_controls": [points[0], points[-1]],
+        "cal_f_hz": list(cal_freqs),
         "controls": points,
         "f_hz": [r["f_hz"] for r in results],
-        "swing_p": results[mid_index]["swing_p"],
+        "amplitude": [r["amplitude"] for r in results],
         "swing_diff": results[mid_index]["swing_diff"],
         "peak": max(r["peak"] for r in results),
         "supply": results[mid_index]["supply"],
@@ -307,12 +353,25 @@ def band_curve(ctx, band):
 
 
 def write_curves(path, curves):
+    """Trimmed curve of every band, then its V_lo and V_hi at the nominal code."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "trim", "vctrl", "f_hz"])
+        writer.writerow(["band", "trim", "vctrl_v", "freq_hz"])
         for band in sorted(curves):
-            for control, freq in zip(curves[band]["controls"], curves[band]["f_hz"]):
-                writer.writerow([band, curves[band]["code"], "%.5f" % control, "%.6e" % freq])
+            curve = curves[band]
+            for control, freq in zip(curve["controls"], curve["f_hz"]):
+                writer.writerow([band, curve["code"], "%.5f" % control, "%.6e" % freq])
+            for control, freq in zip(curve["cal_controls"], curve["cal_f_hz"]):
+                writer.writerow([band, trim.CODE_NOMINAL, "%.5f" % control, "%.6e" % freq])
+
+
+def lock_calibration(curves, band):
+    """Band and code that the calibration reaches from band, on the nominal-code counts."""
+    def counted(band, code, level):
+        if code != trim.CODE_NOMINAL or band not in curves:
+            raise measure.MeasureError("no count for band %d at code %d" % (band, code))
+        return curves[band]["counts"][level]
+    return trim.calibrate(counted, band)
 
 
 def run(ctx):
@@ -320,6 +379,11 @@ def run(ctx):
     curves = {band: band_curve(ctx, band) for band in range(BANDS)}
     write_curves(pathlib.Path(ctx.workdir) / "vco_curves.csv", curves)
     figures = summarise(curves, ctx.vdd)
+    try:
+        band, code = lock_calibration(curves, figures["band_nearest"])
+        figures.update({"vco_cal_failures": 0, "band_3g2": band, "trim_3g2": code})
+    except trim.CalibrationFailure:
+        figures["vco_cal_failures"] = 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vco_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return figures
@@ -328,16 +392,27 @@ def run(ctx):
 def lock_band(ctx):
     """Band, trim and vctrl at which the VCO sits at 3.2 GHz, with the local slope there.
 
-    The band is the one whose V_mid frequency lies nearest 3.2 GHz, as the
-    calibration's search ends.
+    The search ends on the band whose V_mid frequency lies nearest 3.2 GHz,
+    and the calibration's span check and trim rule take it from there.
     """
     vdd = ctx.vdd
     f_mid = [simulate(ctx, band, trim.CODE_NOMINAL, [V_MID * vdd], "lock_b%02d" % band)[0]["f_hz"]
              for band in range(BANDS)]
-    band = nearest_band(f_mid)
-    curve = band_curve(ctx, band)
-    vctrl, slope = lock_point(curve["controls"], curve["f_hz"])
-    return {"band": band, "trim": curve["code"], "vctrl": vctrl, "slope": slope}
+    counted = {}
+
+    def count(band, code, level):
+        if (band, code) not in counted:
+            counted[band, code] = calibration_counts(ctx, band)[1]
+        return counted[band, code][level]
+
+    try:
+        band, code = trim.calibrate(count, nearest_band(f_mid))
+    except trim.CalibrationFailure as error:
+        raise measure.MeasureError("calibration fails: %s" % error) from error
+    points = levels(vdd)
+    results = simulate(ctx, band, code, points, "lock_b%02d_t%02d" % (band, code))
+    vctrl, slope = lock_point(points, [r["f_hz"] for r in results])
+    return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope}
 
 
 def lock_point(controls, freqs, target=F_TARGET):

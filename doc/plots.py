@@ -22,9 +22,14 @@ def tuning_curves(source, target):
     for axis, corner in zip(axes, CORNERS):
         with open(source / ("vco_curves_%s.csv" % corner)) as handle:
             rows = [row for row in csv.DictReader(handle)]
-        for band in sorted({int(row["band"]) for row in rows}):
-            points = sorted((float(row["vctrl"]), float(row["f_hz"]))
-                            for row in rows if int(row["band"]) == band)
+        # the first rows of a band are its trimmed curve, the last two its nominal code
+        trims = {}
+        for row in rows:
+            trims.setdefault(int(row["band"]), int(row["trim"]))
+        for band in sorted(trims):
+            points = sorted((float(row["vctrl_v"]), float(row["freq_hz"]))
+                            for row in rows if int(row["band"]) == band
+                            and int(row["trim"]) == trims[band])
             vctrl, frequency = zip(*points)
             axis.plot(vctrl, np.asarray(frequency) / 1e9, linewidth=0.8)
         axis.axhspan(3.13, 3.27, color="0.9", zorder=0)

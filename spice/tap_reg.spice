@@ -5,6 +5,15 @@
 .subckt tap_reg vdd vss ib vtap
 
 * ----------------------------------------------------------------------------
+*  Bias line filter
+* ----------------------------------------------------------------------------
+
+* ib_reg also feeds the clamp buffer, whose edges kick the line through its
+* gates, so every gate here hangs on a filtered copy of it.
+xrf  ib   ibf  vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5        $ 100 kOhm, no DC current
+xcf  ibf  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                 $ 2 pF, 0.2 us
+
+* ----------------------------------------------------------------------------
 *  Reference, 0.375 VDD plus 0.375 V
 * ----------------------------------------------------------------------------
 
@@ -12,7 +21,7 @@
 * where VDD is low (ss_hot) and falls where VDD is high (ff_cold), so vtap
 * stays within 1.0 to 1.1 V where a plain VDD fraction would not, and sits
 * lowest at ff_cold, where the tank swings most.
-xri  rd   ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             $ one ib_reg unit, 5 uA
+xri  rd   ibf  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             $ one ib_reg unit, 5 uA
 +    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrd  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2             $ 0.2 V overdrive
 +    ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -26,7 +35,7 @@ xcr  vref vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ 1.8 pF, 1.
 *  Error amplifier
 * ----------------------------------------------------------------------------
 
-xet  es   ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2         $ 10 uA tail
+xet  es   ibf  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2         $ 10 uA tail
 +    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe1  em   vref es  vss sky130_fd_pr__nfet_01v8 w=4 l=1
 +    ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,7 +53,7 @@ xcc  vgt  vss  sky130_fd_pr__cap_mim_m3_1 w=40 l=40                 $ 3.2 pF dom
 
 xf   vdd  vgt  vtap vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=16 $ gate near 1.2 V at 4 mA
 +    ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbl  vtap ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4         $ 20 uA keeps the follower on unloaded
+xbl  vtap ibf  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4         $ 20 uA keeps the follower on unloaded
 +    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcd  vtap vss  sky130_fd_pr__cap_mim_m3_1 w=45 l=45                 $ 4 pF against the 6.4 GHz ripple
 

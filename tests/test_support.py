@@ -171,15 +171,16 @@ def test_startup_deck_reads_two_microseconds_after_the_ramp(tmp_path):
     assert "find i(vm_ib_reg) at=1.2e-05" in deck
 
 
-def test_oscillator_deck_sets_band_15_trim_8_at_v_mid(tmp_path):
+def test_oscillator_deck_sets_band_15_trim_8_clamped_at_v_mid(tmp_path):
     deck = support.oscillator_deck(context(tmp_path, vdd=1.89))
     for bit in range(4):
         assert "vb%d b%d 0 1.89\n" % (bit, bit) in deck
     assert "vt3 t3 0 1.89\n" in deck
     for bit in range(3):
         assert "vt%d t%d 0 0\n" % (bit, bit) in deck
-    assert "vctrl vctrl 0  0.89208\n" in deck
-    assert "vpark vpark 0  0.89208\n" in deck
+    assert "vcal  cal_mid 0 1.89\n" in deck
+    assert "xlf    pump vctrl 0 cal_mid 0 vlo vpark vhi vicp ib_reg vdd 0 lf" in deck
+    assert "vctrl vctrl" not in deck
 
 
 # whole run, simulator replaced

@@ -91,6 +91,32 @@ def test_describe_centre_and_ratio_both_ways():
     assert shape["slope_ratio"] > 1.1 and mirrored["slope_ratio"] > 1.1
 
 
+def test_describe_secant_ratio_of_a_steep_middle():
+    controls = np.asarray(varactor.controls(1.8))
+    # 3 fF/V outside V_mid +- 0.25 V and 6 fF/V inside, falling with the control
+    capacitance = 1e-15 * (8.0 - np.concatenate([[0.0], np.cumsum(
+        np.where(np.abs(0.5 * (controls[1:] + controls[:-1]) - 0.8496) <= 0.25, 6.0, 3.0)
+        * np.diff(controls))]))
+    shape = varactor.describe(controls, capacitance, 1.8)
+    secant = (0.1496 * 3 + 0.5 * 6 + 0.1496 * 3) / 0.7992
+    assert shape["slope_ff_per_v"] == pytest.approx(secant)
+    assert shape["secant_ratio_max"] == pytest.approx(6 / secant)
+    assert shape["secant_ratio_min"] == pytest.approx(6 / secant)
+
+
+def test_operating_point_reads_earlier_parts():
+    figures = {"vtap_v": 1.05, "vco_swing_min_mv": 312.0, "vco_swing_max_mv": 540.0}
+    assert varactor.operating_point(figures) == pytest.approx((1.05, 0.312, 0.54))
+    for missing in figures:
+        partial = dict(figures)
+        del partial[missing]
+        with pytest.raises(measure.MeasureError):
+            varactor.operating_point(partial)
+    swapped = dict(figures, vco_swing_min_mv=540.0, vco_swing_max_mv=312.0)
+    with pytest.raises(measure.MeasureError):
+        varactor.operating_point(swapped)
+
+
 def test_describe_bad_input():
     controls = np.linspace(0.45, 1.25, 9)
     with pytest.raises(measure.MeasureError):
@@ -123,6 +149,43 @@ def test_oscillation_known():
     assert found["swing_diff"] == pytest.approx(1.6, rel=1e-3)
     assert found["peak"] == pytest.approx(1.45, rel=1e-3)
     assert found["supply"] == pytest.approx(4e-3)
+
+
+def test_oscillation_takes_the_smaller_side():
+    rows = tank_rows()
+    rows[:, 2] = 1.05 - 0.38 * np.sin(2 * math.pi * 3.2e9 * rows[:, 0] + 0.3)
+    found = vco.oscillation(rows, 3e-9, 6e-9)
+    assert found["amplitude"] == pytest.approx(0.38, rel=1e-3)
+    rows[:, 1], rows[:, 2] = rows[:, 2].copy(), rows[:, 1].copy()
+    assert vco.oscillation(rows, 3e-9, 6e-9)["amplitude"] == pytest.approx(0.38, rel=1e-3)
+
+
+def chirp(drift, frequency=3.2e9, start=3e-9, stop=5.6e-9, step=2e-12):
+    """A tone whose frequency moves by drift (a fraction) from start to stop."""
+    time = np.arange(0.0, stop + step / 2, step)
+    rate = frequency * drift / (stop - start)
+    phase = 2 * math.pi * (frequency * time + 0.5 * rate * np.clip(time - start, 0, None) ** 2)
+    return time, np.sin(phase)
+
+
+def test_settled_frequency_known():
+    time, wave = chirp(0.0)
+    assert vco.settled_frequency(time, wave, 3e-9, 5.6e-9) == pytest.approx(3.2e9, rel=1e-5)
+    time, wave = chirp(2e-4)
+    assert vco.settled_frequency(time, wave, 3e-9, 5.6e-9) == pytest.approx(3.2e9 * 1.0001, rel=1e-4)
+
+
+def test_settled_frequency_fails_while_drifting():
+    for drift in (2e-3, -2e-3):
+        time, wave = chirp(drift)
+        with pytest.raises(measure.MeasureError):
+            vco.settled_frequency(time, wave, 3e-9, 5.6e-9)
+
+
+def test_settled_frequency_too_short():
+    time, wave = chirp(0.0)
+    with pytest.raises(measure.MeasureError):
+        vco.settled_frequency(time, wave, 3e-9, 3.5e-9)
 
 
 def test_oscillation_bad_input():
@@ -165,37 +228,43 @@ def test_charge_capacitance_bad_input():
 #  Curves and picks
 # ----------------------------------------------------------------------------
 
-def test_staircase_windows():
-    corners, windows, step_at, stop = vco.staircase([0.45, 1.25])
-    first = vco.T_START + vco.T_SETTLE + vco.T_MEASURE
-    second = first + vco.T_SETTLE + vco.T_MEASURE
-    assert np.ravel(windows) == pytest.approx([first - vco.T_MEASURE, first, second - vco.T_MEASURE, second])
-    assert stop == pytest.approx(second)
-    assert step_at is None
-    assert corners == pytest.approx([0.0, 0.45, first, 0.45, first + 20e-12, 1.25, second, 1.25])
+def test_window_and_load_timing():
+    start, stop = vco.window()
+    assert start == pytest.approx(vco.T_START + vco.T_SETTLE)
+    assert stop - start == pytest.approx(vco.T_MEASURE)
+    step_at, load_stop = vco.load_timing()
+    assert step_at > stop
+    assert load_stop - step_at >= (vco.LOAD_CYCLES + 1) / vco.F_SLOWEST
 
 
-def test_staircase_load_step_between_levels():
-    _, plain, _, plain_stop = vco.staircase([0.45, 0.85, 1.25])
-    corners, windows, step_at, stop = vco.staircase([0.45, 0.85, 1.25], load_after=1)
-    assert step_at == pytest.approx(plain[1][1] + 0.1e-9)
-    hold = stop - plain_stop
-    assert hold == pytest.approx(0.1e-9 + (vco.LOAD_CYCLES + 1) / vco.F_SLOWEST)
-    assert np.ravel(windows[:2]) == pytest.approx(np.ravel(plain[:2]))
-    assert np.ravel(windows[2]) == pytest.approx(np.ravel(plain[2]) + hold)
-    assert np.interp(step_at + 0.2e-9, corners[0::2], corners[1::2]) == pytest.approx(
-        0.85 + vco.LOAD_STEP)
-    assert np.interp(windows[2][0], corners[0::2], corners[1::2]) == pytest.approx(1.25)
+def test_deck_runs_every_level_from_its_own_start():
+    class Context:
+        vdd = 1.71
+
+        def includes(self):
+            return ""
+
+    text = vco.deck(Context(), 15, 8, [0.4275, 0.8071, 1.1867], load_at=1)
+    assert text.count("reset") == 3
+    assert text.count("tran ") == 3
+    assert "alterparam vc = 0.80710\nalterparam dv = %g" % vco.LOAD_STEP in text
+    assert "alterparam vc = 1.18670\nalterparam dv = 0" in text
+    assert "xconv  divp divn clk1g6 vdd 0 cml2cmos" in text
+    assert "cdivp" not in text
+    assert "tran %.4g" % vco.T_STEP in text and vco.T_STEP <= 5e-12
 
 
-def test_levels_scale_with_vdd():
+def test_levels_fixed_window_at_every_supply():
     points = vco.levels(1.8)
     assert points[0] == pytest.approx(0.45)
     assert points[3] == pytest.approx(0.8496)
     assert points[-1] == pytest.approx(1.2492)
     assert points[1] == pytest.approx(0.5996)
     low = vco.levels(1.71)
-    assert low[1] == pytest.approx(0.472 * 1.71 - 0.25 * 1.71 / 1.8)
+    assert low[1] == pytest.approx(0.472 * 1.71 - 0.25)
+    assert low[5] - low[1] == pytest.approx(0.5)
+    high = vco.levels(1.89)
+    assert high[5] - high[1] == pytest.approx(0.5)
 
 
 def test_local_slopes_known_and_unordered():
@@ -241,10 +310,11 @@ def read_case_curves():
     with open(CASES / "vco_curves_three_bands.csv") as handle:
         for row in csv.DictReader(handle):
             band = int(row["band"])
-            entry = curves.setdefault(band, {"code": int(row["trim"]), "controls": [], "f_hz": [],
-                                             "swing_p": 0.8 + 0.1 * band, "swing_diff": 1.7 - 0.1 * band,
-                                             "peak": 1.5 + 0.02 * band, "supply": 4e-3,
-                                             "load_f": (500 + 50 * band) * 1e-15})
+            entry = curves.setdefault(band, {
+                "code": int(row["trim"]), "failed": band == 1, "controls": [], "f_hz": [],
+                "amplitude": [0.35 + 0.05 * band + 0.01 * k for k in range(7)],
+                "swing_diff": 1.7 - 0.1 * band, "peak": 1.5 + 0.02 * band, "supply": 4e-3,
+                "load_f": (500 + 50 * band) * 1e-15})
             entry["controls"].append(float(row["vctrl"]))
             entry["f_hz"].append(float(row["f_hz"]))
     return curves
@@ -261,16 +331,46 @@ def test_summarise_case():
     assert figures["kvco_spread"] == pytest.approx(1.25)
     assert figures["kvco_secant_max_mhz_per_v"] == pytest.approx(80 / 0.7992)
     assert figures["kvco_secant_min_mhz_per_v"] == pytest.approx(70 / 0.7992)
+    # band 0: 120 over 100.1 MHz/V; band 2: 100 over 100.1 MHz/V
+    assert figures["kvco_ratio_max"] == pytest.approx(120 * 0.7992 / 80)
+    assert figures["kvco_ratio_min"] == pytest.approx(100 * 0.7992 / 80)
     assert figures["trim_code_min"] == 6
     assert figures["trim_code_max"] == 9
-    assert figures["band_3g2"] == 2
-    assert figures["f_mid_3g2_ghz"] == pytest.approx(3.243)
-    assert figures["trim_3g2"] == 6
-    assert figures["vco_swing_mv"] == pytest.approx(800.0)
+    assert figures["vco_trim_failures"] == 1
+    assert figures["band_nearest"] == 2
+    assert figures["f_mid_nearest_ghz"] == pytest.approx(3.243)
+    assert figures["vco_swing_min_mv"] == pytest.approx(350.0)
+    assert figures["vco_swing_max_mv"] == pytest.approx(510.0)
+    assert figures["vco_swing_b00_mv"] == pytest.approx(350.0)
+    assert figures["vco_swing_b02_mv"] == pytest.approx(450.0)
     assert figures["div_in_swing_mv"] == pytest.approx(1500.0)
     assert figures["vco_peak_v"] == pytest.approx(1.54)
     assert figures["vctrl_load_min_ff"] == pytest.approx(500.0)
     assert figures["vctrl_load_max_ff"] == pytest.approx(600.0)
+
+
+def test_summarise_worst_picks_in_both_orders():
+    curves = read_case_curves()
+    forward = vco.summarise(curves, 1.8)
+
+    # the same band properties handed out in the reverse band order
+    swapped = read_case_curves()
+    for name in ("code", "failed", "amplitude", "swing_diff", "peak", "load_f"):
+        for band in range(3):
+            swapped[band][name] = curves[2 - band][name]
+
+    # band 0 and band 2 trade curve shapes, each kept at its own frequency
+    for band, other in ((0, 2), (2, 0)):
+        shift = curves[band]["f_hz"][0] - curves[other]["f_hz"][0]
+        swapped[band]["f_hz"] = [f + shift for f in curves[other]["f_hz"]]
+    backward = vco.summarise(swapped, 1.8)
+    for name in ("kvco_max_mhz_per_v", "kvco_min_mhz_per_v", "kvco_spread", "kvco_ratio_max",
+                 "kvco_ratio_min", "kvco_secant_max_mhz_per_v", "kvco_secant_min_mhz_per_v",
+                 "trim_code_min", "trim_code_max", "vco_trim_failures", "vco_swing_min_mv",
+                 "vco_swing_max_mv", "div_in_swing_mv", "vco_peak_v", "vctrl_load_min_ff",
+                 "vctrl_load_max_ff"):
+        assert backward[name] == pytest.approx(forward[name]), name
+    assert backward["vco_swing_b00_mv"] == pytest.approx(forward["vco_swing_b02_mv"])
 
 
 def test_summarise_rejects_falling_curve_and_gaps():
@@ -304,33 +404,49 @@ def test_lock_point_bad_input():
 
 
 # ----------------------------------------------------------------------------
-#  Trim rule
+#  Calibration and curves file
 # ----------------------------------------------------------------------------
 
-def test_trim_code_known():
-    unit = trim.UNIT_DF
-    assert trim.code(80e6, 3.2e9) == 8
-    assert trim.code(80e6 - 3 * unit, 3.2e9) == 11
-    assert trim.code(80e6 + 2 * unit, 3.2e9) == 6
+def counted_curves(entries):
+    return {band: {"counts": {"lo": lo, "hi": hi}} for band, (lo, hi) in entries.items()}
 
 
-def test_trim_code_scales_with_cube_of_frequency():
-    unit = trim.UNIT_DF
-    # at 3.2 * 2^(1/3) GHz a unit is worth twice as much, so 4 units of df are 2 codes
-    f_double = 3.2e9 * 2 ** (1 / 3)
-    assert trim.code(80e6 - 4 * unit, f_double) == 10
-    assert trim.code(80e6 + 4 * unit, f_double) == 6
+def test_lock_calibration_known():
+    # D = 110, m = 4095, u = 53: 8 + (2 * (1638 - 1760) + 53) // 106 = 6
+    curves = counted_curves({5: (4040, 4150)})
+    assert vco.lock_calibration(curves, 5) == (5, 6)
 
 
-def test_trim_code_clips():
-    assert trim.code(1e6, 3.2e9) == 15
-    assert trim.code(400e6, 3.2e9) == 0
+def test_lock_calibration_moves_band_both_ways():
+    # 4 * (4096 - 4080) = 64 < 100, so one band up in code
+    curves = counted_curves({5: (4080, 4180), 6: (4040, 4150), 4: (3990, 4100)})
+    assert vco.lock_calibration(curves, 5) == (6, 6)
+    # 4 * (4110 - 4096) = 56 < 100, so one band down in code
+    curves = counted_curves({5: (4010, 4110), 6: (4040, 4150), 4: (4040, 4150)})
+    assert vco.lock_calibration(curves, 5) == (4, 6)
 
 
-def test_trim_code_bad_input():
-    with pytest.raises(ValueError):
-        trim.code(None, 3.2e9)
-    with pytest.raises(ValueError):
-        trim.code(80e6, float("nan"))
-    with pytest.raises(ValueError):
-        trim.code(-5e6, 3.2e9)
+def test_lock_calibration_failures():
+    curves = counted_curves({5: (4080, 4180), 6: (4090, 4190)})
+    with pytest.raises(trim.CalibrationFailure):
+        vco.lock_calibration(curves, 5)
+    with pytest.raises(measure.MeasureError):
+        vco.lock_calibration(counted_curves({5: (4080, 4180)}), 5)
+
+
+def test_write_curves_rows(tmp_path):
+    curves = read_case_curves()
+    for band in curves:
+        curves[band]["cal_controls"] = [0.45, 1.2492]
+        curves[band]["cal_f_hz"] = [3.3e9 - 1e8 * band, 3.38e9 - 1e8 * band]
+    path = tmp_path / "vco_curves.csv"
+    vco.write_curves(path, curves)
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    assert list(rows[0]) == ["band", "trim", "vctrl_v", "freq_hz"]
+    assert len(rows) == 3 * 9
+    nominal = [row for row in rows if row["band"] == "2" and row["trim"] == "8"]
+    assert [float(row["freq_hz"]) for row in nominal] == pytest.approx([3.1e9, 3.18e9])
+    trimmed = [row for row in rows if row["band"] == "2" and row["trim"] == "6"]
+    assert len(trimmed) == 7
+    assert float(trimmed[0]["vctrl_v"]) == pytest.approx(0.45)
