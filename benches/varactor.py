@@ -11,9 +11,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim      # noqa: E402
 
-# unit, as placed in vco_core
+# unit, as placed in vco_core: the direct unit of the first array, and the
+# coupled pair of halves now built
 UNIT_W          = 1.0
 UNIT_L          = 1.0
+HALF_W          = 0.8
+COUPLING_W      = 5.0
+GATE_BIAS_L     = 20.0
 
 # tank
 TANK_HZ         = 3.2e9
@@ -30,14 +34,27 @@ SETTLE_CYCLES   = 5
 MEASURE_CYCLES  = 5
 STEPS_PER_CYCLE = 200
 
-CONNECTIONS = ("direct",)
+CONNECTIONS = ("direct", "coupled")
 
 
-def unit_lines(connection):
-    w, l = UNIT_W, UNIT_L
-    junction = "ad=%.4g as=%.4g pd=%.4g ps=%.4g" % (0.29 * w, 0.29 * w, 2 * (w + 0.29), 2 * (w + 0.29))
+def junction(w):
+    return "ad=%.4g as=%.4g pd=%.4g ps=%.4g" % (0.29 * w, 0.29 * w, 2 * (w + 0.29), 2 * (w + 0.29))
+
+
+def unit_lines(connection, bias_high=None, bias_low=None):
     if connection == "direct":
-        return "xunit c t c c sky130_fd_pr__pfet_01v8 w=%g l=%g %s\n" % (w, l, junction)
+        return "xunit c t c c sky130_fd_pr__pfet_01v8 w=%g l=%g %s\n" % (UNIT_W, UNIT_L,
+                                                                         junction(UNIT_W))
+    if connection == "coupled":
+        text = ""
+        for half, level in (("h", bias_high), ("l", bias_low)):
+            text += ("vb%s b%s 0 %.5f\n"
+                     "xk%s t g%s sky130_fd_pr__cap_mim_m3_1 w=%g l=%g\n"
+                     "xr%s g%s b%s 0 sky130_fd_pr__res_xhigh_po w=0.35 l=%g\n"
+                     "xu%s c g%s c c sky130_fd_pr__pfet_01v8 w=%g l=%g %s\n"
+                     % (half, half, level, half, half, COUPLING_W, COUPLING_W, half, half, half,
+                        GATE_BIAS_L, half, half, HALF_W, UNIT_L, junction(HALF_W)))
+        return text
     raise ValueError("unknown connection %r" % connection)
 
 
@@ -46,7 +63,7 @@ def controls(vdd):
     return [V_LO * vdd] + [mid + offset for offset in OFFSETS] + [V_HI * vdd]
 
 
-def deck(ctx, connection, tank_dc, amplitude, tag):
+def deck(ctx, connection, tank_dc, amplitude, tag, bias=(None, None)):
     period = 1.0 / TANK_HZ
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
@@ -59,7 +76,7 @@ def deck(ctx, connection, tank_dc, amplitude, tag):
 .param vc={{0.472*vdd}}
 vtank t 0 sin({tank_dc:.5f} {amplitude:.5f} {TANK_HZ})
 vctrl c 0 {{vc}}
-{unit_lines(connection)}
+{unit_lines(connection, *bias)}
 .control
 {sweep}.endc
 .end
@@ -86,12 +103,13 @@ def fundamental_capacitance(times, current, frequency, amplitude, start):
     return 2.0 * charge / (amplitude * omega * (times[-1] - times[0]))
 
 
-def curve(ctx, connection, tank_dc, amplitude, tag):
+def curve(ctx, connection, tank_dc, amplitude, tag, bias=(None, None)):
     workdir = pathlib.Path(ctx.workdir)
     points = len(controls(ctx.vdd))
     for index in range(points):
         (workdir / ("%s_%s_%d.txt" % (connection, tag, index))).unlink(missing_ok=True)
-    sim.run(deck(ctx, connection, tank_dc, amplitude, tag), "%s_%s" % (connection, tag), workdir)
+    sim.run(deck(ctx, connection, tank_dc, amplitude, tag, bias), "%s_%s" % (connection, tag),
+            workdir)
     start = SETTLE_CYCLES / TANK_HZ
     result = []
     for index in range(points):
@@ -149,28 +167,33 @@ def describe(controls_v, capacitance, vdd):
 
 
 def operating_point(figures):
-    """Tank DC level and the smallest and largest swing, from the earlier parts."""
-    missing = [name for name in ("vtap_v", "vco_swing_min_mv", "vco_swing_max_mv")
-               if name not in figures]
+    """Tank DC level, smallest and largest swing and the two gate biases, from the
+    earlier parts."""
+    names = ("vtap_v", "vco_swing_min_mv", "vco_swing_max_mv", "vco_vbh_v", "vco_vbl_v")
+    missing = [name for name in names if name not in figures]
     if missing:
         raise measure.MeasureError("varactor needs %s from the support and vco parts"
                                    % ", ".join(missing))
     tank_dc = figures["vtap_v"]
     low = figures["vco_swing_min_mv"] * 1e-3
     high = figures["vco_swing_max_mv"] * 1e-3
+    bias = (figures["vco_vbh_v"], figures["vco_vbl_v"])
     if not (0.5 < tank_dc < 1.8 and 0 < low <= high < 1.0):
         raise measure.MeasureError("tap %.4g V and swing %.4g to %.4g V out of range"
                                    % (tank_dc, low, high))
-    return tank_dc, low, high
+    if not 0 < bias[1] < bias[0] < 1.9:
+        raise measure.MeasureError("gate biases %.4g and %.4g V out of order" % bias)
+    return tank_dc, low, high, bias
 
 
 def run(ctx):
-    tank_dc, low, high = operating_point(ctx.figures)
+    tank_dc, low, high, bias = operating_point(ctx.figures)
     figures = {}
     levels = controls(ctx.vdd)
     for connection in CONNECTIONS:
         for tag, amplitude in (("low", low), ("high", high), ("probe", PROBE)):
-            shape = describe(levels, curve(ctx, connection, tank_dc, amplitude, tag), ctx.vdd)
+            shape = describe(levels, curve(ctx, connection, tank_dc, amplitude, tag, bias),
+                             ctx.vdd)
             for name, value in shape.items():
                 figures["varactor_%s_%s_%s" % (connection, tag, name)] = value
     return figures

@@ -85,6 +85,9 @@ def deck(ctx, band, code, controls, load_at=None):
                  "tran %.4g %.6g 0 %.4g\nwrdata level%d.txt v(p) v(n) i(vsense) i(vctrl)\n"
                  % (level, LOAD_STEP if loaded else 0.0, T_STEP,
                     load_stop if loaded else plain_stop, T_STEP, index))
+        if index == 0:
+            runs += ("let vco_vbh = mean(v(xcore.vbh))\nlet vco_vbl = mean(v(xcore.vbl))\n"
+                     "print vco_vbh vco_vbl\n")
     return f"""* vco band {band} trim {code}
 {ctx.includes()}
 .param vc={controls[0]:.5f} dv=0
@@ -291,7 +294,8 @@ def simulate(ctx, band, code, controls, tag, load_at=None):
     workdir = pathlib.Path(ctx.workdir) / tag
     for index in range(len(controls)):
         (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
-    sim.run(deck(ctx, band, code, controls, load_at), tag, workdir)
+    printed = sim.values(sim.run(deck(ctx, band, code, controls, load_at), tag, workdir))
+    bias = sim.need(printed, "vco_vbh", "vco_vbl")
     start, stop = window()
     results = []
     for index in range(len(controls)):
@@ -307,6 +311,7 @@ def simulate(ctx, band, code, controls, tag, load_at=None):
             result["load_f"] = charge_capacitance(table[:, 0], table[:, 4], step_at, LOAD_STEP,
                                                   1.0 / result["f_hz"], LOAD_CYCLES)
         results.append(result)
+    results[0]["vbh"], results[0]["vbl"] = bias
     return results
 
 
@@ -349,6 +354,8 @@ def band_curve(ctx, band):
         "peak": max(r["peak"] for r in results),
         "supply": results[mid_index]["supply"],
         "load_f": results[mid_index]["load_f"],
+        "vbh": results[0]["vbh"],
+        "vbl": results[0]["vbl"],
     }
 
 
@@ -384,6 +391,8 @@ def run(ctx):
         figures.update({"vco_cal_failures": 0, "band_3g2": band, "trim_3g2": code})
     except trim.CalibrationFailure:
         figures["vco_cal_failures"] = 1
+    figures["vco_vbh_v"] = float(np.mean([curves[b]["vbh"] for b in curves]))
+    figures["vco_vbl_v"] = float(np.mean([curves[b]["vbl"] for b in curves]))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vco_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return figures

@@ -20,8 +20,8 @@ xmn   n     p     tail  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40
 * ----------------------------------------------------------------------------
 
 * fixed MIM, trimmed to put band 0 at 3.45 GHz at V_mid
-xcfp  p     vss   sky130_fd_pr__cap_mim_m3_1 w=22.98 l=22.98
-xcfn  n     vss   sky130_fd_pr__cap_mim_m3_1 w=22.98 l=22.98
+xcfp  p     vss   sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
+xcfn  n     vss   sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
 
 * ----------------------------------------------------------------------------
 *  Switched MIM bank
@@ -75,66 +75,196 @@ xrn3  sn3   n     vss   sky130_fd_pr__res_xhigh_po w=0.35 l=10
 * ----------------------------------------------------------------------------
 *  Varactor array
 * ----------------------------------------------------------------------------
-* Each unit is a pfet_01v8 with its gate on the tank and source, drain and
-* well on the group's control node. A group that is off is parked at vpark,
-* so switching it moves the slope but not the frequency at V_mid.
-* Unit: w=1 l=1, about 5.4 fF/V a side with the tank's swing, 3.4 % of KVCO
-* at 3.2 GHz. The group sizes follow the per-band sizing, refitted to the
-* slopes measured with each band's own swing.
+* Each unit is two pfet_01v8 halves with source, drain and well on the group's
+* control node. Each half's gate is coupled to the tank by its own MIM and
+* biased through res_xhigh_po, one half at vbh and the other at vbl, so the
+* two C-V edges sit about 0.67 V apart and their sum is nearly linear over the
+* control window. A group that is off is parked at vpark, so switching it
+* moves the slope but not the frequency at V_mid.
+* Half unit: w=0.8 l=1 behind a 5 um square MIM (about 52 fF). A unit gives
+* about 5.6 fF/V a side at tt with the tank's swing, 3.4 % of KVCO at 3.2 GHz.
+* Each group's gate node has one 147 kOhm resistor, so a node of the 17-unit
+* group settles in about 0.15 us; smaller resistors would load the tank.
 
 * always on, 17 units a side
-xvpcb  vctrl   p     vctrl   vctrl   sky130_fd_pr__pfet_01v8 w=1 l=1 m=17
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvncb  vctrl   n     vctrl   vctrl   sky130_fd_pr__pfet_01v8 w=1 l=1 m=17
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkcbph  p     gcbph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=17
+xrcbph  gcbph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvcbph  vctrl gcbph   vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=17
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkcbpl  p     gcbpl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=17
+xrcbpl  gcbpl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvcbpl  vctrl gcbpl   vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=17
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkcbnh  n     gcbnh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=17
+xrcbnh  gcbnh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvcbnh  vctrl gcbnh   vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=17
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkcbnl  n     gcbnl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=17
+xrcbnl  gcbnl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvcbnl  vctrl gcbnl   vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=17
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit b0, 1 unit a side
-xvpc0  c0   p     c0   c0   sky130_fd_pr__pfet_01v8 w=1 l=1 m=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnc0  c0   n     c0   c0   sky130_fd_pr__pfet_01v8 w=1 l=1 m=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkc0ph  p     gc0ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc0ph  gc0ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc0ph  c0    gc0ph   c0    c0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc0pl  p     gc0pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc0pl  gc0pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc0pl  c0    gc0pl   c0    c0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc0nh  n     gc0nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc0nh  gc0nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc0nh  c0    gc0nh   c0    c0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc0nl  n     gc0nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc0nl  gc0nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc0nl  c0    gc0nl   c0    c0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit b1, 1 unit a side
-xvpc1  c1   p     c1   c1   sky130_fd_pr__pfet_01v8 w=1 l=1 m=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnc1  c1   n     c1   c1   sky130_fd_pr__pfet_01v8 w=1 l=1 m=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkc1ph  p     gc1ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc1ph  gc1ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc1ph  c1    gc1ph   c1    c1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc1pl  p     gc1pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc1pl  gc1pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc1pl  c1    gc1pl   c1    c1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc1nh  n     gc1nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc1nh  gc1nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc1nh  c1    gc1nh   c1    c1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc1nl  n     gc1nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrc1nl  gc1nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc1nl  c1    gc1nl   c1    c1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit b2, 3 units a side
-xvpc2  c2   p     c2   c2   sky130_fd_pr__pfet_01v8 w=1 l=1 m=3
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnc2  c2   n     c2   c2   sky130_fd_pr__pfet_01v8 w=1 l=1 m=3
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkc2ph  p     gc2ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=3
+xrc2ph  gc2ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc2ph  c2    gc2ph   c2    c2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=3
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc2pl  p     gc2pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=3
+xrc2pl  gc2pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc2pl  c2    gc2pl   c2    c2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=3
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc2nh  n     gc2nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=3
+xrc2nh  gc2nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc2nh  c2    gc2nh   c2    c2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=3
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc2nl  n     gc2nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=3
+xrc2nl  gc2nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc2nl  c2    gc2nl   c2    c2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=3
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit b3, 7 units a side
-xvpc3  c3   p     c3   c3   sky130_fd_pr__pfet_01v8 w=1 l=1 m=7
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnc3  c3   n     c3   c3   sky130_fd_pr__pfet_01v8 w=1 l=1 m=7
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkc3ph  p     gc3ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
+xrc3ph  gc3ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc3ph  c3    gc3ph   c3    c3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=7
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc3pl  p     gc3pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
+xrc3pl  gc3pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc3pl  c3    gc3pl   c3    c3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=7
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc3nh  n     gc3nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
+xrc3nh  gc3nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc3nh  c3    gc3nh   c3    c3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=7
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkc3nl  n     gc3nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
+xrc3nl  gc3nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvc3nl  c3    gc3nl   c3    c3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=7
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit t0, 1 unit a side
-xvpd0  d0   p     d0   d0   sky130_fd_pr__pfet_01v8 w=1 l=1 m=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnd0  d0   n     d0   d0   sky130_fd_pr__pfet_01v8 w=1 l=1 m=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd0ph  p     gd0ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrd0ph  gd0ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd0ph  d0    gd0ph   d0    d0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd0pl  p     gd0pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrd0pl  gd0pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd0pl  d0    gd0pl   d0    d0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd0nh  n     gd0nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrd0nh  gd0nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd0nh  d0    gd0nh   d0    d0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd0nl  n     gd0nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xrd0nl  gd0nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd0nl  d0    gd0nl   d0    d0    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=1
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit t1, 2 units a side
-xvpd1  d1   p     d1   d1   sky130_fd_pr__pfet_01v8 w=1 l=1 m=2
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnd1  d1   n     d1   d1   sky130_fd_pr__pfet_01v8 w=1 l=1 m=2
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd1ph  p     gd1ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2
+xrd1ph  gd1ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd1ph  d1    gd1ph   d1    d1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=2
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd1pl  p     gd1pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2
+xrd1pl  gd1pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd1pl  d1    gd1pl   d1    d1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=2
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd1nh  n     gd1nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2
+xrd1nh  gd1nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd1nh  d1    gd1nh   d1    d1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=2
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd1nl  n     gd1nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2
+xrd1nl  gd1nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd1nl  d1    gd1nl   d1    d1    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=2
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit t2, 4 units a side
-xvpd2  d2   p     d2   d2   sky130_fd_pr__pfet_01v8 w=1 l=1 m=4
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnd2  d2   n     d2   d2   sky130_fd_pr__pfet_01v8 w=1 l=1 m=4
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd2ph  p     gd2ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4
+xrd2ph  gd2ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd2ph  d2    gd2ph   d2    d2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=4
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd2pl  p     gd2pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4
+xrd2pl  gd2pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd2pl  d2    gd2pl   d2    d2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=4
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd2nh  n     gd2nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4
+xrd2nh  gd2nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd2nh  d2    gd2nh   d2    d2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=4
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd2nl  n     gd2nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4
+xrd2nl  gd2nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd2nl  d2    gd2nl   d2    d2    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=4
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit t3, 8 units a side
-xvpd3  d3   p     d3   d3   sky130_fd_pr__pfet_01v8 w=1 l=1 m=8
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvnd3  d3   n     d3   d3   sky130_fd_pr__pfet_01v8 w=1 l=1 m=8
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd3ph  p     gd3ph   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=8
+xrd3ph  gd3ph   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd3ph  d3    gd3ph   d3    d3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=8
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd3pl  p     gd3pl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=8
+xrd3pl  gd3pl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd3pl  d3    gd3pl   d3    d3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=8
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd3nh  n     gd3nh   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=8
+xrd3nh  gd3nh   vbh   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd3nh  d3    gd3nh   d3    d3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=8
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+xkd3nl  n     gd3nl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=8
+xrd3nl  gd3nl   vbl   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xvd3nl  d3    gd3nl   d3    d3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=8
++     ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* ----------------------------------------------------------------------------
+*  Varactor bias
+* ----------------------------------------------------------------------------
+* vrep is VDD less the Vsg of a pfet_01v8 of the unit's length, which moves
+* with temperature and process as the unit's C-V edge does. The string from
+* vdd to vrep puts vbh and vbl at fixed shares of that Vsg, so the pair's
+* centre rises about 0.9 mV/K and their spacing shrinks where the swing is
+* small (125 C) and grows where it is large (-40 C).
+
+xpr   vrep  vrep  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 m=6      $ replica, about 0.4 uA/um
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs   vrep  vss   vss   sky130_fd_pr__res_high_po w=0.5 l=60         $ 19 uA in all at tt
+xrt   vdd   vbh   vss   sky130_fd_pr__res_high_po w=0.5 l=26.8
+xrm   vbh   vbl   vss   sky130_fd_pr__res_high_po w=0.5 l=72.9
+xrb   vbl   vrep  vss   sky130_fd_pr__res_high_po w=0.5 l=11.4
+xcbh  vbh   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                $ 5 pF against 5 pF of gate nodes
+xcbl  vbl   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ----------------------------------------------------------------------------
 *  Group switches
@@ -295,5 +425,46 @@ cwd0   d0    vss   2f
 cwd1   d1    vss   2f
 cwd2   d2    vss   2f
 cwd3   d3    vss   2f
+cwbh   vbh   vss   10f
+cwbl   vbl   vss   10f
+cwrep  vrep  vss   3f
+
+* varactor gate nodes, one short strap each
+cwgcbph  gcbph   vss   1f
+cwgcbpl  gcbpl   vss   1f
+cwgcbnh  gcbnh   vss   1f
+cwgcbnl  gcbnl   vss   1f
+cwgc0ph  gc0ph   vss   1f
+cwgc0pl  gc0pl   vss   1f
+cwgc0nh  gc0nh   vss   1f
+cwgc0nl  gc0nl   vss   1f
+cwgc1ph  gc1ph   vss   1f
+cwgc1pl  gc1pl   vss   1f
+cwgc1nh  gc1nh   vss   1f
+cwgc1nl  gc1nl   vss   1f
+cwgc2ph  gc2ph   vss   1f
+cwgc2pl  gc2pl   vss   1f
+cwgc2nh  gc2nh   vss   1f
+cwgc2nl  gc2nl   vss   1f
+cwgc3ph  gc3ph   vss   1f
+cwgc3pl  gc3pl   vss   1f
+cwgc3nh  gc3nh   vss   1f
+cwgc3nl  gc3nl   vss   1f
+cwgd0ph  gd0ph   vss   1f
+cwgd0pl  gd0pl   vss   1f
+cwgd0nh  gd0nh   vss   1f
+cwgd0nl  gd0nl   vss   1f
+cwgd1ph  gd1ph   vss   1f
+cwgd1pl  gd1pl   vss   1f
+cwgd1nh  gd1nh   vss   1f
+cwgd1nl  gd1nl   vss   1f
+cwgd2ph  gd2ph   vss   1f
+cwgd2pl  gd2pl   vss   1f
+cwgd2nh  gd2nh   vss   1f
+cwgd2nl  gd2nl   vss   1f
+cwgd3ph  gd3ph   vss   1f
+cwgd3pl  gd3pl   vss   1f
+cwgd3nh  gd3nh   vss   1f
+cwgd3nl  gd3nl   vss   1f
 
 .ends vco_core

@@ -105,8 +105,11 @@ def test_describe_secant_ratio_of_a_steep_middle():
 
 
 def test_operating_point_reads_earlier_parts():
-    figures = {"vtap_v": 1.05, "vco_swing_min_mv": 312.0, "vco_swing_max_mv": 540.0}
-    assert varactor.operating_point(figures) == pytest.approx((1.05, 0.312, 0.54))
+    figures = {"vtap_v": 1.05, "vco_swing_min_mv": 312.0, "vco_swing_max_mv": 540.0,
+               "vco_vbh_v": 1.55, "vco_vbl_v": 0.88}
+    tank_dc, low, high, bias = varactor.operating_point(figures)
+    assert (tank_dc, low, high) == pytest.approx((1.05, 0.312, 0.54))
+    assert bias == pytest.approx((1.55, 0.88))
     for missing in figures:
         partial = dict(figures)
         del partial[missing]
@@ -115,6 +118,18 @@ def test_operating_point_reads_earlier_parts():
     swapped = dict(figures, vco_swing_min_mv=540.0, vco_swing_max_mv=312.0)
     with pytest.raises(measure.MeasureError):
         varactor.operating_point(swapped)
+    swapped = dict(figures, vco_vbh_v=0.88, vco_vbl_v=1.55)
+    with pytest.raises(measure.MeasureError):
+        varactor.operating_point(swapped)
+
+
+def test_coupled_unit_is_two_biased_halves():
+    text = varactor.unit_lines("coupled", 1.55, 0.88)
+    assert "vbh bh 0 1.55000" in text and "vbl bl 0 0.88000" in text
+    assert text.count("sky130_fd_pr__pfet_01v8 w=0.8 l=1") == 2
+    assert text.count("cap_mim_m3_1") == 2
+    with pytest.raises(ValueError):
+        varactor.unit_lines("floating")
 
 
 def test_describe_bad_input():
@@ -250,6 +265,7 @@ def test_deck_runs_every_level_from_its_own_start():
     assert "alterparam vc = 0.80710\nalterparam dv = %g" % vco.LOAD_STEP in text
     assert "alterparam vc = 1.18670\nalterparam dv = 0" in text
     assert "xconv  divp divn clk1g6 vdd 0 cml2cmos" in text
+    assert text.count("print vco_vbh vco_vbl") == 1
     assert "cdivp" not in text
     assert "tran %.4g" % vco.T_STEP in text and vco.T_STEP <= 5e-12
 
