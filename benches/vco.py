@@ -86,8 +86,10 @@ def deck(ctx, band, code, controls, load_at=None):
                  % (level, LOAD_STEP if loaded else 0.0, T_STEP,
                     load_stop if loaded else plain_stop, T_STEP, index))
         if index == 0:
+            # the lowest level puts the most voltage across the upper halves' oxide
             runs += ("let vco_vbh = mean(v(xcore.vbh))\nlet vco_vbl = mean(v(xcore.vbl))\n"
-                     "print vco_vbh vco_vbl\n")
+                     "let vco_oxide = vecmax(v(xcore.gcbph) - v(vctrl))\n"
+                     "print vco_vbh vco_vbl vco_oxide\n")
     return f"""* vco band {band} trim {code}
 {ctx.includes()}
 .param vc={controls[0]:.5f} dv=0
@@ -295,7 +297,7 @@ def simulate(ctx, band, code, controls, tag, load_at=None):
     for index in range(len(controls)):
         (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
     printed = sim.values(sim.run(deck(ctx, band, code, controls, load_at), tag, workdir))
-    bias = sim.need(printed, "vco_vbh", "vco_vbl")
+    bias = sim.need(printed, "vco_vbh", "vco_vbl", "vco_oxide")
     start, stop = window()
     results = []
     for index in range(len(controls)):
@@ -311,7 +313,7 @@ def simulate(ctx, band, code, controls, tag, load_at=None):
             result["load_f"] = charge_capacitance(table[:, 0], table[:, 4], step_at, LOAD_STEP,
                                                   1.0 / result["f_hz"], LOAD_CYCLES)
         results.append(result)
-    results[0]["vbh"], results[0]["vbl"] = bias
+    results[0]["vbh"], results[0]["vbl"], results[0]["oxide"] = bias
     return results
 
 
@@ -356,6 +358,7 @@ def band_curve(ctx, band):
         "load_f": results[mid_index]["load_f"],
         "vbh": results[0]["vbh"],
         "vbl": results[0]["vbl"],
+        "oxide": results[0]["oxide"],
     }
 
 
@@ -393,6 +396,7 @@ def run(ctx):
         figures["vco_cal_failures"] = 1
     figures["vco_vbh_v"] = float(np.mean([curves[b]["vbh"] for b in curves]))
     figures["vco_vbl_v"] = float(np.mean([curves[b]["vbl"] for b in curves]))
+    figures["vco_oxide_v"] = max(curves[b]["oxide"] for b in curves)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vco_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return figures

@@ -95,7 +95,7 @@ xa4  vg   am   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xcc  vdd  vg   sky130_fd_pr__cap_mim_m3_1 w=10 l=10            $ dominant pole, holds vg to vdd
 
 * ----------------------------------------------------------------------------
-*  V/R current, 25 uA, and the three lines
+*  V/R current, 25 uA, and the lines
 * ----------------------------------------------------------------------------
 
 * The mirror gate vg sits near 0.45 V, which keeps the amplifier's nfet load
@@ -104,8 +104,12 @@ xq0  vr   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1          $ one pfet unit,
 +    ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrr  vr   vss  vss sky130_fd_pr__res_high_po w=0.35 l=16.55     $ 18 kOhm for 0.25 VDD / 25 uA
 
-xqv  ib_vco vg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 m=4    $ 4 x 25 uA
-+    ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The VCO tail takes the beta multiplier's current, not V/R: its resistor
+* corner cancels the mobility's, so it holds within 4 % at tt, ss_hot and
+* ff_cold, where a V/R line gives 0.82 to 1.22 and the tank swing followed it
+* from 0.30 to 0.59 V peak.
+xqv  ib_vco vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20   $ 20 x 5 uA
++    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xqc  ib_cml vg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 m=4    $ 4 x 25 uA
 +    ad=1.74 as=1.74 pd=12.58 ps=12.58
 xqb  ib_buf vg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 m=4    $ 4 x 25 uA

@@ -265,7 +265,7 @@ def test_deck_runs_every_level_from_its_own_start():
     assert "alterparam vc = 0.80710\nalterparam dv = %g" % vco.LOAD_STEP in text
     assert "alterparam vc = 1.18670\nalterparam dv = 0" in text
     assert "xconv  divp divn clk1g6 vdd 0 cml2cmos" in text
-    assert text.count("print vco_vbh vco_vbl") == 1
+    assert text.count("print vco_vbh vco_vbl vco_oxide") == 1
     assert "cdivp" not in text
     assert "tran %.4g" % vco.T_STEP in text and vco.T_STEP <= 5e-12
 
