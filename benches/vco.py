@@ -322,7 +322,7 @@ def calibration_counts(ctx, band):
     vdd = ctx.vdd
     edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO * vdd, V_HI * vdd], "b%02d_cal" % band)
     freqs = (edges[0]["f_hz"], edges[1]["f_hz"])
-    return freqs, {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[1])}
+    return edges, freqs, {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[1])}
 
 
 def band_curve(ctx, band):
@@ -333,7 +333,7 @@ def band_curve(ctx, band):
     """
     vdd = ctx.vdd
     points = levels(vdd)
-    cal_freqs, counts = calibration_counts(ctx, band)
+    cal_results, cal_freqs, counts = calibration_counts(ctx, band)
     try:
         code = trim.code(counts["lo"], counts["hi"], c0=trim.CODE_NOMINAL)
         failed = False
@@ -341,8 +341,15 @@ def band_curve(ctx, band):
         code = trim.CODE_NOMINAL
         failed = True
 
+    # at the nominal code the calibration run already holds V_lo and V_hi
     mid_index = 3
-    results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code), load_at=mid_index)
+    if code == trim.CODE_NOMINAL:
+        inner = simulate(ctx, band, code, points[1:-1], "b%02d_t%02d" % (band, code),
+                         load_at=mid_index - 1)
+        results = [cal_results[0]] + inner + [cal_results[1]]
+    else:
+        results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code),
+                           load_at=mid_index)
     return {
         "code": code,
         "failed": failed,
@@ -356,9 +363,9 @@ def band_curve(ctx, band):
         "peak": max(r["peak"] for r in results),
         "supply": results[mid_index]["supply"],
         "load_f": results[mid_index]["load_f"],
-        "vbh": results[0]["vbh"],
-        "vbl": results[0]["vbl"],
-        "oxide": results[0]["oxide"],
+        "vbh": cal_results[0]["vbh"],
+        "vbl": cal_results[0]["vbl"],
+        "oxide": max(cal_results[0]["oxide"], results[0]["oxide"]),
     }
 
 
@@ -415,7 +422,7 @@ def lock_band(ctx):
 
     def count(band, code, level):
         if (band, code) not in counted:
-            counted[band, code] = calibration_counts(ctx, band)[1]
+            counted[band, code] = calibration_counts(ctx, band)[2]
         return counted[band, code][level]
 
     try:
