@@ -430,9 +430,10 @@ def lock_band(ctx):
     except trim.CalibrationFailure as error:
         raise measure.MeasureError("calibration fails: %s" % error) from error
     points = levels(vdd)
-    results = simulate(ctx, band, code, points, "lock_b%02d_t%02d" % (band, code))
-    vctrl, slope = lock_point(points, [r["f_hz"] for r in results])
-    return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope}
+    freqs = [r["f_hz"] for r in simulate(ctx, band, code, points, "lock_b%02d_t%02d" % (band, code))]
+    vctrl, slope = lock_point(points, freqs)
+    return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope,
+            "curve": {"code": code, "controls": points, "f_hz": freqs}}
 
 
 def lock_point(controls, freqs, target=F_TARGET):
