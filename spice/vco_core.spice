@@ -260,9 +260,9 @@ xvd3nl  d3    gd3nl   d3    d3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=8
 xpr   vrep  vrep  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 m=6      $ replica, about 0.4 uA/um
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrs   vrep  vss   vss   sky130_fd_pr__res_high_po w=0.5 l=60         $ 19 uA in all at tt
-xrt   vdd   vbh   vss   sky130_fd_pr__res_high_po w=0.5 l=26.8
+xrt   vdd   vbh   vss   sky130_fd_pr__res_high_po w=0.5 l=24.68
 xrm   vbh   vbl   vss   sky130_fd_pr__res_high_po w=0.5 l=72.9
-xrb   vbl   vrep  vss   sky130_fd_pr__res_high_po w=0.5 l=11.4
+xrb   vbl   vrep  vss   sky130_fd_pr__res_high_po w=0.5 l=13.43
 xcbh  vbh   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                $ 5 pF against 5 pF of gate nodes
 xcbl  vbl   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -394,17 +394,23 @@ xqt3p  d3    t3    vpark vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15
 * would swing past the 1.6 V peak limit. A differential resistor across the
 * tank is switched in by b3b (bands 0 to 7) and another by b2b (bands 0 to 3
 * and 8 to 11), which grades the loss with the band. The switches sit at the
-* tank's virtual ground, so they see no swing.
+* tank's virtual ground, so they see no swing. That is also the tank's DC
+* level, where an nfet alone has about 0.63 V of gate drive at ss_hot and
+* hardly conducts, so each switch has a pfet beside it.
 
 * b3b, 1.4 kOhm across the tank
 xdpa  p     dpa   vss   sky130_fd_pr__res_high_po w=1.41 l=1.4
 xdsa  dpa   b3b   dna   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4
++     ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdpsa dpa   b3    dna   vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdna  dna   n     vss   sky130_fd_pr__res_high_po w=1.41 l=1.4
 
 * b2b, 3.3 kOhm across the tank
 xdpb  p     dpb   vss   sky130_fd_pr__res_high_po w=1.41 l=5.5
 xdsb  dpb   b2b   dnb   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4
++     ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdpsb dpb   b2    dnb   vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdnb  dnb   n     vss   sky130_fd_pr__res_high_po w=1.41 l=5.5
 
