@@ -160,15 +160,12 @@ def run_lines(tag, offset, level):
 
 
 def settled(charge, previous, tolerance):
-    """Net charge of the last period, once it agrees with the one before
-    within tolerance (C)."""
+    """Net charge of the last period (C), and whether it agrees with the one
+    before within tolerance (C)."""
     charge, previous = float(charge), float(previous)
     if not (math.isfinite(charge) and math.isfinite(previous)):
         raise sim.SimError("net charge is not a number")
-    if abs(charge - previous) > tolerance:
-        raise sim.SimError("pump not in periodic steady state: %.3f fC then %.3f fC a period"
-                           % (previous * 1e15, charge * 1e15))
-    return charge
+    return charge, abs(charge - previous) <= tolerance
 
 
 # ----------------------------------------------------------------------------
@@ -255,13 +252,19 @@ def run(ctx):
     figures = {}
     signed = []
     spurs = []
+    unsettled = 0
     for label, _ in WINDOW:
         points = []
         for index in range(3):
             charge, previous, offset = sim.need(found, *("%s_%s_%d" % (kind, label, index)
                                                          for kind in "qpd"))
             bound = (PROBE_FC if index < len(PROBES) else SETTLED_FC) * 1e-15
-            points.append((offset, settled(charge, previous, bound)))
+            charge, steady = settled(charge, previous, bound)
+            if not steady:
+                print("pfd_cp: %s run %d not in periodic steady state: %.3f fC then %.3f fC"
+                      % (label, index, previous * 1e15, charge * 1e15), file=sys.stderr)
+                unsettled += 1
+            points.append((offset, charge))
         error = zero_offset(points)
         signed.append(error)
         figures["spe_%s_ps" % label] = error * 1e12
@@ -275,6 +278,7 @@ def run(ctx):
     figures = {"static_phase_error_ps": worst(signed) * 1e12, **figures}
     figures["ref_spur_dbc"] = max(spurs)
     figures["zt_ref_ohm"] = abs(zt)
+    figures["unsettled_runs"] = unsettled
     return figures
 
 

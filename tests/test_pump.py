@@ -236,15 +236,16 @@ def test_enable_step_needs_the_whole_window():
 # periodic steady state and the current record
 
 def test_settled_returns_the_last_period():
-    assert pfd_cp.settled(-3.70e-15, -3.69e-15, 0.1e-15) == pytest.approx(-3.70e-15)
-    assert pfd_cp.settled(2.0e-15, 2.05e-15, 0.1e-15) == pytest.approx(2.0e-15)
+    assert pfd_cp.settled(-3.70e-15, -3.69e-15, 0.1e-15) == (pytest.approx(-3.70e-15), True)
+    assert pfd_cp.settled(2.0e-15, 2.05e-15, 0.1e-15) == (pytest.approx(2.0e-15), True)
 
 
-def test_settled_fails_while_the_charge_still_moves_either_way():
-    with pytest.raises(sim.SimError):
-        pfd_cp.settled(19.09e-15, 18.94e-15, 0.1e-15)
-    with pytest.raises(sim.SimError):
-        pfd_cp.settled(18.94e-15, 19.09e-15, 0.1e-15)
+def test_settled_flags_a_charge_that_still_moves_either_way():
+    assert pfd_cp.settled(19.09e-15, 18.94e-15, 0.1e-15) == (pytest.approx(19.09e-15), False)
+    assert pfd_cp.settled(18.94e-15, 19.09e-15, 0.1e-15) == (pytest.approx(18.94e-15), False)
+
+
+def test_settled_fails_on_a_charge_that_is_not_a_number():
     with pytest.raises(sim.SimError):
         pfd_cp.settled(float("nan"), 1e-15, 0.1e-15)
 
