@@ -223,13 +223,26 @@ xo3n   ph3   s3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * phase detector input
-xofbp  fb    s3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+      ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xofbn  fb    s3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* Three stages tapered as refbuf's output, so fb reaches the pfd with the
+* same edge as clk_ref; a single inverter gave a 208 ps edge against 93 ps,
+* which the pfd turned into about -28 ps of loop offset.
+xofb1p fb1   s3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xofb1n fb1   s3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xofb2p fb2   fb1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+xofb2n fb2   fb1   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xofb3p fb    fb2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+xofb3n fb    fb2   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cw_clki clki vss 3f
 cw_clkb clkb vss 3f
+cw_fb1  fb1  vss 1f
+cw_fb2  fb2  vss 1f
 
 .ends div8
