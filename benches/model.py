@@ -41,6 +41,7 @@ CURVE_KEYS = ("band", "trim", "vctrl_v", "freq_hz")
 # filter sweep
 F_START    = 10e3
 F_STOP     = 100e6
+F_FIT_STOP = 30e6
 PER_DECADE = 10
 FIT_LIMIT  = 0.03
 
@@ -370,8 +371,12 @@ def fitted_filters(ctx, band, code, levels):
     transimpedance at the reference frequency."""
     freq, responses = filter_responses(ctx, band, code, levels)
     fits, worst, at_ref = {}, 0.0, {}
+    # The lumped network is fitted up to ten times the widest loop bandwidth.
+    # Above that the coupled varactors' resistive load bends the response
+    # (5 % at 100 MHz), so the spur takes the measured response instead.
+    inside = freq <= F_FIT_STOP
     for level, (z_in, h) in zip(levels, responses):
-        values, error = fit_filter(freq, z_in, h)
+        values, error = fit_filter(freq[inside], z_in[inside], h[inside])
         if error > FIT_LIMIT:
             raise measure.MeasureError("R1 C1 C2 R3 C3 miss the filter at %.3f V by %.1f %%"
                                        % (level, 100 * error))

@@ -123,3 +123,199 @@ The second reading raised the two cases below against the plan.
      - kvco_max, kvco_min and kvco_spread are the largest and smallest local slopes over V_mid plus
        or minus 0.25 V. The secants are printed beside them.
      - kvco_spread, kvco_max and kvco_min in the blocks bench at every corner.
+
+4 Review of the first transistor loop
+=====================================
+
+The first loop that locked on transistors was read as netlists, benches and waveforms, with its
+sign-off run repeated on a clean clone. The eight findings below came from that read. Each row names
+the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With no mismatch the closed loop drifted from -6 ps at 0.6 us to -28 ps at 1.7 us at tt,
+       while pfd_cp, which integrated part of one period after the operating point, gave -4 to
+       -17 ps.
+     - costs a limit
+     - pfd_cp measures whole periods and counts runs whose last two periods differ by more than
+       0.1 fC. The pump stays biased while disabled, the replica amplifier is balanced by mirrors
+       of opposite sign, and the pfd's dn driver balances the switching charge. Without mismatch
+       pfd_cp gives at most 3.7, 6.0 and 3.8 ps at tt, ss_hot and ff_cold. The loop's remaining
+       offset came from fb's 208 ps edge, and fb now has refbuf's tapered output stage.
+     - static_phase_error (8 samples at each corner), pump_steady, phase_drift, lock_typical and
+       lock_corners.
+   * - L2
+     - The largest error of the last 30 cycles passed a loop that was still decaying through
+       30 ps.
+     - costs a limit
+     - The loop bench prints the mean error of the last 10 cycles and its drift against 10 cycles
+       0.3 us earlier.
+     - phase_drift (at most 1 ps) at every corner, and tests/test_loop.py.
+   * - L3
+     - The local KVCO spread was 1.92 at ss_hot and 1.40 from tt to ff_cold.
+     - costs a limit
+     - MIM-coupled varactor halves biased 0.6 V apart around a pfet replica's level (section 5).
+     - kvco_spread, kvco_max and kvco_min at every corner, and the goal kvco_spread_all_corners.
+   * - L4
+     - The local window scaled with VDD, the VCO bench took 5.6 ps steps with no check of
+       settling, div2_cml was loaded with 20 fF, the varactor bench used one tap voltage and swing
+       at every corner, and the worst picks were tested in one order.
+     - costs a limit
+     - A fixed V_mid plus or minus 0.25 V window, 5 ps steps, a settling check of 0.05 % on each
+       window, cml2cmos and div2_tspc as the divider's load, the corner's own tap and swing on the
+       varactor bench, and tests in both orders.
+     - tests/test_vco.py and tests/test_varactor.py.
+   * - L5
+     - The trim rule clamped a code of 17 to 15, rounded halves to even and used exact
+       frequencies.
+     - blocks the design
+     - One integer rule on quantised counts, floor(x + 0.5), a span check with one band move, and
+       a code outside 0 to 15 as a calibration failure. The Python rule and the controller's
+       arithmetic are compared on the same inputs.
+     - tests/test_trim.py, tests/test_ctrl_trim.py, and the logic cases trim_out_of_range and
+       second_trim.
+   * - L6
+     - The damping switches hardly conducted at ss_hot, ib_reg fed tap_reg and the clamp buffer
+       with no decoupling, the replica amplifier's ratio came from l=0.15, and the pump's drive
+       nets had no wire load.
+     - costs a limit
+     - A pfet beside each damping switch, an RC filter on tap_reg's ib with the support bench
+       loading ib_reg as the top does, the replica amplifier at l=0.5 with its ratio set by count,
+       and 4 fF on each of up, upb, dn and dnb.
+     - vco_swing_min, vco_peak, static_phase_error and pump_spur at every corner. The crossing runs
+       are pending.
+   * - L7
+     - vctrl jumped by +85 mV at pump enable, and a stalled VCO with a ringing cml2cmos could be
+       counted as a clock.
+     - costs a limit
+     - The pump stays biased while disabled, so enabling it moves vctrl by 0.3 mV. The controller
+       checks every fine count against the fb counter, and a flat span fails the trim rule.
+     - pump_enable_step (at most 5 mV), and the logic cases vco_stalled, vco_stalled_ring_1g6,
+       vco_stalled_ring_2g1 and vco_stop_after_lock.
+   * - L8
+     - The tap drifts with temperature, so at ss, -40 C and 1.71 V it may fall under 1.0 V.
+     - costs a limit
+     - None yet.
+     - The crossing runs (pending row crossing_runs).
+
+5 Review of the coupled varactor array
+======================================
+
+The change that answers L3 was proposed from the varactor bench and read, before it was built, by
+a fresh reviewer who had only the specification, the plan and the proposal. The proposal turned each
+varactor unit into two pfet_01v8 halves, MIM-coupled to the tank and biased through res_xhigh_po
+0.6 V apart around the level of a pfet replica. The table gives the seven findings and what was
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The bias string's res_high_po values were wrong by a factor of 2 (317 Ohm a square), so
+       its current source left saturation and the centre sat 103 mV high.
+     - blocks the design
+     - The generator was rebuilt as a res_high_po string from vdd to the replica with no current
+       source, its values set on the kit's models.
+     - vco_vbh_v and vco_vbl_v at every corner, used by the varactor bench.
+   * - P2
+     - The centre follows VDD with a coefficient near 1.2 where V_mid follows 0.472, worth about
+       70 mV at each supply end, and the replica's Vsg spreads 34 mV with process.
+     - costs a limit
+     - Not removed, because a centre referred to V_mid needs a buffer that sources the string's
+       current. The corner figures carry the error.
+     - kvco_spread, kvco_max and kvco_min at every corner. The crossing runs are pending.
+   * - P3
+     - On the proposal's own figures the largest local slope reached 1.173 at ff_cold with
+       0.59 V peak of swing.
+     - costs a limit
+     - The tail was moved to the beta multiplier (section 6), which holds the swing at 0.42 to
+       0.49 V peak at ff_cold. Amplitude regulation was not built.
+     - The local slope over the trimmed secant, printed at every corner.
+   * - P4
+     - The coupled gate nodes sit above VDD and above the 1.6 V node row.
+     - costs a limit
+     - The row on the coupled halves is their oxide voltage, gate to well with vctrl at V_lo.
+     - vco_oxide (at most 1.6 V) at every corner.
+   * - P5
+     - One resistor per group node gives a time constant of 0.15 us, and each 1 pF bias line
+       carries 5 pF of gate nodes.
+     - minor
+     - 5 pF on each bias line.
+     - Start-up from rest is pending (vco_startup).
+   * - P6
+     - The string's current source had 0.18 V of headroom at ff, 125 C and 1.71 V.
+     - minor
+     - The built generator has no current source.
+     - None needed.
+   * - P7
+     - With every unit on the vctrl load reaches about 1.05 pF at V_lo, and the gain extremes move
+       to 0.75 and 1.41.
+     - minor
+     - The model takes the measured vctrl load of the lock band and the local slope over the
+       whole lock window.
+     - loop_bandwidth_window_min, loop_bandwidth_window_max and phase_margin_window.
+
+6 Review of the tail's reference
+================================
+
+While the coupled array was built, the VCO tail's line was moved from the V/R reference to the beta
+multiplier, because the V/R tail gave 1.63 V across the upper halves' oxide at ff_cold and only
+0.305 V peak on band 15 at ss_hot. This change was read by a fresh reviewer only after it was built.
+The reviewer showed that it holds only at the three corners, where the beta multiplier's dependences
+on mobility and resistance cancel. Over the crossings its current spreads 0.68 to 1.57 times
+nominal, against 0.79 to 1.27 for the V/R reference. The findings stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - At ss, 125 C and 1.71 V with low passives, band 0 peaks at 1.751 V with 1.603 V across the
+       oxide.
+     - blocks the design
+     - Not fixed. Amplitude regulation (a tail set by a peak detector against a VDD fraction) is
+       the next step.
+     - Pending (crossing_runs).
+   * - B2
+     - At ff, -40 C and 1.89 V with high passives, band 15 swings 0.251 V peak against the
+       divider's 0.3 V.
+     - blocks the design
+     - As B1.
+     - Pending (crossing_runs).
+   * - B3
+     - At ss, 125 C and low passives the 6.3 mA tail leaves under 0.25 V on its drain.
+     - costs a limit
+     - As B1, with tail-drain rows at that crossing and at ss, -40 C and 1.71 V.
+     - Pending (crossing_runs).
+   * - B4
+     - At ss, -40 C and 1.71 V the pair's threshold leaves the tail drain 0.06 to 0.16 V with
+       either reference.
+     - costs a limit
+     - Not fixed. The tail headroom is to be sized at ss and -40 C.
+     - Pending (crossing_runs).
+   * - B5
+     - On the beta current the varactor string's spacing no longer scales with VDD alone. From
+       -40 to 125 C at one process it moves each half's offset by +0.129 V.
+     - costs a limit
+     - Not fixed. The string can take its own V/R mirror while only the tail keeps the beta
+       line.
+     - The drift runs (pending row drift_runs).

@@ -42,6 +42,33 @@ gives the cause and the fix. The last section lists the failures that are still 
      - Dynamic gmin stepping did not converge.
      - The bench uses source stepping (gminsteps=0).
 
+   * - The local KVCO spread was 2.02 at ss_hot once the window was fixed at V_mid plus or minus
+       0.25 V (1.33 at tt, 1.37 at ff_cold).
+     - The pfet unit's C-V edge moves -1.7 mV/K, and at 0.3 V peak the swing-averaged curve is
+       steep in the middle and flat at V_lo and V_hi.
+     - MIM-coupled halves biased 0.6 to 0.7 V apart around a pfet replica's level.
+   * - The first bias string for the coupled halves gave vbh 1.715 V with its current source out
+       of saturation.
+     - res_high_po is 317 Ohm a square, not the value assumed.
+     - A res_high_po string from vdd to the replica's node with no current source.
+   * - A staircase of vctrl levels read each segment's slope 6 to 9 % low.
+     - A vctrl step couples 6 to 9 % onto the coupled gates, which recover through 147 kOhm in
+       0.15 us.
+     - Each level is simulated from its own operating point.
+   * - With the V/R tail the upper coupled halves saw 1.63 V of oxide at ff_cold, and band 15
+       swung only 0.305 V peak at ss_hot.
+     - The V/R tail current is 1.22 times nominal at ff_cold and 0.82 at ss_hot.
+     - The tail line from the beta multiplier, 0.98 to 1.04 times nominal at the three corners.
+       It fails at the passive crossings (design review, section 6).
+   * - The upper bands peaked at 1.616 V at ss_hot.
+     - The nfet damping switches sit at the tank's DC level with about 0.63 V of gate drive at
+       ss_hot and hardly conduct.
+     - A pfet beside each damping switch.
+   * - The first random-jitter estimate was 2.03 ps at tt, 1.97 ps of it from the centre tap.
+     - tap_reg's reference was filtered only at 1.2 MHz, and the VCO moved -214 MHz/V with the
+       tap.
+     - A filter ahead of tap_reg's error amplifier.
+
 2 Bias and regulator
 ====================
 
@@ -150,8 +177,66 @@ gives the cause and the fix. The last section lists the failures that are still 
      - The steering switches kept following the pfd while the sources were off, so their floating
        source nodes shared charge with the filter.
      - A transmission gate, opened by en, between the switches and the output.
+   * - With no mismatch the closed loop drifted to -28 ps at tt over 1.7 us, while pfd_cp gave
+       -4 to -17 ps.
+     - pfd_cp integrated part of one period. At enable the pump's sources came up from cut-off,
+       which pulled vctrl by -47 mV and left C1 to recover through the loop's slow mode.
+     - pfd_cp measures whole periods in periodic steady state, and the pump stays biased while
+       disabled, so enable moves vctrl by 0.3 mV.
+   * - With no mismatch the held output took -3.7 fC a period at V_mid.
+     - The switches' source nodes settle inside the 250 ps reset pulse, and the down switch turned
+       off later than the up switch.
+     - The dn pull-down narrowed from 0.5 to 0.42 um.
+   * - With the replica amplifier's loads at l=0.5, pfd_cp reached 60 ps at ss_hot, V_lo.
+     - The amplifier's share of the down bias came from its own tail, which does not follow Icp.
+     - Both sides mirrored four times into vbn with opposite signs, and loads of pfet_01v8_lvt.
+   * - The closed loop still settled near -28 ps at tt where pfd_cp gave -4 to +6 ps.
+     - fb reached the pfd with a 208 ps edge from div8 against 93 ps for clk_ref.
+     - fb driven through refbuf's tapered output stage.
 
-5 Open
+5 Controller and model
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The trim rule clamped a code of 17 to 15 and rounded halves to even.
+     - The rule was written on exact frequencies.
+     - An integer rule on quantised counts, shared by the benches and the controller.
+   * - A stopped divider read as exactly 3.2 GHz.
+     - A still Johnson state unwraps to eight steps a reference cycle.
+     - Every fine count is checked against the fb counter, and a disagreement fails calibration.
+   * - The first synthesis drew 3.0 mW at 100 MHz against 1 mW.
+     - About 590 flops, each clocked every cycle.
+     - Clock gates on five groups and a 10-bit Gray fb counter, 0.66 mW while locked before the
+       clock tree (netlist estimate).
+   * - Icarus's $isunknown returned 1 for a concatenation of known bits.
+     - A simulator fault.
+     - Unknown bits are found by XOR reduction.
+   * - With rst_n at 0 from time zero the fb-domain flops stayed unknown in Icarus.
+     - No negative edge, and no fb clock while en is low.
+     - The testbenches drive rst_n from 1 to 0 after time zero.
+   * - The model's divide-ratio assertion read 31 or 33 at a band change.
+     - It counted VCO edges between delayed fb edges.
+     - It counts against the divider's state before its output delay.
+   * - The model's pump node went below 0 V with a stopped reference.
+     - The model had no pump compliance.
+     - The pump node is held at the rail while the pump pushes into it.
+   * - The trim unit's slope came out negative for three bands at ff_cold.
+     - Each band was fitted alone, and one code's difference is near the VCO bench's resolution.
+     - One cube-law scale fitted over all bands.
+   * - The first model comparison at tt missed by 47.9 % of the step.
+     - The transistor loop ran fast for three cycles after the pump was enabled.
+     - The pump stays biased while disabled.
+   * - The first ISF put the tail's mean sensitivity at half its value.
+     - The phase was read 2 cycles after each kick, while the amplitude still settled.
+     - Kicks 12 cycles apart, read 8 to 11 cycles after each.
+
+6 Open
 ======
 
 The failures below are not fixed yet. Each stands in signoff/pending with its figure.
