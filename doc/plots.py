@@ -2,6 +2,7 @@
 #  plots.py    datasheet plots from the bench outputs
 # ----------------------------------------------------------------------------
 
+import csv
 import pathlib
 import sys
 
