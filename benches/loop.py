@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import os
 import pathlib
 import resource
 import sys
@@ -13,6 +14,7 @@ import dividers
 import measure
 import model
 import pump
+import settling
 import sim
 import vco
 
@@ -31,6 +33,17 @@ DRIFT_GAP  = 0.3e-6
 T_STEP_MAX = 6e-12
 PRESET_PPM = 300
 
+# two-run form
+PRE_TIME      = 40e-9
+PRE_FROM      = 15e-9
+PRE_REF_DELAY = 5e-9
+FB_FIRST      = 2.5e-9
+SETTLE_STEP   = 20e-12
+ENABLE_FROM   = 20e-9
+LOCKED        = 10
+MEASURED      = 5
+C3_DESIGN     = 0.2e-12
+
 REF_LOADS = ("clk_ref", "fb", "ph0", "ph1", "ph2", "ph3")
 
 
@@ -38,13 +51,19 @@ REF_LOADS = ("clk_ref", "fb", "ph0", "ph1", "ph2", "ph3")
 #  Deck
 # ----------------------------------------------------------------------------
 
-def deck(ctx, band, trim, vctrl, ref_delay, enable_at, stop, data_file):
+def deck(ctx, band, trim, vctrl, ref_delay, enable_at, stop, data_file, state=None,
+         reference=None, probes=()):
     vdd = ctx.vdd
     bits = {"band%d" % k: (band >> k) & 1 for k in range(4)}
     bits.update({"trim%d" % k: (trim >> k) & 1 for k in range(4)})
     sources = "\n".join("v%s %s 0 %g" % (name, name, vdd * level) for name, level in bits.items())
     loads = "\n".join("cl_%s %s 0 20f" % (name, name) for name in REF_LOADS)
     enable = "0 0 %g 0 %g %g" % (enable_at, enable_at + 100e-12, vdd)
+    if reference is None:
+        reference = "pulse(0 %s %s 0.5n 0.5n 4.5n 10n)" % (vdd, ref_delay)
+    if state is None:
+        state = {"xsnib.vctrl": vctrl, "xsnib.pump": vctrl, "xsnib.xlf.%s" % LF_C1_TOP: vctrl}
+    preset = " ".join("v(%s)=%.6f" % item for item in state.items())
     return f"""* snib loop bench at {ctx.corner}
 {ctx.includes()}.include {ctx.root}/spice/snib.spice
 
@@ -52,7 +71,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * reference pad
-vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay} 0.5n 0.5n 4.5n 10n)
+vrefsrc refsrc 0 {reference}
 rref refsrc ref_in 50
 cpad ref_in 0 1p
 
@@ -73,7 +92,7 @@ vcal_hi cal_hi 0 0
 ven en 0 {vdd}
 vcp_en cp_en 0 pwl({enable})
 
-.ic v(xsnib.vctrl)={vctrl} v(xsnib.pump)={vctrl} v(xsnib.xlf.{LF_C1_TOP})={vctrl}
+.ic {preset}
 
 * A noiseless run can hold the CML divider at its balanced point.
 .ic v(xsnib.half_p)={vdd - 0.15:.4f} v(xsnib.half_n)={vdd - 0.35:.4f}
@@ -88,7 +107,7 @@ ikick xsnib.p xsnib.n pwl(0 0 20p 0 30p 10m 130p 10m 140p 0)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {data_file} v(clk_ref) v(fb) v(clk3g2_p) v(clk3g2_n) v(clk1g6) i(vdd) v(xsnib.vctrl)
+wrdata {data_file} v(clk_ref) v(fb) v(clk3g2_p) v(clk3g2_n) v(clk1g6) i(vdd) v(xsnib.vctrl) {" ".join(probes)}
 .endc
 .end
 """
@@ -102,23 +121,28 @@ COLUMNS = {"time": "time", "v(clk_ref)": "clk_ref", "v(fb)": "fb", "v(clk3g2_p)"
            "v(xsnib.vctrl)": "vctrl"}
 
 
-def load(path):
+def load(path, probes=()):
     columns = sim.read_columns(path)
-    missing = [name for name in COLUMNS if name not in columns]
+    names = dict(COLUMNS, **{probe: probe for probe in probes})
+    missing = [name for name in names if name not in columns]
     if missing:
         raise sim.SimError("%s lacks %s" % (path, ", ".join(missing)))
     time = np.asarray(columns["time"])
     keep = np.concatenate([[True], np.diff(time) > 0])
-    return {short: np.asarray(columns[name])[keep] for name, short in COLUMNS.items()}
+    return {short: np.asarray(columns[name])[keep] for name, short in names.items()}
+
+
+def cpu_since(before):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def simulate(ctx, name, **settings):
     data_file = name + ".txt"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     sim.run(deck(ctx, data_file=data_file, **settings), name, ctx.workdir)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return load(ctx.workdir / data_file), cpu
+    cpu = cpu_since(before)
+    return load(ctx.workdir / data_file, settings.get("probes", ())), cpu
 
 
 # ----------------------------------------------------------------------------
@@ -250,10 +274,8 @@ def align(data, vdd):
 #  Model comparison
 # ----------------------------------------------------------------------------
 
-def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at):
-    """The model's response to the same phase step from the same vctrl and
-    codes, with its parameters from this corner's own block runs."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def block_figures(ctx):
+    """Pump part figures and the divider chain's delay at this corner."""
     workdir = ctx.workdir / "model"
     figures = pump.run(dataclasses.replace(ctx, workdir=workdir / "pump"))
     chain_ctx = dataclasses.replace(ctx, workdir=workdir / "dividers")
@@ -263,6 +285,16 @@ def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at):
     if fb_edges.size == 0:
         raise measure.MeasureError("divider chain gave no fb edge")
     figures["div_delay_ps"] = 1e12 * dividers.fb_delay(time, waves, ctx.vdd, fb_edges[0])
+    return figures
+
+
+def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at, figures=None):
+    """The model's response to the same phase step from the same vctrl and
+    codes, with its parameters from this corner's own block runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    workdir = ctx.workdir / "model"
+    if figures is None:
+        figures = block_figures(ctx)
 
     curve = choice["curve"]
     params = model.lock_band_parameters(
@@ -285,8 +317,7 @@ def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at):
     return {"model_error_pct": 100 * share, "model_cpu_s": cpu}
 
 
-def main():
-    ctx = sim.Context.from_env()
+def whole_run(ctx):
     choice = vco.lock_band(ctx)
     vctrl, open_data = preset(ctx, choice["band"], choice["trim"], choice["vctrl"],
                               choice["slope"])
@@ -322,6 +353,195 @@ def main():
     np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="reference_edge_s,phase_error_s", comments="")
     sim.report(model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at))
+
+
+# ----------------------------------------------------------------------------
+#  Two-run form
+# ----------------------------------------------------------------------------
+
+def label(run):
+    print("-- %s" % run, file=sys.stderr, flush=True)
+
+
+def pre_run(ctx, choice):
+    """Open loop of the whole deck at the lock band's vctrl: the output
+    frequency there, fb's edges and the reference path's lag."""
+    data, cpu = simulate(ctx, "pre", band=choice["band"], trim=choice["trim"],
+                         vctrl=choice["vctrl"], ref_delay=PRE_REF_DELAY,
+                         enable_at=2 * PRE_TIME, stop=PRE_TIME)
+    time = data["time"]
+    error = frequency_error_ppm(time, data["clk3g2_p"], data["clk3g2_n"], PRE_FROM, PRE_TIME)
+    fb_edges = measure.crossings(time, data["fb"], ctx.vdd / 2)
+    ref_edges = measure.crossings(time, data["clk_ref"], ctx.vdd / 2)
+    fb_edges = fb_edges[fb_edges >= PRE_FROM]
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise measure.MeasureError("open loop gave no fb or reference edge after %.3g s" % PRE_FROM)
+    lag = (ref_edges[-1] - PRE_REF_DELAY) % (1 / F_REF)
+    print("open loop: vctrl %.4f V, %.0f ppm, %.0f s" % (choice["vctrl"], error, cpu),
+          file=sys.stderr)
+    return F_OUT * (1 + error * 1e-6), fb_edges[0], lag, cpu
+
+
+def fitted_curve(choice, frequency):
+    """The lock band's curve moved to pass through the whole deck's own
+    frequency at the lock band's vctrl, and its lock point."""
+    controls = np.asarray(choice["curve"]["controls"], dtype=float)
+    freqs = np.asarray(choice["curve"]["f_hz"], dtype=float)
+    offset = frequency - float(np.interp(choice["vctrl"], controls, freqs))
+    vctrl, slope = vco.lock_point(controls, freqs + offset)
+    return controls, freqs + offset, offset, vctrl, slope
+
+
+def settling_run(ctx, table, load, delay, vctrl, lag):
+    ref_delay = (FB_FIRST + PHASE_STEP - lag) % (1 / F_REF)
+    enable_at = FB_FIRST + 2.5 / F_REF
+    stop = enable_at + RUN_TIME
+    name = "settling"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.run(settling.settling_deck(ctx, table, load, delay, vctrl, ref_delay, FB_FIRST,
+                                   enable_at, stop, name + ".txt", SETTLE_STEP),
+            name, ctx.workdir)
+    cpu = cpu_since(before)
+    return settling.load_settling(ctx.workdir / (name + ".txt")), enable_at, stop, cpu
+
+
+def settling_figures(data, vdd, stop):
+    time = data["time"]
+    ref_edges, errors = phase_errors(time, data["clk_ref"], data["fb"], vdd / 2)
+    figures = {
+        "settled_phase_ps": settled_phase(time, data["clk_ref"], data["fb"], vdd / 2) * 1e12,
+        "phase_error_mean_ps": settled_mean(ref_edges, errors) * 1e12,
+        "phase_drift_ps": phase_drift(ref_edges, errors) * 1e12,
+        "vctrl_settled_v": float(measure.window(time, data["vctrl"], stop - SETTLED / F_REF,
+                                                stop)[1].mean()),
+    }
+    return figures, ref_edges, errors
+
+
+def transistor_plan(fb_anchor, frequency, final_error, lag):
+    """Times of the transistor run: fb's edges predicted from the open
+    loop, the enable, the reference edges at the pfd and at the source, and
+    the stop.
+
+    The whole deck starts at the settled vctrl, where it runs at F_OUT, so
+    an fb edge of the open loop moves by the frequency change since t = 0.
+    The reference follows fb by the settled error for LOCKED cycles, then
+    one edge comes DISPLACE early, one on time and one DISPLACE late.
+    """
+    period = 1 / F_REF
+    first = fb_anchor * frequency / F_OUT
+    first -= period * np.floor((first - ENABLE_FROM) / period)
+    enable_at = first + period / 2
+    fb_edges = first + period * np.arange(1, LOCKED + 4)
+    pfd_edges = fb_edges - final_error
+    pfd_edges[LOCKED] -= settling.DISPLACE
+    pfd_edges[LOCKED + 2] += settling.DISPLACE
+    sources = settling.source_edges(pfd_edges, lag)
+    stop = pfd_edges[-1] + settling.SAMPLE_AT + 1e-9
+    return {"enable_at": enable_at, "pfd_edges": pfd_edges, "sources": sources, "stop": stop}
+
+
+def transistor_run(ctx, choice, state, plan):
+    probes = ("v(xsnib.pump)", "v(xsnib.xlf.%s)" % LF_C1_TOP)
+    reference = settling.reference_pwl(plan["sources"], ctx.vdd)
+    return simulate(ctx, "transistor", band=choice["band"], trim=choice["trim"],
+                    vctrl=state["xsnib.vctrl"], ref_delay=None, enable_at=plan["enable_at"],
+                    stop=plan["stop"], state=state, reference=reference, probes=probes)
+
+
+def transistor_figures(data, vdd, plan, capacitances):
+    time = data["time"]
+    half = vdd / 2
+    edges = plan["pfd_edges"]
+    start, stop = edges[LOCKED - MEASURED], edges[LOCKED] - 1e-9
+    diff_time, output = measure.differential(time, data["clk3g2_p"], data["clk3g2_n"])
+    counts = dividers.cycle_counts(time, output, 0.0, data["fb"], half,
+                                   plan["enable_at"] - 0.5 / F_REF)
+    worst, cycles = settling.cycle_counts(counts)
+
+    ref_edges, errors = phase_errors(time, data["clk_ref"], data["fb"], half)
+    after = ref_edges > plan["enable_at"]
+    ref_edges, errors = ref_edges[after], errors[after]
+    if ref_edges.size != edges.size or np.any(np.abs(ref_edges - edges) > 2e-9):
+        raise measure.MeasureError("%d paired reference edges after the enable, %d planned"
+                                   % (ref_edges.size, edges.size))
+    instants = np.concatenate([[edges[0] - 1 / F_REF], edges]) + settling.SAMPLE_AT
+    voltages = {"c1": data["v(xsnib.xlf.%s)" % LF_C1_TOP], "pump": data["v(xsnib.pump)"],
+                "vctrl": data["vctrl"]}
+    charges = settling.net_charges(time, voltages, capacitances, instants)
+    locked_error = errors[LOCKED - MEASURED:LOCKED].mean()
+    locked_charge = charges[LOCKED - MEASURED:LOCKED].mean()
+    moved = [LOCKED, LOCKED + 2]
+    error_moves = errors[moved] - locked_error
+    charge_moves = charges[moved] - locked_charge
+    return {
+        "fb_count": worst,
+        "fb_cycles": cycles,
+        "transistor_start_error_ps": errors[0] * 1e12,
+        "transistor_phase_max_ps": float(np.max(np.abs(errors[:LOCKED]))) * 1e12,
+        "fout_error_ppm": abs(frequency_error_ppm(time, data["clk3g2_p"], data["clk3g2_n"],
+                                                  start, stop)),
+        "power_mw": mean_power(time, data["i_vdd"], vdd, start, stop) * 1e3,
+        "clk3g2_swing_mv": smallest_cycle_swing(diff_time, output, start, stop, 0.0) * 1e3,
+        "clk1g6_swing_pct": smallest_cycle_swing(time, data["clk1g6"], start, stop,
+                                                 half) / vdd * 100,
+        "duty_1g6_pct": measure.duty(time, data["clk1g6"], half, start, stop) * 100,
+        "correction_early_ps": error_moves[0] * 1e12,
+        "correction_early_fc": charge_moves[0] * 1e15,
+        "correction_late_ps": error_moves[1] * 1e12,
+        "correction_late_fc": charge_moves[1] * 1e15,
+        "correction_ua": float(np.mean(charge_moves / error_moves)) * 1e6,
+        "correction_sign_errors": settling.sign_errors(error_moves, charge_moves),
+    }
+
+
+def two_run(ctx):
+    """Settling run with behavioural oscillator and dividers, then ten
+    reference cycles of the whole transistor deck started in lock."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    choice = vco.lock_band(ctx)
+    load = vco.simulate(ctx, choice["band"], choice["trim"], [choice["vctrl"]], "lock_load",
+                        load_at=0)[0]["load_f"]
+    parts = block_figures(ctx)
+    frequency, fb_anchor, lag, _ = pre_run(ctx, choice)
+    controls, freqs, offset, vctrl, _ = fitted_curve(choice, frequency)
+    delay = parts["div_delay_ps"] * 1e-12
+    sim.report({"band": choice["band"], "trim": choice["trim"], "vctrl_preset_v": vctrl,
+                "vco_fit_offset_mhz": offset / 1e6, "vco_load_ff": load * 1e15,
+                "div_delay_ps": parts["div_delay_ps"]})
+
+    label("settling run, behavioural oscillator and dividers")
+    table = settling.frequency_table(controls, freqs)
+    data, enable_at, stop, cpu = settling_run(ctx, table, load, delay, vctrl, lag)
+    figures, ref_edges, errors = settling_figures(data, ctx.vdd, stop)
+    figures["settling_cpu_s"] = cpu
+    sim.report(figures)
+    np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
+               delimiter=",", header="reference_edge_s,phase_error_s", comments="")
+    fitted = dict(choice, vctrl=vctrl, curve=dict(choice["curve"], f_hz=list(freqs)))
+    sim.report(model_comparison(ctx, fitted, vctrl, ref_edges, errors, enable_at, parts))
+
+    label("transistor run, the whole deck started in lock")
+    state = settling.end_state(data)
+    final_error = settled_mean(ref_edges, errors)
+    plan = transistor_plan(fb_anchor, frequency, final_error, lag)
+    data, cpu = transistor_run(ctx, choice, state, plan)
+    capacitances = {"c1": parts["c1_pf"] * 1e-12, "pump": parts["c2_pf"] * 1e-12,
+                    "vctrl": C3_DESIGN + load}
+    figures = transistor_figures(data, ctx.vdd, plan, capacitances)
+    figures["cpu_s_per_us"] = cpu / (plan["stop"] * 1e6)
+    figures["transistor_cpu_s"] = cpu
+    sim.report(figures)
+    sim.report({"loop_cpu_s": cpu_since(start)})
+
+
+def main():
+    ctx = sim.Context.from_env()
+    if os.environ.get("SNIB_LOOP_FORM", "two") == "whole":
+        label("whole run, every block as transistors")
+        whole_run(ctx)
+    else:
+        two_run(ctx)
 
 
 if __name__ == "__main__":
