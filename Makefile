@@ -7,7 +7,7 @@ CONFIG  := signoff/snib.toml
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock blocks behavioural plots model-cases logic clean
+.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -25,6 +25,15 @@ signoff:
 # closed loop of the whole transistor deck at typical
 lock:
 	signoff sim $(CONFIG) loop --corner tt
+
+# The whole transistor deck for 2.2 us, which CI replaces by the two-run form.
+# It takes about an hour of CPU a corner. Every corner runs, and a missed row
+# or a failed run makes the target fail at the end.
+loop-whole:
+	status=0; for corner in $(CORNERS); do \
+	  SNIB_LOOP_FORM=whole signoff sim $(CONFIG) loop --corner $$corner \
+	    --out build/loop_whole_$$corner || status=1; \
+	done; exit $$status
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner tt

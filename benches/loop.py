@@ -37,6 +37,7 @@ PRESET_PPM = 300
 PRE_TIME      = 40e-9
 PRE_FROM      = 15e-9
 PRE_REF_DELAY = 5e-9
+# fb must sit low at the operating point, or the pfd can start a cycle out of step
 FB_FIRST      = 2.5e-9
 SETTLE_STEP   = 20e-12
 ENABLE_FROM   = 20e-9

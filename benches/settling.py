@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import pathlib
 
 import numpy as np
 
@@ -139,6 +140,9 @@ wrdata {data_file} {" ".join(name for name in SETTLE_COLUMNS if name != "time")}
 
 
 def load_settling(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise sim.SimError("no settling run data at %s" % path)
     columns = sim.read_columns(path)
     missing = [name for name in SETTLE_COLUMNS if name not in columns]
     if missing:
