@@ -519,12 +519,11 @@ def two_run(ctx):
     sim.report(figures)
     np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="reference_edge_s,phase_error_s", comments="")
-    fitted = dict(choice, vctrl=vctrl, curve=dict(choice["curve"], f_hz=list(freqs)))
-    sim.report(model_comparison(ctx, fitted, vctrl, ref_edges, errors, enable_at, parts))
-
-    label("transistor run, the whole deck started in lock")
     state = settling.end_state(data)
     final_error = settled_mean(ref_edges, errors)
+    settled = (ref_edges, errors, enable_at)
+
+    label("transistor run, the whole deck started in lock")
     plan = transistor_plan(fb_anchor, frequency, final_error, lag)
     data, cpu = transistor_run(ctx, choice, state, plan)
     capacitances = {"c1": parts["c1_pf"] * 1e-12, "pump": parts["c2_pf"] * 1e-12,
@@ -533,7 +532,15 @@ def two_run(ctx):
     figures["cpu_s_per_us"] = cpu / (plan["stop"] * 1e6)
     figures["transistor_cpu_s"] = cpu
     sim.report(figures)
-    sim.report({"loop_cpu_s": cpu_since(start)})
+
+    # The model's comparison comes last, so that its failure leaves the
+    # transistor run's figures printed.
+    label("settling run against the model")
+    fitted = dict(choice, vctrl=vctrl, curve=dict(choice["curve"], f_hz=list(freqs)))
+    try:
+        sim.report(model_comparison(ctx, fitted, vctrl, *settled, parts))
+    finally:
+        sim.report({"loop_cpu_s": cpu_since(start)})
 
 
 def main():
