@@ -37,6 +37,7 @@ PRESET_PPM = 300
 PRE_TIME      = 40e-9
 PRE_FROM      = 15e-9
 PRE_REF_DELAY = 5e-9
+ALIGN_TIME    = 31e-9
 # fb must sit low at the operating point, or the pfd can start a cycle out of step
 FB_FIRST      = 2.5e-9
 SETTLE_STEP   = 20e-12
@@ -383,6 +384,27 @@ def pre_run(ctx, choice):
     return F_OUT * (1 + error * 1e-6), fb_edges[0], lag, cpu
 
 
+def align_run(ctx, choice, state):
+    """The whole deck from the settled state, pump off, up to the enable:
+    fb's last edge and the reference path's lag.
+
+    It must start from exactly the transistor run's operating point,
+    because the dividers' states there decide fb's phase (a different
+    preset moved fb by two div8 steps at tt).
+    """
+    data, cpu = simulate(ctx, "align", band=choice["band"], trim=choice["trim"],
+                         vctrl=state["xsnib.vctrl"], ref_delay=PRE_REF_DELAY,
+                         enable_at=2 * ALIGN_TIME, stop=ALIGN_TIME, state=state)
+    time = data["time"]
+    fb_edges = measure.crossings(time, data["fb"], ctx.vdd / 2)
+    ref_edges = measure.crossings(time, data["clk_ref"], ctx.vdd / 2)
+    if fb_edges.size == 0 or fb_edges[-1] < PRE_FROM or ref_edges.size == 0:
+        raise measure.MeasureError("the aligning run gave no fb edge after %.3g s" % PRE_FROM)
+    lag = (ref_edges[-1] - PRE_REF_DELAY) % (1 / F_REF)
+    print("aligning run: fb at %.4f ns, %.0f s" % (fb_edges[-1] * 1e9, cpu), file=sys.stderr)
+    return fb_edges[-1], lag
+
+
 def fitted_curve(choice, frequency):
     """The lock band's curve moved to pass through the whole deck's own
     frequency at the lock band's vctrl, and its lock point."""
@@ -504,7 +526,7 @@ def two_run(ctx):
     load = vco.simulate(ctx, choice["band"], choice["trim"], [choice["vctrl"]], "lock_load",
                         load_at=0)[0]["load_f"]
     parts = block_figures(ctx)
-    frequency, fb_anchor, lag, _ = pre_run(ctx, choice)
+    frequency, _, lag, _ = pre_run(ctx, choice)
     controls, freqs, offset, vctrl, _ = fitted_curve(choice, frequency)
     delay = parts["div_delay_ps"] * 1e-12
     sim.report({"band": choice["band"], "trim": choice["trim"], "vctrl_preset_v": vctrl,
@@ -524,7 +546,8 @@ def two_run(ctx):
     settled = (ref_edges, errors, enable_at)
 
     label("transistor run, the whole deck started in lock")
-    plan = transistor_plan(fb_anchor, frequency, final_error, lag)
+    fb_anchor, lag = align_run(ctx, choice, state)
+    plan = transistor_plan(fb_anchor, F_OUT, final_error, lag)
     data, cpu = transistor_run(ctx, choice, state, plan)
     capacitances = {"c1": parts["c1_pf"] * 1e-12, "pump": parts["c2_pf"] * 1e-12,
                     "vctrl": C3_DESIGN + load}
