@@ -446,9 +446,9 @@ def transistor_plan(fb_anchor, frequency, final_error, lag):
     loop, the enable, the reference edges at the pfd and at the source, and
     the stop.
 
-    The whole deck starts at the settled vctrl, where it runs at F_OUT, so
-    an fb edge of the open loop moves by the frequency change since t = 0.
-    The reference follows fb by the settled error for LOCKED cycles, then
+    An fb edge taken from a run at another frequency moves by the change
+    since t = 0; the aligning run starts from the same state, so the bench
+    passes F_OUT. The reference follows fb by the settled error for LOCKED cycles, then
     one edge comes DISPLACE early, one on time and one DISPLACE late.
     """
     period = 1 / F_REF
