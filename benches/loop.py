@@ -40,7 +40,8 @@ PRE_REF_DELAY = 5e-9
 ALIGN_TIME    = 31e-9
 # fb must sit low at the operating point, or the pfd can start a cycle out of step
 FB_FIRST      = 2.5e-9
-SETTLE_STEP   = 20e-12
+SETTLE_STEP   = 30e-12
+SETTLE_TIME   = 3.5e-6
 ENABLE_FROM   = 20e-9
 LOCKED        = 10
 MEASURED      = 5
@@ -418,14 +419,17 @@ def fitted_curve(choice, frequency):
 def settling_run(ctx, table, load, delay, vctrl, lag):
     ref_delay = (FB_FIRST + PHASE_STEP - lag) % (1 / F_REF)
     enable_at = FB_FIRST + 2.5 / F_REF
-    stop = enable_at + RUN_TIME
+    stop = enable_at + SETTLE_TIME
     name = "settling"
+    handed = settling.handed_nodes(pathlib.Path(ctx.root) / "spice")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sim.run(settling.settling_deck(ctx, table, load, delay, vctrl, ref_delay, FB_FIRST,
-                                   enable_at, stop, name + ".txt", SETTLE_STEP),
-            name, ctx.workdir)
+    text = sim.run(settling.settling_deck(ctx, table, load, delay, vctrl, ref_delay, FB_FIRST,
+                                          enable_at, stop, name + ".txt", SETTLE_STEP, handed),
+                   name, ctx.workdir)
     cpu = cpu_since(before)
-    return settling.load_settling(ctx.workdir / (name + ".txt")), enable_at, stop, cpu
+    data = settling.load_settling(ctx.workdir / (name + ".txt"))
+    state = settling.end_state(data, settling.read_state(text, handed))
+    return data, state, enable_at, stop, cpu
 
 
 def settling_figures(data, vdd, stop):
@@ -535,13 +539,12 @@ def two_run(ctx):
 
     label("settling run, behavioural oscillator and dividers")
     table = settling.frequency_table(controls, freqs)
-    data, enable_at, stop, cpu = settling_run(ctx, table, load, delay, vctrl, lag)
+    data, state, enable_at, stop, cpu = settling_run(ctx, table, load, delay, vctrl, lag)
     figures, ref_edges, errors = settling_figures(data, ctx.vdd, stop)
     figures["settling_cpu_s"] = cpu
     sim.report(figures)
     np.savetxt(ctx.workdir / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="reference_edge_s,phase_error_s", comments="")
-    state = settling.end_state(data)
     final_error = settled_mean(ref_edges, errors)
     settled = (ref_edges, errors, enable_at)
 

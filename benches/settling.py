@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -30,6 +31,14 @@ SETTLE_COLUMNS = {"time": "time", "v(clk_ref)": "clk_ref", "v(fb)": "fb", "v(vct
 # end state handed to the whole deck, settling node to top node
 HANDOVER = {"vctrl": "xsnib.vctrl", "pump": "xsnib.pump", "c1": "xsnib.xlf.c1",
             "dum": "xsnib.xcp.dum"}
+
+# handed over from every node of these blocks
+HANDED_BLOCKS = {"xcp": "cp", "xlf": "lf", "xbias": "bias"}
+SHARED_NETS   = ("pump", "vctrl", "vicp", "ib_cp", "ib_reg", "vlo", "vmid", "vhi")
+
+# The pump's enable inverter follows cp_en, which the transistor run holds
+# low at first, so its output is left to the operating point.
+NOT_HANDED    = ("xcp.enb",)
 
 
 # ----------------------------------------------------------------------------
@@ -88,7 +97,7 @@ rdiv     fb_src  {fb}    {FB_OHMS}
 # ----------------------------------------------------------------------------
 
 def settling_deck(ctx, table, load, delay, vctrl, ref_delay, first_edge, enable_at, stop,
-                  data_file, step_max):
+                  data_file, step_max, handed=()):
     vdd = ctx.vdd
     enable = "0 0 %g 0 %g %g" % (enable_at, enable_at + 100e-12, vdd)
     return f"""* snib settling run at {ctx.corner}, behavioural oscillator and dividers
@@ -134,6 +143,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata {data_file} {" ".join(name for name in SETTLE_COLUMNS if name != "time")}
+{state_commands(handed)}
 .endc
 .end
 """
@@ -156,9 +166,104 @@ def load_settling(path):
     return data
 
 
-def end_state(data):
-    """Last value of each node that the whole deck takes over, by top node."""
-    return {top: float(data[node][-1]) for node, top in HANDOVER.items()}
+def subcircuit_nodes(path, name):
+    """Internal nodes of one subcircuit of a hand-written deck, in order."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise sim.SimError("no netlist at %s" % path)
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = re.split(r"[;$]", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise sim.SimError("%s starts with a continuation line" % path)
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    nodes, ports, inside, found = [], [], False, False
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1] == name:
+            inside, found, ports = True, True, tokens[2:]
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        kind = keyword[0]
+        if kind == "x":
+            plain = [token for token in tokens[1:] if "=" not in token]
+            if len(plain) < 2 or not plain[-1].startswith("sky130_"):
+                raise sim.SimError("%s: %s is not a kit device" % (path, tokens[0]))
+            terminals = plain[:-1]
+        elif kind in "rc" and len(tokens) >= 4:
+            terminals = tokens[1:3]
+        else:
+            raise sim.SimError("%s: cannot read %r" % (path, line))
+        for node in terminals:
+            if node not in ports and node not in nodes and node.lower() not in ("0", "gnd"):
+                nodes.append(node)
+    if not found:
+        raise sim.SimError("%s holds no subcircuit %s" % (path, name))
+    return nodes
+
+
+def handed_nodes(spice_dir):
+    """Settling-run names of the nodes whose end values start the whole deck."""
+    names = list(SHARED_NETS)
+    for instance, block in HANDED_BLOCKS.items():
+        for node in subcircuit_nodes(pathlib.Path(spice_dir) / (block + ".spice"), block):
+            name = "%s.%s" % (instance, node)
+            if name not in NOT_HANDED:
+                names.append(name)
+    return names
+
+
+def state_commands(nodes):
+    """Control lines that print each node's value at the run's last point."""
+    lines = ["let last = length(time) - 1"]
+    for index, node in enumerate(nodes):
+        lines.append("let state%d = v(%s)[last]" % (index, node))
+        lines.append("echo handover %s $&state%d" % (node, index))
+    return "\n".join(lines)
+
+
+def read_state(text, nodes):
+    """End values printed by state_commands, by top node."""
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "handover":
+            continue
+        if len(fields) != 3:
+            raise sim.SimError("unreadable handover line %r" % line)
+        try:
+            value = float(fields[2])
+        except ValueError as error:
+            raise sim.SimError("unreadable handover line %r" % line) from error
+        if not math.isfinite(value):
+            raise sim.SimError("handover value of %s is not finite" % fields[1])
+        values[fields[1]] = value
+    missing = [node for node in nodes if node not in values]
+    if missing:
+        raise sim.SimError("no end value for %s" % ", ".join(missing))
+    return {"xsnib." + node: values[node] for node in nodes}
+
+
+def end_state(data, printed=None):
+    """Last value of each node that the whole deck takes over, by top node.
+
+    The printed values carry six digits, so the columns of the data file
+    replace them where both exist.
+    """
+    state = dict(printed or {})
+    state.update({top: float(data[node][-1]) for node, top in HANDOVER.items()})
+    return state
 
 
 # ----------------------------------------------------------------------------
