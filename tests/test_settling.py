@@ -189,3 +189,73 @@ def test_reference_source_edges():
     assert source.startswith("pwl(0 0 2.000000e-09 0 2.500000e-09 1.8")
     with pytest.raises(measure.MeasureError):
         settling.reference_pwl([2e-9, 6e-9], VDD)
+
+
+# ----------------------------------------------------------------------------
+#  Handover of the settled state
+# ----------------------------------------------------------------------------
+
+def test_subcircuit_nodes_leave_out_ports():
+    nodes = settling.subcircuit_nodes(CASES / "handover_blocks.spice", "divider")
+    assert nodes == ["mid", "tap", "gate"]
+
+
+@pytest.mark.parametrize("name", ["ideal", "nested", "absent"])
+def test_subcircuit_nodes_refuse_what_they_cannot_read(name):
+    with pytest.raises(sim.SimError):
+        settling.subcircuit_nodes(CASES / "handover_blocks.spice", name)
+
+
+def test_subcircuit_nodes_need_the_file():
+    with pytest.raises(sim.SimError):
+        settling.subcircuit_nodes(CASES / "handover_missing.spice", "divider")
+
+
+def test_handed_nodes_of_the_loop_blocks():
+    nodes = settling.handed_nodes(pathlib.Path(loop.__file__).resolve().parent.parent / "spice")
+    for node in ("pump", "vctrl", "xcp.dum", "xcp.vbn", "xcp.ab", "xlf.c1", "xbias.vg"):
+        assert node in nodes
+    assert "xcp.enb" not in nodes
+    assert "xcp.out" not in nodes and "xlf.cp" not in nodes
+    assert len(nodes) == len(set(nodes))
+
+
+def test_state_printed_by_ngspice(tmp_path):
+    nodes = ["top", "x1.mid"]
+    deck = f"""* end state of a loaded divider
+v1 top 0 pwl(0 0 1n 1.5)
+x1 top 0 half
+.subckt half a b
+r1 a mid 1k
+r2 mid b 2k
+c1 mid b 1p
+.ends half
+.tran 10p 40n
+.control
+run
+{settling.state_commands(nodes)}
+.endc
+.end
+"""
+    state = settling.read_state(sim.run(deck, "handover", tmp_path), nodes)
+    assert state["xsnib.top"] == pytest.approx(1.5, abs=1e-5)
+    assert state["xsnib.x1.mid"] == pytest.approx(1.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("text", ["handover a 0.5\n",
+                                  "handover a 0.5\nhandover b\n",
+                                  "handover a 0.5\nhandover b volts\n",
+                                  "handover a 0.5\nhandover b nan\n",
+                                  ""])
+def test_read_state_refuses_a_short_or_garbled_print(text):
+    with pytest.raises(sim.SimError):
+        settling.read_state(text, ["a", "b"])
+
+
+def test_end_state_prefers_the_data_columns():
+    data = settling.load_settling(CASES / "settling_good.txt")
+    printed = {"xsnib.vctrl": 0.8, "xsnib.xcp.vbn": 0.61}
+    state = settling.end_state(data, printed)
+    assert state["xsnib.vctrl"] == 0.9
+    assert state["xsnib.xcp.vbn"] == 0.61
+    assert state["xsnib.xcp.dum"] == 0.85
