@@ -236,7 +236,40 @@ gives the cause and the fix. The last section lists the failures that are still 
      - The phase was read 2 cycles after each kick, while the amplitude still settled.
      - Kicks 12 cycles apart, read 8 to 11 cycles after each.
 
-6 Open
+6 Closed loop
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the coupled varactor array, 2.2 us of the whole transistor deck took about 64 CPU
+       minutes a corner.
+     - The array's 44 res_xhigh_po models and the larger tank deck make every time point about
+       three times dearer.
+     - The specification's two-run form: a settling run with behavioural oscillator and dividers,
+       then ten cycles of the whole deck started in lock.
+   * - The transistor run's output ran 140 to 249 ppm off over its locked cycles.
+     - Only vctrl, the pump node, C1 and the replica node were handed over, so the replica loop
+       started from another operating point and pumped about 12 fC a cycle.
+     - Every node of cp, lf and bias is handed over from the settling run's last point, 6 to
+       40 ppm.
+   * - phase_drift missed at tt (1.27 ps) and ss_hot (1.51 ps).
+     - The loop's slow mode (0.6 to 0.9 us) still decayed at the end of a 2.2 us settling run.
+     - The settling run lasts 3.5 us, 0.09 to 0.31 ps.
+   * - A preset changed the dividers' start-up state and moved fb by 2.5 ns at tt.
+     - The dividers' operating point depends on the preset.
+     - An aligning run from the transistor run's own preset state places the reference.
+   * - The lumped filter missed the AC run of lf by 5.1 % at 100 MHz at ss_hot.
+     - The coupled varactors load vctrl through their bias resistors and switches, which a single
+       C3 does not follow at 100 MHz.
+     - The fit and its 3 % check cover 10 kHz to 30 MHz, where the loop figures are read, and the
+       spur takes the measured transimpedance at 100 MHz.
+
+7 Open
 ======
 
 The failures below are not fixed yet. Each stands in signoff/pending with its figure.
@@ -248,10 +281,15 @@ The failures below are not fixed yet. Each stands in signoff/pending with its fi
    * - Failure
      - Cause
      - Next step
-   * - The local KVCO spread at ss_hot is 1.92 against 1.35.
-     - At 125 C the pfet's capacitance curve sits about 150 mV below the window, so the local slope
-       runs from 148 to 77 MHz/V while the secant is trimmed flat.
-     - A varactor bias that tracks temperature.
-   * - The tank peaks at 1.607 V at ff_cold while band 15 swings only 0.312 V peak at ss_hot.
-     - The tail current moves from 3.46 to 5.06 mA over the corners.
-     - A tail reference that tracks the tank's loss, or a lower tap at ff_cold.
+   * - At the passive crossings the VCO's tail line moves 0.68 to 1.57 times nominal, so band 0
+       peaks at 1.751 V at ss, 125 C, 1.71 V with low passives, and band 15 swings only 0.251 V
+       peak at ff, -40 C, 1.89 V with high passives.
+     - The beta multiplier's current follows mobility and resistance, which cancel only at the
+       three corners.
+     - Amplitude regulation, a tail set by a peak detector against a VDD fraction.
+   * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
+     - Channel charge of the clamp's output gates in lf.
+     - Smaller or complementary output gates.
+   * - CI takes about 210 CPU minutes.
+     - The coupled array doubled the cost of every VCO simulation.
+     - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.

@@ -4,8 +4,10 @@ Snib is a 3.2 GHz integer-N clock generator IP for a system on chip, on SKY130 a
 multiplies a 100 MHz reference by 32 in a type-II, third-order charge-pump PLL around an NMOS
 cross-coupled LC VCO. Each bit of the VCO's 4-bit MIM bank also switches varactor units, so the tuning
 gain (KVCO) and the loop bandwidth stay flat from band to band. A 4-bit gain trim adds further units.
-The outputs are a 3.2 GHz differential CML clock and a 1.6 GHz CMOS clock. Every analog block is a
-hand-written SPICE subcircuit on the kit's devices.
+The controller snib_ctrl, clocked by the reference, finds the band, trims KVCO, detects lock and holds
+the registers. The outputs are a 3.2 GHz differential CML clock, a 1.6 GHz CMOS clock, a lock flag and
+a register readback. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and
+the controller is synthesisable SystemVerilog.
 
 ## 1 Block diagram
 
@@ -18,105 +20,315 @@ ref_in -- refbuf --+-- pfd -- cp -- lf -- vctrl --> vco_core ==== coil (centre t
                    |    |                             ||==> div2_cml ==> cml2cmos --+--> clk1g6
                    |    +-- fb <-- div8 <-- div2_tspc <-----------------------------+
                    |                |  ph[3:0]
-                   +--> clk_ref   (controller, not built yet: band, trim, cal, cp_en, en)
-bias --> bias lines to every block;  lf ladder and clamp buffer --> V_lo V_mid V_hi V_icp
+                   +--> clk_ref  snib_ctrl <-- rst_n, reg_sclk reg_csn reg_mosi --> reg_miso, lock
+                                    +--> band[3:0] trim[3:0] cal_lo cal_mid cal_hi cp_en en
+bias --> reference currents to every block;  lf ladder and clamp buffer --> V_lo V_mid V_hi V_icp
 ```
+
+Each varactor unit is a pair of pfet_01v8 halves whose gates are MIM-coupled to the tank and biased
+through res_xhigh_po about 0.65 V apart, around a level that follows a pfet replica inside vco_core.
+The replica tracks the unit's C-V edge over temperature and process, and the two offset halves make
+the swing-averaged curve nearly straight over the control window. The local KVCO therefore stays
+within about 0.92 to 1.18 of the trimmed secant at every corner.
 
 ## 2 Results
 
-Every figure below comes from simulation of the schematic, with junction areas and estimated wire
-loads, in ngspice on the kit's models. None comes from an extracted layout or from the model yet.
-The loop figures come from the loop bench of one whole sign-off run (`signoff run
-signoff/snib.toml`), and the block figures from the blocks bench of one sign-off run at each corner.
+Each figure below names its source: the model (loop equations and the real-number model on
+parameters measured at the corner), the schematic (ngspice on the kit's models, with junction areas
+and estimated wire loads) or the extracted layout. No figure comes from an extracted layout yet,
+because vco_core is not drawn. The runs are `signoff sim signoff/snib.toml BENCH --corner CORNER` on
+the tree of this release, one run a bench and corner.
 
-The closed loop of the whole transistor deck is given below at each corner. It starts from the band
-and trim that the VCO bench gives for 3.2 GHz, with vctrl preset from a short open-loop run of the
-whole deck and a 0.5 ns phase error at the pfd, and runs for 1.6 us.
+### 2.1 Summary
+
+The table gives every row of the specification at its worst corner.
+
+| Row | Worst figure | Corner | Limit | Source and run |
+|---|---|---|---|---|
+| Tuning range | 2.772 to 3.599 GHz over the corners | | covers 3.13 to 3.27 GHz | schematic, blocks |
+| Band overlap | 20.7 MHz | ff_cold | at least 10 MHz | schematic, blocks |
+| KVCO spread over all bands and corners | 1.345 | | at most 1.35 | schematic, blocks |
+| Loop bandwidth | 1.84 to 2.46 MHz over the lock window | ss_hot | 1.5 to 3 MHz | model, blocks |
+| Phase margin | 61.8 deg over the lock window | ss_hot | at least 55 deg | model, blocks |
+| Reference spur | -73.5 dBc at the lock point's KVCO, -65.0 dBc at 140 MHz/V with mismatch | ff_cold, ss_hot | at most -45 dBc | schematic pump and VCO, blocks and pfd_cp |
+| Static phase error, 8 mismatch samples | 23.5 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
+| Random jitter, 10 kHz to 50 MHz | 0.88 ps | tt | at most 1.5 ps | model estimate, blocks |
+| Power of the analog blocks | 19.5 mW | tt | at most 36 mW | schematic, loop (transistor run) |
+| Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
+| clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | schematic, loop (transistor run) |
+
+### 2.2 VCO
+
+The tuning curves of all 16 bands over the control window, after the gain trim, are summarised
+below (schematic, blocks bench at each corner). KVCO is the local slope over each 0.125 V step of
+V_mid plus or minus 0.25 V, which is what the loop sees. The secant from V_lo to V_hi, which the trim
+equalises, is given beside it.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Largest phase error at the pfd, last 30 cycles | 29.2 ps | 30.0 ps | 16.2 ps | at most 40 ps |
-| Error of the mean output frequency, last 30 cycles | 10 ppm | 9 ppm | 10 ppm | at most 100 ppm |
-| clk3g2 swing into 100 fF a side | 677 mVppd | 632 mVppd | 726 mVppd | at least 400 mV |
-| clk1g6 swing into 150 fF, share of VDD | 102 % | 99 % | 103 % | at least 90 % |
-| clk1g6 duty cycle | 50.2 % | 50.2 % | 50.0 % | 48 to 52 % (stretch) |
-| Power of the analog blocks, locked | 19.5 mW | 15.3 mW | 24.7 mW | at most 36 mW at tt |
-| Lock band and trim | 7 and 8 | 3 and 13 | 10 and 6 | |
-| CPU time per simulated microsecond | 591 s | 568 s | 632 s | |
+| Lowest frequency (band 15 at V_lo) | 2.893 GHz | 2.772 GHz | 3.013 GHz | at most 3.13 GHz |
+| Highest frequency (band 0 at V_hi) | 3.482 GHz | 3.380 GHz | 3.599 GHz | at least 3.27 GHz |
+| Smallest overlap of adjacent bands | 27.3 MHz | 30.0 MHz | 20.7 MHz | at least 10 MHz |
+| Local KVCO, smallest to largest | 98.1 to 112.9 MHz/V | 95.3 to 124.8 MHz/V | 92.8 to 105.5 MHz/V | 70 to 140 MHz/V |
+| Local KVCO spread | 1.151 | 1.310 | 1.137 | at most 1.35 |
+| Local KVCO over the band's trimmed secant | 1.000 to 1.125 | 0.917 to 1.183 | 1.007 to 1.118 | |
+| Secant KVCO, smallest to largest | 97.5 to 101.1 MHz/V | 103.4 to 107.4 MHz/V | 91.9 to 96.2 MHz/V | |
+| Trim codes chosen | 5 to 7 | 9 to 10 | 3 to 5 | 0 to 15 |
+| Lock band and trim | 7 and 6 | 4 and 9 | 10 and 4 | |
+| Tank swing, single-ended peak | 404 to 497 mV | 353 to 504 mV | 422 to 490 mV | at least 300 mV |
+| Highest tank node | 1.499 V | 1.553 V | 1.477 V | at most 1.6 V |
+| Varactor oxide, gate to well | 1.515 V | 1.488 V | 1.553 V | at most 1.6 V |
+| Centre-tap voltage | 1.038 V | 1.082 V | 1.017 V | 1.0 to 1.1 V |
+| Tail drain voltage | 0.397 V | 0.404 V | 0.415 V | at least 0.25 V |
+| vctrl load of vco_core | 485 to 713 fF | 478 to 718 fF | 454 to 703 fF | |
 
-The static phase error of the pfd and pump bench, over the control window with 8 mismatch samples at
-each corner, is at most 32.6 ps (ss_hot) against 40 ps.
+Over the three corners the largest local KVCO over the smallest is 124.8 / 92.8 = 1.345 against 1.35. The tap,
+the tail and the swing hold at the three corners but not at every crossing of process, temperature and
+passives, where the beta-multiplier tail line moves 0.68 to 1.57 times nominal (section 2.8).
 
-The CPU time depends on the load of the machine. The figures above come from the second whole run,
-with the other benches of the run sharing 8 cores, where the 1.6 us closed run of the whole deck took
-16 to 18 minutes a corner. In the first whole run, on a machine loaded with other simulations, the same
-runs took 1004 to 1104 s a simulated microsecond, or 28 to 31 minutes a corner. The Snib architecture
-(section 6) sets 25 minutes a corner, and the specification 30 minutes, as the point where a settling
-run with behavioural oscillator and dividers and ten reference cycles on transistors take the whole
-run's place.
+### 2.3 Loop
 
-The VCO's tuning curves of all 16 bands over the control window, after the gain trim, are summarised
-below at each corner. KVCO is the local slope over V_mid plus or minus 0.25 V, which is what the loop
-sees. The secant from V_lo to V_hi, which the trim equalises, is given beside it.
+The loop figures come from the model: the loop equations on parameters that the blocks bench
+measures on the schematic at each corner. The lock band and code are those that the trim rule picks
+from the measured curves, KVCO is the local slope where that band's curve crosses 3.2 GHz, Icp is the
+mean of the up and down currents, and the filter is fitted from 10 kHz to 30 MHz to an AC run of lf
+loaded by the pump and by vco_core. The loop delay is half the reference period plus the divider's
+delay. The window figures hold over every vctrl at which calibration can leave the loop, with Icp
+moved 5 % by the supply. The spur uses the pump's steady current and the measured transimpedance at
+100 MHz, and the lock time is the model's cold start with the controller's RTL.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
+| Figure (model) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lowest frequency (band 15 at V_lo) | 2.909 GHz | 2.767 GHz | 3.011 GHz | at most 3.13 GHz |
-| Highest frequency (band 0 at V_hi) | 3.482 GHz | 3.361 GHz | 3.600 GHz | at least 3.27 GHz |
-| Smallest overlap of adjacent bands | 30.6 MHz | 37.2 MHz | 22.1 MHz | at least 10 MHz |
-| Local KVCO, smallest to largest | 98 to 127 MHz/V | 77 to 148 MHz/V | 91 to 122 MHz/V | 70 to 140 MHz/V |
-| Local KVCO spread | 1.29 | 1.92 (unmet) | 1.345 | at most 1.35 |
-| Secant KVCO, smallest to largest | 100 to 104 MHz/V | 102 to 106 MHz/V | 99 to 103 MHz/V | |
-| Trim codes chosen | 8 to 9 | 11 to 13 | 5 to 8 | 0 to 15 |
-| Smallest tank swing, single-ended | 911 mVpp | 624 mVpp | 1053 mVpp | at least 600 mVpp |
-| Centre-tap voltage | 1.038 V | 1.084 V | 1.017 V | 1.0 to 1.1 V |
-| Tail drain voltage | 0.41 V | 0.40 V | 0.41 V | at least 0.25 V |
-| vctrl load of vco_core | 321 to 538 fF | 366 to 522 fF | 314 to 551 fF | |
+| Loop bandwidth at the lock point | 2.21 MHz | 2.22 MHz | 2.19 MHz | 1.5 to 3 MHz |
+| Phase margin at the lock point | 65.8 deg | 64.3 deg | 66.8 deg | at least 55 deg |
+| Loop bandwidth over the lock window | 2.02 to 2.32 MHz | 1.84 to 2.46 MHz | 1.95 to 2.31 MHz | 1.5 to 3 MHz |
+| Smallest phase margin over the lock window | 64.6 deg | 61.8 deg | 65.7 deg | at least 55 deg |
+| Reference spur at the lock point | -75.9 dBc | -84.1 dBc | -73.5 dBc | at most -45 dBc |
+| Lock time from reset release | 35.1 us | 35.1 us | 35.1 us | at most 50 us |
+| Pump current, up and down | 397 and 398 uA | 315 and 316 uA | 501 and 502 uA | |
+| Filter fit R1, C1, C2, R3, C3 with the vctrl load | 11.0 kOhm, 60.1 pF, 0.64 pF, 1.95 kOhm, 0.80 pF | 13.2 kOhm, 67.4 pF, 0.73 pF, 2.34 kOhm, 0.76 pF | 9.15 kOhm, 53.2 pF, 0.56 pF, 1.62 kOhm, 0.77 pF | |
+| Divider delay, VCO edge to fb | 863 ps | 836 ps | 667 ps | |
 
-The blocks bench also measures the pump, filter and dividers at each corner, as below.
+The logic bench's corner parameter sets in tests/cases were written by `make model-cases` from these
+blocks runs.
 
-| Figure | tt | ss_hot | ff_cold |
+### 2.4 Phase detector and pump
+
+The pump keeps its sources, reference loop and replica loop biased while disabled and steers every
+pulse into its replica node, which the replica amplifier holds at the clamped output, so enabling it
+moves vctrl by less than 0.4 mV. The pfd_cp bench measures whole periods in periodic steady state over
+the control window, with 8 fixed-seed mismatch samples a corner (schematic). The spur there uses the
+largest KVCO that the specification allows, 140 MHz/V.
+
+| Figure (schematic) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Static phase error, no mismatch | 3.7 ps | 6.0 ps | 3.8 ps | |
+| Static phase error, 8 mismatch samples | 13.2 ps | 23.5 ps | 12.0 ps | at most 40 ps |
+| Reference spur at 140 MHz/V, 8 samples | -67.7 dBc | -65.0 dBc | -68.3 dBc | at most -45 dBc |
+| pfd reset pulse | 231 ps | 312 ps | 167 ps | at least 150 ps |
+| vctrl step at pump enable (blocks) | 0.30 mV | 0.35 mV | 0.29 mV | at most 5 mV |
+| vctrl step at clamp release (blocks) | 4.2 mV | 2.4 mV | 6.7 mV | |
+| Clamp buffer output resistance (blocks) | 355 Ohm | 373 Ohm | 335 Ohm | at most 500 Ohm |
+
+### 2.5 Closed loop on transistors
+
+The closed loop is judged in the specification's two-run form, because 2.2 us of the whole transistor
+deck takes about 64 CPU minutes a corner. The settling run keeps refbuf, pfd, cp, lf and bias as
+transistors and replaces the oscillator and dividers by behavioural models fitted at the corner. The
+oscillator follows the lock band's tuning curve from the VCO bench, moved to the whole deck's own
+frequency in a 40 ns open-loop run, and loads vctrl with vco_core's measured load. fb follows its phase
+over 32 with the divider chain's measured delay. The run starts from the preset codes and vctrl with a
+0.5 ns phase error. The transistor run then starts the whole deck from the settling run's end state
+and runs ten reference cycles after the oscillator has reached its amplitude, then moves one reference
+edge 40 ps early and one 40 ps late to check the sign of the pump's correction.
+
+| Figure | Run | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Largest phase error, last 30 cycles | settling | 0.7 ps | 5.6 ps | 8.9 ps | at most 40 ps |
+| Drift of the mean over 0.3 us | settling | 0.13 ps | 0.31 ps | 0.09 ps | at most 1 ps |
+| Model against the settling run, share of the step | model and settling | 7.2 % | 17.3 % | 10.0 % | at most 20 % |
+| VCO cycles per fb cycle, 12 cycles | transistor | 32 | 32 | 32 | 32 |
+| Pump charge of the wrong sign, 40 ps early and late | transistor | 0 of 2 | 0 of 2 | 0 of 2 | none |
+| Output frequency error, last locked cycles | transistor | 31 ppm | 6 ppm | 40 ppm | at most 100 ppm |
+| clk3g2 swing into 100 fF a side | transistor | 645 mVppd | 636 mVppd | 669 mVppd | at least 400 mV |
+| clk1g6 swing, share of VDD | transistor | 102 % | 99 % | 103 % | at least 90 % |
+| clk1g6 duty cycle | transistor | 50.2 % | 50.2 % | 50.0 % | 48 to 52 % (stretch) |
+| Power of the analog blocks | transistor | 19.6 mW | 17.0 mW | 22.9 mW | at most 36 mW at tt |
+
+The settling run lasts 3.5 us. The transistor run starts from the voltage of every node of cp, lf and
+bias at the settling run's last point.
+
+`make loop-whole` runs the whole transistor deck for 2.2 us at each corner outside CI.
+
+### 2.6 Random jitter
+
+Random jitter is estimated, not measured. The VCO's impulse sensitivity comes from 36 small charge
+kicks in one noiseless transient of the VCO with its real loads at the lock point, and the noise of
+every source comes from .noise at the loop's bias points. Each source is shaped by the loop's transfer
+functions and integrated from 10 kHz to 50 MHz. The estimate at tt (model, blocks) is given below by
+source against the architecture's budget.
+
+| Source | Budget | Estimate at tt |
+|---|---|---|
+| VCO | 0.45 ps | 0.09 ps |
+| pump and PFD | 0.6 ps | 0.21 ps |
+| reference buffer and dividers | 0.3 ps | 0.02 ps |
+| bias, ladder and tap | 0.3 ps | 0.84 ps (tap 0.71, tail line 0.44, pump line 0.12) |
+| filter resistors | 0.1 ps | 0.07 ps |
+| total | 0.9 ps | 0.88 ps, limit 1.5 ps |
+
+The centre tap and the tail's bias line take more than their share, because the tap moves the VCO
+by -86 MHz/V and the beta multiplier's core carries flicker noise onto the tail.
+
+The phase noise of each source is plotted in doc/phase_noise.png.
+
+### 2.7 Controller
+
+`make rtl` synthesises snib_ctrl to sky130_fd_sc_hd with Yosys: 2838 cells and 27,400 um2 of cell
+area, with no latch (tt Liberty). Its clocks are gated in five groups. The logic bench closes the
+controller's loops around the real-number model in 21 cases, using each corner's parameter set, and
+`logic_reset` checks that no output is unknown after reset in Icarus.
+
+| Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pump current, up and down | 397 and 398 uA | 315 and 316 uA | 501 and 504 uA |
-| pfd reset pulse | 251 ps | 332 ps | 188 ps |
-| Clamp buffer output resistance | 355 Ohm | 373 Ohm | 335 Ohm |
-| Divide ratio at 2.95, 3.2 and 3.45 GHz | 32 | 32 | 32 |
-| div8 clocks to the main cycle from an unused state | 5 | 5 | 5 |
-| outbuf swing, driven at the worst tank swing | 601 mVppd | 562 mVppd | 617 mVppd |
+| Logic bench failures | 0 of 21 cases | at most 0 | logic (RTL and model, three corners' parameter sets) |
+| Outputs unknown after reset | 0 | at most 0 | logic_reset (Icarus) |
+| Cold-start codes, tt, ss_hot, ff_cold | 7 and 6, 4 and 9, 10 and 4 | as the transistor VCO bench | logic |
+| Lock time with a second trim | 47.3 us | at most 50 us | logic, case second_trim |
+| Logic power while locked, before the clock tree | about 0.66 mW | at most 1 mW | synthesised netlist with OpenSTA, not a sign-off figure |
 
-The lock transient and the tuning curves are plotted in doc/lock_transient.png and
-doc/vco_curves.png by `make plots`.
+The controller has not been through the OpenROAD flow yet, so its slack, routing and power rows are
+open.
 
-Rows that are not met or not built yet are listed, each with its reason, in signoff/pending. The
-local KVCO spread at ss_hot is the one row that is built and unmet.
+### 2.8 Open items
 
-## 3 Set-up and use
+Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
+prints. The main ones are the drawn and extracted vco_core, the controller's OpenROAD flow, the runs at
+the crossings of process, temperature and passives (where the beta-multiplier tail fails the swing,
+node-peak and tail-headroom rows, design review section 6), the drift runs and the VCO's start-up from
+rest inside the 2.0 us start step.
 
-The project needs the sign-off command `signoff`, ngspice, Python 3 with NumPy and the SKY130 kit
-under `$PDK_ROOT`. Only a run of `signoff run signoff/snib.toml` whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+## 3 Controller
 
-The two commands below do all the set-up and work. The first runs the main job, the closed loop of the
-whole transistor deck at the typical corner. The second runs the tests, then the whole sign-off.
+### 3.1 Pins
+
+The IP's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V plus or minus 5 % |
+| ref_in | in | 100 MHz reference |
+| rst_n | in | asynchronous reset, released on the reference |
+| clk3g2_p, clk3g2_n | out | 3.2 GHz CML clock, 100 fF a side |
+| clk1g6 | out | 1.6 GHz CMOS clock, 150 fF |
+| lock | out | lock flag |
+| reg_sclk, reg_csn, reg_mosi | in | serial port, at most 10 MHz |
+| reg_miso | out | serial read data |
+
+### 3.2 Serial frame
+
+A frame is 16 bits, MSB first, with reg_csn low throughout. reg_sclk idles low, and the controller
+samples reg_mosi on the rising edge and changes reg_miso after the falling edge (SPI mode 0). The
+reference oversamples all three inputs through two-flop synchronisers, so each sclk phase must last at
+least 50 ns. A frame acts only when reg_csn rises after exactly 16 rising edges. A shorter or longer
+frame, or a write to a read-only register, changes nothing.
+
+| Bits | Field |
+|---|---|
+| 15 | 1 write, 0 read |
+| 14:12 | register address |
+| 11:8 | reserved, ignored |
+| 7:0 | write data, or read data on reg_miso from the falling edge after bit 8 |
+
+### 3.3 Registers
+
+The registers are 8 bits wide, and unused bits read 0.
+
+| Address | Name | Access | Content | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | read/write | bit 0 start (writing 1 restarts calibration, reads 0), bit 1 auto_recal, bit 2 manual | 0x00 |
+| 1 | STATUS | read only | bit 0 lock, bit 1 cal_done, bit 2 cal_fail, bit 3 loss of lock (sticky, cleared by a read that returned it set) | 0x00 |
+| 2 | BAND | read/write | bits 3:0 band on the output; a write sets the manual band | manual band 0 |
+| 3 | TRIM | read/write | bits 3:0 trim on the output; a write sets the manual trim | manual trim 8 |
+| 4 | COUNT0 | read only | fine count of the last window, bits 7:0; reading it latches bits 15:8 | 0x00 |
+| 5 | COUNT1 | read only | bits 15:8 latched by the last read of COUNT0 | 0x00 |
+| 6 | KMEAS | read only | n_hi minus n_lo of the last trim in Johnson steps | 0x00 |
+| 7 | ID | read only | 0x53 | 0x53 |
+
+In manual mode band and trim follow registers 2 and 3 at once. Writing CTRL with manual and start set
+reruns start, release, acquire and lock detect with those codes.
+
+### 3.4 Calibration
+
+Calibration starts at reset release, on a start write, after a watchdog event once the reference is
+back, and after a lost lock when auto_recal is set. Counts are Johnson steps of div8 (one step is four
+VCO cycles), so 3.2 GHz gives 2048 steps over 256 reference cycles. The steps are given below in
+reference cycles of 10 ns.
+
+| Step | Clamp | Pump | Cycles |
+|---|---|---|---|
+| start (en high, band 8, trim 8) | V_mid | off | 200 |
+| band search, 4 steps from the MSB, bit kept when the count is at least 2048 | V_mid | off | 4 x 290 |
+| nearest band: the kept band and the one above it, the one nearer 2048 kept | V_mid | off | 290 |
+| gain trim at code 8, V_lo then V_hi over 512 cycles each | V_lo, V_hi | off | 2 x 552 |
+| trim arithmetic | V_mid | off | about 120 |
+| release | V_mid | on for the last 2 cycles | 32 |
+| acquire | none | on | 300 |
+| lock detect, 4 good windows of 64 cycles in a row | none | on | 4 x 75 |
+| total | | | about 3510 (35.1 us), or 4730 (47.3 us) with a second trim |
+
+The trim rule works on integer counts. With n_lo and n_hi the counts at V_lo and V_hi over 512 cycles
+at code 8, D = n_hi - n_lo, and u = (54 x m^3) >> 36 one unit's share in sixteenths of a step for
+m = (n_lo + n_hi) >> 1, the code is 8 + floor((2 (1638 - 16 D) + u) / (2u)). Before that, 3.2 GHz
+(4096 steps) must lie a quarter of D inside n_lo and n_hi, or the band moves one step and the trim is
+repeated once. Calibration fails (cal_fail set, lock low, pump off, vctrl at V_mid, codes readable)
+when a window's fine count disagrees with eight times its fb count, when the search ends on band 0 or
+15 more than a band step from 3.2 GHz, when D is not positive, the code leaves 0 to 15 or the span
+misses twice. A stalled VCO or a divider that runs on its own therefore fails calibration.
+
+After lock every window is checked. A bad one clears lock and sets loss of lock, and calibration
+restarts when auto_recal is set. If the reference stops, a watchdog clocked by fb (16 fb cycles
+without a reference edge) clears lock and cp_en and clamps vctrl to V_mid, and calibration reruns when
+the reference returns.
+
+## 4 Set-up and use
+
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, Python 3 with NumPy
+and the SKY130 kit under `$PDK_ROOT`. Only a run of `signoff run signoff/snib.toml` whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
+
+The two commands below do all the set-up and work. The first runs the main job, the closed loop at
+the typical corner. The second runs the tests, then the whole sign-off.
 
 ```
 make setup lock
 make setup test
 ```
 
-`make plots` draws the tuning curves and the lock transient into doc/, and `make blocks` runs the block
-benches at the typical corner.
+`make rtl` synthesises the controller, `make logic` runs the logic bench, `make blocks` runs the block
+benches at the typical corner, `make model-cases` writes the logic bench's corner parameter sets from
+blocks runs, and `make plots` draws the tuning curves, the phase noise and the lock transient into
+doc/.
 
-## 4 Layout of the repository
+CI runs `make setup test` through .ci/run: the unit tests, then the whole sign-off of the three
+corners with the planted faults. Summed from this release's bench runs, it takes about 210 CPU
+minutes: blocks about 17 to 20 CPU minutes a corner and again at every corner for the fault_c2_value
+rerun, loop 17 to 25 a corner, pfd_cp about 6 a corner and again for the replica_swap rerun, and the
+logic bench about 2.5 and again for fault_band_search_sign. That is over the 150 CPU minutes aimed at,
+and it is listed in signoff/pending. CIWALL
+
+## 5 Layout of the repository
 
 The folders are listed below.
 
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a block, and the analog top snib.spice |
-| benches/ | the block benches (blocks), the closed loop (loop), the PFD and pump bench (pfd_cp) |
-| model/ | the per-band sizing routine and the gain trim rule |
+| rtl/ | the controller snib_ctrl, one module a file, and its Yosys script |
+| model/ | the real-number SystemVerilog model, its runner, the loop equations and the trim rule |
+| benches/ | the block benches (blocks), the closed loop (loop), the PFD and pump bench (pfd_cp), the logic benches |
 | behavioural/ | the behavioural loop deck used to close the loop before the transistors |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of every measurement and of the sizing routine |
+| tests/ | unit tests of every measurement, the trim rule and the controller; planted faults |
 | doc/ | design review, design failures, plots |
