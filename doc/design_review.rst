@@ -172,7 +172,7 @@ the test or run that now covers it.
      - A fixed V_mid plus or minus 0.25 V window, 5 ps steps, a settling check of 0.05 % on each
        window, cml2cmos and div2_tspc as the divider's load, the corner's own tap and swing on the
        varactor bench, and tests in both orders.
-     - tests/test_vco.py and tests/test_varactor.py.
+     - tests/test_vco.py.
    * - L5
      - The trim rule clamped a code of 17 to 15, rounded halves to even and used exact
        frequencies.
