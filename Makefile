@@ -55,7 +55,7 @@ plots:
 	  fi; \
 	done
 	signoff sim $(CONFIG) loop --corner tt || true
-	cp $(SIMS).loop/spec/loop/tt/closed.txt build/plots/lock_tt.txt
+	cp $(SIMS).loop/spec/loop/tt/settling.txt build/plots/lock_tt.txt
 	$(PYTHON) doc/plots.py build/plots doc
 
 # logic bench parameter sets, from a blocks run at each corner

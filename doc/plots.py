@@ -12,8 +12,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import loop   # noqa: E402
-import model  # noqa: E402
+import loop      # noqa: E402
+import model     # noqa: E402
+import settling  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -35,7 +36,7 @@ def tuning_curves(source, target):
 
 
 def lock_transient(source, target):
-    data = loop.load(source / "lock_tt.txt")
+    data = settling.load_settling(source / "lock_tt.txt")
     edges, errors = loop.phase_errors(data["time"], data["clk_ref"], data["fb"], 0.9)
     period = 1 / loop.F_REF
     starts = np.arange(data["time"][0], data["time"][-1] - period, period)
@@ -49,7 +50,8 @@ def lock_transient(source, target):
     lower.set_xlabel("time (us)")
     lower.axhline(40, color="0.6", linewidth=0.6)
     lower.axhline(-40, color="0.6", linewidth=0.6)
-    figure.suptitle("Lock from a 0.5 ns phase step at tt (schematic, loop bench)", fontsize=9)
+    figure.suptitle("Lock from a 0.5 ns phase step at tt (loop bench, settling run: transistor pump\n"
+                    "and filter, behavioural oscillator and dividers)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target / "lock_transient.png", dpi=90)
 
