@@ -127,7 +127,7 @@ def test_shaping_ends():
 # ----------------------------------------------------------------------------
 
 def test_raw_elements():
-    total, flicker = noise.element_densities(noise.read_raw(CASES / "noise_two_elements.raw"))
+    total, flicker = noise.element_densities(noise.read_raw(CASES / "noise_two_elements.txt"))
     assert sorted(total) == ["xcp.xm1", "xlf.xr1"]
     assert total["xcp.xm1"] == pytest.approx([25e-18, 9e-18])
     assert total["xlf.xr1"] == pytest.approx([144e-18, 16e-18])
@@ -142,7 +142,7 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_truncated_raw_fails(tmp_path):
-    text = (CASES / "noise_two_elements.raw").read_text().splitlines()
+    text = (CASES / "noise_two_elements.txt").read_text().splitlines()
     path = tmp_path / "short.raw"
     path.write_text("\n".join(text[:-3]) + "\n")
     with pytest.raises(noise.NoiseError):
@@ -150,7 +150,7 @@ def test_truncated_raw_fails(tmp_path):
 
 
 def test_garbled_raw_value_fails(tmp_path):
-    text = (CASES / "noise_two_elements.raw").read_text().replace("1.2e-08", "1.2e-O8", 1)
+    text = (CASES / "noise_two_elements.txt").read_text().replace("1.2e-08", "1.2e-O8", 1)
     path = tmp_path / "garbled.raw"
     path.write_text(text)
     with pytest.raises(noise.NoiseError):
@@ -158,7 +158,7 @@ def test_garbled_raw_value_fails(tmp_path):
 
 
 def test_elements_that_do_not_add_up_fail(tmp_path):
-    text = (CASES / "noise_two_elements.raw").read_text().replace("1.3e-08", "2.6e-08", 1)
+    text = (CASES / "noise_two_elements.txt").read_text().replace("1.3e-08", "2.6e-08", 1)
     path = tmp_path / "sum.raw"
     path.write_text(text)
     with pytest.raises(noise.NoiseError):
