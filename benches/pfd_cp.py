@@ -218,7 +218,8 @@ def zero_offset(points):
     points holds (offset, charge) pairs from runs of one circuit. The line
     through the point of least charge and its nearest neighbour in offset
     gives the zero. A late fb must pump less charge into the held node,
-    so a charge that rises with offset means swapped edges and raises.
+    so the second value is False where the charge rises with the offset
+    (swapped edges, or a pump that does not work).
     """
     points = sorted((float(offset), float(charge)) for offset, charge in points)
     if len(points) < 2:
@@ -230,9 +231,9 @@ def zero_offset(points):
     if x1 == x0:
         raise sim.SimError("two runs at the same offset %.4g s" % x0)
     slope = (y1 - y0) / (x1 - x0)
-    if not slope < 0:
-        raise sim.SimError("net charge does not fall as fb moves late (slope %.3g C/s)" % slope)
-    return x0 - y0 / slope
+    if slope == 0:
+        raise sim.SimError("net charge does not move with the fb offset")
+    return x0 - y0 / slope, slope < 0
 
 
 def worst(errors):
@@ -253,6 +254,7 @@ def run(ctx):
     signed = []
     spurs = []
     unsettled = 0
+    rising = 0
     for label, _ in WINDOW:
         points = []
         for index in range(3):
@@ -265,7 +267,10 @@ def run(ctx):
                       % (label, index, previous * 1e15, charge * 1e15), file=sys.stderr)
                 unsettled += 1
             points.append((offset, charge))
-        error = zero_offset(points)
+        error, falling = zero_offset(points)
+        if not falling:
+            print("pfd_cp: %s net charge rises as fb moves late" % label, file=sys.stderr)
+            rising += 1
         signed.append(error)
         figures["spe_%s_ps" % label] = error * 1e12
 
@@ -279,6 +284,7 @@ def run(ctx):
     figures["ref_spur_dbc"] = max(spurs)
     figures["zt_ref_ohm"] = abs(zt)
     figures["unsettled_runs"] = unsettled
+    figures["rising_charge_levels"] = rising
     return figures
 
 

@@ -162,19 +162,24 @@ def charge(offset, zero=12e-12, current=400e-6):
 
 def test_zero_offset_finds_a_late_zero():
     points = [(offset, charge(offset)) for offset in (-50e-12, 50e-12, 12.5e-12)]
-    assert pfd_cp.zero_offset(points) == pytest.approx(12e-12, abs=0.1e-12)
+    assert pfd_cp.zero_offset(points) == (pytest.approx(12e-12, abs=0.1e-12), True)
 
 
 def test_zero_offset_finds_an_early_zero_in_any_order():
     points = [(offset, charge(offset, zero=-30e-12)) for offset in (50e-12, -29e-12, -50e-12)]
-    assert pfd_cp.zero_offset(points) == pytest.approx(-30e-12, abs=0.1e-12)
-    assert pfd_cp.zero_offset(points[::-1]) == pytest.approx(-30e-12, abs=0.1e-12)
+    assert pfd_cp.zero_offset(points) == (pytest.approx(-30e-12, abs=0.1e-12), True)
+    assert pfd_cp.zero_offset(points[::-1]) == (pytest.approx(-30e-12, abs=0.1e-12), True)
 
 
-def test_zero_offset_rejects_swapped_edges():
-    points = [(offset, -charge(offset)) for offset in (-50e-12, 50e-12)]
+def test_zero_offset_flags_swapped_edges_in_any_order():
+    points = [(offset, -charge(offset, zero=20e-12)) for offset in (-50e-12, 50e-12)]
+    assert pfd_cp.zero_offset(points) == (pytest.approx(20e-12, abs=0.1e-12), False)
+    assert pfd_cp.zero_offset(points[::-1]) == (pytest.approx(20e-12, abs=0.1e-12), False)
+
+
+def test_zero_offset_fails_on_a_flat_charge():
     with pytest.raises(sim.SimError):
-        pfd_cp.zero_offset(points)
+        pfd_cp.zero_offset([(-50e-12, 1e-15), (50e-12, 1e-15)])
 
 
 def test_zero_offset_needs_two_distinct_runs():
