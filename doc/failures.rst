@@ -263,6 +263,10 @@ gives the cause and the fix. The last section lists the failures that are still 
    * - A preset changed the dividers' start-up state and moved fb by 2.5 ns at tt.
      - The dividers' operating point depends on the preset.
      - An aligning run from the transistor run's own preset state places the reference.
+   * - With the replica amplifier's inputs swapped, two of 24 pfd_cp samples stopped with an
+       error, so the planted fault was not counted as caught.
+     - pfd_cp refused a net charge that rises as fb moves late.
+     - Such a level is counted by the row pump_charge_slope, and its zero is still printed.
    * - The lumped filter missed the AC run of lf by 5.1 % at 100 MHz at ss_hot.
      - The coupled varactors load vctrl through their bias resistors and switches, which a single
        C3 does not follow at 100 MHz.
@@ -290,6 +294,6 @@ The failures below are not fixed yet. Each stands in signoff/pending with its fi
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
-   * - CI takes about 210 CPU minutes.
+   * - CI takes 221 CPU minutes.
      - The coupled array doubled the cost of every VCO simulation.
      - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.

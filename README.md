@@ -312,11 +312,12 @@ blocks runs, and `make plots` draws the tuning curves, the phase noise and the l
 doc/.
 
 CI runs `make setup test` through .ci/run: the unit tests, then the whole sign-off of the three
-corners with the planted faults. Summed from this release's bench runs, it takes about 210 CPU
-minutes: blocks about 17 to 20 CPU minutes a corner and again at every corner for the fault_c2_value
-rerun, loop 17 to 25 a corner, pfd_cp about 6 a corner and again for the replica_swap rerun, and the
-logic bench about 2.5 and again for fault_band_search_sign. That is over the 150 CPU minutes aimed at,
-and it is listed in signoff/pending. CIWALL
+corners with the planted faults. One run of .ci/run on a clean clone with an empty HOME took 63
+minutes of wall time and 221 CPU minutes on 8 cores. blocks takes 17 to 20 CPU minutes a corner and
+runs again at every corner for the fault_c2_value rerun, loop 17 to 25 a corner, pfd_cp about 6 a
+corner and again for the replica_swap rerun, and the logic bench about 2.5 and again for
+fault_band_search_sign. That is over the 150 CPU minutes aimed at, and it is listed in
+signoff/pending.
 
 ## 5 Layout of the repository
 
