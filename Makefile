@@ -7,7 +7,7 @@ CONFIG  := signoff/snib.toml
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic clean
+.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -68,6 +68,9 @@ model-cases:
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+layout:
+	$(PYTHON) layout/vco_core.py --out build/gds/vco_core.gds
 
 clean:
 	rm -rf build

@@ -414,63 +414,4 @@ xdpsb dpb   b2    dnb   vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdnb  dnb   n     vss   sky130_fd_pr__res_high_po w=1.41 l=5.5
 
-* ----------------------------------------------------------------------------
-*  Wire estimates
-* ----------------------------------------------------------------------------
-
-* tank routing to pair, bank, varactors and loads
-cwp   p     vss   150f
-cwn   n     vss   150f
-cwt   tail  vss   10f
-cwc   vctrl vss   10f
-cwc0   c0    vss   2f
-cwc1   c1    vss   2f
-cwc2   c2    vss   2f
-cwc3   c3    vss   2f
-cwd0   d0    vss   2f
-cwd1   d1    vss   2f
-cwd2   d2    vss   2f
-cwd3   d3    vss   2f
-cwbh   vbh   vss   10f
-cwbl   vbl   vss   10f
-cwrep  vrep  vss   3f
-
-* varactor gate nodes, one short strap each
-cwgcbph  gcbph   vss   1f
-cwgcbpl  gcbpl   vss   1f
-cwgcbnh  gcbnh   vss   1f
-cwgcbnl  gcbnl   vss   1f
-cwgc0ph  gc0ph   vss   1f
-cwgc0pl  gc0pl   vss   1f
-cwgc0nh  gc0nh   vss   1f
-cwgc0nl  gc0nl   vss   1f
-cwgc1ph  gc1ph   vss   1f
-cwgc1pl  gc1pl   vss   1f
-cwgc1nh  gc1nh   vss   1f
-cwgc1nl  gc1nl   vss   1f
-cwgc2ph  gc2ph   vss   1f
-cwgc2pl  gc2pl   vss   1f
-cwgc2nh  gc2nh   vss   1f
-cwgc2nl  gc2nl   vss   1f
-cwgc3ph  gc3ph   vss   1f
-cwgc3pl  gc3pl   vss   1f
-cwgc3nh  gc3nh   vss   1f
-cwgc3nl  gc3nl   vss   1f
-cwgd0ph  gd0ph   vss   1f
-cwgd0pl  gd0pl   vss   1f
-cwgd0nh  gd0nh   vss   1f
-cwgd0nl  gd0nl   vss   1f
-cwgd1ph  gd1ph   vss   1f
-cwgd1pl  gd1pl   vss   1f
-cwgd1nh  gd1nh   vss   1f
-cwgd1nl  gd1nl   vss   1f
-cwgd2ph  gd2ph   vss   1f
-cwgd2pl  gd2pl   vss   1f
-cwgd2nh  gd2nh   vss   1f
-cwgd2nl  gd2nl   vss   1f
-cwgd3ph  gd3ph   vss   1f
-cwgd3pl  gd3pl   vss   1f
-cwgd3nh  gd3nh   vss   1f
-cwgd3nl  gd3nl   vss   1f
-
 .ends vco_core
