@@ -410,6 +410,109 @@ def switch(c, x0, y0, taps):
 
 
 # ----------------------------------------------------------------------------
+#  Cross-coupled pair
+# ----------------------------------------------------------------------------
+# Two rows of 20 two-finger units, alternating between the devices, the
+# second row starting with the other device so each has its centroid in the
+# middle. Per row, p drains, tail and n drains run on met2 from the bottom,
+# with the p gates' line below and the n gates' line above.
+
+PAIR_HALF = 9745     # half the diffusion's width
+COLLECTOR = 16500    # inner edge of the tank collectors, from the centre line
+
+
+def pair(c, y):
+    rows = [y + 530, y + 6890]
+    for row, d in enumerate(rows):
+        bars = [(2 * unit, 2 * unit + 1, "top" if (unit + row) % 2 == 0 else "bottom") for unit in range(20)]
+        fet = mos(c, -PAIR_HALF, d, 5000, 150, 40, "n", bars=bars)
+        bands = {"p": (d + 50, d + 1350), "tail": (d + 1550, d + 3450), "n": (d + 3650, d + 4950)}
+        for index, x in enumerate(fet["columns"]):
+            net = "tail" if index % 2 == 0 else ("p" if ((index - 1) // 2 + row) % 2 == 0 else "n")
+            c.via(MET1, MET2, x - 130, bands[net][0], x + 130, bands[net][1])
+        first, last = fet["columns"][0] - 130, fet["columns"][-1] + 130
+        c.rect(MET2, -COLLECTOR - 1000, bands["p"][0], last, bands["p"][1])
+        c.rect(MET2, first, bands["n"][0], COLLECTOR + 1000, bands["n"][1])
+        c.rect(MET2, first, bands["tail"][0], last, bands["tail"][1])
+        c.via(MET2, MET3, -600, bands["tail"][0], 600, bands["tail"][1])
+        c.rect(MET1, -COLLECTOR - 1000, d - 530, PAIR_HALF - 300, d - 130)
+        c.rect(MET1, -PAIR_HALF + 300, d + 5130, COLLECTOR + 1000, d + 5530)
+        for sign, (low, high), (band_low, band_high) in ((-1, (d - 530, d - 130), bands["p"]),
+                                                        (1, (d + 5130, d + 5530), bands["n"])):
+            side = c.side(sign)
+            side.via(MET1, MET3, COLLECTOR, low, COLLECTOR + 1000, high)
+            side.via(MET2, MET3, COLLECTOR, band_low, COLLECTOR + 1000, band_high)
+
+    # substrate ring, contacted clear of the gate lines that cross it
+    tap(c, "p", -PAIR_HALF - 855, y + 12620, PAIR_HALF + 855, y + 13220)
+    tap(c, "p", -PAIR_HALF - 855, y - 500, -PAIR_HALF - 355, y + 12620, [(y + 540, y + 6220), (y + 6900, y + 12400)])
+    tap(c, "p", PAIR_HALF + 355, y - 500, PAIR_HALF + 855, y + 12620, [(y - 300, y + 5520), (y + 6200, y + 11880)])
+    c.rect(MET3, -600, y - 2000, 600, rows[1] + 3450)
+    c.label(MET3, "tail", 0, y - 1800)
+
+
+# ----------------------------------------------------------------------------
+#  Amplitude damping
+# ----------------------------------------------------------------------------
+# Per band group, a resistor from each tank node to the switch, which is an
+# nfet of 4 fingers beside a pfet of twice 6 fingers on either side of its
+# well tap. The two switch nodes run on met2 to their resistors.
+
+
+def damping(c, y, length, lane, gates):
+    """gates: (nfet gate column, pfet gate column); lane: the resistors' distance from the centre line."""
+    d = y + 530
+    tap(c, "p", -4430, d, -3930, d + 5000)
+    tap(c, "n", 3750, d, 4250, d + 5000)
+    c.rect(NWELL, 100, d - 180, 7900, d + 5180)
+    nfet = mos(c, -3630, d, 5000, 150, 4, "n", bars=[(0, 3, "bottom")])
+    halves = [mos(c, x, d, 5000, 150, 6, "p", bars=[(0, 5, "top")]) for x in (280, 4550)]
+    bands = {"dp": (d + 200, d + 2000), "dn": (d + 3000, d + 4800)}
+    for columns in [nfet["columns"]] + [half["columns"] for half in halves]:
+        for index, x in enumerate(columns):
+            band = bands["dp" if index % 2 == 0 else "dn"]
+            c.via(MET1, MET2, x - 130, band[0], x + 130, band[1])
+    for x in (-4180, 4000):
+        c.via(MET1, MET3, x - 210, d + 2200, x + 210, d + 2800)
+
+    # gate lines out to their columns
+    c.rect(MET1, gates[0] - 250, y, -1500, y + 400)
+    c.via(MET1, MET3, gates[0] - 250, y, gates[0] + 250, y + 400)
+    c.rect(MET1, 340, y + 5660, gates[1] + 250, y + 6060)
+    c.via(MET1, MET3, gates[1] - 250, y + 5660, gates[1] + 250, y + 6060)
+
+    # resistors, each standing on its switch node's line, and their tank ends
+    for sign, band, start in ((-1, bands["dp"], d + 1800), (1, bands["dn"], d + 3050 - length)):
+        side = c.side(sign)
+        low, high = resistor(side, lane, start, 1410, length, "high")
+        near, far = (low, high) if sign < 0 else (high, low)
+        side.rect(MET2, -7720 if sign < 0 else -3630, band[0], lane + 700, band[1])
+        side.via(MET1, MET2, near[0], max(near[1], band[0]), near[2], min(near[3], band[1]))
+        side.rect(MET1, far[0], far[1], COLLECTOR + 1000, far[1] + 600)
+        side.via(MET1, MET3, COLLECTOR, far[1], COLLECTOR + 1000, far[1] + 600)
+
+
+# ----------------------------------------------------------------------------
+#  Fixed capacitors and tank bus
+# ----------------------------------------------------------------------------
+
+FIXED = 21350
+
+
+def tank_bus(c, y_pair, y_bus):
+    """One side: the collector from the pair up to the bus bar, the fixed MIM and the bar itself."""
+    c.rect(MET3, COLLECTOR, y_pair, COLLECTOR + 1000, y_bus + 2000)
+    c.rect(MET4, COLLECTOR, y_pair, COLLECTOR + 1000, y_bus + 2000)
+    c.cuts(VIA3, COLLECTOR + 90, y_pair + 90, COLLECTOR + 910, y_bus + 1910, 200, 200)
+    c.rect(MET4, COLLECTOR, y_bus, INNER + 67000, y_bus + 2000)
+    u, low = 19500, y_pair + 500
+    c.rect(MET3, u - 140, low - 1640, u + FIXED + 140, low + FIXED + 140)
+    mim(c, u, low, FIXED)
+    c.rect(MET4, u + 200, low + 200, u + FIXED - 200, y_bus + 2000)
+    c.via(MET1, MET3, u + 500, low - 1560, u + FIXED - 500, low - 1040)
+
+
+# ----------------------------------------------------------------------------
 #  Assembly
 # ----------------------------------------------------------------------------
 # The p side is drawn mirrored left of x = 0 and the n side right of it, so the
@@ -458,6 +561,21 @@ def draw(layout, cell):
     def reach(net, y):
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
+
+    # pair, damping, fixed capacitors and the tank bus bars below the bank
+    bottom = -34500
+    pair(c, bottom)
+    tap(c, "p", -FIXED - 19700, bottom - 1100, FIXED + 19700, bottom - 500)
+    for side in sides:
+        tank_bus(side, bottom, -3000)
+    strips.append((-3000, -1000, [u + width // 2 for u, width in STRAPS]))
+    c.via(MET1, MET3, -4390, bottom + 12660, -3970, bottom + 13180)
+    reach("vss", bottom + 12660)
+    for y, length, lane, bit in ((-20500, 1400, 12200, 3), (-14000, 5500, 15000, 2)):
+        damping(c, y, length, lane, (COLUMNS[f"b{bit}b"], COLUMNS[f"b{bit}"]))
+        for net in ("vss", "vdd", f"b{bit}b", f"b{bit}"):
+            reach(net, y)
+    c.rect(NWELL, 100, -20150, 7900, -8290)
 
     # bank
     base = 0
@@ -532,8 +650,6 @@ def draw(layout, cell):
                     if u + 710 <= gap <= u + width - 710:
                         side.cuts(VIA4, gap - 400, low + 310, gap + 400, high - 310, 800, 800)
         side.label(MET5, name, STRAPS[0][0] + 1600, top - 1000)
-    c.rect(MET1, 0, -3000, 1000, -2000)
-    c.label(MET1, "tail", 500, -2500)
     return rows
 
 
