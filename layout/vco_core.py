@@ -513,6 +513,62 @@ def tank_bus(c, y_pair, y_bus):
 
 
 # ----------------------------------------------------------------------------
+#  Varactor bias
+# ----------------------------------------------------------------------------
+# The string's resistors lie in lanes under the two 50 um MIMs, each head led
+# on met2 to its centre column; the replica pfet sits between the MIMs.
+
+BIAS_CAP = 50000
+STRING = [("vbh", "vbl", 72900, -36450), ("vbh", "vdd", 24680, -11000),   # (left net, right net, l, start)
+          ("vrep", "vbl", 13430, 10000), ("vss", "vrep", 60000, -52000)]
+
+
+def bias(c, y):
+    """Returns (column, height) for each place where it meets a centre column."""
+    reached = []
+    for index, (left, right, length, start) in enumerate(STRING):
+        lane = y + 2000 + index * 2500
+        heads = resistor(c, start, lane, 500, length, "high", across=True)
+        for net, head in zip((left, right), heads):
+            x = COLUMNS[net]
+            c.via(MET1, MET2, head[0], lane - 200, head[2], lane + 200)
+            c.rect(MET2, min(x - 250, head[0]), lane - 200, max(x + 250, head[2]), lane + 200)
+            c.via(MET2, MET3, x - 250, lane - 200, x + 250, lane + 200)
+            reached.append((net, lane))
+
+    # the MIMs, bottom plates tied to the vss column
+    for sign, net in ((-1, "vbh"), (1, "vbl")):
+        side = c.side(sign)
+        inner = BIAS_CAP // 2 - 11000
+        side.rect(MET3, inner + 14000 - 860, y - 140, inner + 14000 + BIAS_CAP + 140, y + BIAS_CAP + 140)
+        mim(side, inner + 14000, y, BIAS_CAP)
+        side.via(MET1, MET3, inner + 13200, y + 12000, inner + 13600, y + 12400)
+        side.rect(MET4, abs(COLUMNS[net]) - 250, y + 200, inner + 14000 + BIAS_CAP - 200, y + BIAS_CAP - 200)
+        side.via(MET3, MET4, abs(COLUMNS[net]) - 250, y + 20000, abs(COLUMNS[net]) + 250, y + 30000)
+    c.rect(MET2, -BIAS_CAP // 2 - 3600, y + 12000, BIAS_CAP // 2 + 3600, y + 12400)
+    c.via(MET2, MET3, COLUMNS["vss"] - 250, y + 12000, COLUMNS["vss"] + 250, y + 12400)
+    reached += [("vbh", y + 30000), ("vbl", y + 30000), ("vss", y + 12000)]
+
+    # replica pfet, gate and drains on vrep
+    d = y + 14000
+    fet = mos(c, 0, d, 4000, 1000, 6, "p", bars=[(0, 5, "top")])
+    tap(c, "n", 8570, d, 9070, d + 4000)
+    c.rect(NWELL, -180, d - 180, 9250, d + 4180)
+    bands = {"vdd": (d + 200, d + 1800), "vrep": (d + 2200, d + 3800)}
+    for index, x in enumerate(fet["columns"]):
+        band = bands["vdd" if index % 2 == 0 else "vrep"]
+        c.via(MET1, MET2, x - 130, band[0], x + 130, band[1])
+    for net, (low, high) in bands.items():
+        c.rect(MET2, 15, low, 8255, high)
+        c.via(MET2, MET3, COLUMNS[net] - 250, low, COLUMNS[net] + 250, high)
+    c.rect(MET1, 8200, d + 40, 8700, d + 1800)
+    c.rect(MET1, COLUMNS["vrep"] - 250, d + 4170, COLUMNS["vrep"] + 250, d + 4570)
+    c.via(MET1, MET3, COLUMNS["vrep"] - 250, d + 4170, COLUMNS["vrep"] + 250, d + 4570)
+    reached += [("vdd", d + 200), ("vrep", d + 4170)]
+    return reached
+
+
+# ----------------------------------------------------------------------------
 #  Assembly
 # ----------------------------------------------------------------------------
 # The p side is drawn mirrored left of x = 0 and the n side right of it, so the
@@ -521,7 +577,7 @@ def tank_bus(c, y_pair, y_bus):
 
 INNER = 13000        # inner edge of the arrays, from the centre line
 COLUMNS = {"vbh": -12000, "b0": -11000, "b1": -10000, "b2b": -9000, "b3b": -8000, "vss": -4180, "vctrl": -2200,
-           "vpark": -1400, "c": -600, "far": 200, "vdd": 4000, "b2": 10000, "b3": 11000, "vbl": 12000}
+           "vpark": -1400, "c": -600, "far": 200, "vdd": 4000, "vrep": 8000, "b2": 10000, "b3": 11000, "vbl": 12000}
 WIDE = {"vss", "vdd"}
 PORTS = {"vctrl", "vpark", "vdd", "vss", "b0", "b1", "b2", "b3"}
 STRAPS = [(INNER + 5300, 3200), (INNER + 12200, 3200), (INNER + 35000, 5500), (INNER + 63000, 3800)]
@@ -620,6 +676,7 @@ def draw(layout, cell):
         side.rect(MET1, INNER + 3000, high_top, start, high_top + 400)
 
     # group switches, each in a free band of a row and tied to its line
+    summit = base - 1400
     found = {group: y for _, lines in rows for group, y in lines.items()}
     for group, (row, band, given, complement, line) in SWITCHES.items():
         base = rows[row][0]
@@ -635,6 +692,8 @@ def draw(layout, cell):
                 reach(net, y0)
                 reach(net, y0 + 2700)
 
+    for net, y in bias(c, summit + 1710):
+        reach(net, y)
     for net, (y1, y2) in spans.items():
         column(c, net, y1, y2 + 400)
         if net in PORTS:
