@@ -8,10 +8,13 @@ import sys
 
 import matplotlib
 matplotlib.use("Agg")
+import matplotlib.collections  # noqa: E402
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "layout"))
 import loop      # noqa: E402
 import model     # noqa: E402
 import settling  # noqa: E402
@@ -80,8 +83,40 @@ def phase_noise(source, target):
     figure.savefig(target / "phase_noise.png", dpi=80)
 
 
+def core_layout(target):
+    import klayout.db as db
+    import vco_core
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("vco_core")
+    vco_core.draw(layout, cell)
+    layers = [(vco_core.NWELL, "#b8e0b0"), (vco_core.DIFF, "#40a040"), (vco_core.TAP, "#a0a000"),
+              (vco_core.POLY, "#d03030"), (vco_core.MET1, "#4060ff"), (vco_core.MET2, "#c040c0"),
+              (vco_core.MET3, "#30b0b0"), (vco_core.CAPM, "#a07000"), (vco_core.MET5, "#606060")]
+    figure, axis = plt.subplots(figsize=(6, 6.4))
+    for layer, colour in layers:
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+        region.merge()
+        shapes = [[(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()]
+                  for polygon in region.each()]
+        axis.add_collection(matplotlib.collections.PolyCollection(
+            shapes, facecolors=colour, edgecolors="none", alpha=0.45))
+    box = cell.dbbox()
+    axis.set_xlim(box.left, box.right)
+    axis.set_ylim(box.bottom, box.top)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title("vco_core as drawn by make layout, %.0f x %.0f um (layout)" % (box.width(), box.height()),
+                   fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target / "vco_core_layout.png", dpi=90)
+
+
 if __name__ == "__main__":
     source, target = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
     tuning_curves(source, target)
     lock_transient(source, target)
     phase_noise(source, target)
+    core_layout(target)

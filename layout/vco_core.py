@@ -17,7 +17,7 @@ LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 
 MET3, VIA3, MET4, VIA4, MET5, CAPM = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)
 METALS = [LI, MET1, MET2, MET3, MET4, MET5]
 
-# cut above each metal: layer, size, space, margin inside the metals (nm)
+# cut above each metal: layer, size, space, margin inside both metals (nm)
 CUTS = {
     LI:   (MCON, 170, 190, 60),
     MET1: (VIA1, 150, 170, 85),
@@ -32,7 +32,7 @@ CUTS = {
 
 
 class Canvas:
-    """Boxes in nm on one cell; sign = -1 mirrors x, for the p side."""
+    """Boxes in nm on one cell, mirrored in x where sign is -1."""
 
     def __init__(self, layout, cell, sign=1):
         self.layout, self.cell, self.sign = layout, cell, sign
@@ -58,7 +58,7 @@ class Canvas:
                 self.rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
     def via(self, lower, upper, x1, y1, x2, y2):
-        """A stack from one metal up to another, every metal covering the box."""
+        """Via stack, every metal covering the box."""
         start, stop = METALS.index(lower), METALS.index(upper)
         for metal in METALS[start:stop]:
             cut, size, space, margin = CUTS[metal]
@@ -73,11 +73,10 @@ class Canvas:
 
 
 def mos(c, x, y, w, l, n, kind, bars=()):
-    """n gates over one diffusion, contacted up to met1 on every source and drain.
+    """n gates over one diffusion, every source and drain contacted up to met1.
 
-    bars join gates (first, last, side, lift) by a contacted poly strip at the
-    top or bottom, lift further out than the nearest legal place; a gate with no
-    bar at an end stops 130 nm past the diffusion.
+    A bar (first, last, side, lift) joins gates with a contacted poly strip,
+    lift further out than the closest legal place. Returns the columns' x.
     """
     pitch = l + 330
     right = x + n * pitch + 290
@@ -93,7 +92,6 @@ def mos(c, x, y, w, l, n, kind, bars=()):
         columns.append(left + 85)
     gates = [x + 310 + i * pitch for i in range(n)]
     ends = [[y - 130, y + w + 130] for _ in gates]
-    pads = []
     for first, last, side, *lift in bars:
         x1, x2 = gates[first], gates[last] + l
         if x2 - x1 < 330:
@@ -106,16 +104,15 @@ def mos(c, x, y, w, l, n, kind, bars=()):
         c.rect(LI, x1 - 30, y1 + 80, x2 + 30, y2 - 80)
         c.cuts(MCON, x1 - 30, y1 + 80, x2 + 30, y2 - 80, 170, 190)
         c.rect(MET1, x1 - 60, y1 + 20, x2 + 60, y2 - 20)
-        pads.append((x1 - 60, y1 + 20, x2 + 60, y2 - 20))
         for i in range(first, last + 1):
             ends[i][side == "top"] = y1 if side == "top" else y2
     for gate, (low, high) in zip(gates, ends):
         c.rect(POLY, gate, low, gate + l, high)
-    return {"columns": columns, "gates": gates, "pads": pads, "right": right}
+    return columns
 
 
 def tap(c, kind, x1, y1, x2, y2, pieces=None):
-    """Substrate (p) or well (n) tap, contacted up to met1 (only over pieces, (y1, y2) spans, if given)."""
+    """Substrate (p) or well (n) tap, contacted over each piece (y1, y2) given."""
     c.rect(TAP, x1, y1, x2, y2)
     c.rect(PSDM if kind == "p" else NSDM, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
     for low, high in pieces or [(y1, y2)]:
@@ -130,11 +127,11 @@ def contacts(c, x1, y1, x2, y2):
 
 
 def resistor(c, x, y, w, l, kind, across=False, marker=True):
-    """Precision poly resistor along y from its body's lower end (x is its centre line).
+    """Poly resistor up from (x, y) at its body's end, or along x if across.
 
-    across lays it along x instead, from x with y as the centre line. A row of
-    resistors shares one marker, since overlapping ones leave slivers. Returns
-    the met1 of the two heads, the lower (or inner) first.
+    Returns the met1 of its heads, the lower first. Resistors side by side
+    share one marker, drawn by the caller, because overlapping markers leave
+    slivers that fail urpm.1a.
     """
     def box(layer, a1, b1, a2, b2):
         if across:
@@ -167,7 +164,7 @@ def resistor(c, x, y, w, l, kind, across=False, marker=True):
 
 
 def mim(c, x, y, size):
-    """Capacitor top over a met3 plate drawn apart: capm, via3 and a met4 top plate."""
+    """MIM top plate, over a met3 plate drawn apart."""
     c.rect(CAPM, x, y, x + size, y + size)
     c.cuts(VIA3, x + 400, y + 400, x + size - 400, y + size - 400, 200, 200)
     c.rect(MET4, x + 200, y + 200, x + size - 200, y + size - 200)
@@ -176,9 +173,9 @@ def mim(c, x, y, size):
 # ----------------------------------------------------------------------------
 #  Varactor rows
 # ----------------------------------------------------------------------------
-# A row holds the two plates of each of its groups: the l plate below, the h
-# plate above, and between them each unit's pfet pair (h gate up, l gate down)
-# with its well tap. u runs outward from the array's inner edge.
+# Each group has its l plate below the row's pfets and its h plate above. The
+# bias resistors lie under the MIMs, which is allowed because via2 stays out
+# from under capm. Coordinate u runs outward from the array's inner edge.
 
 UNIT = 6600          # unit pitch
 VCAP = 5000          # varactor MIM side
@@ -188,7 +185,6 @@ LANE = 1200          # bias resistor pitch under a MIM row
 
 
 def varactor_top(tracks):
-    """Bottom of the h plate for a row with this many passing control lines."""
     return 7300 + 600 * max(tracks - 1, 0)
 
 
@@ -202,9 +198,10 @@ def track_y(index):
 
 
 def varactor_row(c, u0, base, slots, unbiased=()):
-    """slots: (group, units) from the inner edge outward, None for dummies; unbiased groups get no resistors.
+    """slots are (group, units) from the inner edge, a group of None for dummies.
 
-    Returns {group: y of its control line}, with the bias lines' y as vbl and vbh.
+    Returns each group's control line (y), the bias lines as vbl and vbh, and
+    the MIM rows under the tank straps.
     """
     groups = [(name, units, sum(count for _, count in slots[:index])) for index, (name, units) in enumerate(slots)]
     active = [group for group in groups if group[0]]
@@ -225,9 +222,9 @@ def varactor_row(c, u0, base, slots, unbiased=()):
             c.via(MET1, MET3, u + 900, top, u + 1300, top + 400)
             tap(c, "n", u + 1425, base + 5800, u + 1925, base + 6600)
             c.via(MET1, MET2, u + 1465, base + CTRL[0], u + 1885, base + CTRL[1])
-            fet = mos(c, u + 2225, base + 5800, 800, 1000, 2, "p",
-                      bars=[(0, 0, "top", top + 50 - (base + 6760)), (1, 1, "bottom")])
-            for column in fet["columns"]:
+            columns = mos(c, u + 2225, base + 5800, 800, 1000, 2, "p",
+                          bars=[(0, 0, "top", top + 50 - (base + 6760)), (1, 1, "bottom")])
+            for column in columns:
                 c.via(MET1, MET2, column - 130, base + CTRL[0], column + 130, base + CTRL[1])
         c.rect(MET3, start + 660, base, stop - 660, base + 5640)
         c.rect(MET3, start + 660, top, stop - 660, top + 5640)
@@ -244,7 +241,7 @@ def varactor_row(c, u0, base, slots, unbiased=()):
             c.rect(MET2, 0, base + low, start + 1200, base + high)
             lines[name] = base + low
 
-        # bias resistors, l plate's below its row and h plate's above
+        # bias resistors
         for lane, bus, line in [] if name in unbiased else ((base + 1600 + index * LANE, base + 5240, (base + 300, base + 700)),
                                 (top + 3900 - index * LANE, top + 400, (top + 4800, top + 5200))):
             if units * UNIT >= 26000:
@@ -278,9 +275,8 @@ def varactor_row(c, u0, base, slots, unbiased=()):
 # ----------------------------------------------------------------------------
 #  Bank rows
 # ----------------------------------------------------------------------------
-# Each unit is a MIM over its own plate and, below it, a switch of eight
-# fingers whose drains rise to the plate. The ptap strip and the source line
-# carry vss along the row; a bit's gate line passes under the inner bits.
+# A bit's gate line passes under the bits inside it. Each resistor's tank end
+# lies under the next unit in, so its line runs on met2 to the inner dummy.
 
 BANK = 7200               # unit pitch
 BCAP = 5600               # bank MIM side
@@ -290,7 +286,7 @@ BANK_VSS = (2400, 3500)
 
 
 def dummies(c, u, count, y, size, pitch, plate, inner):
-    """A run of MIMs with both plates on the tank, tied on the side away from the array."""
+    """Run of MIMs with both plates on the tank, tied outside the array."""
     for index in range(count):
         mim(c, u + index * pitch, y, size)
     left, right = u - 140, u + (count - 1) * pitch + size + 140
@@ -301,7 +297,7 @@ def dummies(c, u, count, y, size, pitch, plate, inner):
 
 
 def bank_row(c, u0, base, slots):
-    """slots: a bit or None for a dummy, from the inner edge outward. Returns {bit: y of its gate line}."""
+    """slots hold a bit, or None for a dummy, from the inner edge outward."""
     bits = [bit for bit in dict.fromkeys(slots) if bit is not None]
     end = u0 + len(slots) * BANK
     lines, marks = {}, []
@@ -313,8 +309,8 @@ def bank_row(c, u0, base, slots):
                 dummies(c, u + 800, count, base + 5850, BCAP, BANK, (base + 5350, base + 11590), slot == 0)
             continue
         mim(c, u + 800, base + 5850, BCAP)
-        fet = mos(c, u + 1535, base + 2330, 3000, 150, 8, "n", bars=[(0, 7, "bottom")])
-        for index, column in enumerate(fet["columns"]):
+        columns = mos(c, u + 1535, base + 2330, 3000, 150, 8, "n", bars=[(0, 7, "bottom")])
+        for index, column in enumerate(columns):
             low, high = BANK_VSS if index % 2 == 0 else (3700, 5200)
             c.via(MET1, MET2, column - 130, base + low, column + 130, base + high)
         c.rect(MET2, u + 1535, base + 3700, u + 5665, base + 5750)
@@ -330,7 +326,7 @@ def bank_row(c, u0, base, slots):
         c.rect(MET1, start + 600, base + low, start + 1000, base + BANK_GATES[0][1])
         lines[bit] = base + low
 
-        # resistor to the tank, its inner head under the next unit in
+        # resistor to the tank
         lane = base + 7000 + index * LANE
         inner, outer = resistor(c, start - 5100, lane, 350, 10000, "xhigh", across=True, marker=False)
         marks.append((start - 7380, lane - 635, start + 7180, lane + 635))
@@ -342,7 +338,7 @@ def bank_row(c, u0, base, slots):
     c.rect(URPM, min(box[0] for box in marks), min(box[1] for box in marks),
            max(box[2] for box in marks), max(box[3] for box in marks))
 
-    # vss: ptap strip, source line and a strap at every unit edge
+    # substrate strip and source line
     tap(c, "p", 0, base, end, base + 600)
     c.rect(LI, -100, base + 40, 100, base + 560)
     c.rect(MET1, -100, base + 40, 100, base + 560)
@@ -359,16 +355,11 @@ def bank_row(c, u0, base, slots):
 # ----------------------------------------------------------------------------
 #  Group switches
 # ----------------------------------------------------------------------------
-# Transmission gates from the group's line to vctrl and to vpark, with the
-# inverter for the bit's complement. Lines over the gates: vctrl, the group's
-# own line and vpark on met2, the bit (b) below and its complement above on
-# met1. The cell sits on the centre columns: vss at x0 + 250, vdd at x0 + 8430.
-
-SWITCH_WIDTH = 8860
+# The cell's taps lie under the vss and vdd columns, at x0 + 250 and x0 + 8430.
 
 
 def switch(c, x0, y0, taps):
-    """taps: {"vctrl": x, "vpark": x, "c": x, "b": x or label, "bb": x} for the centre columns."""
+    """taps give the column (x) for vctrl, vpark, c, b and bb, or a label for b."""
     d = y0 + 560
     tap(c, "p", x0, d, x0 + 500, d + 2000)
     tap(c, "n", x0 + 8180, d, x0 + 8680, d + 2000)
@@ -380,14 +371,14 @@ def switch(c, x0, y0, taps):
     c.rect(NSDM, x0 + 675, d - 125, x0 + 4205, d + 2125)
     c.rect(PSDM, x0 + 4475, d - 125, x0 + 8005, d + 2125)
     bands = {"vctrl": (d + 40, d + 600), "c": (d + 760, d + 1240), "vpark": (d + 1400, d + 1960)}
-    for columns in (nfet["columns"], pfet["columns"]):
+    for columns in (nfet, pfet):
         for column, net in zip(columns, ("vctrl", "c", "vpark", "c", "vctrl")):
             c.via(MET1, MET2, column - 130, bands[net][0], column + 130, bands[net][1])
     for net, (low, high) in bands.items():
         c.rect(MET2, x0 + 1885, low, x0 + 6795, high)
         c.via(MET2, MET3, taps[net] - 250, low, taps[net] + 250, high)
 
-    # inverter: sources to the taps, drains up to the complement line
+    # inverter
     c.rect(MET1, x0 + 400, d + 40, x0 + 900, d + 380)
     c.rect(MET1, x0 + 7800, d + 40, x0 + 8300, d + 780)
     c.rect(MET1, x0 + 1295, d + 10, x0 + 1555, d + 2130)
@@ -395,7 +386,7 @@ def switch(c, x0, y0, taps):
     c.via(MET1, MET3, x0 + 40, d + 40, x0 + 460, d + 1960)
     c.via(MET1, MET3, x0 + 8220, d + 40, x0 + 8640, d + 1960)
 
-    # gate lines, led out to their columns
+    # gate lines
     for net, (x1, x2), (low, high) in (("b", (x0 + 900, x0 + 7780), (y0, y0 + 400)),
                                        ("bb", (x0 + 1295, x0 + 7385), (d + 2130, d + 2530))):
         where = taps.get(net)
@@ -412,10 +403,8 @@ def switch(c, x0, y0, taps):
 # ----------------------------------------------------------------------------
 #  Cross-coupled pair
 # ----------------------------------------------------------------------------
-# Two rows of 20 two-finger units, alternating between the devices, the
-# second row starting with the other device so each has its centroid in the
-# middle. Per row, p drains, tail and n drains run on met2 from the bottom,
-# with the p gates' line below and the n gates' line above.
+# Two rows of 20 two-finger units alternate between the devices, the upper
+# row starting with the other one, so both share one centroid.
 
 PAIR_HALF = 9745     # half the diffusion's width
 COLLECTOR = 16500    # inner edge of the tank collectors, from the centre line
@@ -425,12 +414,12 @@ def pair(c, y):
     rows = [y + 530, y + 6890]
     for row, d in enumerate(rows):
         bars = [(2 * unit, 2 * unit + 1, "top" if (unit + row) % 2 == 0 else "bottom") for unit in range(20)]
-        fet = mos(c, -PAIR_HALF, d, 5000, 150, 40, "n", bars=bars)
+        columns = mos(c, -PAIR_HALF, d, 5000, 150, 40, "n", bars=bars)
         bands = {"p": (d + 50, d + 1350), "tail": (d + 1550, d + 3450), "n": (d + 3650, d + 4950)}
-        for index, x in enumerate(fet["columns"]):
+        for index, x in enumerate(columns):
             net = "tail" if index % 2 == 0 else ("p" if ((index - 1) // 2 + row) % 2 == 0 else "n")
             c.via(MET1, MET2, x - 130, bands[net][0], x + 130, bands[net][1])
-        first, last = fet["columns"][0] - 130, fet["columns"][-1] + 130
+        first, last = columns[0] - 130, columns[-1] + 130
         c.rect(MET2, -COLLECTOR - 1000, bands["p"][0], last, bands["p"][1])
         c.rect(MET2, first, bands["n"][0], COLLECTOR + 1000, bands["n"][1])
         c.rect(MET2, first, bands["tail"][0], last, bands["tail"][1])
@@ -443,7 +432,7 @@ def pair(c, y):
             side.via(MET1, MET3, COLLECTOR, low, COLLECTOR + 1000, high)
             side.via(MET2, MET3, COLLECTOR, band_low, COLLECTOR + 1000, band_high)
 
-    # substrate ring, contacted clear of the gate lines that cross it
+    # substrate ring, contacted clear of the gate lines
     tap(c, "p", -PAIR_HALF - 855, y + 12620, PAIR_HALF + 855, y + 13220)
     tap(c, "p", -PAIR_HALF - 855, y - 500, -PAIR_HALF - 355, y + 12620, [(y + 540, y + 6220), (y + 6900, y + 12400)])
     tap(c, "p", PAIR_HALF + 355, y - 500, PAIR_HALF + 855, y + 12620, [(y - 300, y + 5520), (y + 6200, y + 11880)])
@@ -454,13 +443,10 @@ def pair(c, y):
 # ----------------------------------------------------------------------------
 #  Amplitude damping
 # ----------------------------------------------------------------------------
-# Per band group, a resistor from each tank node to the switch, which is an
-# nfet of 4 fingers beside a pfet of twice 6 fingers on either side of its
-# well tap. The two switch nodes run on met2 to their resistors.
 
 
 def damping(c, y, length, lane, gates):
-    """gates: (nfet gate column, pfet gate column); lane: the resistors' distance from the centre line."""
+    """gates give the nfet's and the pfet's gate columns; lane is the resistors' x."""
     d = y + 530
     tap(c, "p", -4430, d, -3930, d + 5000)
     tap(c, "n", 3750, d, 4250, d + 5000)
@@ -468,20 +454,20 @@ def damping(c, y, length, lane, gates):
     nfet = mos(c, -3630, d, 5000, 150, 4, "n", bars=[(0, 3, "bottom")])
     halves = [mos(c, x, d, 5000, 150, 6, "p", bars=[(0, 5, "top")]) for x in (280, 4550)]
     bands = {"dp": (d + 200, d + 2000), "dn": (d + 3000, d + 4800)}
-    for columns in [nfet["columns"]] + [half["columns"] for half in halves]:
+    for columns in [nfet] + halves:
         for index, x in enumerate(columns):
             band = bands["dp" if index % 2 == 0 else "dn"]
             c.via(MET1, MET2, x - 130, band[0], x + 130, band[1])
     for x in (-4180, 4000):
         c.via(MET1, MET3, x - 210, d + 2200, x + 210, d + 2800)
 
-    # gate lines out to their columns
+    # gate lines
     c.rect(MET1, gates[0] - 250, y, -1500, y + 400)
     c.via(MET1, MET3, gates[0] - 250, y, gates[0] + 250, y + 400)
     c.rect(MET1, 340, y + 5660, gates[1] + 250, y + 6060)
     c.via(MET1, MET3, gates[1] - 250, y + 5660, gates[1] + 250, y + 6060)
 
-    # resistors, each standing on its switch node's line, and their tank ends
+    # resistors
     for sign, band, start in ((-1, bands["dp"], d + 1800), (1, bands["dn"], d + 3050 - length)):
         side = c.side(sign)
         low, high = resistor(side, lane, start, 1410, length, "high")
@@ -500,7 +486,7 @@ FIXED = 21350
 
 
 def tank_bus(c, y_pair, y_bus):
-    """One side: the collector from the pair up to the bus bar, the fixed MIM and the bar itself."""
+    """Collector, fixed MIM and bus bar of one side."""
     c.rect(MET3, COLLECTOR, y_pair, COLLECTOR + 1000, y_bus + 2000)
     c.rect(MET4, COLLECTOR, y_pair, COLLECTOR + 1000, y_bus + 2000)
     c.cuts(VIA3, COLLECTOR + 90, y_pair + 90, COLLECTOR + 910, y_bus + 1910, 200, 200)
@@ -515,16 +501,17 @@ def tank_bus(c, y_pair, y_bus):
 # ----------------------------------------------------------------------------
 #  Varactor bias
 # ----------------------------------------------------------------------------
-# The string's resistors lie in lanes under the two 50 um MIMs, each head led
-# on met2 to its centre column; the replica pfet sits between the MIMs.
 
 BIAS_CAP = 50000
-STRING = [("vbh", "vbl", 72900, -36450), ("vbh", "vdd", 24680, -11000),   # (left net, right net, l, start)
-          ("vrep", "vbl", 13430, 10000), ("vss", "vrep", 60000, -52000)]
+# left net, right net, length, start
+STRING = [("vbh",  "vbl",  72900, -36450),
+          ("vbh",  "vdd",  24680, -11000),
+          ("vrep", "vbl",  13430,  10000),
+          ("vss",  "vrep", 60000, -52000)]
 
 
 def bias(c, y):
-    """Returns (column, height) for each place where it meets a centre column."""
+    """Returns (column, y) wherever it meets a centre column."""
     reached = []
     for index, (left, right, length, start) in enumerate(STRING):
         lane = y + 2000 + index * 2500
@@ -536,7 +523,7 @@ def bias(c, y):
             c.via(MET2, MET3, x - 250, lane - 200, x + 250, lane + 200)
             reached.append((net, lane))
 
-    # the MIMs, bottom plates tied to the vss column
+    # MIMs
     for sign, net in ((-1, "vbh"), (1, "vbl")):
         side = c.side(sign)
         inner = BIAS_CAP // 2 - 11000
@@ -549,13 +536,13 @@ def bias(c, y):
     c.via(MET2, MET3, COLUMNS["vss"] - 250, y + 12000, COLUMNS["vss"] + 250, y + 12400)
     reached += [("vbh", y + 30000), ("vbl", y + 30000), ("vss", y + 12000)]
 
-    # replica pfet, gate and drains on vrep
+    # replica pfet
     d = y + 14000
-    fet = mos(c, 0, d, 4000, 1000, 6, "p", bars=[(0, 5, "top")])
+    columns = mos(c, 0, d, 4000, 1000, 6, "p", bars=[(0, 5, "top")])
     tap(c, "n", 8570, d, 9070, d + 4000)
     c.rect(NWELL, -180, d - 180, 9250, d + 4180)
     bands = {"vdd": (d + 200, d + 1800), "vrep": (d + 2200, d + 3800)}
-    for index, x in enumerate(fet["columns"]):
+    for index, x in enumerate(columns):
         band = bands["vdd" if index % 2 == 0 else "vrep"]
         c.via(MET1, MET2, x - 130, band[0], x + 130, band[1])
     for net, (low, high) in bands.items():
@@ -571,15 +558,17 @@ def bias(c, y):
 # ----------------------------------------------------------------------------
 #  Assembly
 # ----------------------------------------------------------------------------
-# The p side is drawn mirrored left of x = 0 and the n side right of it, so the
-# tank nodes see the same layout. The centre holds the group switches and
-# the columns (met3) that feed the rows.
+# The p side is the n side mirrored about x = 0. The centre holds the group
+# switches and the met3 columns that feed the rows.
 
-INNER = 13000        # inner edge of the arrays, from the centre line
+INNER = 13000        # inner edge of the arrays
 COLUMNS = {"vbh": -12000, "b0": -11000, "b1": -10000, "b2b": -9000, "b3b": -8000, "vss": -4180, "vctrl": -2200,
            "vpark": -1400, "c": -600, "far": 200, "vdd": 4000, "vrep": 8000, "b2": 10000, "b3": 11000, "vbl": 12000}
 WIDE = {"vss", "vdd"}
 PORTS = {"vctrl", "vpark", "vdd", "vss", "b0", "b1", "b2", "b3"}
+
+# Tank straps (u, width) on met5 are placed where the varactor and bank rows
+# both have a gap between MIMs, because Magic refuses via4 over via3 on capm.
 STRAPS = [(INNER + 5300, 3200), (INNER + 12200, 3200), (INNER + 35000, 5500), (INNER + 63000, 3800)]
 
 # varactor rows from the bottom: groups from the inner edge outward
@@ -590,7 +579,7 @@ ROWS = [[(None, 1), ("cb", 9), (None, 1)],
         [(None, 1), ("d0", 1), ("c2", 3), ("d2", 4), (None, 2)]]
 BANK_ROWS = [[None, 3, 3, 3, 3, 3, 3, 3, 3, None],
              [None, 0, 1, 1, 2, 2, 2, 2, None, None]]
-# group: (row, band below or above its lines, input, complement out, column for its line)
+# group: row, band beside the row's lines, input, complement out, own column
 SWITCHES = {"c0": (1, "above", "b0", None, "c"), "c1": (2, "below", "b1", None, "c"),
             "d3": (2, "above", "t3", None, "c"), "d1": (3, "below", "t1", None, "c"),
             "c3": (3, "above", "b3", "b3b", "c"), "d0": (4, "below", "t0", None, "c"),
@@ -604,7 +593,6 @@ def column(c, net, y1, y2):
 
 
 def tie(c, net, lower, y1, y2):
-    """Drop a column onto a line of met1 or met2 between y1 and y2."""
     x = COLUMNS[net]
     c.via(lower, MET3, x - 250, y1, x + 250, y2)
 
@@ -618,7 +606,7 @@ def draw(layout, cell):
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
 
-    # pair, damping, fixed capacitors and the tank bus bars below the bank
+    # pair, damping and tank bus
     bottom = -34500
     pair(c, bottom)
     tap(c, "p", -FIXED - 19700, bottom - 1100, FIXED + 19700, bottom - 500)
@@ -647,7 +635,7 @@ def draw(layout, cell):
         base += BANK_HEIGHT
     base += 11590 - BANK_HEIGHT + 1400
 
-    # varactor rows, the always-on group's two parts joined in the inner dummies
+    # varactor rows
     rows = []
     for index, slots in enumerate(ROWS):
         for side in sides:
@@ -661,6 +649,8 @@ def draw(layout, cell):
             tie(c, "vctrl", MET2, lines["cb"], lines["cb"] + 400)
             reach("vctrl", lines["cb"])
         base += varactor_height(len([1 for name, _ in slots if name]) - 1)
+    # The always-on group spans two rows, whose plates join in the inner dummy
+    # column. Its l line hops over the h line on met2 in the upper row.
     (low, _), (high, _) = rows[0], rows[1]
     low_top, high_top = low + varactor_top(0), high + varactor_top(1)
     start = INNER + UNIT + 800
@@ -675,7 +665,7 @@ def draw(layout, cell):
         side.rect(MET1, INNER + 3600, high + 5240, start, high + 5640)
         side.rect(MET1, INNER + 3000, high_top, start, high_top + 400)
 
-    # group switches, each in a free band of a row and tied to its line
+    # group switches
     summit = base - 1400
     found = {group: y for _, lines in rows for group, y in lines.items()}
     for group, (row, band, given, complement, line) in SWITCHES.items():
@@ -699,7 +689,7 @@ def draw(layout, cell):
         if net in PORTS:
             c.label(MET3, net, COLUMNS[net], y2 + 200)
 
-    # tank straps on met5 over the MIM rows
+    # tank straps
     bottom, top = min(low for low, _, _ in strips), max(high for _, high, _ in strips)
     for side, name in zip(sides, ("p", "n")):
         for u, width in STRAPS:
@@ -713,7 +703,7 @@ def draw(layout, cell):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds/vco_core.gds")
     args = parser.parse_args()
     layout = db.Layout()
