@@ -182,6 +182,7 @@ VCAP = 5000          # varactor MIM side
 CTRL = (5850, 6550)  # the group's own control line, over the pfets
 TRACK = 400          # a control line passing on to an inner group
 LANE = 1200          # bias resistor pitch under a MIM row
+ROW_GAP = 1800       # between rows, holding the bias lines clear of the plates
 
 
 def varactor_top(tracks):
@@ -189,7 +190,7 @@ def varactor_top(tracks):
 
 
 def varactor_height(tracks):
-    return varactor_top(tracks) + 5640 + 1400
+    return varactor_top(tracks) + 5640 + ROW_GAP
 
 
 def track_y(index):
@@ -242,8 +243,8 @@ def varactor_row(c, u0, base, slots, unbiased=()):
             lines[name] = base + low
 
         # bias resistors
-        for lane, bus, line in [] if name in unbiased else ((base + 1600 + index * LANE, base + 5240, (base + 300, base + 700)),
-                                (top + 3900 - index * LANE, top + 400, (top + 4800, top + 5200))):
+        for lane, bus, line in [] if name in unbiased else ((base + 1600 + index * LANE, base + 5240, (base - 700, base - 300)),
+                                (top + 3900 - index * LANE, top + 400, (top + 5940, top + 6340))):
             if units * UNIT >= 26000:
                 head = start + 4000
             elif index == len(active) - 1:
@@ -262,11 +263,11 @@ def varactor_row(c, u0, base, slots, unbiased=()):
         c.rect(URPM, min(box[0] for box in boxes), min(box[1] for box in boxes),
                max(box[2] for box in boxes), max(box[3] for box in boxes))
     end = u0 + sum(units for _, units in slots) * UNIT
-    for low, high in ((base + 300, base + 700), (top + 4800, top + 5200)):
+    for low, high in ((base - 700, base - 300), (top + 5940, top + 6340)):
         c.rect(MET2, 0, low, end, high)
     c.rect(MET4, u0 + 1000, base + 340, end - 1000, base + 4940)
     c.rect(MET4, u0 + 1000, top + 700, end - 1000, top + 5300)
-    lines["vbl"], lines["vbh"] = base + 300, top + 4800
+    lines["vbl"], lines["vbh"] = base - 700, top + 5940
     gaps = [u0 + unit * UNIT for unit in range(1, (end - u0) // UNIT)]
     lines["tank"] = [(base + 340, base + 4940, gaps), (top + 700, top + 5300, gaps)]
     return lines
@@ -633,7 +634,7 @@ def draw(layout, cell):
         tie(c, "vss", MET2, base + BANK_VSS[0], base + BANK_VSS[1])
         reach("vss", base)
         base += BANK_HEIGHT
-    base += 11590 - BANK_HEIGHT + 1400
+    base += 11590 - BANK_HEIGHT + ROW_GAP
 
     # varactor rows
     rows = []
@@ -666,7 +667,7 @@ def draw(layout, cell):
         side.rect(MET1, INNER + 3000, high_top, start, high_top + 400)
 
     # group switches
-    summit = base - 1400
+    summit = base - ROW_GAP
     found = {group: y for _, lines in rows for group, y in lines.items()}
     for group, (row, band, given, complement, line) in SWITCHES.items():
         base = rows[row][0]
