@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/snib.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
@@ -17,10 +18,14 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and any failure fails the target at the end
 signoff:
+	$(MAKE) layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # closed loop of the whole transistor deck at typical
 lock:
