@@ -8,7 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout clean
+.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout extract clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -20,7 +20,7 @@ unit:
 
 # every configuration runs, and any failure fails the target at the end
 signoff:
-	$(MAKE) layout
+	$(MAKE) extract
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	status=0; for config in $(CONFIGS); do \
@@ -28,19 +28,19 @@ signoff:
 	done; exit $$status
 
 # closed loop of the whole transistor deck at typical
-lock:
+lock: extract
 	signoff sim $(CONFIG) loop --corner tt
 
 # The whole transistor deck for 2.2 us, which CI replaces by the two-run form.
 # It takes about an hour of CPU a corner. Every corner runs, and a missed row
 # or a failed run makes the target fail at the end.
-loop-whole:
+loop-whole: extract
 	status=0; for corner in $(CORNERS); do \
 	  SNIB_LOOP_FORM=whole signoff sim $(CONFIG) loop --corner $$corner \
 	    --out build/loop_whole_$$corner || status=1; \
 	done; exit $$status
 
-blocks:
+blocks: extract
 	signoff sim $(CONFIG) blocks --corner tt
 
 # the loop on behavioural blocks at the typical design values
@@ -50,7 +50,7 @@ behavioural:
 
 # tuning curves at every corner, then the phase noise and lock transient at typical
 # A missed row makes signoff sim exit 1, so a run is judged by the file it leaves.
-plots:
+plots: extract
 	mkdir -p build/plots
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) blocks --corner $$corner || true; \
@@ -64,7 +64,7 @@ plots:
 	$(PYTHON) doc/plots.py build/plots doc
 
 # logic bench parameter sets, from a blocks run at each corner
-model-cases:
+model-cases: extract
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) blocks --corner $$corner || exit 1; \
 	  $(PYTHON) model/case_params.py $(SIMS).blocks/spec/blocks/$$corner/model/params.json $$corner \
@@ -76,6 +76,13 @@ logic:
 
 layout:
 	$(PYTHON) layout/vco_core.py --out build/gds/vco_core.gds
+
+# Magic's netlist of the drawn core, with its alike parallel fingers folded
+# into m=N so that the benches evaluate each set once
+extract: layout
+	signoff extract signoff/vco_core.toml vco_core -D folded= --out build/extract_log
+	$(PYTHON) layout/parallel.py build/extracted/vco_core.spice \
+	  build/extracted/vco_core_folded.spice --cell vco_core
 
 clean:
 	rm -rf build

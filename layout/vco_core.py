@@ -483,7 +483,7 @@ def damping(c, y, length, lane, gates):
 #  Fixed capacitors and tank bus
 # ----------------------------------------------------------------------------
 
-FIXED = 21350
+FIXED = 18000
 
 
 def tank_bus(c, y_pair, y_bus):

@@ -20,8 +20,8 @@ xmn   n     p     tail  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40
 * ----------------------------------------------------------------------------
 
 * fixed MIM, trimmed to put band 0 at 3.45 GHz at V_mid
-xcfp  p     vss   sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
-xcfn  n     vss   sky130_fd_pr__cap_mim_m3_1 w=21.35 l=21.35
+xcfp  p     vss   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcfn  n     vss   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * ----------------------------------------------------------------------------
 *  Switched MIM bank
