@@ -7,7 +7,7 @@
 Snib design failures
 =====================
 
-Each failure below was met in simulation of the schematic while the blocks were designed. Each entry
+Each failure below was met in simulation or in the layout checks while the blocks were designed. Each entry
 gives the cause and the fix. The last section lists the failures that are still open.
 
 1 Oscillator
@@ -273,7 +273,61 @@ gives the cause and the fix. The last section lists the failures that are still 
      - The fit and its 3 % check cover 10 kHz to 30 MHz, where the loop figures are read, and the
        spur takes the measured transimpedance at 100 MHz.
 
-7 Open
+7 Layout of the VCO core
+========================
+
+These failures were met while vco_core was drawn by layout/vco_core.py and checked with signoff's
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - urpm.1a slivers between side-by-side bias resistors.
+     - Each resistor had its own urpm marker, and the markers overlapped.
+     - One marker covers each row of resistors.
+   * - m1.2 and m2.2 at the bank's source columns.
+     - Via boxes stood out below met1, and the gate-line via stack lay 0.12 um from the vss line.
+     - The vss line was raised.
+   * - li.3 at the centre line.
+     - The two sides' substrate taps left an 80 nm gap at x = 0.
+     - A bridge piece joins them.
+   * - via3.1 on a bank's tank-line stack.
+     - The stack's via3 overlapped the dummy's tie via3, which made cuts that are not rectangles.
+     - That stack stops at via2.
+   * - Magic's capm.11 between dummy MIMs.
+     - Adjacent dummies with their own plates lay 1.34 um from unrelated met3.
+     - One plate covers each run of dummies.
+   * - Magic's MIM contact width error.
+     - via4 stacked over via3 on capm.
+     - via4 sits only in the gaps between MIMs.
+   * - nsdm.1, psdm.1 and m3.2 in the switch cell.
+     - 50 nm implant gaps, and a metal column that ended 0.2 um short of a via stack.
+     - One implant covers each half of the cell, and the columns run full height.
+   * - rpm.2 and nwell.2a in the damping rows.
+     - Resistors 0.8 um apart and wells 1.14 um apart.
+     - The resistors were moved apart and the wells merged.
+   * - Every port shorted to the substrate.
+     - A reused loop variable put the bias block on top of varactor row 2.
+     - The array's top is kept in its own variable.
+   * - LVS saw twice the bias resistor width in the always-on group.
+     - The group spans two rows, and each row had its own resistors.
+     - One set of resistors, with the plates joined through the inner dummy column.
+   * - The extracted core ran 5.5 % slow at tt (band 0 at V_mid 3.253 GHz against 3.442 GHz on
+       the schematic with its estimated wire loads).
+     - The varactor gate plates carry about 2.5 fF each against the 1 fF a group half that the
+       schematic estimated, and the tank nets carry 121 fF to vss and 48 fF to tail.
+     - The fixed MIM went from 21.35 um to 18 um square. The core bench then gave band 0 at V_hi
+       3481.4 MHz and band 15 at V_lo 2880.8 MHz at tt (3484.0 and 2889.8 on the schematic).
+   * - Each VCO run on Magic's netlist took about twice as long as on the schematic.
+     - Magic writes every finger as its own transistor, 930 instances in all.
+     - make extract folds fingers alike in nodes and sizes into one instance with m=N (286
+       instances), which simulates the same (core_coverage 131.79 MHz at ss_hot either way).
+
+8 Open
 ======
 
 The failures below are not fixed yet. Each stands in signoff/pending with its figure.
