@@ -24,6 +24,30 @@ def logical_lines(text):
     return lines
 
 
+def transistor_key(fields):
+    """Nodes, model and sorted parameters of a MOS instance, drain first in
+    name order.
+
+    The kit's MOS models are symmetric, so a finger drawn source-first is
+    the same device as its neighbour once ad, pd swap with as, ps.
+    """
+    drain, gate, source, body, model = fields[1:6]
+    try:
+        params = dict(field.split("=", 1) for field in fields[6:])
+    except ValueError:
+        raise NetlistError("unparsed parameter in %r" % " ".join(fields)[:80])
+    if (source, params.get("as"), params.get("ps")) < (drain, params.get("ad"), params.get("pd")):
+        drain, source = source, drain
+        for one, other in (("ad", "as"), ("pd", "ps")):
+            params[one], params[other] = params.get(other), params.get(one)
+            if params[one] is None:
+                del params[one]
+            if params[other] is None:
+                del params[other]
+    return (drain, gate, source, body, model) + tuple(
+        "%s=%s" % (name, params[name]) for name in sorted(params))
+
+
 def fold(text, cell):
     """The netlist with every set of subcircuit instances in cell that share
     nodes, model and parameters written once with m=N.
@@ -54,7 +78,10 @@ def fold(text, cell):
             continue
         if len(fields) < 3:
             raise NetlistError("instance without nodes: %r" % line[:80])
-        key = tuple(fields[1:])
+        if len(fields) > 5 and "fet" in fields[5].lower():
+            key = transistor_key(fields)
+        else:
+            key = tuple(fields[1:])
         if key not in groups:
             groups[key] = [fields[0], 0]
             order.append(key)

@@ -71,3 +71,23 @@ def test_device_count_is_kept():
 def test_missing_or_garbled_netlist_fails(text):
     with pytest.raises(parallel.NetlistError):
         parallel.fold(text, "core")
+
+
+def test_finger_drawn_source_first_folds_with_its_mirror():
+    lines = body(parallel.fold((CASES / "parallel_fingers.spice").read_text(), "mirrored"),
+                 "mirrored")
+    transistors = [line.split() for line in lines if "nfet" in line]
+    assert len(transistors) == 3
+    pair = [fields for fields in transistors if fields[-1] == "m=2"]
+    assert len(pair) == 1
+    params = dict(field.split("=") for field in pair[0][6:-1])
+    drain, source = pair[0][1], pair[0][3]
+    area = {"p": "0.87", "vss": "0.435"}
+    assert params["ad"] == area[drain] and params["as"] == area[source]
+
+
+def test_mirrored_finger_with_its_areas_unswapped_stays_apart():
+    lines = body(parallel.fold((CASES / "parallel_fingers.spice").read_text(), "mirrored"),
+                 "mirrored")
+    alone = [line for line in lines if "nfet" in line and "m=" not in line]
+    assert any(line.split()[1:4] in (["p", "n", "vss"], ["vss", "n", "p"]) for line in alone)
