@@ -322,10 +322,12 @@ DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen).
        schematic estimated, and the tank nets carry 121 fF to vss and 48 fF to tail.
      - The fixed MIM went from 21.35 um to 18 um square. The core bench then gave band 0 at V_hi
        3481.4 MHz and band 15 at V_lo 2880.8 MHz at tt (3484.0 and 2889.8 on the schematic).
-   * - Each VCO run on Magic's netlist took about twice as long as on the schematic.
+   * - A VCO run on Magic's netlist took 34 s of CPU against about 11 s on the schematic (band 0
+       at V_hi, tt).
      - Magic writes every finger as its own transistor, 930 instances in all.
-     - make extract folds fingers alike in nodes and sizes into one instance with m=N (286
-       instances), which simulates the same (core_coverage 131.79 MHz at ss_hot either way).
+     - make extract folds fingers alike in nodes and sizes into one instance with m=N, a finger
+       drawn source-first together with its mirror (224 instances). The same run then takes 12 s
+       and gives the same frequency to 1e-8, and core_coverage was 131.79 MHz at ss_hot either way.
 
 8 Open
 ======
