@@ -2,7 +2,9 @@
 #  vco.py    tuning curves, trim and swing of the VCO
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import csv
+import os
 import pathlib
 import resource
 import sys
@@ -391,9 +393,38 @@ def lock_calibration(curves, band):
     return trim.calibrate(counted, band)
 
 
+def jobs():
+    """Worker count from SNIB_JOBS, two by default."""
+    setting = os.environ.get("SNIB_JOBS", "2")
+    try:
+        count = int(setting)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise sim.SimError("SNIB_JOBS must be a whole number of 1 or more, not %r" % setting)
+    return count
+
+
+def each_band(work, bands=range(BANDS)):
+    """work(band) for every band on a small pool, the results in band order.
+
+    On a failure the bands not started yet are dropped, the running ones end,
+    and the failure of the lowest band is raised, as a serial run would.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = [pool.submit(work, band) for band in bands]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+        concurrent.futures.wait(futures)
+
+        # bands start in order, so none before a failed band was dropped
+        return [future.result() for future in futures]
+
+
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    curves = {band: band_curve(ctx, band) for band in range(BANDS)}
+    curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band))))
     write_curves(pathlib.Path(ctx.workdir) / "vco_curves.csv", curves)
     figures = summarise(curves, ctx.vdd)
     try:
@@ -416,8 +447,8 @@ def lock_band(ctx):
     and the calibration's span check and trim rule take it from there.
     """
     vdd = ctx.vdd
-    f_mid = [simulate(ctx, band, trim.CODE_NOMINAL, [V_MID * vdd], "lock_b%02d" % band)[0]["f_hz"]
-             for band in range(BANDS)]
+    f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID * vdd],
+                                            "lock_b%02d" % band)[0]["f_hz"])
     counted = {}
 
     def count(band, code, level):

@@ -6,6 +6,8 @@ import csv
 import math
 import pathlib
 import sys
+import time
+import types
 
 import numpy as np
 import pytest
@@ -14,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure   # noqa: E402
+import sim       # noqa: E402
 import trim      # noqa: E402
 import varactor  # noqa: E402
 import vco       # noqa: E402
@@ -466,3 +469,88 @@ def test_write_curves_rows(tmp_path):
     trimmed = [row for row in rows if row["band"] == "2" and row["trim"] == "6"]
     assert len(trimmed) == 7
     assert float(trimmed[0]["vctrl_v"]) == pytest.approx(0.45)
+
+
+# ----------------------------------------------------------------------------
+#  Band pool
+# ----------------------------------------------------------------------------
+
+def slow_square(band):
+    # later bands finish first, so the pool returns them out of order
+    time.sleep(0.02 * (5 - band))
+    return band * band
+
+
+def test_each_band_keeps_band_order(monkeypatch):
+    for jobs in ("1", "2", "4"):
+        monkeypatch.setenv("SNIB_JOBS", jobs)
+        assert vco.each_band(slow_square, range(5)) == [0, 1, 4, 9, 16]
+
+
+def test_each_band_raises_the_lowest_failure(monkeypatch):
+    def work(band):
+        time.sleep(0.02 * (6 - band))
+        if band in (2, 4):
+            raise measure.MeasureError("band %d" % band)
+        return band
+
+    for jobs in ("1", "3", "6"):
+        monkeypatch.setenv("SNIB_JOBS", jobs)
+        with pytest.raises(measure.MeasureError, match="band 2"):
+            vco.each_band(work, range(6))
+
+
+def test_each_band_stops_starting_bands_after_a_failure(monkeypatch):
+    started = []
+
+    def work(band):
+        started.append(band)
+        if band == 0:
+            raise measure.MeasureError("band 0")
+        time.sleep(0.05)
+        return band
+
+    monkeypatch.setenv("SNIB_JOBS", "2")
+    with pytest.raises(measure.MeasureError):
+        vco.each_band(work, range(16))
+    assert len(started) <= 3
+
+
+def test_jobs_refuses_a_bad_setting(monkeypatch):
+    monkeypatch.delenv("SNIB_JOBS", raising=False)
+    assert vco.jobs() == 2
+    for setting in ("0", "-1", "two", ""):
+        monkeypatch.setenv("SNIB_JOBS", setting)
+        with pytest.raises(sim.SimError):
+            vco.jobs()
+
+
+def synthetic_curve(ctx, band):
+    """A rising curve a band, with counts for the calibration, after a delay that
+    makes the higher bands finish first."""
+    time.sleep(0.005 * (vco.BANDS - band))
+    points = vco.levels(ctx.vdd)
+    base = 3.55e9 - 25e6 * band
+    freqs = [base + 110e6 * (point - points[0]) + 3e6 * (point - points[0]) ** 2 for point in points]
+    counts = {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[-1])}
+    return {"code": 8 - band % 3, "failed": band == 11, "counts": counts,
+            "cal_controls": [points[0], points[-1]], "cal_f_hz": [freqs[0], freqs[-1]],
+            "controls": points, "f_hz": freqs,
+            "amplitude": [0.3 + 0.01 * band + 0.002 * k for k in range(7)],
+            "swing_diff": 1.2 + 0.01 * band, "peak": 1.5 + 0.001 * band, "supply": 4e-3 + 1e-5 * band,
+            "load_f": (480 + band) * 1e-15, "vbh": 1.5 + 0.001 * band, "vbl": 0.9 - 0.001 * band,
+            "oxide": 1.1 + 0.002 * band}
+
+
+def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch):
+    monkeypatch.setattr(vco, "band_curve", synthetic_curve)
+    found = {}
+    for jobs in ("1", "4"):
+        monkeypatch.setenv("SNIB_JOBS", jobs)
+        ctx = types.SimpleNamespace(vdd=1.8, workdir=tmp_path / jobs)
+        ctx.workdir.mkdir()
+        figures = vco.run(ctx)
+        del figures["vco_cpu_s"]
+        found[jobs] = (figures, (ctx.workdir / "vco_curves.csv").read_text())
+    assert found["1"] == found["4"]
+    assert found["1"][0]["trim_code_min"] == 6 and found["1"][0]["vco_trim_failures"] == 1
