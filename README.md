@@ -35,9 +35,11 @@ within about 0.92 to 1.18 of the trimmed secant at every corner.
 
 Each figure below names its source: the model (loop equations and the real-number model on
 parameters measured at the corner), the schematic (ngspice on the kit's models, with junction areas
-and estimated wire loads) or the extracted layout. No figure comes from an extracted layout yet,
-because vco_core is not drawn. The runs are `signoff sim signoff/snib.toml BENCH --corner CORNER` on
-the tree of this release, one run a bench and corner.
+and estimated wire loads) or the extracted layout. vco_core is drawn (section 4), and every bench
+that holds it simulates its extracted netlist with the other blocks as schematics, so "extracted" in
+the tables below means the extracted core among schematic blocks. The runs are
+`signoff sim signoff/snib.toml BENCH --corner CORNER` on the tree of this release, one run a bench
+and corner, after `make extract`.
 
 ### 2.1 Summary
 
@@ -203,7 +205,7 @@ open.
 ### 2.8 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. The main ones are the drawn and extracted vco_core, the controller's OpenROAD flow, the runs at
+prints. The main ones are the controller's OpenROAD flow, the runs at
 the crossings of process, temperature and passives (where the beta-multiplier tail fails the swing,
 node-peak and tail-headroom rows, design review section 6), the drift runs and the VCO's start-up from
 rest inside the 2.0 us start step.
@@ -291,12 +293,57 @@ restarts when auto_recal is set. If the reference stops, a watchdog clocked by f
 without a reference edge) clears lock and cp_en and clamps vctrl to V_mid, and calibration reruns when
 the reference returns.
 
-## 4 Set-up and use
+## 4 VCO core layout
 
-The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, Python 3 with NumPy
-and the SKY130 kit under `$PDK_ROOT`. Only a run of `signoff run signoff/snib.toml` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+vco_core is drawn by layout/vco_core.py, a klayout.db script that `make layout` runs into
+build/gds/vco_core.gds. The two sides are mirror images about the tank's centre line. The pair is a
+common centroid of two rows of 20 two-finger units. Each bank bit's MIM plates sit over its 8-finger
+switches, and each varactor group has its high and low plates in rows with the pfet halves between
+them and the bias resistors under the plates. Dummy MIM columns with both plates on the tank give every
+unit like neighbours. The tank nets run on met5 in the gaps between MIMs, because via4 may not sit over
+a MIM's via3. The coil stays a pi model outside the cell. doc/vco_core_layout.png shows the cell.
+
+The figures of the drawn cell below come from `signoff run signoff/vco_core.toml`, which runs the
+kit's KLayout DRC deck and Magic's full rules, LVS with Magic and netgen, and extraction with Magic.
+
+| Figure | Value |
+|---|---|
+| Cell size | 171.6 x 186.1 um (31,942 um2) |
+| DRC errors, KLayout deck and Magic | 0 |
+| LVS | 199 devices and 15 ports match |
+| Extracted wiring capacitance | 3025 fF in all |
+| on p and on n | 545 fF each (150 fF estimated before layout) |
+| on vctrl | 167 fF (10 fF estimated) |
+| on tail | 100 fF (10 fF estimated) |
+
+Magic writes each finger as its own transistor, 930 instances in all. `make extract` runs signoff's
+extraction and folds fingers that are alike in nodes and sizes into one instance with m=N, a finger
+drawn source-first together with its mirror, which leaves 224 instances. The benches simulate this
+netlist, which gives the same frequency to 1e-8 and takes about a third of the unfolded netlist's
+time.
+
+The extracted tank runs slower than the schematic with its estimated wire loads. The shift below was
+measured by the core bench (`signoff sim signoff/vco_core.toml core`, trim code 8) with the
+schematic's 21.35 um fixed MIM on both sides of the comparison.
+
+| Corner | Band 0 at V_hi, schematic and extracted | Band 15 at V_lo, schematic and extracted |
+|---|---|---|
+| tt | 3484.0 and 3286.9 MHz (-5.7 %) | 2889.8 and 2754.5 MHz (-4.7 %) |
+| ss_hot | 3377.8 and 3199.4 MHz (-5.3 %) | 2773.2 and 2652.1 MHz (-4.4 %) |
+| ff_cold | 3604.3 and 3382.5 MHz (-6.2 %) | 3007.9 and 2860.3 MHz (-4.9 %) |
+
+Most of the shift comes from the varactor gate plates, which carry about 2.5 fF each, and from 121 fF
+of tank wiring to vss. The fixed MIM was therefore shrunk to 18 um square, which puts the bands back
+where the schematic had them. core_coverage, the drawn core's own row, is then 211.4, 131.8 and
+145.9 MHz at tt, ss_hot and ff_cold (extracted, core bench). The KVCO shift is given in section 2.2.
+
+## 5 Set-up and use
+
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, KLayout with its
+Python module, Magic, netgen, Python 3 with NumPy and the SKY130 kit under `$PDK_ROOT`. Only a run of
+`signoff run` on a configuration whose last line is SIGNOFF PASS is signed off, and the IP is signed
+off when both signoff/snib.toml and signoff/vco_core.toml are. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending.
 
 The two commands below do all the set-up and work. The first runs the main job, the closed loop at
 the typical corner. The second runs the tests, then the whole sign-off.
@@ -306,10 +353,12 @@ make setup lock
 make setup test
 ```
 
-`make rtl` synthesises the controller, `make logic` runs the logic bench, `make blocks` runs the block
-benches at the typical corner, `make model-cases` writes the logic bench's corner parameter sets from
-blocks runs, and `make plots` draws the tuning curves, the phase noise and the lock transient into
-doc/.
+`make layout` draws vco_core and `make extract` extracts it for the benches, and every target that
+simulates the VCO runs them first. `make rtl` synthesises the controller, `make logic` runs the logic
+bench, `make blocks` runs the block benches at the typical corner, `make model-cases` writes the logic
+bench's corner parameter sets from blocks runs, and `make plots` draws the tuning curves, the phase
+noise, the lock transient and the layout into doc/. The VCO bench runs its 16 bands on SNIB_JOBS
+ngspice runs at once (2 unless set), each in its own folder and on one thread.
 
 CI runs `make setup test` through .ci/run: the unit tests, then the whole sign-off of the three
 corners with the planted faults. One run of .ci/run on a clean clone with an empty HOME took 63
@@ -319,7 +368,7 @@ corner and again for the replica_swap rerun, and the logic bench about 2.5 and a
 fault_band_search_sign. That is over the 150 CPU minutes aimed at, and it is listed in
 signoff/pending.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 The folders are listed below.
 
@@ -328,8 +377,9 @@ The folders are listed below.
 | spice/ | one subcircuit a block, and the analog top snib.spice |
 | rtl/ | the controller snib_ctrl, one module a file, and its Yosys script |
 | model/ | the real-number SystemVerilog model, its runner, the loop equations and the trim rule |
-| benches/ | the block benches (blocks), the closed loop (loop), the PFD and pump bench (pfd_cp), the logic benches |
+| layout/ | the klayout.db script of vco_core and the folding of its extracted netlist |
+| benches/ | the block benches (blocks), the closed loop (loop), the PFD and pump bench (pfd_cp), the drawn core's bench (core), the logic benches |
 | behavioural/ | the behavioural loop deck used to close the loop before the transistors |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the IP (snib.toml) and of the drawn core (vco_core.toml), the locked limits and the pending list |
 | tests/ | unit tests of every measurement, the trim rule and the controller; planted faults |
 | doc/ | design review, design failures, plots |
