@@ -155,15 +155,17 @@ def zero_crossings(time, values):
     return times, flags
 
 
-def kick_response(times, flags, kick):
+def kick_response(times, flags, kick, width=0.0):
     """Phase x of a kick in the cycle (rad from the rising zero crossing of
     v(p) - v(n)), the phase it leaves behind (rad, a lead positive) and the
     local period.
 
     The crossings before the kick and those after it has settled are fitted
-    with one smooth run of half periods plus a step at the kick.
+    with one smooth run of half periods plus a step at the kick. A crossing
+    less than width before the kick's centre falls inside its pulse, so it
+    counts as after.
     """
-    first_after = int(np.searchsorted(times, kick))
+    first_after = int(np.searchsorted(times, kick - width))
     before = np.arange(first_after - BEFORE, first_after)
     after = np.arange(first_after + SETTLE, first_after + SETTLE + AFTER)
     if before[0] < 0 or after[-1] >= times.size:
@@ -212,11 +214,12 @@ def fourier_eval(coefficients, phases):
     return fourier_basis(np.asarray(phases, dtype=float), harmonics) @ coefficients
 
 
-def isf(time, diff, kicks, charge, harmonics):
-    """Sensitivity h(x) in rad/C from kicks of a known charge: Fourier
-    coefficients, sampled phases, phase steps and the mean period."""
+def isf(time, diff, kicks, charge, harmonics, width=0.0):
+    """Sensitivity h(x) in rad/C from kicks of a known charge, centred at
+    kicks and width either side: Fourier coefficients, sampled phases, phase
+    steps and the mean period."""
     times, flags = zero_crossings(time, diff)
-    results = [kick_response(times, flags, kick) for kick in kicks]
+    results = [kick_response(times, flags, kick, width) for kick in kicks]
     phases = np.array([r[0] for r in results])
     steps = np.array([r[1] for r in results])
     period = float(np.mean([r[2] for r in results]))
@@ -702,8 +705,8 @@ def isf_run(ctx, lock, workdir):
     kicks_diff, kicks_tail, tap_step, park_step, stop = schedule(period)
     centre = KICK_RISE + KICK_FLAT / 2
     result = {}
-    result["diff"] = isf(time, diff, np.array(kicks_diff) + centre, KICK, HARMONICS_DIFF)
-    result["tail"] = isf(time, diff, np.array(kicks_tail) + centre, KICK, HARMONICS_TAIL)
+    result["diff"] = isf(time, diff, np.array(kicks_diff) + centre, KICK, HARMONICS_DIFF, centre)
+    result["tail"] = isf(time, diff, np.array(kicks_tail) + centre, KICK, HARMONICS_TAIL, centre)
 
     # sensitivities to the tap and to vpark
     def before(stop):

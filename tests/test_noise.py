@@ -26,9 +26,10 @@ def sensitivity(phase):
     return 2.0e11 * np.sin(phase) - 0.6e11 * np.cos(2 * phase) + 0.3e11
 
 
-def kicked_record(count=24, spacing=noise.SPACING):
-    """v(p) - v(n) of a noiseless oscillator whose phase steps by
-    h(x) * CHARGE at each kick, and the kick times."""
+def kicked_record(count=24, spacing=noise.SPACING, width=0.0):
+    """v(p) - v(n) of a noiseless oscillator whose phase moves by
+    h(x) * CHARGE at each kick, evenly over width either side of it, and the
+    kick times."""
     period = 1 / FREQ
     kicks = [3e-9 + index * spacing * period + (index / count) * period for index in range(count)]
     time = np.arange(0, kicks[-1] + (spacing + 2) * period, STEP)
@@ -36,7 +37,10 @@ def kicked_record(count=24, spacing=noise.SPACING):
     offset = 0.0
     for kick in kicks:
         step = sensitivity((2 * math.pi * FREQ * kick + offset) % (2 * math.pi)) * CHARGE
-        phase = phase + np.where(time >= kick, step, 0.0)
+        if width:
+            phase = phase + step * np.clip((time - kick + width) / (2 * width), 0.0, 1.0)
+        else:
+            phase = phase + np.where(time >= kick, step, 0.0)
         offset += step
     return time, 0.9 * np.sin(phase), kicks
 
@@ -58,6 +62,19 @@ def test_isf_scales_with_charge():
     single, *_ = noise.isf(time, diff, kicks, CHARGE, 5)
     double, *_ = noise.isf(time, diff, kicks, 2 * CHARGE, 5)
     assert double == pytest.approx(single / 2, rel=1e-9)
+
+
+def test_isf_crossing_inside_a_kick_counts_after_it():
+    # a 40 ps pulse, wide enough that a crossing falls inside most of them
+    width = 20e-12
+    time, diff, kicks = kicked_record(width=width)
+    check = np.linspace(0, 2 * math.pi, 50)
+    coefficients, *_ = noise.isf(time, diff, kicks, CHARGE, 5, width)
+    assert noise.fourier_eval(coefficients, check) == pytest.approx(sensitivity(check),
+                                                                   abs=0.01e11)
+    # counting a crossing inside the pulse as before the kick misreads it
+    coefficients, *_ = noise.isf(time, diff, kicks, CHARGE, 5)
+    assert np.max(np.abs(noise.fourier_eval(coefficients, check) - sensitivity(check))) > 0.1e11
 
 
 def test_isf_kick_without_crossings_fails():
