@@ -505,9 +505,9 @@ def tank_bus(c, y_pair, y_bus):
 
 BIAS_CAP = 50000
 # left net, right net, length, start
-STRING = [("vbh",  "vbl",  72900, -36450),
-          ("vbh",  "vdd",  24680, -11000),
-          ("vrep", "vbl",  13430,  10000),
+STRING = [("vbh",  "vbl",  71050, -35525),
+          ("vbh",  "vdd",  22200, -11000),
+          ("vrep", "vbl",  17760,  10000),
           ("vss",  "vrep", 60000, -52000)]
 
 

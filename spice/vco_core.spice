@@ -78,7 +78,7 @@ xrn3  sn3   n     vss   sky130_fd_pr__res_xhigh_po w=0.35 l=10
 * Each unit is two pfet_01v8 halves with source, drain and well on the group's
 * control node. Each half's gate is coupled to the tank by its own MIM and
 * biased through res_xhigh_po, one half at vbh and the other at vbl, so the
-* two C-V edges sit about 0.67 V apart and their sum is nearly linear over the
+* two C-V edges sit about 0.65 V apart and their sum is nearly linear over the
 * control window. A group that is off is parked at vpark, so switching it
 * moves the slope but not the frequency at V_mid.
 * Half unit: w=0.8 l=1 behind a 5 um square MIM (about 52 fF). A unit gives
@@ -256,13 +256,16 @@ xvd3nl  d3    gd3nl   d3    d3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=8
 * vdd to vrep puts vbh and vbl at fixed shares of that Vsg, so the pair's
 * centre rises about 0.9 mV/K and their spacing shrinks where the swing is
 * small (125 C) and grows where it is large (-40 C).
+* The accumulation edge lies about 0.2 V lower at ff_cold than at ss_hot, so
+* vbl is set high enough for the lower edge to fill the bottom of the window at
+* ff_cold, and vbh low enough to hold the oxide at V_lo there.
 
 xpr   vrep  vrep  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 m=6      $ replica, about 0.4 uA/um
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrs   vrep  vss   vss   sky130_fd_pr__res_high_po w=0.5 l=60         $ 19 uA in all at tt
-xrt   vdd   vbh   vss   sky130_fd_pr__res_high_po w=0.5 l=24.68
-xrm   vbh   vbl   vss   sky130_fd_pr__res_high_po w=0.5 l=72.9
-xrb   vbl   vrep  vss   sky130_fd_pr__res_high_po w=0.5 l=13.43
+xrt   vdd   vbh   vss   sky130_fd_pr__res_high_po w=0.5 l=22.2
+xrm   vbh   vbl   vss   sky130_fd_pr__res_high_po w=0.5 l=71.05
+xrb   vbl   vrep  vss   sky130_fd_pr__res_high_po w=0.5 l=17.76
 xcbh  vbh   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                $ 5 pF against 5 pF of gate nodes
 xcbl  vbl   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
