@@ -329,6 +329,22 @@ DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen).
        drawn source-first together with its mirror (224 instances). The same run then takes 12 s
        and gives the same frequency to 1e-8, and core_coverage was 131.79 MHz at ss_hot either way.
 
+   * - The KVCO spread over all corners was 1.403 on the extracted core (124.6 MHz/V at ss_hot
+       band 0, 88.8 MHz/V at ff_cold band 15), against 1.345 on the schematic.
+     - The varactor's accumulation edge lies at about +0.35 V of gate-to-well voltage at ss_hot and
+       +0.12 V at ff_cold, and the replica follows the pfet threshold, not that edge. With the
+       extracted gate plates the upper edge at ff_cold sat past V_hi, where the top step lost its
+       slope (0.932 of the secant), and the lower edge at ss_hot made a hump below V_mid (1.175).
+     - The bias string's taps moved up, vbl by about 40 mV and vbh by about 20 mV (xrt, xrm, xrb
+       22.2, 71.05 and 17.76 um, the same total). The spread is 1.303, with the ff_cold oxide at
+       1.551 V against 1.6 V (blocks VCO part, extracted, three corners).
+   * - The jitter estimate stopped at tt on the extracted core: the crossings around one kick did
+       not fit (0.129 ps against 0.1 ps).
+     - With the extracted tank's period a zero crossing fell inside the kick's 8 ps pulse and was
+       counted as a crossing before the kick.
+     - A crossing less than half the pulse before the kick's centre counts as after it. The same
+       record then fits at every kick.
+
 8 Open
 ======
 

@@ -47,9 +47,9 @@ The table gives every row of the specification at its worst corner.
 
 | Row | Worst figure | Corner | Limit | Source and run |
 |---|---|---|---|---|
-| Tuning range | 2.772 to 3.599 GHz over the corners | | covers 3.13 to 3.27 GHz | schematic, blocks |
-| Band overlap | 20.7 MHz | ff_cold | at least 10 MHz | schematic, blocks |
-| KVCO spread over all bands and corners | 1.345 | | at most 1.35 | schematic, blocks |
+| Tuning range | 2.773 to 3.565 GHz over the corners | | covers 3.13 to 3.27 GHz | extracted, blocks (VCO part) |
+| Band overlap | 23.5 MHz | ff_cold | at least 10 MHz | extracted, blocks (VCO part) |
+| KVCO spread over all bands and corners | 1.303 | | at most 1.35 | extracted, blocks (VCO part) |
 | Loop bandwidth | 1.84 to 2.46 MHz over the lock window | ss_hot | 1.5 to 3 MHz | model, blocks |
 | Phase margin | 61.8 deg over the lock window | ss_hot | at least 55 deg | model, blocks |
 | Reference spur | -73.5 dBc at the lock point's KVCO, -65.0 dBc at 140 MHz/V with mismatch | ff_cold, ss_hot | at most -45 dBc | schematic pump and VCO, blocks and pfd_cp |
@@ -59,34 +59,53 @@ The table gives every row of the specification at its worst corner.
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
 | clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | schematic, loop (transistor run) |
 
+The VCO rows above come from the extracted core. The loop, spur, jitter, power and lock-time rows,
+and sections 2.3 to 2.6, still give the figures of the schematic VCO before layout, because no
+complete blocks run of the final extracted core at every corner was made for this release. Runs of
+the extracted core with the bias taps as they were before the last change gave, at ss_hot, a phase
+margin of at least 59.5 deg and a bandwidth of 1.82 to 2.37 MHz over the lock window, a reference
+spur of -85.8 dBc and a lock time of 35.1 us (model, blocks), and the closed loop in its two-run form
+met every loop row at the three corners: settled phase 1.0, 10.5 and 8.2 ps and output error 63, 32
+and 19 ppm at tt, ss_hot and ff_cold (extracted core, loop). The CI run of this release judges every
+row on the final core.
+
 ### 2.2 VCO
 
 The tuning curves of all 16 bands over the control window, after the gain trim, are summarised
-below (schematic, blocks bench at each corner). KVCO is the local slope over each 0.125 V step of
-V_mid plus or minus 0.25 V, which is what the loop sees. The secant from V_lo to V_hi, which the trim
-equalises, is given beside it.
+below (extracted core, the blocks bench's VCO part at each corner on this release's tree, run in a
+configuration that holds that part alone). KVCO is the local slope over each 0.125 V step of V_mid
+plus or minus 0.25 V, which is what the loop sees. The secant from V_lo to V_hi, which the trim
+equalises, is given beside it. The schematic's figures before layout follow each row in
+parentheses.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lowest frequency (band 15 at V_lo) | 2.893 GHz | 2.772 GHz | 3.013 GHz | at most 3.13 GHz |
-| Highest frequency (band 0 at V_hi) | 3.482 GHz | 3.380 GHz | 3.599 GHz | at least 3.27 GHz |
-| Smallest overlap of adjacent bands | 27.3 MHz | 30.0 MHz | 20.7 MHz | at least 10 MHz |
-| Local KVCO, smallest to largest | 98.1 to 112.9 MHz/V | 95.3 to 124.8 MHz/V | 92.8 to 105.5 MHz/V | 70 to 140 MHz/V |
-| Local KVCO spread | 1.151 | 1.310 | 1.137 | at most 1.35 |
-| Local KVCO over the band's trimmed secant | 1.000 to 1.125 | 0.917 to 1.183 | 1.007 to 1.118 | |
-| Secant KVCO, smallest to largest | 97.5 to 101.1 MHz/V | 103.4 to 107.4 MHz/V | 91.9 to 96.2 MHz/V | |
-| Trim codes chosen | 5 to 7 | 9 to 10 | 3 to 5 | 0 to 15 |
-| Lock band and trim | 7 and 6 | 4 and 9 | 10 and 4 | |
-| Tank swing, single-ended peak | 404 to 497 mV | 353 to 504 mV | 422 to 490 mV | at least 300 mV |
-| Highest tank node | 1.499 V | 1.553 V | 1.477 V | at most 1.6 V |
-| Varactor oxide, gate to well | 1.515 V | 1.488 V | 1.553 V | at most 1.6 V |
-| Centre-tap voltage | 1.038 V | 1.082 V | 1.017 V | 1.0 to 1.1 V |
-| Tail drain voltage | 0.397 V | 0.404 V | 0.415 V | at least 0.25 V |
-| vctrl load of vco_core | 485 to 713 fF | 478 to 718 fF | 454 to 703 fF | |
+| Lowest frequency (band 15 at V_lo) | 2.878 GHz (2.893) | 2.773 GHz (2.772) | 2.983 GHz (3.013) | at most 3.13 GHz |
+| Highest frequency (band 0 at V_hi) | 3.479 GHz (3.482) | 3.401 GHz (3.380) | 3.565 GHz (3.599) | at least 3.27 GHz |
+| Smallest overlap of adjacent bands | 27.7 MHz (27.3) | 29.3 MHz (30.0) | 23.5 MHz (20.7) | at least 10 MHz |
+| Local KVCO, smallest to largest | 97.7 to 113.1 MHz/V (98.1 to 112.9) | 99.4 to 122.0 MHz/V (95.3 to 124.8) | 93.6 to 109.6 MHz/V (92.8 to 105.5) | 70 to 140 MHz/V |
+| Local KVCO spread | 1.158 (1.151) | 1.227 (1.310) | 1.170 (1.137) | at most 1.35 |
+| Local KVCO over the band's trimmed secant | 0.977 to 1.114 | 0.959 to 1.160 | 0.996 to 1.154 | |
+| Secant KVCO, smallest to largest | 97.8 to 102.3 MHz/V | 103.7 to 107.1 MHz/V | 93.9 to 96.7 MHz/V | |
+| Trim codes chosen | 7 to 9 (5 to 7) | 9 to 10 (9 to 10) | 6 to 7 (3 to 5) | 0 to 15 |
+| Lock band and trim | 6 and 8 | 4 and 10 | 9 and 6 | |
+| Tank swing, single-ended peak, smallest | 372 mV | 331 mV | 398 mV | at least 300 mV |
+| Highest tank node | 1.502 V | 1.559 V | 1.457 V | at most 1.6 V |
+| Varactor oxide, gate to well | 1.528 V | 1.502 V | 1.551 V | at most 1.6 V |
+| Centre-tap voltage | 1.038 V | 1.083 V | 1.017 V | 1.0 to 1.1 V |
+| Tail drain voltage | 0.382 V | 0.393 V | 0.400 V | at least 0.25 V |
 
-Over the three corners the largest local KVCO over the smallest is 124.8 / 92.8 = 1.345 against 1.35. The tap,
-the tail and the swing hold at the three corners but not at every crossing of process, temperature and
-passives, where the beta-multiplier tail line moves 0.68 to 1.57 times nominal (section 2.8).
+Over the three corners the largest local KVCO over the smallest is 122.0 / 93.6 = 1.303 against 1.35.
+The drawn core first gave 1.403, because its gate-plate wiring moved the varactors' accumulation edges
+against the window, and the bias string's taps were moved up to mend it (doc/failures.rst, section 7).
+The extracted core's trim uses about two more units at tt and ff_cold than the schematic did, because
+the same wiring dilutes each unit's capacitance step. The vctrl load of vco_core grew from 454 to 718
+fF on the schematic to 712 to 1043 fF extracted (blocks, before the taps were moved), because vctrl
+itself carries 167 fF of wiring.
+
+The tap, the tail and the swing hold at the three corners but not at every crossing of process,
+temperature and passives, where the beta-multiplier tail line moves 0.68 to 1.57 times nominal
+(section 2.8).
 
 ### 2.3 Loop
 
