@@ -379,13 +379,15 @@ bench's corner parameter sets from blocks runs, and `make plots` draws the tunin
 noise, the lock transient and the layout into doc/. The VCO bench runs its 16 bands on SNIB_JOBS
 ngspice runs at once (2 unless set), each in its own folder and on one thread.
 
-CI runs `make setup test` through .ci/run: the unit tests, then the whole sign-off of the three
-corners with the planted faults. One run of .ci/run on a clean clone with an empty HOME took 63
-minutes of wall time and 221 CPU minutes on 8 cores. blocks takes 17 to 20 CPU minutes a corner and
-runs again at every corner for the fault_c2_value rerun, loop 17 to 25 a corner, pfd_cp about 6 a
-corner and again for the replica_swap rerun, and the logic bench about 2.5 and again for
-fault_band_search_sign. That is over the 150 CPU minutes aimed at, and it is listed in
-signoff/pending.
+CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
+then the whole sign-off of both configurations at the three corners with the planted faults. Before
+the core was drawn, one run of .ci/run on a clean clone with an empty HOME took 63 minutes of wall
+time and 221 CPU minutes on 8 cores. On the extracted core, a blocks run at tt took 49 CPU minutes
+and 38 minutes of wall time with eight runs sharing the machine, and a loop run at tt 32 CPU minutes,
+and fault_c2_value runs blocks again at every corner. signoff/vco_core.toml takes about two minutes.
+CI is therefore still over the 150 CPU minutes and far over the 30 minutes of wall time aimed at,
+which signoff/pending lists. No whole .ci/run of this release had finished when this datasheet was
+written.
 
 ## 6 Layout of the repository
 
