@@ -60,14 +60,16 @@ The table gives every row of the specification at its worst corner.
 | clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | schematic, loop (transistor run) |
 
 The VCO rows above come from the extracted core. The loop, spur, jitter, power and lock-time rows,
-and sections 2.3 to 2.6, still give the figures of the schematic VCO before layout, because no
-complete blocks run of the final extracted core at every corner was made for this release. Runs of
-the extracted core with the bias taps as they were before the last change gave, at ss_hot, a phase
-margin of at least 59.5 deg and a bandwidth of 1.82 to 2.37 MHz over the lock window, a reference
-spur of -85.8 dBc and a lock time of 35.1 us (model, blocks), and the closed loop in its two-run form
-met every loop row at the three corners: settled phase 1.0, 10.5 and 8.2 ps and output error 63, 32
-and 19 ppm at tt, ss_hot and ff_cold (extracted core, loop). The CI run of this release judges every
-row on the final core.
+and sections 2.3 to 2.6, still give the figures of the schematic VCO before layout. The benches of
+this release's .ci/run on a clean clone (`signoff run signoff/snib.toml`, extracted core among
+schematic blocks) had printed the figures below when this datasheet was written. The model gave a
+bandwidth of 2.10, 2.31 and 2.26 MHz at the lock point and 2.00 to 2.29, 1.92 to 2.41 and 2.00 to
+2.37 MHz over the lock window, a phase margin of at least 62.9, 59.1 and 62.9 deg over the window,
+a reference spur of -78.1, -85.6 and -75.1 dBc and a lock time of 35.1 us at tt, ss_hot and ff_cold
+(model, blocks). The closed loop's settling run gave a settled phase of 3.6 and 9.3 ps at tt and
+ss_hot, and its transistor run at tt an output error of 94 ppm against 100, 19.5 mW and a model
+agreement of 5.6 % (extracted core, loop). The rest of that run, its ff_cold loop, the jitter
+estimate and the planted faults, had not finished.
 
 ### 2.2 VCO
 
