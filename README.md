@@ -387,9 +387,10 @@ the core was drawn, one run of .ci/run on a clean clone with an empty HOME took 
 time and 221 CPU minutes on 8 cores. On the extracted core, a blocks run at tt took 49 CPU minutes
 and 38 minutes of wall time with eight runs sharing the machine, and a loop run at tt 32 CPU minutes,
 and fault_c2_value runs blocks again at every corner. signoff/vco_core.toml takes about two minutes.
-CI is therefore still over the 150 CPU minutes and far over the 30 minutes of wall time aimed at,
-which signoff/pending lists. No whole .ci/run of this release had finished when this datasheet was
-written.
+One whole .ci/run of this release on a clean clone with an empty HOME took 110 minutes of wall time
+and 493 CPU minutes on 8 cores, and ended SIGNOFF OPEN for snib (every failure pending) and SIGNOFF
+PASS for vco_core. That is far over the 150 CPU minutes and 30 minutes aimed at, and close to CI's
+limit of 120 minutes, which signoff/pending lists.
 
 ## 6 Layout of the repository
 
