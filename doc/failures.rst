@@ -366,6 +366,7 @@ The failures below are not fixed yet. Each stands in signoff/pending with its fi
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
-   * - CI takes 221 CPU minutes.
-     - The coupled array doubled the cost of every VCO simulation.
+   * - CI takes 110 minutes and 493 CPU minutes on 8 cores with the extracted core.
+     - The coupled array doubled the cost of every VCO simulation, and blocks with its noise part
+       runs again at every corner for fault_c2_value.
      - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.

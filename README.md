@@ -60,16 +60,15 @@ The table gives every row of the specification at its worst corner.
 | clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | schematic, loop (transistor run) |
 
 The VCO rows above come from the extracted core. The loop, spur, jitter, power and lock-time rows,
-and sections 2.3 to 2.6, still give the figures of the schematic VCO before layout. The benches of
-this release's .ci/run on a clean clone (`signoff run signoff/snib.toml`, extracted core among
-schematic blocks) had printed the figures below when this datasheet was written. The model gave a
-bandwidth of 2.10, 2.31 and 2.26 MHz at the lock point and 2.00 to 2.29, 1.92 to 2.41 and 2.00 to
-2.37 MHz over the lock window, a phase margin of at least 62.9, 59.1 and 62.9 deg over the window,
-a reference spur of -78.1, -85.6 and -75.1 dBc and a lock time of 35.1 us at tt, ss_hot and ff_cold
-(model, blocks). The closed loop's settling run gave a settled phase of 3.6 and 9.3 ps at tt and
-ss_hot, and its transistor run at tt an output error of 94 ppm against 100, 19.5 mW and a model
-agreement of 5.6 % (extracted core, loop). The rest of that run, its ff_cold loop, the jitter
-estimate and the planted faults, had not finished.
+and sections 2.3 to 2.6, still give the figures of the schematic VCO before layout. This release's
+.ci/run on a clean clone (`signoff run signoff/snib.toml`, extracted core among schematic blocks)
+gave the figures below and met every built row. The model gave a bandwidth of 2.10, 2.31 and
+2.26 MHz at the lock point and 2.00 to 2.29, 1.92 to 2.41 and 2.00 to 2.37 MHz over the lock window,
+a phase margin of at least 62.9, 59.1 and 62.9 deg over the window, a reference spur of -78.1,
+-85.6 and -75.1 dBc and a lock time of 35.1 us at tt, ss_hot and ff_cold (model, blocks). The random
+jitter estimate is 0.93 ps at tt (model estimate, blocks). The closed loop's settling run gave a
+settled phase of 3.6, 9.3 and 9.8 ps, and its transistor run an output error of 94, 36 and 10 ppm,
+19.5, 17.0 and 22.9 mW and a model agreement of 5.6, 10.1 and 10.5 % (extracted core, loop).
 
 ### 2.2 VCO
 
