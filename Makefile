@@ -8,7 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout extract clean
+.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout extract crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -83,6 +83,34 @@ extract: layout
 	signoff extract signoff/vco_core.toml vco_core -D folded= --out build/extract_log
 	$(PYTHON) layout/parallel.py build/extracted/vco_core.spice \
 	  build/extracted/vco_core_folded.spice --cell vco_core
+
+# ----------------------------------------------------------------------------
+#  Corner crossings
+# ----------------------------------------------------------------------------
+
+CROSSINGS := ff_hot_drift ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low
+
+.PHONY: $(CROSSINGS:%=crossing-%)
+
+# The blocks bench at each crossing corner, one folder each, so that make -j3
+# can run three at once. A missed row makes signoff sim exit 1, so a run is
+# judged by its log instead. Every corner runs, and a bench that stopped or
+# left no model parameters fails the target at the end.
+crossings: $(CROSSINGS:%=crossing-%)
+	@status=0; for corner in $(CROSSINGS); do \
+	  spec=build/crossings/$$corner/spec/blocks/$$corner; \
+	  if grep -q 'blocks bench failed' $$spec/command.log \
+	      || [ ! -s $$spec/model/params.json ]; then \
+	    echo "crossing $$corner stopped, see build/crossings/$$corner.log"; status=1; \
+	  fi; \
+	done; exit $$status
+
+$(CROSSINGS:%=crossing-%): crossing-%: extract
+	mkdir -p build/crossings
+	SNIB_JOBS=2 /usr/bin/time -o build/crossings/$*.time -f '%e s wall, %U s user, %S s system' \
+	  signoff sim benches/crossings.toml blocks --corner $* \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
+	@echo "crossing $* ran, see build/crossings/$*.log"
 
 clean:
 	rm -rf build

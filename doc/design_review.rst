@@ -190,8 +190,9 @@ the test or run that now covers it.
      - A pfet beside each damping switch, an RC filter on tap_reg's ib with the support bench
        loading ib_reg as the top does, the replica amplifier at l=0.5 with its ratio set by count,
        and 4 fF on each of up, upb, dn and dnb.
-     - vco_swing_min, vco_peak, static_phase_error and pump_spur at every corner. The crossing runs
-       are pending.
+     - vco_swing_min, vco_peak, static_phase_error and pump_spur at every corner. At the crossings
+       vco_peak reaches 1.774 V and vco_swing_min falls to 212 mV, both set by the tail current
+       (Snib corner crossings, section 3.1).
    * - L7
      - vctrl jumped by +85 mV at pump enable, and a stalled VCO with a ringing cml2cmos could be
        counted as a clock.
@@ -204,7 +205,8 @@ the test or run that now covers it.
      - The tap drifts with temperature, so at ss, -40 C and 1.71 V it may fall under 1.0 V.
      - costs a limit
      - None yet.
-     - The crossing runs (pending row crossing_runs).
+     - Confirmed at ss_cold, where vtap_v is 0.911 V, a miss of tap_voltage. The tap also
+       leaves its window at four other crossings (Snib corner crossings, section 3.2).
 
 5 Review of the coupled varactor array
 ======================================
@@ -237,7 +239,9 @@ built.
      - costs a limit
      - Not removed, because a centre referred to V_mid needs a buffer that sources the string's
        current. The corner figures carry the error.
-     - kvco_spread, kvco_max and kvco_min at every corner. The crossing runs are pending.
+     - kvco_spread, kvco_max and kvco_min at every corner. At the crossings kvco_spread runs from
+       1.208 to 2.004 and misses at ss_cold, ff_cold_rc_high and tt_rc_high, where the swing is
+       low (Snib corner crossings, section 3.1).
    * - P3
      - On the proposal's own figures the largest local slope reached 1.173 at ff_cold with
        0.59 V peak of swing.
@@ -294,24 +298,28 @@ nominal, against 0.79 to 1.27 for the V/R reference. The findings stand open.
      - blocks the design
      - Not fixed. Amplitude regulation (a tail set by a peak detector against a VDD fraction) is
        the next step.
-     - Pending (crossing_runs).
+     - Confirmed by make crossings at ss_hot_rc_low, where vco_peak is 1.749 V and vco_oxide
+       1.604 V, both misses (Snib corner crossings, section 2.2).
    * - B2
      - At ff, -40 C and 1.89 V with high passives, band 15 swings 0.251 V peak against the
        divider's 0.3 V.
      - blocks the design
      - As B1.
-     - Pending (crossing_runs).
+     - Confirmed at ff_cold_rc_high, where vco_swing_min is 234 mV, a miss (Snib corner crossings,
+       section 2.2).
    * - B3
      - At ss, 125 C and low passives the 6.3 mA tail leaves under 0.25 V on its drain.
      - costs a limit
      - As B1, with tail-drain rows at that crossing and at ss, -40 C and 1.71 V.
-     - Pending (crossing_runs).
+     - Not borne out. At ss_hot_rc_low the tail's drain is 0.453 V with 6.23 mA, and the
+       tail_headroom row holds (Snib corner crossings, section 2.2).
    * - B4
      - At ss, -40 C and 1.71 V the pair's threshold leaves the tail drain 0.06 to 0.16 V with
        either reference.
      - costs a limit
      - Not fixed. The tail headroom is to be sized at ss and -40 C.
-     - Pending (crossing_runs).
+     - Confirmed at ss_cold, where the tail's drain is 0.171 V with the tap at 0.911 V, a miss of
+       tail_headroom (Snib corner crossings, section 2.2).
    * - B5
      - On the beta current the varactor string's spacing no longer scales with VDD alone. From
        -40 to 125 C at one process it moves each half's offset by +0.129 V.

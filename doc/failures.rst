@@ -348,7 +348,9 @@ DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen).
 8 Open
 ======
 
-The failures below are not fixed yet. Each stands in signoff/pending with its figure.
+The failures below are not fixed yet. Each stands in signoff/pending with its figure. The figures
+at the corner crossings come from make crossings with the extracted core, as given in Snib corner
+crossings, section 2.
 
 .. list-table::
    :header-rows: 1
@@ -357,12 +359,53 @@ The failures below are not fixed yet. Each stands in signoff/pending with its fi
    * - Failure
      - Cause
      - Next step
-   * - At the passive crossings the VCO's tail line moves 0.68 to 1.57 times nominal, so band 0
-       peaks at 1.751 V at ss, 125 C, 1.71 V with low passives, and band 15 swings only 0.251 V
-       peak at ff, -40 C, 1.89 V with high passives.
+   * - At the corner crossings the VCO's tail current runs from 2.41 mA (ss_cold) to 6.23 mA
+       (ss_hot_rc_low). The tank then peaks at 1.749 V with 1.604 V of oxide at ss_hot_rc_low and
+       at 1.774 V with 1.700 V of oxide at ff_hot_drift, and band 15 swings only 212 mV peak at
+       ss_cold, 234 mV at ff_cold_rc_high and 283 mV at tt_rc_high.
      - The beta multiplier's current follows mobility and resistance, which cancel only at the
        three corners.
-     - Amplitude regulation, a tail set by a peak detector against a VDD fraction.
+     - Amplitude regulation, a tail set by a peak detector against a VDD fraction (not built).
+   * - Where the swing is low the KVCO spread misses, 2.004 at ss_cold, 1.770 at ff_cold_rc_high
+       and 1.362 at tt_rc_high, with the largest KVCO at 146.4 and 143.6 MHz/V at the first two.
+     - The varactors see the swing-averaged C-V curve, which at 0.21 to 0.28 V peak is steep near
+       V_mid and flat towards V_lo and V_hi, so the local slope leaves the trimmed secant (0.684
+       to 1.366 of it at ss_cold).
+     - Amplitude regulation as above (not built). Where band 15 swings 484 mV peak or more the
+       crossings give a spread of 1.21 to 1.30.
+   * - The centre tap leaves 1.0 to 1.1 V at five of the seven crossings, from 0.911 V at ss_cold
+       to 1.200 V at ff_hot_drift.
+     - The reference adds a beta-multiplier I x R share to a VDD fraction. The share falls as
+       resistance and mobility rise, so it offsets VDD only at the three corners, where supply,
+       passives and temperature move together.
+     - A tap reference that follows neither the passives nor mobility, such as a bandgap on the
+       kit's pnp_05v5 scaled to 1.05 V (not built).
+   * - The tail's drain is 0.171 V at ss_cold against 0.25 V.
+     - The pair's threshold at ss and -40 C, with the tap 89 mV under its window.
+     - Tail headroom sized at ss and -40 C together with a tap that holds 1.0 V there (not
+       built).
+   * - The clamp buffer's output resistance is 894 Ohm at ss_cold against 500 Ohm, and it leaves
+       C1 50 mV from its level after 0.3 us.
+     - The buffer runs on the beta line (3.64 uA a unit at ss_cold) with slow devices at -40 C
+       and 1.71 V. At ff_cold_rc_high, on 3.43 uA, it gives 441 Ohm, so the devices' speed
+       matters as well as the current. This was not examined further.
+     - Size the clamp's output stage at ss_cold, or feed it from a V/R line, which spreads 21.9
+       to 29.2 uA over the crossings (not built).
+   * - Calibration fails at ff_hot_drift. 3.2 GHz lies 14 MHz under the top of band 8 (3133.8
+       to 3214.0 MHz at code 8) and 0.9 MHz over the bottom of band 7 (3199.1 to 3280.9 MHz), so
+       neither keeps the quarter span the rule asks for, and the model writes no parameters.
+     - Bands 7 and 8 overlap by 15 MHz at the bit-3 carry, while the rule needs an overlap of
+       half a band's span (about 40 MHz) to find a band for every frequency. The overlap row
+       (10 MHz) holds, so the gap shows only where 3.2 GHz falls into it.
+     - An overlap of at least half a span at every carry, or a rule that keeps the band with the
+       larger margin after a second span miss, changed in the controller and in the Python rule
+       together (not built).
+   * - The model stopped at ss_cold because the lumped R1 C1 C2 R3 C3 missed the AC run of lf by
+       4.4 % at vctrl 1.024 V, against its 3 %, so no loop row was printed there.
+     - Not examined. The coupled varactors' bias resistors, which bend the response above the
+       fit band at the three corners, are the likely cause at high passives and -40 C.
+     - Read the fit's residual at ss_cold, then fit a lower band or model the varactors' load
+       (not built).
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
