@@ -391,9 +391,10 @@ crossings, section 2.
        matters as well as the current. This was not examined further.
      - Size the clamp's output stage at ss_cold, or feed it from a V/R line, which spreads 21.9
        to 29.2 uA over the crossings (not built).
-   * - Calibration fails at ff_hot_drift. 3.2 GHz lies 14 MHz under the top of band 8 (3133.8
-       to 3214.0 MHz at code 8) and 0.9 MHz over the bottom of band 7 (3199.1 to 3280.9 MHz), so
-       neither keeps the quarter span the rule asks for, and the model writes no parameters.
+   * - Calibration fails at ff_hot_drift, where 3.2 GHz lies 14 MHz under the top of band 8
+       (3133.8 to 3214.0 MHz at code 8) and 0.9 MHz over the bottom of band 7 (3199.1 to
+       3280.9 MHz). Neither band keeps the quarter span the rule asks for, and the model writes
+       no parameters.
      - Bands 7 and 8 overlap by 15 MHz at the bit-3 carry, while the rule needs an overlap of
        half a band's span (about 40 MHz) to find a band for every frequency. The overlap row
        (10 MHz) holds, so the gap shows only where 3.2 GHz falls into it.
