@@ -403,7 +403,7 @@ crossings, section 2.
        together (not built).
    * - The model stopped at ss_cold because the lumped R1 C1 C2 R3 C3 missed the AC run of lf by
        4.4 % at vctrl 1.024 V, against its 3 %, so no loop row was printed there.
-     - Not examined. The coupled varactors' bias resistors, which bend the response above the
+     - Not established. The coupled varactors' bias resistors, which bend the response above the
        fit band at the three corners, are the likely cause at high passives and -40 C.
      - Read the fit's residual at ss_cold, then fit a lower band or model the varactors' load
        (not built).
