@@ -32,7 +32,7 @@ def tuning_curves(source, target):
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle("VCO tuning curves of 16 bands after trim (schematic, blocks bench)",
+    figure.suptitle("VCO tuning curves of 16 bands after trim (extracted core, blocks bench)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(target / "vco_curves.png", dpi=90)
