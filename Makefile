@@ -93,10 +93,24 @@ clean:
 
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: rtl
+.PHONY: rtl flow
 
 # yosys's abc hangs where TMPDIR is long
 rtl:
 	mkdir -p build/rtl
 	LIBERTY=$(LIBERTY) OUTPUT=build/rtl TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -c rtl/snib_ctrl.tcl
 	@grep -E '^ +[0-9]+ .* cells$$' build/rtl/snib_ctrl.stat
+
+# ----------------------------------------------------------------------------
+#  Controller layout
+# ----------------------------------------------------------------------------
+
+FLOW_WORK  := $(CURDIR)/build/flow
+FLOW_CORES ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
+
+# Every output of the stock flow goes under build/flow, none into $(FLOW_HOME).
+flow:
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+	  NUM_CORES=$(FLOW_CORES) OR_SEED=1

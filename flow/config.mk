@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+#  config.mk    snib_ctrl in the stock flow on sky130hd
+# ----------------------------------------------------------------------------
+
+SNIB_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+SNIB_RTL  := $(abspath $(SNIB_FLOW)/../rtl)
+SNIB_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ----------------------------------------------------------------------------
+#  Design
+# ----------------------------------------------------------------------------
+
+export DESIGN_NAME     = snib_ctrl
+export DESIGN_NICKNAME = snib_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(foreach name,snib_clock_gate snib_sync snib_reset_sync snib_fb_domain \
+                         snib_phase snib_trim snib_regs snib_seq snib_ctrl,$(SNIB_RTL)/$(name).sv)
+export SDC_FILE      = $(SNIB_FLOW)/snib_ctrl.sdc
+export SNIB_SDC      = $(SDC_FILE)
+
+# ----------------------------------------------------------------------------
+#  Synthesis
+# ----------------------------------------------------------------------------
+
+# slang defines SYNTHESIS, which selects the library's clock gate
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_HIERARCHICAL = 0
+export SYNTH_ARGS         = -noabc
+
+# The platform's full-adder map builds ripple chains, which miss 10 ns at the slow corner.
+export ADDER_MAP_FILE :=
+
+# power-gating and isolation cells are for a flow with switched supplies
+export DONT_USE_CELLS += sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe_* sky130_fd_sc_hd__probec_*
+
+# ----------------------------------------------------------------------------
+#  Corners
+# ----------------------------------------------------------------------------
+
+# Both Liberty corners lie outside the 1.71 to 1.89 V supply range, so the
+# slack they give is pessimistic.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SNIB_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SNIB_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ----------------------------------------------------------------------------
+#  Floorplan and placement
+# ----------------------------------------------------------------------------
+
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+
+# ----------------------------------------------------------------------------
+#  Clock tree
+# ----------------------------------------------------------------------------
+
+# The platform builds the tree from clkbuf_16 alone, whose internal power
+# would take the controller over its budget at 100 MHz.
+export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE     = 30
+export CTS_CLUSTER_DIAMETER = 80
+
+# ----------------------------------------------------------------------------
+#  Timing repair
+# ----------------------------------------------------------------------------
+
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.12
+export TNS_END_PERCENT    = 100
+
+# Repair runs after the tree, once the SDC has been read again with propagated clocks.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SNIB_FLOW)/post_cts.tcl
+
+export OR_SEED ?= 1
