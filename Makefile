@@ -105,8 +105,9 @@ rtl:
 #  Controller layout
 # ----------------------------------------------------------------------------
 
+# Plain nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its benches.
 FLOW_WORK  := $(CURDIR)/build/flow
-FLOW_CORES ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
+FLOW_CORES ?= $(shell cores=$$(nproc --all); [ $$cores -gt 2 ] && cores=2; echo $$cores)
 
 # Every output of the stock flow goes under build/flow, none into $(FLOW_HOME).
 flow:

@@ -55,11 +55,14 @@ export PLACE_DENSITY    = 0.60
 #  Clock tree
 # ----------------------------------------------------------------------------
 
-# The platform builds the tree from clkbuf_16 alone, whose internal power
-# would take the controller over its budget at 100 MHz.
-export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
-export CTS_CLUSTER_SIZE     = 30
-export CTS_CLUSTER_DIAMETER = 80
+# The platform builds the tree from clkbuf_16 alone, with delay buffers and
+# dummy loads for balance. Small buffers in large clusters are used instead,
+# because the tree's internal power at 100 MHz is a large share of the
+# logic's budget. Timing repair after the tree takes up the skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -sink_clustering_size 40 -sink_clustering_max_diameter 120 \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                  -dont_use_dummy_load -delay_buffer_derate 0
 
 # ----------------------------------------------------------------------------
 #  Timing repair
