@@ -240,7 +240,7 @@ gives the cause and the fix. The last section lists the failures that are still 
      - The stock flow built the clock tree from 79 clkbuf_16 cells, with delay buffers and dummy
        loads for balance.
      - clkbuf_2 and clkbuf_4 in clusters of up to 40 sinks, without delay buffers or dummy loads,
-       for 1.21 mW. The rest is open (section 8).
+       for 1.19 mW. The rest is open (section 8).
 
 6 Closed loop
 =============
@@ -376,10 +376,10 @@ The failures below are not fixed yet. Each stands in signoff/pending with its fi
      - The coupled array doubled the cost of every VCO simulation, and blocks with its noise part
        runs again at every corner for fault_c2_value.
      - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.
-   * - The routed controller draws 1.21 mW at 100 MHz against 1 mW.
+   * - The routed controller draws 1.19 mW at 100 MHz against 1 mW.
      - About 110 flops are clocked on every reference or fb edge (the sequencer's state and timer,
        the fine count, the synchronisers and the fb domain), at about 4.5 uW each at typical, and
-       their clock nets and buffers add about 0.45 mW.
+       their clock nets and buffers add about 0.44 mW.
      - Clock gates on the sequencer's and the fine count's registers for the cycles that load
        them. Gates added by synthesis on every enable register raised the estimate before routing
        from 1.48 to 1.75 mW, because each small group's gate costs as much as the clock it saves.

@@ -26,9 +26,9 @@ export SNIB_SDC      = $(SDC_FILE)
 # slang defines SYNTHESIS, which selects the library's clock gate
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_HIERARCHICAL = 0
-export SYNTH_ARGS         = -noabc
 
-# The platform's full-adder map builds ripple chains, which miss 10 ns at the slow corner.
+# Full-adder cells would make the 15-bit subtracts ripple chains, so the
+# adders take the flow's parallel-prefix map instead.
 export ADDER_MAP_FILE :=
 
 # power-gating and isolation cells are for a flow with switched supplies

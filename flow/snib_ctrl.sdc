@@ -8,13 +8,13 @@ current_design snib_ctrl
 #  Clocks
 # ----------------------------------------------------------------------------
 
+# Band 0 puts fb near 108 MHz at typical, and the MIM corners add about 4%.
 set ref_period 10.0
 set fb_period  8.5
 
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 create_clock -name fb      -period $fb_period  [get_ports fb]
 
-# Band 0 puts fb near 108 MHz at typical, and the MIM corners add about 4%.
 set_clock_uncertainty 0.1 [all_clocks]
 
 # Every crossing between the two goes through a two-flop synchroniser.
