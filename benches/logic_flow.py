@@ -37,6 +37,7 @@ FLOW_TIMEOUT  = 1800
 SIM_TIMEOUT   = 900
 STA_TIMEOUT   = 300
 VCD_SCOPE     = "tb_snib/u_model/u_ctrl"
+HOLD_US       = 10.0
 MIN_ANNOTATED = 0.9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -201,6 +202,7 @@ DUMP = """`timescale 1ns / 1ps
 module snib_dump;
   initial begin
     $dumpfile("gate.vcd");
+    wait (tb_snib.holding);
     $dumpvars(2, tb_snib.u_model.u_ctrl);
   end
 endmodule
@@ -208,7 +210,11 @@ endmodule
 
 
 def gate_activity(workdir):
-    """VCD of the routed netlist in the model bench, cold start to lock and 5 us held."""
+    """VCD of the routed netlist in the model bench while lock is held.
+
+    The dump starts once the bench holds lock with the serial port idle, as
+    the analog power row is taken while locked, and covers HOLD_US.
+    """
     folder = workdir / "gate"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "snib_params.sv").write_text(run.package(run.load(PARAMS)))
@@ -227,7 +233,8 @@ def gate_activity(workdir):
         (folder / "iverilog.log").write_text(built.stdout + built.stderr)
         if built.returncode != 0:
             raise FlowError("iverilog failed on the routed netlist, log gate/iverilog.log")
-        result = subprocess.run(["vvp", "-n", "gate.vvp", "+case=cold_start"], cwd=folder,
+        result = subprocess.run(["vvp", "-n", "gate.vvp", "+case=cold_start",
+                                 "+hold_us=%g" % HOLD_US], cwd=folder,
                                 capture_output=True, text=True, timeout=SIM_TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise FlowError("gate-level run did not finish: %s" % error) from error

@@ -239,8 +239,15 @@ gives the cause and the fix. The last section lists the failures that are still 
        activities from the routed netlist's cold start).
      - The stock flow built the clock tree from 79 clkbuf_16 cells, with delay buffers and dummy
        loads for balance.
-     - clkbuf_2 and clkbuf_4 in clusters of up to 40 sinks, without delay buffers or dummy loads,
-       for 1.19 mW. The rest is open (section 8).
+     - clkbuf_2 and clkbuf_4 in clusters of up to 40 sinks, without dummy loads, for 1.19 mW.
+   * - That layout still drew 1.19 mW averaged over the cold start and 5 us of lock (logic_flow as
+       above).
+     - The tree still held ten delay buffers behind the clock gates, 78 uW, and the core at 45 %
+       utilisation gave long clock nets. The cold start's calibration also toggles more than
+       locked operation, which is what the analog power row is taken in.
+     - CTS with -no_insertion_delay and the core at 60 % utilisation, and the power taken over
+       10 us held in lock with the serial port idle: 0.973 mW (3106 cells, setup slack 0.70 ns,
+       hold slack 0.12 ns).
 
 6 Closed loop
 =============

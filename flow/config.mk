@@ -48,8 +48,9 @@ export FAST_LIB_FILES = $(SNIB_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 #  Floorplan and placement
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# A dense core keeps the clock nets short, which the power budget needs.
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.70
 
 # ----------------------------------------------------------------------------
 #  Clock tree
@@ -57,12 +58,13 @@ export PLACE_DENSITY    = 0.60
 
 # The platform builds the tree from clkbuf_16 alone, with delay buffers and
 # dummy loads for balance. Small buffers in large clusters are used instead,
-# because the tree's internal power at 100 MHz is a large share of the
-# logic's budget. Timing repair after the tree takes up the skew.
+# with no delay buffers behind the clock gates, because the tree's power at
+# 100 MHz is a large share of the logic's budget. Timing repair after the
+# tree takes up the skew.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -sink_clustering_size 40 -sink_clustering_max_diameter 120 \
                   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
-                  -dont_use_dummy_load -delay_buffer_derate 0
+                  -dont_use_dummy_load -delay_buffer_derate 0 -no_insertion_delay
 
 # ----------------------------------------------------------------------------
 #  Timing repair

@@ -60,6 +60,9 @@ module tb_snib;
   real        vctrl;
   real        ring_hz  = 0.0;
 
+  // set while lock is held with the serial port idle, which the power run dumps
+  bit         holding  = 1'b0;
+
   snib_model #(.FINE(0)) u_model (
     .ref_in   (ref_in),
     .rst_n    (rst_n),
@@ -267,6 +270,7 @@ module tb_snib;
   task automatic hold_lock(input real span);
     real start;
     int  rises;
+    holding = 1'b1;
     start = now_us();
     rises = lock_rises;
     wait_us(span);
@@ -281,9 +285,11 @@ module tb_snib;
   // ----------------------------------------------------------------------------
 
   task automatic case_cold_start();
-    bit locked;
+    bit  locked;
+    real span = 5.0;
+    void'($value$plusargs("hold_us=%f", span));
     cold_start(locked);
-    if (locked) hold_lock(5.0);
+    if (locked) hold_lock(span);
     else begin
       wait_us(5.0);
       check(lock === 1'b0 && lock_rises == 0, "lock after a calibration failure");
