@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+#  config.mk    snib_ctrl in the stock flow on sky130hd
+# ----------------------------------------------------------------------------
+
+SNIB_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+SNIB_RTL  := $(abspath $(SNIB_FLOW)/../rtl)
+SNIB_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ----------------------------------------------------------------------------
+#  Design
+# ----------------------------------------------------------------------------
+
+export DESIGN_NAME     = snib_ctrl
+export DESIGN_NICKNAME = snib_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(foreach name,snib_clock_gate snib_sync snib_reset_sync snib_fb_domain \
+                         snib_phase snib_trim snib_regs snib_seq snib_ctrl,$(SNIB_RTL)/$(name).sv)
+export SDC_FILE      = $(SNIB_FLOW)/snib_ctrl.sdc
+export SNIB_SDC      = $(SDC_FILE)
+
+# ----------------------------------------------------------------------------
+#  Synthesis
+# ----------------------------------------------------------------------------
+
+# slang defines SYNTHESIS, which selects the library's clock gate
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_HIERARCHICAL = 0
+
+# Full-adder cells would make the 15-bit subtracts ripple chains, so the
+# adders take the flow's parallel-prefix map instead.
+export ADDER_MAP_FILE :=
+
+# power-gating and isolation cells are for a flow with switched supplies
+export DONT_USE_CELLS += sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe_* sky130_fd_sc_hd__probec_*
+
+# ----------------------------------------------------------------------------
+#  Corners
+# ----------------------------------------------------------------------------
+
+# Both Liberty corners lie outside the 1.71 to 1.89 V supply range, so the
+# slack they give is pessimistic.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SNIB_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SNIB_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ----------------------------------------------------------------------------
+#  Floorplan and placement
+# ----------------------------------------------------------------------------
+
+# A dense core keeps the clock nets short, which the power budget needs.
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.70
+
+# ----------------------------------------------------------------------------
+#  Clock tree
+# ----------------------------------------------------------------------------
+
+# The platform builds the tree from clkbuf_16 alone, with delay buffers and
+# dummy loads for balance. Small buffers in large clusters are used instead,
+# with no delay buffers behind the clock gates, because the tree's power at
+# 100 MHz is a large share of the logic's budget. Timing repair after the
+# tree takes up the skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -sink_clustering_size 40 -sink_clustering_max_diameter 120 \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                  -dont_use_dummy_load -delay_buffer_derate 0 -no_insertion_delay
+
+# ----------------------------------------------------------------------------
+#  Timing repair
+# ----------------------------------------------------------------------------
+
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.12
+export TNS_END_PERCENT    = 100
+
+# Repair runs after the tree, once the SDC has been read again with propagated clocks.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SNIB_FLOW)/post_cts.tcl
+
+export OR_SEED ?= 1
