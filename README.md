@@ -35,7 +35,7 @@ within about 0.92 to 1.18 of the trimmed secant at every corner.
 
 Each figure below names its source: the model (loop equations and the real-number model on
 parameters measured at the corner), the schematic (ngspice on the kit's models, with junction areas
-and estimated wire loads) or the extracted layout. vco_core is drawn (section 4), and every bench
+and estimated wire loads) or the extracted layout. vco_core is drawn (section 5), and every bench
 that holds it simulates its extracted netlist with the other blocks as schematics, so "extracted" in
 the tables below means the extracted core among schematic blocks. The runs are
 `signoff sim signoff/snib.toml BENCH --corner CORNER` on the tree of this release, one run a bench
@@ -43,32 +43,26 @@ and corner, after `make extract`.
 
 ### 2.1 Summary
 
-The table gives every row of the specification at its worst corner.
+The table gives every row of the specification at its worst sign-off corner (tt, ss_hot or
+ff_cold). The figures with the extracted core come from the runs named in sections 2.2 to 2.7.
 
 | Row | Worst figure | Corner | Limit | Source and run |
 |---|---|---|---|---|
 | Tuning range | 2.773 to 3.565 GHz over the corners | | covers 3.13 to 3.27 GHz | extracted, blocks (VCO part) |
 | Band overlap | 23.5 MHz | ff_cold | at least 10 MHz | extracted, blocks (VCO part) |
 | KVCO spread over all bands and corners | 1.303 | | at most 1.35 | extracted, blocks (VCO part) |
-| Loop bandwidth | 1.84 to 2.46 MHz over the lock window | ss_hot | 1.5 to 3 MHz | model, blocks |
-| Phase margin | 61.8 deg over the lock window | ss_hot | at least 55 deg | model, blocks |
-| Reference spur | -73.5 dBc at the lock point's KVCO, -65.0 dBc at 140 MHz/V with mismatch | ff_cold, ss_hot | at most -45 dBc | schematic pump and VCO, blocks and pfd_cp |
+| Loop bandwidth | 1.92 to 2.41 MHz over the lock window | ss_hot | 1.5 to 3 MHz | model on the extracted core, blocks |
+| Phase margin | 59.1 deg over the lock window | ss_hot | at least 55 deg | model on the extracted core, blocks |
+| Reference spur | -75.1 dBc at the lock point's KVCO, -65.0 dBc at 140 MHz/V with mismatch | ff_cold, ss_hot | at most -45 dBc | model on the extracted core, blocks; schematic pump, pfd_cp |
 | Static phase error, 8 mismatch samples | 23.5 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
-| Random jitter, 10 kHz to 50 MHz | 0.88 ps | tt | at most 1.5 ps | model estimate, blocks |
-| Power of the analog blocks | 19.5 mW | tt | at most 36 mW | schematic, loop (transistor run) |
+| Random jitter, 10 kHz to 50 MHz | 0.93 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
+| Power of the analog blocks | 19.5 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
+| Power of the controller while locked | 0.973 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
-| clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | schematic, loop (transistor run) |
+| clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
 
-The VCO rows above come from the extracted core. The loop, spur, jitter, power and lock-time rows,
-and sections 2.3 to 2.6, still give the figures of the schematic VCO before layout. This release's
-.ci/run on a clean clone (`signoff run signoff/snib.toml`, extracted core among schematic blocks)
-gave the figures below and met every built row. The model gave a bandwidth of 2.10, 2.31 and
-2.26 MHz at the lock point and 2.00 to 2.29, 1.92 to 2.41 and 2.00 to 2.37 MHz over the lock window,
-a phase margin of at least 62.9, 59.1 and 62.9 deg over the window, a reference spur of -78.1,
--85.6 and -75.1 dBc and a lock time of 35.1 us at tt, ss_hot and ff_cold (model, blocks). The random
-jitter estimate is 0.93 ps at tt (model estimate, blocks). The closed loop's settling run gave a
-settled phase of 3.6, 9.3 and 9.8 ps, and its transistor run an output error of 94, 36 and 10 ppm,
-19.5, 17.0 and 22.9 mW and a model agreement of 5.6, 10.1 and 10.5 % (extracted core, loop).
+The sign-off corners hold every built row. The crossings of section 2.8 do not: there the VCO's
+swing, peak, tap and KVCO rows miss, and calibration fails at ff, 125 C and 1.89 V.
 
 ### 2.2 VCO
 
@@ -98,7 +92,7 @@ parentheses.
 
 Over the three corners the largest local KVCO over the smallest is 122.0 / 93.6 = 1.303 against 1.35.
 The drawn core first gave 1.403, because its gate-plate wiring moved the varactors' accumulation edges
-against the window, and the bias string's taps were moved up to mend it (doc/failures.rst, section 7).
+against the window, and the bias string's taps were moved up to mend it (Snib design failures, section 7).
 The extracted core's trim uses about two more units at tt and ff_cold than the schematic did, because
 the same wiring dilutes each unit's capacitance step. The vctrl load of vco_core grew from 454 to 718
 fF on the schematic to 712 to 1043 fF extracted (blocks, before the taps were moved), because vctrl
@@ -111,24 +105,27 @@ temperature and passives, where the beta-multiplier tail line moves 0.68 to 1.57
 ### 2.3 Loop
 
 The loop figures come from the model: the loop equations on parameters that the blocks bench
-measures on the schematic at each corner. The lock band and code are those that the trim rule picks
-from the measured curves, KVCO is the local slope where that band's curve crosses 3.2 GHz, Icp is the
-mean of the up and down currents, and the filter is fitted from 10 kHz to 30 MHz to an AC run of lf
-loaded by the pump and by vco_core. The loop delay is half the reference period plus the divider's
-delay. The window figures hold over every vctrl at which calibration can leave the loop, with Icp
-moved 5 % by the supply. The spur uses the pump's steady current and the measured transimpedance at
-100 MHz, and the lock time is the model's cold start with the controller's RTL.
+measures at each corner with the extracted core. The lock band and code are those that the trim rule
+picks from the measured curves, KVCO is the local slope where that band's curve crosses 3.2 GHz, Icp
+is the mean of the up and down currents, and the filter is fitted from 10 kHz to 30 MHz to an AC run
+of lf loaded by the pump and by vco_core. The loop delay is half the reference period plus the
+divider's delay. The window figures hold over every vctrl at which calibration can leave the loop,
+with Icp moved 5 % by the supply. The spur uses the pump's steady current and the measured
+transimpedance at 100 MHz, and the lock time is the model's cold start with the controller's RTL.
+The table gives the runs `signoff sim signoff/snib.toml blocks --corner CORNER` made by
+`make model-cases` on this release's tree.
 
-| Figure (model) | tt | ss_hot | ff_cold | Limit |
+| Figure (model, extracted core) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Loop bandwidth at the lock point | 2.21 MHz | 2.22 MHz | 2.19 MHz | 1.5 to 3 MHz |
-| Phase margin at the lock point | 65.8 deg | 64.3 deg | 66.8 deg | at least 55 deg |
-| Loop bandwidth over the lock window | 2.02 to 2.32 MHz | 1.84 to 2.46 MHz | 1.95 to 2.31 MHz | 1.5 to 3 MHz |
-| Smallest phase margin over the lock window | 64.6 deg | 61.8 deg | 65.7 deg | at least 55 deg |
-| Reference spur at the lock point | -75.9 dBc | -84.1 dBc | -73.5 dBc | at most -45 dBc |
+| Loop bandwidth at the lock point | 2.10 MHz | 2.31 MHz | 2.26 MHz | 1.5 to 3 MHz |
+| Phase margin at the lock point | 63.8 deg | 60.3 deg | 64.1 deg | at least 55 deg |
+| Loop bandwidth over the lock window | 2.00 to 2.29 MHz | 1.92 to 2.41 MHz | 2.00 to 2.37 MHz | 1.5 to 3 MHz |
+| Smallest phase margin over the lock window | 62.9 deg | 59.1 deg | 62.9 deg | at least 55 deg |
+| Reference spur at the lock point | -78.1 dBc | -85.6 dBc | -75.1 dBc | at most -45 dBc |
 | Lock time from reset release | 35.1 us | 35.1 us | 35.1 us | at most 50 us |
+| Lock band and trim code | 6 and 8 | 4 and 10 | 9 and 6 | |
 | Pump current, up and down | 397 and 398 uA | 315 and 316 uA | 501 and 502 uA | |
-| Filter fit R1, C1, C2, R3, C3 with the vctrl load | 11.0 kOhm, 60.1 pF, 0.64 pF, 1.95 kOhm, 0.80 pF | 13.2 kOhm, 67.4 pF, 0.73 pF, 2.34 kOhm, 0.76 pF | 9.15 kOhm, 53.2 pF, 0.56 pF, 1.62 kOhm, 0.77 pF | |
+| Filter fit R1, C1, C2, R3, C3 with the vctrl load | 11.0 kOhm, 60.1 pF, 0.64 pF, 1.99 kOhm, 1.09 pF | 13.2 kOhm, 67.4 pF, 0.72 pF, 2.36 kOhm, 1.08 pF | 9.14 kOhm, 53.2 pF, 0.54 pF, 1.59 kOhm, 1.10 pF | |
 | Divider delay, VCO edge to fb | 863 ps | 836 ps | 667 ps | |
 
 The logic bench's corner parameter sets in tests/cases were written by `make model-cases` from these
@@ -187,52 +184,121 @@ bias at the settling run's last point.
 Random jitter is estimated, not measured. The VCO's impulse sensitivity comes from 36 small charge
 kicks in one noiseless transient of the VCO with its real loads at the lock point, and the noise of
 every source comes from .noise at the loop's bias points. Each source is shaped by the loop's transfer
-functions and integrated from 10 kHz to 50 MHz. The estimate at tt (model, blocks) is given below by
-source against the architecture's budget.
+functions and integrated from 10 kHz to 50 MHz. The table gives the estimate at tt by source against
+the architecture's budget (model estimate on the extracted core,
+`signoff sim signoff/snib.toml blocks --corner tt` on this release's tree).
 
 | Source | Budget | Estimate at tt |
 |---|---|---|
-| VCO | 0.45 ps | 0.09 ps |
+| VCO | 0.45 ps | 0.10 ps |
 | pump and PFD | 0.6 ps | 0.21 ps |
 | reference buffer and dividers | 0.3 ps | 0.02 ps |
-| bias, ladder and tap | 0.3 ps | 0.84 ps (tap 0.71, tail line 0.44, pump line 0.12) |
+| bias, ladder and tap | 0.3 ps | 0.90 ps (tap 0.67, tail line 0.59, pump line 0.12) |
 | filter resistors | 0.1 ps | 0.07 ps |
-| total | 0.9 ps | 0.88 ps, limit 1.5 ps |
+| total | 0.9 ps | 0.93 ps, limit 1.5 ps |
 
-The centre tap and the tail's bias line take more than their share, because the tap moves the VCO
-by -86 MHz/V and the beta multiplier's core carries flicker noise onto the tail.
+The centre tap and the tail's bias line take more than their share, because the tap moves the VCO's
+frequency and the beta multiplier's core carries flicker noise onto the tail. The estimate leaves out
+supply noise and the inner stages of the dividers (signoff/pending).
 
 The phase noise of each source is plotted in doc/phase_noise.png.
 
 ### 2.7 Controller
 
-`make rtl` synthesises snib_ctrl to sky130_fd_sc_hd with Yosys: 2838 cells and 27,400 um2 of cell
-area, with no latch (tt Liberty). Its clocks are gated in five groups. The logic bench closes the
-controller's loops around the real-number model in 21 cases, using each corner's parameter set, and
-`logic_reset` checks that no output is unknown after reset in Icarus.
+`make flow` takes snib_ctrl through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+sky130hd) into build/flow. Synthesis reads the SystemVerilog with slang, and the clock gates stay the
+library's dlclkp_1 cells. Timing is repaired after the clock tree at the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners with a 5 % derate, early and late. Both corners lie outside the 1.71
+to 1.89 V supply range, so their slack is pessimistic. The clock tree is built from clkbuf_2 and
+clkbuf_4 cells without delay buffers, because the tree is a large share of the power.
+
+The logic_flow bench times the routed layout with the flow's extracted parasitics, one OpenROAD
+session for each corner, and counts the router's DRC and check_antennas. Power is taken at typical
+(tt_025C_1v80) with switching activities from a VCD of the routed netlist, which runs in Icarus with
+the kit's cell models inside the model bench. The VCD covers 10 us held in lock after the cold
+start, with clk_ref at 100 MHz and the serial port idle, as the analog power row is taken while
+locked. Averaged over the cold start with its calibration as well, an earlier layout drew 1.19 mW
+(Snib design failures, section 5). The table gives the run
+`signoff sim signoff/snib.toml logic_flow --corner tt` on the routed layout of this release.
+
+| Figure (routed layout) | Slow corner | Fast corner | Typical | Limit |
+|---|---|---|---|---|
+| Cells, without fill, taps and diodes | | | 3106 | |
+| Cell area and utilisation | | | 30,891 um2, 66 % | |
+| Routing DRC and antenna violations | | | 0 | at most 0 |
+| Worst setup slack | 0.703 ns | 6.142 ns | | at least 0 |
+| Worst hold slack | 0.420 ns | 0.117 ns | | at least 0 |
+| Power while locked, clk_ref at 100 MHz | | | 0.973 mW | at most 1 mW |
+| Lock time of the routed netlist in the model | | | 35.071 us | as the RTL |
+
+The analog blocks draw 19.5 mW at tt (section 2.5), so the IP draws 20.5 mW in all against 36 mW.
+The flow takes about 6 minutes on 2 cores, most of it in detailed routing, and the whole bench 8
+minutes of wall time and 13 minutes of CPU time.
+
+The logic bench closes the controller's loops around the real-number model in 21 cases, using each
+corner's parameter set, and `logic_reset` checks that no output is unknown after reset in Icarus.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Logic bench failures | 0 of 21 cases | at most 0 | logic (RTL and model, three corners' parameter sets) |
 | Outputs unknown after reset | 0 | at most 0 | logic_reset (Icarus) |
-| Cold-start codes, tt, ss_hot, ff_cold | 7 and 6, 4 and 9, 10 and 4 | as the transistor VCO bench | logic |
+| Cold-start band and trim, tt, ss_hot, ff_cold | 6 and 8, 4 and 10, 9 and 6 | as the VCO bench on the extracted core | logic |
 | Lock time with a second trim | 47.3 us | at most 50 us | logic, case second_trim |
-| Logic power while locked, before the clock tree | about 0.66 mW | at most 1 mW | synthesised netlist with OpenSTA, not a sign-off figure |
 
-The controller has not been through the OpenROAD flow yet, so its slack, routing and power rows are
-open.
+### 2.8 Corner crossings
 
-### 2.8 Open items
+The blocks bench was run once at each crossing of process, temperature, supply and passives that the
+specification's ranges allow, outside CI, by `make crossings` (extracted core among schematic blocks,
+loop rows from the model). The corners and every figure are given in Snib corner crossings, and
+the table below gives the rows that miss there.
+
+| Corner | Process, temperature, supply, passives | Misses |
+|---|---|---|
+| ss_cold | ss, -40 C, 1.71 V, high | tap 0.911 V, tail drain 0.171 V, swing 212 mV, KVCO spread 2.004 and largest KVCO 146.4 MHz/V, clamp 894 Ohm, the model's filter fit 4.4 % against 3 % |
+| ff_hot | ff, 125 C, 1.71 V, low | tap 1.109 V, peak 1.667 V |
+| tt_rc_high | tt, 27 C, 1.80 V, high | KVCO spread 1.362, swing 283 mV |
+| tt_rc_low | tt, 27 C, 1.80 V, low | none |
+| ss_hot_rc_low | ss, 125 C, 1.71 V, low | tap 1.125 V, peak 1.749 V, oxide 1.604 V |
+| ff_cold_rc_high | ff, -40 C, 1.89 V, high | tap 0.996 V, swing 234 mV, KVCO spread 1.770 and largest KVCO 143.6 MHz/V |
+| ff_hot_drift | ff, 125 C, 1.89 V, low | tap 1.200 V, peak 1.774 V, oxide 1.700 V, calibration (3.2 GHz in the 15 MHz overlap of bands 7 and 8, inside neither band's quarter margin) |
+
+Every divider, pump and reset-pulse row holds at every crossing, and so do the tuning range, the
+band overlap and the loop rows wherever the model finished (1.76 to 2.76 MHz over the lock window,
+at least 57.6 deg). The misses follow the VCO's tail current, which comes from the beta multiplier
+and runs from 2.41 mA at ss_cold to 6.23 mA at ss_hot_rc_low, and the tap regulator's reference.
+The swing and peak rows need amplitude regulation of the tail, which is not built. Every miss stands
+in signoff/pending as a row of its own.
+
+DRIFT_SECTION
+
+### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. The main ones are the controller's OpenROAD flow, the runs at
-the crossings of process, temperature and passives (where the beta-multiplier tail fails the swing,
-node-peak and tail-headroom rows, design review section 6), the drift runs and the VCO's start-up from
-rest inside the 2.0 us start step.
+prints. Besides the crossings above, they are the VCO's start-up from rest inside the 2.0 us start
+step, the clamp's release step, which no row holds yet, the jitter estimate's missing divider stages
+and supply noise, and CI's time (section 6).
 
-## 3 Controller
+## 3 Changes from the published design
 
-### 3.1 Pins
+Snib's band switching comes from a published 130 nm wideband LC-VCO, described in the dissertation
+Analysis and Design of a Voltage-Controlled Oscillator for Multiple Frequency Bands Applications
+(in Portuguese). In that design each step of the MIM bank also switches varactors, so that KVCO stays
+near 100 MHz/V in every band (section 3.2.3). Snib keeps the technique and the per-band sizing
+routine, ported to Python (model/sizing.py), and changes the rest for a fixed clock on SKY130, as the
+table below gives.
+
+| Item | Published design | Snib | Reason |
+|---|---|---|---|
+| Tuning range and bands | 4 to 8 GHz in 256 sub-bands, 8 bank bits (sections 1.2 and 3.2.3) | 2.95 to 3.45 GHz by design, 5 % either side of 3.2 GHz plus the corners, in 16 bands | A fixed 3.2 GHz clock needs a narrow range, and process, temperature and supply take most of the bank's reach, so 4 bits with overlap cover the corners |
+| Synthesizer | fractional-N, 20 MHz reference, division 200 to 400 (section 1.2 and appendix B, section B.1) | integer-N, 100 MHz reference, N of 32 | A clock generator for a system on chip needs one frequency, and a high reference keeps N and the in-band noise low. A fractional mode is later work |
+| Tank supply | centre tap at 0.6 V, half the 1.2 V of the thin-oxide devices (section 3.2.1) | centre tap at 1.0 to 1.1 V from tap_reg on 1.8 V devices | The tap was re-derived so that the pair's tail keeps 0.25 V and the tank's peak stays under 1.6 V at every corner, with a swing of at least 0.3 V for div2_cml |
+| Varactor | accumulation-mode NMOS (A-MOS) of the 130 nm process (section 3.2.3) | pfet_01v8 gate halves, MIM-coupled to the tank and biased 0.65 V apart around a tracking replica | The A-MOS device of the published process is not in the kit. A MIM-coupled gate lets the bias follow the unit's C-V edge over temperature and process, and the offset halves straighten the curve |
+| KVCO control | fixed by the sizing routine in each sub-band | sizing routine plus a 4-bit gain trim that the controller calibrates | The corners move KVCO by more than the 1.35 spread allows, so it is trimmed on chip |
+| Surroundings | VCO with buffers and dividers on a prototype chip (chapter 4) | the whole PLL with pump, filter, dividers, bias and a calibrating controller | Snib is delivered as a complete IP |
+
+## 4 Controller
+
+### 4.1 Pins
 
 The IP's pins are listed below.
 
@@ -247,7 +313,7 @@ The IP's pins are listed below.
 | reg_sclk, reg_csn, reg_mosi | in | serial port, at most 10 MHz |
 | reg_miso | out | serial read data |
 
-### 3.2 Serial frame
+### 4.2 Serial frame
 
 A frame is 16 bits, MSB first, with reg_csn low throughout. reg_sclk idles low, and the controller
 samples reg_mosi on the rising edge and changes reg_miso after the falling edge (SPI mode 0). The
@@ -262,7 +328,7 @@ frame, or a write to a read-only register, changes nothing.
 | 11:8 | reserved, ignored |
 | 7:0 | write data, or read data on reg_miso from the falling edge after bit 8 |
 
-### 3.3 Registers
+### 4.3 Registers
 
 The registers are 8 bits wide, and unused bits read 0.
 
@@ -280,7 +346,7 @@ The registers are 8 bits wide, and unused bits read 0.
 In manual mode band and trim follow registers 2 and 3 at once. Writing CTRL with manual and start set
 reruns start, release, acquire and lock detect with those codes.
 
-### 3.4 Calibration
+### 4.4 Calibration
 
 Calibration starts at reset release, on a start write, after a watchdog event once the reference is
 back, and after a lost lock when auto_recal is set. Counts are Johnson steps of div8 (one step is four
@@ -313,7 +379,7 @@ restarts when auto_recal is set. If the reference stops, a watchdog clocked by f
 without a reference edge) clears lock and cp_en and clamps vctrl to V_mid, and calibration reruns when
 the reference returns.
 
-## 4 VCO core layout
+## 5 VCO core layout
 
 vco_core is drawn by layout/vco_core.py, a klayout.db script that `make layout` runs into
 build/gds/vco_core.gds. The two sides are mirror images about the tank's centre line. The pair is a
@@ -357,7 +423,7 @@ of tank wiring to vss. The fixed MIM was therefore shrunk to 18 um square, which
 where the schematic had them. core_coverage, the drawn core's own row, is then 211.4, 131.8 and
 145.9 MHz at tt, ss_hot and ff_cold (extracted, core bench). The KVCO shift is given in section 2.2.
 
-## 5 Set-up and use
+## 6 Set-up and use
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, KLayout with its
 Python module, Magic, netgen, Python 3 with NumPy and the SKY130 kit under `$PDK_ROOT`. Only a run of
@@ -391,7 +457,7 @@ and 493 CPU minutes on 8 cores, and ended SIGNOFF OPEN for snib (every failure p
 PASS for vco_core. That is far over the 150 CPU minutes and 30 minutes aimed at, and close to CI's
 limit of 120 minutes, which signoff/pending lists.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 The folders are listed below.
 
