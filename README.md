@@ -425,8 +425,9 @@ where the schematic had them. core_coverage, the drawn core's own row, is then 2
 
 ## 6 Set-up and use
 
-The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, KLayout with its
-Python module, Magic, netgen, Python 3 with NumPy and the SKY130 kit under `$PDK_ROOT`. Only a run of
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its Python module, Magic, netgen, Python 3 with
+NumPy and Matplotlib, and the SKY130 kit under `$PDK_ROOT`. Only a run of
 `signoff run` on a configuration whose last line is SIGNOFF PASS is signed off, and the IP is signed
 off when both signoff/snib.toml and signoff/vco_core.toml are. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
@@ -443,8 +444,11 @@ make setup test
 simulates the VCO runs them first. `make rtl` synthesises the controller, `make logic` runs the logic
 bench, `make blocks` runs the block benches at the typical corner, `make model-cases` writes the logic
 bench's corner parameter sets from blocks runs, and `make plots` draws the tuning curves, the phase
-noise, the lock transient and the layout into doc/. The VCO bench runs its 16 bands on SNIB_JOBS
-ngspice runs at once (2 unless set), each in its own folder and on one thread.
+noise, the lock transient and the layout into doc/. `make flow` takes the controller through the
+OpenROAD flow into build/flow. Three targets run outside CI: `make crossings` runs the blocks bench
+at the corner crossings (Snib corner crossings), `make drift` runs the drift check in the model
+(Snib temperature drift), and `make loop-whole` the whole transistor deck. The VCO bench runs its 16
+bands on SNIB_JOBS ngspice runs at once (2 unless set), each in its own folder and on one thread.
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
 then the whole sign-off of both configurations at the three corners with the planted faults. Before
@@ -465,10 +469,11 @@ The folders are listed below.
 |---|---|
 | spice/ | one subcircuit a block, and the analog top snib.spice |
 | rtl/ | the controller snib_ctrl, one module a file, and its Yosys script |
+| flow/ | the controller's OpenROAD flow settings, constraints and post-clock-tree repair |
 | model/ | the real-number SystemVerilog model, its runner, the loop equations and the trim rule |
 | layout/ | the klayout.db script of vco_core and the folding of its extracted netlist |
-| benches/ | the block benches (blocks), the closed loop (loop), the PFD and pump bench (pfd_cp), the drawn core's bench (core), the logic benches |
+| benches/ | the block benches (blocks), the closed loop (loop), the PFD and pump bench (pfd_cp), the drawn core's bench (core), the logic benches, the routed controller's bench (logic_flow), and the configuration of the corner crossings |
 | behavioural/ | the behavioural loop deck used to close the loop before the transistors |
 | signoff/ | the sign-off configurations of the IP (snib.toml) and of the drawn core (vco_core.toml), the locked limits and the pending list |
 | tests/ | unit tests of every measurement, the trim rule and the controller; planted faults |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, corner crossings, temperature drift, plots |
