@@ -8,7 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout extract clean
+.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout extract drift clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -83,6 +83,33 @@ extract: layout
 	signoff extract signoff/vco_core.toml vco_core -D folded= --out build/extract_log
 	$(PYTHON) layout/parallel.py build/extracted/vco_core.spice \
 	  build/extracted/vco_core_folded.spice --cell vco_core
+
+# ----------------------------------------------------------------------------
+#  Temperature drift
+# ----------------------------------------------------------------------------
+
+# Codes calibrated at one end of the temperature range and held at the other,
+# in the model. The cold ss and hot ff sets come from blocks runs at those
+# corners of benches/crossings.toml, the others from the logic bench's corner
+# sets. Every case runs, and a miss or a failed case fails the target at the end.
+DRIFT_SS_COLD ?= build/crossings/ss_cold/spec/blocks/ss_cold/model/params.json
+DRIFT_SS_HOT  ?= tests/cases/model_params_ss_hot.json
+DRIFT_FF_COLD ?= tests/cases/model_params_ff_cold.json
+DRIFT_FF_HOT  ?= build/crossings/ff_hot_drift/spec/blocks/ff_hot_drift/model/params.json
+DRIFT_CASES   := ss_cold_to_hot:$(DRIFT_SS_COLD):$(DRIFT_SS_HOT) \
+                 ss_hot_to_cold:$(DRIFT_SS_HOT):$(DRIFT_SS_COLD) \
+                 ff_cold_to_hot:$(DRIFT_FF_COLD):$(DRIFT_FF_HOT) \
+                 ff_hot_to_cold:$(DRIFT_FF_HOT):$(DRIFT_FF_COLD)
+
+drift:
+	mkdir -p build/drift
+	status=0; for case in $(DRIFT_CASES); do \
+	  name=$${case%%:*}; files=$${case#*:}; \
+	  echo "$$name: calibrated on $${files%%:*}, run on $${files#*:}"; \
+	  $(PYTHON) model/drift.py $${files%%:*} $${files#*:} --workdir build/drift/$$name \
+	    > build/drift/$$name.txt || status=1; \
+	  cat build/drift/$$name.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build
