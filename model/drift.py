@@ -129,6 +129,11 @@ def lock_point(controls, freqs, limits):
     return float(np.interp(F_TARGET, freqs, controls))
 
 
+def secant(curve, limits):
+    f_low, f_high = np.interp(limits, *curve)
+    return (f_high - f_low) / (limits[1] - limits[0])
+
+
 def lock_margin(v_lock, limits):
     """Distance of the lock point from the nearer end of the held range."""
     return min(v_lock - limits[0], limits[1] - v_lock)
@@ -197,7 +202,12 @@ def drift(cal_params, run_params, workdir=None, supply=SUPPLY):
     held = held_curve(run_params, band, code)
     limits = reach(run_params, held[0])
     f_low, f_high = np.interp(limits, *held)
-    figures.update(run_f_lo_ghz=f_low / 1e9, run_f_hi_ghz=f_high / 1e9)
+    cal_mid = window_of(cal_params)["v_mid"]
+    run_mid = window_of(run_params)["v_mid"]
+    figures.update(run_f_lo_ghz=f_low / 1e9, run_f_hi_ghz=f_high / 1e9,
+                   f_mid_shift_mhz=(np.interp(run_mid, *held) - np.interp(cal_mid, *calibrated)) / 1e6,
+                   secant_cal_mhz_per_v=secant(calibrated, cal_limits) / 1e6,
+                   secant_run_mhz_per_v=secant(held, limits) / 1e6)
     v_lock = lock_point(*held, limits)
     if v_lock is None:
         short = f_low - F_TARGET if f_low > F_TARGET else f_high - F_TARGET

@@ -75,6 +75,8 @@ def test_faster_run_corner_locks_lower():
     assert found["cal_vctrl_v"] == pytest.approx(0.85, abs=1e-9)
     assert found["vctrl_v"] == pytest.approx(0.75, abs=1e-9)
     assert found["vctrl_shift_mv"] == pytest.approx(-100, abs=1e-6)
+    assert found["f_mid_shift_mhz"] == pytest.approx(10, abs=1e-6)
+    assert found["secant_run_mhz_per_v"] == pytest.approx(100, rel=1e-9)
     assert found["lock_margin_mv"] == pytest.approx(300, abs=1e-6)
     assert (found["window_lo_v"], found["window_hi_v"]) == pytest.approx((0.55 * 0.95, 0.95 * 1.05))
 
@@ -84,6 +86,7 @@ def test_slower_run_corner_locks_higher():
     assert (found["cal_temp_c"], found["run_temp_c"]) == (125, 27)
     assert found["cal_vctrl_v"] == pytest.approx(0.75, abs=1e-9)
     assert found["vctrl_shift_mv"] == pytest.approx(100, abs=1e-6)
+    assert found["f_mid_shift_mhz"] == pytest.approx(-10, abs=1e-6)
     assert (found["window_lo_v"], found["window_hi_v"]) == pytest.approx((0.75 * 0.95, 1.15 * 1.05))
 
 
