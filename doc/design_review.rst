@@ -318,4 +318,4 @@ nominal, against 0.79 to 1.27 for the V/R reference. The findings stand open.
      - costs a limit
      - Not fixed. The string can take its own V/R mirror while only the tail keeps the beta
        line.
-     - The drift runs (pending row drift_runs).
+     - make drift (doc/drift.rst), pending rows drift_runs, drift_ff_lock and drift_ss_window.

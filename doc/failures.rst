@@ -363,6 +363,19 @@ The failures below are not fixed yet. Each stands in signoff/pending with its fi
      - The beta multiplier's current follows mobility and resistance, which cancel only at the
        three corners.
      - Amplitude regulation, a tail set by a peak detector against a VDD fraction.
+   * - With the band and trim calibrated at ff, 1.89 V, -40 C, the loop loses lock at 125 C, where
+       the held band's top lies 42.6 MHz below 3.2 GHz. At ss the lock point holds but uses the
+       whole 20 MHz reserve of the calibration's window (doc/drift.rst).
+     - The held band moves by about 71 MHz at ff and 20 to 23 MHz at ss from one end of the
+       temperature range to the other. The varactor string and the tail hang on the beta
+       multiplier's current.
+     - A V/R mirror of its own for the varactor string (design review, case B5), then make drift
+       on blocks runs of the extracted core.
+   * - The calibration fails at ff, 1.89 V, 125 C.
+     - The step from band 7 to band 8, where all four bank bits change, is 66 MHz, and 3.2 GHz
+       falls in the 13.4 MHz overlap, outside either band's middle half.
+     - Bank weights that keep every step under half a band's span (40 MHz), so that the middle
+       halves of adjacent bands meet.
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
