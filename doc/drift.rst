@@ -42,7 +42,8 @@ read over it with Icp moved 5 % both ways. Pump currents, filter and divider del
 corner's. The filter is the one fitted at the run corner's own lock point, because a parameter set
 holds no other.
 
-A case passes when the held band reaches 3.2 GHz, the carried window stays inside the band's reach and
+A calibration that fails at the first set prints cal_fail = 1 and fails the case. A case passes when
+the held band reaches 3.2 GHz, the carried window stays inside the band's reach and
 the loop figures meet the limits over the window. With the same set at both ends the check gives the
 model part's own lock point, bandwidth, phase margin and window. On the blocks run at ff, 125 C,
 1.71 V with low passives (`signoff sim benches/crossings.toml blocks --corner ff_hot`, extracted core)
@@ -153,7 +154,8 @@ only the part that the band reaches.
 The held band's frequency at V_mid moves by +23.1 MHz from -40 to 125 C at ss (band 3, trim 9) and by
 -20.0 MHz the other way (band 4, trim 9). The calibration keeps 3.2 GHz at least a quarter of the
 80 MHz span, 20 MHz, from either end, so a move of this size uses the whole reserve. The lock point
-itself holds, 109 mV from V_lo and 21 mV from V_hi, but a calibration that ends a quarter span from an
+itself holds, 109 mV from V_lo and 21 mV from V_hi (34 mV with the extracted core's band 4 and trim 10
+at ss_hot from the datasheet's VCO table), but a calibration that ends a quarter span from an
 end, or a supply that moves after it, leaves 3.2 GHz outside the band. The trimmed secant moves by
 about 1 %, so the trim is not the limit at ss.
 

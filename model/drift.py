@@ -20,7 +20,6 @@ import run      # noqa: E402
 import trim     # noqa: E402
 import measure  # noqa: E402
 import model    # noqa: E402
-import vco      # noqa: E402
 sys.path[:] = SEARCH_PATH
 
 F_TARGET = 3.2e9
@@ -98,21 +97,27 @@ def calibration_curves(params):
 
 
 def calibrate(params):
+    """Band and trim code of the rule, or None where the rule fails."""
     try:
         return model.calibration(calibration_curves(params), window_of(params))
     except measure.MeasureError as error:
+        if isinstance(error.__cause__, trim.CalibrationFailure):
+            return None
         raise DriftError(str(error)) from error
 
 
 def cold_start(params, workdir):
-    """Band and trim that the controller picks on the model from reset."""
+    """Band and trim that the controller picks on the model from reset, or
+    None where it sets cal_fail."""
     try:
         result = run.lock_time(params, workdir)
     except run.ModelError as error:
         raise DriftError("model cold start: %s" % error) from error
-    if result["cal_fail"] or not result["lock"]:
-        raise DriftError("model cold start ends with cal_fail %d and lock %d"
-                         % (result["cal_fail"], result["lock"]))
+    if result["cal_fail"]:
+        return None
+    if not result["lock"]:
+        raise DriftError("model cold start calibrates to band %d trim %d but does not lock"
+                         % (result["band"], result["trim"]))
     return result["band"], result["trim"]
 
 
@@ -178,19 +183,22 @@ def loop_setting(params):
 
 def drift(cal_params, run_params, workdir=None, supply=SUPPLY):
     """Figures of the loop at run_params with the codes calibrated at cal_params."""
-    band, code = calibrate(cal_params)
+    codes = calibrate(cal_params)
     figures = {"cal_temp_c": run.value(cal_params, "temp"),
                "run_temp_c": run.value(run_params, "temp"),
                "cal_vdd_v": run.value(cal_params, "vdd"),
-               "run_vdd_v": run.value(run_params, "vdd"),
-               "band": band, "trim": code}
+               "run_vdd_v": run.value(run_params, "vdd")}
 
     if workdir is not None:
-        cold_band, cold_trim = cold_start(cal_params, workdir)
-        figures.update(cold_band=cold_band, cold_trim=cold_trim)
-        if (cold_band, cold_trim) != (band, code):
-            raise DriftError("the controller picks band %d trim %d, the rule band %d trim %d"
-                             % (cold_band, cold_trim, band, code))
+        cold = cold_start(cal_params, workdir)
+        if cold != codes:
+            raise DriftError("the controller ends with %s, the rule with %s"
+                             % (describe(cold), describe(codes)))
+    if codes is None:
+        figures["cal_fail"] = 1
+        return figures
+    band, code = codes
+    figures.update(cal_fail=0, band=band, trim=code)
 
     calibrated = held_curve(cal_params, band, code)
     cal_limits = reach(cal_params, calibrated[0])
@@ -238,8 +246,14 @@ def drift(cal_params, run_params, workdir=None, supply=SUPPLY):
     return figures
 
 
+def describe(codes):
+    return "cal_fail" if codes is None else "band %d trim %d" % codes
+
+
 def misses(figures):
     """Reasons that the held codes fail the loop rows, empty when they pass."""
+    if figures.get("cal_fail"):
+        return ["the calibration fails at the calibration corner"]
     if not figures.get("lock"):
         miss = figures["lock_miss_mhz"]
         side = "lowest frequency lies %.1f MHz above" if miss > 0 else "highest frequency lies %.1f MHz below"

@@ -17,6 +17,7 @@ CASES  = pathlib.Path(__file__).resolve().parent / "cases"
 LINEAR = CASES / "model_params_linear.json"
 UP     = CASES / "drift_params_linear_up.json"
 FAR    = CASES / "drift_params_linear_far.json"
+HIGH   = CASES / "drift_params_linear_high.json"
 
 
 def figures(calibrate_at, run_at, workdir=None):
@@ -55,14 +56,24 @@ def test_one_corner_gives_the_model_row(corner):
 
 
 def test_controller_picks_the_rule_codes(tmp_path):
-    found = figures(LINEAR, UP, tmp_path)
-    assert (found["cold_band"], found["cold_trim"]) == (found["band"], found["trim"]) == (7, 8)
+    params = drift.read_params(LINEAR)
+    assert drift.cold_start(params, tmp_path / "cold") == drift.calibrate(params) == (7, 8)
+    assert figures(LINEAR, UP, tmp_path / "drift")["band"] == 7
 
 
 def test_controller_disagreeing_with_the_rule_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(drift, "cold_start", lambda params, workdir: (8, 8))
-    with pytest.raises(drift.DriftError, match="controller picks band 8"):
+    with pytest.raises(drift.DriftError, match="controller ends with band 8 trim 8"):
         figures(LINEAR, UP, tmp_path)
+    with pytest.raises(drift.DriftError, match="rule with cal_fail"):
+        figures(HIGH, UP, tmp_path)
+
+
+def test_failed_calibration_is_a_miss(tmp_path):
+    found = figures(HIGH, LINEAR, tmp_path)
+    assert found["cal_fail"] == 1 and "band" not in found
+    assert drift.misses(found) == ["the calibration fails at the calibration corner"]
+    assert drift.main([str(HIGH), str(LINEAR), "--no-cold-start"]) == 1
 
 
 # ----------------------------------------------------------------------------
@@ -71,6 +82,7 @@ def test_controller_disagreeing_with_the_rule_fails(monkeypatch, tmp_path):
 
 def test_faster_run_corner_locks_lower():
     found = figures(LINEAR, UP)
+    assert found["cal_fail"] == 0
     assert (found["cal_temp_c"], found["run_temp_c"]) == (27, 125)
     assert found["cal_vctrl_v"] == pytest.approx(0.85, abs=1e-9)
     assert found["vctrl_v"] == pytest.approx(0.75, abs=1e-9)
