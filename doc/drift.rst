@@ -43,8 +43,8 @@ corner's. The filter is the one fitted at the run corner's own lock point, becau
 holds no other.
 
 A calibration that fails at the first set prints cal_fail = 1 and fails the case. A case passes when
-the held band reaches 3.2 GHz, the carried window stays inside the band's reach and
-the loop figures meet the limits over the window. With the same set at both ends the check gives the
+the held band reaches 3.2 GHz, the carried window stays inside the band's reach and the loop figures
+meet the limits over the window. With the same set at both ends the check gives the
 model part's own lock point, bandwidth, phase margin and window. On the blocks run at ff, 125 C,
 1.71 V with low passives (`signoff sim benches/crossings.toml blocks --corner ff_hot`, extracted core)
 it gave 0.889 V, 2.329 MHz, 63.36 deg and 0.586 to 1.001 V as that run printed. Over the window it gave
@@ -81,15 +81,13 @@ build/crossings/CORNER`). The two tests/cases sets are written by `make model-ca
 3 Results
 =========
 
-The four cases have not run on parameter sets yet. The blocks runs at ss_cold and ff_hot_drift on the
-extracted core stopped in their model part and wrote no parameter set:
-
-* ss_cold: R1 C1 C2 R3 C3 miss the loaded filter at 1.024 V by 4.4 % against the fit's 3 %. The VCO
-  part of the same run shows the tail starved at this corner (tail drain 0.171 V, smallest swing
-  212 mV, local KVCO spread 2.00).
-* ff_hot_drift: the calibration fails at this corner itself (second span miss at band 7).
-
-The ss_hot and ff_cold sets in tests/cases still come from the schematic VCO before layout.
+The four cases have not run on parameter sets yet, because the blocks runs at ss_cold and ff_hot_drift
+on the extracted core stopped in their model part and wrote none. At ss_cold the fitted R1 C1 C2 R3 C3
+miss the loaded filter at 1.024 V by 4.4 %, where the fit allows 3 %. The VCO part of the same run
+shows the tail starved at that corner, with 0.171 V on the tail drain, a smallest swing of 212 mV and
+a local KVCO spread of 2.00. At ff_hot_drift the calibration fails at the corner itself (second span
+miss at band 7). The ss_hot and ff_cold sets in tests/cases still come from the schematic VCO before
+layout.
 
 4 Estimate from the VCO curves
 ==============================
@@ -151,27 +149,32 @@ only the part that the band reaches.
 5 Analysis
 ==========
 
-The held band's frequency at V_mid moves by +23.1 MHz from -40 to 125 C at ss (band 3, trim 9) and by
--20.0 MHz the other way (band 4, trim 9). The calibration keeps 3.2 GHz at least a quarter of the
+The held band's frequency at V_mid moves by +23.1 MHz from -40 to 125 C at ss (band 3, trim 9) and
+by -20.0 MHz the other way (band 4, trim 9). The calibration keeps 3.2 GHz at least a quarter of the
 80 MHz span, 20 MHz, from either end, so a move of this size uses the whole reserve. The lock point
 itself holds, 109 mV from V_lo and 21 mV from V_hi (34 mV with the extracted core's band 4 and trim 10
-at ss_hot from the datasheet's VCO table), but a calibration that ends a quarter span from an
-end, or a supply that moves after it, leaves 3.2 GHz outside the band. The trimmed secant moves by
-about 1 %, so the trim is not the limit at ss.
+at ss_hot from the datasheet's VCO table). A calibration that ends a quarter span from an end, or a
+supply that moves after it, would leave 3.2 GHz outside the band. The trimmed secant moves by about
+1 %, so the trim is not the limit at ss.
 
-At ff the held band falls by 71 MHz at V_mid from -40 to 125 C (band 10, trim 4 of the schematic set)
-and its secant falls from 93.1 to 83.3 MHz/V. The extracted core's lock band and trim at ff_cold in the
-datasheet's VCO table, band 9 and trim 6, reach only 3.186 GHz on the ff_hot_drift curves. A move larger than half the
-span cannot be held by any choice of band at calibration, because the controller cannot tell at which
-end of the range it was calibrated. No change to the calibration rule or window is therefore made.
+At ff the held band falls by 71 MHz at V_mid from -40 to 125 C (band 10, trim 4 of the schematic set),
+and its secant falls from 93.1 to 83.3 MHz/V. Part of this is the change from the schematic to the
+extracted core. The extracted core's lock band and trim at ff_cold in the datasheet's VCO table, band 9
+and trim 6, reach only 3.186 GHz on the ff_hot_drift curves, 14 MHz short. Between extracted runs
+alone, band 15 at V_lo and band 0 at V_hi lie at 2.983 and 3.565 GHz at ff_cold (datasheet) and at
+2.953 and 3.505 GHz at ff_hot_drift, so temperature lowers the bands by 30 to 60 MHz at ff. At ss the
+same ends lie at 2.773 and 3.401 GHz at ss_hot (datasheet) and at 2.738 and 3.382 GHz at ss_cold, 19 to
+35 MHz lower when cold. A move larger than half the span cannot be held by any choice of band at
+calibration, because the controller cannot tell at which end of the range it was calibrated. No change
+to the calibration rule or window is therefore made.
 
 The hot ff case fails earlier. At ff_hot_drift the step from band 7 to band 8 is 66 MHz at V_mid,
-more than twice the neighbouring steps, because all four bank bits change there, and the two bands overlap by
-only 13.4 MHz. 3.2 GHz lies 14 MHz below band 8's top and 0.6 MHz below band 7's bottom, so neither
-band holds it a quarter span inside and the calibration ends in cal_fail.
+more than twice the neighbouring steps, because all four bank bits change there, and the two bands
+overlap by only 13.4 MHz. 3.2 GHz lies 14 MHz below band 8's top and 0.6 MHz below band 7's bottom, so
+neither band holds it a quarter span inside and the calibration ends in cal_fail.
 
 The move is the VCO's own, since the loop does not enter it. Case B5 of the design review gives one
 cause. The varactor string hangs on the beta multiplier's current, whose temperature term moves each
 half's offset by +0.129 V from -40 to 125 C, and the tail on the same line changes the swing that
-averages the varactor curve. The remedy named there, a V/R mirror of its own for the string, is a circuit change and is not
-made here. Until it is, each miss stands as a row in signoff/pending.
+averages the varactor curve. The remedy named there, a V/R mirror of its own for the string, is a
+circuit change and is not made here. Until it is, each miss stands as a row in signoff/pending.
