@@ -190,7 +190,7 @@ def drift(cal_params, run_params, workdir=None, supply=SUPPLY):
                "run_vdd_v": run.value(run_params, "vdd")}
 
     if workdir is not None:
-        cold = cold_start(cal_params, workdir)
+        cold = cold_start(cal_params, pathlib.Path(workdir).resolve())
         if cold != codes:
             raise DriftError("the controller ends with %s, the rule with %s"
                              % (describe(cold), describe(codes)))

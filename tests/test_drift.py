@@ -61,6 +61,12 @@ def test_controller_picks_the_rule_codes(tmp_path):
     assert figures(LINEAR, UP, tmp_path / "drift")["band"] == 7
 
 
+def test_relative_folder_holds_the_cold_start(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    assert drift.main([str(LINEAR), str(UP), "--workdir", "cold"]) == 0
+    assert (tmp_path / "cold" / "cold_start.log").is_file()
+
+
 def test_controller_disagreeing_with_the_rule_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(drift, "cold_start", lambda params, workdir: (8, 8))
     with pytest.raises(drift.DriftError, match="controller ends with band 8 trim 8"):
