@@ -3,9 +3,9 @@
     drift.rst    loop after a temperature move with the codes held
    ----------------------------------------------------------------------------
 
-==========================
+=======================
 Snib temperature drift
-==========================
+=======================
 
 1 Design
 ========
