@@ -115,6 +115,11 @@ def test_band_out_of_reach_loses_lock():
     assert "above" in drift.misses(found)[0]
     assert drift.main([str(UP), str(FAR), "--no-cold-start"]) == 1
 
+    found = figures(FAR, LINEAR)
+    assert (found["band"], found["lock"]) == (9, 0)
+    assert found["lock_miss_mhz"] == pytest.approx(-20, abs=1e-6)
+    assert "below" in drift.misses(found)[0]
+
 
 def test_lock_margin_takes_the_nearer_end():
     assert drift.lock_margin(0.5, (0.45, 1.25)) == pytest.approx(0.05)
