@@ -14,8 +14,10 @@ The controller calibrates once after reset release and then holds its band and t
 holds. These are the only calibrated codes. The die can then move over the whole -40 to 125 C range
 with the loop running, and vctrl alone must follow. The held band must still reach 3.2 GHz inside the
 control window V_lo to V_hi, and the loop must keep a bandwidth of 1.5 to 3 MHz and a phase margin of
-at least 55 deg at its new lock point (the specification's loop rows). The check is made in the model,
-between two corners that share process, supply and passives and differ only in temperature.
+at least 55 deg at its new lock point (the specification's loop rows). A loss of lock clears the lock
+flag and, with auto_recal set, restarts the calibration, which interrupts the clock. The check is made
+in the model, between two corners that share process, supply and passives and differ only in
+temperature.
 
 2 Method
 ========
