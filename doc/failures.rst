@@ -420,6 +420,14 @@ crossings, section 2.
        fit band at the three corners, are the likely cause at high passives and -40 C.
      - Read the fit's residual at ss_cold, then fit a lower band or model the varactors' load
        (not built).
+   * - With the band and trim calibrated at ff, 1.89 V, -40 C, the loop loses lock at 125 C, where
+       the held band's top lies 42.6 MHz below 3.2 GHz. At ss the lock point holds but uses the
+       whole 20 MHz reserve of the calibration's window (Snib temperature drift).
+     - The held band moves by about 71 MHz at ff and 20 to 23 MHz at ss from one end of the
+       temperature range to the other. The varactor string and the tail hang on the beta
+       multiplier's current.
+     - A V/R mirror of its own for the varactor string (design review, case B5), then make drift
+       on blocks runs of the extracted core.
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
@@ -427,10 +435,3 @@ crossings, section 2.
      - The coupled array doubled the cost of every VCO simulation, and blocks with its noise part
        runs again at every corner for fault_c2_value.
      - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.
-   * - The routed controller draws 1.19 mW at 100 MHz against 1 mW.
-     - About 110 flops are clocked on every reference or fb edge (the sequencer's state and timer,
-       the fine count, the synchronisers and the fb domain), at about 4.5 uW each at typical, and
-       their clock nets and buffers add about 0.44 mW.
-     - Clock gates on the sequencer's and the fine count's registers for the cycles that load
-       them. Gates added by synthesis on every enable register raised the estimate before routing
-       from 1.48 to 1.75 mW, because each small group's gate costs as much as the clock it saves.
