@@ -269,12 +269,35 @@ and runs from 2.41 mA at ss_cold to 6.23 mA at ss_hot_rc_low, and the tap regula
 The swing and peak rows need amplitude regulation of the tail, which is not built. Every miss stands
 in signoff/pending as a row of its own.
 
-DRIFT_SECTION
+### 2.9 Temperature drift after calibration
+
+The controller calibrates once and then holds band and trim while the die may move over the whole
+-40 to 125 C range. `make drift` checks this in the model with model/drift.py: it calibrates on the
+parameter set of one temperature with the project's rule, holds the codes at the other temperature of
+the same process, supply and passives, and reads the lock point, the bandwidth and the phase margin
+there. It has not produced a result yet, because the blocks runs at ss_cold and ff_hot_drift stopped
+in their model part (section 2.8). The estimate below comes from a scratch run of the same functions
+on the VCO curves of those two runs (extracted core) with the earlier ss_hot and ff_cold sets of the
+schematic VCO, as given in Snib temperature drift.
+
+| Case | Band and trim | vctrl before and after | Bandwidth and phase margin at lock | Lock |
+|---|---|---|---|---|
+| ss, -40 to 125 C | 3 and 9 | 0.739 and 0.536 V | 2.06 MHz, 65.4 deg | holds, 109 mV from V_lo |
+| ss, 125 to -40 C | 4 and 9 | 0.928 and 1.166 V | 2.08 MHz, 65.3 deg | holds, 21 mV from V_hi |
+| ff, -40 to 125 C | 10 and 4 | 0.955 V, then none | | lost, the band's top 42.6 MHz under 3.2 GHz |
+| ff, 125 to -40 C | | | | calibration fails at 125 C |
+
+At ss the held band moves by 20 to 23 MHz, the whole reserve that calibration keeps at either end of
+the band. At ff it falls by 30 to 60 MHz between extracted runs, more than half a band's span, so no
+choice of band at calibration holds it, and the extracted core's lock codes at ff_cold reach only
+3.186 GHz at 125 C. The cause is the varactor string and the tail, which hang on the beta multiplier's
+current. A V/R line of its own for the varactor string is the next step, and the cases stand in
+signoff/pending.
 
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. Besides the crossings above, they are the VCO's start-up from rest inside the 2.0 us start
+prints. Besides the crossings and the drift above, they are the VCO's start-up from rest inside the 2.0 us start
 step, the clamp's release step, which no row holds yet, the jitter estimate's missing divider stages
 and supply noise, and CI's time (section 6).
 
