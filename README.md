@@ -62,7 +62,8 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 | clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
 
 The sign-off corners hold every built row. The crossings of section 2.8 do not: there the VCO's
-swing, peak, tap and KVCO rows miss, and calibration fails at ff, 125 C and 1.89 V.
+swing, peak, tap and KVCO rows miss, and calibration fails at ff, 125 C and 1.89 V. Codes
+calibrated at ff and -40 C lose lock at 125 C in the model (section 2.9).
 
 ### 2.2 VCO
 
