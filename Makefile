@@ -8,7 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CORNERS := tt ss_hot ff_cold
 SIMS    := build/signoff/snib.sim
 
-.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout extract crossings clean
+.PHONY: setup test unit signoff lock loop-whole blocks behavioural plots model-cases logic layout extract crossings startup clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -117,6 +117,27 @@ $(CROSSINGS:%=crossing-%): crossing-%: extract
 	  signoff sim benches/crossings.toml blocks --corner $* \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
 	@echo "crossing $* ran, see build/crossings/$*.log"
+
+# ----------------------------------------------------------------------------
+#  Start-up from rest
+# ----------------------------------------------------------------------------
+
+STARTUP_CORNERS := tt ss_hot ff_cold
+
+# The three corners run side by side, one ngspice each. Each corner's figures
+# are in its log, and a corner whose bench failed fails the target at the end.
+startup: extract
+	mkdir -p build/startup
+	for corner in $(STARTUP_CORNERS); do \
+	  /usr/bin/time -o build/startup/$$corner.time -f '%e s wall, %U s user, %S s system' \
+	    signoff sim benches/startup.toml startup --corner $$corner \
+	    --out build/startup/$$corner > build/startup/$$corner.log 2>&1 & \
+	done; wait
+	@status=0; for corner in $(STARTUP_CORNERS); do \
+	  if ! grep -q '^startup_settled_us = ' build/startup/$$corner/spec/startup/$$corner/command.log; then \
+	    echo "startup $$corner stopped, see build/startup/$$corner.log"; status=1; \
+	  fi; \
+	done; exit $$status
 
 clean:
 	rm -rf build
