@@ -1,0 +1,106 @@
+..
+   ----------------------------------------------------------------------------
+    startup.rst    VCO start-up from rest over the start step
+   ----------------------------------------------------------------------------
+
+==================
+Snib VCO start-up
+==================
+
+1 Run
+=====
+
+The calibration's start step enables the bias, tap_reg and the VCO and then waits 2.0 us before the
+band search counts the first window. The start-up run checks that the oscillator is settled by
+then. The deck holds bias, tap_reg, vco_tail, the coil and vco_core, with outbuf, div2_cml,
+cml2cmos and div2_tspc on the tank and their wiring capacitances as in the VCO bench. vco_core is
+the extracted layout (build/extracted/vco_core_folded.spice from ``make extract``), and every other
+block is simulated from its schematic. vctrl and vpark are held at V_mid (0.472 VDD) and the trim
+code is 8. Band 15 is run for the slowest start and band 0 for the highest peak.
+
+The supply is at the corner's VDD from t = 0. en is low until 10 ns and rises in 0.1 ns, and the
+operating point with en low is the state of rest. No kick and no initial condition is placed on the
+tank, so the oscillation grows from the imbalance of the extracted core. Each band runs for 2.0 us
+with a 5 ps step and a 5 ps largest step on one ngspice thread.
+
+``make startup`` runs
+``signoff sim benches/startup.toml startup --corner C --out build/startup/C`` for tt, ss_hot and
+ff_cold at the same time. benches/startup.toml holds the three corners of the sign-off with no
+rows, so the run stays out of CI.
+
+2 Figures
+=========
+
+The bench prints the figures below for each band, with the band as a prefix (b15, b00).
+Times are counted from the rise of en, and every quantity is averaged or measured over bins
+of 2 ns. The final value of a quantity is its mean over the last 50 ns of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - swing_settled_us
+     - Time after which the differential peak-to-peak swing stays above 90 % of its final value.
+   * - tap_settled_us
+     - Time after which the mean of vtap stays inside 1.0 to 1.1 V.
+   * - tail_settled_us
+     - Time after which the tail current stays within 2 % of its final value.
+   * - startup_settled_us
+     - The latest of the three times above.
+   * - swing_diff_mv, vtap_v, tail_current_ma
+     - Final swing (differential peak to peak), tap and tail current.
+
+A quantity that is still outside its band in the last 50 ns is not settled and has no time, and
+then neither has startup_settled_us. A final swing under 100 mV (differential peak to peak), or fewer
+than 20 cycles in the last 50 ns, counts as no oscillation. The bench fails on any of these, after printing the figures
+it has, and prints startup_settled_us over both bands only when every band settles.
+
+3 Results
+=========
+
+The table below gives band 15 from ``make startup`` at tt and ss_hot (extracted vco_core, every other
+block from its schematic). Band 15 at ff_cold and band 0 at the three corners were still running
+when this document was written, so they have no figures here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Band 15
+     - tt
+     - ss_hot
+   * - swing_settled_us
+     - 0.797
+     - 1.091
+   * - tail_settled_us
+     - 1.107
+     - 1.259
+   * - tap_settled_us
+     - 1.243
+     - 1.392
+   * - startup_settled_us
+     - 1.243
+     - 1.392
+   * - swing_diff_mv
+     - 1456
+     - 1308
+   * - vtap_v
+     - 1.038
+     - 1.073
+   * - tail_current_ma
+     - 3.97
+     - 4.10
+
+At both corners band 15 settles inside the 2.0 us start step, 0.76 us early at tt and 0.61 us early
+at ss_hot, and the tap is the last quantity to settle. The bias comes up in two steps. About 0.1 us
+after en the tail draws about 0.47 mA and the tap sits near 0.66 V at tt (0.63 V at ss_hot). The
+tail holds there for about half a microsecond, then passes 1 mA at 0.66 us and 90 % of its final
+current at 0.82 us (0.85 and 1.11 us at ss_hot). The oscillation reaches 10 % of its final swing at
+0.72 us (1.00 us at ss_hot), as the tail passes 2 mA. The tap then rises through 1.0 V behind the
+tail and is still creeping at 2.0 us, by about 1 mV in the last 100 ns at tt and 6 mV at ss_hot,
+well inside its window.
+
+The start-up is not shown settled at every corner and band yet, so the open item stays in
+signoff/pending with these figures.
