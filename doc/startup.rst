@@ -45,11 +45,15 @@ of 2 ns. The final value of a quantity is its mean over the last 50 ns of the ru
      - Time after which the differential peak-to-peak swing stays above 90 % of its final value.
    * - tap_settled_us
      - Time after which the mean of vtap stays inside 1.0 to 1.1 V.
+     - 0.516
    * - tail_settled_us
+     - 1.074
      - Time after which the tail current stays within 2 % of its final value.
    * - startup_settled_us
      - The latest of the three times above.
+     - 0.723
    * - swing_diff_mv, vtap_v, tail_current_ma
+     - 1.074
      - Final swing (differential peak to peak), tap and tail current.
 
 A quantity that is still outside its band in the last 50 ns is not settled and has no time, and
@@ -60,47 +64,56 @@ it has, and prints startup_settled_us over both bands only when every band settl
 3 Results
 =========
 
-The table below gives band 15 from ``make startup`` at tt and ss_hot (extracted vco_core, every other
-block from its schematic). Band 15 at ff_cold and band 0 at the three corners were still running
-when this document was written, so they have no figures here.
+The table below gives band 15 from ``make startup`` at the three corners (extracted vco_core, every
+other block from its schematic). Band 0 was still running at every corner when this document was
+written, so it has no figures here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
    * - Band 15
      - tt
      - ss_hot
+     - ff_cold
    * - swing_settled_us
      - 0.797
      - 1.091
+     - 0.516
    * - tail_settled_us
      - 1.107
      - 1.259
+     - 0.723
    * - tap_settled_us
      - 1.243
      - 1.392
+     - 1.074
    * - startup_settled_us
      - 1.243
      - 1.392
+     - 1.074
    * - swing_diff_mv
      - 1456
      - 1308
+     - 1552
    * - vtap_v
      - 1.038
      - 1.073
+     - 1.017
    * - tail_current_ma
      - 3.97
      - 4.10
+     - 3.93
 
-At both corners band 15 settles inside the 2.0 us start step, 0.76 us early at tt and 0.61 us early
-at ss_hot, and the tap is the last quantity to settle. The bias comes up in two steps. About 0.1 us
-after en the tail draws about 0.47 mA and the tap sits near 0.66 V at tt (0.63 V at ss_hot). The
+At every corner band 15 settles inside the 2.0 us start step, 0.93 us early at ff_cold, 0.76 us at
+tt and 0.61 us at ss_hot, and the tap is the last quantity to settle. At tt and ss_hot, whose
+waveforms were read in more detail, the bias comes up in two steps. About 0.1 us after en the tail
+draws about 0.47 mA and the tap sits near 0.66 V at tt (0.63 V at ss_hot). The
 tail holds there for about half a microsecond, then passes 1 mA at 0.66 us and 90 % of its final
 current at 0.82 us (0.85 and 1.11 us at ss_hot). The oscillation reaches 10 % of its final swing at
 0.72 us (1.00 us at ss_hot), as the tail passes 2 mA. The tap then rises through 1.0 V behind the
 tail and is still creeping at 2.0 us, by about 1 mV in the last 100 ns at tt and 6 mV at ss_hot,
 well inside its window.
 
-The start-up is not shown settled at every corner and band yet, so the open item stays in
-signoff/pending with these figures.
+The start-up is not shown settled for band 0 yet, so the open item stays in signoff/pending with
+these figures.
