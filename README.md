@@ -469,9 +469,10 @@ simulates the VCO runs them first. `make rtl` synthesises the controller, `make 
 bench, `make blocks` runs the block benches at the typical corner, `make model-cases` writes the logic
 bench's corner parameter sets from blocks runs, and `make plots` draws the tuning curves, the phase
 noise, the lock transient and the layout into doc/. `make flow` takes the controller through the
-OpenROAD flow into build/flow. Three targets run outside CI: `make crossings` runs the blocks bench
+OpenROAD flow into build/flow. Four targets run outside CI: `make crossings` runs the blocks bench
 at the corner crossings (Snib corner crossings), `make drift` runs the drift check in the model
-(Snib temperature drift), and `make loop-whole` the whole transistor deck. The VCO bench runs its 16
+(Snib temperature drift), `make startup` starts the VCO from rest at the three corners (Snib VCO
+start-up), and `make loop-whole` runs the whole transistor deck. The VCO bench runs its 16
 bands on SNIB_JOBS ngspice runs at once (2 unless set), each in its own folder and on one thread.
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
