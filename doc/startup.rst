@@ -65,8 +65,8 @@ it has, and prints startup_settled_us over both bands only when every band settl
 =========
 
 The table below gives band 15 from ``make startup`` at the three corners (extracted vco_core, every
-other block from its schematic). Band 0 was still running at every corner when this document was
-written, so it has no figures here.
+other block from its schematic). The band 0 runs of the same make startup were stopped before they
+finished, at every corner, so band 0 has no figures here.
 
 .. list-table::
    :header-rows: 1
