@@ -431,7 +431,8 @@ crossings, section 2.
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
-   * - CI takes 110 minutes and 493 CPU minutes on 8 cores with the extracted core.
-     - The coupled array doubled the cost of every VCO simulation, and blocks with its noise part
-       runs again at every corner for fault_c2_value.
+   * - CI took 110 minutes and 493 CPU minutes on 8 cores with the extracted core, and 39 minutes
+       and 201 CPU minutes once each planted fault had three cores.
+     - The coupled array doubled the cost of every VCO simulation, and blocks runs again at every
+       corner for fault_c2_value.
      - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.

@@ -59,7 +59,7 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 | Power of the analog blocks | 19.5 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
 | Power of the controller while locked | 0.973 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
-| clk1g6 duty cycle (stretch) | 50.0 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
+| clk1g6 duty cycle (stretch) | 50.1 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
 
 The sign-off corners hold every built row. The crossings of section 2.8 do not: there the VCO's
 swing, peak, tap and KVCO rows miss, and calibration fails at ff, 125 C and 1.89 V. Codes
@@ -160,20 +160,21 @@ frequency in a 40 ns open-loop run, and loads vctrl with vco_core's measured loa
 over 32 with the divider chain's measured delay. The run starts from the preset codes and vctrl with a
 0.5 ns phase error. The transistor run then starts the whole deck from the settling run's end state
 and runs ten reference cycles after the oscillator has reached its amplitude, then moves one reference
-edge 40 ps early and one 40 ps late to check the sign of the pump's correction.
+edge 40 ps early and one 40 ps late to check the sign of the pump's correction. The table gives
+the loop bench of this release's CI run (`signoff run signoff/snib.toml` on a clean clone).
 
-| Figure | Run | tt | ss_hot | ff_cold | Limit |
+| Figure (extracted core among schematic blocks) | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Largest phase error, last 30 cycles | settling | 0.7 ps | 5.6 ps | 8.9 ps | at most 40 ps |
-| Drift of the mean over 0.3 us | settling | 0.13 ps | 0.31 ps | 0.09 ps | at most 1 ps |
-| Model against the settling run, share of the step | model and settling | 7.2 % | 17.3 % | 10.0 % | at most 20 % |
+| Largest phase error, last 30 cycles | settling | 3.6 ps | 9.3 ps | 9.8 ps | at most 40 ps |
+| Drift of the mean over 0.3 us | settling | 0.13 ps | 0.32 ps | 0.49 ps | at most 1 ps |
+| Model against the settling run, share of the step | model and settling | 5.6 % | 10.1 % | 10.5 % | at most 20 % |
 | VCO cycles per fb cycle, 12 cycles | transistor | 32 | 32 | 32 | 32 |
 | Pump charge of the wrong sign, 40 ps early and late | transistor | 0 of 2 | 0 of 2 | 0 of 2 | none |
-| Output frequency error, last locked cycles | transistor | 31 ppm | 6 ppm | 40 ppm | at most 100 ppm |
-| clk3g2 swing into 100 fF a side | transistor | 645 mVppd | 636 mVppd | 669 mVppd | at least 400 mV |
+| Output frequency error, last locked cycles | transistor | 94 ppm | 36 ppm | 10 ppm | at most 100 ppm |
+| clk3g2 swing into 100 fF a side | transistor | 643 mVppd | 633 mVppd | 658 mVppd | at least 400 mV |
 | clk1g6 swing, share of VDD | transistor | 102 % | 99 % | 103 % | at least 90 % |
-| clk1g6 duty cycle | transistor | 50.2 % | 50.2 % | 50.0 % | 48 to 52 % (stretch) |
-| Power of the analog blocks | transistor | 19.6 mW | 17.0 mW | 22.9 mW | at most 36 mW at tt |
+| clk1g6 duty cycle | transistor | 50.2 % | 50.2 % | 50.1 % | 48 to 52 % (stretch) |
+| Power of the analog blocks | transistor | 19.5 mW | 17.0 mW | 22.9 mW | at most 36 mW at tt |
 
 The settling run lasts 3.5 us. The transistor run starts from the voltage of every node of cp, lf and
 bias at the settling run's last point.
@@ -476,15 +477,15 @@ start-up), and `make loop-whole` runs the whole transistor deck. The VCO bench r
 bands on SNIB_JOBS ngspice runs at once (2 unless set), each in its own folder and on one thread.
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
-then the whole sign-off of both configurations at the three corners with the planted faults. Before
-the core was drawn, one run of .ci/run on a clean clone with an empty HOME took 63 minutes of wall
-time and 221 CPU minutes on 8 cores. On the extracted core, a blocks run at tt took 49 CPU minutes
-and 38 minutes of wall time with eight runs sharing the machine, and a loop run at tt 32 CPU minutes,
-and fault_c2_value runs blocks again at every corner. signoff/vco_core.toml takes about two minutes.
-One whole .ci/run of this release on a clean clone with an empty HOME took 110 minutes of wall time
-and 493 CPU minutes on 8 cores, and ended SIGNOFF OPEN for snib (every failure pending) and SIGNOFF
-PASS for vco_core. That is far over the 150 CPU minutes and 30 minutes aimed at, and close to CI's
-limit of 120 minutes, which signoff/pending lists.
+then the whole sign-off of both configurations at the three corners with the planted faults. Each
+`signoff run` gets one job more than the machine has cores, so that each of snib's three planted
+faults gets three and fault_c2_value runs blocks at its three corners side by side. One whole
+.ci/run of this release on a clean clone with an empty HOME took 39 minutes of wall time and 201 CPU
+minutes on 8 cores, and ended SIGNOFF PASS for both snib and vco_core. The CPU time is over the 150
+minutes aimed at, which signoff/pending lists. On a machine of 2 cores the same work would need about
+100 minutes (an estimate from the CPU time, not a run), close to CI's limit of 120. A blocks run takes
+about 20 CPU minutes a corner, a loop run about 12 and logic_flow 13, and fault_c2_value repeats
+blocks at every corner.
 
 ## 7 Layout of the repository
 
