@@ -299,9 +299,9 @@ signoff/pending.
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. Besides the crossings and the drift above, they are the VCO's start-up from rest inside the 2.0 us start
-step, the clamp's release step, which no row holds yet, the jitter estimate's missing divider stages
-and supply noise, and CI's time (section 6).
+prints. Besides the crossings and the drift above, they are the VCO's start-up from rest inside the
+2.0 us start step, the clamp's release step, which no row holds yet, the jitter estimate's missing
+divider stages and supply noise, and CI's CPU time (section 6).
 
 ## 3 Changes from the published design
 
