@@ -259,7 +259,8 @@ built.
        carries 5 pF of gate nodes.
      - minor
      - 5 pF on each bias line.
-     - Start-up from rest is pending (vco_startup).
+     - make startup, outside CI: from rest the VCO settles 1.07 to 1.39 us after en on bands 15
+       and 0 at the three corners (Snib VCO start-up).
    * - P6
      - The string's current source had 0.18 V of headroom at ff, 125 C and 1.71 V.
      - minor

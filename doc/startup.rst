@@ -64,9 +64,10 @@ it has, and prints startup_settled_us over both bands only when every band settl
 3 Results
 =========
 
-The table below gives band 15 from ``make startup`` at the three corners (extracted vco_core, every
-other block from its schematic). The band 0 runs of the same make startup were stopped before they
-finished, at every corner, so band 0 has no figures here.
+The tables below give band 15 and band 0 from ``make startup`` at the three corners (extracted
+vco_core, every other block from its schematic). Band 15 comes from a first run, whose band 0 runs
+were stopped before they finished. A second run of ``make startup`` on the same tree repeated band 15
+to the printed digit and finished band 0, taking 53 to 65 minutes of wall time a corner.
 
 .. list-table::
    :header-rows: 1
@@ -115,5 +116,46 @@ current at 0.82 us (0.85 and 1.11 us at ss_hot). The oscillation reaches 10 % of
 tail and is still creeping at 2.0 us, by about 1 mV in the last 100 ns at tt and 6 mV at ss_hot,
 well inside its window.
 
-The start-up is not shown settled for band 0 yet, so the open item stays in signoff/pending with
-these figures.
+The table below gives band 0 from the second run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Band 0
+     - tt
+     - ss_hot
+     - ff_cold
+   * - swing_settled_us
+     - 0.777
+     - 1.014
+     - 0.610
+   * - tail_settled_us
+     - 1.041
+     - 1.187
+     - 0.732
+   * - tap_settled_us
+     - 1.242
+     - 1.388
+     - 1.073
+   * - startup_settled_us
+     - 1.242
+     - 1.388
+     - 1.073
+   * - swing_diff_mv
+     - 1905
+     - 1960
+     - 1803
+   * - vtap_v
+     - 1.038
+     - 1.073
+     - 1.017
+   * - tail_current_ma
+     - 4.00
+     - 4.15
+     - 3.95
+
+Over both bands the start-up settles 1.243, 1.392 and 1.074 us after en at tt, ss_hot and ff_cold
+(startup_settled_us), at least 0.61 us inside the 2.0 us start step, so the open item on start-up
+was taken off signoff/pending. The run lies outside CI, because each corner costs about an hour of
+CPU, and the crossings have not been run.

@@ -299,9 +299,11 @@ signoff/pending.
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. Besides the crossings and the drift above, they are the VCO's start-up from rest inside the
-2.0 us start step, the clamp's release step, which no row holds yet, the jitter estimate's missing
-divider stages and supply noise, and CI's CPU time (section 6).
+prints. Besides the crossings and the drift above, they are the clamp's release step, which no row
+holds yet, the jitter estimate's missing divider stages and supply noise, and CI's CPU time
+(section 6). The VCO starts from rest and settles 1.24, 1.39 and 1.07 us after en at tt, ss_hot and
+ff_cold on bands 15 and 0, inside the 2.0 us start step (`make startup`, extracted core among
+schematic blocks, Snib VCO start-up).
 
 ## 3 Changes from the published design
 
