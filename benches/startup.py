@@ -10,12 +10,13 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
 import sim      # noqa: E402
+import trim     # noqa: E402
+import vco      # noqa: E402
 
 BANDS      = (15, 0)
-TRIM       = 8
-V_MID      = 0.472
 T_STEP     = 5e-12
 T_ENABLE   = 10e-9
 T_RISE     = 0.1e-9
@@ -53,15 +54,14 @@ def stop_time():
 
 def deck(ctx, band, stop):
     vdd = ctx.vdd
-    bits = "".join("vb%d b%d 0 %g\n" % (k, k, vdd * ((band >> k) & 1)) for k in range(4))
-    bits += "".join("vt%d t%d 0 %g\n" % (k, k, vdd * ((TRIM >> k) & 1)) for k in range(4))
-    return f"""* vco start-up from rest, band {band} trim {TRIM}
+    bits = vco.bit_sources("b", band, vdd) + vco.bit_sources("t", trim.CODE_NOMINAL, vdd)
+    return f"""* vco start-up from rest, band {band} trim {trim.CODE_NOMINAL}
 {ctx.includes()}
 * supplies and controls
 vdd   vdd   0  {vdd}
 ven   en    0  pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + T_RISE:g} {vdd})
-vctrl vctrl 0  {V_MID * vdd:.5f}
-vpark vpark 0  {V_MID * vdd:.5f}
+vctrl vctrl 0  {vco.V_MID * vdd:.5f}
+vpark vpark 0  {vco.V_MID * vdd:.5f}
 {bits}
 * oscillator
 xbias   vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
@@ -72,17 +72,7 @@ xcoil   p n vtap 0 coil
 xcore   p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
 
 * tank loads as in the top
-xbuf   p n bufp bufn ib_buf vdd 0 outbuf
-cbufp  bufp 0 100f
-cbufn  bufn 0 100f
-xdiv   p n divp divn ib_cml vdd 0 div2_cml
-cwdivp divp 0 5f
-cwdivn divn 0 5f
-xconv  divp divn clk1g6 vdd 0 cml2cmos
-cclk   clk1g6 0 150f
-xtspc  clk1g6 clk800 vdd 0 div2_tspc
-cw800  clk800 0 6f
-
+{vco.TANK_LOADS}
 * Source stepping finds the operating point where gmin stepping fails.
 .options gminsteps=0
 

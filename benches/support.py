@@ -11,6 +11,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 import sim      # noqa: E402
+import vco      # noqa: E402
 
 # unit devices of the lines
 LINES = ("ib_vco", "ib_cml", "ib_buf", "ib_reg", "ib_cp")
@@ -110,17 +111,7 @@ ikick  p 0 pulse(0 1m 0.1n 20p 20p 100p 1)
 .options gminsteps=0
 
 * tank loads
-xbuf   p n bufp bufn ib_buf vdd 0 outbuf
-cbufp  bufp 0 100f
-cbufn  bufn 0 100f
-xdiv   p n divp divn ib_cml vdd 0 div2_cml
-cwdivp divp 0 5f
-cwdivn divn 0 5f
-xconv  divp divn clk1g6 vdd 0 cml2cmos
-cclk   clk1g6 0 150f
-xtspc  clk1g6 clk800 vdd 0 div2_tspc
-cw800  clk800 0 6f
-.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
+{vco.TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
 
 .control
 tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}

@@ -56,6 +56,20 @@ def bit_sources(prefix, code, vdd):
                    for k in range(4))
 
 
+# tank loads as in the top
+TANK_LOADS = """xbuf   p n bufp bufn ib_buf vdd 0 outbuf
+cbufp  bufp 0 100f
+cbufn  bufn 0 100f
+xdiv   p n divp divn ib_cml vdd 0 div2_cml
+cwdivp divp 0 5f
+cwdivn divn 0 5f
+xconv  divp divn clk1g6 vdd 0 cml2cmos
+cclk   clk1g6 0 150f
+xtspc  clk1g6 clk800 vdd 0 div2_tspc
+cw800  clk800 0 6f
+"""
+
+
 def window():
     """Measuring window of every level, from the start of its own transient."""
     start = T_START + T_SETTLE
@@ -110,17 +124,7 @@ xcoil  p n ct 0 coil
 xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
 
 * tank loads as in the top
-xbuf   p n bufp bufn ib_buf vdd 0 outbuf
-cbufp  bufp 0 100f
-cbufn  bufn 0 100f
-xdiv   p n divp divn ib_cml vdd 0 div2_cml
-cwdivp divp 0 5f
-cwdivn divn 0 5f
-xconv  divp divn clk1g6 vdd 0 cml2cmos
-cclk   clk1g6 0 150f
-xtspc  clk1g6 clk800 vdd 0 div2_tspc
-cw800  clk800 0 6f
-.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
+{TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
 
 * Source stepping finds the operating point where dynamic gmin stepping fails
 * (ff_cold with every bank bit set).
