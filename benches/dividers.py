@@ -19,7 +19,7 @@ RATIO      = 32
 F_REF      = 100e6
 
 # tank stand-in, per side
-TANK_DC    = 0.58
+TANK_DC    = 1.06
 TANK_PEAK  = 0.3
 TANK_OHMS  = 25
 
@@ -220,11 +220,11 @@ def chain_deck(ctx, frequency, stop, name):
     return f"""* divider chain at {frequency / 1e9:.3f} GHz
 {ctx.includes()}
 {supplies(vdd)}
-xbias vdd_bias 0 vdd_bias ib_vco ib_cml ib_buf ib_reg ib_cp bias
+xbias vdd_bias 0 vdd_bias ib_ref ib_cml ib_buf ib_reg ib_cp bias
 
 * tank stand-in
-vtank_p tank_p 0 sin({TANK_DC * vdd:.4f} {TANK_PEAK} {frequency:.6g})
-vtank_n tank_n 0 sin({TANK_DC * vdd:.4f} {-TANK_PEAK} {frequency:.6g})
+vtank_p tank_p 0 sin({TANK_DC:.4f} {TANK_PEAK} {frequency:.6g})
+vtank_n tank_n 0 sin({TANK_DC:.4f} {-TANK_PEAK} {frequency:.6g})
 rtank_p tank_p p {TANK_OHMS}
 rtank_n tank_n n {TANK_OHMS}
 

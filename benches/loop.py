@@ -54,7 +54,7 @@ REF_LOADS = ("clk_ref", "fb", "ph0", "ph1", "ph2", "ph3")
 #  Deck
 # ----------------------------------------------------------------------------
 
-def deck(ctx, band, trim, vctrl, ref_delay, enable_at, stop, data_file, state=None,
+def deck(ctx, band, trim, vctrl, vint, ref_delay, enable_at, stop, data_file, state=None,
          reference=None, probes=()):
     vdd = ctx.vdd
     bits = {"band%d" % k: (band >> k) & 1 for k in range(4)}
@@ -67,6 +67,7 @@ def deck(ctx, band, trim, vctrl, ref_delay, enable_at, stop, data_file, state=No
     if state is None:
         state = {"xsnib.vctrl": vctrl, "xsnib.pump": vctrl, "xsnib.xlf.%s" % LF_C1_TOP: vctrl}
     preset = " ".join("v(%s)=%.6f" % item for item in state.items())
+    preset += " v(xsnib.xamp.vint)=%.6f" % vint
     return f"""* snib loop bench at {ctx.corner}
 {ctx.includes()}.include {ctx.root}/spice/snib.spice
 
@@ -241,12 +242,12 @@ def mean_power(time, current, vdd, start, stop):
 #  Procedure
 # ----------------------------------------------------------------------------
 
-def preset(ctx, band, trim, vctrl, slope):
+def preset(ctx, band, trim, vctrl, vint, slope):
     """Open-loop runs of the whole deck until the output is within PRESET_PPM."""
     runs = []
     for attempt in range(3):
         data, cpu = simulate(ctx, "open%d" % attempt, band=band, trim=trim, vctrl=vctrl,
-                             ref_delay=5e-9, enable_at=2 * OPEN_TIME, stop=OPEN_TIME)
+                             vint=vint, ref_delay=5e-9, enable_at=2 * OPEN_TIME, stop=OPEN_TIME)
         error = frequency_error_ppm(data["time"], data["clk3g2_p"], data["clk3g2_n"],
                                     OPEN_TIME / 2, OPEN_TIME)
         runs.append((vctrl, error, data, cpu))
@@ -302,7 +303,8 @@ def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at, figures=N
     curve = choice["curve"]
     params = model.lock_band_parameters(
         dataclasses.replace(ctx, workdir=workdir, figures=figures), choice["band"],
-        choice["trim"], curve["controls"], curve["f_hz"], vctrl, workdir / "pump")
+        choice["trim"], curve["controls"], curve["f_hz"], vctrl, choice["vint"],
+        workdir / "pump")
     (workdir / "params.json").write_text(model.json.dumps(params, indent=1) + "\n")
     try:
         times, model_errors = model_run.phase_step(params, choice["band"], choice["trim"], vctrl,
@@ -322,12 +324,12 @@ def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at, figures=N
 
 def whole_run(ctx):
     choice = vco.lock_band(ctx)
-    vctrl, open_data = preset(ctx, choice["band"], choice["trim"], choice["vctrl"],
+    vctrl, open_data = preset(ctx, choice["band"], choice["trim"], choice["vctrl"], choice["vint"],
                               choice["slope"])
     ref_delay, enable_at = align(open_data, ctx.vdd)
     stop = enable_at + RUN_TIME
     data, cpu = simulate(ctx, "closed", band=choice["band"], trim=choice["trim"], vctrl=vctrl,
-                         ref_delay=ref_delay, enable_at=enable_at, stop=stop)
+                         vint=choice["vint"], ref_delay=ref_delay, enable_at=enable_at, stop=stop)
 
     time = data["time"]
     half = ctx.vdd / 2
@@ -370,7 +372,7 @@ def pre_run(ctx, choice):
     """Open loop of the whole deck at the lock band's vctrl: the output
     frequency there, fb's edges and the reference path's lag."""
     data, cpu = simulate(ctx, "pre", band=choice["band"], trim=choice["trim"],
-                         vctrl=choice["vctrl"], ref_delay=PRE_REF_DELAY,
+                         vctrl=choice["vctrl"], vint=choice["vint"], ref_delay=PRE_REF_DELAY,
                          enable_at=2 * PRE_TIME, stop=PRE_TIME)
     time = data["time"]
     error = frequency_error_ppm(time, data["clk3g2_p"], data["clk3g2_n"], PRE_FROM, PRE_TIME)
@@ -394,7 +396,7 @@ def align_run(ctx, choice, state):
     preset moved fb by two div8 steps at tt).
     """
     data, cpu = simulate(ctx, "align", band=choice["band"], trim=choice["trim"],
-                         vctrl=state["xsnib.vctrl"], ref_delay=PRE_REF_DELAY,
+                         vctrl=state["xsnib.vctrl"], vint=choice["vint"], ref_delay=PRE_REF_DELAY,
                          enable_at=2 * ALIGN_TIME, stop=ALIGN_TIME, state=state)
     time = data["time"]
     fb_edges = measure.crossings(time, data["fb"], ctx.vdd / 2)
@@ -472,7 +474,7 @@ def transistor_run(ctx, choice, state, plan):
     probes = ("v(xsnib.pump)", "v(xsnib.xlf.%s)" % LF_C1_TOP)
     reference = settling.reference_pwl(plan["sources"], ctx.vdd)
     return simulate(ctx, "transistor", band=choice["band"], trim=choice["trim"],
-                    vctrl=state["xsnib.vctrl"], ref_delay=None, enable_at=plan["enable_at"],
+                    vctrl=state["xsnib.vctrl"], vint=choice["vint"], ref_delay=None, enable_at=plan["enable_at"],
                     stop=plan["stop"], state=state, reference=reference, probes=probes)
 
 
@@ -528,7 +530,7 @@ def two_run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     choice = vco.lock_band(ctx)
     load = vco.simulate(ctx, choice["band"], choice["trim"], [choice["vctrl"]], "lock_load",
-                        load_at=0)[0]["load_f"]
+                        choice["vint"], load_at=0)[0]["load_f"]
     parts = block_figures(ctx)
     frequency, _, lag, _ = pre_run(ctx, choice)
     controls, freqs, offset, vctrl, _ = fitted_curve(choice, frequency)

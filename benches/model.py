@@ -21,6 +21,8 @@ import sim      # noqa: E402
 import spur     # noqa: E402
 import trim     # noqa: E402
 import vco      # noqa: E402
+import window   # noqa: E402
+import amplitude  # noqa: E402
 
 
 def _load(name, path):
@@ -299,7 +301,7 @@ def fit_filter(freq, z_in, h):
     return values, error
 
 
-def filter_deck(ctx, band, code, levels):
+def filter_deck(ctx, band, code, levels, vint):
     """lf with the pump on its node and vco_core on vctrl, one copy a DC
     level. A source with AC holds each pump node; the copies share nothing,
     because each oscillator needs its own bias, tap and tail."""
@@ -311,14 +313,14 @@ def filter_deck(ctx, band, code, levels):
     for index, level in enumerate(levels):
         copies.append(f"""
 * copy {index}, pump node at {level:.4f} V
-xbias{index} vdd 0 vdd ib_vco{index} ib_cml{index} ib_buf{index} ib_reg{index} ib_cp{index} bias
-xtap{index}  vdd 0 ib_reg{index} vtap{index} tap_reg
+{window.references(en="vdd", suffix=str(index))}xtap{index}  vdd 0 ib_reg{index} vq{index} vtap{index} tap_reg
+xamp{index}  p{index} n{index} vtap{index} vq{index} ibase{index} itail{index} vdd vdd 0 amp_reg
+{amplitude.hold("xamp%d" % index, vint)}xtail{index} tail{index} itail{index} vdd 0 vco_tail
 xcoil{index} p{index} n{index} vtap{index} 0 coil
-xcore{index} p{index} n{index} tail{index} vctrl{index} vmid{index} b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
-xtail{index} tail{index} ib_vco{index} vdd 0 vco_tail
+xcore{index} p{index} n{index} tail{index} vctrl{index} vmid{index} b0 b1 b2 b3 t0 t1 t2 t3 vq{index} 0 vco_core
 xcp{index}   low vdd low vdd pump{index} vicp{index} ib_cp{index} vdd vdd 0 cp
 xlf{index}   pump{index} vctrl{index} low low low vlo{index} vmid{index} vhi{index} vicp{index}
-+ ib_reg{index} vdd 0 lf
++ ib_reg{index} vq{index} vdd 0 lf
 cw_vctrl{index} vctrl{index} 0 10f
 vpump{index} pump{index} 0 dc {level:.6f} ac 1
 """)
@@ -345,11 +347,11 @@ wrdata filter_ac.txt {saves}
 """
 
 
-def filter_responses(ctx, band, code, levels, tag="filter"):
+def filter_responses(ctx, band, code, levels, vint, tag="filter"):
     """Sweep, pump-node impedance and vctrl transfer of each copy."""
     workdir = pathlib.Path(ctx.workdir)
     (workdir / "filter_ac.txt").unlink(missing_ok=True)
-    sim.run(filter_deck(ctx, band, code, levels), tag, workdir)
+    sim.run(filter_deck(ctx, band, code, levels, vint), tag, workdir)
     columns = sim.read_columns(workdir / "filter_ac.txt")
     if "frequency" not in columns:
         raise sim.SimError("filter_ac.txt has no frequency column")
@@ -366,10 +368,10 @@ def filter_responses(ctx, band, code, levels, tag="filter"):
     return freq, responses
 
 
-def fitted_filters(ctx, band, code, levels):
+def fitted_filters(ctx, band, code, levels, vint):
     """{level: (r1, c1, c2, r3, c3)}, the largest fit error, and each copy's
     transimpedance at the reference frequency."""
-    freq, responses = filter_responses(ctx, band, code, levels)
+    freq, responses = filter_responses(ctx, band, code, levels, vint)
     fits, worst, at_ref = {}, 0.0, {}
     # The lumped network is fitted up to ten times the widest loop bandwidth.
     # Above that the coupled varactors' resistive load bends the response
@@ -617,11 +619,11 @@ def spur_dbc(record, zt, kvco):
         raise measure.MeasureError("reference spur: %s" % error) from error
 
 
-def lock_band_parameters(ctx, band, code, controls, freqs, vctrl, pump_dir):
+def lock_band_parameters(ctx, band, code, controls, freqs, vctrl, vint, pump_dir):
     """Parameter set from one band's curve at its own code, the pump part's
-    figures and the filter at vctrl."""
+    figures and the filter at vctrl, the amplitude loop held at vint."""
     pump, window, rout, div_delay, _ = measured(ctx.figures, pump_dir)
-    fits, _, _ = fitted_filters(ctx, band, code, [round(vctrl, 4)])
+    fits, _, _ = fitted_filters(ctx, band, code, [round(vctrl, 4)], vint)
 
     # phase_step holds the band's own codes, so only its curve is read and
     # the unit slope never acts; the model's reader wants all 16 bands, so
@@ -642,7 +644,8 @@ def run(ctx):
 
     # VCO
     curves = read_curves(blocks / "vco" / "vco_curves.csv")
-    v_park = vco.V_MID * ctx.vdd
+    presets = vco.read_presets(blocks / "vco" / "amp_presets.csv")
+    v_park = vco.V_MID
     slopes = unit_slopes(curves, v_park)
     band, code = calibration(curves, window)
     controls, freqs = lock_curve(curves, slopes, band, code, v_park)
@@ -652,7 +655,7 @@ def run(ctx):
 
     # filter at the window's ends and the lock point
     levels = sorted({round(span[0], 4), round(v_lock, 4), round(span[1], 4)})
-    fits, fit_error, zt_ref = fitted_filters(ctx, band, code, levels)
+    fits, fit_error, zt_ref = fitted_filters(ctx, band, code, levels, presets[band])
     lock_filter = filter_at(fits, v_lock)
 
     # The reset pulse is left out of the delay: up and down both carry it,

@@ -19,6 +19,8 @@ import measure  # noqa: E402
 import pump     # noqa: E402
 import sim      # noqa: E402
 import vco      # noqa: E402
+import amplitude  # noqa: E402
+import window   # noqa: E402
 
 # The loop bench in benches/ is also named loop, so the model's equations
 # are loaded from their path.
@@ -30,7 +32,7 @@ CORNER         = "tt"
 F_TARGET       = 3.2e9
 F_REF          = 100e6
 DIVIDE         = 32
-V_MID          = 0.472
+V_MID          = window.V_MID
 
 # integration band and grid
 F_START        = 10e3
@@ -69,7 +71,7 @@ HARMONICS      = 200
 
 # element groups by instance path
 TAIL_PATH      = ("xtail.xtail",)
-SWITCHED       = ("xbias.", "xtail.")
+SWITCHED       = ("xbias.", "xqref.", "xamp.", "xtail.")
 
 
 class NoiseError(measure.MeasureError):
@@ -363,17 +365,14 @@ def isf_deck(ctx, lock):
     period = 1 / F_TARGET
     diff, tail, tap_step, park_step, stop = schedule(period)
     current = KICK / (KICK_RISE + KICK_FLAT)
-    vpark = V_MID * ctx.vdd
+    vpark = V_MID
     edge = T_SETTLE / 1000
+    tap_step_source = "vtstep vtap ct pwl(0 0 %.6g 0 %.6g %.5f)\n" % (tap_step, tap_step + edge,
+                                                                       -STEP_V)
     return f"""* vco kicks and steps at the lock point
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + edge:.6g} {vpark + STEP_V:.5f})
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtap   vdd 0 ib_reg vtap tap_reg
-vtstep vtap ct pwl(0 0 {tap_step:.6g} 0 {tap_step + edge:.6g} {-STEP_V:.5f})
-xtail  tail ib_vco en 0 vco_tail
-xcoil  p n ct 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
+{vco.oscillator(tap_link=tap_step_source)}.ic v(xamp.vint)={lock["vint"]:.5f}
 {LOADS}
 * Source stepping finds the operating point where gmin stepping fails.
 .options gminsteps=0
@@ -403,10 +402,11 @@ def port_deck(ctx, lock, instants):
     control = script.text()
     return f"""* tank devices at frozen instants of the cycle
 {ctx.includes()}
-{controls(ctx, lock)}vpark vpark 0  {V_MID * ctx.vdd:.5f}
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtail  tail ib_vco en 0 vco_tail
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
+{controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
+{window.references()}xamp   p n vtap vq ibase itail en vdd 0 amp_reg
+{amplitude.hold("xamp", lock["vint"])}vtap   vtap 0 {lock["tap_v"]:.5f}
+xtail  tail itail en 0 vco_tail
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core
 {LOADS}
 vhp    hp 0 dc {instants[0][0]:.6f} ac 1
 vsp    hp p 0
@@ -481,8 +481,8 @@ def tail_deck(ctx, lock, tail_v):
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 ven   en    0  {ctx.vdd}
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtail  tail ib_vco en 0 vco_tail
+{window.references()}xamp   p n vtap vq ibase itail en vdd 0 amp_reg
+{amplitude.hold("xamp", lock["vint"])}{amplitude.balance("xamp", lock)}xtail  tail itail en 0 vco_tail
 vht    ht 0 dc {tail_v:.5f} ac 1
 vst    ht tail 0
 hst    st 0 vst 1
@@ -497,14 +497,13 @@ def tap_deck(ctx, lock):
     of its own, so this run sees only the tap's own reference path."""
     return f"""* tap noise
 {ctx.includes()}
-{controls(ctx, lock)}vpark vpark 0  {V_MID * ctx.vdd:.5f}
+{controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
 vnin  nin 0 dc 0 ac 1
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xbiast vdd 0 en ib_vcot ib_cmlt ib_buft ib_regt ib_cpt bias
-xtap   vdd 0 ib_reg vtap tap_reg
-xtail  tail ib_vcot en 0 vco_tail
+{window.references()}{window.references(suffix="t")}xtap   vdd 0 ib_reg vq vtap tap_reg
+xamp   p n vtap vqt ibaset itail en vdd 0 amp_reg
+{amplitude.hold("xamp", lock["vint"])}xtail  tail itail en 0 vco_tail
 xcoil  p n vtap 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vqt 0 vco_core
 xbuf   p n bufp bufn ib_buft vdd 0 outbuf
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
@@ -532,12 +531,11 @@ def pump_deck(ctx, state):
     """Pump in lock at V_mid with both switches on or both off, its output
     held; the output is the pump's noise current (1 V per A)."""
     level = ctx.vdd if state == "on" else 0.0
-    vmid = V_MID * ctx.vdd
+    vmid = V_MID
     return f"""* pump noise, switches {state}
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+{window.references(en="vdd")}xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
 vlfcp lfcp 0 {vmid:.5f}
 vlfvc lfvc 0 {vmid:.5f}
 vup   up  0 {level:g}
@@ -558,15 +556,14 @@ def filter_deck(ctx):
     """The filter in lock: pump enabled with both switches off, the pump
     node held at V_mid through a noiseless 1 TOhm, vctrl loaded as by the
     varactors. The output is the open-loop noise at vctrl."""
-    vmid = V_MID * ctx.vdd
+    vmid = V_MID
     return f"""* filter noise at vctrl
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 vnin  nin 0 dc 0 ac 1
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-vlow  low 0 0
+{window.references(en="vdd")}vlow  low 0 0
 xcp   low vdd low vdd pump vicp ib_cp vdd vdd 0 cp
-xlf   pump vctrl low low low vlo vmid vhi vicp ib_reg vdd 0 lf
+xlf   pump vctrl low low low vlo vmid vhi vicp ib_reg vq vdd 0 lf
 {pump.vctrl_load("vctrl")}vhold hold 0 {vmid:.5f}
 rhold hold pump 1e12 noisy=0
 .control
@@ -601,13 +598,12 @@ print i_hold
 
 def park_deck(ctx):
     """The ladder's filtered V_mid, which parks the idle varactor units."""
-    vmid = V_MID * ctx.vdd
+    vmid = V_MID
     return f"""* vpark noise
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 vnin  nin 0 dc 0 ac 1
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+{window.references(en="vdd")}xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
 vlfcp lfcp 0 {vmid:.5f}
 vlfvc lfvc 0 {vmid:.5f}
 .control
@@ -699,7 +695,7 @@ def isf_run(ctx, lock, workdir):
     table = np.asarray(sim.read_table(workdir / "isf.txt"))
     if table.ndim != 2 or table.shape[1] != 8:
         raise NoiseError("isf.txt holds %d columns, 8 expected" % table.shape[1])
-    time, p, n, tail = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    time, p, n, tail, tap = table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
     diff = p - n
     period = 1 / F_TARGET
     kicks_diff, kicks_tail, tap_step, park_step, stop = schedule(period)
@@ -723,6 +719,7 @@ def isf_run(ctx, lock, workdir):
     at = start + cycle * np.arange(INSTANTS) / INSTANTS
     result["instants"] = list(zip(np.interp(at, time, p), np.interp(at, time, n)))
     result["tail_v"] = mean_between(time, tail, T_SETTLE - 3e-9, T_SETTLE)
+    result["tap_v"] = mean_between(time, tap, T_SETTLE - 3e-9, T_SETTLE)
     result["swing"] = measure.swing(time, diff, T_SETTLE - 3e-9, T_SETTLE) / 2
     return result
 
@@ -963,6 +960,7 @@ def run(ctx):
         raise NoiseError("the VCO part printed no band_3g2")
     curves = read_curves(workdir.parent / "vco" / "vco_curves.csv")
     lock = lock_point(curves, int(figures["band_3g2"]))
+    lock["vint"] = vco.read_presets(workdir.parent / "vco" / "amp_presets.csv")[lock["band"]]
     icp, filter_values, _ = loop_values(figures, workdir.parent / "model" / "params.json")
     if "pfd_reset_ps" not in figures:
         raise NoiseError("the pump part printed no pfd_reset_ps")
@@ -971,6 +969,7 @@ def run(ctx):
     # VCO kicks and steps, then the frozen cycle
     kicked = isf_run(ctx, lock, workdir)
     lock["freq"] = kicked["freq"]
+    lock["tap_v"] = kicked["tap_v"]
     sim.run(port_deck(ctx, lock, kicked["instants"]), "port", workdir)
     found = sim.values(sim.run(coil_deck(ctx, lock["freq"]), "coil", workdir))
     reactance = sim.need(found, "coil_x")[0]
@@ -990,8 +989,10 @@ def run(ctx):
     vco_free, corner, isf_rms = vco_spectrum(freq, kicked["diff"], kicked["tail"], workdir,
                                              INSTANTS)
     tail_free = tail_bias_spectrum(freq, kicked["tail"], workdir)
-    tap_free = voltage_spectrum(freq, workdir, "tap", ("xtap.", "xbias."), kicked["k_tap"])
-    park_free = voltage_spectrum(freq, workdir, "park", ("xlf.", "xbias."), kicked["k_park"])
+    tap_free = voltage_spectrum(freq, workdir, "tap", ("xtap.", "xbias.", "xqref."),
+                                kicked["k_tap"])
+    park_free = voltage_spectrum(freq, workdir, "park", ("xlf.", "xbias.", "xqref."),
+                                 kicked["k_park"])
     filter_free = voltage_spectrum(freq, workdir, "filter", ("xlf.",), lock["kvco"])
     pump_current = pump_spectrum(freq, workdir, duty, include=("xcp.",))
     vicp_current = pump_spectrum(freq, workdir, duty, exclude=("xcp.",))

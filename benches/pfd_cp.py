@@ -9,11 +9,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import sim   # noqa: E402
-import spur  # noqa: E402
+import sim     # noqa: E402
+import spur    # noqa: E402
+import window  # noqa: E402
 
-# control window, fractions of VDD
-WINDOW = (("lo", 0.25), ("mid", 0.472), ("hi", 0.694))
+WINDOW = window.LEVELS
 
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
@@ -64,11 +64,11 @@ def clocks():
 
 
 def references():
-    """Bias lines and the lf ladder with its clamp off, as in the top level."""
-    return ("xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias\n"
-            "xlf lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf\n"
-            "vlfcp lfcp 0 {0.472*vdd}\n"
-            "vlfvc lfvc 0 {0.472*vdd}\n")
+    """Bias lines, the quiet rail and the lf ladder with its clamp off, as in the top level."""
+    return (window.references(en="vdd")
+            + "xlf lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf\n"
+            + "vlfcp lfcp 0 %.5f\n" % window.V_MID
+            + "vlfvc lfvc 0 %.5f\n" % window.V_MID)
 
 
 # The PFD's flip-flops start reset, as after any idle cycle. Without this
@@ -82,8 +82,8 @@ def deck(ctx):
     # a control variable before the next run replaces the plot.
     lines = []
     names = []
-    for label, fraction in WINDOW:
-        lines.append("alterparam vout = %.6g" % (fraction * ctx.vdd))
+    for label, level in WINDOW:
+        lines.append("alterparam vout = %.6g" % level)
         for index, offset in enumerate(PROBES):
             lines += run_lines("%s_%d" % (label, index), "%.6g" % offset, ctx.vdd / 2)
         lines.append("let zero = %.6g - $q_%s_0 * %.6g / ($q_%s_1 - $q_%s_0)"
@@ -97,7 +97,7 @@ def deck(ctx):
     control = "\n".join(lines)
     return f"""* pfd and cp, net charge against fb offset
 {ctx.includes()}
-.param toff=0 vout={{0.472*vdd}}
+.param toff=0 vout={window.V_MID:.6g}
 vdd vdd 0 {{vdd}}
 {references()}
 {clocks()}
@@ -113,16 +113,16 @@ vsense hold out 0
 """
 
 
-def steady_deck(ctx, fraction, data_file):
-    """One run at zero fb offset with the output held at fraction of VDD,
-    writing the current into the filter."""
+def steady_deck(ctx, level, data_file):
+    """One run at zero fb offset with the output held at level, writing the
+    current into the filter."""
     lines = run_lines("steady", "0", ctx.vdd / 2)
     lines += ["wrdata %s -i(vsense)" % data_file,
               "echo q_steady = $q_steady\necho p_steady = $p_steady"]
     control = "\n".join(lines)
     return f"""* pfd and cp in steady state at zero fb offset
 {ctx.includes()}
-.param toff=0 vout={fraction * ctx.vdd:.6g}
+.param toff=0 vout={level:.6g}
 vdd vdd 0 {{vdd}}
 {references()}
 {clocks()}
@@ -174,13 +174,12 @@ def settled(charge, previous, tolerance):
 
 def filter_deck(ctx):
     """AC run of lf from pump current to vctrl, loaded as in the top level."""
-    vmid = 0.472 * ctx.vdd
+    vmid = window.V_MID
     return f"""* lf transimpedance at the reference frequency
 {ctx.includes()}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-vlow low 0 0
-xlf pump vctrl low low low vlo vmid vhi vicp ib_reg vdd 0 lf
+{window.references(en="vdd")}vlow low 0 0
+xlf pump vctrl low low low vlo vmid vhi vicp ib_reg vq vdd 0 lf
 xcp low vdd low vdd pump vicp ib_cp low vdd 0 cp
 xvcl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={VCTRL_LOAD:g} l={VCTRL_LOAD:g}
 vbias bias 0 {vmid:.6g}

@@ -13,9 +13,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import pfd_cp   # noqa: E402
 import sim      # noqa: E402
+import window   # noqa: E402
 
 WINDOW = pfd_cp.WINDOW
-MID = 0.472
+MID = window.V_MID
 
 # pump current runs
 SWITCH_EDGE = 50e-12
@@ -80,9 +81,9 @@ def current_deck(ctx):
     dn_windows = [BOTH_ON]
     pumps = []
     measures = []
-    for label, fraction in WINDOW:
+    for label, level in WINDOW:
         pumps.append("xcp_%s up upb dn dnb out_%s vicp ib_cp vdd vdd 0 cp\n"
-                     "vhold_%s out_%s 0 %.6g\n" % (label, label, label, label, fraction * ctx.vdd))
+                     "vhold_%s out_%s 0 %.6g\n" % (label, label, label, label, level))
         measures.append(".meas tran net_%s avg i(vhold_%s) from=%g to=%g\n"
                         % (label, label, BOTH_ON[1] - SAMPLE, BOTH_ON[1]))
         measures.append(".meas tran up_%s avg i(vhold_%s) from=%g to=%g\n"
@@ -130,16 +131,15 @@ def mismatch_pct(pairs):
 
 def ripple_deck(ctx):
     stop = RIPPLE_CYCLES * pfd_cp.PERIOD
-    vmid = MID * ctx.vdd
+    vmid = MID
     return f"""* pfd, cp and lf in lock, vctrl preset to V_mid
 {ctx.includes()}
 .param toff=0
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-{pfd_cp.clocks()}
+{window.references(en="vdd")}{pfd_cp.clocks()}
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb pump vicp ib_cp vdd vdd 0 cp
-xlf pump vctrl 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+xlf pump vctrl 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
 {vctrl_load("vctrl")}
 {pfd_cp.PFD_START}.ic v(pump)={vmid:.6g} v(xlf.c1)={vmid:.6g} v(vctrl)={vmid:.6g}
 .control
@@ -188,24 +188,23 @@ def filter_deck(ctx):
     """Three copies of lf, each loaded by a disabled pump: one for the ladder
     and R3, one with AC at vctrl for C3, one clamped to V_hi for the
     buffer's output resistance. The first also gets AC at the pump node."""
-    vmid = MID * ctx.vdd
+    vmid = MID
     return f"""* lf values, ladder and clamp resistance
 {ctx.includes()}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-vlow low 0 0
+{window.references(en="vdd")}vlow low 0 0
 
-xlfa pa vca low low low vlo vmid vhi vicp ib_reg vdd 0 lf
+xlfa pa vca low low low vlo vmid vhi vicp ib_reg vq vdd 0 lf
 xcpa low vdd low vdd pa vicp ib_cp low vdd 0 cp
 vpa pa 0 dc {vmid + R3_STEP:.6g} ac 1
 vvca vca 0 {vmid:.6g}
 
-xlfb pb vcb low low low vlob vmidb vhib vicpb ib_reg vdd 0 lf
+xlfb pb vcb low low low vlob vmidb vhib vicpb ib_reg vq vdd 0 lf
 xcpb low vdd low vdd pb vicpb ib_cp low vdd 0 cp
 vpb pb 0 {vmid:.6g}
 vvcb vcb 0 dc {vmid:.6g} ac 1
 
-xlfc pc vcc low low vdd vloc vmidc vhic vicpc ib_reg vdd 0 lf
+xlfc pc vcc low low vdd vloc vmidc vhic vicpc ib_reg vq vdd 0 lf
 xcpc low vdd low vdd pc vicpc ib_cp low vdd 0 cp
 {vctrl_load("vcc")}iinj 0 xlfc.c1 0
 
@@ -268,18 +267,17 @@ def filter_values(y_low, f_low, y_high, f_high, r3):
 # ----------------------------------------------------------------------------
 
 def clamp_deck(ctx):
-    vlo = 0.25 * ctx.vdd
+    vlo = window.V_LO
     at = CLAMP_SWITCH + CLAMP_WAIT
     low_to_high = "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_SWITCH, CLAMP_SWITCH + DIGITAL_EDGE)
     high_from_low = "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_SWITCH, CLAMP_SWITCH + DIGITAL_EDGE)
     return f"""* clamp moves the filter from V_lo to V_hi
 {ctx.includes()}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-vlow low 0 0
+{window.references(en="vdd")}vlow low 0 0
 vcallo cal_lo 0 {low_to_high}
 vcalhi cal_hi 0 {high_from_low}
-xlf pump vctrl cal_lo low cal_hi vlo vmid vhi vicp ib_reg vdd 0 lf
+xlf pump vctrl cal_lo low cal_hi vlo vmid vhi vicp ib_reg vq vdd 0 lf
 xcp low vdd low vdd pump vicp ib_cp low vdd 0 cp
 {vctrl_load("vctrl")}
 .ic v(pump)={vlo:.6g} v(xlf.c1)={vlo:.6g} v(vctrl)={vlo:.6g}
@@ -296,7 +294,7 @@ xcp low vdd low vdd pump vicp ib_cp low vdd 0 cp
 # ----------------------------------------------------------------------------
 
 def enable_deck(ctx):
-    vmid = MID * ctx.vdd
+    vmid = MID
     release = ENABLE_AT + RELEASE_LEAD
     stop = ENABLE_AT + ENABLE_WATCH
     rise = "pwl(0 0 %g 0 %g {vdd})" % (ENABLE_AT, ENABLE_AT + DIGITAL_EDGE)
@@ -305,14 +303,13 @@ def enable_deck(ctx):
 {ctx.includes()}
 .param toff=0
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-{pfd_cp.clocks()}
+{window.references(en="vdd")}{pfd_cp.clocks()}
 vens ens 0 {rise}
 vmids mids 0 {fall}
 {pfd_cp.driver("den", "ens", "cp_en")}{pfd_cp.driver("dmid", "mids", "cal_mid")}
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb pump vicp ib_cp cp_en vdd 0 cp
-xlf pump vctrl 0 cal_mid 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+xlf pump vctrl 0 cal_mid 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
 {vctrl_load("vctrl")}
 {pfd_cp.PFD_START}.ic v(pump)={vmid:.6g} v(xlf.c1)={vmid:.6g} v(vctrl)={vmid:.6g}
 .control

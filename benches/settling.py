@@ -33,7 +33,7 @@ HANDOVER = {"vctrl": "xsnib.vctrl", "pump": "xsnib.pump", "c1": "xsnib.xlf.c1",
             "dum": "xsnib.xcp.dum"}
 
 # handed over from every node of these blocks
-HANDED_BLOCKS = {"xcp": "cp", "xlf": "lf", "xbias": "bias"}
+HANDED_BLOCKS = {"xcp": "cp", "xlf": "lf", "xbias": "bias", "xqref": "qref"}
 SHARED_NETS   = ("pump", "vctrl", "vicp", "ib_cp", "ib_reg", "vlo", "vmid", "vhi")
 
 # The pump's enable inverter follows cp_en, which the transistor run holds
@@ -111,12 +111,13 @@ rref refsrc ref_in 50
 cpad ref_in 0 1p
 
 * transistor blocks
-xbias  vdd vss en ib_vco ib_cml ib_buf ib_reg ib_cp                bias
+xbias  vdd vss en ib_ref ib_cml ib_buf ib_reg ib_cp                bias
+xqref  vdd vss en ib_ref vq ibase                                  qref
 xrefb  ref_in clk_ref vdd vss                                      refbuf
 xpfd   clk_ref fb up upb dn dnb vdd vss                            pfd
 xcp    up upb dn dnb pump vicp ib_cp cp_en vdd vss                 cp
 xlf    pump vctrl cal_lo cal_mid cal_hi vlo vmid vhi vicp
-+      ib_reg vdd vss                                              lf
++      ib_reg vq vdd vss                                           lf
 
 * wire estimates and pin loads as in the top
 cw_vctrl  vctrl   0 10f

@@ -31,6 +31,7 @@ TAIL_BAND  = 0.02
 MIN_CYCLES = 20
 TIMEOUT    = 4 * 3600
 COLUMNS    = ("p", "n", "vtap", "tail_current")
+TAIL_SENSE = "vtsense tail tailm 0\n"
 
 
 # ----------------------------------------------------------------------------
@@ -60,17 +61,11 @@ def deck(ctx, band, stop):
 * supplies and controls
 vdd   vdd   0  {vdd}
 ven   en    0  pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + T_RISE:g} {vdd})
-vctrl vctrl 0  {vco.V_MID * vdd:.5f}
-vpark vpark 0  {vco.V_MID * vdd:.5f}
+vctrl vctrl 0  {vco.V_MID:.5f}
+vpark vpark 0  {vco.V_MID:.5f}
 {bits}
 * oscillator
-xbias   vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtap    vdd 0 ib_reg vtap tap_reg
-xtail   tailm ib_vco en 0 vco_tail
-vtsense tail tailm 0
-xcoil   p n vtap 0 coil
-xcore   p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
-
+{vco.oscillator(tail_link=TAIL_SENSE)}
 * tank loads as in the top
 {vco.TANK_LOADS}
 * Source stepping finds the operating point where gmin stepping fails.

@@ -14,10 +14,10 @@ import sim      # noqa: E402
 import vco      # noqa: E402
 
 # unit devices of the lines
-LINES = ("ib_vco", "ib_cml", "ib_buf", "ib_reg", "ib_cp")
+LINES = ("ib_ref", "ib_cml", "ib_buf", "ib_reg", "ib_cp")
 WIDE  = "w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 LONG  = "w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-UNITS = {"ib_vco": WIDE, "ib_cml": WIDE, "ib_buf": WIDE, "ib_reg": LONG, "ib_cp": LONG}
+UNITS = {"ib_ref": LONG, "ib_cml": WIDE, "ib_buf": WIDE, "ib_reg": LONG, "ib_cp": LONG}
 
 UNIT_VDS   = 0.6
 RAMP       = 10e-6
@@ -28,6 +28,7 @@ T_STOP     = 70e-9
 T_MEASURE  = 20e-9
 MIN_CYCLES = 20
 COLUMNS    = ("vtap", "gate", "tail", "tail_current", "tap_supply", "p", "n")
+TAIL_SENSE = "vtsense tail tailm 0\n"
 
 
 # ----------------------------------------------------------------------------
@@ -50,7 +51,7 @@ def lines_deck(ctx):
 {ctx.includes()}
 vdd   vdd 0 {ctx.vdd}
 ven   en  0 {ctx.vdd}
-xbias vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
+xbias vdd 0 en ib_ref ib_cml ib_buf ib_reg ib_cp bias
 {unit_mirrors()}
 .control
 op
@@ -66,7 +67,7 @@ def startup_deck(ctx):
     return f"""* bias start-up from a supply ramp
 {ctx.includes()}
 vdd   vdd 0 pwl(0 0 {RAMP:g} {ctx.vdd})
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
+xbias vdd 0 vdd ib_ref ib_cml ib_buf ib_reg ib_cp bias
 {unit_mirrors()}
 .tran 10n {at + 0.2e-6:g} 0 10n
 .meas tran bias_startup find i(vm_ib_reg) at={at:g}
@@ -93,16 +94,10 @@ ven   en    0  {vdd}
 vcal  cal_mid 0 {vdd}
 {bits}
 * oscillator
-xbias  vddb 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtap   vddt 0 ib_reg vtap tap_reg
-
+{vco.oscillator(tail_link=TAIL_SENSE, bias_supply="vddb", tap_supply="vddt")}
 * ib_reg also feeds the filter's clamp buffer, which holds vctrl at V_mid as
 * at the start of calibration
-xlf    pump vctrl 0 cal_mid 0 vlo vpark vhi vicp ib_reg vdd 0 lf
-xtail  tailm ib_vco en 0 vco_tail
-vtsense tail tailm 0
-xcoil  p n vtap 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
+xlf    pump vctrl 0 cal_mid 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf
 ikick  p 0 pulse(0 1m 0.1n 20p 20p 100p 1)
 .nodeset v(vtap)=1.08 v(p)=1.08 v(n)=1.08 v(tail)=0.2 v(xtap.vgt)=1.2
 

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim      # noqa: E402
+from window import V_HI, V_LO, V_MID  # noqa: E402
 
 # unit, as placed in vco_core: the direct unit of the first array, and the
 # coupled pair of halves now built
@@ -23,10 +24,7 @@ GATE_BIAS_L     = 20.0
 TANK_HZ         = 3.2e9
 PROBE           = 0.01
 
-# control window, fractions of VDD, and the VCO bench's levels around V_mid
-V_LO            = 0.25
-V_MID           = 0.472
-V_HI            = 0.694
+# the VCO bench's levels around V_mid
 OFFSETS         = (-0.25, -0.125, 0.0, 0.125, 0.25)
 LINEAR          = 0.25
 
@@ -58,9 +56,8 @@ def unit_lines(connection, bias_high=None, bias_low=None):
     raise ValueError("unknown connection %r" % connection)
 
 
-def controls(vdd):
-    mid = V_MID * vdd
-    return [V_LO * vdd] + [mid + offset for offset in OFFSETS] + [V_HI * vdd]
+def controls():
+    return [V_LO] + [V_MID + offset for offset in OFFSETS] + [V_HI]
 
 
 def deck(ctx, connection, tank_dc, amplitude, tag, bias=(None, None)):
@@ -70,10 +67,10 @@ def deck(ctx, connection, tank_dc, amplitude, tag, bias=(None, None)):
     sweep = "".join(
         "alterparam vc = %.4f\nreset\ntran %.4g %.4g 0 %.4g\nwrdata %s_%s_%d.txt i(vtank)\n"
         % (level, step, stop, step, connection, tag, index)
-        for index, level in enumerate(controls(ctx.vdd)))
+        for index, level in enumerate(controls()))
     return f"""* varactor unit, {connection} connection
 {ctx.includes()}
-.param vc={{0.472*vdd}}
+.param vc={V_MID:.5f}
 vtank t 0 sin({tank_dc:.5f} {amplitude:.5f} {TANK_HZ})
 vctrl c 0 {{vc}}
 {unit_lines(connection, *bias)}
@@ -105,7 +102,7 @@ def fundamental_capacitance(times, current, frequency, amplitude, start):
 
 def curve(ctx, connection, tank_dc, amplitude, tag, bias=(None, None)):
     workdir = pathlib.Path(ctx.workdir)
-    points = len(controls(ctx.vdd))
+    points = len(controls())
     for index in range(points):
         (workdir / ("%s_%s_%d.txt" % (connection, tag, index))).unlink(missing_ok=True)
     sim.run(deck(ctx, connection, tank_dc, amplitude, tag, bias), "%s_%s" % (connection, tag),
@@ -122,7 +119,7 @@ def curve(ctx, connection, tank_dc, amplitude, tag, bias=(None, None)):
     return np.asarray(result)
 
 
-def describe(controls_v, capacitance, vdd):
+def describe(controls_v, capacitance):
     """Figures of one C-V curve: ends, secant and local slopes, and centre.
 
     Slopes are positive when capacitance falls as the control rises, which
@@ -142,7 +139,7 @@ def describe(controls_v, capacitance, vdd):
         raise measure.MeasureError("capacitance does not move over the window")
     local = -np.diff(capacitance) / np.diff(controls_v)
     middles = 0.5 * (controls_v[1:] + controls_v[:-1])
-    mid = V_MID * vdd
+    mid = V_MID
     linear = np.abs(middles - mid) <= LINEAR + 1e-9
     if np.count_nonzero(linear) < 2:
         raise measure.MeasureError("fewer than two local slopes in the linear window")
@@ -189,11 +186,10 @@ def operating_point(figures):
 def run(ctx):
     tank_dc, low, high, bias = operating_point(ctx.figures)
     figures = {}
-    levels = controls(ctx.vdd)
+    levels = controls()
     for connection in CONNECTIONS:
         for tag, amplitude in (("low", low), ("high", high), ("probe", PROBE)):
-            shape = describe(levels, curve(ctx, connection, tank_dc, amplitude, tag, bias),
-                             ctx.vdd)
+            shape = describe(levels, curve(ctx, connection, tank_dc, amplitude, tag, bias))
             for name, value in shape.items():
                 figures["varactor_%s_%s_%s" % (connection, tag, name)] = value
     return figures

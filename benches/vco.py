@@ -17,13 +17,10 @@ sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
 import sim      # noqa: E402
 import trim     # noqa: E402
+import amplitude  # noqa: E402
+from window import V_HI, V_LO, V_MID, references  # noqa: E402
 
-# control window, fractions of VDD
-V_LO  = 0.25
-V_MID = 0.472
-V_HI  = 0.694
-
-# curve points around V_mid, volts at every supply
+# curve points around V_mid
 OFFSETS = (-0.25, -0.125, 0.0, 0.125, 0.25)
 LINEAR  = 0.25
 
@@ -45,15 +42,34 @@ F_SLOWEST   = 2.6e9
 #  Deck
 # ----------------------------------------------------------------------------
 
-def levels(vdd):
+def levels():
     """The seven curve points: V_lo, the linear window around V_mid, V_hi."""
-    mid = V_MID * vdd
-    return [V_LO * vdd] + [mid + offset for offset in OFFSETS] + [V_HI * vdd]
+    return [V_LO] + [V_MID + offset for offset in OFFSETS] + [V_HI]
 
 
 def bit_sources(prefix, code, vdd):
     return "".join("v%s%d %s%d 0 %g\n" % (prefix, k, prefix, k, vdd * ((code >> k) & 1))
                    for k in range(4))
+
+
+def oscillator(tap_link="", tail_link="", bias_supply="vdd", tap_supply="vdd", en="en"):
+    """bias, qref, tap_reg, amp_reg, vco_tail, coil and vco_core as in the top.
+
+    tap_link joins vtap to the coil's centre tap ct and tail_link joins the
+    mirror's output tailm to the pair's tail (a sense source or a step);
+    without them each pair of nodes is one.
+    """
+    coil_tap = "ct" if tap_link else "vtap"
+    mirror = "tailm" if tail_link else "tail"
+    return (references(en=en, supply=bias_supply)
+            + f"xtap   {tap_supply} 0 ib_reg vq vtap tap_reg\n{tap_link}"
+            + f"xamp   p n {coil_tap} vq ibase itail {en} vdd 0 amp_reg\n"
+            + f"xtail  {mirror} itail {en} 0 vco_tail\n{tail_link}"
+            + f"xcoil  p n {coil_tap} 0 coil\n"
+            + "xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core\n")
+
+
+TAP_SENSE = "vsense vtap ct 0\n"
 
 
 # tank loads as in the top
@@ -82,12 +98,14 @@ def load_timing():
     return step_at, step_at + 0.1e-9 + (LOAD_CYCLES + 1) / F_SLOWEST
 
 
-def deck(ctx, band, code, controls, load_at=None):
+def deck(ctx, band, code, controls, vint, load_at=None):
     """One band at one trim code, one transient from its own operating point per level.
 
     Every level starts afresh, so no level inherits the settling tail of the
     one before it. The level load_at ends with a LOAD_STEP rise of vctrl for
-    the charge measurement of the vctrl load.
+    the charge measurement of the vctrl load. The amplitude loop's integrator
+    starts at vint, its balance at V_mid, because a level is far shorter
+    than the loop's settling.
     """
     # An .ic on the tank would drive amperes through the coil from the tap, so
     # the oscillation is started by a short current pulse across the tank.
@@ -113,18 +131,12 @@ def deck(ctx, band, code, controls, load_at=None):
 vdd   vdd   0  {vdd}
 ven   en    0  {vdd}
 vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}})
-vpark vpark 0  {V_MID * vdd:.5f}
+vpark vpark 0  {V_MID:.5f}
 {bit_sources("b", band, vdd)}{bit_sources("t", code, vdd)}
 * oscillator
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtap   vdd 0 ib_reg vtap tap_reg
-vsense vtap ct 0
-xtail  tail ib_vco en 0 vco_tail
-xcoil  p n ct 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
-
+{oscillator(tap_link=TAP_SENSE)}
 * tank loads as in the top
-{TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
+{TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f} v(xamp.vint)={vint:.5f}
 
 * Source stepping finds the operating point where dynamic gmin stepping fails
 * (ff_cold with every bank bit set).
@@ -240,7 +252,7 @@ def nearest_band(f_mid, target=F_TARGET):
     return int(np.argmin(np.abs(f_mid - target)))
 
 
-def summarise(curves, vdd):
+def summarise(curves):
     """Figures over all bands from each band's trimmed curve.
 
     curves maps band to a dict with code, failed, controls, f_hz (ordered as
@@ -249,7 +261,7 @@ def summarise(curves, vdd):
     bands = sorted(curves)
     if bands != list(range(len(bands))) or len(bands) < 2:
         raise measure.MeasureError("curves must hold bands 0..n-1, two or more")
-    mid = V_MID * vdd
+    mid = V_MID
     f_lo = [curves[b]["f_hz"][0] for b in bands]
     f_hi = [curves[b]["f_hz"][-1] for b in bands]
     f_mid = [np.interp(mid, curves[b]["controls"], curves[b]["f_hz"]) for b in bands]
@@ -298,11 +310,11 @@ def summarise(curves, vdd):
 #  Runs
 # ----------------------------------------------------------------------------
 
-def simulate(ctx, band, code, controls, tag, load_at=None):
+def simulate(ctx, band, code, controls, tag, vint, load_at=None):
     workdir = pathlib.Path(ctx.workdir) / tag
     for index in range(len(controls)):
         (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
-    printed = sim.values(sim.run(deck(ctx, band, code, controls, load_at), tag, workdir))
+    printed = sim.values(sim.run(deck(ctx, band, code, controls, vint, load_at), tag, workdir))
     bias = sim.need(printed, "vco_vbh", "vco_vbl", "vco_oxide")
     start, stop = window()
     results = []
@@ -323,10 +335,9 @@ def simulate(ctx, band, code, controls, tag, load_at=None):
     return results
 
 
-def calibration_counts(ctx, band):
+def calibration_counts(ctx, band, vint):
     """V_lo and V_hi frequencies at the nominal code, and their counts."""
-    vdd = ctx.vdd
-    edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO * vdd, V_HI * vdd], "b%02d_cal" % band)
+    edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO, V_HI], "b%02d_cal" % band, vint)
     freqs = (edges[0]["f_hz"], edges[1]["f_hz"])
     return edges, freqs, {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[1])}
 
@@ -337,9 +348,9 @@ def band_curve(ctx, band):
     A band whose code leaves 0..15 is untrimmable. It is measured at the
     nominal code and marked failed, never clamped.
     """
-    vdd = ctx.vdd
-    points = levels(vdd)
-    cal_results, cal_freqs, counts = calibration_counts(ctx, band)
+    points = levels()
+    vint, preset_swing = amplitude.preset(ctx, band, trim.CODE_NOMINAL, V_MID)
+    cal_results, cal_freqs, counts = calibration_counts(ctx, band, vint)
     try:
         code = trim.code(counts["lo"], counts["hi"], c0=trim.CODE_NOMINAL)
         failed = False
@@ -350,11 +361,11 @@ def band_curve(ctx, band):
     # at the nominal code the calibration run already holds V_lo and V_hi
     mid_index = 3
     if code == trim.CODE_NOMINAL:
-        inner = simulate(ctx, band, code, points[1:-1], "b%02d_t%02d" % (band, code),
+        inner = simulate(ctx, band, code, points[1:-1], "b%02d_t%02d" % (band, code), vint,
                          load_at=mid_index - 1)
         results = [cal_results[0]] + inner + [cal_results[1]]
     else:
-        results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code),
+        results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code), vint,
                            load_at=mid_index)
     return {
         "code": code,
@@ -372,6 +383,8 @@ def band_curve(ctx, band):
         "vbh": cal_results[0]["vbh"],
         "vbl": cal_results[0]["vbl"],
         "oxide": max(cal_results[0]["oxide"], results[0]["oxide"]),
+        "vint": vint,
+        "preset_swing": preset_swing,
     }
 
 
@@ -386,6 +399,30 @@ def write_curves(path, curves):
                 writer.writerow([band, curve["code"], "%.5f" % control, "%.6e" % freq])
             for control, freq in zip(curve["cal_controls"], curve["cal_f_hz"]):
                 writer.writerow([band, trim.CODE_NOMINAL, "%.5f" % control, "%.6e" % freq])
+
+
+def write_presets(path, curves):
+    """The amplitude loop's integrator preset and the swing there, a band a row."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vint_v", "swing_v"])
+        for band in sorted(curves):
+            writer.writerow([band, "%.5f" % curves[band]["vint"],
+                             "%.5f" % curves[band]["preset_swing"]])
+
+
+def read_presets(path):
+    """{band: vint} from write_presets' file."""
+    presets = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                presets[int(row["band"])] = float(row["vint_v"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise measure.MeasureError("unreadable row in %s: %r" % (path, row)) from error
+    if sorted(presets) != list(range(BANDS)):
+        raise measure.MeasureError("%s does not hold every band" % path)
+    return presets
 
 
 def lock_calibration(curves, band):
@@ -430,7 +467,8 @@ def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band))))
     write_curves(pathlib.Path(ctx.workdir) / "vco_curves.csv", curves)
-    figures = summarise(curves, ctx.vdd)
+    write_presets(pathlib.Path(ctx.workdir) / "amp_presets.csv", curves)
+    figures = summarise(curves)
     try:
         band, code = lock_calibration(curves, figures["band_nearest"])
         figures.update({"vco_cal_failures": 0, "band_3g2": band, "trim_3g2": code})
@@ -450,24 +488,26 @@ def lock_band(ctx):
     The search ends on the band whose V_mid frequency lies nearest 3.2 GHz,
     and the calibration's span check and trim rule take it from there.
     """
-    vdd = ctx.vdd
-    f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID * vdd],
-                                            "lock_b%02d" % band)[0]["f_hz"])
+    presets = each_band(lambda band: amplitude.preset(ctx, band, trim.CODE_NOMINAL, V_MID)[0])
+    f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID],
+                                            "lock_b%02d" % band, presets[band])[0]["f_hz"])
     counted = {}
 
     def count(band, code, level):
         if (band, code) not in counted:
-            counted[band, code] = calibration_counts(ctx, band)[2]
+            counted[band, code] = calibration_counts(ctx, band, presets[band])[2]
         return counted[band, code][level]
 
     try:
         band, code = trim.calibrate(count, nearest_band(f_mid))
     except trim.CalibrationFailure as error:
         raise measure.MeasureError("calibration fails: %s" % error) from error
-    points = levels(vdd)
-    freqs = [r["f_hz"] for r in simulate(ctx, band, code, points, "lock_b%02d_t%02d" % (band, code))]
+    points = levels()
+    vint = amplitude.preset(ctx, band, code, V_MID)[0]
+    freqs = [r["f_hz"] for r in simulate(ctx, band, code, points,
+                                         "lock_b%02d_t%02d" % (band, code), vint)]
     vctrl, slope = lock_point(points, freqs)
-    return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope,
+    return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope, "vint": vint,
             "curve": {"code": code, "controls": points, "f_hz": freqs}}
 
 
