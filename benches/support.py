@@ -9,9 +9,12 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
 import sim      # noqa: E402
 import vco      # noqa: E402
+import amplitude  # noqa: E402
+import trim     # noqa: E402
 
 # unit devices of the lines
 LINES = ("ib_ref", "ib_cml", "ib_buf", "ib_reg", "ib_cp")
@@ -75,7 +78,7 @@ xbias vdd 0 vdd ib_ref ib_cml ib_buf ib_reg ib_cp bias
 """
 
 
-def oscillator_deck(ctx):
+def oscillator_deck(ctx, vint):
     """Band 15 at V_mid, trim 8, with the tank's and ib_reg's real loads.
 
     A short current pulse into p starts the oscillation from the balanced
@@ -106,7 +109,7 @@ ikick  p 0 pulse(0 1m 0.1n 20p 20p 100p 1)
 .options gminsteps=0
 
 * tank loads
-{vco.TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
+{vco.TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f} v(xamp.vint)={vint:.5f}
 
 .control
 tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}
@@ -185,7 +188,8 @@ def run(ctx):
     figures["bias_startup_ua"] = -sim.need(found, "bias_startup")[0] * 1e6
     figures["bias_supply_ma"] = sim.need(lines, "bias_supply_ma")[0]
 
-    sim.run(oscillator_deck(ctx), "oscillator", workdir)
+    vint, _ = amplitude.preset(ctx, 15, trim.CODE_NOMINAL, vco.V_MID)
+    sim.run(oscillator_deck(ctx, vint), "oscillator", workdir)
     wave = columns(sim.read_table(workdir / "oscillator.txt"), COLUMNS)
     figures.update(oscillator_figures(wave, ctx.vdd, T_STOP))
     return figures

@@ -14,7 +14,7 @@ import support
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
-FIGURES = ["ib_vco_ua", "ib_cml_ua", "ib_buf_ua", "ib_reg_ua", "ib_cp_ua",
+FIGURES = ["ib_ref_ua", "ib_cml_ua", "ib_buf_ua", "ib_reg_ua", "ib_cp_ua",
            "bias_startup_ua", "bias_supply_ma", "vtap_v", "tap_amp_headroom_v",
            "tail_drain_v", "tail_current_ma", "tap_supply_ma"]
 
@@ -162,7 +162,7 @@ def test_lines_deck_holds_one_unit_per_line_at_the_set_drain_voltage(tmp_path):
     for line in support.LINES:
         assert "vm_%s d_%s 0 0.6\n" % (line, line) in deck
         assert re.search(r"xm_%s d_%s %s 0 0 sky130_fd_pr__nfet_01v8 w=%s " % (
-            line, line, line, "4 l=0.5" if line in ("ib_vco", "ib_cml", "ib_buf") else "2 l=1"), deck)
+            line, line, line, "4 l=0.5" if line in ("ib_cml", "ib_buf") else "2 l=1"), deck)
 
 
 def test_startup_deck_reads_two_microseconds_after_the_ramp(tmp_path):
@@ -172,25 +172,27 @@ def test_startup_deck_reads_two_microseconds_after_the_ramp(tmp_path):
 
 
 def test_oscillator_deck_sets_band_15_trim_8_clamped_at_v_mid(tmp_path):
-    deck = support.oscillator_deck(context(tmp_path, vdd=1.89))
+    deck = support.oscillator_deck(context(tmp_path, vdd=1.89), 0.71)
+    assert "v(xamp.vint)=0.71000" in deck
     for bit in range(4):
         assert "vb%d b%d 0 1.89\n" % (bit, bit) in deck
     assert "vt3 t3 0 1.89\n" in deck
     for bit in range(3):
         assert "vt%d t%d 0 0\n" % (bit, bit) in deck
     assert "vcal  cal_mid 0 1.89\n" in deck
-    assert "xlf    pump vctrl 0 cal_mid 0 vlo vpark vhi vicp ib_reg vdd 0 lf" in deck
+    assert "xlf    pump vctrl 0 cal_mid 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf" in deck
     assert "vctrl vctrl" not in deck
 
 
 # whole run, simulator replaced
 
-LINES_TEXT = ("ib_vco_ua = 25.0\nib_cml_ua = 25.1\nib_buf_ua = 24.9\nib_reg_ua = 5.0\n"
+LINES_TEXT = ("ib_ref_ua = 5.0\nib_cml_ua = 25.1\nib_buf_ua = 24.9\nib_reg_ua = 5.0\n"
               "ib_cp_ua = 5.1\nbias_supply_ma = 0.4\n")
 STARTUP_TEXT = "bias_startup        =  -4.9e-06\n"
 
 
 def fake_simulator(monkeypatch, texts, rows):
+    monkeypatch.setattr(support.amplitude, "preset", lambda ctx, band, code, vctrl: (0.7, 0.4))
     monkeypatch.setattr(support.sim, "run", lambda deck, name, workdir: texts[name])
     monkeypatch.setattr(support.sim, "read_table", lambda path: rows)
 

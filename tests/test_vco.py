@@ -68,10 +68,15 @@ def test_fundamental_capacitance_bad_input():
         varactor.fundamental_capacitance(time[:1], current[:1], 3.2e9, 0.5, 0.0)
 
 
+# moves the 1.8 V window's test curves onto the fixed window, so V_mid
+# keeps its place between the points
+SHIFT = 0.8075 - 0.8496
+
+
 def test_describe_known_curve():
-    controls = np.linspace(0.45, 1.25, 9)
-    capacitance = (7.0 - 5.0 * (controls - 0.45)) * 1e-15
-    shape = varactor.describe(controls, capacitance, 1.8)
+    controls = np.linspace(0.45, 1.25, 9) + SHIFT
+    capacitance = (7.0 - 5.0 * (controls - controls[0])) * 1e-15
+    shape = varactor.describe(controls, capacitance)
     assert shape["slope_ff_per_v"] == pytest.approx(5.0)
     assert shape["slope_ratio"] == pytest.approx(1.0)
     assert shape["c_mid_ff"] == pytest.approx(7.0 - 5.0 * (0.8496 - 0.45), rel=1e-6)
@@ -79,29 +84,29 @@ def test_describe_known_curve():
 
 
 def test_describe_centre_and_ratio_both_ways():
-    controls = np.linspace(0.45, 1.25, 9)
-    centre = 0.75
+    controls = np.linspace(0.45, 1.25, 9) + SHIFT
+    centre = 0.75 + SHIFT
     falling = 1e-15 * (5.0 - 2.0 * np.tanh((controls - centre) / 0.3))
-    shape = varactor.describe(controls, falling, 1.8)
+    shape = varactor.describe(controls, falling)
     assert shape["slope_ff_per_v"] > 0
     # ends are 6.523 and 3.138 fF, so the mean of 4.830 fF lies 25.6 mV above the tanh centre
-    assert shape["centre_offset_mv"] == pytest.approx((centre + 0.0256 - 0.8496) * 1e3, abs=3)
+    assert shape["centre_offset_mv"] == pytest.approx((0.75 + 0.0256 - 0.8496) * 1e3, abs=3)
     rising = falling[::-1].copy()
-    mirrored = varactor.describe(controls, rising, 1.8)
+    mirrored = varactor.describe(controls, rising)
     assert mirrored["slope_ff_per_v"] == pytest.approx(-shape["slope_ff_per_v"])
     assert mirrored["centre_offset_mv"] == pytest.approx(
-        (2 * 0.85 - centre - 0.0256 - 0.8496) * 1e3, abs=3)
+        (2 * 0.85 - 0.75 - 0.0256 - 0.8496) * 1e3, abs=3)
     assert shape["slope_ratio"] > 1.1 and mirrored["slope_ratio"] > 1.1
 
 
 def test_describe_secant_ratio_of_a_steep_middle():
-    controls = np.asarray(varactor.controls(1.8))
+    controls = np.asarray(varactor.controls())
     # 3 fF/V outside V_mid +- 0.25 V and 6 fF/V inside, falling with the control
     capacitance = 1e-15 * (8.0 - np.concatenate([[0.0], np.cumsum(
-        np.where(np.abs(0.5 * (controls[1:] + controls[:-1]) - 0.8496) <= 0.25, 6.0, 3.0)
+        np.where(np.abs(0.5 * (controls[1:] + controls[:-1]) - 0.8075) <= 0.25, 6.0, 3.0)
         * np.diff(controls))]))
-    shape = varactor.describe(controls, capacitance, 1.8)
-    secant = (0.1496 * 3 + 0.5 * 6 + 0.1496 * 3) / 0.7992
+    shape = varactor.describe(controls, capacitance)
+    secant = (0.13 * 3 + 0.5 * 6 + 0.13 * 3) / 0.76
     assert shape["slope_ff_per_v"] == pytest.approx(secant)
     assert shape["secant_ratio_max"] == pytest.approx(6 / secant)
     assert shape["secant_ratio_min"] == pytest.approx(6 / secant)
@@ -136,15 +141,15 @@ def test_coupled_unit_is_two_biased_halves():
 
 
 def test_describe_bad_input():
-    controls = np.linspace(0.45, 1.25, 9)
+    controls = np.linspace(0.4275, 1.1875, 9)
     with pytest.raises(measure.MeasureError):
-        varactor.describe(controls, np.full(9, 3e-15), 1.8)
+        varactor.describe(controls, np.full(9, 3e-15))
     with pytest.raises(measure.MeasureError):
-        varactor.describe(controls[:5], np.ones(9) * 1e-15, 1.8)
+        varactor.describe(controls[:5], np.ones(9) * 1e-15)
     garbled = np.linspace(7e-15, 3e-15, 9)
     garbled[4] = np.nan
     with pytest.raises(measure.MeasureError):
-        varactor.describe(controls, garbled, 1.8)
+        varactor.describe(controls, garbled)
 
 
 # ----------------------------------------------------------------------------
@@ -262,7 +267,8 @@ def test_deck_runs_every_level_from_its_own_start():
         def includes(self):
             return ""
 
-    text = vco.deck(Context(), 15, 8, [0.4275, 0.8071, 1.1867], load_at=1)
+    text = vco.deck(Context(), 15, 8, [0.4275, 0.8071, 1.1867], 0.9123, load_at=1)
+    assert "v(xamp.vint)=0.91230" in text
     assert text.count("reset") == 3
     assert text.count("tran ") == 3
     assert "alterparam vc = 0.80710\nalterparam dv = %g" % vco.LOAD_STEP in text
@@ -273,17 +279,9 @@ def test_deck_runs_every_level_from_its_own_start():
     assert "tran %.4g" % vco.T_STEP in text and vco.T_STEP <= 5e-12
 
 
-def test_levels_fixed_window_at_every_supply():
-    points = vco.levels(1.8)
-    assert points[0] == pytest.approx(0.45)
-    assert points[3] == pytest.approx(0.8496)
-    assert points[-1] == pytest.approx(1.2492)
-    assert points[1] == pytest.approx(0.5996)
-    low = vco.levels(1.71)
-    assert low[1] == pytest.approx(0.472 * 1.71 - 0.25)
-    assert low[5] - low[1] == pytest.approx(0.5)
-    high = vco.levels(1.89)
-    assert high[5] - high[1] == pytest.approx(0.5)
+def test_levels_fixed_window():
+    assert vco.levels() == pytest.approx([0.4275, 0.5575, 0.6825, 0.8075, 0.9325, 1.0575,
+                                          1.1875])
 
 
 def test_local_slopes_known_and_unordered():
@@ -340,7 +338,7 @@ def read_case_curves():
 
 
 def test_summarise_case():
-    figures = vco.summarise(read_case_curves(), 1.8)
+    figures = vco.summarise(read_case_curves())
     assert figures["vco_f_low_ghz"] == pytest.approx(3.20)
     assert figures["vco_f_high_ghz"] == pytest.approx(3.48)
     # band 1 reaches 3.42 GHz against band 0's 3.40 GHz, band 2 3.28 against 3.35
@@ -348,11 +346,11 @@ def test_summarise_case():
     assert figures["kvco_max_mhz_per_v"] == pytest.approx(120.0)
     assert figures["kvco_min_mhz_per_v"] == pytest.approx(96.0)
     assert figures["kvco_spread"] == pytest.approx(1.25)
-    assert figures["kvco_secant_max_mhz_per_v"] == pytest.approx(80 / 0.7992)
-    assert figures["kvco_secant_min_mhz_per_v"] == pytest.approx(70 / 0.7992)
-    # band 0: 120 over 100.1 MHz/V; band 2: 100 over 100.1 MHz/V
-    assert figures["kvco_ratio_max"] == pytest.approx(120 * 0.7992 / 80)
-    assert figures["kvco_ratio_min"] == pytest.approx(100 * 0.7992 / 80)
+    assert figures["kvco_secant_max_mhz_per_v"] == pytest.approx(80 / 0.76)
+    assert figures["kvco_secant_min_mhz_per_v"] == pytest.approx(70 / 0.76)
+    # band 0: 120 over 105.3 MHz/V; band 2: 100 over 105.3 MHz/V
+    assert figures["kvco_ratio_max"] == pytest.approx(120 * 0.76 / 80)
+    assert figures["kvco_ratio_min"] == pytest.approx(100 * 0.76 / 80)
     assert figures["trim_code_min"] == 6
     assert figures["trim_code_max"] == 9
     assert figures["vco_trim_failures"] == 1
@@ -370,7 +368,7 @@ def test_summarise_case():
 
 def test_summarise_worst_picks_in_both_orders():
     curves = read_case_curves()
-    forward = vco.summarise(curves, 1.8)
+    forward = vco.summarise(curves)
 
     # the same band properties handed out in the reverse band order
     swapped = read_case_curves()
@@ -382,7 +380,7 @@ def test_summarise_worst_picks_in_both_orders():
     for band, other in ((0, 2), (2, 0)):
         shift = curves[band]["f_hz"][0] - curves[other]["f_hz"][0]
         swapped[band]["f_hz"] = [f + shift for f in curves[other]["f_hz"]]
-    backward = vco.summarise(swapped, 1.8)
+    backward = vco.summarise(swapped)
     for name in ("kvco_max_mhz_per_v", "kvco_min_mhz_per_v", "kvco_spread", "kvco_ratio_max",
                  "kvco_ratio_min", "kvco_secant_max_mhz_per_v", "kvco_secant_min_mhz_per_v",
                  "trim_code_min", "trim_code_max", "vco_trim_failures", "vco_swing_min_mv",
@@ -396,11 +394,11 @@ def test_summarise_rejects_falling_curve_and_gaps():
     curves = read_case_curves()
     curves[1]["f_hz"] = curves[1]["f_hz"][::-1]
     with pytest.raises(measure.MeasureError):
-        vco.summarise(curves, 1.8)
+        vco.summarise(curves)
     curves = read_case_curves()
     del curves[1]
     with pytest.raises(measure.MeasureError):
-        vco.summarise(curves, 1.8)
+        vco.summarise(curves)
 
 
 def test_lock_point_known():
@@ -456,7 +454,7 @@ def test_lock_calibration_failures():
 def test_write_curves_rows(tmp_path):
     curves = read_case_curves()
     for band in curves:
-        curves[band]["cal_controls"] = [0.45, 1.2492]
+        curves[band]["cal_controls"] = [0.4275, 1.1875]
         curves[band]["cal_f_hz"] = [3.3e9 - 1e8 * band, 3.38e9 - 1e8 * band]
     path = tmp_path / "vco_curves.csv"
     vco.write_curves(path, curves)
@@ -468,7 +466,7 @@ def test_write_curves_rows(tmp_path):
     assert [float(row["freq_hz"]) for row in nominal] == pytest.approx([3.1e9, 3.18e9])
     trimmed = [row for row in rows if row["band"] == "2" and row["trim"] == "6"]
     assert len(trimmed) == 7
-    assert float(trimmed[0]["vctrl_v"]) == pytest.approx(0.45)
+    assert float(trimmed[0]["vctrl_v"]) == pytest.approx(0.4275)
 
 
 # ----------------------------------------------------------------------------
@@ -529,7 +527,7 @@ def synthetic_curve(ctx, band):
     """A rising curve a band, with counts for the calibration, after a delay that
     makes the higher bands finish first."""
     time.sleep(0.005 * (vco.BANDS - band))
-    points = vco.levels(ctx.vdd)
+    points = vco.levels()
     base = 3.55e9 - 25e6 * band
     freqs = [base + 110e6 * (point - points[0]) + 3e6 * (point - points[0]) ** 2 for point in points]
     counts = {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[-1])}
@@ -539,7 +537,7 @@ def synthetic_curve(ctx, band):
             "amplitude": [0.3 + 0.01 * band + 0.002 * k for k in range(7)],
             "swing_diff": 1.2 + 0.01 * band, "peak": 1.5 + 0.001 * band, "supply": 4e-3 + 1e-5 * band,
             "load_f": (480 + band) * 1e-15, "vbh": 1.5 + 0.001 * band, "vbl": 0.9 - 0.001 * band,
-            "oxide": 1.1 + 0.002 * band}
+            "oxide": 1.1 + 0.002 * band, "vint": 0.8 + 0.01 * band, "preset_swing": 0.4}
 
 
 def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch):
@@ -554,3 +552,18 @@ def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch)
         found[jobs] = (figures, (ctx.workdir / "vco_curves.csv").read_text())
     assert found["1"] == found["4"]
     assert found["1"][0]["trim_code_min"] == 6 and found["1"][0]["vco_trim_failures"] == 1
+
+
+def test_presets_round_trip_and_bad_input(tmp_path):
+    curves = {band: {"vint": 0.6 + 0.01 * band, "preset_swing": 0.4} for band in range(vco.BANDS)}
+    path = tmp_path / "amp_presets.csv"
+    vco.write_presets(path, curves)
+    presets = vco.read_presets(path)
+    assert presets[0] == pytest.approx(0.6) and presets[15] == pytest.approx(0.75)
+    lines = path.read_text().splitlines()
+    (tmp_path / "short.csv").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        vco.read_presets(tmp_path / "short.csv")
+    (tmp_path / "garbled.csv").write_text("\n".join(lines[:3] + ["4,high,0.4"] + lines[4:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        vco.read_presets(tmp_path / "garbled.csv")
