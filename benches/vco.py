@@ -70,6 +70,9 @@ def oscillator(tap_link="", tail_link="", bias_supply="vdd", tap_supply="vdd", e
 
 
 TAP_SENSE = "vsense vtap ct 0\n"
+PARK_SOURCE = "vpark vpark 0  %.5f\n" % V_MID
+PARK_LADDER = ("xlf   lfcp lfvc 0 0 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf\n"
+               "vlfcp lfcp 0 {vc}\nvlfvc lfvc 0 {vc}\n")
 
 
 # tank loads as in the top
@@ -98,14 +101,15 @@ def load_timing():
     return step_at, step_at + 0.1e-9 + (LOAD_CYCLES + 1) / F_SLOWEST
 
 
-def deck(ctx, band, code, controls, vint, load_at=None):
+def deck(ctx, band, code, controls, vint, load_at=None, ladder=False):
     """One band at one trim code, one transient from its own operating point per level.
 
     Every level starts afresh, so no level inherits the settling tail of the
     one before it. The level load_at ends with a LOAD_STEP rise of vctrl for
     the charge measurement of the vctrl load. The amplitude loop's integrator
     starts at vint, its balance at V_mid, because a level is far shorter
-    than the loop's settling.
+    than the loop's settling. With ladder set, vpark comes from lf's ladder
+    on the deck's supply instead of a source.
     """
     # An .ic on the tank would drive amperes through the coil from the tap, so
     # the oscillation is started by a short current pulse across the tank.
@@ -131,8 +135,7 @@ def deck(ctx, band, code, controls, vint, load_at=None):
 vdd   vdd   0  {vdd}
 ven   en    0  {vdd}
 vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}})
-vpark vpark 0  {V_MID:.5f}
-{bit_sources("b", band, vdd)}{bit_sources("t", code, vdd)}
+{PARK_LADDER if ladder else PARK_SOURCE}{bit_sources("b", band, vdd)}{bit_sources("t", code, vdd)}
 * oscillator
 {oscillator(tap_link=TAP_SENSE)}
 * tank loads as in the top
@@ -310,11 +313,12 @@ def summarise(curves):
 #  Runs
 # ----------------------------------------------------------------------------
 
-def simulate(ctx, band, code, controls, tag, vint, load_at=None):
+def simulate(ctx, band, code, controls, tag, vint, load_at=None, ladder=False):
     workdir = pathlib.Path(ctx.workdir) / tag
     for index in range(len(controls)):
         (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
-    printed = sim.values(sim.run(deck(ctx, band, code, controls, vint, load_at), tag, workdir))
+    printed = sim.values(sim.run(deck(ctx, band, code, controls, vint, load_at, ladder), tag,
+                                 workdir))
     bias = sim.need(printed, "vco_vbh", "vco_vbl", "vco_oxide")
     start, stop = window()
     results = []
