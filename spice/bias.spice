@@ -2,7 +2,7 @@
 *  bias.spice    beta multiplier and V/R references for every block
 * ----------------------------------------------------------------------------
 
-.subckt bias vdd vss en ib_vco ib_cml ib_buf ib_reg ib_cp
+.subckt bias vdd vss en ib_ref ib_cml ib_buf ib_reg ib_cp
 
 * ----------------------------------------------------------------------------
 *  Enable
@@ -60,9 +60,13 @@ xtpr ib_reg vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4    $ 4 x 5 uA
 +    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtpc ib_cp  vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4    $ 4 x 5 uA
 +    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtpq ib_ref vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4    $ 4 x 5 uA
++    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrer ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 $ 4 line units
 +    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrec ib_cp  ib_cp  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 $ 4 line units
++    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreq ib_ref ib_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 $ 4 line units
 +    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
@@ -104,20 +108,12 @@ xq0  vr   vg   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1          $ one pfet unit,
 +    ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrr  vr   vss  vss sky130_fd_pr__res_high_po w=0.35 l=16.55     $ 18 kOhm for 0.25 VDD / 25 uA
 
-* The VCO tail takes the beta multiplier's current, not V/R: its resistor
-* corner cancels the mobility's, so it holds within 4 % at tt, ss_hot and
-* ff_cold, where a V/R line gives 0.82 to 1.22 and the tank swing followed it
-* from 0.30 to 0.59 V peak.
-xqv  ib_vco vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20   $ 20 x 5 uA
-+    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xqc  ib_cml vg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 m=4    $ 4 x 25 uA
 +    ad=1.74 as=1.74 pd=12.58 ps=12.58
 xqb  ib_buf vg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 m=4    $ 4 x 25 uA
 +    ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * 100 uA into each reference, 4 units of w=4 l=0.5
-xrv  ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 $ 4 line units
-+    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc  ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 $ 4 line units
 +    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb  ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 $ 4 line units
@@ -126,8 +122,6 @@ xrb  ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 $ 4 line units
 * off state
 xoffg vg  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     $ minimum switches
 +     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xofv  ib_vco enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofc  ib_cml enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofb  ib_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -135,6 +129,8 @@ xofb  ib_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xofr  ib_reg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofp  ib_cp  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xofq  ib_ref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cw_vg  vg  vss 5f
