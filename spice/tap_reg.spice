@@ -2,7 +2,7 @@
 *  tap_reg.spice    centre-tap regulator with native follower
 * ----------------------------------------------------------------------------
 
-.subckt tap_reg vdd vss ib vtap
+.subckt tap_reg vdd vss ib vq vtap
 
 * ----------------------------------------------------------------------------
 *  Bias line filter
@@ -14,22 +14,14 @@ xrf  ib   ibf  vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5        $ 100 kOhm, n
 xcf  ibf  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                 $ 2 pF, 0.2 us
 
 * ----------------------------------------------------------------------------
-*  Reference, 0.375 VDD plus 0.375 V
+*  Reference, 2/3 of vq
 * ----------------------------------------------------------------------------
 
-* A beta-multiplier current is fed into the divider's tap. Its I x R rises
-* where VDD is low (ss_hot) and falls where VDD is high (ff_cold), so vtap
-* stays within 1.0 to 1.1 V where a plain VDD fraction would not, and sits
-* lowest at ff_cold, where the tank swings most.
-xri  rd   ibf  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             $ one ib_reg unit, 5 uA
-+    ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2             $ 0.2 V overdrive
-+    ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrs  vref rd   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-+    ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrt  vdd  vref vss sky130_fd_pr__res_high_po w=0.35 l=200           $ 200 kOhm
-xrb  vref vss  vss sky130_fd_pr__res_high_po w=0.35 l=118.8         $ 119 kOhm, 75 kOhm in parallel
-xcr  vref vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ 1.8 pF, 1.2 MHz filter
+* three like segments, 10.7 uA from vq
+xrt  vq   vref vss sky130_fd_pr__res_high_po w=1 l=130                $ 50 kOhm
+xrm  vref vr1  vss sky130_fd_pr__res_high_po w=1 l=130
+xrb  vr1  vss  vss sky130_fd_pr__res_high_po w=1 l=130
+xcr  vref vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ 1.8 pF, 2.7 MHz filter
 
 * ----------------------------------------------------------------------------
 *  Error amplifier
@@ -51,7 +43,9 @@ xcc  vgt  vss  sky130_fd_pr__cap_mim_m3_1 w=40 l=40                 $ 3.2 pF dom
 *  Follower and tap
 * ----------------------------------------------------------------------------
 
-xf   vdd  vgt  vtap vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=16 $ gate near 1.2 V at 4 mA
+* m=48 carries the tail's ceiling of 9 mA with the gate at most
+* VDD - 0.25 V at ss, 1.71 V and either temperature
+xf   vdd  vgt  vtap vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=48
 +    ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbl  vtap ibf  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4         $ 20 uA keeps the follower on unloaded
 +    ad=0.58 as=0.58 pd=4.58 ps=4.58
