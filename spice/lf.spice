@@ -2,7 +2,7 @@
 *  lf.spice    loop filter, control ladder and clamp buffer
 * ----------------------------------------------------------------------------
 
-.subckt lf cp vctrl cal_lo cal_mid cal_hi vlo vmid vhi vicp ib vdd vss
+.subckt lf cp vctrl cal_lo cal_mid cal_hi vlo vmid vhi vicp ib vq vdd vss
 
 * ----------------------------------------------------------------------------
 *  Filter
@@ -24,46 +24,117 @@ cw_c1  c1    vss   10f
 cw_vc  vctrl vss   5f
 
 * ----------------------------------------------------------------------------
-*  Ladder, 36 like segments of 2.5 kOhm
+*  Ladder on vq, 105 like segments
 * ----------------------------------------------------------------------------
 
-* taps: vicp 4, vlo 9, vmid 17, vhi 25 segments above vss, 20 uA in all
-xl1    l1    vss   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl2    l2    l1    vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl3    l3    l2    vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl4    vicp  l3    vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl5    l5    vicp  vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl6    l6    l5    vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl7    l7    l6    vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl8    l8    l7    vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl9    vlo   l8    vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl10   l10   vlo   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl11   l11   l10   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl12   l12   l11   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl13   l13   l12   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl14   l14   l13   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl15   l15   l14   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl16   l16   l15   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl17   lmid  l16   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl18   l18   lmid  vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl19   l19   l18   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl20   l20   l19   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl21   l21   l20   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl22   l22   l21   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl23   l23   l22   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl24   l24   l23   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl25   vhi   l24   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl26   l26   vhi   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl27   l27   l26   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl28   l28   l27   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl29   l29   l28   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl30   l30   l29   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl31   l31   l30   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl32   l32   l31   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl33   l33   l32   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl34   l34   l33   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl35   l35   l34   vss  sky130_fd_pr__res_high_po w=1 l=6.5
-xl36   vdd   l35   vss  sky130_fd_pr__res_high_po w=1 l=6.5
+* The window is fixed at its 1.71 V values. With vq at 1.60 V a segment is
+* 15.24 mV, so vicp 13, vlo 28, vmid 53 and vhi 78 segments above vss give
+* 0.198, 0.427, 0.808 and 1.189 V, 20 uA in all.
+xl1    l1    vss   vss  sky130_fd_pr__res_high_po w=1 l=2            $ 0.76 kOhm
+xl2    l2    l1    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl3    l3    l2    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl4    l4    l3    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl5    l5    l4    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl6    l6    l5    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl7    l7    l6    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl8    l8    l7    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl9    l9    l8    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl10   l10   l9    vss  sky130_fd_pr__res_high_po w=1 l=2
+xl11   l11   l10   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl12   l12   l11   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl13   vicp  l12   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl14   l14   vicp  vss  sky130_fd_pr__res_high_po w=1 l=2
+xl15   l15   l14   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl16   l16   l15   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl17   l17   l16   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl18   l18   l17   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl19   l19   l18   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl20   l20   l19   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl21   l21   l20   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl22   l22   l21   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl23   l23   l22   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl24   l24   l23   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl25   l25   l24   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl26   l26   l25   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl27   l27   l26   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl28   vlo   l27   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl29   l29   vlo   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl30   l30   l29   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl31   l31   l30   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl32   l32   l31   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl33   l33   l32   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl34   l34   l33   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl35   l35   l34   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl36   l36   l35   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl37   l37   l36   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl38   l38   l37   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl39   l39   l38   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl40   l40   l39   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl41   l41   l40   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl42   l42   l41   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl43   l43   l42   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl44   l44   l43   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl45   l45   l44   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl46   l46   l45   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl47   l47   l46   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl48   l48   l47   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl49   l49   l48   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl50   l50   l49   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl51   l51   l50   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl52   l52   l51   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl53   lmid  l52   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl54   l54   lmid  vss  sky130_fd_pr__res_high_po w=1 l=2
+xl55   l55   l54   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl56   l56   l55   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl57   l57   l56   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl58   l58   l57   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl59   l59   l58   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl60   l60   l59   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl61   l61   l60   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl62   l62   l61   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl63   l63   l62   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl64   l64   l63   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl65   l65   l64   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl66   l66   l65   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl67   l67   l66   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl68   l68   l67   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl69   l69   l68   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl70   l70   l69   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl71   l71   l70   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl72   l72   l71   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl73   l73   l72   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl74   l74   l73   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl75   l75   l74   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl76   l76   l75   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl77   l77   l76   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl78   vhi   l77   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl79   l79   vhi   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl80   l80   l79   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl81   l81   l80   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl82   l82   l81   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl83   l83   l82   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl84   l84   l83   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl85   l85   l84   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl86   l86   l85   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl87   l87   l86   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl88   l88   l87   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl89   l89   l88   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl90   l90   l89   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl91   l91   l90   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl92   l92   l91   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl93   l93   l92   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl94   l94   l93   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl95   l95   l94   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl96   l96   l95   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl97   l97   l96   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl98   l98   l97   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl99   l99   l98   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl100  l100  l99   vss  sky130_fd_pr__res_high_po w=1 l=2
+xl101  l101  l100  vss  sky130_fd_pr__res_high_po w=1 l=2
+xl102  l102  l101  vss  sky130_fd_pr__res_high_po w=1 l=2
+xl103  l103  l102  vss  sky130_fd_pr__res_high_po w=1 l=2
+xl104  l104  l103  vss  sky130_fd_pr__res_high_po w=1 l=2
+xl105  vq    l104  vss  sky130_fd_pr__res_high_po w=1 l=2
 
 * vmid parks the VCO's idle varactors, so it is filtered hard
 xrmf   lmid  vmid  vss  sky130_fd_pr__res_xhigh_po w=1 l=50
