@@ -61,17 +61,26 @@ xa3   am   am   vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa4   drv  am   vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcc   drv  vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                 $ 1 pF dominant pole
+xcc   drv  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35                 $ 2.5 pF, 60 degrees or more
 
 * The amplifier drives the mirror's diode through an nfet, so its output
 * sits near an nfet Vgs and not near VDD less a pfet Vsg.
 xdrv  mir  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=2          $ density of the load, 10 uA
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* start-up: a bleed of about 1 uA from ib into the mirror's diode. Below
-* the diodes' turn-on both sides are plain resistors and the amplifier sees
-* no difference, so the bleed alone makes the loop grow out of that region.
-xkick mir  ib   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1            $ a fifth of a line unit
+* start-up: while vbg is under an lvt threshold the weak pull-up holds su
+* high and the kick lifts the driver's gate. Below the diodes' turn-on both
+* sides are plain resistors and the amplifier sees no difference, so the
+* kick must carry the core past that region (vbg 0.3 V).
+xsup  su   enb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8            $ weak pull-up
++     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdn  su   vbg  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1           $ trips at vbg of 0.35 to 0.55 V
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsip  sub  su   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsin  sub  su   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2            $ a few uA, less than the amplifier's tail
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
@@ -126,7 +135,7 @@ xpn   pulse pulseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ----------------------------------------------------------------------------
 
 * lvt nfet pair at 0.8 V, and a pfet load, so the pass gate follows VDD
-xlt   ls   ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2          $ 10 uA tail
+xlt   ls   ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4          $ 20 uA tail, for slew at start
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl1   lm   fb   ls  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2          $ large for offset and flicker
 +     ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -139,12 +148,15 @@ xl4   gate lm   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 
 xpass vq   gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=40      $ 0.11 V of dropout at 1.71 V
 +     ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcm   gate vq   sky130_fd_pr__cap_mim_m3_1 w=45 l=45                 $ 4 pF Miller, splits the vq pole
+xcm   gate cz   sky130_fd_pr__cap_mim_m3_1 w=45 l=45                 $ 4 pF Miller, splits the vq pole
+xrz   cz   vq   vss sky130_fd_pr__res_high_po w=1 l=52                 $ 20 kOhm, zero near the crossover
 xcq   vq   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33            $ 60 pF, 13 mV at 0.8 pC
 
-* feedback divider of like resistors, 20 uA
-xfa   vq   fb   vss sky130_fd_pr__res_high_po w=1 l=104                $ 40 kOhm
-xfb   fb   vss  vss sky130_fd_pr__res_high_po w=1 l=104
+* Feedback divider of like resistors. Its 150 uA keeps the pass device's gm
+* up, so the output pole clears the crossover and vq recovers from a bit
+* step within 100 ns.
+xfa   vq   fb   vss sky130_fd_pr__res_high_po w=1 l=14                 $ 5.4 kOhm
+xfb   fb   vss  vss sky130_fd_pr__res_high_po w=1 l=14
 
 * ----------------------------------------------------------------------------
 *  Off state
@@ -154,6 +166,8 @@ xofm  mir  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        $ minimum s
 +     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xofg  gate en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 +     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xofs  su   enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofd  drv  enb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofq  vq   enb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15            $ empties the 60 pF
