@@ -80,7 +80,7 @@ xsip  sub  su   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 +     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsin  sub  su   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2            $ a few uA, less than the amplifier's tail
+xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1            $ about 10 uA, cut off once vbg trips
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
@@ -90,7 +90,7 @@ xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2            $ a few uA
 * 0.8 V reference, 2/3 of the CTAT resistor
 xm3   vbg  mir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr3   vbg  vss  vss sky130_fd_pr__res_high_po w=1 l=248                $ 80 kOhm
+xr3   vbg  vss  vss sky130_fd_pr__res_high_po w=1 l=249.4               $ 80 kOhm
 
 * base current, four branches of the bandgap over the CTAT resistor
 xm4   ibase mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4
@@ -141,10 +141,10 @@ xl1   lm   fb   ls  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2          $ large fo
 +     ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl2   gate vf   ls  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 +     ad=2.9 as=2.9 pd=20.58 ps=20.58
-xl3   lm   lm   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-+     ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl4   gate lm   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-+     ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl3   lm   lm   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1
++     ad=11.6 as=11.6 pd=80.58 ps=80.58
+xl4   gate lm   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1
++     ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 xpass vq   gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=40      $ 0.11 V of dropout at 1.71 V
 +     ad=2.9 as=2.9 pd=20.58 ps=20.58
