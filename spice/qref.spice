@@ -5,7 +5,7 @@
 .subckt qref vdd vss en ib vq ibase
 
 * ----------------------------------------------------------------------------
-*  Enable and bias
+*  Enable
 * ----------------------------------------------------------------------------
 
 xinvp enb  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        $ minimum inverter
@@ -57,11 +57,11 @@ xa1   am   ta   as  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2         $ large for
 +     ad=5.8 as=5.8 pd=40.58 ps=40.58
 xa2   drv  tb   as  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2
 +     ad=5.8 as=5.8 pd=40.58 ps=40.58
-xa3   am   am   vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xa3   am   am   vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4         $ lvt leaves the pair drain room at ff, 125 C
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa4   drv  am   vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcc   drv  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35                 $ 2.5 pF, 60 degrees or more
+xcc   drv  vss  sky130_fd_pr__cap_mim_m3_1 w=45 l=45                 $ 4 pF, damps the start as well
 
 * The amplifier drives the mirror's diode through an nfet, so its output
 * sits near an nfet Vgs and not near VDD less a pfet Vsg.
@@ -74,13 +74,13 @@ xdrv  mir  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=2          $ densi
 * kick must carry the core past that region (vbg 0.3 V).
 xsup  su   enb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8            $ weak pull-up
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsdn  su   vbg  vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1           $ trips at vbg of 0.35 to 0.55 V
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdn  su   vbg  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1           $ trips at vbg of 0.3 to 0.5 V
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsip  sub  su   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 +     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsin  sub  su   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1            $ about 10 uA, cut off once vbg trips
+xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1            $ off once vbg trips
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
