@@ -72,15 +72,21 @@ def test_dropout_moves_with_the_level():
     assert reference.dropout(vdd, vq) == pytest.approx(1.5395, abs=1e-6)
 
 
-def test_dropout_takes_the_highest_excursion():
+def dented(first, second):
+    """Flat 1.6 V with two points pulled down, at 1.65 V and at 1.70 V."""
     vdd, vq = sweep(slope_mv_per_v=0.0, level=1.6)
     vq = vq.copy()
-    dent = np.argmin(np.abs(vdd - 1.70))
-    vq[dent] = 1.5
-    low_edge = reference.dropout(vdd, vq)
-    assert low_edge == pytest.approx(1.70 + reference.SWEEP_STEP * 0.5, abs=reference.SWEEP_STEP)
-    # the same dent written from the other end of the arrays changes nothing
-    assert reference.dropout(vdd.copy(), vq.copy()) == low_edge
+    vq[np.argmin(np.abs(vdd - 1.65))] = first
+    vq[np.argmin(np.abs(vdd - 1.70))] = second
+    return vdd, vq
+
+
+def test_dropout_takes_the_highest_excursion():
+    # a deep dent low and a shallow one high, then the other way round
+    for first, second in ((1.2, 1.57), (1.57, 1.2)):
+        vdd, vq = dented(first, second)
+        edge = reference.dropout(vdd, vq)
+        assert 1.70 < edge < 1.70 + reference.SWEEP_STEP
 
 
 def test_dropout_with_a_dead_point_late_in_the_sweep():
