@@ -29,8 +29,8 @@ cw_vc  vctrl vss   5f
 
 * The window is fixed at its 1.71 V values. With vq at 1.60 V a segment is
 * 15.24 mV, so vicp 13, vlo 28, vmid 53 and vhi 78 segments above vss give
-* 0.198, 0.427, 0.808 and 1.189 V, 20 uA in all.
-xl1    l1    vss   vss  sky130_fd_pr__res_high_po w=1 l=2            $ 0.76 kOhm
+* 0.198, 0.427, 0.808 and 1.189 V, 15 uA in all.
+xl1    l1    vss   vss  sky130_fd_pr__res_high_po w=1 l=2            $ 1.03 kOhm
 xl2    l2    l1    vss  sky130_fd_pr__res_high_po w=1 l=2
 xl3    l3    l2    vss  sky130_fd_pr__res_high_po w=1 l=2
 xl4    l4    l3    vss  sky130_fd_pr__res_high_po w=1 l=2
