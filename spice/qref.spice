@@ -38,7 +38,7 @@ xq2h  vss  vss  e2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT resistor and split CTAT resistors, tapped at half of VBE
 xr1   b    e2   vss sky130_fd_pr__res_high_po w=1 l=40                  $ VT ln 8 across it
-xr2a  a    ta   vss sky130_fd_pr__res_high_po w=1 l=190                 $ 73 kOhm, wide for matching
+xr2a  a    ta   vss sky130_fd_pr__res_high_po w=1 l=190                 $ 62 kOhm, wide for matching
 xr2b  ta   vss  vss sky130_fd_pr__res_high_po w=1 l=190
 xr2c  b    tb   vss sky130_fd_pr__res_high_po w=1 l=190
 xr2d  tb   vss  vss sky130_fd_pr__res_high_po w=1 l=190
@@ -149,13 +149,13 @@ xl4   gate lm   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1
 xpass vq   gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=40      $ 0.11 V of dropout at 1.71 V
 +     ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcm   gate cz   sky130_fd_pr__cap_mim_m3_1 w=45 l=45                 $ 4 pF Miller, splits the vq pole
-xrz   cz   vq   vss sky130_fd_pr__res_high_po w=1 l=52                 $ 20 kOhm, zero near the crossover
+xrz   cz   vq   vss sky130_fd_pr__res_high_po w=1 l=52                 $ 17 kOhm, zero near the crossover
 xcq   vq   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33            $ 60 pF, 13 mV at 0.8 pC
 
-* Feedback divider of like resistors. Its 150 uA keeps the pass device's gm
+* Feedback divider of like resistors. Its 160 uA keeps the pass device's gm
 * up, so the output pole clears the crossover and vq recovers from a bit
 * step within 100 ns.
-xfa   vq   fb   vss sky130_fd_pr__res_high_po w=1 l=14                 $ 5.4 kOhm
+xfa   vq   fb   vss sky130_fd_pr__res_high_po w=1 l=14                 $ 4.9 kOhm
 xfb   fb   vss  vss sky130_fd_pr__res_high_po w=1 l=14
 
 * ----------------------------------------------------------------------------

@@ -17,8 +17,8 @@ xcf  ibf  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                 $ 2 pF, 0.2 
 *  Reference, 2/3 of vq
 * ----------------------------------------------------------------------------
 
-* three like segments, 10.7 uA from vq
-xrt  vq   vref vss sky130_fd_pr__res_high_po w=1 l=130                $ 50 kOhm
+* three like segments, 12.5 uA from vq
+xrt  vq   vref vss sky130_fd_pr__res_high_po w=1 l=130                $ 43 kOhm
 xrm  vref vr1  vss sky130_fd_pr__res_high_po w=1 l=130
 xrb  vr1  vss  vss sky130_fd_pr__res_high_po w=1 l=130
 xcr  vref vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ 1.8 pF, 2.7 MHz filter
