@@ -4,13 +4,17 @@
 
 .subckt vco_tail tail ib en vss
 
-* gate switch
+* gate switch and filter
 * With no supply pin there is no inverter, so the mirror gate is passed from
 * ib while en is high and bled to vss through 2 MOhm while en is low.
-xpass gate en   ib  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ a few kOhm, carries only the bleed current
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The 168 gates hold about 7 pF, so the pole sits at 5 to 7 MHz over the
+* corners. It is the amplitude loop's second pole and must stay well above
+* that loop's 1 MHz unity-gain frequency.
+xpass gf   en   ib  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15        $ about 0.4 kOhm, small beside xfr
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfr   gf   gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.2         $ 3.6 kOhm sets the pole
 xbleed gate vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=270         $ 2 MOhm, 0.4 % of the line current
-xfilt gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45                 $ 4 pF, bias noise pole near 4 MHz
+xfilt gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                 $ 1 pF beside the gates
 
 * mirror
 * The drain sits near 0.4 V, far below the reference diode's 0.77 V, which
