@@ -23,8 +23,8 @@ xenn  enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 *  Reference string on vq
 * ----------------------------------------------------------------------------
 
-* Eight equal sections from vq (1.60 V): the steering reference at 1.00 V,
-* the start floor of vint at 0.80 V and the V/R tap at 0.60 V.
+* Eight equal sections from vq (1.60 V): the steering reference at 1.00 V
+* and the V/R tap at 0.60 V, which is also the start floor of vint.
 xs1   vq    s7    vss  sky130_fd_pr__res_high_po w=0.35 l=25        $ 25 kOhm a section, 8 uA
 xs2   s7    s6    vss  sky130_fd_pr__res_high_po w=0.35 l=25
 xs3   s6    vsref vss  sky130_fd_pr__res_high_po w=0.35 l=25
@@ -72,18 +72,18 @@ xdn   vdd   n     det   vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 xds   det   ibase vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdh   det   vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                 $ 0.5 pF hold, 6 mV droop a half cycle
+xdh   det   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 $ 0.2 pF hold, 6 mV droop a half cycle
 
 * The replica's gate sits r2 x I(r1) above vtap. At balance its source then
 * meets the detector's node, so both see the same body bias.
 xps   g     pr    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2   g     vtap  vss  sky130_fd_pr__res_high_po w=0.35 l=39          $ trimmed for 0.40 V peak
+xr2   g     vtap  vss  sky130_fd_pr__res_high_po w=0.35 l=37.8        $ trimmed for 0.40 V peak
 xrp   vdd   g     rs    vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrs   rs    ibase vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrh   rs    vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrh   rs    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ----------------------------------------------------------------------------
 *  Integrating amplifier
@@ -103,7 +103,7 @@ xci   vint  vss  sky130_fd_pr__cap_mim_m3_1 w=55 l=55                 $ 6 pF, do
 
 * Held at the floor while en is low, so a start begins at the least tail
 * current and the loop approaches its balance from below.
-xvf   vint  enb   vr    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xvf   vint  enb   vfl   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
@@ -125,7 +125,7 @@ xsb   vdd   vsref cs    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 
 xpd   pd    pd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpo   itail pd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4
+xpo   itail pd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=3    $ 3 of 4, sets the base tail
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
 xoff  pd    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15     $ line off while en is low
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,395 @@
+# ----------------------------------------------------------------------------
+#  amplitude.py    amplitude loop preset, detector and step
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
+import measure  # noqa: E402
+import sim      # noqa: E402
+import trim     # noqa: E402
+import vco      # noqa: E402
+
+VINT        = "xamp.vint"
+VINT_FIRST  = 0.95
+VINT_LOW    = 0.70
+VINT_HIGH   = 1.30
+VINT_SPAN   = 0.35
+TARGET      = 0.40
+DRIVES      = (0.35, 0.40, 0.45)
+F_DRIVE     = 3.2e9
+T_STEP      = 5e-12
+T_PRESET    = 10e-9
+T_AVERAGE   = 2e-9
+T_DETECT    = 40e-9
+STEP_AT     = 0.2e-6
+STEP_STOP   = 2.2e-6
+STEP_SIZE   = 0.02
+ENVELOPE    = 20e-9
+HOLD        = "1e6"
+
+# Stand-ins until the quiet reference exists: vq and ibase come from bench
+# sources, and the tap regulator keeps its own reference.
+INSTANCES = """vq     vq 0 1.60
+iref   0 ibase 40u
+xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
+xtap   vdd 0 ib_reg vtap tap_reg
+vsense vtap ct 0
+xamp   p n vtap vq ibase itail en vdd 0 amp_reg
+xtail  tail itail en 0 vco_tail
+xcoil  p n ct 0 coil
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core
+"""
+
+
+# ----------------------------------------------------------------------------
+#  Decks
+# ----------------------------------------------------------------------------
+
+def oscillator(ctx, band, code, vctrl, instances=INSTANCES, extra="", control=""):
+    """The oscillator at one band, code and vctrl, wired by instances.
+
+    instances holds every block line of the oscillator and its references,
+    with the tank on p and n and the amplitude loop as xamp. extra adds
+    element lines and control the .control body.
+    """
+    vdd = ctx.vdd
+    return f"""* oscillator band {band} trim {code} vctrl {vctrl:.4f}
+{ctx.includes()}
+* supplies and controls
+vdd   vdd   0  {vdd}
+ven   en    0  {vdd}
+vctrl vctrl 0  {vctrl:.5f}
+vpark vpark 0  {vco.V_MID * vdd:.5f}
+{vco.bit_sources("b", band, vdd)}{vco.bit_sources("t", code, vdd)}
+* oscillator
+{instances}
+* tank loads as in the top
+{vco.TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
+.options gminsteps=0
+ikick  p n pwl(0 0 20p 0 30p {vco.KICK} 130p {vco.KICK} 140p 0)
+{extra}
+.control
+{control}.endc
+.end
+"""
+
+
+def preset_deck(ctx, band, code, vctrl, level, instances=INSTANCES):
+    """vint held at level, the detector and tank written out."""
+    run = ("tran %.4g %.6g 0 %.4g\n"
+           "wrdata preset.txt v(xamp.rs) v(xamp.det) v(p) v(n) v(xamp.vsref) v(tail)\n"
+           % (T_STEP, T_PRESET, T_STEP))
+    extra = "vpreset %s 0 %.5f\n" % (VINT, level)
+    return oscillator(ctx, band, code, vctrl, instances, extra, run)
+
+
+def noise_hold(vint):
+    """Lines that hold vint at its preset for .noise.
+
+    The inductor is a short at DC and open at every offset of interest, so
+    the operating point sits at the balance while the loop's own noise still
+    reaches the tail.
+    """
+    if not np.isfinite(vint):
+        raise measure.MeasureError("preset vint is not finite")
+    return "lhold %s vholdsrc %s\nvhold vholdsrc 0 %.5f\n" % (VINT, HOLD, vint)
+
+
+def detector_deck(ctx, vtap=1.06):
+    """amp_reg alone, p and n driven by sines at each drive level."""
+    runs = ""
+    for index, amplitude in enumerate(DRIVES):
+        runs += ("alterparam drive = %g\nreset\ntran %.4g %.6g 0 %.4g\n"
+                 "wrdata drive%d.txt v(xamp.rs) v(xamp.det)\n"
+                 % (amplitude, T_STEP, T_DETECT, T_STEP, index))
+    return f"""* amplitude detector against a driven sine
+{ctx.includes()}
+.param drive={DRIVES[0]}
+vdd   vdd  0 {ctx.vdd}
+ven   en   0 {ctx.vdd}
+vq    vq   0 1.60
+iref  0 ibase 40u
+vtap  vtap 0 {vtap}
+vp    p    0 sin({vtap} {{drive}} {F_DRIVE:g})
+vn    n    0 sin({vtap} {{-drive}} {F_DRIVE:g})
+xamp  p n vtap vq ibase itail en vdd 0 amp_reg
+xtail tail itail en 0 vco_tail
+vtail tail 0 0.4
+.control
+{runs}.endc
+.end
+"""
+
+
+def step_deck(ctx, fit, vint):
+    """The loop closed around a tank model, and a step of vq.
+
+    The tank is the preset's own fit of swing against tail current with an
+    envelope pole, so the run needs no oscillator start and stays short.
+    """
+    vtap = fit["vtap"]
+    slope, offset = fit["slope"], fit["offset"]
+    vq_low, vq_high = 1.60, 1.60 * (1 + STEP_SIZE)
+    return f"""* amplitude loop step
+{ctx.includes()}
+vdd   vdd  0 {ctx.vdd}
+ven   en   0 {ctx.vdd}
+vq    vq   0 pwl(0 {vq_low} {STEP_AT:.4g} {vq_low} {STEP_AT + 1e-9:.4g} {vq_high})
+iref  0 ibase 40u
+vtap  vtap 0 {vtap:.5f}
+xamp  p n vtap vq ibase itail en vdd 0 amp_reg
+xtail tail itail en 0 vco_tail
+vtail tail 0 {fit["tail"]:.4f}
+
+* tank: swing follows the tail current through the envelope pole
+genv  0 env cur = {{{offset:.6g} + {slope:.6g} * -i(vtail)}}
+renv  env 0 1
+cenv  env 0 {ENVELOPE:g}
+bp    p 0 v = {{{vtap:.5f} + v(env) * sin(2 * pi * {F_DRIVE:g} * time)}}
+bn    n 0 v = {{{vtap:.5f} - v(env) * sin(2 * pi * {F_DRIVE:g} * time)}}
+.ic v({VINT})={vint:.5f} v(env)={fit["swing"]:.5f}
+.control
+tran {T_STEP:g} {STEP_STOP:.4g} 0 {T_STEP:g} uic
+wrdata step.txt v(env) v({VINT})
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+#  Measurements
+# ----------------------------------------------------------------------------
+
+def amplitude(p, n):
+    """Single-ended peak: half the smaller peak-to-peak of the two sides."""
+    p = np.asarray(p, dtype=float)
+    n = np.asarray(n, dtype=float)
+    if p.ndim != 1 or p.shape != n.shape or p.size < 2:
+        raise measure.MeasureError("amplitude needs two equal 1-D arrays")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(n))):
+        raise measure.MeasureError("tank waveform holds a non-finite point")
+    return 0.5 * float(min(np.ptp(p), np.ptp(n)))
+
+
+def balance(levels, inputs, swings):
+    """vint at which the amplifier's input (reference minus detector) is zero,
+    and the swing there, linearly interpolated in the narrowest pair of
+    levels whose inputs bracket the zero."""
+    levels = np.asarray(levels, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    swings = np.asarray(swings, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or levels.shape != inputs.shape \
+            or levels.shape != swings.shape:
+        raise measure.MeasureError("balance needs equal lists of two levels or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(inputs))
+            and np.all(np.isfinite(swings))):
+        raise measure.MeasureError("balance input holds a non-finite point")
+    order = np.argsort(levels)
+    levels, inputs, swings = levels[order], inputs[order], swings[order]
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("repeated vint level")
+    pairs = [index for index in range(levels.size - 1)
+             if inputs[index] * inputs[index + 1] <= 0]
+    if not pairs:
+        raise measure.MeasureError("amplifier input keeps one sign from %.3f to %.3f V of vint "
+                                   "(%.4g to %.4g V)" % (levels[0], levels[-1], inputs[0],
+                                                         inputs[-1]))
+    index = min(pairs, key=lambda k: levels[k + 1] - levels[k])
+    if inputs[index] == inputs[index + 1]:
+        return float(levels[index]), float(swings[index])
+    share = inputs[index] / (inputs[index] - inputs[index + 1])
+    vint = levels[index] + share * (levels[index + 1] - levels[index])
+    swing = swings[index] + share * (swings[index + 1] - swings[index])
+    return float(vint), float(swing)
+
+
+def position(vint, vsref, span=VINT_SPAN):
+    """vint's place in the steering range vsref +- span, 0 at the floor."""
+    if not (np.isfinite(vint) and np.isfinite(vsref)) or not span > 0:
+        raise measure.MeasureError("position needs finite vint, vsref and a positive span")
+    return float((vint - vsref + span) / (2 * span))
+
+
+def line_fit(currents, swings):
+    """Least-squares swing = offset + slope x tail current."""
+    currents = np.asarray(currents, dtype=float)
+    swings = np.asarray(swings, dtype=float)
+    if currents.ndim != 1 or currents.shape != swings.shape or currents.size < 2:
+        raise measure.MeasureError("fit needs equal lists of two points or more")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(swings))):
+        raise measure.MeasureError("fit input holds a non-finite point")
+    if np.ptp(currents) <= 0:
+        raise measure.MeasureError("tail current does not change between levels")
+    slope, offset = np.polyfit(currents, swings, 1)
+    return float(slope), float(offset)
+
+
+def step_response(times, values, step_at):
+    """Overshoot in percent of the step and the 63 % rise time of a step
+    response, either direction."""
+    times, values = measure.window(times, values, -np.inf, np.inf)
+    before = values[times <= step_at]
+    after = values[times > step_at]
+    if before.size < 2 or after.size < 10:
+        raise measure.MeasureError("step response needs points before and after the step")
+    initial = before[-1]
+    tail = after[-max(after.size // 10, 2):]
+    final = float(tail.mean())
+    change = final - initial
+    if abs(change) <= 10 * float(np.ptp(tail)) or change == 0:
+        raise measure.MeasureError("step of %.4g is lost in its own ripple" % change)
+    excursion = (after - initial) / change
+    overshoot = max(0.0, float(excursion.max()) - 1.0) * 100.0
+    rising = times[times > step_at][excursion >= 1 - np.exp(-1)]
+    if rising.size == 0:
+        raise measure.MeasureError("step response never reaches 63 %")
+    return overshoot, float(rising[0] - step_at)
+
+
+# ----------------------------------------------------------------------------
+#  Runs
+# ----------------------------------------------------------------------------
+
+def held(ctx, band, code, vctrl, level, instances):
+    """Amplifier input, swing, steering reference and tail drain with vint
+    held at level."""
+    tag = "preset_b%02d_t%02d_v%04d_i%04d" % (band, code, round(vctrl * 1e4), round(level * 1e4))
+    workdir = pathlib.Path(ctx.workdir) / tag
+    (workdir / "preset.txt").unlink(missing_ok=True)
+    sim.run(preset_deck(ctx, band, code, vctrl, level, instances), tag, workdir)
+    columns = np.asarray(sim.read_table(workdir / "preset.txt"))
+    if columns.ndim != 2 or columns.shape[1] != 12:
+        raise sim.SimError("%s/preset.txt does not hold 12 columns" % tag)
+    keep = columns[:, 0] >= T_PRESET - T_AVERAGE
+    if np.count_nonzero(keep) < 10:
+        raise measure.MeasureError("%s: too few points in the last %g s" % (tag, T_AVERAGE))
+    rs, det, p, n, ref, tail = (columns[keep, k] for k in (1, 3, 5, 7, 9, 11))
+    return {"input": float(rs.mean() - det.mean()), "swing": amplitude(p, n),
+            "vsref": float(ref.mean()), "tail_drain": float(tail.mean())}
+
+
+def next_level(first, input_first, second=None, input_second=None):
+    """The second level is the range's end on the side of the balance, the
+    third the secant's zero through the first two."""
+    if second is None:
+        return VINT_HIGH if input_first > 0 else VINT_LOW
+    if input_first * input_second > 0:
+        raise measure.MeasureError("no balance from %.3f to %.3f V of vint (input %.4g and "
+                                   "%.4g V): the loop would rail" % (first, second, input_first,
+                                                                     input_second))
+    return first - input_first * (second - first) / (input_second - input_first)
+
+
+def preset(ctx, band, code, vctrl, instances=INSTANCES):
+    """vint at the loop's balance for the band, code and vctrl, with the swing,
+    tail drain and vint's position there.
+
+    Three runs hold vint in turn at VINT_FIRST, at the end of the range on
+    the side of the balance and at the secant's zero. A deck then starts from
+    the result with .ic v(xamp.vint)=vint, or holds it in .noise through
+    noise_hold(vint).
+    """
+    levels, found = [VINT_FIRST], [held(ctx, band, code, vctrl, VINT_FIRST, instances)]
+    levels.append(next_level(levels[0], found[0]["input"]))
+    found.append(held(ctx, band, code, vctrl, levels[1], instances))
+    levels.append(next_level(levels[0], found[0]["input"], levels[1], found[1]["input"]))
+    found.append(held(ctx, band, code, vctrl, levels[2], instances))
+    inputs = [point["input"] for point in found]
+    vint, swing = balance(levels, inputs, [point["swing"] for point in found])
+    order = np.argsort(levels)
+    drains = np.asarray([point["tail_drain"] for point in found])[order]
+    vsref = float(np.mean([point["vsref"] for point in found]))
+    return {"vint": vint, "swing": swing, "position": position(vint, vsref),
+            "tail_drain": float(np.interp(vint, np.asarray(levels)[order], drains)),
+            "levels": levels, "inputs": inputs, "swings": [point["swing"] for point in found]}
+
+
+def detector_error(ctx):
+    """Detector reading less its reference at each drive, in volts."""
+    workdir = pathlib.Path(ctx.workdir) / "detector"
+    for index in range(len(DRIVES)):
+        (workdir / ("drive%d.txt" % index)).unlink(missing_ok=True)
+    sim.run(detector_deck(ctx), "detector", workdir)
+    errors = []
+    for index in range(len(DRIVES)):
+        columns = np.asarray(sim.read_table(workdir / ("drive%d.txt" % index)))
+        if columns.ndim != 2 or columns.shape[1] != 4:
+            raise sim.SimError("detector/drive%d.txt does not hold 4 columns" % index)
+        keep = columns[:, 0] >= T_DETECT / 2
+        errors.append(float(columns[keep, 3].mean() - columns[keep, 1].mean()))
+    return errors
+
+
+def run(ctx):
+    vdd = ctx.vdd
+    errors = detector_error(ctx)
+    figures = {"amp_detector_error_mv": errors[DRIVES.index(TARGET)] * 1e3,
+               "amp_detector_gain": (errors[-1] - errors[0]) / (DRIVES[-1] - DRIVES[0])}
+    presets = {band: preset(ctx, band, trim.CODE_NOMINAL, vco.V_MID * vdd)
+               for band in (0, vco.BANDS - 1)}
+    positions = [presets[band]["position"] for band in presets]
+    figures.update({"amp_vint_position_min": min(positions),
+                    "amp_vint_position_max": max(positions),
+                    "amp_tail_drain_min_v": min(presets[b]["tail_drain"] for b in presets)})
+    for band, found in presets.items():
+        figures["amp_swing_b%02d_mv" % band] = found["swing"] * 1e3
+
+    # the step runs at band 15, where the loop gain is least
+    found = presets[vco.BANDS - 1]
+    fit = step_fit(ctx, found)
+    workdir = pathlib.Path(ctx.workdir) / "step"
+    (workdir / "step.txt").unlink(missing_ok=True)
+    sim.run(step_deck(ctx, fit, found["vint"]), "step", workdir)
+    columns = np.asarray(sim.read_table(workdir / "step.txt"))
+    overshoot, rise = step_response(columns[:, 0], columns[:, 1], STEP_AT)
+    figures["amp_step_overshoot_pct"] = overshoot
+    figures["amp_loop_ugf_mhz"] = 1e-6 / (2 * np.pi * rise)
+    return figures
+
+
+def tail_deck(ctx, drain, levels):
+    """Tail current at each vint level, the tail's drain held at drain."""
+    listed = " ".join("%.4f" % level for level in levels)
+    return f"""* tail current against vint
+{ctx.includes()}
+.param vhold={levels[0]:.4f}
+vdd     vdd  0 {ctx.vdd}
+ven     en   0 {ctx.vdd}
+vq      vq   0 1.60
+iref    0 ibase 40u
+vtap    vtap 0 1.06
+xamp    vtap vtap vtap vq ibase itail en vdd 0 amp_reg
+vpreset {VINT} 0 {{vhold}}
+xtail   tail itail en 0 vco_tail
+vtail   tail 0 {drain:.4f}
+.control
+foreach level {listed}
+alterparam vhold = $level
+reset
+op
+let tail_current = -i(vtail)
+print tail_current
+end
+.endc
+.end
+"""
+
+
+def step_fit(ctx, found):
+    """Tank model for the step: the preset's swings against tail current."""
+    workdir = pathlib.Path(ctx.workdir) / "tail"
+    text = sim.run(tail_deck(ctx, found["tail_drain"], found["levels"]), "tail", workdir)
+    currents = [float(line.split("=")[1]) for line in text.splitlines()
+                if line.strip().startswith("tail_current")]
+    if len(currents) != len(found["levels"]):
+        raise sim.SimError("tail deck printed %d currents, %d expected"
+                           % (len(currents), len(found["levels"])))
+    slope, offset = line_fit(currents, found["swings"])
+    return {"slope": slope, "offset": offset, "vtap": 1.06, "tail": found["tail_drain"],
+            "swing": found["swing"]}
