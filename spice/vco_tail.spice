@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-*  vco_tail.spice    4 mA tail mirror of the VCO with enable
+*  vco_tail.spice    tail mirror of the VCO with enable
 * ----------------------------------------------------------------------------
 
 .subckt vco_tail tail ib en vss
@@ -17,9 +17,10 @@ xbleed gate vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=270         $ 2 MOhm, 0.
 xfilt gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                 $ 1 pF beside the gates
 
 * mirror
-* The drain sits near 0.4 V, far below the reference diode's 0.77 V, which
-* costs 5 % at this length, so 168 units carry the 4 mA of 160.
-xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=168  $ 4 mA at tt
+* 168 units against the one diode unit in amp_reg. The drain sits near
+* 0.4 V, below the diode's 0.8 V, so at the top of the loop's range the
+* devices near triode and give about 1.75 times the base instead of 2.0.
+xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=168  $ 4.9 mA base tail at tt
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 cw_gate gate vss 10f

@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+#  test_amplitude.py    amplitude loop measurements and decks
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import amplitude  # noqa: E402
+import measure    # noqa: E402
+import sim        # noqa: E402
+
+
+def context(tmp_path):
+    return sim.Context(header="header.spice", netlist="netlist.spice", workdir=tmp_path,
+                       corner="tt", vdd=1.8, temp=27, root=ROOT)
+
+
+# ----------------------------------------------------------------------------
+#  Swing
+# ----------------------------------------------------------------------------
+
+def test_amplitude_is_half_the_smaller_side():
+    time = np.linspace(0, 2e-9, 2001)
+    p = 1.06 + 0.40 * np.sin(2 * np.pi * 3.2e9 * time)
+    n = 1.06 - 0.30 * np.sin(2 * np.pi * 3.2e9 * time)
+    assert amplitude.amplitude(p, n) == pytest.approx(0.30, abs=1e-3)
+    assert amplitude.amplitude(n, p) == pytest.approx(0.30, abs=1e-3)
+
+
+@pytest.mark.parametrize("p, n", [
+    ([1.0, 1.2, 1.1], [1.0, 1.2]),
+    ([1.0, np.nan, 1.1], [1.0, 1.2, 1.1]),
+    ([1.0], [1.0]),
+    ([], []),
+])
+def test_amplitude_rejects_bad_waveforms(p, n):
+    with pytest.raises(measure.MeasureError):
+        amplitude.amplitude(p, n)
+
+
+# ----------------------------------------------------------------------------
+#  Balance of the amplifier's input
+# ----------------------------------------------------------------------------
+
+def test_balance_finds_the_zero_and_its_swing():
+    # input falls 0.5 V per volt of vint and crosses zero at 1.02 V
+    levels = [0.95, 1.30, 1.04]
+    inputs = [0.5 * (1.02 - level) for level in levels]
+    swings = [0.40 + 0.8 * (level - 1.02) for level in levels]
+    vint, swing = amplitude.balance(levels, inputs, swings)
+    assert vint == pytest.approx(1.02, abs=1e-9)
+    assert swing == pytest.approx(0.40, abs=1e-9)
+
+
+def test_balance_takes_the_narrowest_bracket():
+    # a curved input: the wide bracket alone would put the zero at 0.825 V
+    levels = np.array([0.70, 0.95, 0.80])
+    inputs = np.array([0.10, -0.15, 0.0])
+    inputs[2] = -0.001
+    vint, _ = amplitude.balance(levels, inputs, [0.3, 0.5, 0.4])
+    assert 0.70 < vint < 0.80
+    assert vint == pytest.approx(0.70 + 0.10 / 0.101 * 0.10, abs=1e-9)
+
+
+def test_balance_does_not_depend_on_order():
+    levels = [0.70, 0.95, 0.80]
+    inputs = [0.12, -0.20, 0.02]
+    swings = [0.30, 0.55, 0.38]
+    forward = amplitude.balance(levels, inputs, swings)
+    backward = amplitude.balance(levels[::-1], inputs[::-1], swings[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_balance_sign_matters():
+    # the same magnitudes with the sign swapped move the zero to the other pair
+    levels = [0.7, 0.9, 1.1]
+    first, _ = amplitude.balance(levels, [0.1, -0.1, -0.3], [0.3, 0.4, 0.5])
+    second, _ = amplitude.balance(levels, [0.3, 0.1, -0.1], [0.3, 0.4, 0.5])
+    assert first == pytest.approx(0.8)
+    assert second == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("levels, inputs, swings", [
+    ([0.7, 0.9, 1.1], [0.1, 0.2, 0.3], [0.3, 0.4, 0.5]),
+    ([0.7, 0.9, 1.1], [-0.1, -0.2, -0.3], [0.3, 0.4, 0.5]),
+    ([0.7, 0.7, 1.1], [0.1, -0.2, -0.3], [0.3, 0.4, 0.5]),
+    ([0.7, 0.9], [0.1, -0.2, -0.3], [0.3, 0.4, 0.5]),
+    ([0.7, 0.9, 1.1], [0.1, np.nan, -0.3], [0.3, 0.4, 0.5]),
+    ([0.7], [0.1], [0.3]),
+])
+def test_balance_rejects_unbracketed_or_garbled_input(levels, inputs, swings):
+    with pytest.raises(measure.MeasureError):
+        amplitude.balance(levels, inputs, swings)
+
+
+def test_next_level_goes_toward_the_balance():
+    assert amplitude.next_level(0.95, 0.05) == amplitude.VINT_HIGH
+    assert amplitude.next_level(0.95, -0.05) == amplitude.VINT_LOW
+    assert amplitude.next_level(0.95, 0.1, 1.30, -0.25) == pytest.approx(1.05)
+    assert amplitude.next_level(1.30, -0.25, 0.95, 0.1) == pytest.approx(1.05)
+
+
+def test_next_level_refuses_a_railed_loop():
+    with pytest.raises(measure.MeasureError):
+        amplitude.next_level(0.95, 0.1, 1.30, 0.02)
+
+
+# ----------------------------------------------------------------------------
+#  Position and fit
+# ----------------------------------------------------------------------------
+
+def test_position_spans_the_steering_range():
+    assert amplitude.position(0.65, 1.0, 0.35) == pytest.approx(0.0)
+    assert amplitude.position(1.0, 1.0, 0.35) == pytest.approx(0.5)
+    assert amplitude.position(1.35, 1.0, 0.35) == pytest.approx(1.0)
+    assert amplitude.position(1.175, 1.0, 0.35) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("vint, vsref, span", [(np.nan, 1.0, 0.35), (1.0, np.inf, 0.35),
+                                                (1.0, 1.0, 0.0), (1.0, 1.0, -0.3)])
+def test_position_rejects_bad_input(vint, vsref, span):
+    with pytest.raises(measure.MeasureError):
+        amplitude.position(vint, vsref, span)
+
+
+def test_line_fit_recovers_slope_and_offset():
+    currents = np.array([2e-3, 4e-3, 6e-3])
+    slope, offset = amplitude.line_fit(currents, 0.1 + 80.0 * currents)
+    assert slope == pytest.approx(80.0)
+    assert offset == pytest.approx(0.1)
+    slope, _ = amplitude.line_fit(currents[::-1], (0.9 - 80.0 * currents)[::-1])
+    assert slope == pytest.approx(-80.0)
+
+
+@pytest.mark.parametrize("currents, swings", [
+    ([2e-3, 2e-3, 2e-3], [0.3, 0.4, 0.5]),
+    ([2e-3, 4e-3], [0.3, 0.4, 0.5]),
+    ([2e-3, np.nan, 6e-3], [0.3, 0.4, 0.5]),
+    ([2e-3], [0.3]),
+])
+def test_line_fit_rejects_bad_input(currents, swings):
+    with pytest.raises(measure.MeasureError):
+        amplitude.line_fit(currents, swings)
+
+
+# ----------------------------------------------------------------------------
+#  Step response
+# ----------------------------------------------------------------------------
+
+def second_order(zeta, tau, rising=True, step_at=0.2e-6):
+    """Unit-natural-frequency step of a second-order loop, scaled in time by tau."""
+    time = np.linspace(0, 3e-6, 30001)
+    after = np.clip(time - step_at, 0, None) / tau
+    if zeta < 1:
+        damped = np.sqrt(1 - zeta ** 2)
+        response = 1 - np.exp(-zeta * after) * (np.cos(damped * after)
+                                                + zeta / damped * np.sin(damped * after))
+    else:
+        response = 1 - np.exp(-after)
+    sign = 1 if rising else -1
+    return time, 0.40 + sign * 0.01 * response
+
+
+def test_step_overshoot_of_a_known_loop():
+    # damping 0.5 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
+    time, values = second_order(0.5, 0.1e-6)
+    overshoot, _ = amplitude.step_response(time, values, 0.2e-6)
+    assert overshoot == pytest.approx(16.3, abs=0.3)
+
+
+def test_step_overshoot_either_direction():
+    time, values = second_order(0.7, 0.1e-6, rising=False)
+    overshoot, _ = amplitude.step_response(time, values, 0.2e-6)
+    assert overshoot == pytest.approx(4.6, abs=0.3)
+
+
+def test_step_rise_of_a_first_order_loop():
+    time, values = second_order(1.0, 0.16e-6)
+    overshoot, rise = amplitude.step_response(time, values, 0.2e-6)
+    assert overshoot == pytest.approx(0.0, abs=1e-3)
+    assert rise == pytest.approx(0.16e-6, rel=0.01)
+
+
+def test_step_lost_in_ripple_fails():
+    time = np.linspace(0, 3e-6, 30001)
+    values = 0.40 + 0.005 * np.sin(2 * np.pi * 50e6 * time)
+    with pytest.raises(measure.MeasureError):
+        amplitude.step_response(time, values, 0.2e-6)
+
+
+def test_step_needs_points_on_both_sides():
+    time, values = second_order(0.7, 0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        amplitude.step_response(time, values, 3.5e-6)
+    with pytest.raises(measure.MeasureError):
+        amplitude.step_response(time[:5], values[:5], 0.2e-6)
+
+
+# ----------------------------------------------------------------------------
+#  Decks
+# ----------------------------------------------------------------------------
+
+def test_oscillator_takes_the_given_instances(tmp_path):
+    lines = "xamp p n vtap vq ibase itail en vdd 0 amp_reg\nxmarker a b my_wiring\n"
+    deck = amplitude.oscillator(context(tmp_path), 3, 8, 0.85, instances=lines)
+    assert "xmarker a b my_wiring" in deck
+    assert "xbias" not in deck
+    assert "vb0 b0 0 1.8" in deck and "vb1 b1 0 1.8" in deck and "vb2 b2 0 0" in deck
+    assert "vctrl vctrl 0  0.85000" in deck
+
+
+def test_preset_deck_holds_vint_at_its_level(tmp_path):
+    deck = amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 1.125)
+    assert "vpreset xamp.vint 0 1.12500" in deck
+    assert "wrdata preset.txt" in deck
+
+
+def test_noise_hold_uses_a_large_inductor():
+    lines = amplitude.noise_hold(0.9123)
+    assert "lhold xamp.vint vholdsrc 1e6" in lines
+    assert "vhold vholdsrc 0 0.91230" in lines
+    with pytest.raises(measure.MeasureError):
+        amplitude.noise_hold(float("nan"))
