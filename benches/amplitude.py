@@ -27,8 +27,8 @@ T_STEP      = 5e-12
 T_PRESET    = 10e-9
 T_AVERAGE   = 2e-9
 T_DETECT    = 40e-9
-STEP_AT     = 0.2e-6
-STEP_STOP   = 2.2e-6
+STEP_AT     = 1.0e-6
+STEP_STOP   = 3.0e-6
 STEP_SIZE   = 0.02
 ENVELOPE    = 20e-9
 HOLD        = "1e6"
@@ -89,16 +89,18 @@ def preset_deck(ctx, band, code, vctrl, level, instances=INSTANCES):
     return oscillator(ctx, band, code, vctrl, instances, extra, run)
 
 
-def noise_hold(vint):
-    """Lines that hold vint at its preset for .noise.
+def noise_hold(vint, detector):
+    """Lines that hold vint and the detector's node at their balance for .noise.
 
-    The inductor is a short at DC and open at every offset of interest, so
+    Each inductor is a short at DC and open at every offset of interest, so
     the operating point sits at the balance while the loop's own noise still
-    reaches the tail.
+    reaches the tail. The detector is held too because a tank at rest gives
+    it no swing, which would leave the amplifier's input pair switched over.
     """
-    if not np.isfinite(vint):
-        raise measure.MeasureError("preset vint is not finite")
-    return "lhold %s vholdsrc %s\nvhold vholdsrc 0 %.5f\n" % (VINT, HOLD, vint)
+    if not (np.isfinite(vint) and np.isfinite(detector)):
+        raise measure.MeasureError("preset vint and detector level must be finite")
+    return ("lhold %s vholdsrc %s\nvhold vholdsrc 0 %.5f\n"
+            "ldet xamp.det vdetsrc %s\nvdet vdetsrc 0 %.5f\n" % (VINT, HOLD, vint, HOLD, detector))
 
 
 def detector_deck(ctx, vtap=1.06):
@@ -128,19 +130,21 @@ vtail tail 0 0.4
 
 
 def step_deck(ctx, fit, vint):
-    """The loop closed around a tank model, and a step of vq.
+    """The loop closed around a tank model, and a step of the detector's input.
 
     The tank is the preset's own fit of swing against tail current with an
     envelope pole, so the run needs no oscillator start and stays short.
+    The detector sees the swing scaled up by STEP_SIZE from STEP_AT, which
+    the loop answers like a step of its reference down by the same share.
+    vq stays fixed because it also sets the steering reference.
     """
     vtap = fit["vtap"]
     slope, offset = fit["slope"], fit["offset"]
-    vq_low, vq_high = 1.60, 1.60 * (1 + STEP_SIZE)
     return f"""* amplitude loop step
 {ctx.includes()}
 vdd   vdd  0 {ctx.vdd}
 ven   en   0 {ctx.vdd}
-vq    vq   0 pwl(0 {vq_low} {STEP_AT:.4g} {vq_low} {STEP_AT + 1e-9:.4g} {vq_high})
+vq    vq   0 1.60
 iref  0 ibase 40u
 vtap  vtap 0 {vtap:.5f}
 xamp  p n vtap vq ibase itail en vdd 0 amp_reg
@@ -151,11 +155,12 @@ vtail tail 0 {fit["tail"]:.4f}
 genv  0 env cur = {{{offset:.6g} + {slope:.6g} * -i(vtail)}}
 renv  env 0 1
 cenv  env 0 {ENVELOPE:g}
-bp    p 0 v = {{{vtap:.5f} + v(env) * sin(2 * pi * {F_DRIVE:g} * time)}}
-bn    n 0 v = {{{vtap:.5f} - v(env) * sin(2 * pi * {F_DRIVE:g} * time)}}
+vseen seen 0 pwl(0 1 {STEP_AT:.4g} 1 {STEP_AT + 1e-9:.4g} {1 + STEP_SIZE})
+bp    p 0 v = {{{vtap:.5f} + v(env) * v(seen) * sin(2 * pi * {F_DRIVE:g} * time)}}
+bn    n 0 v = {{{vtap:.5f} - v(env) * v(seen) * sin(2 * pi * {F_DRIVE:g} * time)}}
 .ic v({VINT})={vint:.5f} v(env)={fit["swing"]:.5f}
 .control
-tran {T_STEP:g} {STEP_STOP:.4g} 0 {T_STEP:g} uic
+tran {T_STEP:g} {STEP_STOP:.4g} 0 {T_STEP:g}
 wrdata step.txt v(env) v({VINT})
 .endc
 .end
@@ -271,6 +276,7 @@ def held(ctx, band, code, vctrl, level, instances):
         raise measure.MeasureError("%s: too few points in the last %g s" % (tag, T_AVERAGE))
     rs, det, p, n, ref, tail = (columns[keep, k] for k in (1, 3, 5, 7, 9, 11))
     return {"input": float(rs.mean() - det.mean()), "swing": amplitude(p, n),
+            "reference": float(rs.mean()),
             "vsref": float(ref.mean()), "tail_drain": float(tail.mean())}
 
 
@@ -293,7 +299,7 @@ def preset(ctx, band, code, vctrl, instances=INSTANCES):
     Three runs hold vint in turn at VINT_FIRST, at the end of the range on
     the side of the balance and at the secant's zero. A deck then starts from
     the result with .ic v(xamp.vint)=vint, or holds it in .noise through
-    noise_hold(vint).
+    noise_hold(vint, detector).
     """
     levels, found = [VINT_FIRST], [held(ctx, band, code, vctrl, VINT_FIRST, instances)]
     levels.append(next_level(levels[0], found[0]["input"]))
@@ -305,7 +311,9 @@ def preset(ctx, band, code, vctrl, instances=INSTANCES):
     order = np.argsort(levels)
     drains = np.asarray([point["tail_drain"] for point in found])[order]
     vsref = float(np.mean([point["vsref"] for point in found]))
+    references = np.asarray([point["reference"] for point in found])[order]
     return {"vint": vint, "swing": swing, "position": position(vint, vsref),
+            "detector": float(np.interp(vint, np.asarray(levels)[order], references)),
             "tail_drain": float(np.interp(vint, np.asarray(levels)[order], drains)),
             "levels": levels, "inputs": inputs, "swings": [point["swing"] for point in found]}
 
@@ -382,14 +390,18 @@ end
 
 
 def step_fit(ctx, found):
-    """Tank model for the step: the preset's swings against tail current."""
+    """Tank model for the step: swing against tail current through the two
+    preset levels nearest the balance, so the model has the local gain."""
+    nearest = sorted(range(len(found["levels"])),
+                     key=lambda index: abs(found["levels"][index] - found["vint"]))[:2]
+    levels = [found["levels"][index] for index in nearest]
     workdir = pathlib.Path(ctx.workdir) / "tail"
-    text = sim.run(tail_deck(ctx, found["tail_drain"], found["levels"]), "tail", workdir)
+    text = sim.run(tail_deck(ctx, found["tail_drain"], levels), "tail", workdir)
     currents = [float(line.split("=")[1]) for line in text.splitlines()
                 if line.strip().startswith("tail_current")]
-    if len(currents) != len(found["levels"]):
+    if len(currents) != len(levels):
         raise sim.SimError("tail deck printed %d currents, %d expected"
-                           % (len(currents), len(found["levels"])))
-    slope, offset = line_fit(currents, found["swings"])
+                           % (len(currents), len(levels)))
+    slope, offset = line_fit(currents, [found["swings"][index] for index in nearest])
     return {"slope": slope, "offset": offset, "vtap": 1.06, "tail": found["tail_drain"],
             "swing": found["swing"]}

@@ -221,9 +221,15 @@ def test_preset_deck_holds_vint_at_its_level(tmp_path):
     assert "wrdata preset.txt" in deck
 
 
-def test_noise_hold_uses_a_large_inductor():
-    lines = amplitude.noise_hold(0.9123)
+def test_noise_hold_uses_large_inductors():
+    lines = amplitude.noise_hold(0.9123, 0.7456)
     assert "lhold xamp.vint vholdsrc 1e6" in lines
     assert "vhold vholdsrc 0 0.91230" in lines
+    assert "ldet xamp.det vdetsrc 1e6" in lines
+    assert "vdet vdetsrc 0 0.74560" in lines
+
+
+@pytest.mark.parametrize("vint, detector", [(float("nan"), 0.7), (0.9, float("inf"))])
+def test_noise_hold_rejects_a_missing_preset(vint, detector):
     with pytest.raises(measure.MeasureError):
-        amplitude.noise_hold(float("nan"))
+        amplitude.noise_hold(vint, detector)
