@@ -503,12 +503,13 @@ def tank_bus(c, y_pair, y_bus):
 #  Varactor bias
 # ----------------------------------------------------------------------------
 
-BIAS_CAP = 50000
+BIAS_CAP  = 50000
+REPLICA_W = 8000
 # left net, right net, length, start
-STRING = [("vbh",  "vbl",  71050, -35525),
-          ("vbh",  "vdd",  22200, -11000),
-          ("vrep", "vbl",  17760,  10000),
-          ("vss",  "vrep", 60000, -52000)]
+STRING = [("vbh",  "vbl",  66030, -33015),
+          ("vbh",  "vdd",   4250,  -6000),
+          ("vrep", "vbl",  29720,  10000),
+          ("vss",  "vrep", 45000, -37000)]
 
 
 def bias(c, y):
@@ -539,20 +540,21 @@ def bias(c, y):
 
     # replica pfet
     d = y + 14000
-    columns = mos(c, 0, d, 4000, 1000, 6, "p", bars=[(0, 5, "top")])
-    tap(c, "n", 8570, d, 9070, d + 4000)
-    c.rect(NWELL, -180, d - 180, 9250, d + 4180)
-    bands = {"vdd": (d + 200, d + 1800), "vrep": (d + 2200, d + 3800)}
+    w, half = REPLICA_W, REPLICA_W // 2
+    columns = mos(c, 0, d, w, 1000, 6, "p", bars=[(0, 5, "top")])
+    tap(c, "n", 8570, d, 9070, d + w)
+    c.rect(NWELL, -180, d - 180, 9250, d + w + 180)
+    bands = {"vdd": (d + 200, d + half - 200), "vrep": (d + half + 200, d + w - 200)}
     for index, x in enumerate(columns):
         band = bands["vdd" if index % 2 == 0 else "vrep"]
         c.via(MET1, MET2, x - 130, band[0], x + 130, band[1])
     for net, (low, high) in bands.items():
         c.rect(MET2, 15, low, 8255, high)
         c.via(MET2, MET3, COLUMNS[net] - 250, low, COLUMNS[net] + 250, high)
-    c.rect(MET1, 8200, d + 40, 8700, d + 1800)
-    c.rect(MET1, COLUMNS["vrep"] - 250, d + 4170, COLUMNS["vrep"] + 250, d + 4570)
-    c.via(MET1, MET3, COLUMNS["vrep"] - 250, d + 4170, COLUMNS["vrep"] + 250, d + 4570)
-    reached += [("vdd", d + 200), ("vrep", d + 4170)]
+    c.rect(MET1, 8200, d + 40, 8700, d + half - 200)
+    c.rect(MET1, COLUMNS["vrep"] - 250, d + w + 170, COLUMNS["vrep"] + 250, d + w + 570)
+    c.via(MET1, MET3, COLUMNS["vrep"] - 250, d + w + 170, COLUMNS["vrep"] + 250, d + w + 570)
+    reached += [("vdd", d + 200), ("vrep", d + w + 170)]
     return reached
 
 

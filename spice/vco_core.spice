@@ -251,21 +251,21 @@ xvd3nl  d3    gd3nl   d3    d3    sky130_fd_pr__pfet_01v8 w=0.8 l=1 m=8
 * ----------------------------------------------------------------------------
 *  Varactor bias
 * ----------------------------------------------------------------------------
-* vrep is VDD less the Vsg of a pfet_01v8 of the unit's length, which moves
-* with temperature and process as the unit's C-V edge does. The string from
-* vdd to vrep puts vbh and vbl at fixed shares of that Vsg, so the pair's
-* centre rises about 0.9 mV/K and their spacing shrinks where the swing is
-* small (125 C) and grows where it is large (-40 C).
-* The accumulation edge lies about 0.2 V lower at ff_cold than at ss_hot, so
-* vbl is set high enough for the lower edge to fill the bottom of the window at
-* ff_cold, and vbh low enough to hold the oxide at V_lo there.
+* vdd is the quiet rail (1.60 V) in the top. vrep sits the Vsg of a pfet_01v8
+* of the unit's length below it, and that Vsg moves with temperature and
+* process as the unit's C-V edge does. vbh and vbl sit 0.05 and 0.70 of the
+* Vsg below the rail. vbl therefore rises about 0.8 mV/K, while vbh, which
+* must sit close to the rail, moves only about 0.06 mV/K.
+* vbh is held near 1.55 V so that the upper halves' oxide stays near 1.48 V
+* with vctrl at V_lo and 0.40 V of swing.
+* The replica runs at about 0.1 uA/um, where its Vsg falls about 1.1 mV/K.
 
-xpr   vrep  vrep  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 m=6      $ replica, about 0.4 uA/um
-+     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs   vrep  vss   vss   sky130_fd_pr__res_high_po w=0.5 l=60         $ 19 uA in all at tt
-xrt   vdd   vbh   vss   sky130_fd_pr__res_high_po w=0.5 l=22.2
-xrm   vbh   vbl   vss   sky130_fd_pr__res_high_po w=0.5 l=71.05
-xrb   vbl   vrep  vss   sky130_fd_pr__res_high_po w=0.5 l=17.76
+xpr   vrep  vrep  vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 m=6      $ replica, 4.8 uA at tt
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrs   vrep  vss   vss   sky130_fd_pr__res_high_po w=0.5 l=45         $ 19.4 uA in all at tt
+xrt   vdd   vbh   vss   sky130_fd_pr__res_high_po w=0.5 l=4.25
+xrm   vbh   vbl   vss   sky130_fd_pr__res_high_po w=0.5 l=66.03
+xrb   vbl   vrep  vss   sky130_fd_pr__res_high_po w=0.5 l=29.72
 xcbh  vbh   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                $ 5 pF against 5 pF of gate nodes
 xcbl  vbl   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
