@@ -100,6 +100,7 @@ class Simulator:
     def __call__(self, deck, name, workdir):
         band = int(re.search(r"^\* vco band (\d+) trim (\d+)", deck).group(1))
         self.decks[band] = deck
+        printed = self.printed(band) if callable(self.printed) else self.printed
         workdir = pathlib.Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         table = self.tables[band]
@@ -107,7 +108,7 @@ class Simulator:
             shutil.copy(table, workdir / "level0.txt")
         elif table is not None:
             np.savetxt(workdir / "level0.txt", table, fmt="%.9e")
-        return self.printed
+        return printed
 
 
 def context(tmp_path, vdd=1.8):
@@ -124,17 +125,53 @@ def test_run_known_answer(tmp_path, monkeypatch):
     assert figures["coverage_margin_mhz"] == pytest.approx(40.0, abs=0.5)
 
 
-def test_run_drives_band_level_and_trim(tmp_path, monkeypatch):
+def test_run_prints_the_bias_lines_of_band_15_at_v_lo(tmp_path, monkeypatch):
+    printed = {0: "vco_vbh = 1.5\nvco_vbl = 0.9\nvco_oxide = 1.4\n",
+               15: "vco_vbh = 1.55\nvco_vbl = 0.89\nvco_oxide = 1.54\n"}
+    simulator = Simulator({0: tank_table(3.31e9), 15: tank_table(3.05e9)})
+    simulator.printed = lambda band: printed[band]
+    monkeypatch.setattr(sim, "run", simulator)
+    figures = core.run(context(tmp_path))
+    assert figures["core_vbh_v"] == pytest.approx(1.55)
+    assert figures["core_vbl_v"] == pytest.approx(0.89)
+    assert figures["core_oxide_v"] == pytest.approx(1.54)
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_run_drives_band_level_and_trim(tmp_path, monkeypatch, vdd):
     simulator = Simulator({0: tank_table(3.31e9), 15: tank_table(3.05e9)})
     monkeypatch.setattr(sim, "run", simulator)
-    core.run(context(tmp_path, vdd=1.71))
+    core.run(context(tmp_path, vdd=vdd))
     assert sorted(simulator.decks) == [0, 15]
-    for band, level in ((0, vco.V_HI), (15, vco.V_LO)):
+    for band, level in ((0, 1.1875), (15, 0.4275)):
         deck = simulator.decks[band]
-        assert ".param vc=%.5f " % (level * 1.71) in deck
+        assert ".param vc=%.5f " % level in deck
         for bit in range(4):
-            assert "vb%d b%d 0 %g\n" % (bit, bit, 1.71 * ((band >> bit) & 1)) in deck
-            assert "vt%d t%d 0 %g\n" % (bit, bit, 1.71 * (bit == 3)) in deck
+            assert "vb%d b%d 0 %g\n" % (bit, bit, vdd * ((band >> bit) & 1)) in deck
+            assert "vt%d t%d 0 %g\n" % (bit, bit, vdd * (bit == 3)) in deck
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.89])
+def test_run_holds_the_core_on_the_quiet_rail(tmp_path, monkeypatch, vdd):
+    simulator = Simulator({0: tank_table(3.31e9), 15: tank_table(3.05e9)})
+    monkeypatch.setattr(sim, "run", simulator)
+    core.run(context(tmp_path, vdd=vdd))
+    for deck in simulator.decks.values():
+        assert re.search(r"^vq\s+vq\s+0\s+1\.6\s*$", deck, re.MULTILINE)
+        assert re.search(r"^vpark\s+vpark\s+0\s+0\.80750\s*$", deck, re.MULTILINE)
+        assert re.search(r"^vdd\s+vdd\s+0\s+%g\s*$" % vdd, deck, re.MULTILINE)
+        cores = re.findall(r"^xcore\s.*$", deck, re.MULTILINE)
+        assert cores == ["xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core"]
+
+
+def test_quiet_deck_refuses_a_deck_it_cannot_edit():
+    deck = vco.deck(context(pathlib.Path("."), vdd=1.8), 0, 8, [1.1875])
+    core.quiet_deck(deck)
+    for broken in (deck.replace("vco_core\n", "vco_core_other\n"),
+                   deck.replace("vpark vpark", "vpk vpark"),
+                   deck + "vdd   vdd   0  1.8\n"):
+        with pytest.raises(sim.SimError):
+            core.quiet_deck(broken)
 
 
 def test_run_fails_on_a_missing_table(tmp_path, monkeypatch):
