@@ -103,6 +103,10 @@ The tap, the tail and the swing hold at the three corners but not at every cross
 temperature and passives, where the beta-multiplier tail line moves 0.68 to 1.57 times nominal
 (section 2.8).
 
+The table was measured with vco_core's vdd pin and the control window on VDD. The varactor string is
+now sized for the 1.60 V quiet rail and the fixed window of section 5, and the table will be measured
+again when the blocks bench runs the core on that rail.
+
 ### 2.3 Loop
 
 The loop figures come from the model: the loop equations on parameters that the blocks bench
@@ -424,7 +428,7 @@ kit's KLayout DRC deck and Magic's full rules, LVS with Magic and netgen, and ex
 | Cell size | 171.6 x 186.1 um (31,942 um2) |
 | DRC errors, KLayout deck and Magic | 0 |
 | LVS | 199 devices and 15 ports match |
-| Extracted wiring capacitance | 3025 fF in all |
+| Extracted wiring capacitance | 3037 fF in all |
 | on p and on n | 545 fF each (150 fF estimated before layout) |
 | on vctrl | 167 fF (10 fF estimated) |
 | on tail | 100 fF (10 fF estimated) |
@@ -447,8 +451,25 @@ schematic's 21.35 um fixed MIM on both sides of the comparison.
 
 Most of the shift comes from the varactor gate plates, which carry about 2.5 fF each, and from 121 fF
 of tank wiring to vss. The fixed MIM was therefore shrunk to 18 um square, which puts the bands back
-where the schematic had them. core_coverage, the drawn core's own row, is then 211.4, 131.8 and
-145.9 MHz at tt, ss_hot and ff_cold (extracted, core bench). The KVCO shift is given in section 2.2.
+where the schematic had them. The KVCO shift is given in section 2.2.
+
+In the top, vco_core's vdd pin is tied to the quiet rail of 1.60 V, which feeds the varactor replica
+and string and the bit inverters. The control window is fixed at its 1.71 V values at every supply:
+V_lo 0.4275 V, V_mid and vpark 0.8075 V, V_hi 1.1875 V. The string from the rail to the replica puts
+vbh and vbl 0.05 and 0.70 of the replica's Vsg below the rail, with 19.4 uA in all at tt. vbh must sit
+close to the rail to meet the window, so it follows the unit's C-V edge only at about 0.06 mV/K, while
+vbl follows at about 0.8 mV/K. The core bench drives the core's vdd pin and the window in this way,
+with the tail, tap and bias of the schematics on VDD. Its figures at the three corners are given in
+the table below, and core_coverage is the drawn core's own row.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| vbh | 1.548 V | 1.554 V | 1.544 V | |
+| vbl | 0.895 V | 0.976 V | 0.848 V | |
+| Upper halves' oxide, gate to well, band 15 at V_lo | 1.414 V | 1.365 V | 1.558 V | at most 1.6 V |
+| Band 0 at V_hi | 3474.9 MHz | 3409.9 MHz | 3491.3 MHz | |
+| Band 15 at V_lo | 2878.3 MHz | 2724.3 MHz | 2958.8 MHz | |
+| core_coverage | 204.9 MHz | 139.9 MHz | 171.2 MHz | at least 0 MHz |
 
 ## 6 Set-up and use
 
