@@ -5,17 +5,21 @@
 import dataclasses
 import sys
 
+import amplitude
 import dividers
 import measure
 import model
 import noise
 import pump
+import pushing
+import reference
 import sim
 import support
 import varactor
 import vco
 
-PARTS = (("support", support), ("vco", vco), ("varactor", varactor), ("dividers", dividers),
+PARTS = (("reference", reference), ("support", support), ("vco", vco), ("pushing", pushing),
+         ("amplitude", amplitude), ("varactor", varactor), ("dividers", dividers),
          ("pump", pump), ("model", model), ("noise", noise))
 
 

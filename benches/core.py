@@ -10,7 +10,6 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -18,25 +17,18 @@ sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
 import sim      # noqa: E402
 import vco      # noqa: E402
+import window   # noqa: E402
+import amplitude  # noqa: E402
 
 TRIM_CODE     = 8
 F_TOP_MHZ     = 3270.0
 F_BOTTOM_MHZ  = 3130.0
 
-# quiet rail on the core's vdd pin, and the control window fixed on it
-QUIET_RAIL    = 1.60
-V_LO          = 0.4275
-V_MID         = 0.8075
-V_HI          = 1.1875
-
 # cells of the VCO deck around the core, from the schematics
-SURROUNDINGS  = ("bias", "tap_reg", "vco_tail", "coil", "outbuf", "div2_cml", "cml2cmos",
-                 "div2_tspc")
+SURROUNDINGS  = ("bias", "qref", "tap_reg", "amp_reg", "vco_tail", "coil", "outbuf",
+                 "div2_cml", "cml2cmos", "div2_tspc")
 
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-SUPPLY     = re.compile(r"^vdd\s+vdd\s+0\s+\S+\n", re.MULTILINE)
-PARK       = re.compile(r"^vpark\s+vpark\s+0\s+\S+$", re.MULTILINE)
-CORE_PIN   = re.compile(r"^(xcore\s.*\s)vdd(\s+0\s+vco_core)$", re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------
@@ -67,22 +59,6 @@ def surroundings(netlist, root):
     return tuple(paths)
 
 
-def quiet_deck(text):
-    """The VCO bench's deck with the core's vdd pin on the quiet rail and vpark at V_mid.
-
-    The rest of the deck (bias, tap, tail and loads) stays on VDD. Each edit
-    must land exactly once, so a change to the VCO deck stops the bench.
-    """
-    edits = ((SUPPLY, lambda found: found.group(0) + "vq    vq    0  %g\n" % QUIET_RAIL),
-             (PARK, lambda found: "vpark vpark 0  %.5f" % V_MID),
-             (CORE_PIN, lambda found: found.group(1) + "vq" + found.group(2)))
-    for pattern, change in edits:
-        text, count = pattern.subn(change, text)
-        if count != 1:
-            raise sim.SimError("VCO deck has %d lines for %r, 1 expected" % (count, pattern.pattern))
-    return text
-
-
 # ----------------------------------------------------------------------------
 #  Figures
 # ----------------------------------------------------------------------------
@@ -107,28 +83,19 @@ def coverage(f_band0_vhi_hz, f_band15_vlo_hz):
 
 def band_end(ctx, band, level, name):
     """Settled frequency of one band at one control level, trim code 8, with
-    the bias lines and the upper halves' oxide."""
+    the bias lines and the upper halves' oxide, the amplitude loop at its
+    balance."""
     tag = "b%02d_%s" % (band, name)
-    workdir = pathlib.Path(ctx.workdir) / tag
-    (workdir / "level0.txt").unlink(missing_ok=True)
-    text = quiet_deck(vco.deck(ctx, band, TRIM_CODE, [level]))
-    printed = sim.values(sim.run(text, tag, workdir))
-    bias = sim.need(printed, "vco_vbh", "vco_vbl", "vco_oxide")
-    table = np.asarray(sim.read_table(workdir / "level0.txt"))
-    if table.ndim != 2 or table.shape[1] != 8:
-        raise sim.SimError("%s/level0.txt holds %s, 8 columns expected" % (tag, table.shape))
-
-    # wrdata repeats time before every vector
-    start, stop = vco.window()
-    result = vco.oscillation(table[:, [0, 1, 3, 5, 7]], start, stop)
-    return result["f_hz"], bias
+    vint = amplitude.preset(ctx, band, TRIM_CODE, level)["vint"]
+    result = vco.simulate(ctx, band, TRIM_CODE, [level], tag, vint)[0]
+    return result["f_hz"], (result["vbh"], result["vbl"], result["oxide"])
 
 
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        top = pool.submit(band_end, ctx, 0, V_HI, "vhi")
-        bottom = pool.submit(band_end, ctx, vco.BANDS - 1, V_LO, "vlo")
+        top = pool.submit(band_end, ctx, 0, window.V_HI, "vhi")
+        bottom = pool.submit(band_end, ctx, vco.BANDS - 1, window.V_LO, "vlo")
         (f_top, _), (f_bottom, bias) = top.result(), bottom.result()
     figures = coverage(f_top, f_bottom)
 

@@ -65,13 +65,13 @@ op
 let vq_v = v(vq)
 let ibase_ua = i(vibase) * 1e6
 let vtap_ref_v = v(xtap.vref)
-let vtap_v = v(vtap)
-let tap_headroom_v = v(vdd) - v(xtap.vgt)
+let vtap_load_v = v(vtap)
+let tap_load_headroom_v = v(vdd) - v(xtap.vgt)
 let ladder_vlo_v = v(vlo)
 let ladder_vmid_v = v(vmid)
 let ladder_vhi_v = v(vhi)
 let ladder_vicp_v = v(vicp)
-print vq_v ibase_ua vtap_ref_v vtap_v tap_headroom_v
+print vq_v ibase_ua vtap_ref_v vtap_load_v tap_load_headroom_v
 print ladder_vlo_v ladder_vmid_v ladder_vhi_v ladder_vicp_v
 alter itail dc = {TAIL_BASE:g}
 op
@@ -239,7 +239,7 @@ def run(ctx):
     figures = {}
 
     found = sim.values(sim.run(operating_deck(ctx), "reference_op", workdir))
-    for name in ("vq_v", "ibase_ua", "vtap_ref_v", "vtap_v", "vtap_base_v", "tap_headroom_v",
+    for name in ("vq_v", "ibase_ua", "vtap_ref_v", "vtap_load_v", "vtap_base_v", "tap_load_headroom_v",
                  "ladder_vlo_v", "ladder_vmid_v", "ladder_vhi_v", "ladder_vicp_v"):
         figures[name] = sim.need(found, name)[0]
 
