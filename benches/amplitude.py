@@ -289,7 +289,11 @@ def next_level(first, input_first, second=None, input_second=None):
         raise measure.MeasureError("no balance from %.3f to %.3f V of vint (input %.4g and "
                                    "%.4g V): the loop would rail" % (first, second, input_first,
                                                                      input_second))
-    return first - input_first * (second - first) / (input_second - input_first)
+    third = first - input_first * (second - first) / (input_second - input_first)
+    # a third run on top of the first would add nothing to the bracket
+    if abs(third - first) < 0.02:
+        third = first + 0.02 * np.sign(second - first)
+    return third
 
 
 def preset(ctx, band, code, vctrl, instances=INSTANCES):
@@ -392,8 +396,13 @@ end
 def step_fit(ctx, found):
     """Tank model for the step: swing against tail current through the two
     preset levels nearest the balance, so the model has the local gain."""
-    nearest = sorted(range(len(found["levels"])),
-                     key=lambda index: abs(found["levels"][index] - found["vint"]))[:2]
+    order = sorted(range(len(found["levels"])),
+                   key=lambda index: abs(found["levels"][index] - found["vint"]))
+    # the secant can land on a level already run, which gives no slope
+    nearest = [order[0]] + [index for index in order[1:]
+                            if abs(found["levels"][index] - found["levels"][order[0]]) > 0.02][:1]
+    if len(nearest) < 2:
+        raise measure.MeasureError("preset levels lie within 20 mV of each other")
     levels = [found["levels"][index] for index in nearest]
     workdir = pathlib.Path(ctx.workdir) / "tail"
     text = sim.run(tail_deck(ctx, found["tail_drain"], levels), "tail", workdir)

@@ -106,6 +106,11 @@ def test_next_level_goes_toward_the_balance():
     assert amplitude.next_level(1.30, -0.25, 0.95, 0.1) == pytest.approx(1.05)
 
 
+def test_next_level_keeps_clear_of_the_first():
+    assert amplitude.next_level(0.95, 0.001, 1.30, -0.25) == pytest.approx(0.97)
+    assert amplitude.next_level(0.95, -0.001, 0.70, 0.25) == pytest.approx(0.93)
+
+
 def test_next_level_refuses_a_railed_loop():
     with pytest.raises(measure.MeasureError):
         amplitude.next_level(0.95, 0.1, 1.30, 0.02)
