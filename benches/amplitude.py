@@ -14,6 +14,7 @@ import measure  # noqa: E402
 import sim      # noqa: E402
 import trim     # noqa: E402
 import vco      # noqa: E402
+import window   # noqa: E402
 
 VINT        = "xamp.vint"
 VINT_FIRST  = 0.95
@@ -33,39 +34,28 @@ STEP_SIZE   = 0.02
 ENVELOPE    = 20e-9
 HOLD        = "1e6"
 
-# Stand-ins until the quiet reference exists: vq and ibase come from bench
-# sources, and the tap regulator keeps its own reference.
-INSTANCES = """vq     vq 0 1.60
-iref   0 ibase 40u
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtap   vdd 0 ib_reg vtap tap_reg
-vsense vtap ct 0
-xamp   p n vtap vq ibase itail en vdd 0 amp_reg
-xtail  tail itail en 0 vco_tail
-xcoil  p n ct 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core
-"""
-
-
 # ----------------------------------------------------------------------------
 #  Decks
 # ----------------------------------------------------------------------------
 
-def oscillator(ctx, band, code, vctrl, instances=INSTANCES, extra="", control=""):
+def oscillator(ctx, band, code, vctrl, instances=None, extra="", control=""):
     """The oscillator at one band, code and vctrl, wired by instances.
 
     instances holds every block line of the oscillator and its references,
     with the tank on p and n and the amplitude loop as xamp. extra adds
-    element lines and control the .control body.
+    element lines and control the .control body. By default the blocks are
+    wired as in the top.
     """
     vdd = ctx.vdd
+    if instances is None:
+        instances = vco.oscillator(tap_link=vco.TAP_SENSE)
     return f"""* oscillator band {band} trim {code} vctrl {vctrl:.4f}
 {ctx.includes()}
 * supplies and controls
 vdd   vdd   0  {vdd}
 ven   en    0  {vdd}
 vctrl vctrl 0  {vctrl:.5f}
-vpark vpark 0  {vco.V_MID * vdd:.5f}
+vpark vpark 0  {vco.V_MID:.5f}
 {vco.bit_sources("b", band, vdd)}{vco.bit_sources("t", code, vdd)}
 * oscillator
 {instances}
@@ -80,7 +70,7 @@ ikick  p n pwl(0 0 20p 0 30p {vco.KICK} 130p {vco.KICK} 140p 0)
 """
 
 
-def preset_deck(ctx, band, code, vctrl, level, instances=INSTANCES):
+def preset_deck(ctx, band, code, vctrl, level, instances=None):
     """vint held at level, the detector and tank written out."""
     run = ("tran %.4g %.6g 0 %.4g\n"
            "wrdata preset.txt v(xamp.rs) v(xamp.det) v(p) v(n) v(xamp.vsref) v(tail)\n"
@@ -89,7 +79,7 @@ def preset_deck(ctx, band, code, vctrl, level, instances=INSTANCES):
     return oscillator(ctx, band, code, vctrl, instances, extra, run)
 
 
-def noise_hold(vint, detector):
+def noise_hold(vint, detector, instance="xamp"):
     """Lines that hold vint and the detector's node at their balance for .noise.
 
     Each inductor is a short at DC and open at every offset of interest, so
@@ -99,8 +89,10 @@ def noise_hold(vint, detector):
     """
     if not (np.isfinite(vint) and np.isfinite(detector)):
         raise measure.MeasureError("preset vint and detector level must be finite")
-    return ("lhold %s vholdsrc %s\nvhold vholdsrc 0 %.5f\n"
-            "ldet xamp.det vdetsrc %s\nvdet vdetsrc 0 %.5f\n" % (VINT, HOLD, vint, HOLD, detector))
+    suffix = instance[len("xamp"):] if instance.startswith("xamp") else instance
+    return ("lhold{s} {x}.vint vholdsrc{s} {h}\nvhold{s} vholdsrc{s} 0 {v:.5f}\n"
+            "ldet{s} {x}.det vdetsrc{s} {h}\nvdet{s} vdetsrc{s} 0 {d:.5f}\n"
+            .format(s=suffix, x=instance, h=HOLD, v=vint, d=detector))
 
 
 def detector_deck(ctx, vtap=1.06):
@@ -115,9 +107,7 @@ def detector_deck(ctx, vtap=1.06):
 .param drive={DRIVES[0]}
 vdd   vdd  0 {ctx.vdd}
 ven   en   0 {ctx.vdd}
-vq    vq   0 1.60
-iref  0 ibase 40u
-vtap  vtap 0 {vtap}
+{window.references()}vtap  vtap 0 {vtap}
 vp    p    0 sin({vtap} {{drive}} {F_DRIVE:g})
 vn    n    0 sin({vtap} {{-drive}} {F_DRIVE:g})
 xamp  p n vtap vq ibase itail en vdd 0 amp_reg
@@ -144,9 +134,7 @@ def step_deck(ctx, fit, vint):
 {ctx.includes()}
 vdd   vdd  0 {ctx.vdd}
 ven   en   0 {ctx.vdd}
-vq    vq   0 1.60
-iref  0 ibase 40u
-vtap  vtap 0 {vtap:.5f}
+{window.references()}vtap  vtap 0 {vtap:.5f}
 xamp  p n vtap vq ibase itail en vdd 0 amp_reg
 xtail tail itail en 0 vco_tail
 vtail tail 0 {fit["tail"]:.4f}
@@ -296,7 +284,7 @@ def next_level(first, input_first, second=None, input_second=None):
     return third
 
 
-def preset(ctx, band, code, vctrl, instances=INSTANCES):
+def preset(ctx, band, code, vctrl, instances=None):
     """vint at the loop's balance for the band, code and vctrl, with the swing,
     tail drain and vint's position there.
 
@@ -343,7 +331,7 @@ def run(ctx):
     errors = detector_error(ctx)
     figures = {"amp_detector_error_mv": errors[DRIVES.index(TARGET)] * 1e3,
                "amp_detector_gain": (errors[-1] - errors[0]) / (DRIVES[-1] - DRIVES[0])}
-    presets = {band: preset(ctx, band, trim.CODE_NOMINAL, vco.V_MID * vdd)
+    presets = {band: preset(ctx, band, trim.CODE_NOMINAL, vco.V_MID)
                for band in (0, vco.BANDS - 1)}
     positions = [presets[band]["position"] for band in presets]
     figures.update({"amp_vint_position_min": min(positions),
@@ -373,9 +361,7 @@ def tail_deck(ctx, drain, levels):
 .param vhold={levels[0]:.4f}
 vdd     vdd  0 {ctx.vdd}
 ven     en   0 {ctx.vdd}
-vq      vq   0 1.60
-iref    0 ibase 40u
-vtap    vtap 0 1.06
+{window.references()}vtap    vtap 0 1.06
 xamp    vtap vtap vtap vq ibase itail en vdd 0 amp_reg
 vpreset {VINT} 0 {{vhold}}
 xtail   tail itail en 0 vco_tail

@@ -303,8 +303,8 @@ def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at, figures=N
     curve = choice["curve"]
     params = model.lock_band_parameters(
         dataclasses.replace(ctx, workdir=workdir, figures=figures), choice["band"],
-        choice["trim"], curve["controls"], curve["f_hz"], vctrl, choice["vint"],
-        workdir / "pump")
+        choice["trim"], curve["controls"], curve["f_hz"], vctrl,
+        {"vint": choice["vint"], "detector": choice["detector"]}, workdir / "pump")
     (workdir / "params.json").write_text(model.json.dumps(params, indent=1) + "\n")
     try:
         times, model_errors = model_run.phase_step(params, choice["band"], choice["trim"], vctrl,

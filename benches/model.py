@@ -301,7 +301,7 @@ def fit_filter(freq, z_in, h):
     return values, error
 
 
-def filter_deck(ctx, band, code, levels, vint):
+def filter_deck(ctx, band, code, levels, hold):
     """lf with the pump on its node and vco_core on vctrl, one copy a DC
     level. A source with AC holds each pump node; the copies share nothing,
     because each oscillator needs its own bias, tap and tail."""
@@ -315,7 +315,7 @@ def filter_deck(ctx, band, code, levels, vint):
 * copy {index}, pump node at {level:.4f} V
 {window.references(en="vdd", suffix=str(index))}xtap{index}  vdd 0 ib_reg{index} vq{index} vtap{index} tap_reg
 xamp{index}  p{index} n{index} vtap{index} vq{index} ibase{index} itail{index} vdd vdd 0 amp_reg
-{amplitude.hold("xamp%d" % index, vint)}xtail{index} tail{index} itail{index} vdd 0 vco_tail
+{amplitude.noise_hold(hold["vint"], hold["detector"], "xamp%d" % index)}xtail{index} tail{index} itail{index} vdd 0 vco_tail
 xcoil{index} p{index} n{index} vtap{index} 0 coil
 xcore{index} p{index} n{index} tail{index} vctrl{index} vmid{index} b0 b1 b2 b3 t0 t1 t2 t3 vq{index} 0 vco_core
 xcp{index}   low vdd low vdd pump{index} vicp{index} ib_cp{index} vdd vdd 0 cp
@@ -347,11 +347,11 @@ wrdata filter_ac.txt {saves}
 """
 
 
-def filter_responses(ctx, band, code, levels, vint, tag="filter"):
+def filter_responses(ctx, band, code, levels, hold, tag="filter"):
     """Sweep, pump-node impedance and vctrl transfer of each copy."""
     workdir = pathlib.Path(ctx.workdir)
     (workdir / "filter_ac.txt").unlink(missing_ok=True)
-    sim.run(filter_deck(ctx, band, code, levels, vint), tag, workdir)
+    sim.run(filter_deck(ctx, band, code, levels, hold), tag, workdir)
     columns = sim.read_columns(workdir / "filter_ac.txt")
     if "frequency" not in columns:
         raise sim.SimError("filter_ac.txt has no frequency column")
@@ -368,10 +368,10 @@ def filter_responses(ctx, band, code, levels, vint, tag="filter"):
     return freq, responses
 
 
-def fitted_filters(ctx, band, code, levels, vint):
+def fitted_filters(ctx, band, code, levels, hold):
     """{level: (r1, c1, c2, r3, c3)}, the largest fit error, and each copy's
     transimpedance at the reference frequency."""
-    freq, responses = filter_responses(ctx, band, code, levels, vint)
+    freq, responses = filter_responses(ctx, band, code, levels, hold)
     fits, worst, at_ref = {}, 0.0, {}
     # The lumped network is fitted up to ten times the widest loop bandwidth.
     # Above that the coupled varactors' resistive load bends the response
@@ -619,11 +619,11 @@ def spur_dbc(record, zt, kvco):
         raise measure.MeasureError("reference spur: %s" % error) from error
 
 
-def lock_band_parameters(ctx, band, code, controls, freqs, vctrl, vint, pump_dir):
+def lock_band_parameters(ctx, band, code, controls, freqs, vctrl, hold, pump_dir):
     """Parameter set from one band's curve at its own code, the pump part's
-    figures and the filter at vctrl, the amplitude loop held at vint."""
+    figures and the filter at vctrl, the amplitude loop held at its preset."""
     pump, window, rout, div_delay, _ = measured(ctx.figures, pump_dir)
-    fits, _, _ = fitted_filters(ctx, band, code, [round(vctrl, 4)], vint)
+    fits, _, _ = fitted_filters(ctx, band, code, [round(vctrl, 4)], hold)
 
     # phase_step holds the band's own codes, so only its curve is read and
     # the unit slope never acts; the model's reader wants all 16 bands, so

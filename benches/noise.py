@@ -333,6 +333,11 @@ cdivn  divn 0 20f
 """
 
 
+def hold(lock):
+    """The amplitude loop held at the lock band's preset, its noise path open."""
+    return amplitude.noise_hold(lock["preset"]["vint"], lock["preset"]["detector"])
+
+
 def kick_pwl(times, current):
     points = ["0 0"]
     for start in times:
@@ -372,7 +377,7 @@ def isf_deck(ctx, lock):
     return f"""* vco kicks and steps at the lock point
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + edge:.6g} {vpark + STEP_V:.5f})
-{vco.oscillator(tap_link=tap_step_source)}.ic v(xamp.vint)={lock["vint"]:.5f}
+{vco.oscillator(tap_link=tap_step_source)}.ic v(xamp.vint)={lock["preset"]["vint"]:.5f}
 {LOADS}
 * Source stepping finds the operating point where gmin stepping fails.
 .options gminsteps=0
@@ -404,7 +409,7 @@ def port_deck(ctx, lock, instants):
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
 {window.references()}xamp   p n vtap vq ibase itail en vdd 0 amp_reg
-{amplitude.hold("xamp", lock["vint"])}vtap   vtap 0 {lock["tap_v"]:.5f}
+{hold(lock)}vtap   vtap 0 {lock["tap_v"]:.5f}
 xtail  tail itail en 0 vco_tail
 xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core
 {LOADS}
@@ -481,8 +486,9 @@ def tail_deck(ctx, lock, tail_v):
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 ven   en    0  {ctx.vdd}
-{window.references()}xamp   p n vtap vq ibase itail en vdd 0 amp_reg
-{amplitude.hold("xamp", lock["vint"])}{amplitude.balance("xamp", lock)}xtail  tail itail en 0 vco_tail
+{window.references()}xamp   vtap vtap vtap vq ibase itail en vdd 0 amp_reg
+{hold(lock)}vtap   vtap 0 {lock["tap_v"]:.5f}
+xtail  tail itail en 0 vco_tail
 vht    ht 0 dc {tail_v:.5f} ac 1
 vst    ht tail 0
 hst    st 0 vst 1
@@ -501,7 +507,7 @@ def tap_deck(ctx, lock):
 vnin  nin 0 dc 0 ac 1
 {window.references()}{window.references(suffix="t")}xtap   vdd 0 ib_reg vq vtap tap_reg
 xamp   p n vtap vqt ibaset itail en vdd 0 amp_reg
-{amplitude.hold("xamp", lock["vint"])}xtail  tail itail en 0 vco_tail
+{hold(lock)}xtail  tail itail en 0 vco_tail
 xcoil  p n vtap 0 coil
 xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vqt 0 vco_core
 xbuf   p n bufp bufn ib_buft vdd 0 outbuf
@@ -960,7 +966,7 @@ def run(ctx):
         raise NoiseError("the VCO part printed no band_3g2")
     curves = read_curves(workdir.parent / "vco" / "vco_curves.csv")
     lock = lock_point(curves, int(figures["band_3g2"]))
-    lock["vint"] = vco.read_presets(workdir.parent / "vco" / "amp_presets.csv")[lock["band"]]
+    lock["preset"] = vco.read_presets(workdir.parent / "vco" / "amp_presets.csv")[lock["band"]]
     icp, filter_values, _ = loop_values(figures, workdir.parent / "model" / "params.json")
     if "pfd_reset_ps" not in figures:
         raise NoiseError("the pump part printed no pfd_reset_ps")

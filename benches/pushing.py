@@ -59,7 +59,7 @@ def run(ctx):
     points = []
     for supply in SUPPLIES:
         moved = dataclasses.replace(ctx, vdd=supply)
-        vint, _ = amplitude.preset(moved, band, code, vctrl)
+        vint = amplitude.preset(moved, band, code, vctrl)["vint"]
         tag = "push_%dmv" % round(supply * 1e3)
         result = vco.simulate(moved, band, code, [vctrl], tag, vint, ladder=True)[0]
         points.append((supply, result["f_hz"]))

@@ -188,7 +188,7 @@ def run(ctx):
     figures["bias_startup_ua"] = -sim.need(found, "bias_startup")[0] * 1e6
     figures["bias_supply_ma"] = sim.need(lines, "bias_supply_ma")[0]
 
-    vint, _ = amplitude.preset(ctx, 15, trim.CODE_NOMINAL, vco.V_MID)
+    vint = amplitude.preset(ctx, 15, trim.CODE_NOMINAL, vco.V_MID)["vint"]
     sim.run(oscillator_deck(ctx, vint), "oscillator", workdir)
     wave = columns(sim.read_table(workdir / "oscillator.txt"), COLUMNS)
     figures.update(oscillator_figures(wave, ctx.vdd, T_STOP))

@@ -353,7 +353,8 @@ def band_curve(ctx, band):
     nominal code and marked failed, never clamped.
     """
     points = levels()
-    vint, preset_swing = amplitude.preset(ctx, band, trim.CODE_NOMINAL, V_MID)
+    found = amplitude.preset(ctx, band, trim.CODE_NOMINAL, V_MID)
+    vint = found["vint"]
     cal_results, cal_freqs, counts = calibration_counts(ctx, band, vint)
     try:
         code = trim.code(counts["lo"], counts["hi"], c0=trim.CODE_NOMINAL)
@@ -388,7 +389,8 @@ def band_curve(ctx, band):
         "vbl": cal_results[0]["vbl"],
         "oxide": max(cal_results[0]["oxide"], results[0]["oxide"]),
         "vint": vint,
-        "preset_swing": preset_swing,
+        "detector": found["detector"],
+        "preset_swing": found["swing"],
     }
 
 
@@ -409,19 +411,20 @@ def write_presets(path, curves):
     """The amplitude loop's integrator preset and the swing there, a band a row."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vint_v", "swing_v"])
+        writer.writerow(["band", "vint_v", "detector_v", "swing_v"])
         for band in sorted(curves):
-            writer.writerow([band, "%.5f" % curves[band]["vint"],
+            writer.writerow([band, "%.5f" % curves[band]["vint"], "%.5f" % curves[band]["detector"],
                              "%.5f" % curves[band]["preset_swing"]])
 
 
 def read_presets(path):
-    """{band: vint} from write_presets' file."""
+    """{band: {"vint": V, "detector": V}} from write_presets' file."""
     presets = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
             try:
-                presets[int(row["band"])] = float(row["vint_v"])
+                presets[int(row["band"])] = {"vint": float(row["vint_v"]),
+                                             "detector": float(row["detector_v"])}
             except (KeyError, TypeError, ValueError) as error:
                 raise measure.MeasureError("unreadable row in %s: %r" % (path, row)) from error
     if sorted(presets) != list(range(BANDS)):
@@ -492,7 +495,8 @@ def lock_band(ctx):
     The search ends on the band whose V_mid frequency lies nearest 3.2 GHz,
     and the calibration's span check and trim rule take it from there.
     """
-    presets = each_band(lambda band: amplitude.preset(ctx, band, trim.CODE_NOMINAL, V_MID)[0])
+    presets = each_band(lambda band: amplitude.preset(ctx, band, trim.CODE_NOMINAL,
+                                                      V_MID)["vint"])
     f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID],
                                             "lock_b%02d" % band, presets[band])[0]["f_hz"])
     counted = {}
@@ -507,11 +511,13 @@ def lock_band(ctx):
     except trim.CalibrationFailure as error:
         raise measure.MeasureError("calibration fails: %s" % error) from error
     points = levels()
-    vint = amplitude.preset(ctx, band, code, V_MID)[0]
+    found = amplitude.preset(ctx, band, code, V_MID)
+    vint = found["vint"]
     freqs = [r["f_hz"] for r in simulate(ctx, band, code, points,
                                          "lock_b%02d_t%02d" % (band, code), vint)]
     vctrl, slope = lock_point(points, freqs)
     return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope, "vint": vint,
+            "detector": found["detector"],
             "curve": {"code": code, "controls": points, "f_hz": freqs}}
 
 

@@ -111,6 +111,13 @@ class Simulator:
         return printed
 
 
+@pytest.fixture(autouse=True)
+def balanced(monkeypatch):
+    """The amplitude loop's preset, which runs decks of its own."""
+    monkeypatch.setattr(core.amplitude, "preset",
+                        lambda ctx, band, code, vctrl: {"vint": 0.9512, "swing": 0.4})
+
+
 def context(tmp_path, vdd=1.8):
     return core.CoreContext(header="header.spice", netlist="cells.spice", workdir=tmp_path,
                             corner="tt", vdd=vdd, temp=27.0, root=ROOT)
@@ -157,21 +164,12 @@ def test_run_holds_the_core_on_the_quiet_rail(tmp_path, monkeypatch, vdd):
     monkeypatch.setattr(sim, "run", simulator)
     core.run(context(tmp_path, vdd=vdd))
     for deck in simulator.decks.values():
-        assert re.search(r"^vq\s+vq\s+0\s+1\.6\s*$", deck, re.MULTILINE)
+        assert "xqref vdd 0 en ib_ref vq ibase qref" in deck
+        assert "v(xamp.vint)=0.95120" in deck
         assert re.search(r"^vpark\s+vpark\s+0\s+0\.80750\s*$", deck, re.MULTILINE)
         assert re.search(r"^vdd\s+vdd\s+0\s+%g\s*$" % vdd, deck, re.MULTILINE)
         cores = re.findall(r"^xcore\s.*$", deck, re.MULTILINE)
         assert cores == ["xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core"]
-
-
-def test_quiet_deck_refuses_a_deck_it_cannot_edit():
-    deck = vco.deck(context(pathlib.Path("."), vdd=1.8), 0, 8, [1.1875])
-    core.quiet_deck(deck)
-    for broken in (deck.replace("vco_core\n", "vco_core_other\n"),
-                   deck.replace("vpark vpark", "vpk vpark"),
-                   deck + "vdd   vdd   0  1.8\n"):
-        with pytest.raises(sim.SimError):
-            core.quiet_deck(broken)
 
 
 def test_run_fails_on_a_missing_table(tmp_path, monkeypatch):

@@ -192,7 +192,7 @@ STARTUP_TEXT = "bias_startup        =  -4.9e-06\n"
 
 
 def fake_simulator(monkeypatch, texts, rows):
-    monkeypatch.setattr(support.amplitude, "preset", lambda ctx, band, code, vctrl: (0.7, 0.4))
+    monkeypatch.setattr(support.amplitude, "preset", lambda ctx, band, code, vctrl: {"vint": 0.7, "swing": 0.4})
     monkeypatch.setattr(support.sim, "run", lambda deck, name, workdir: texts[name])
     monkeypatch.setattr(support.sim, "read_table", lambda path: rows)
 

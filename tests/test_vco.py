@@ -537,7 +537,8 @@ def synthetic_curve(ctx, band):
             "amplitude": [0.3 + 0.01 * band + 0.002 * k for k in range(7)],
             "swing_diff": 1.2 + 0.01 * band, "peak": 1.5 + 0.001 * band, "supply": 4e-3 + 1e-5 * band,
             "load_f": (480 + band) * 1e-15, "vbh": 1.5 + 0.001 * band, "vbl": 0.9 - 0.001 * band,
-            "oxide": 1.1 + 0.002 * band, "vint": 0.8 + 0.01 * band, "preset_swing": 0.4}
+            "oxide": 1.1 + 0.002 * band, "vint": 0.8 + 0.01 * band, "detector": 1.3,
+            "preset_swing": 0.4}
 
 
 def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch):
@@ -555,15 +556,17 @@ def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch)
 
 
 def test_presets_round_trip_and_bad_input(tmp_path):
-    curves = {band: {"vint": 0.6 + 0.01 * band, "preset_swing": 0.4} for band in range(vco.BANDS)}
+    curves = {band: {"vint": 0.6 + 0.01 * band, "detector": 1.3, "preset_swing": 0.4}
+              for band in range(vco.BANDS)}
     path = tmp_path / "amp_presets.csv"
     vco.write_presets(path, curves)
     presets = vco.read_presets(path)
-    assert presets[0] == pytest.approx(0.6) and presets[15] == pytest.approx(0.75)
+    assert presets[0]["vint"] == pytest.approx(0.6) and presets[15]["vint"] == pytest.approx(0.75)
+    assert presets[3]["detector"] == pytest.approx(1.3)
     lines = path.read_text().splitlines()
     (tmp_path / "short.csv").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(measure.MeasureError):
         vco.read_presets(tmp_path / "short.csv")
-    (tmp_path / "garbled.csv").write_text("\n".join(lines[:3] + ["4,high,0.4"] + lines[4:]) + "\n")
+    (tmp_path / "garbled.csv").write_text("\n".join(lines[:3] + ["4,high,1.3,0.4"] + lines[4:]) + "\n")
     with pytest.raises(measure.MeasureError):
         vco.read_presets(tmp_path / "garbled.csv")
