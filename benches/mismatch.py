@@ -23,7 +23,7 @@ def deck(ctx):
     ends = []
     for label, level in (("floor", amplitude.VINT_LOW), ("ceiling", amplitude.VINT_HIGH)):
         ends.append("alter vhold dc = %.5f\nop\n"
-                    "let %s_vtap = v(vtap)\nlet %s_tail = -i(vpair) * 1e3\n"
+                    "let %s_vtap = v(vtap)\nlet %s_tail = i(vpair) * 1e3\n"
                     "print %s_vtap %s_tail\n" % (level, label, label, label, label))
     return f"""* tap and tail at the ends of the amplitude loop's range
 {ctx.includes()}
