@@ -139,4 +139,4 @@ starts the VCO and its bias lines from rest. The start-up stays open.
 
 Every miss of section 2.4 stands in signoff/pending as a row of its own, and the model's two stops
 stand there as one row each. The design failures behind them are kept, with causes and proposed
-fixes that are not built, in Snib design failures, section 8.
+fixes that are not built, in Snib design failures, section 9.

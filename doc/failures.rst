@@ -358,12 +358,78 @@ DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen).
      - A crossing less than half the pulse before the kick's centre counts as after it. The same
        record then fits at every kick.
 
-8 Open
+8 Coil loss over the corners
+============================
+
+The coil's series resistance was first a fixed 2.0106 Ohm a half, which gives Q = 10 at 3.2 GHz at tt
+and 27 C. It now follows the kit's met5 sheet resistance and temperature coefficients, so a half has
+3.135 Ohm at ss_hot (Q = 6.4) and 1.221 Ohm at ff_cold (Q = 16.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The tank's loss was that of tt at every corner, so ss_hot was simulated with too little loss
+       and ff_cold with too much.
+     - The coil's series resistor was a fixed value.
+     - The resistor is computed from sw_sky130_fd_pr__res_generic_m5_rs,
+       tc1sky130_fd_pr__res_generic_m5 and tc2sky130_fd_pr__res_generic_m5 of the corner's header.
+
+The table below compares the VCO figures before the change (Snib datasheet, section 2.2) with the
+blocks bench's VCO and support parts on the extracted core after it, run at each corner in a
+configuration that holds those parts alone. tt is unchanged, because the resistance there is the
+same. At ff_cold the bench's settling check stops the run (section 9), so those figures come from a
+run with that check at 1e-3 instead of 5e-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss_hot, before and after
+     - ff_cold, before and after
+   * - Smallest single-ended peak swing
+     - 331 and 211 mV
+     - 398 and 524 mV
+   * - Highest tank node
+     - 1.559 and 1.421 V
+     - 1.457 and 1.597 V
+   * - Varactor oxide, gate to well
+     - 1.502 and 1.431 V
+     - 1.551 and 1.666 V
+   * - Centre-tap voltage
+     - 1.083 and 1.084 V
+     - 1.017 and 1.017 V
+   * - Tail drain voltage
+     - 0.393 and 0.334 V
+     - 0.400 and 0.429 V
+   * - Local KVCO
+     - 99.4 to 122.0 and 90.7 to 113.3 MHz/V
+     - 93.6 to 109.6 and 88.0 to 112.9 MHz/V
+   * - Local KVCO spread
+     - 1.227 and 1.250
+     - 1.170 and 1.283
+   * - Tuning range
+     - 2.773 to 3.401 and 2.730 to 3.411 GHz
+     - 2.983 to 3.565 and 2.951 to 3.511 GHz
+   * - Smallest band overlap
+     - 29.3 and 28.7 MHz
+     - 23.5 and 3.8 MHz
+   * - Trim codes chosen
+     - 9 to 10 and 4 to 6
+     - 6 to 7 and 9 to 11
+
+The KVCO spread over the three corners is 1.288 (113.3 over 88.0 MHz/V) against 1.303 before.
+
+9 Open
 ======
 
 The failures below are not fixed yet. Each stands in signoff/pending with its figure. The figures
 at the corner crossings come from make crossings with the extracted core, as given in Snib corner
-crossings, section 2.
+crossings, section 2. They were taken with the fixed coil of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -386,6 +452,22 @@ crossings, section 2.
        to 1.366 of it at ss_cold).
      - Amplitude regulation as above (not built). Where band 15 swings 484 mV peak or more the
        crossings give a spread of 1.21 to 1.30.
+   * - With the corner-following coil band 15 swings 211 mV peak at ss_hot against 300 mV (blocks
+       VCO part, extracted core).
+     - Q falls to 6.4 at 125 C with high passives, while the beta-multiplier tail stays near 4.1 mA.
+     - Amplitude regulation as above (not built).
+   * - With the corner-following coil the VCO bench stops at ff_cold, because band 8 at V_mid plus
+       0.25 V runs at 3.1930 GHz and then 3.1914 GHz in the two halves of its window.
+     - At Q = 16.5 the swing is 0.52 to 0.59 V peak, and the frequency of every level of bands 8
+       to 10 still falls by 3.9e-4 to 5.1e-4 across the window against the 5e-4 check.
+     - Amplitude regulation as above, or a longer settling time before the window, checked against
+       the measurement rules (not built).
+   * - With the check at 1e-3, ff_cold then gives 3.8 MHz of overlap between bands 7 and 8 against
+       10 MHz, a calibration failure on band 8, and 1.666 V of varactor oxide against 1.6 V.
+     - The larger swing, which raises the oxide, lowers the range by 32 MHz at its bottom and 54 MHz
+       at its top and moves the trim to codes 9 to 11. How it closes the bit-3 carry was not
+       examined further.
+     - Amplitude regulation as above (not built).
    * - The centre tap leaves 1.0 to 1.1 V at five of the seven crossings, from 0.911 V at ss_cold
        to 1.200 V at ff_hot_drift.
      - The reference adds a beta-multiplier I x R share to a VDD fraction. The share falls as
