@@ -61,7 +61,7 @@ vpark vpark 0  {vco.V_MID:.5f}
 {instances}
 * tank loads as in the top
 {vco.TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
-.options gminsteps=0
+{vco.NODESET}.options gminsteps=0
 ikick  p n pwl(0 0 20p 0 30p {vco.KICK} 130p {vco.KICK} 140p 0)
 {extra}
 .control

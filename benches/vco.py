@@ -70,6 +70,14 @@ def oscillator(tap_link="", tail_link="", bias_supply="vdd", tap_supply="vdd", e
 
 
 TAP_SENSE = "vsense vtap ct 0\n"
+
+# Source stepping can pass through a varactor body resistor's overflow on
+# its way from zero, so the operating point starts near the oscillator's own.
+NODESET = (".nodeset v(vq)=1.6 v(vtap)=1.06 v(ct)=1.06 v(p)=1.06 v(n)=1.06 v(tail)=0.4"
+           " v(itail)=0.8\n")
+
+# bands whose amplitude loop is preset by its own runs; the others lie between
+ANCHORS = (0, 5, 10, 15)
 PARK_SOURCE = "vpark vpark 0  %.5f\n" % V_MID
 PARK_LADDER = ("xlf   lfcp lfvc 0 0 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf\n"
                "vlfcp lfcp 0 {vc}\nvlfvc lfvc 0 {vc}\n")
@@ -140,7 +148,7 @@ vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}
 {oscillator(tap_link=TAP_SENSE)}
 * tank loads as in the top
 {TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f} v(xamp.vint)={vint:.5f}
-
+{NODESET}
 * Source stepping finds the operating point where dynamic gmin stepping fails
 * (ff_cold with every bank bit set).
 .options gminsteps=0
@@ -346,15 +354,44 @@ def calibration_counts(ctx, band, vint):
     return edges, freqs, {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[1])}
 
 
-def band_curve(ctx, band):
+def interpolate_presets(found, bands=range(BANDS)):
+    """Preset of every band, linear in the band number between the anchors' own.
+
+    found maps an anchor band to its preset (vint, detector and swing). The
+    tail current that a band needs changes smoothly with its bank code, so
+    the levels of a band between anchors start close to its balance and the
+    swing rows read what they then give.
+    """
+    anchors = sorted(found)
+    if len(anchors) < 2 or anchors[0] > min(bands) or anchors[-1] < max(bands):
+        raise measure.MeasureError("anchors %s do not span bands %d to %d"
+                                   % (anchors, min(bands), max(bands)))
+    result = {}
+    for band in bands:
+        result[band] = {}
+        for name in ("vint", "detector", "swing"):
+            values = [found[anchor][name] for anchor in anchors]
+            if not np.all(np.isfinite(values)):
+                raise measure.MeasureError("preset %s is not finite" % name)
+            result[band][name] = float(np.interp(band, anchors, values))
+    return result
+
+
+def band_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID):
+    """The amplitude loop's balance on every band: the anchors' own runs, then
+    interpolate_presets."""
+    found = each_band(lambda band: amplitude.preset(ctx, band, code, vctrl), ANCHORS)
+    return interpolate_presets(dict(zip(ANCHORS, found)))
+
+
+def band_curve(ctx, band, preset):
     """Trim code by the calibration's rule, then the curve at that code.
 
     A band whose code leaves 0..15 is untrimmable. It is measured at the
     nominal code and marked failed, never clamped.
     """
     points = levels()
-    found = amplitude.preset(ctx, band, trim.CODE_NOMINAL, V_MID)
-    vint = found["vint"]
+    vint = preset["vint"]
     cal_results, cal_freqs, counts = calibration_counts(ctx, band, vint)
     try:
         code = trim.code(counts["lo"], counts["hi"], c0=trim.CODE_NOMINAL)
@@ -389,8 +426,8 @@ def band_curve(ctx, band):
         "vbl": cal_results[0]["vbl"],
         "oxide": max(cal_results[0]["oxide"], results[0]["oxide"]),
         "vint": vint,
-        "detector": found["detector"],
-        "preset_swing": found["swing"],
+        "detector": preset["detector"],
+        "preset_swing": preset["swing"],
     }
 
 
@@ -472,7 +509,8 @@ def each_band(work, bands=range(BANDS)):
 
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band))))
+    presets = band_presets(ctx)
+    curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band, presets[band]))))
     write_curves(pathlib.Path(ctx.workdir) / "vco_curves.csv", curves)
     write_presets(pathlib.Path(ctx.workdir) / "amp_presets.csv", curves)
     figures = summarise(curves)
@@ -495,15 +533,14 @@ def lock_band(ctx):
     The search ends on the band whose V_mid frequency lies nearest 3.2 GHz,
     and the calibration's span check and trim rule take it from there.
     """
-    presets = each_band(lambda band: amplitude.preset(ctx, band, trim.CODE_NOMINAL,
-                                                      V_MID)["vint"])
+    presets = band_presets(ctx)
     f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID],
-                                            "lock_b%02d" % band, presets[band])[0]["f_hz"])
+                                            "lock_b%02d" % band, presets[band]["vint"])[0]["f_hz"])
     counted = {}
 
     def count(band, code, level):
         if (band, code) not in counted:
-            counted[band, code] = calibration_counts(ctx, band, presets[band])[2]
+            counted[band, code] = calibration_counts(ctx, band, presets[band]["vint"])[2]
         return counted[band, code][level]
 
     try:
@@ -511,13 +548,12 @@ def lock_band(ctx):
     except trim.CalibrationFailure as error:
         raise measure.MeasureError("calibration fails: %s" % error) from error
     points = levels()
-    found = amplitude.preset(ctx, band, code, V_MID)
-    vint = found["vint"]
+    vint = presets[band]["vint"]
     freqs = [r["f_hz"] for r in simulate(ctx, band, code, points,
                                          "lock_b%02d_t%02d" % (band, code), vint)]
     vctrl, slope = lock_point(points, freqs)
     return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope, "vint": vint,
-            "detector": found["detector"],
+            "detector": presets[band]["detector"],
             "curve": {"code": code, "controls": points, "f_hz": freqs}}
 
 

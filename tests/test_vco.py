@@ -523,7 +523,7 @@ def test_jobs_refuses_a_bad_setting(monkeypatch):
             vco.jobs()
 
 
-def synthetic_curve(ctx, band):
+def synthetic_curve(ctx, band, preset):
     """A rising curve a band, with counts for the calibration, after a delay that
     makes the higher bands finish first."""
     time.sleep(0.005 * (vco.BANDS - band))
@@ -543,6 +543,8 @@ def synthetic_curve(ctx, band):
 
 def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch):
     monkeypatch.setattr(vco, "band_curve", synthetic_curve)
+    monkeypatch.setattr(vco, "band_presets", lambda ctx: {
+        band: {"vint": 0.8, "detector": 1.3, "swing": 0.4} for band in range(vco.BANDS)})
     found = {}
     for jobs in ("1", "4"):
         monkeypatch.setenv("SNIB_JOBS", jobs)
@@ -570,3 +572,26 @@ def test_presets_round_trip_and_bad_input(tmp_path):
     (tmp_path / "garbled.csv").write_text("\n".join(lines[:3] + ["4,high,1.3,0.4"] + lines[4:]) + "\n")
     with pytest.raises(measure.MeasureError):
         vco.read_presets(tmp_path / "garbled.csv")
+
+
+def test_interpolate_presets_between_anchors_both_orders():
+    found = {0: {"vint": 0.7, "detector": 1.30, "swing": 0.40},
+             5: {"vint": 0.9, "detector": 1.32, "swing": 0.41},
+             15: {"vint": 1.3, "detector": 1.36, "swing": 0.39}}
+    presets = vco.interpolate_presets(found)
+    assert presets[0]["vint"] == pytest.approx(0.7)
+    assert presets[2]["vint"] == pytest.approx(0.78)
+    assert presets[10]["vint"] == pytest.approx(1.1)
+    assert presets[10]["detector"] == pytest.approx(1.34)
+    assert presets[15]["swing"] == pytest.approx(0.39)
+    reordered = vco.interpolate_presets(dict(reversed(list(found.items()))))
+    assert reordered == presets
+
+
+def test_interpolate_presets_bad_input():
+    with pytest.raises(measure.MeasureError):
+        vco.interpolate_presets({0: {"vint": 0.7, "detector": 1.3, "swing": 0.4},
+                                 10: {"vint": 0.9, "detector": 1.3, "swing": 0.4}})
+    with pytest.raises(measure.MeasureError):
+        vco.interpolate_presets({0: {"vint": 0.7, "detector": 1.3, "swing": 0.4},
+                                 15: {"vint": float("nan"), "detector": 1.3, "swing": 0.4}})
