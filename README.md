@@ -15,15 +15,26 @@ Double lines are differential.
 
 ```
 ref_in -- refbuf --+-- pfd -- cp -- lf -- vctrl --> vco_core ==== coil (centre tap <- tap_reg)
-                   |    ^                             ||   tail <- vco_tail
+                   |    ^                             ||   tail <- vco_tail <- amp_reg (peak of p, n)
                    |    |                             ||==> outbuf ====> clk3g2_p/n
                    |    |                             ||==> div2_cml ==> cml2cmos --+--> clk1g6
                    |    +-- fb <-- div8 <-- div2_tspc <-----------------------------+
                    |                |  ph[3:0]
                    +--> clk_ref  snib_ctrl <-- rst_n, reg_sclk reg_csn reg_mosi --> reg_miso, lock
                                     +--> band[3:0] trim[3:0] cal_lo cal_mid cal_hi cp_en en
-bias --> reference currents to every block;  lf ladder and clamp buffer --> V_lo V_mid V_hi V_icp
+bias --> reference currents to every block
+qref --> vq (quiet 1.60 V rail) --> lf ladder (V_lo V_mid V_hi V_icp), tap_reg reference,
+                                    amp_reg reference, vco_core varactor bias string
+     --> ibase (V/R base current of the VCO tail) --> amp_reg
 ```
+
+The VCO's references are quiet. qref is a bandgap on the kit's pnp devices with a filtered
+low-dropout rail, vq, of 1.60 V at every supply. Everything that sets the VCO's frequency or the
+loop gain hangs on vq: the control window (fixed at 0.4275, 0.8075 and 1.1875 V), V_icp, the tap's
+reference and vco_core's varactor bias string, whose supply pin is tied to vq. amp_reg holds the
+tank's single-ended peak swing near 0.40 V on every band and corner. A peak detector on p and n,
+referred to a replica of itself at the tap, is compared with a ratio of like resistors on vq, and
+an integrator steers the tail line from 0.3 to about 1.75 times its base current, never more.
 
 Each varactor unit is a pair of pfet_01v8 halves whose gates are MIM-coupled to the tank and biased
 through res_xhigh_po about 0.65 V apart, around a level that follows a pfet replica inside vco_core.
