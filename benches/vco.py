@@ -52,16 +52,19 @@ def bit_sources(prefix, code, vdd):
                    for k in range(4))
 
 
-def oscillator(tap_link="", tail_link="", bias_supply="vdd", tap_supply="vdd", en="en"):
+def oscillator(tap_link="", tail_link="", bias_supply="vdd", tap_supply="vdd", en="en",
+               rail_link=""):
     """bias, qref, tap_reg, amp_reg, vco_tail, coil and vco_core as in the top.
 
-    tap_link joins vtap to the coil's centre tap ct and tail_link joins the
-    mirror's output tailm to the pair's tail (a sense source or a step);
-    without them each pair of nodes is one.
+    tap_link joins vtap to the coil's centre tap ct, tail_link joins the
+    mirror's output tailm to the pair's tail and rail_link joins qref's
+    output vqr to the quiet rail vq (a sense source or a step); without them
+    each pair of nodes is one.
     """
     coil_tap = "ct" if tap_link else "vtap"
     mirror = "tailm" if tail_link else "tail"
-    return (references(en=en, supply=bias_supply)
+    rail = "vqr" if rail_link else None
+    return (references(en=en, supply=bias_supply, rail=rail) + rail_link
             + f"xtap   {tap_supply} 0 ib_reg vq vtap tap_reg\n{tap_link}"
             + f"xamp   p n {coil_tap} vq ibase itail {en} vdd 0 amp_reg\n"
             + f"xtail  {mirror} itail {en} 0 vco_tail\n{tail_link}"
