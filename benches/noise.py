@@ -63,6 +63,11 @@ STEP_V         = 10e-3
 STEP_HOLD      = 4e-9
 STEP_MEASURE   = 3e-9
 
+# The varactor gates follow vq through 147 kOhm (about 0.15 us) and the
+# amplitude loop through its 1 MHz integrator, so the rail's step is held
+# for several of those time constants before its frequency is read.
+RAIL_HOLD      = 0.6e-6
+
 # frozen operating points over one cycle
 INSTANTS       = 12
 F_FLICKER      = 10e3
@@ -71,7 +76,20 @@ HARMONICS      = 200
 
 # element groups by instance path
 TAIL_PATH      = ("xtail.xtail",)
+AMPLITUDE_PATH = ("xamp.",)
 SWITCHED       = ("xbias.", "xqref.", "xamp.", "xtail.")
+REFERENCES     = ("xbias.", "xqref.")
+TAP_GROUP      = ("xtap.", "xbias.")
+PARK_GROUP     = ("xlf.", "xbias.", "xqref.")
+
+# tail deck's operating point
+HOLD_TOLERANCE = 1e-3
+BALANCE_LIMIT  = 50e-3
+
+# A deck gives a block a separate copy of the references under this suffix
+# where the block's path through vq is already in the rail's sensitivity.
+COPY           = "c"
+COPIES         = ("xbias%s." % COPY, "xqref%s." % COPY)
 
 
 class NoiseError(measure.MeasureError):
@@ -348,9 +366,9 @@ def kick_pwl(times, current):
 
 
 def schedule(period):
-    """Kick times on the differential tank and on the tail, the two step
-    times and the stop time. The kicks walk through the cycle, SPACING
-    cycles apart."""
+    """Kick times on the differential tank and on the tail, the times of the
+    tap, vpark and vq steps and the stop time. The kicks walk through the
+    cycle, SPACING cycles apart."""
     time = T_SETTLE
     diff, tail = [], []
     for index in range(KICKS_DIFF):
@@ -361,23 +379,31 @@ def schedule(period):
         time += SPACING * period
     tap_step = time + STEP_HOLD
     park_step = tap_step + STEP_HOLD
-    return diff, tail, tap_step, park_step, park_step + STEP_HOLD
+    rail_step = park_step + STEP_HOLD
+    return diff, tail, tap_step, park_step, rail_step, rail_step + RAIL_HOLD
+
+
+def step_source(name, plus, minus, at, step):
+    """A source that raises v(minus) above v(plus) by step at time at."""
+    edge = T_SETTLE / 1000
+    return "%s %s %s pwl(0 0 %.6g 0 %.6g %.5f)\n" % (name, plus, minus, at, at + edge, -step)
 
 
 def isf_deck(ctx, lock):
     """The VCO at the lock point with its real loads: charge kicks across
-    the tank and into the tail, then small steps of the tap and of vpark."""
+    the tank and into the tail, then small steps of the tap, of vpark and of
+    the quiet rail vq, the last one below every block that vq feeds."""
     period = 1 / F_TARGET
-    diff, tail, tap_step, park_step, stop = schedule(period)
+    diff, tail, tap_step, park_step, rail_step, stop = schedule(period)
     current = KICK / (KICK_RISE + KICK_FLAT)
     vpark = V_MID
     edge = T_SETTLE / 1000
-    tap_step_source = "vtstep vtap ct pwl(0 0 %.6g 0 %.6g %.5f)\n" % (tap_step, tap_step + edge,
-                                                                       -STEP_V)
+    tap_link = step_source("vtstep", "vtap", "ct", tap_step, STEP_V)
+    rail_link = step_source("vqstep", "vqr", "vq", rail_step, STEP_V)
     return f"""* vco kicks and steps at the lock point
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + edge:.6g} {vpark + STEP_V:.5f})
-{vco.oscillator(tap_link=tap_step_source)}.ic v(xamp.vint)={lock["preset"]["vint"]:.5f}
+{vco.oscillator(tap_link=tap_link, rail_link=rail_link)}.ic v(xamp.vint)={lock["preset"]["vint"]:.5f}
 {LOADS}
 * Source stepping finds the operating point where gmin stepping fails.
 .options gminsteps=0
@@ -389,7 +415,7 @@ ikt    0 tail {kick_pwl(tail, current)}
 
 .control
 tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}
-wrdata isf.txt v(p) v(n) v(tail) v(ct)
+wrdata isf.txt v(p) v(n) v(tail) v(ct) v(vq)
 .endc
 .end
 """
@@ -480,46 +506,99 @@ def sweep_lines(output, source, name, freq):
 
 
 def tail_deck(ctx, lock, tail_v):
-    """Bias lines and tail mirror, the tail held at its mean voltage in the
-    cycle; the output is the tail's noise current (1 V per A)."""
+    """Bias lines, amplitude loop and tail mirror, the tail held at its mean
+    voltage in the cycle; the output is the tail's noise current (1 V per A).
+    amp_reg's vq comes from a copy of the references, because its path
+    through vq is in the rail's sensitivity."""
     return f"""* tail current noise
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 ven   en    0  {ctx.vdd}
-{window.references()}xamp   vtap vtap vtap vq ibase itail en vdd 0 amp_reg
+{window.references()}{window.references(suffix=COPY)}xamp   vtap vtap vtap vq{COPY} ibase itail en vdd 0 amp_reg
 {hold(lock)}vtap   vtap 0 {lock["tap_v"]:.5f}
 xtail  tail itail en 0 vco_tail
 vht    ht 0 dc {tail_v:.5f} ac 1
 vst    ht tail 0
 hst    st 0 vst 1
 .control
+op
+let tail_vint = v(xamp.vint)
+let tail_det = v(xamp.det)
+let tail_input = v(xamp.rs) - v(xamp.det)
+let tail_current = i(vst)
+print tail_vint
+print tail_det
+print tail_input
+print tail_current
 {sweep_lines("v(st)", "vht", "tail", lock["freq"])}.endc
 .end
 """
 
 
+def tail_point(found, preset):
+    """Operating point of the tail deck: vint and the detector on their
+    preset, the loop amplifier near balance, and the tail current (A)."""
+    vint, detector, offset, current = sim.need(found, "tail_vint", "tail_det", "tail_input",
+                                               "tail_current")
+    if abs(vint - preset["vint"]) > HOLD_TOLERANCE:
+        raise NoiseError("vint sits at %.4f V, preset %.4f V" % (vint, preset["vint"]))
+    if abs(detector - preset["detector"]) > HOLD_TOLERANCE:
+        raise NoiseError("detector sits at %.4f V, preset %.4f V"
+                         % (detector, preset["detector"]))
+    if abs(offset) > BALANCE_LIMIT:
+        raise NoiseError("loop amplifier input %.1f mV from balance" % (offset * 1e3))
+    if not current > 0:
+        raise NoiseError("tail draws %.4g A" % current)
+    return current, offset
+
+
 def tap_deck(ctx, lock):
-    """The tap with the VCO at its DC point as load. The tail has bias lines
-    of its own, so this run sees only the tap's own reference path."""
+    """The tap with the VCO at its DC point as load. The tap's vq and every
+    other block hang on a copy of the references, so this run sees only the
+    tap's own devices and its bias line; its path through vq is in the
+    rail's sensitivity."""
     return f"""* tap noise
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
 vnin  nin 0 dc 0 ac 1
-{window.references()}{window.references(suffix="t")}xtap   vdd 0 ib_reg vq vtap tap_reg
-xamp   p n vtap vqt ibaset itail en vdd 0 amp_reg
+{window.references()}{window.references(suffix=COPY)}xtap   vdd 0 ib_reg vq{COPY} vtap tap_reg
+xamp   p n vtap vq{COPY} ibase{COPY} itail en vdd 0 amp_reg
 {hold(lock)}xtail  tail itail en 0 vco_tail
 xcoil  p n vtap 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vqt 0 vco_core
-xbuf   p n bufp bufn ib_buft vdd 0 outbuf
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq{COPY} 0 vco_core
+xbuf   p n bufp bufn ib_buf{COPY} vdd 0 outbuf
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
-xdiv   p n divp divn ib_cmlt vdd 0 div2_cml
+xdiv   p n divp divn ib_cml{COPY} vdd 0 div2_cml
 cdivp  divp 0 20f
 cdivn  divn 0 20f
 .nodeset v(vtap)=1.05 v(p)=1.05 v(n)=1.05 v(tail)=0.4
 .options gminsteps=0
 .control
 {sweep_lines("v(vtap)", "vnin", "tap", lock["freq"])}.endc
+.end
+"""
+
+
+def rail_deck(ctx, lock):
+    """The quiet rail with every block on it as load: tap, amplitude loop and
+    core at the VCO's DC point, and the ladder."""
+    return f"""* quiet rail noise
+{ctx.includes()}
+{controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
+vnin  nin 0 dc 0 ac 1
+{window.references()}xtap   vdd 0 ib_reg vq vtap tap_reg
+xamp   p n vtap vq ibase itail en vdd 0 amp_reg
+{hold(lock)}xtail  tail itail en 0 vco_tail
+xcoil  p n vtap 0 coil
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core
+{LOADS}xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
+vlfcp lfcp 0 {V_MID:.5f}
+vlfvc lfvc 0 {V_MID:.5f}
+.nodeset v(vtap)=1.05 v(p)=1.05 v(n)=1.05 v(tail)=0.4
+.options gminsteps=0
+.control
+{sweep_lines("v(vq)", "vnin", "rail", F_TARGET)}.endc
 .end
 """
 
@@ -699,24 +778,27 @@ def loop_values(figures, params_path):
 def isf_run(ctx, lock, workdir):
     sim.run(isf_deck(ctx, lock), "isf", workdir)
     table = np.asarray(sim.read_table(workdir / "isf.txt"))
-    if table.ndim != 2 or table.shape[1] != 8:
-        raise NoiseError("isf.txt holds %d columns, 8 expected" % table.shape[1])
+    if table.ndim != 2 or table.shape[1] != 10:
+        raise NoiseError("isf.txt holds %d columns, 10 expected" % table.shape[1])
     time, p, n, tail, tap = table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+    rail = table[:, 9]
     diff = p - n
     period = 1 / F_TARGET
-    kicks_diff, kicks_tail, tap_step, park_step, stop = schedule(period)
+    kicks_diff, kicks_tail, tap_step, park_step, rail_step, stop = schedule(period)
     centre = KICK_RISE + KICK_FLAT / 2
     result = {}
     result["diff"] = isf(time, diff, np.array(kicks_diff) + centre, KICK, HARMONICS_DIFF, centre)
     result["tail"] = isf(time, diff, np.array(kicks_tail) + centre, KICK, HARMONICS_TAIL, centre)
 
-    # sensitivities to the tap and to vpark
+    # sensitivities to the tap, to vpark and to vq
     def before(stop):
         return measure.frequency(time, diff, 0.0, stop - STEP_MEASURE, stop, min_cycles=5)
     base = before(tap_step)
     result["freq"] = base
     result["k_tap"] = (before(park_step) - base) / STEP_V
-    result["k_park"] = (before(stop) - before(park_step)) / STEP_V
+    result["k_park"] = (before(rail_step) - before(park_step)) / STEP_V
+    result["k_vq"] = rail_sensitivity(time, rail, before(rail_step), before(stop),
+                                      rail_step, stop)
 
     # operating points of one settled cycle before the first kick
     rises = measure.crossings(time, diff, 0.0, rising=True)
@@ -728,6 +810,17 @@ def isf_run(ctx, lock, workdir):
     result["tap_v"] = mean_between(time, tap, T_SETTLE - 3e-9, T_SETTLE)
     result["swing"] = measure.swing(time, diff, T_SETTLE - 3e-9, T_SETTLE) / 2
     return result
+
+
+def rail_sensitivity(time, rail, freq_before, freq_after, step_at, stop):
+    """Frequency change per volt of vq across its step, taken over the
+    rail's own measured move rather than the step asked for."""
+    low = mean_between(time, rail, step_at - STEP_MEASURE, step_at)
+    high = mean_between(time, rail, stop - STEP_MEASURE, stop)
+    move = high - low
+    if not abs(move - STEP_V) < 0.5 * STEP_V:
+        raise NoiseError("vq moved %.4g V across its %.4g V step" % (move, STEP_V))
+    return (freq_after - freq_before) / move
 
 
 def mean_between(time, values, start, stop):
@@ -794,12 +887,16 @@ def vco_spectrum(freq, isf_diff, isf_tail, workdir, count):
     return tank + tail, corner, math.sqrt(h_square)
 
 
-def tail_bias_spectrum(freq, isf_tail, workdir):
-    """Bias lines and the tail's gate network, through the tail's mean
-    sensitivity (the gate filter removes them near the carrier)."""
+def tail_bias_spectrum(freq, isf_tail, workdir, include=None, exclude=()):
+    """A group of the tail deck's elements other than the tail device,
+    through the tail's mean sensitivity (the gate filter removes them near
+    the carrier)."""
     tail_total, _ = densities(workdir, "tail_offset")
     sweep = offsets(workdir, "tail_offset")
-    density = on_grid(freq, sweep, group(tail_total, exclude=TAIL_PATH))
+    found = group(tail_total, include=include, exclude=tuple(exclude) + TAIL_PATH)
+    if isinstance(found, float):
+        raise NoiseError("tail noise file lists no element of the group")
+    density = on_grid(freq, sweep, found)
     return float(isf_tail[0][0]) ** 2 * density / (2 * math.pi * freq) ** 2
 
 
@@ -807,7 +904,10 @@ def voltage_spectrum(freq, workdir, name, include, gain):
     """Phase noise (rad^2/Hz) of a noise voltage that moves the frequency by
     gain Hz/V."""
     total, _ = densities(workdir, name + "_offset")
-    density = on_grid(freq, offsets(workdir, name + "_offset"), group(total, include=include))
+    found = group(total, include=include)
+    if isinstance(found, float):
+        raise NoiseError("%s noise file lists no element of the group" % name)
+    density = on_grid(freq, offsets(workdir, name + "_offset"), found)
     return gain ** 2 * density / freq ** 2
 
 
@@ -940,11 +1040,29 @@ def edge_spectra(ctx, freq, workdir, blocks):
     return result
 
 
-def write_spectra(path, freq, sources, total):
+def spectra_columns(parts, total):
+    """Every part, each line of a part that has more than one, and the total,
+    in the order of the parts, as {name: phase density}."""
+    columns = {}
+    for name, share in parts.items():
+        if not share:
+            raise NoiseError("part %s has no line" % name)
+        columns[name] = sum(share.values())
+        if len(share) > 1:
+            for line, values in share.items():
+                if line in columns or line in parts:
+                    raise NoiseError("line %s repeats a name" % line)
+                columns[line] = values
+    columns["total"] = total
+    return columns
+
+
+def write_spectra(path, freq, parts, total):
+    columns = spectra_columns(parts, total)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["freq_hz"] + ["%s_dbc_hz" % name for name in sources] + ["total_dbc_hz"])
-        columns = [dbc(values) for values in sources.values()] + [dbc(total)]
+        writer.writerow(["freq_hz"] + ["%s_dbc_hz" % name for name in columns])
+        columns = [dbc(values) for values in columns.values()]
         for index, value in enumerate(freq):
             writer.writerow(["%.6e" % value] + ["%.3f" % column[index] for column in columns])
 
@@ -981,8 +1099,10 @@ def run(ctx):
     reactance = sim.need(found, "coil_x")[0]
     if not reactance > 0:
         raise NoiseError("coil reactance %.4g Ohm is not inductive" % reactance)
-    sim.run(tail_deck(ctx, lock, kicked["tail_v"]), "tail", workdir)
+    found = sim.values(sim.run(tail_deck(ctx, lock, kicked["tail_v"]), "tail", workdir))
+    tail_current, balance = tail_point(found, lock["preset"])
     sim.run(tap_deck(ctx, lock), "tap", workdir)
+    sim.run(rail_deck(ctx, lock), "rail", workdir)
     sim.run(park_deck(ctx), "park", workdir)
     sim.run(pump_deck(ctx, "on"), "pump_on", workdir)
     sim.run(pump_deck(ctx, "off"), "pump_off", workdir)
@@ -994,11 +1114,12 @@ def run(ctx):
     freq = grid()
     vco_free, corner, isf_rms = vco_spectrum(freq, kicked["diff"], kicked["tail"], workdir,
                                              INSTANTS)
-    tail_free = tail_bias_spectrum(freq, kicked["tail"], workdir)
-    tap_free = voltage_spectrum(freq, workdir, "tap", ("xtap.", "xbias.", "xqref."),
-                                kicked["k_tap"])
-    park_free = voltage_spectrum(freq, workdir, "park", ("xlf.", "xbias.", "xqref."),
-                                 kicked["k_park"])
+    tail_free = tail_bias_spectrum(freq, kicked["tail"], workdir,
+                                   exclude=AMPLITUDE_PATH + COPIES)
+    amplitude_free = tail_bias_spectrum(freq, kicked["tail"], workdir, include=AMPLITUDE_PATH)
+    tap_free = voltage_spectrum(freq, workdir, "tap", TAP_GROUP, kicked["k_tap"])
+    rail_free = voltage_spectrum(freq, workdir, "rail", REFERENCES, kicked["k_vq"])
+    park_free = voltage_spectrum(freq, workdir, "park", PARK_GROUP, kicked["k_park"])
     filter_free = voltage_spectrum(freq, workdir, "filter", ("xlf.",), lock["kvco"])
     pump_current = pump_spectrum(freq, workdir, duty, include=("xcp.",))
     vicp_current = pump_spectrum(freq, workdir, duty, exclude=("xcp.",))
@@ -1014,13 +1135,17 @@ def run(ctx):
         "pump": {"pump_current": pump_current * to_output,
                  "pump_pfd": timing["pump"] * edge_to_output},
         "ref_div": {"ref_div": timing["ref_div"] * edge_to_output},
-        "bias": {"bias_tail": tail_free * high_pass, "bias_tap": tap_free * high_pass,
-                 "bias_park": park_free * high_pass, "bias_pump": vicp_current * to_output},
+        "bias": {"bias_tail": tail_free * high_pass,
+                 "bias_amplitude": amplitude_free * high_pass,
+                 "bias_tap": tap_free * high_pass,
+                 "bias_vq": rail_free * high_pass,
+                 "bias_park": park_free * high_pass,
+                 "bias_pump": vicp_current * to_output},
         "filter": {"filter": filter_free * high_pass},
     }
     sources = {name: sum(share.values()) for name, share in parts.items()}
     total = sum(sources.values())
-    write_spectra(workdir / "phase_noise.csv", freq, sources, total)
+    write_spectra(workdir / "phase_noise.csv", freq, parts, total)
 
     result = {"rj_ps": jitter(freq, total) * 1e12}
     for name, values in sources.items():
@@ -1038,6 +1163,9 @@ def run(ctx):
     result["vco_isf_rms"] = isf_rms * charge
     result["vco_k_tap_mhz_per_v"] = kicked["k_tap"] / 1e6
     result["vco_k_park_mhz_per_v"] = kicked["k_park"] / 1e6
+    result["vco_k_vq_mhz_per_v"] = kicked["k_vq"] / 1e6
+    result["noise_tail_ma"] = tail_current * 1e3
+    result["noise_amp_balance_mv"] = balance * 1e3
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["noise_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return result

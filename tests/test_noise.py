@@ -346,3 +346,241 @@ def test_other_corners_print_nothing():
     class Context:
         corner = "ss_hot"
     assert noise.run(Context()) == {}
+
+
+# ----------------------------------------------------------------------------
+#  Quiet rail step
+# ----------------------------------------------------------------------------
+
+def test_step_source_raises_the_minus_node():
+    line = noise.step_source("vqstep", "vqr", "vq", 1e-7, 0.01)
+    name, plus, minus, wave = line.split(None, 3)
+    assert (name, plus, minus) == ("vqstep", "vqr", "vq")
+    # v(plus) - v(minus) falls to -step, so vq ends 10 mV above qref's output
+    assert wave.strip().endswith("-0.01000)")
+    assert " 1e-07 0 " in wave
+
+
+def test_schedule_holds_the_rail_step_to_the_end():
+    period = 1 / FREQ
+    *_, tap_step, park_step, rail_step, stop = noise.schedule(period)
+    assert park_step - tap_step == pytest.approx(noise.STEP_HOLD)
+    assert rail_step - park_step == pytest.approx(noise.STEP_HOLD)
+    assert stop - rail_step == pytest.approx(noise.RAIL_HOLD)
+
+
+def test_references_rename_only_the_rail():
+    plain = noise.window.references()
+    moved = noise.window.references(rail="vqr")
+    assert "xqref vdd 0 en ib_ref vq ibase qref" in plain
+    assert "xqref vdd 0 en ib_ref vqr ibase qref" in moved
+    assert moved.splitlines()[0] == plain.splitlines()[0]
+    copy = noise.window.references(suffix="c")
+    assert "xqrefc vdd 0 en ib_refc vqc ibasec qref" in copy
+
+
+def test_oscillator_joins_qref_to_the_rail_through_the_link():
+    link = "vqstep vqr vq 0\n"
+    linked = noise.vco.oscillator(rail_link=link)
+    assert " vqr ibase qref" in linked and link in linked
+    # every block still hangs on vq
+    assert "xtap   vdd 0 ib_reg vq vtap tap_reg" in linked
+    assert " t3 vq 0 vco_core" in linked
+    assert " vqr " not in noise.vco.oscillator()
+
+
+LOCK = {"vctrl": 0.8, "band": 7, "trim": 8, "freq": 3.2e9, "tap_v": 1.06, "kvco": 400e6,
+        "preset": {"vint": 0.9123, "detector": 0.7456}}
+
+
+class DeckContext:
+    vdd = 1.8
+
+    @staticmethod
+    def includes():
+        return "* models"
+
+
+def test_isf_deck_steps_vq_below_every_load():
+    deck = noise.isf_deck(DeckContext(), LOCK)
+    *_, rail_step, stop = noise.schedule(1 / noise.F_TARGET)
+    assert ("vqstep vqr vq pwl(0 0 %.6g 0" % rail_step) in deck
+    assert "wrdata isf.txt v(p) v(n) v(tail) v(ct) v(vq)" in deck
+    assert ("tran %.4g %.6g" % (1 / noise.F_TARGET / noise.STEPS, stop)) in deck
+
+
+def rail_record(move, step_at=1e-7, stop=2e-7, level=1.6):
+    time = np.linspace(0, stop, 2001)
+    return time, np.where(time > step_at + 1e-12, level + move, level)
+
+
+def test_rail_sensitivity_known_answer():
+    time, rail = rail_record(0.01)
+    k = noise.rail_sensitivity(time, rail, 3.2e9, 3.2e9 - 2.4e6, 1e-7, 2e-7)
+    assert k == pytest.approx(-240e6, rel=1e-6)
+
+
+def test_rail_sensitivity_divides_by_the_measured_move():
+    time, rail = rail_record(0.008)
+    k = noise.rail_sensitivity(time, rail, 3.2e9, 3.2e9 + 2.4e6, 1e-7, 2e-7)
+    assert k == pytest.approx(300e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("move", [0.0, -0.01, 0.02])
+def test_rail_that_does_not_step_fails(move):
+    time, rail = rail_record(move)
+    with pytest.raises(noise.NoiseError):
+        noise.rail_sensitivity(time, rail, 3.2e9, 3.2e9 + 1e6, 1e-7, 2e-7)
+
+
+# ----------------------------------------------------------------------------
+#  Decks of the bias lines
+# ----------------------------------------------------------------------------
+
+def test_tail_deck_gives_amp_reg_a_copy_of_the_rail():
+    deck = noise.tail_deck(DeckContext(), LOCK, 0.3)
+    assert "xamp   vtap vtap vtap vqc ibase itail en vdd 0 amp_reg" in deck
+    assert "xqrefc vdd 0 en ib_refc vqc ibasec qref" in deck
+    assert "vhold vholdsrc 0 0.91230" in deck and "vdet vdetsrc 0 0.74560" in deck
+    assert "vtap   vtap 0 1.06000" in deck
+    for name in ("tail_vint", "tail_det", "tail_input", "tail_current"):
+        assert "print %s" % name in deck
+    assert deck.index("\nop\n") < deck.index("noise v(st)")
+
+
+def test_tap_deck_keeps_qref_out_of_the_tap():
+    deck = noise.tap_deck(DeckContext(), LOCK)
+    assert "xtap   vdd 0 ib_reg vqc vtap tap_reg" in deck
+    assert " t3 vqc 0 vco_core" in deck and "xamp   p n vtap vqc ibasec " in deck
+    densities = {"xtap.xm": 1.0, "xbias.xm": 2.0, "xqref.xm": 4.0, "xqrefc.xm": 8.0,
+                 "xbiasc.xm": 16.0, "xamp.xm": 32.0}
+    assert noise.group(densities, include=noise.TAP_GROUP) == 3.0
+
+
+def test_rail_deck_loads_vq_with_every_block():
+    deck = noise.rail_deck(DeckContext(), LOCK)
+    for load in ("xtap   vdd 0 ib_reg vq vtap tap_reg", "xamp   p n vtap vq ibase ",
+                 " t3 vq 0 vco_core", " ib_reg vq vdd 0 lf"):
+        assert load in deck
+    assert "xqrefc" not in deck
+    assert "noise v(vq) vnin dec" in deck
+    densities = {"xtap.xm": 1.0, "xbias.xm": 2.0, "xqref.xm": 4.0, "xlf.xr": 8.0}
+    assert noise.group(densities, include=noise.REFERENCES) == 6.0
+
+
+# ----------------------------------------------------------------------------
+#  Tail deck's operating point
+# ----------------------------------------------------------------------------
+
+POINT = {"tail_vint": 0.9125, "tail_det": 0.7452, "tail_input": 0.004, "tail_current": 6.1e-3}
+
+
+def test_tail_point_known_answer():
+    current, balance = noise.tail_point(POINT, LOCK["preset"])
+    assert current == pytest.approx(6.1e-3)
+    assert balance == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("name, value", [("tail_vint", 0.9200), ("tail_det", 0.7400),
+                                         ("tail_input", -0.08), ("tail_current", -6.1e-3),
+                                         ("tail_current", 0.0)])
+def test_tail_point_out_of_place_fails(name, value):
+    found = dict(POINT)
+    found[name] = value
+    with pytest.raises(noise.NoiseError):
+        noise.tail_point(found, LOCK["preset"])
+
+
+def test_tail_point_missing_value_fails():
+    found = dict(POINT)
+    del found["tail_input"]
+    with pytest.raises(noise.sim.SimError):
+        noise.tail_point(found, LOCK["preset"])
+
+
+# ----------------------------------------------------------------------------
+#  Bias lines
+# ----------------------------------------------------------------------------
+
+def write_noise(path, elements, freq=(5e3, 1e8)):
+    """An ASCII noise file of flat densities (V^2/Hz), one resistor an element."""
+    names = ["frequency"] + ["onoise_r.%s.rbody" % element for element in elements]
+    names.append("onoise_spectrum")
+    densities = list(elements.values())
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: %d" % len(freq), "Variables:"]
+    lines += ["\t%d\t%s\tvoltage-density" % (index, name) for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, value in enumerate(freq):
+        column = [value] + [math.sqrt(density) for density in densities]
+        column.append(math.sqrt(sum(densities)))
+        lines.append(" %d\t%.6e" % (index, column[0]))
+        lines += ["\t%.6e" % entry for entry in column[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+TAIL_ELEMENTS = {"xtail.xtail.xm": 64e-18, "xamp.xaa": 4e-18, "xbias.xm": 1e-18,
+                 "xqref.xq": 2e-18, "xqrefc.xq": 8e-18, "xbiasc.xm": 16e-18}
+
+
+def test_tail_lines_split_the_amplitude_loop(tmp_path):
+    write_noise(tmp_path / "tail_offset.raw", TAIL_ELEMENTS)
+    freq = noise.grid()
+    isf_tail = (np.array([2e9, 0.0, 0.0]),)
+    tail = noise.tail_bias_spectrum(freq, isf_tail, tmp_path,
+                                    exclude=noise.AMPLITUDE_PATH + noise.COPIES)
+    amplitude = noise.tail_bias_spectrum(freq, isf_tail, tmp_path, include=noise.AMPLITUDE_PATH)
+    omega = 2 * math.pi * freq
+    assert tail == pytest.approx(4e18 * 3e-18 / omega ** 2, rel=1e-6)
+    assert amplitude == pytest.approx(4e18 * 4e-18 / omega ** 2, rel=1e-6)
+
+
+def test_tail_line_with_no_element_fails(tmp_path):
+    write_noise(tmp_path / "tail_offset.raw", {"xtail.xtail.xm": 64e-18})
+    with pytest.raises(noise.NoiseError):
+        noise.tail_bias_spectrum(noise.grid(), (np.array([2e9]),), tmp_path,
+                                 include=noise.AMPLITUDE_PATH)
+
+
+def test_rail_line_known_answer(tmp_path):
+    write_noise(tmp_path / "rail_offset.raw", {"xqref.xr": 3e-16, "xbias.xm": 1e-16,
+                                               "xlf.xr": 5e-16})
+    freq = noise.grid()
+    rail = noise.voltage_spectrum(freq, tmp_path, "rail", noise.REFERENCES, -250e6)
+    assert rail == pytest.approx(6.25e16 * 4e-16 / freq ** 2, rel=1e-6)
+
+
+def test_rail_line_without_its_file_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.voltage_spectrum(noise.grid(), tmp_path, "rail", noise.REFERENCES, -250e6)
+
+
+# ----------------------------------------------------------------------------
+#  Spectra file
+# ----------------------------------------------------------------------------
+
+def test_spectra_columns_follow_the_parts(tmp_path):
+    freq = np.array([1e4, 1e6])
+    parts = {"vco": {"vco": np.array([2e-10, 2e-12])},
+             "bias": {"bias_tail": np.array([1e-10, 1e-12]),
+                      "bias_vq": np.array([3e-10, 3e-12])}}
+    total = np.array([6e-10, 6e-12])
+    noise.write_spectra(tmp_path / "pn.csv", freq, parts, total)
+    rows = (tmp_path / "pn.csv").read_text().splitlines()
+    assert rows[0] == ("freq_hz,vco_dbc_hz,bias_dbc_hz,bias_tail_dbc_hz,bias_vq_dbc_hz,"
+                       "total_dbc_hz")
+    first = [float(value) for value in rows[1].split(",")]
+    assert first[2] == pytest.approx(10 * math.log10(2e-10), abs=1e-3)
+    assert first[3] == pytest.approx(10 * math.log10(0.5e-10), abs=1e-3)
+    assert first[5] == pytest.approx(10 * math.log10(3e-10), abs=1e-3)
+
+
+def test_spectra_columns_with_a_repeated_name_fail():
+    parts = {"vco": {"vco": 1.0}, "bias": {"vco": 1.0, "bias_vq": 1.0}}
+    with pytest.raises(noise.NoiseError):
+        noise.spectra_columns(parts, 3.0)
+
+
+def test_spectra_columns_of_an_empty_part_fail():
+    with pytest.raises(noise.NoiseError):
+        noise.spectra_columns({"vco": {}}, 1.0)
