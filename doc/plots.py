@@ -65,18 +65,21 @@ def phase_noise(source, target):
     if not rows:
         raise SystemExit("phase_noise_tt.csv holds no rows")
     freq = np.array([float(row["freq_hz"]) for row in rows])
-    columns = [name for name in rows[0] if name.endswith("_dbc_hz")]
+    labels = [name[: -len("_dbc_hz")] for name in rows[0] if name.endswith("_dbc_hz")]
+    colours = iter(plt.get_cmap("tab20").colors)
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    for name in columns:
-        label = name[: -len("_dbc_hz")]
-        axis.semilogx(freq, [float(row[name]) for row in rows], label=label,
-                      linewidth=1.6 if label == "total" else 0.9,
-                      color="black" if label == "total" else None)
+    for label in labels:
+        # a line of a part is drawn thin and dashed under its part
+        line = any(label.startswith(part + "_") for part in labels if part != label)
+        axis.semilogx(freq, [float(row[label + "_dbc_hz"]) for row in rows], label=label,
+                      linewidth=1.6 if label == "total" else 0.7 if line else 1.0,
+                      linestyle="--" if line else "-",
+                      color="black" if label == "total" else next(colours))
     axis.set_xlabel("offset from 3.2 GHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_xlim(freq[0], freq[-1])
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=6, loc="lower left", ncol=2)
     figure.suptitle("Output phase noise by source at tt, estimated from .noise and the VCO's "
                     "ISF (model)", fontsize=8)
     figure.tight_layout()
