@@ -63,10 +63,11 @@ STEP_V         = 10e-3
 STEP_HOLD      = 4e-9
 STEP_MEASURE   = 3e-9
 
-# The varactor gates follow vq through 147 kOhm (about 0.15 us) and the
-# amplitude loop through its 1 MHz integrator, so the rail's step is held
-# for several of those time constants before its frequency is read.
-RAIL_HOLD      = 0.6e-6
+# The varactor gates follow vq through 147 kOhm (about 0.15 us), so a step
+# of vq would need a microsecond at 200 steps a cycle. vq is moved instead
+# in a second, short start of the same deck, whose operating point already
+# holds every node at the moved rail.
+RAIL_V         = 10e-3
 
 # frozen operating points over one cycle
 INSTANTS       = 12
@@ -366,9 +367,9 @@ def kick_pwl(times, current):
 
 
 def schedule(period):
-    """Kick times on the differential tank and on the tail, the times of the
-    tap, vpark and vq steps and the stop time. The kicks walk through the
-    cycle, SPACING cycles apart."""
+    """Kick times on the differential tank and on the tail, the two step
+    times and the stop time. The kicks walk through the cycle, SPACING
+    cycles apart."""
     time = T_SETTLE
     diff, tail = [], []
     for index in range(KICKS_DIFF):
@@ -379,8 +380,7 @@ def schedule(period):
         time += SPACING * period
     tap_step = time + STEP_HOLD
     park_step = tap_step + STEP_HOLD
-    rail_step = park_step + STEP_HOLD
-    return diff, tail, tap_step, park_step, rail_step, rail_step + RAIL_HOLD
+    return diff, tail, tap_step, park_step, park_step + STEP_HOLD
 
 
 def step_source(name, plus, minus, at, step):
@@ -389,17 +389,21 @@ def step_source(name, plus, minus, at, step):
     return "%s %s %s pwl(0 0 %.6g 0 %.6g %.5f)\n" % (name, plus, minus, at, at + edge, -step)
 
 
-def isf_deck(ctx, lock):
+def isf_deck(ctx, lock, rail=0.0, short=False):
     """The VCO at the lock point with its real loads: charge kicks across
-    the tank and into the tail, then small steps of the tap, of vpark and of
-    the quiet rail vq, the last one below every block that vq feeds."""
+    the tank and into the tail, then small steps of the tap and of vpark.
+    vq sits rail above qref's output, below every block that vq feeds. A
+    short run stops at the first kick."""
     period = 1 / F_TARGET
-    diff, tail, tap_step, park_step, rail_step, stop = schedule(period)
+    diff, tail, tap_step, park_step, stop = schedule(period)
+    if short:
+        stop = T_SETTLE + period
     current = KICK / (KICK_RISE + KICK_FLAT)
     vpark = V_MID
     edge = T_SETTLE / 1000
     tap_link = step_source("vtstep", "vtap", "ct", tap_step, STEP_V)
-    rail_link = step_source("vqstep", "vqr", "vq", rail_step, STEP_V)
+    rail_link = "vqrail vqr vq dc %.5f\n" % (0.0 - rail)
+    table = "isf_rail.txt" if short else "isf.txt"
     return f"""* vco kicks and steps at the lock point
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + edge:.6g} {vpark + STEP_V:.5f})
@@ -415,7 +419,7 @@ ikt    0 tail {kick_pwl(tail, current)}
 
 .control
 tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}
-wrdata isf.txt v(p) v(n) v(tail) v(ct) v(vq)
+wrdata {table} v(p) v(n) v(tail) v(ct) v(vq)
 .endc
 .end
 """
@@ -775,16 +779,30 @@ def loop_values(figures, params_path):
 #  Runs
 # ----------------------------------------------------------------------------
 
+def isf_table(path):
+    """Time, v(p), v(n), v(tail), v(ct) and v(vq) of a kick run."""
+    table = np.asarray(sim.read_table(path))
+    if table.ndim != 2 or table.shape[1] != 10:
+        raise NoiseError("%s holds %d columns, 10 expected"
+                         % (pathlib.Path(path).name, table.shape[1] if table.ndim == 2 else 0))
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7], table[:, 9]
+
+
+def settled_point(time, p, n, rail):
+    """Frequency and vq over the last cycles before the first kick."""
+    start, stop = T_SETTLE - STEP_MEASURE, T_SETTLE
+    freq = measure.frequency(time, p - n, 0.0, start, stop, min_cycles=5)
+    return freq, mean_between(time, rail, start, stop)
+
+
 def isf_run(ctx, lock, workdir):
     sim.run(isf_deck(ctx, lock), "isf", workdir)
-    table = np.asarray(sim.read_table(workdir / "isf.txt"))
-    if table.ndim != 2 or table.shape[1] != 10:
-        raise NoiseError("isf.txt holds %d columns, 10 expected" % table.shape[1])
-    time, p, n, tail, tap = table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
-    rail = table[:, 9]
+    sim.run(isf_deck(ctx, lock, rail=RAIL_V, short=True), "isf_rail", workdir)
+    time, p, n, tail, tap, rail = isf_table(workdir / "isf.txt")
+    moved = isf_table(workdir / "isf_rail.txt")
     diff = p - n
     period = 1 / F_TARGET
-    kicks_diff, kicks_tail, tap_step, park_step, rail_step, stop = schedule(period)
+    kicks_diff, kicks_tail, tap_step, park_step, stop = schedule(period)
     centre = KICK_RISE + KICK_FLAT / 2
     result = {}
     result["diff"] = isf(time, diff, np.array(kicks_diff) + centre, KICK, HARMONICS_DIFF, centre)
@@ -796,9 +814,9 @@ def isf_run(ctx, lock, workdir):
     base = before(tap_step)
     result["freq"] = base
     result["k_tap"] = (before(park_step) - base) / STEP_V
-    result["k_park"] = (before(rail_step) - before(park_step)) / STEP_V
-    result["k_vq"] = rail_sensitivity(time, rail, before(rail_step), before(stop),
-                                      rail_step, stop)
+    result["k_park"] = (before(stop) - before(park_step)) / STEP_V
+    result["k_vq"] = rail_sensitivity(settled_point(time, p, n, rail),
+                                      settled_point(moved[0], moved[1], moved[2], moved[5]))
 
     # operating points of one settled cycle before the first kick
     rises = measure.crossings(time, diff, 0.0, rising=True)
@@ -812,15 +830,14 @@ def isf_run(ctx, lock, workdir):
     return result
 
 
-def rail_sensitivity(time, rail, freq_before, freq_after, step_at, stop):
-    """Frequency change per volt of vq across its step, taken over the
-    rail's own measured move rather than the step asked for."""
-    low = mean_between(time, rail, step_at - STEP_MEASURE, step_at)
-    high = mean_between(time, rail, stop - STEP_MEASURE, stop)
-    move = high - low
-    if not abs(move - STEP_V) < 0.5 * STEP_V:
-        raise NoiseError("vq moved %.4g V across its %.4g V step" % (move, STEP_V))
-    return (freq_after - freq_before) / move
+def rail_sensitivity(base, moved):
+    """Frequency change per volt of vq between two runs, each given as
+    (frequency, vq), over the rail's measured move rather than the one
+    asked for."""
+    move = moved[1] - base[1]
+    if not abs(move - RAIL_V) < 0.5 * RAIL_V:
+        raise NoiseError("vq moved %.4g V for a %.4g V offset" % (move, RAIL_V))
+    return (moved[0] - base[0]) / move
 
 
 def mean_between(time, values, start, stop):
@@ -1077,7 +1094,8 @@ def run(ctx):
     figures = ctx.figures
 
     # results of an earlier run must never stand in for a failed one
-    for stale in list(workdir.glob("*.raw")) + [workdir / "isf.txt", workdir / "phase_noise.csv"]:
+    for stale in list(workdir.glob("*.raw")) + [workdir / name for name in
+                                               ("isf.txt", "isf_rail.txt", "phase_noise.csv")]:
         stale.unlink(missing_ok=True)
 
     if "band_3g2" not in figures:

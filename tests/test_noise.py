@@ -361,14 +361,6 @@ def test_step_source_raises_the_minus_node():
     assert " 1e-07 0 " in wave
 
 
-def test_schedule_holds_the_rail_step_to_the_end():
-    period = 1 / FREQ
-    *_, tap_step, park_step, rail_step, stop = noise.schedule(period)
-    assert park_step - tap_step == pytest.approx(noise.STEP_HOLD)
-    assert rail_step - park_step == pytest.approx(noise.STEP_HOLD)
-    assert stop - rail_step == pytest.approx(noise.RAIL_HOLD)
-
-
 def test_references_rename_only_the_rail():
     plain = noise.window.references()
     moved = noise.window.references(rail="vqr")
@@ -401,36 +393,65 @@ class DeckContext:
         return "* models"
 
 
-def test_isf_deck_steps_vq_below_every_load():
-    deck = noise.isf_deck(DeckContext(), LOCK)
-    *_, rail_step, stop = noise.schedule(1 / noise.F_TARGET)
-    assert ("vqstep vqr vq pwl(0 0 %.6g 0" % rail_step) in deck
-    assert "wrdata isf.txt v(p) v(n) v(tail) v(ct) v(vq)" in deck
-    assert ("tran %.4g %.6g" % (1 / noise.F_TARGET / noise.STEPS, stop)) in deck
+def test_isf_deck_holds_vq_at_its_offset_below_every_load():
+    period = 1 / noise.F_TARGET
+    full = noise.isf_deck(DeckContext(), LOCK)
+    short = noise.isf_deck(DeckContext(), LOCK, rail=noise.RAIL_V, short=True)
+    assert "vqrail vqr vq dc 0.00000" in full
+    # v(vqr) - v(vq) = -10 mV, so vq sits 10 mV above qref's output
+    assert "vqrail vqr vq dc -0.01000" in short
+    assert "wrdata isf.txt v(p) v(n) v(tail) v(ct) v(vq)" in full
+    assert "wrdata isf_rail.txt v(p) v(n) v(tail) v(ct) v(vq)" in short
+    stop = noise.schedule(period)[-1]
+    assert ("tran %.4g %.6g " % (period / noise.STEPS, stop)) in full
+    assert ("tran %.4g %.6g " % (period / noise.STEPS, noise.T_SETTLE + period)) in short
+    # the two runs differ in the rail's offset, the table and the stop time only
+    differ = [pair for pair in zip(full.splitlines(), short.splitlines()) if pair[0] != pair[1]]
+    assert len(differ) == 3
 
 
-def rail_record(move, step_at=1e-7, stop=2e-7, level=1.6):
-    time = np.linspace(0, stop, 2001)
-    return time, np.where(time > step_at + 1e-12, level + move, level)
+def test_isf_table_columns(tmp_path):
+    path = tmp_path / "isf.txt"
+    path.write_text("1e-9 0.1 1e-9 0.2 1e-9 0.3 1e-9 1.05 1e-9 1.6\n"
+                    "2e-9 0.4 2e-9 0.5 2e-9 0.6 2e-9 1.06 2e-9 1.61\n")
+    time, p, n, tail, tap, rail = noise.isf_table(path)
+    assert time == pytest.approx([1e-9, 2e-9])
+    assert (p[1], n[1], tail[1], tap[1], rail[1]) == pytest.approx((0.4, 0.5, 0.6, 1.06, 1.61))
+
+
+def test_isf_table_of_the_old_width_fails(tmp_path):
+    path = tmp_path / "isf.txt"
+    path.write_text("1e-9 0.1 1e-9 0.2 1e-9 0.3 1e-9 1.05\n")
+    with pytest.raises(noise.NoiseError):
+        noise.isf_table(path)
+
+
+def settled_record(freq, level):
+    time = np.arange(0, noise.T_SETTLE + 1e-9, 1e-12)
+    return time, 0.4 * np.sin(2 * math.pi * freq * time), -0.4 * np.sin(2 * math.pi * freq * time), \
+        np.full(time.size, level)
+
+
+def test_settled_point_known_answer():
+    freq, level = noise.settled_point(*settled_record(3.2e9, 1.6))
+    assert freq == pytest.approx(3.2e9, rel=1e-5)
+    assert level == pytest.approx(1.6)
 
 
 def test_rail_sensitivity_known_answer():
-    time, rail = rail_record(0.01)
-    k = noise.rail_sensitivity(time, rail, 3.2e9, 3.2e9 - 2.4e6, 1e-7, 2e-7)
+    k = noise.rail_sensitivity((3.2e9, 1.600), (3.2e9 - 2.4e6, 1.610))
     assert k == pytest.approx(-240e6, rel=1e-6)
 
 
 def test_rail_sensitivity_divides_by_the_measured_move():
-    time, rail = rail_record(0.008)
-    k = noise.rail_sensitivity(time, rail, 3.2e9, 3.2e9 + 2.4e6, 1e-7, 2e-7)
+    k = noise.rail_sensitivity((3.2e9, 1.600), (3.2e9 + 2.4e6, 1.608))
     assert k == pytest.approx(300e6, rel=1e-6)
 
 
-@pytest.mark.parametrize("move", [0.0, -0.01, 0.02])
-def test_rail_that_does_not_step_fails(move):
-    time, rail = rail_record(move)
+@pytest.mark.parametrize("moved", [1.600, 1.590, 1.620])
+def test_rail_that_does_not_move_fails(moved):
     with pytest.raises(noise.NoiseError):
-        noise.rail_sensitivity(time, rail, 3.2e9, 3.2e9 + 1e6, 1e-7, 2e-7)
+        noise.rail_sensitivity((3.2e9, 1.600), (3.2e9 + 1e6, moved))
 
 
 # ----------------------------------------------------------------------------
