@@ -66,7 +66,9 @@ STEP_MEASURE   = 3e-9
 # The varactor gates follow vq through 147 kOhm (about 0.15 us), so a step
 # of vq would need a microsecond at 200 steps a cycle. vq is moved instead
 # in a second, short start of the same deck, whose operating point already
-# holds every node at the moved rail.
+# holds every node at the moved rail. vint starts at its preset in both, so
+# the amplitude loop's slow answer is left out; its reference reaches the
+# integrator only through a 40 kHz filter.
 RAIL_V         = 10e-3
 
 # frozen operating points over one cycle
