@@ -516,11 +516,18 @@ def tail_deck(ctx, lock, tail_v):
     voltage in the cycle; the output is the tail's noise current (1 V per A).
     amp_reg's vq comes from a copy of the references, because its path
     through vq is in the rail's sensitivity."""
+    # p and n sit at the replica's gate through a filter that is open at
+    # every offset, so the followers carry the sink's current as they do at
+    # the swing's peaks. At the tap they would be off and leave the detector's
+    # node afloat, and every noise current into it would reach vint.
     return f"""* tail current noise
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 ven   en    0  {ctx.vdd}
-{window.references()}{window.references(suffix=COPY)}xamp   vtap vtap vtap vq{COPY} ibase itail en vdd 0 amp_reg
+{window.references()}{window.references(suffix=COPY)}epk    pk0 0 xamp.g 0 1
+lpk    pk0 pk {amplitude.HOLD}
+cpk    pk 0 1
+xamp   pk pk vtap vq{COPY} ibase itail en vdd 0 amp_reg
 {hold(lock)}vtap   vtap 0 {lock["tap_v"]:.5f}
 xtail  tail itail en 0 vco_tail
 vht    ht 0 dc {tail_v:.5f} ac 1
@@ -531,10 +538,12 @@ op
 let tail_vint = v(xamp.vint)
 let tail_det = v(xamp.det)
 let tail_input = v(xamp.rs) - v(xamp.det)
+let tail_peak = v(pk) - v(vtap)
 let tail_current = i(vst)
 print tail_vint
 print tail_det
 print tail_input
+print tail_peak
 print tail_current
 {sweep_lines("v(st)", "vht", "tail", lock["freq"])}.endc
 .end
@@ -543,7 +552,8 @@ print tail_current
 
 def tail_point(found, preset):
     """Operating point of the tail deck: vint and the detector on their
-    preset, the loop amplifier near balance, and the tail current (A)."""
+    preset, the loop amplifier near balance. Returns the tail current (A),
+    the amplifier's input and the followers' gate above the tap (V)."""
     vint, detector, offset, current = sim.need(found, "tail_vint", "tail_det", "tail_input",
                                                "tail_current")
     if abs(vint - preset["vint"]) > HOLD_TOLERANCE:
@@ -555,7 +565,10 @@ def tail_point(found, preset):
         raise NoiseError("loop amplifier input %.1f mV from balance" % (offset * 1e3))
     if not current > 0:
         raise NoiseError("tail draws %.4g A" % current)
-    return current, offset
+    peak = sim.need(found, "tail_peak")[0]
+    if not peak > 0:
+        raise NoiseError("followers' gate sits %.1f mV from the tap" % (peak * 1e3))
+    return current, offset, peak
 
 
 def tap_deck(ctx, lock):
@@ -1120,7 +1133,7 @@ def run(ctx):
     if not reactance > 0:
         raise NoiseError("coil reactance %.4g Ohm is not inductive" % reactance)
     found = sim.values(sim.run(tail_deck(ctx, lock, kicked["tail_v"]), "tail", workdir))
-    tail_current, balance = tail_point(found, lock["preset"])
+    tail_current, balance, peak = tail_point(found, lock["preset"])
     sim.run(tap_deck(ctx, lock), "tap", workdir)
     sim.run(rail_deck(ctx, lock), "rail", workdir)
     sim.run(park_deck(ctx), "park", workdir)
@@ -1186,6 +1199,7 @@ def run(ctx):
     result["vco_k_vq_mhz_per_v"] = kicked["k_vq"] / 1e6
     result["noise_tail_ma"] = tail_current * 1e3
     result["noise_amp_balance_mv"] = balance * 1e3
+    result["noise_amp_peak_mv"] = peak * 1e3
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["noise_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return result

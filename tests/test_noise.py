@@ -460,11 +460,14 @@ def test_rail_that_does_not_move_fails(moved):
 
 def test_tail_deck_gives_amp_reg_a_copy_of_the_rail():
     deck = noise.tail_deck(DeckContext(), LOCK, 0.3)
-    assert "xamp   vtap vtap vtap vqc ibase itail en vdd 0 amp_reg" in deck
+    assert "xamp   pk pk vtap vqc ibase itail en vdd 0 amp_reg" in deck
+    # the followers' gates follow the replica's at DC only
+    assert "epk    pk0 0 xamp.g 0 1" in deck
+    assert "lpk    pk0 pk 1e6" in deck and "cpk    pk 0 1" in deck
     assert "xqrefc vdd 0 en ib_refc vqc ibasec qref" in deck
     assert "vhold vholdsrc 0 0.91230" in deck and "vdet vdetsrc 0 0.74560" in deck
     assert "vtap   vtap 0 1.06000" in deck
-    for name in ("tail_vint", "tail_det", "tail_input", "tail_current"):
+    for name in ("tail_vint", "tail_det", "tail_input", "tail_peak", "tail_current"):
         assert "print %s" % name in deck
     assert deck.index("\nop\n") < deck.index("noise v(st)")
 
@@ -493,18 +496,20 @@ def test_rail_deck_loads_vq_with_every_block():
 #  Tail deck's operating point
 # ----------------------------------------------------------------------------
 
-POINT = {"tail_vint": 0.9125, "tail_det": 0.7452, "tail_input": 0.004, "tail_current": 6.1e-3}
+POINT = {"tail_vint": 0.9125, "tail_det": 0.7452, "tail_input": 0.004, "tail_peak": 0.31,
+         "tail_current": 6.1e-3}
 
 
 def test_tail_point_known_answer():
-    current, balance = noise.tail_point(POINT, LOCK["preset"])
+    current, balance, peak = noise.tail_point(POINT, LOCK["preset"])
     assert current == pytest.approx(6.1e-3)
     assert balance == pytest.approx(0.004)
+    assert peak == pytest.approx(0.31)
 
 
 @pytest.mark.parametrize("name, value", [("tail_vint", 0.9200), ("tail_det", 0.7400),
                                          ("tail_input", -0.08), ("tail_current", -6.1e-3),
-                                         ("tail_current", 0.0)])
+                                         ("tail_current", 0.0), ("tail_peak", -0.02)])
 def test_tail_point_out_of_place_fails(name, value):
     found = dict(POINT)
     found[name] = value
@@ -512,9 +517,10 @@ def test_tail_point_out_of_place_fails(name, value):
         noise.tail_point(found, LOCK["preset"])
 
 
-def test_tail_point_missing_value_fails():
+@pytest.mark.parametrize("name", sorted(POINT))
+def test_tail_point_missing_value_fails(name):
     found = dict(POINT)
-    del found["tail_input"]
+    del found[name]
     with pytest.raises(noise.sim.SimError):
         noise.tail_point(found, LOCK["preset"])
 
