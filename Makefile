@@ -18,8 +18,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# One job over the core count gives each of snib's three planted faults three
-# cores, so fault_c2_value runs blocks at its three corners side by side.
+# signoff's job count, one over the core count
 JOBS ?= $(shell expr $$(nproc) + 1)
 
 # every configuration runs, and any failure fails the target at the end
