@@ -333,13 +333,17 @@ nominal, against 0.79 to 1.27 for the V/R reference. The findings stand open.
 ======================================================
 
 The answer to M1, M2, M6, M8, M9, P1, P2 and P3 was proposed as three changes: a coil whose loss
-follows the kit's top metal, a quiet reference (a bandgap on the kit's pnp with a filtered
+follows the kit's top metal, a quiet reference qref (a bandgap on the kit's pnp with a filtered
 low-dropout rail vq of 1.60 V that carries the lf ladder, the tap's reference, the amplitude
-reference and vco_core's varactor string), and an amplitude loop that trims the VCO tail around a
-V/R base current. The proposal was read, before it was built, by a fresh reviewer who had only
-the specification, the plan and the proposal. The reviewer worked the cases below with arithmetic
-on the kit's models and single-device operating points, and simulated no circuit of the project.
-The table gives the nine findings and what was built.
+reference and vco_core's varactor bias string) and an amplitude loop amp_reg that trims the VCO
+tail around a V/R base current. The proposal was read, before it was built, by a fresh reviewer who
+had only the specification, the plan and the proposal. The reviewer worked the cases below with
+arithmetic on the kit's models and single-device operating points, and simulated no circuit of the
+project.
+
+The change was then built on a development line that is kept in the repository's history but is
+not part of this release, because its sign-off is not yet clean (Snib design failures, section 9).
+The last column names what covers each case on that line.
 
 .. list-table::
    :header-rows: 1
@@ -356,57 +360,60 @@ The table gives the nine findings and what was built.
      - blocks the design
      - The core amplifier takes pfet_01v8_lvt inputs on taps at half of VBE, and the rail
        amplifier an nfet_01v8_lvt pair at 0.8 V.
-     - vq_dropout_vdd_v and vq_startup_us in the reference part of the blocks bench at every
-       corner, held by rows.
+     - vq_dropout_vdd_v (1.589 to 1.600 V) and vq_startup_us (1.01 to 1.77 us) in the blocks
+       bench's reference part at tt, ss_hot, ff_cold, ss_cold and ff_hot_drift.
    * - Q2
-     - With the tap fixed at 1.06 V the native follower carries only 2.74 mA at ss, 125 C with
-       its gate 0.25 V under 1.71 V, while the loop's ceiling asks for about 9 mA.
+     - With the tap fixed at 1.06 V the native follower carries only 2.74 mA at ss, 125 C with its
+       gate 0.25 V under 1.71 V, while the loop's ceiling asks for about 9 mA.
      - blocks the design
      - The follower is tripled (m=48 of w=10 l=0.5).
-     - tap_headroom_v at 9 mA in the reference part, and tap_headroom and tap_voltage with the
-       VCO running.
+     - The reference part's tap at 9 mA: 1.056 to 1.063 V, with 0.445 V or more of gate headroom.
    * - Q3
      - An authority of 1 to 2 times the base cannot span the coil's loss (0.62 to 1.58 times
        nominal) against the base's resistor spread, a need of 3.6 to 1.
      - blocks the design
-     - A fixed 0.3 times the base plus a steered 0 to 1.7 times, so the tail runs 0.3 to 2.0
-       times its base.
-     - amp_vint_position_min and amp_vint_position_max on bands 0 and 15, and the mismatch
-       bench's tail at both ends of the range.
+     - A fixed share plus a steered share of the base line. Built first as 0.3 plus 0 to 1.7
+       times, which still railed on band 15 at ss_hot once the base took qref's spread, then as
+       0.2 plus 0 to 1.8 times with a larger tail mirror.
+     - amp_vint_position_min and amp_vint_position_max (0.32 and 0.45 at tt; 0.51 and 0.88 at
+       ss_hot on bands 0 and 15).
    * - Q4
      - The peak detector reads 0.26 to 0.29 V for a true 0.40 V peak, so a 0.40 V reference
        regulates to 0.53 to 0.57 V and a 1.63 V node.
      - costs a limit
-     - The reference is set to the detector's reading at 0.40 V and the replica shares the
-       followers' current density.
-     - amp_detector_error_mv, and vco_swing_low and vco_swing_high on every band and level.
+     - The reference is a ratio of like resistors trimmed to the detector's reading at 0.40 V, and
+       the replica shares the followers' current density.
+     - Swing 390 to 435 mV on every band and level at tt, and 389 to 430 mV on bands 0 and 15 at
+       the seven crossings with stand-in references.
    * - Q5
      - Where both gates pass the tap the tail node dips to 0.19 to 0.21 V at ss, although its
        cycle mean stays higher.
      - costs a limit
-     - tail_headroom holds the cycle mean, as the plan states it. The dip is left as a tight
-       spot, because the mirror only loses current for a part of the cycle.
-     - tail_headroom at every corner and amp_tail_drain_min_v.
+     - The row holds the cycle mean, as the plan states it. The dip stays a tight spot.
+     - tail_headroom and amp_tail_drain_min_v (0.405 V at tt).
    * - Q6
      - A preset interpolated to a 0.40 V swing leaves the loop 25 to 30 % away from its own
        balance.
      - minor
-     - The preset interpolates vint to the point where the loop amplifier's input is zero.
-     - The preset itself (benches/amplitude.py), with the swing found there printed.
+     - The preset interpolates the integrator to the point where the loop amplifier's input is
+       zero, on four anchor bands, and the bands between take a linear share.
+     - The swing rows of every band and level.
    * - Q7
-     - Holding vint with a source in .noise removes the amplitude loop's noise.
+     - Holding the integrator with a source in .noise removes the amplitude loop's noise.
      - minor
-     - .noise decks hold vint through a 1 MH inductor, which is open at every offset.
-     - The jitter estimate's amplitude-loop line.
+     - The integrator and the detector node are held through 1 MH inductors, so the loop's noise
+       reaches the tail.
+     - The jitter estimate's amplitude line, which is not yet within budget (section 9 of Snib
+       design failures).
    * - Q8
      - A drift of 50 ppm in 50 ns can leave a level 200 ppm from its settled frequency when the
        slowest node's time constant is 200 ns.
      - minor
-     - Not built yet. Each level still reads 2.6 ns after its own start, and the settled state
-       of M8 stays open.
+     - Not built. Each level still reads 2.6 ns after its own start.
      - Pending row vco_settled_levels.
    * - Q9
      - The proposal adds presets and settling runs without moving work out of CI.
      - minor
-     - The presets are three 10 ns runs a band, and no settling run was added.
-     - CI's wall and CPU time in the README.
+     - The presets run on four anchor bands only, and no settling run was added. The VCO part
+       still took about 17 CPU minutes at tt against about 8 before.
+     - CI's wall and CPU time, once the line is released.
