@@ -518,3 +518,57 @@ crossings, section 2. They were taken with the fixed coil of section 8.
      - The coupled array doubled the cost of every VCO simulation, and blocks runs again at every
        corner for fault_c2_value.
      - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.
+
+9 Development line of the quiet reference and the amplitude loop
+================================================================
+
+The quiet reference, the amplitude loop and a coil whose loss follows the corner were built and run
+on a development line kept in the repository's history (Snib design review, section 7). It is not
+part of this release, because the failures below are not fixed yet. The figures come from
+`signoff sim signoff/snib.toml blocks --corner tt` on that line (extracted core among schematic
+blocks, loop rows from the model) unless another run is named.
+
+At tt the line meets every row of the blocks bench but one. KVCO spreads 1.068 (104.8 to
+111.9 MHz/V), the swing is 390 to 435 mV on every band and level, the highest node 1.464 V and the
+varactor oxide 1.465 V, the tap 1.062 V, the VCO's supply pushing at the lock point -1.2 MHz/V
+(against -86 MHz/V in this release), the amplitude loop's step overshoot 0.005 % with a 0.96 MHz
+unity gain, and the model gives 2.05 to 2.34 MHz and at least 62.4 deg over the lock window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Next step
+   * - The coil's loss was that of tt at every corner. With the series resistance taken from the
+       kit's met5 sheet resistance and temperature coefficients (3.135 Ohm a half at ss_hot,
+       1.221 Ohm at ff_cold), band 15 swings 211 mV at ss_hot and the oxide reaches 1.666 V at
+       ff_cold on this release's tail (the blocks bench's VCO part, extracted core).
+     - The coil's resistor was a fixed value.
+     - The corner-following coil lands together with the amplitude loop, which holds the swing.
+   * - The random-jitter estimate at tt is 1.74 ps against 1.5 ps. The bias lines take 1.72 ps:
+       the tail line 1.17 ps, the amplitude loop 0.96 ps and the quiet rail 0.77 ps (noise part
+       run alone on the outputs of the earlier parts).
+     - The bandgap amplifier's loads and the core resistors carry their noise onto ibase and vq,
+       and the open-loop hold of the amplitude loop in .noise counts its integrator's noise below
+       the loop's bandwidth without the loop's own correction.
+     - An RC filter on the tail's base line, a quieter bandgap amplifier, and the amplitude loop
+       modelled closed in the noise estimate.
+   * - Under fixed-seed mismatch vq spreads 1.501 to 1.671 V over 8 samples at tt (sigma 72 mV),
+       so the tap runs 0.994 to 1.108 V against 1.0 to 1.1 V (mismatch bench).
+     - The bandgap amplifier pair's offset reaches vq with a gain of about 29 (half-VBE taps,
+       R3/R1 of 6.1 and vq = 2 vbg). The pair gives 51 mV of the sigma, its loads 32 mV and the
+       core mirrors 27 mV, found by sampling one group at a time.
+     - Larger devices bring the sigma to 12 to 26 mV, but the core then settles after the filter's
+       bypass ends, so vq takes 3.4 to 11 us to start at ff_cold or tt. The start-up and the
+       one-shot must be reworked together with the sizing.
+   * - At ff_cold the amplitude preset with the integrator at its floor finds no operating point
+       by source stepping and falls back to ngspice's slow transient operating point.
+     - Not established. A varactor gate node of the extracted core is reported singular during
+       stepping.
+     - Node sets for the loop's own nodes, or a preset that starts from the balance's side.
+   * - During source stepping a varactor body resistor of the extracted core overflowed once
+       (Error: out of range for ^), which stops the bench.
+     - The stepping passes through extreme node voltages.
+     - Node sets for the oscillator's main nodes, which removed the error on the failing deck.
