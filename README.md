@@ -314,14 +314,17 @@ signoff/pending.
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. The VCO's quiet reference, its amplitude loop and a coil whose loss follows the corner are
-built and reviewed on a development line kept in the repository's history, but they are not in
-this release, because its jitter estimate and the reference's matching still miss (Snib design
-failures, section 9; Snib design review, section 7). Besides the crossings and the drift above, they are the clamp's release step, which no row
-holds yet, the jitter estimate's missing divider stages and supply noise, and CI's CPU time
-(section 6). The VCO starts from rest and settles 1.24, 1.39 and 1.07 us after en at tt, ss_hot and
-ff_cold on bands 15 and 0, inside the 2.0 us start step (`make startup`, extracted core among
+prints. Besides the crossings and the drift above, they are the clamp's release step, which no row
+holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time (section 6),
+and the VCO's supply pushing, a settled state for each VCO level, and rows on the tap and the tail
+under mismatch. The VCO starts from rest and settles 1.24, 1.39 and 1.07 us after en at tt, ss_hot
+and ff_cold on bands 15 and 0, inside the 2.0 us start step (`make startup`, extracted core among
 schematic blocks, Snib VCO start-up).
+
+A quiet reference for the VCO, an amplitude loop for its tail and a coil whose loss follows the
+corner are built and reviewed on a development line kept in the repository's history. They are not
+in this release, because that line's jitter estimate and its reference's matching still miss (Snib
+design failures, section 9, and Snib design review, section 7).
 
 ## 3 Changes from the published design
 
