@@ -520,10 +520,10 @@ CI runs `make setup test` through .ci/run: the unit tests, then `make layout` an
 then the whole sign-off of both configurations at the three corners with the planted faults. Each
 `signoff run` gets one job more than the machine has cores, so that each of snib's three planted
 faults gets three and fault_c2_value runs blocks at its three corners side by side. One whole
-.ci/run of this release on a clean clone with an empty HOME took 39 minutes of wall time and 201 CPU
-minutes on 8 cores, and ended SIGNOFF PASS for both snib and vco_core. The CPU time is over the 150
-minutes aimed at, which signoff/pending lists. On a machine of 2 cores the same work would need about
-100 minutes (an estimate from the CPU time, not a run), close to CI's limit of 120. A blocks run takes
+.ci/run of this release's tree on a clean clone with an empty HOME took 37 minutes of wall time and
+185 CPU minutes on 8 cores, and ended SIGNOFF PASS for both snib and vco_core (spec 51 of 51, the
+three planted faults and fault_bank_gate_open caught). The CPU time is over the 150 minutes aimed
+at, which signoff/pending lists. On a machine of 2 cores the same work would need about 93 minutes (an estimate from the CPU time, not a run), close to CI's limit of 120. A blocks run takes
 about 20 CPU minutes a corner, a loop run about 12 and logic_flow 13, and fault_c2_value repeats
 blocks at every corner.
 
