@@ -523,10 +523,11 @@ faults gets three and fault_c2_value runs blocks at its three corners side by si
 .ci/run passes on clean clones with an empty HOME took 37 minutes of wall time and 185 CPU minutes,
 and 42 minutes and 216 CPU minutes, on 8 cores (the second on the tree of this release less this
 sentence, the first on a tree that differs from it only in documents). Both ended SIGNOFF PASS for
-snib and vco_core (spec 51 of 51, the three planted faults and fault_bank_gate_open caught). The CPU time is over the 150 minutes aimed
-at, which signoff/pending lists. On a machine of 2 cores the same work would need about 93 minutes (an estimate from the CPU time, not a run), close to CI's limit of 120. A blocks run takes
-about 20 CPU minutes a corner, a loop run about 12 and logic_flow 13, and fault_c2_value repeats
-blocks at every corner.
+snib and vco_core (spec 51 of 51, the three planted faults and fault_bank_gate_open caught). The CPU
+time is over the 150 minutes aimed at, which signoff/pending lists. On a machine of 2 cores the same
+work would need about 93 minutes (an estimate from the CPU time, not a run), close to CI's limit of
+120. A blocks run takes about 20 CPU minutes a corner, a loop run about 12 and logic_flow 13, and
+fault_c2_value repeats blocks at every corner.
 
 ## 7 Layout of the repository
 
