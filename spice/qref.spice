@@ -85,8 +85,8 @@ xsip  sub  su   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 +     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsin  sub  su   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5            $ lifts the 24 pF in 0.2 to 0.4 us
-+     ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkick drv  sub  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5            $ lifts the 24 pF in 0.2 to 0.5 us
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 *  Outputs of the core
