@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import dataclasses
 import importlib.util
 import json
 import math
@@ -77,6 +78,10 @@ F_FLICKER      = 10e3
 SPOT_WIDTH     = 1e-3
 HARMONICS      = 200
 
+# tail deck's element table, ordered at the PLL's bandwidth
+SPOTS          = (100e3, 1e6, 3e6, 10e6)
+SPOT_ORDER     = 2e6
+
 # element groups by instance path
 TAIL_PATH      = ("xtail.xtail",)
 AMPLITUDE_PATH = ("xamp.",)
@@ -85,9 +90,11 @@ REFERENCES     = ("xbias.", "xqref.")
 TAP_GROUP      = ("xtap.", "xbias.")
 PARK_GROUP     = ("xlf.", "xbias.", "xqref.")
 
-# tail deck's operating point
-HOLD_TOLERANCE = 1e-3
-BALANCE_LIMIT  = 50e-3
+# tail deck's operating point and the amplitude loop's gain
+BALANCE_VINT   = 50e-3
+BALANCE_LIMIT  = 5e-3
+LOOP_START     = 1e3
+LOOP_STOP      = 1e9
 
 # A deck gives a block a separate copy of the references under this suffix
 # where the block's path through vq is already in the rail's sensitivity.
@@ -355,7 +362,9 @@ cdivn  divn 0 20f
 
 
 def hold(lock):
-    """The amplitude loop held at the lock band's preset, its noise path open."""
+    """The amplitude loop held at the lock band's preset, for decks whose VCO
+    does not swing. The tap, rail and port decks use it for their operating
+    point alone, because no element of amp_reg is in their groups."""
     return amplitude.noise_hold(lock["preset"]["vint"], lock["preset"]["detector"])
 
 
@@ -406,6 +415,9 @@ def isf_deck(ctx, lock, rail=0.0, short=False):
     tap_link = step_source("vtstep", "vtap", "ct", tap_step, STEP_V)
     rail_link = "vqrail vqr vq dc %.5f\n" % (0.0 - rail)
     table = "isf_rail.txt" if short else "isf.txt"
+    # The amplitude loop runs free from its preset, but it cannot move within
+    # the run's few tens of ns. The tail's sensitivity is then that of a held
+    # loop, and the loop's answer to the tail is left to the tail deck.
     return f"""* vco kicks and steps at the lock point
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + edge:.6g} {vpark + STEP_V:.5f})
@@ -511,61 +523,134 @@ def sweep_lines(output, source, name, freq):
     return script.spot(output, source, freq, name + "_carrier").text()
 
 
-def tail_deck(ctx, lock, tail_v):
-    """Bias lines, amplitude loop and tail mirror, the tail held at its mean
-    voltage in the cycle; the output is the tail's noise current (1 V per A).
-    amp_reg's vq comes from a copy of the references, because its path
-    through vq is in the rail's sensitivity."""
-    # p and n sit at the replica's gate through a filter that is open at
-    # every offset, so the followers carry the sink's current as they do at
-    # the swing's peaks. At the tap they would be off and leave the detector's
-    # node afloat, and every noise current into it would reach vint.
-    return f"""* tail current noise
-{ctx.includes()}
-vdd   vdd   0  {ctx.vdd}
-ven   en    0  {ctx.vdd}
-{window.references()}{window.references(suffix=COPY)}epk    pk0 0 xamp.g 0 1
+def tank_lines(tank, break_ac=0):
+    """The tank as the amplitude loop sees it, at DC and at every offset.
+
+    The swing follows the tail current through the preset's own fit and the
+    envelope pole, as in the amplitude part's step. Both followers' gates sit
+    above the replica's (held at its DC level) by the swing less its balance
+    value, so at balance they carry the sink's current as they do at the
+    peaks. vloop breaks the loop for its gain, and carries 0 V elsewhere.
+    """
+    values = [tank[key] for key in ("slope", "offset", "swing")]
+    if not all(np.isfinite(values)) or not tank["slope"] > 0 or not tank["swing"] > 0:
+        raise NoiseError("tank model needs a rising fit and a positive swing")
+    ac = " ac %g" % break_ac if break_ac else ""
+    return f"""epk    pk0 0 xamp.g 0 1
 lpk    pk0 pk {amplitude.HOLD}
 cpk    pk 0 1
-xamp   pk pk vtap vq{COPY} ibase itail en vdd 0 amp_reg
-{hold(lock)}vtap   vtap 0 {lock["tap_v"]:.5f}
+genv   0 env cur = {{{tank["offset"]:.6g} + {tank["slope"]:.6g} * i(vst)}}
+renv   env 0 1 noisy=0
+cenv   env 0 {amplitude.ENVELOPE:g}
+vloop  seen env dc 0{ac}
+bdrive drive 0 v = v(pk) + v(seen) - {tank["swing"]:.5f}
+"""
+
+
+def tail_circuit(ctx, lock, tail_v, tank, loop_break=False):
+    ac = "" if loop_break else " ac 1"
+    return f"""{ctx.includes()}
+vdd   vdd   0  {ctx.vdd}
+ven   en    0  {ctx.vdd}
+{window.references()}{window.references(suffix=COPY)}{tank_lines(tank, 1 if loop_break else 0)}xamp   drive drive vtap vq{COPY} ibase itail en vdd 0 amp_reg
+vtap   vtap 0 {lock["tap_v"]:.5f}
 xtail  tail itail en 0 vco_tail
-vht    ht 0 dc {tail_v:.5f} ac 1
+vht    ht 0 dc {tail_v:.5f}{ac}
 vst    ht tail 0
 hst    st 0 vst 1
-.control
+.nodeset v(xamp.vint)={lock["preset"]["vint"]:.5f} v(env)={tank["swing"]:.5f}
+"""
+
+
+def tail_deck(ctx, lock, tail_v, tank):
+    """Bias lines, amplitude loop and tail mirror, the tail held at its mean
+    voltage in the cycle and the loop closed around the tank model; the
+    output is the tail's noise current (1 V per A). amp_reg's vq comes from
+    a copy of the references, because its path through vq is in the rail's
+    sensitivity."""
+    return f"""* tail current noise
+{tail_circuit(ctx, lock, tail_v, tank)}.control
 op
 let tail_vint = v(xamp.vint)
 let tail_det = v(xamp.det)
 let tail_input = v(xamp.rs) - v(xamp.det)
-let tail_peak = v(pk) - v(vtap)
+let tail_peak = v(drive) - v(vtap)
+let tail_swing = v(env)
 let tail_current = i(vst)
 print tail_vint
 print tail_det
 print tail_input
 print tail_peak
+print tail_swing
 print tail_current
 {sweep_lines("v(st)", "vht", "tail", lock["freq"])}.endc
 .end
 """
 
 
+def loop_break_deck(ctx, lock, tail_v, tank):
+    """The tail deck's amplitude loop broken at the tank model's swing; the
+    loop gain is what returns to env for a volt driven into the followers."""
+    return f"""* amplitude loop gain
+{tail_circuit(ctx, lock, tail_v, tank, loop_break=True)}.control
+ac dec {POINTS_DEC} {LOOP_START:g} {LOOP_STOP:g}
+let gain = -v(env) / v(seen)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata amp_loop.txt gain_re gain_im
+.endc
+.end
+"""
+
+
+def loop_break_gain(path):
+    """Frequency and complex gain of the loop-break run."""
+    table = np.asarray(sim.read_table(path))
+    if table.ndim != 2 or table.shape[1] != 4 or table.shape[0] < 2:
+        raise NoiseError("%s does not hold the loop gain's two columns"
+                         % pathlib.Path(path).name)
+    if not np.all(np.isfinite(table)):
+        raise NoiseError("%s holds a non-finite point" % pathlib.Path(path).name)
+    return table[:, 0], table[:, 1] + 1j * table[:, 3]
+
+
+def amplitude_unity(freq, gain):
+    """Unity-gain frequency and phase margin (deg) of the amplitude loop."""
+    # a finite DC gain starts near 0 degrees and an integrator near -90
+    start = math.degrees(np.angle(gain[0]))
+    if not -120 < start < 30:
+        raise NoiseError("amplitude loop gain starts at %.0f degrees, not negative feedback"
+                         % start)
+    try:
+        return loop.crossover(freq, gain)
+    except ValueError as error:
+        raise NoiseError("amplitude loop: %s" % error) from error
+
+
+def tank_model(ctx, lock, workdir):
+    """The amplitude loop's preset at the lock point and the tank model
+    through it (swing against tail current), from the amplitude part's own
+    runs."""
+    local = dataclasses.replace(ctx, workdir=pathlib.Path(workdir))
+    found = amplitude.preset(local, lock["band"], lock["trim"], lock["vctrl"])
+    fit = amplitude.step_fit(local, found)
+    preset = {key: found[key] for key in ("vint", "detector", "swing")}
+    return preset, {"slope": fit["slope"], "offset": fit["offset"], "swing": found["swing"]}
+
+
 def tail_point(found, preset):
-    """Operating point of the tail deck: vint and the detector on their
-    preset, the loop amplifier near balance. Returns the tail current (A),
-    the amplifier's input and the followers' gate above the tap (V)."""
-    vint, detector, offset, current = sim.need(found, "tail_vint", "tail_det", "tail_input",
-                                               "tail_current")
-    if abs(vint - preset["vint"]) > HOLD_TOLERANCE:
-        raise NoiseError("vint sits at %.4f V, preset %.4f V" % (vint, preset["vint"]))
-    if abs(detector - preset["detector"]) > HOLD_TOLERANCE:
-        raise NoiseError("detector sits at %.4f V, preset %.4f V"
-                         % (detector, preset["detector"]))
+    """Operating point of the closed tail deck: the loop amplifier at balance
+    and vint near the preset, which the deck no longer holds. Returns the
+    tail current (A), the amplifier's input and the followers' gate above
+    the tap (V)."""
+    vint, offset, current, peak = sim.need(found, "tail_vint", "tail_input", "tail_current",
+                                           "tail_peak")
+    if abs(vint - preset["vint"]) > BALANCE_VINT:
+        raise NoiseError("vint balances at %.4f V, preset %.4f V" % (vint, preset["vint"]))
     if abs(offset) > BALANCE_LIMIT:
         raise NoiseError("loop amplifier input %.1f mV from balance" % (offset * 1e3))
     if not current > 0:
         raise NoiseError("tail draws %.4g A" % current)
-    peak = sim.need(found, "tail_peak")[0]
     if not peak > 0:
         raise NoiseError("followers' gate sits %.1f mV from the tap" % (peak * 1e3))
     return current, offset, peak
@@ -575,7 +660,9 @@ def tap_deck(ctx, lock):
     """The tap with the VCO at its DC point as load. The tap's vq and every
     other block hang on a copy of the references, so this run sees only the
     tap's own devices and its bias line; its path through vq is in the
-    rail's sensitivity."""
+    rail's sensitivity. The amplitude loop is held, because its answer to
+    the tap is slow beside the tap's sensitivity, which is taken over a few
+    ns with vint at its preset."""
     return f"""* tap noise
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
@@ -601,7 +688,8 @@ cdivn  divn 0 20f
 
 def rail_deck(ctx, lock):
     """The quiet rail with every block on it as load: tap, amplitude loop and
-    core at the VCO's DC point, and the ladder."""
+    core at the VCO's DC point, and the ladder. The amplitude loop is held as
+    in the tap deck: the rail's sensitivity leaves the loop's answer out."""
     return f"""* quiet rail noise
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
@@ -932,6 +1020,41 @@ def tail_bias_spectrum(freq, isf_tail, workdir, include=None, exclude=()):
     return float(isf_tail[0][0]) ** 2 * density / (2 * math.pi * freq) ** 2
 
 
+def line_of(path):
+    """The jitter line that counts an element of the tail deck."""
+    if path.startswith(TAIL_PATH):
+        return "vco"
+    if path.startswith(AMPLITUDE_PATH):
+        return "bias_amplitude"
+    if path.startswith(COPIES):
+        return "none"
+    return "bias_tail"
+
+
+def element_table(sweep, densities, spots=SPOTS):
+    """Rows of element, line and current density (A/rtHz) at each spot, the
+    largest at the PLL's bandwidth first."""
+    sweep = np.asarray(sweep, dtype=float)
+    if not densities:
+        raise NoiseError("no element to list")
+    if spots[0] < sweep[0] or spots[-1] > sweep[-1]:
+        raise NoiseError("noise sweep does not cover the spot frequencies")
+    rows = []
+    for path, values in densities.items():
+        spot = on_grid(np.asarray(spots, dtype=float), sweep, values)
+        rows.append((path, line_of(path), np.sqrt(spot)))
+    middle = int(np.argmin(np.abs(np.log(np.asarray(spots) / SPOT_ORDER))))
+    return sorted(rows, key=lambda row: -row[2][middle])
+
+
+def write_elements(path, rows, spots=SPOTS):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["element", "line"] + ["pa_rthz_%gk" % (spot / 1e3) for spot in spots])
+        for element, line, values in rows:
+            writer.writerow([element, line] + ["%.2f" % (value * 1e12) for value in values])
+
+
 def voltage_spectrum(freq, workdir, name, include, gain):
     """Phase noise (rad^2/Hz) of a noise voltage that moves the frequency by
     gain Hz/V."""
@@ -1110,14 +1233,15 @@ def run(ctx):
 
     # results of an earlier run must never stand in for a failed one
     for stale in list(workdir.glob("*.raw")) + [workdir / name for name in
-                                               ("isf.txt", "isf_rail.txt", "phase_noise.csv")]:
+                                               ("isf.txt", "isf_rail.txt", "amp_loop.txt",
+                                                "phase_noise.csv", "tail_elements.csv")]:
         stale.unlink(missing_ok=True)
 
     if "band_3g2" not in figures:
         raise NoiseError("the VCO part printed no band_3g2")
     curves = read_curves(workdir.parent / "vco" / "vco_curves.csv")
     lock = lock_point(curves, int(figures["band_3g2"]))
-    lock["preset"] = vco.read_presets(workdir.parent / "vco" / "amp_presets.csv")[lock["band"]]
+    lock["preset"], tank = tank_model(ctx, lock, workdir / "preset")
     icp, filter_values, _ = loop_values(figures, workdir.parent / "model" / "params.json")
     if "pfd_reset_ps" not in figures:
         raise NoiseError("the pump part printed no pfd_reset_ps")
@@ -1132,8 +1256,10 @@ def run(ctx):
     reactance = sim.need(found, "coil_x")[0]
     if not reactance > 0:
         raise NoiseError("coil reactance %.4g Ohm is not inductive" % reactance)
-    found = sim.values(sim.run(tail_deck(ctx, lock, kicked["tail_v"]), "tail", workdir))
+    found = sim.values(sim.run(tail_deck(ctx, lock, kicked["tail_v"], tank), "tail", workdir))
     tail_current, balance, peak = tail_point(found, lock["preset"])
+    sim.run(loop_break_deck(ctx, lock, kicked["tail_v"], tank), "amp_loop", workdir)
+    amp_unity, amp_margin = amplitude_unity(*loop_break_gain(workdir / "amp_loop.txt"))
     sim.run(tap_deck(ctx, lock), "tap", workdir)
     sim.run(rail_deck(ctx, lock), "rail", workdir)
     sim.run(park_deck(ctx), "park", workdir)
@@ -1150,6 +1276,9 @@ def run(ctx):
     tail_free = tail_bias_spectrum(freq, kicked["tail"], workdir,
                                    exclude=AMPLITUDE_PATH + COPIES)
     amplitude_free = tail_bias_spectrum(freq, kicked["tail"], workdir, include=AMPLITUDE_PATH)
+    tail_total, _ = densities(workdir, "tail_offset")
+    write_elements(workdir / "tail_elements.csv",
+                   element_table(offsets(workdir, "tail_offset"), tail_total))
     tap_free = voltage_spectrum(freq, workdir, "tap", TAP_GROUP, kicked["k_tap"])
     rail_free = voltage_spectrum(freq, workdir, "rail", REFERENCES, kicked["k_vq"])
     park_free = voltage_spectrum(freq, workdir, "park", PARK_GROUP, kicked["k_park"])
@@ -1200,6 +1329,8 @@ def run(ctx):
     result["noise_tail_ma"] = tail_current * 1e3
     result["noise_amp_balance_mv"] = balance * 1e3
     result["noise_amp_peak_mv"] = peak * 1e3
+    result["noise_amp_unity_mhz"] = amp_unity / 1e6
+    result["noise_amp_margin_deg"] = amp_margin
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["noise_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return result

@@ -458,18 +458,157 @@ def test_rail_that_does_not_move_fails(moved):
 #  Decks of the bias lines
 # ----------------------------------------------------------------------------
 
+TANK = {"slope": 95.0, "offset": 0.08, "swing": 0.405}
+
+
 def test_tail_deck_gives_amp_reg_a_copy_of_the_rail():
-    deck = noise.tail_deck(DeckContext(), LOCK, 0.3)
-    assert "xamp   pk pk vtap vqc ibase itail en vdd 0 amp_reg" in deck
+    deck = noise.tail_deck(DeckContext(), LOCK, 0.3, TANK)
+    assert "xamp   drive drive vtap vqc ibase itail en vdd 0 amp_reg" in deck
     # the followers' gates follow the replica's at DC only
     assert "epk    pk0 0 xamp.g 0 1" in deck
     assert "lpk    pk0 pk 1e6" in deck and "cpk    pk 0 1" in deck
     assert "xqrefc vdd 0 en ib_refc vqc ibasec qref" in deck
-    assert "vhold vholdsrc 0 0.91230" in deck and "vdet vdetsrc 0 0.74560" in deck
     assert "vtap   vtap 0 1.06000" in deck
-    for name in ("tail_vint", "tail_det", "tail_input", "tail_peak", "tail_current"):
+    for name in ("tail_vint", "tail_det", "tail_input", "tail_peak", "tail_swing",
+                 "tail_current"):
         assert "print %s" % name in deck
     assert deck.index("\nop\n") < deck.index("noise v(st)")
+
+
+def test_tail_deck_closes_the_loop_through_the_tank():
+    deck = noise.tail_deck(DeckContext(), LOCK, 0.3, TANK)
+    # nothing holds vint or the detector any more
+    assert "vhold" not in deck and "ldet" not in deck
+    # the swing rises with the current into the tail, through the envelope pole
+    assert "genv   0 env cur = {0.08 + 95 * i(vst)}" in deck
+    assert "cenv   env 0 2e-08" in deck and "renv   env 0 1 noisy=0" in deck
+    assert "vst    ht tail 0" in deck
+    # the followers rise with the swing above its balance
+    assert "bdrive drive 0 v = v(pk) + v(seen) - 0.40500" in deck
+    assert "vloop  seen env dc 0\n" in deck
+    assert "vht    ht 0 dc 0.30000 ac 1" in deck
+
+
+def test_loop_break_deck_drives_the_break_alone():
+    deck = noise.loop_break_deck(DeckContext(), LOCK, 0.3, TANK)
+    assert "vloop  seen env dc 0 ac 1" in deck
+    assert "vht    ht 0 dc 0.30000\n" in deck
+    assert "let gain = -v(env) / v(seen)" in deck
+    assert "wrdata amp_loop.txt gain_re gain_im" in deck
+    # the circuit is the noise deck's
+    body = noise.tail_circuit(DeckContext(), LOCK, 0.3, TANK)
+    differ = [pair for pair in zip(body.splitlines(), noise.tail_circuit(
+        DeckContext(), LOCK, 0.3, TANK, loop_break=True).splitlines()) if pair[0] != pair[1]]
+    assert len(differ) == 2
+
+
+@pytest.mark.parametrize("key, value", [("slope", -95.0), ("slope", 0.0), ("swing", 0.0),
+                                        ("offset", float("nan"))])
+def test_tank_model_out_of_place_fails(key, value):
+    tank = dict(TANK)
+    tank[key] = value
+    with pytest.raises(noise.NoiseError):
+        noise.tank_lines(tank)
+
+
+def test_tank_model_from_the_presets_own_runs(monkeypatch, tmp_path):
+    found = {"vint": 0.91, "detector": 0.75, "swing": 0.41, "levels": [0.95, 0.7, 0.9],
+             "swings": [0.44, 0.2, 0.40], "tail_drain": 0.42}
+    calls = []
+
+    def preset(ctx, band, code, vctrl):
+        calls.append((ctx.workdir, band, code, vctrl))
+        return found
+
+    monkeypatch.setattr(noise.amplitude, "preset", preset)
+    monkeypatch.setattr(noise.amplitude, "step_fit",
+                        lambda ctx, given: {"slope": 90.0, "offset": 0.1, "swing": 0.41})
+    context = noise.sim.Context(header="h", netlist="n", workdir=tmp_path, corner="tt",
+                                vdd=1.8, temp=27.0, root=tmp_path)
+    preset_found, tank = noise.tank_model(context, LOCK, tmp_path / "preset")
+    assert calls == [(tmp_path / "preset", 7, 8, 0.8)]
+    assert preset_found == {"vint": 0.91, "detector": 0.75, "swing": 0.41}
+    assert tank == {"slope": 90.0, "offset": 0.1, "swing": 0.41}
+
+
+# ----------------------------------------------------------------------------
+#  Amplitude loop gain
+# ----------------------------------------------------------------------------
+
+def write_gain(path, freq, gain):
+    path.write_text("".join("%.6e %.6e %.6e %.6e\n" % (f, g.real, f, g.imag)
+                            for f, g in zip(freq, gain)))
+
+
+def test_amplitude_unity_of_an_integrator(tmp_path):
+    freq = np.logspace(3, 9, 121)
+    # an integrator crossing at 1.2 MHz with a pole at 6 MHz
+    gain = 1.2e6 / (1j * freq) / (1 + 1j * freq / 6e6) * abs(1 + 1.2e6j / 6e6)
+    write_gain(tmp_path / "amp_loop.txt", freq, gain)
+    unity, margin = noise.amplitude_unity(*noise.loop_break_gain(tmp_path / "amp_loop.txt"))
+    assert unity == pytest.approx(1.2e6, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.2)), abs=0.5)
+    doubled, _ = noise.amplitude_unity(freq, 2 * gain)
+    assert doubled > 2.0e6
+
+
+def test_amplitude_gain_of_the_wrong_sign_fails():
+    freq = np.logspace(3, 9, 121)
+    gain = 80 / (1 + 1j * freq / 15e3)
+    assert noise.amplitude_unity(freq, gain)[0] == pytest.approx(1.2e6, rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.amplitude_unity(freq, -gain)
+    integrator = 1.2e6 / (1j * freq)
+    assert noise.amplitude_unity(freq, integrator)[1] == pytest.approx(90, abs=0.5)
+    with pytest.raises(noise.NoiseError):
+        noise.amplitude_unity(freq, -integrator)
+
+
+def test_amplitude_gain_that_never_crosses_fails():
+    freq = np.logspace(3, 9, 121)
+    with pytest.raises(noise.NoiseError):
+        noise.amplitude_unity(freq, 0.5 / (1 + 1j * freq / 1e6))
+
+
+def test_loop_gain_file_garbled_fails(tmp_path):
+    path = tmp_path / "amp_loop.txt"
+    path.write_text("1e3 2.0 1e3\n2e3 1.0 2e3\n")
+    with pytest.raises(noise.NoiseError):
+        noise.loop_break_gain(path)
+    path.write_text("1e3 nan 1e3 0.0\n2e3 1.0 2e3 0.0\n")
+    with pytest.raises(noise.NoiseError):
+        noise.loop_break_gain(path)
+    path.write_text("1e3 x 1e3 0.0\n")
+    with pytest.raises(noise.sim.SimError):
+        noise.loop_break_gain(path)
+
+
+# ----------------------------------------------------------------------------
+#  Tail deck's element table
+# ----------------------------------------------------------------------------
+
+def test_element_table_known_answer(tmp_path):
+    sweep = np.logspace(4, 8, 41)
+    densities = {"xamp.xdi1": np.full(sweep.size, 4e-22),
+                 "xqref.xa4": 9e-22 * (1e6 / sweep),
+                 "xtail.xtail": np.full(sweep.size, 1e-22),
+                 "xqrefc.xl1": np.full(sweep.size, 16e-22)}
+    rows = noise.element_table(sweep, densities)
+    assert [row[0] for row in rows] == ["xqrefc.xl1", "xamp.xdi1", "xqref.xa4", "xtail.xtail"]
+    assert [row[1] for row in rows] == ["none", "bias_amplitude", "bias_tail", "vco"]
+    flicker = dict((row[0], row[2]) for row in rows)["xqref.xa4"]
+    assert flicker == pytest.approx(np.sqrt(9e-22 * 1e6 / np.array(noise.SPOTS)), rel=1e-6)
+    noise.write_elements(tmp_path / "tail_elements.csv", rows)
+    lines = (tmp_path / "tail_elements.csv").read_text().splitlines()
+    assert lines[0] == "element,line,pa_rthz_100k,pa_rthz_1000k,pa_rthz_3000k,pa_rthz_10000k"
+    assert lines[2] == "xamp.xdi1,bias_amplitude,20.00,20.00,20.00,20.00"
+
+
+def test_element_table_needs_the_spots():
+    with pytest.raises(noise.NoiseError):
+        noise.element_table(np.logspace(5.5, 8, 11), {"xamp.xdi1": np.ones(11)})
+    with pytest.raises(noise.NoiseError):
+        noise.element_table(np.logspace(4, 8, 11), {})
 
 
 def test_tap_deck_keeps_qref_out_of_the_tap():
@@ -496,20 +635,21 @@ def test_rail_deck_loads_vq_with_every_block():
 #  Tail deck's operating point
 # ----------------------------------------------------------------------------
 
-POINT = {"tail_vint": 0.9125, "tail_det": 0.7452, "tail_input": 0.004, "tail_peak": 0.31,
+POINT = {"tail_vint": 0.9170, "tail_det": 0.7452, "tail_input": 0.003, "tail_peak": 0.31,
          "tail_current": 6.1e-3}
 
 
 def test_tail_point_known_answer():
     current, balance, peak = noise.tail_point(POINT, LOCK["preset"])
     assert current == pytest.approx(6.1e-3)
-    assert balance == pytest.approx(0.004)
+    assert balance == pytest.approx(0.003)
     assert peak == pytest.approx(0.31)
 
 
-@pytest.mark.parametrize("name, value", [("tail_vint", 0.9200), ("tail_det", 0.7400),
-                                         ("tail_input", -0.08), ("tail_current", -6.1e-3),
-                                         ("tail_current", 0.0), ("tail_peak", -0.02)])
+@pytest.mark.parametrize("name, value", [("tail_vint", 0.9700), ("tail_vint", 0.8500),
+                                         ("tail_input", -0.008), ("tail_input", 0.008),
+                                         ("tail_current", -6.1e-3), ("tail_current", 0.0),
+                                         ("tail_peak", -0.02)])
 def test_tail_point_out_of_place_fails(name, value):
     found = dict(POINT)
     found[name] = value
@@ -517,7 +657,7 @@ def test_tail_point_out_of_place_fails(name, value):
         noise.tail_point(found, LOCK["preset"])
 
 
-@pytest.mark.parametrize("name", sorted(POINT))
+@pytest.mark.parametrize("name", ["tail_vint", "tail_input", "tail_peak", "tail_current"])
 def test_tail_point_missing_value_fails(name):
     found = dict(POINT)
     del found[name]
