@@ -60,9 +60,7 @@ vpark vpark 0  {vco.V_MID:.5f}
 * oscillator
 {instances}
 * tank loads as in the top
-{vco.TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
-{vco.NODESET}.options gminsteps=0
-ikick  p n pwl(0 0 20p 0 30p {vco.KICK} 130p {vco.KICK} 140p 0)
+{vco.TANK_LOADS}{vco.DIVIDER_START}{vco.NODESET}ikick  p n pwl(0 0 20p 0 30p {vco.KICK} 130p {vco.KICK} 140p 0)
 {extra}
 .control
 {control}.endc

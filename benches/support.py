@@ -104,12 +104,11 @@ xlf    pump vctrl 0 cal_mid 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf
 ikick  p 0 pulse(0 1m 0.1n 20p 20p 100p 1)
 .nodeset v(vtap)=1.08 v(p)=1.08 v(n)=1.08 v(tail)=0.2 v(xtap.vgt)=1.2
 
-* Gmin stepping of either kind fails on this deck at one corner or another,
-* while source stepping finds the operating point at every corner.
-.options gminsteps=0
+* Gmin stepping is left on ahead of source stepping, because each of them
+* fails on this deck at one corner or another where the other succeeds.
 
 * tank loads
-{vco.TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f} v(xamp.vint)={vint:.5f}
+{vco.TANK_LOADS}{vco.DIVIDER_START}.ic v(xamp.vint)={vint:.5f}
 
 .control
 tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}

@@ -86,6 +86,12 @@ PARK_LADDER = ("xlf   lfcp lfvc 0 0 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf\n"
                "vlfcp lfcp 0 {vc}\nvlfvc lfvc 0 {vc}\n")
 
 
+# The divider's latch is tipped by a short pulse rather than by an .ic on divp
+# and divn. Source stepping holds such an .ic at its full value while it scales
+# the supplies, fails at ss_hot and ff_cold, and leaves ngspice to its slow
+# transient operating point.
+DIVIDER_START = "idiv   divn divp pwl(0 0 20p 0 30p 1m 130p 1m 140p 0)\n"
+
 # tank loads as in the top
 TANK_LOADS = """xbuf   p n bufp bufn ib_buf vdd 0 outbuf
 cbufp  bufp 0 100f
@@ -150,11 +156,10 @@ vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}
 * oscillator
 {oscillator(tap_link=TAP_SENSE)}
 * tank loads as in the top
-{TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f} v(xamp.vint)={vint:.5f}
+{TANK_LOADS}{DIVIDER_START}.ic v(xamp.vint)={vint:.5f}
 {NODESET}
-* Source stepping finds the operating point where dynamic gmin stepping fails
-* (ff_cold with every bank bit set).
-.options gminsteps=0
+* Gmin stepping is left on ahead of source stepping. Either one fails on some
+* band at ss_hot or ff_cold where the other succeeds.
 
 * start-up kick
 ikick  p n pwl(0 0 20p 0 30p {KICK} 130p {KICK} 140p 0)

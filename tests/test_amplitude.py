@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import amplitude  # noqa: E402
 import measure    # noqa: E402
 import sim        # noqa: E402
+import vco        # noqa: E402
 
 
 def context(tmp_path):
@@ -224,6 +225,13 @@ def test_preset_deck_holds_vint_at_its_level(tmp_path):
     deck = amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 1.125)
     assert "vpreset xamp.vint 0 1.12500" in deck
     assert "wrdata preset.txt" in deck
+
+
+def test_preset_deck_starts_the_divider_without_an_ic(tmp_path):
+    deck = amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 0.70)
+    assert vco.DIVIDER_START in deck
+    assert ".ic" not in deck
+    assert "gminsteps" not in deck
 
 
 def test_noise_hold_uses_large_inductors():

@@ -279,6 +279,23 @@ def test_deck_runs_every_level_from_its_own_start():
     assert "tran %.4g" % vco.T_STEP in text and vco.T_STEP <= 5e-12
 
 
+def test_deck_starts_the_divider_without_an_ic():
+    class Context:
+        vdd = 1.89
+
+        def includes(self):
+            return ""
+
+    text = vco.deck(Context(), 15, 8, [0.8075], 0.85)
+    assert vco.DIVIDER_START in text
+    assert "v(divp)=" not in text and "v(divn)=" not in text
+    assert "gminsteps" not in text
+    assert ".ic v(xamp.vint)=0.85000" in text
+
+    # the pulse runs from divn through the source into divp, so divp starts high
+    assert vco.DIVIDER_START.split()[1:3] == ["divn", "divp"]
+
+
 def test_levels_fixed_window():
     assert vco.levels() == pytest.approx([0.4275, 0.5575, 0.6825, 0.8075, 0.9325, 1.0575,
                                           1.1875])
