@@ -2,6 +2,8 @@
 #  amplitude.py    amplitude loop preset, detector and step
 # ----------------------------------------------------------------------------
 
+import json
+import math
 import pathlib
 import sys
 
@@ -21,6 +23,7 @@ VINT_FIRST  = 0.95
 VINT_LOW    = 0.70
 VINT_HIGH   = 1.30
 VINT_SPAN   = 0.35
+GUESS_STEP  = 0.05
 TARGET      = 0.40
 DRIVES      = (0.35, 0.40, 0.45)
 F_DRIVE     = 3.2e9
@@ -282,20 +285,61 @@ def next_level(first, input_first, second=None, input_second=None):
     return third
 
 
-def preset(ctx, band, code, vctrl, instances=None):
+def next_guided(levels, inputs):
+    """Next level of a search that starts at a guess: GUESS_STEP toward the
+    balance, then GUESS_STEP past the secant's zero through those two, then
+    the range's end. None once the last two levels bracket the balance."""
+    if len(levels) != len(inputs) or not levels:
+        raise measure.MeasureError("guided search needs one input a level")
+    end = VINT_HIGH if inputs[0] > 0 else VINT_LOW
+    toward = np.sign(end - levels[0])
+    if len(levels) > 1 and inputs[-1] * inputs[-2] <= 0:
+        return None
+    if abs(levels[-1] - end) < 1e-6 or toward == 0:
+        raise measure.MeasureError("no balance from %.3f to %.3f V of vint (input %.4g and "
+                                   "%.4g V): the loop would rail" % (levels[0], levels[-1],
+                                                                     inputs[0], inputs[-1]))
+    if len(levels) == 1:
+        step = levels[0] + toward * GUESS_STEP
+    elif len(levels) > 2:
+        step = end
+    else:
+        last, before = levels[-1], levels[-2]
+        slope = (inputs[-1] - inputs[-2]) / (last - before)
+        step = last - inputs[-1] / slope + toward * GUESS_STEP if slope else end
+        # a secant that turns back or stalls gives way to the range's end
+        if not np.isfinite(step) or (step - last) * toward <= 0:
+            step = end
+    return float(np.clip(step, min(end, levels[0]), max(end, levels[0])))
+
+
+def preset(ctx, band, code, vctrl, instances=None, guess=None):
     """vint at the loop's balance for the band, code and vctrl, with the swing,
     tail drain and vint's position there.
 
     Three runs hold vint in turn at VINT_FIRST, at the end of the range on
-    the side of the balance and at the secant's zero. A deck then starts from
-    the result with .ic v(xamp.vint)=vint, or holds it in .noise through
-    noise_hold(vint, detector).
+    the side of the balance and at the secant's zero. With a guess the runs
+    follow next_guided instead, which usually brackets the balance in two. A
+    deck then starts from the result with .ic v(xamp.vint)=vint, or holds it
+    in .noise through noise_hold(vint, detector).
     """
-    levels, found = [VINT_FIRST], [held(ctx, band, code, vctrl, VINT_FIRST, instances)]
-    levels.append(next_level(levels[0], found[0]["input"]))
-    found.append(held(ctx, band, code, vctrl, levels[1], instances))
-    levels.append(next_level(levels[0], found[0]["input"], levels[1], found[1]["input"]))
-    found.append(held(ctx, band, code, vctrl, levels[2], instances))
+    if guess is None:
+        levels, found = [VINT_FIRST], [held(ctx, band, code, vctrl, VINT_FIRST, instances)]
+        levels.append(next_level(levels[0], found[0]["input"]))
+        found.append(held(ctx, band, code, vctrl, levels[1], instances))
+        levels.append(next_level(levels[0], found[0]["input"], levels[1], found[1]["input"]))
+        found.append(held(ctx, band, code, vctrl, levels[2], instances))
+    else:
+        if not np.isfinite(guess):
+            raise measure.MeasureError("vint guess is not finite")
+        levels = [float(np.clip(guess, VINT_LOW, VINT_HIGH))]
+        found = [held(ctx, band, code, vctrl, levels[0], instances)]
+        while True:
+            level = next_guided(levels, [point["input"] for point in found])
+            if level is None:
+                break
+            levels.append(level)
+            found.append(held(ctx, band, code, vctrl, level, instances))
     inputs = [point["input"] for point in found]
     vint, swing = balance(levels, inputs, [point["swing"] for point in found])
     order = np.argsort(levels)
@@ -306,6 +350,42 @@ def preset(ctx, band, code, vctrl, instances=None):
             "detector": float(np.interp(vint, np.asarray(levels)[order], references)),
             "tail_drain": float(np.interp(vint, np.asarray(levels)[order], drains)),
             "levels": levels, "inputs": inputs, "swings": [point["swing"] for point in found]}
+
+
+def write_found(path, found, code, vctrl):
+    """preset's results by band, with the code and vctrl they hold for."""
+    record = {"code": code, "vctrl": vctrl,
+              "bands": {str(band): result for band, result in sorted(found.items())}}
+    pathlib.Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_found(path, bands, code, vctrl):
+    """The presets of bands from write_found's file, which must hold them at
+    code and vctrl."""
+    try:
+        record = json.loads(pathlib.Path(path).read_text())
+        held = (int(record["code"]), float(record["vctrl"]))
+        stored = record["bands"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise measure.MeasureError("no presets readable from %s" % path) from error
+    if held[0] != code or abs(held[1] - vctrl) > 1e-6:
+        raise measure.MeasureError("%s holds code %d at %.4f V, not code %d at %.4f V"
+                                   % (path, held[0], held[1], code, vctrl))
+    found = {}
+    for band in bands:
+        try:
+            result = stored[str(band)]
+            numbers = [result[name] for name in ("vint", "swing", "position", "detector",
+                                                  "tail_drain")]
+            numbers += result["levels"] + result["inputs"] + result["swings"]
+        except (KeyError, TypeError) as error:
+            raise measure.MeasureError("%s holds no whole preset of band %d" % (path, band)) \
+                from error
+        if not all(isinstance(number, (int, float)) and math.isfinite(number)
+                   for number in numbers):
+            raise measure.MeasureError("%s: preset of band %d is not finite" % (path, band))
+        found[band] = result
+    return found
 
 
 def detector_error(ctx):
@@ -329,8 +409,9 @@ def run(ctx):
     errors = detector_error(ctx)
     figures = {"amp_detector_error_mv": errors[DRIVES.index(TARGET)] * 1e3,
                "amp_detector_gain": (errors[-1] - errors[0]) / (DRIVES[-1] - DRIVES[0])}
-    presets = {band: preset(ctx, band, trim.CODE_NOMINAL, vco.V_MID)
-               for band in (0, vco.BANDS - 1)}
+    # the VCO part's anchors already hold these presets
+    presets = read_found(pathlib.Path(ctx.workdir).parent / "vco" / vco.ANCHOR_FILE,
+                         (0, vco.BANDS - 1), trim.CODE_NOMINAL, vco.V_MID)
     positions = [presets[band]["position"] for band in presets]
     figures.update({"amp_vint_position_min": min(positions),
                     "amp_vint_position_max": max(positions),

@@ -51,15 +51,16 @@ def run(ctx):
     if missing:
         raise measure.MeasureError("pushing needs %s from the VCO part" % ", ".join(missing))
     band, code = int(figures["band_3g2"]), int(figures["trim_3g2"])
-    controls, freqs = lock_curve(pathlib.Path(ctx.workdir).parent / "vco" / "vco_curves.csv",
-                                 band, code)
+    folder = pathlib.Path(ctx.workdir).parent / "vco"
+    controls, freqs = lock_curve(folder / "vco_curves.csv", band, code)
     vctrl, _ = vco.lock_point(controls, freqs)
+    guess = vco.read_presets(folder / "amp_presets.csv")[band]["vint"]
 
     # every block, reference and the ladder on the moved supply, vctrl held
     points = []
     for supply in SUPPLIES:
         moved = dataclasses.replace(ctx, vdd=supply)
-        vint = amplitude.preset(moved, band, code, vctrl)["vint"]
+        vint = amplitude.preset(moved, band, code, vctrl, guess=guess)["vint"]
         tag = "push_%dmv" % round(supply * 1e3)
         result = vco.simulate(moved, band, code, [vctrl], tag, vint, ladder=True)[0]
         points.append((supply, result["f_hz"]))

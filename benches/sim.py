@@ -73,11 +73,35 @@ def run(deck, name, workdir, timeout=3600):
         raise SimError("%s: no answer after %d s" % (name, timeout)) from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    problems = [line for line in text.splitlines() if is_error(line)]
+    problems = errors(text)
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or "exit %d" % result.returncode
         raise SimError("%s failed (%s), log in %s" % (name, detail, log))
     return text
+
+
+def errors(text):
+    """Error lines of a run, less those printed inside an operating-point
+    homotopy that ngspice gave up on.
+
+    A kit resistor's body expression can overflow on a wild iterate of gmin
+    stepping. ngspice prints the overflow, drops that homotopy and starts the
+    next one from scratch, so the line says nothing of the result.
+    """
+    lines = text.splitlines()
+    dropped = set()
+    start = None
+    for index, line in enumerate(lines):
+        lowered = line.strip().lower()
+        if "stepping" not in lowered:
+            continue
+        if lowered.startswith("note: starting"):
+            start = index
+        elif start is not None and ("failed" in lowered or "completed" in lowered):
+            if "failed" in lowered:
+                dropped.update(range(start + 1, index))
+            start = None
+    return [line for index, line in enumerate(lines) if index not in dropped and is_error(line)]
 
 
 def is_error(line):

@@ -80,7 +80,8 @@ NODESET = (".nodeset v(vq)=1.6 v(vtap)=1.06 v(ct)=1.06 v(p)=1.06 v(n)=1.06 v(tai
            " v(itail)=0.8\n")
 
 # bands whose amplitude loop is preset by its own runs; the others lie between
-ANCHORS = (0, 5, 10, 15)
+ANCHORS     = (0, 5, 10, 15)
+ANCHOR_FILE = "amp_anchors.json"
 PARK_SOURCE = "vpark vpark 0  %.5f\n" % V_MID
 PARK_LADDER = ("xlf   lfcp lfvc 0 0 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf\n"
                "vlfcp lfcp 0 {vc}\nvlfvc lfvc 0 {vc}\n")
@@ -385,11 +386,26 @@ def interpolate_presets(found, bands=range(BANDS)):
     return result
 
 
+def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID):
+    """amplitude.preset of every anchor band, by band. The outer anchors search
+    the whole range, and the inner ones start from the line between them."""
+    ends = (ANCHORS[0], ANCHORS[-1])
+    found = dict(zip(ends, each_band(lambda band: amplitude.preset(ctx, band, code, vctrl),
+                                     ends)))
+
+    def guided(band):
+        guess = float(np.interp(band, ends, [found[end]["vint"] for end in ends]))
+        return amplitude.preset(ctx, band, code, vctrl, guess=guess)
+
+    inner = ANCHORS[1:-1]
+    found.update(zip(inner, each_band(guided, inner)))
+    return {band: found[band] for band in ANCHORS}
+
+
 def band_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID):
     """The amplitude loop's balance on every band: the anchors' own runs, then
     interpolate_presets."""
-    found = each_band(lambda band: amplitude.preset(ctx, band, code, vctrl), ANCHORS)
-    return interpolate_presets(dict(zip(ANCHORS, found)))
+    return interpolate_presets(anchor_presets(ctx, code, vctrl))
 
 
 def band_curve(ctx, band, preset):
@@ -517,8 +533,11 @@ def each_band(work, bands=range(BANDS)):
 
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    presets = band_presets(ctx)
+    anchors = anchor_presets(ctx)
+    presets = interpolate_presets(anchors)
     curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band, presets[band]))))
+    amplitude.write_found(pathlib.Path(ctx.workdir) / ANCHOR_FILE, anchors, trim.CODE_NOMINAL,
+                          V_MID)
     write_curves(pathlib.Path(ctx.workdir) / "vco_curves.csv", curves)
     write_presets(pathlib.Path(ctx.workdir) / "amp_presets.csv", curves)
     figures = summarise(curves)

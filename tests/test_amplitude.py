@@ -121,6 +121,59 @@ def test_next_level_refuses_a_railed_loop():
 #  Position and fit
 # ----------------------------------------------------------------------------
 
+def test_next_guided_steps_toward_the_balance_both_ways():
+    assert amplitude.next_guided([0.90], [0.03]) == pytest.approx(0.95)
+    assert amplitude.next_guided([0.90], [-0.03]) == pytest.approx(0.85)
+    assert amplitude.next_guided([0.90, 0.95], [0.03, -0.01]) is None
+    assert amplitude.next_guided([0.90, 0.85], [-0.03, 0.0]) is None
+
+
+def test_next_guided_goes_past_the_secant_then_to_the_end():
+    # input falls 0.2 V per volt of vint and crosses zero at 1.10 V
+    assert amplitude.next_guided([0.90, 0.95], [0.04, 0.03]) == pytest.approx(1.15)
+    assert amplitude.next_guided([0.90, 0.95, 1.15], [0.04, 0.03, 0.005]) == \
+        pytest.approx(amplitude.VINT_HIGH)
+    # a secant that turns back gives way to the end of the range
+    assert amplitude.next_guided([0.90, 0.85], [-0.03, -0.04]) == \
+        pytest.approx(amplitude.VINT_LOW)
+
+
+def test_next_guided_keeps_inside_the_range_and_refuses_a_rail():
+    assert amplitude.next_guided([1.28], [0.05]) == pytest.approx(amplitude.VINT_HIGH)
+    with pytest.raises(measure.MeasureError):
+        amplitude.next_guided([1.28, amplitude.VINT_HIGH], [0.05, 0.02])
+    with pytest.raises(measure.MeasureError):
+        amplitude.next_guided([amplitude.VINT_LOW], [-0.05])
+    with pytest.raises(measure.MeasureError):
+        amplitude.next_guided([0.9, 0.95], [0.05])
+
+
+def test_preset_from_a_guess_brackets_in_two_runs(tmp_path, monkeypatch):
+    # input falls 0.5 V per volt of vint and crosses zero at 1.02 V
+    held = []
+
+    def fake(ctx, band, code, vctrl, level, instances):
+        held.append(level)
+        return {"input": 0.5 * (1.02 - level), "swing": 0.40 + 0.8 * (level - 1.02),
+                "reference": 1.3, "vsref": 1.0, "tail_drain": 0.4}
+
+    monkeypatch.setattr(amplitude, "held", fake)
+    found = amplitude.preset(context(tmp_path), 5, 8, 0.8075, guess=1.00)
+    assert held == pytest.approx([1.00, 1.05])
+    assert found["vint"] == pytest.approx(1.02, abs=1e-9)
+    assert found["swing"] == pytest.approx(0.40, abs=1e-9)
+    held.clear()
+    found = amplitude.preset(context(tmp_path), 5, 8, 0.8075, guess=1.20)
+    # the secant lands on 1.02 V and the third run GUESS_STEP past it
+    assert held == pytest.approx([1.20, 1.15, 0.97])
+    assert found["vint"] == pytest.approx(1.02, abs=1e-9)
+    held.clear()
+    amplitude.preset(context(tmp_path), 5, 8, 0.8075)
+    assert len(held) == 3 and held[0] == amplitude.VINT_FIRST
+    with pytest.raises(measure.MeasureError):
+        amplitude.preset(context(tmp_path), 5, 8, 0.8075, guess=float("nan"))
+
+
 def test_position_spans_the_steering_range():
     assert amplitude.position(0.65, 1.0, 0.35) == pytest.approx(0.0)
     assert amplitude.position(1.0, 1.0, 0.35) == pytest.approx(0.5)
@@ -225,6 +278,53 @@ def test_preset_deck_holds_vint_at_its_level(tmp_path):
     deck = amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 1.125)
     assert "vpreset xamp.vint 0 1.12500" in deck
     assert "wrdata preset.txt" in deck
+
+
+def found_presets():
+    return {band: {"vint": 0.80 + 0.02 * band, "swing": 0.40, "position": 0.45,
+                   "detector": 1.30, "tail_drain": 0.41, "levels": [0.95, 0.70, 0.81],
+                   "inputs": [-0.12, 0.08, 0.01], "swings": [0.52, 0.31, 0.39]}
+            for band in (0, 5, 10, 15)}
+
+
+def test_found_presets_round_trip(tmp_path):
+    path = tmp_path / "anchors.json"
+    amplitude.write_found(path, found_presets(), 8, 0.8075)
+    found = amplitude.read_found(path, (15, 0), 8, 0.8075)
+    assert sorted(found) == [0, 15]
+    assert found[15]["vint"] == pytest.approx(1.10)
+    assert found[0]["inputs"] == [-0.12, 0.08, 0.01]
+
+
+def test_found_presets_refuse_another_code_level_or_band(tmp_path):
+    path = tmp_path / "anchors.json"
+    amplitude.write_found(path, found_presets(), 8, 0.8075)
+    with pytest.raises(measure.MeasureError):
+        amplitude.read_found(path, (0, 15), 9, 0.8075)
+    with pytest.raises(measure.MeasureError):
+        amplitude.read_found(path, (0, 15), 8, 0.9325)
+    with pytest.raises(measure.MeasureError):
+        amplitude.read_found(path, (0, 14), 8, 0.8075)
+
+
+def test_found_presets_refuse_a_garbled_or_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        amplitude.read_found(tmp_path / "none.json", (0, 15), 8, 0.8075)
+    path = tmp_path / "anchors.json"
+    amplitude.write_found(path, found_presets(), 8, 0.8075)
+    text = path.read_text()
+    (tmp_path / "cut.json").write_text(text[:len(text) // 2])
+    with pytest.raises(measure.MeasureError):
+        amplitude.read_found(tmp_path / "cut.json", (0, 15), 8, 0.8075)
+    broken = found_presets()
+    broken[15]["vint"] = float("nan")
+    amplitude.write_found(tmp_path / "nan.json", broken, 8, 0.8075)
+    with pytest.raises(measure.MeasureError):
+        amplitude.read_found(tmp_path / "nan.json", (0, 15), 8, 0.8075)
+    del broken[0]["levels"]
+    amplitude.write_found(tmp_path / "short.json", broken, 8, 0.8075)
+    with pytest.raises(measure.MeasureError):
+        amplitude.read_found(tmp_path / "short.json", (0,), 8, 0.8075)
 
 
 def test_preset_deck_starts_the_divider_without_an_ic(tmp_path):

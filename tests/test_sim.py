@@ -64,6 +64,30 @@ def test_a_homotopy_that_hands_over_is_not_an_error():
     assert sim.is_error("Error: Transient op failed, timestep too small")
 
 
+def test_an_error_inside_an_abandoned_homotopy_is_dropped():
+    text = ("Note: Starting dynamic gmin stepping\n"
+            "Error: 8.06562e+261, 2 out of range for ^\n"
+            "    in line b.xtail.xbleed.brbody\n"
+            "Warning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\n")
+    assert sim.errors(text) == []
+
+
+def test_an_error_outside_an_abandoned_homotopy_stands():
+    completed = ("Note: Starting true gmin stepping\n"
+                 "Error: 8.06562e+261, 2 out of range for ^\n"
+                 "Note: True gmin stepping completed\n")
+    assert sim.errors(completed) == ["Error: 8.06562e+261, 2 out of range for ^"]
+    later = ("Note: Starting dynamic gmin stepping\n"
+             "Warning: Dynamic gmin stepping failed\n"
+             "Error: 8.06562e+261, 2 out of range for ^\n")
+    assert sim.errors(later) == ["Error: 8.06562e+261, 2 out of range for ^"]
+    unfinished = ("Note: Starting source stepping\n"
+                  "Error: Transient op failed, timestep too small\n")
+    assert sim.errors(unfinished) == ["Error: Transient op failed, timestep too small"]
+
+
 def test_read_table_refuses_garbled_and_empty_files(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("0 1\n1 2\n")

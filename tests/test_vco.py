@@ -15,6 +15,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import amplitude  # noqa: E402
 import measure   # noqa: E402
 import sim       # noqa: E402
 import trim      # noqa: E402
@@ -560,8 +561,10 @@ def synthetic_curve(ctx, band, preset):
 
 def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch):
     monkeypatch.setattr(vco, "band_curve", synthetic_curve)
-    monkeypatch.setattr(vco, "band_presets", lambda ctx: {
-        band: {"vint": 0.8, "detector": 1.3, "swing": 0.4} for band in range(vco.BANDS)})
+    monkeypatch.setattr(vco, "anchor_presets", lambda ctx: {
+        band: {"vint": 0.8, "detector": 1.3, "swing": 0.4, "position": 0.5, "tail_drain": 0.4,
+               "levels": [0.95, 0.7, 0.8], "inputs": [-0.1, 0.05, 0.0],
+               "swings": [0.5, 0.3, 0.4]} for band in vco.ANCHORS})
     found = {}
     for jobs in ("1", "4"):
         monkeypatch.setenv("SNIB_JOBS", jobs)
@@ -572,6 +575,24 @@ def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch)
         found[jobs] = (figures, (ctx.workdir / "vco_curves.csv").read_text())
     assert found["1"] == found["4"]
     assert found["1"][0]["trim_code_min"] == 6 and found["1"][0]["vco_trim_failures"] == 1
+
+    # the anchors go on to the amplitude part
+    anchors = amplitude.read_found(tmp_path / "1" / vco.ANCHOR_FILE, (0, 15), 8, vco.V_MID)
+    assert anchors[15]["levels"] == [0.95, 0.7, 0.8]
+
+
+def test_anchor_presets_guide_the_inner_anchors(monkeypatch):
+    calls = {}
+
+    def fake(ctx, band, code, vctrl, instances=None, guess=None):
+        calls[band] = guess
+        return {"vint": 0.70 + 0.04 * band, "detector": 1.3, "swing": 0.4}
+
+    monkeypatch.setattr(amplitude, "preset", fake)
+    found = vco.anchor_presets(None)
+    assert sorted(found) == list(vco.ANCHORS)
+    assert calls[0] is None and calls[15] is None
+    assert calls[5] == pytest.approx(0.90) and calls[10] == pytest.approx(1.10)
 
 
 def test_presets_round_trip_and_bad_input(tmp_path):
