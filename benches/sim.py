@@ -84,9 +84,10 @@ def errors(text):
     """Error lines of a run, less those printed inside an operating-point
     homotopy that ngspice gave up on.
 
-    A kit resistor's body expression can overflow on a wild iterate of gmin
-    stepping. ngspice prints the overflow, drops that homotopy and starts the
-    next one from scratch, so the line says nothing of the result.
+    A kit resistor's body expression can overflow on a wild iterate of the
+    first Newton attempt or of gmin stepping. ngspice prints the overflow,
+    drops that attempt and starts the next homotopy from scratch, so the line
+    says nothing of the result. A failure that stands ends in its own error.
     """
     lines = text.splitlines()
     dropped = set()
@@ -96,6 +97,12 @@ def errors(text):
         if "stepping" not in lowered:
             continue
         if lowered.startswith("note: starting"):
+            # an overflow just ahead of a homotopy ended the attempt before it
+            back = index - 1
+            while back >= 0 and (not lines[back].strip() or lines[back].startswith(" ")):
+                back -= 1
+            if back >= 0 and "out of range for" in lines[back].lower():
+                dropped.add(back)
             start = index
         elif start is not None and ("failed" in lowered or "completed" in lowered):
             if "failed" in lowered:

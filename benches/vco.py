@@ -88,9 +88,8 @@ PARK_LADDER = ("xlf   lfcp lfvc 0 0 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf\n"
 
 
 # The divider's latch is tipped by a short pulse rather than by an .ic on divp
-# and divn. Source stepping holds such an .ic at its full value while it scales
-# the supplies, fails at ss_hot and ff_cold, and leaves ngspice to its slow
-# transient operating point.
+# and divn, because with that .ic source stepping fails at ss_hot and ff_cold
+# and leaves ngspice to its slow transient operating point.
 DIVIDER_START = "idiv   divn divp pwl(0 0 20p 0 30p 1m 130p 1m 140p 0)\n"
 
 # tank loads as in the top

@@ -40,7 +40,22 @@ gives the cause and the fix. The last section lists the failures that are still 
      - The direct connection (gate on the tank, source, drain and well on the control line).
    * - The operating point of the VCO bench failed at ff_cold with every bank bit set.
      - Dynamic gmin stepping did not converge.
-     - The bench uses source stepping (gminsteps=0).
+     - The bench used source stepping alone (gminsteps=0), until the row below.
+   * - With the quiet rail and the amplitude loop, source stepping failed on the oscillator decks
+       at ss_hot and ff_cold, and ngspice fell back on its transient operating point. One support
+       deck at ss_hot ran over 35 minutes and the preset at ff_cold with vint at 0.70 V over
+       15 minutes, both stopped unfinished.
+     - The .ic on divp and divn made source stepping fail on decks where it succeeds without it.
+       Without the .ic, source stepping alone still failed on about half of the trial decks at
+       ff_cold, after a singular varactor gate node was reported.
+     - The divider's latch is tipped by a 1 mA, 100 ps pulse from divn to divp, and gmin stepping
+       runs ahead of source stepping. True gmin stepping then finds the operating point of all
+       136 trial decks at ss_hot and ff_cold in about 5 s each.
+   * - A VCO band at ss_hot stopped on "out of range for ^" in the body expression of a
+       res_xhigh_po.
+     - A wild iterate of dynamic gmin stepping, which ngspice abandoned before true gmin stepping
+       converged.
+     - Error lines printed inside a homotopy that ngspice abandons are not counted.
 
    * - The local KVCO spread was 2.02 at ss_hot once the window was fixed at V_mid plus or minus
        0.25 V (1.33 at tt, 1.37 at ff_cold).

@@ -74,6 +74,19 @@ def test_an_error_inside_an_abandoned_homotopy_is_dropped():
     assert sim.errors(text) == []
 
 
+def test_an_overflow_that_hands_over_to_a_homotopy_is_dropped():
+    text = ("Note: True gmin stepping completed\n\n"
+            "Error: 9.81743e+255, 2 out of range for ^\n"
+            "    in line b.xtail.xbleed.brbody\n\n"
+            "Note: Starting dynamic gmin stepping\n"
+            "Warning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\n")
+    assert sim.errors(text) == []
+    other = text.replace("2 out of range for ^", "unknown subckt")
+    assert sim.errors(other) == ["Error: 9.81743e+255, unknown subckt"]
+
+
 def test_an_error_outside_an_abandoned_homotopy_stands():
     completed = ("Note: Starting true gmin stepping\n"
                  "Error: 8.06562e+261, 2 out of range for ^\n"
