@@ -73,11 +73,42 @@ def run(deck, name, workdir, timeout=3600):
         raise SimError("%s: no answer after %d s" % (name, timeout)) from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    problems = [line for line in text.splitlines() if is_error(line)]
+    problems = errors(text)
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or "exit %d" % result.returncode
         raise SimError("%s failed (%s), log in %s" % (name, detail, log))
     return text
+
+
+def errors(text):
+    """Error lines of a run, less those printed inside an operating-point
+    homotopy that ngspice gave up on.
+
+    A kit resistor's body expression can overflow on a wild iterate of the
+    first Newton attempt or of gmin stepping. ngspice prints the overflow,
+    drops that attempt and starts the next homotopy from scratch, so the line
+    says nothing of the result. A failure that stands ends in its own error.
+    """
+    lines = text.splitlines()
+    dropped = set()
+    start = None
+    for index, line in enumerate(lines):
+        lowered = line.strip().lower()
+        if "stepping" not in lowered:
+            continue
+        if lowered.startswith("note: starting"):
+            # an overflow just ahead of a homotopy ended the attempt before it
+            back = index - 1
+            while back >= 0 and (not lines[back].strip() or lines[back].startswith(" ")):
+                back -= 1
+            if back >= 0 and "out of range for" in lines[back].lower():
+                dropped.add(back)
+            start = index
+        elif start is not None and ("failed" in lowered or "completed" in lowered):
+            if "failed" in lowered:
+                dropped.update(range(start + 1, index))
+            start = None
+    return [line for index, line in enumerate(lines) if index not in dropped and is_error(line)]
 
 
 def is_error(line):
