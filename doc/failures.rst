@@ -444,7 +444,8 @@ The KVCO spread over the three corners is 1.288 (113.3 over 88.0 MHz/V) against 
 
 The failures below are not fixed yet. Each stands in signoff/pending with its figure. The figures
 at the corner crossings come from make crossings with the extracted core, as given in Snib corner
-crossings, section 2. They were taken with the fixed coil of section 8.
+crossings, section 2. They were taken with the fixed coil of section 8, before the quiet reference
+and the amplitude loop of section 10, and make crossings has not been run since.
 
 .. list-table::
    :header-rows: 1
@@ -534,20 +535,14 @@ crossings, section 2. They were taken with the fixed coil of section 8.
        corner for fault_c2_value.
      - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.
 
-9 Development line of the quiet reference and the amplitude loop
-================================================================
+10 Quiet reference and amplitude loop
+====================================
 
-The quiet reference, the amplitude loop and a coil whose loss follows the corner were built and run
-on a development line kept in the repository's history (Snib design review, section 7). It is not
-part of this release, because the failures below are not fixed yet. The figures come from
-`signoff sim signoff/snib.toml blocks --corner tt` on that line (extracted core among schematic
-blocks, loop rows from the model) unless another run is named.
-
-At tt the line meets every row of the blocks bench but one. KVCO spreads 1.068 (104.8 to
-111.9 MHz/V), the swing is 390 to 435 mV on every band and level, the highest node 1.464 V and the
-varactor oxide 1.465 V, the tap 1.062 V, the VCO's supply pushing at the lock point -1.2 MHz/V
-(against -86 MHz/V in this release), the amplitude loop's step overshoot 0.005 % with a 0.96 MHz
-unity gain, and the model gives 2.05 to 2.34 MHz and at least 62.4 deg over the lock window.
+The quiet reference, the amplitude loop and the corner-following coil were first built on a
+development line and held back (Snib design review, section 7). The table gives the failures met
+on that line, at its release and before it, with their causes and fixes. The figures come from
+`signoff sim signoff/snib.toml blocks --corner C` (extracted core among schematic blocks), from
+the mismatch bench, or from short decks of the block named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -555,35 +550,57 @@ unity gain, and the model gives 2.05 to 2.34 MHz and at least 62.4 deg over the 
 
    * - Failure
      - Cause
-     - Next step
+     - Fix
    * - The coil's loss was that of tt at every corner. With the series resistance taken from the
        kit's met5 sheet resistance and temperature coefficients (3.135 Ohm a half at ss_hot,
-       1.221 Ohm at ff_cold), band 15 swings 211 mV at ss_hot and the oxide reaches 1.666 V at
-       ff_cold on this release's tail (the blocks bench's VCO part, extracted core).
+       1.221 Ohm at ff_cold), band 15 swung 211 mV at ss_hot and the oxide reached 1.666 V at
+       ff_cold on the fixed tail.
      - The coil's resistor was a fixed value.
-     - The corner-following coil lands together with the amplitude loop, which holds the swing.
-   * - The random-jitter estimate at tt is 1.74 ps against 1.5 ps. The bias lines take 1.72 ps:
-       the tail line 1.17 ps, the amplitude loop 0.96 ps and the quiet rail 0.77 ps (noise part
-       run alone on the outputs of the earlier parts).
-     - The bandgap amplifier's loads and the core resistors carry their noise onto ibase and vq,
-       and the open-loop hold of the amplitude loop in .noise counts its integrator's noise below
-       the loop's bandwidth without the loop's own correction.
-     - An RC filter on the tail's base line, a quieter bandgap amplifier, and the amplitude loop
-       modelled closed in the noise estimate.
-   * - Under fixed-seed mismatch vq spreads 1.501 to 1.671 V over 8 samples at tt (sigma 72 mV),
-       so the tap runs 0.994 to 1.108 V against 1.0 to 1.1 V (mismatch bench).
-     - The bandgap amplifier pair's offset reaches vq with a gain of about 29 (half-VBE taps,
-       R3/R1 of 6.1 and vq = 2 vbg). The pair gives 51 mV of the sigma, its loads 32 mV and the
-       core mirrors 27 mV, found by sampling one group at a time.
-     - Larger devices bring the sigma to 12 to 26 mV, but the core then settles after the filter's
-       bypass ends, so vq takes 3.4 to 11 us to start at ff_cold or tt. The start-up and the
-       one-shot must be reworked together with the sizing.
-   * - At ff_cold the amplitude preset with the integrator at its floor finds no operating point
-       by source stepping and falls back to ngspice's slow transient operating point.
-     - Not established. A varactor gate node of the extracted core is reported singular during
-       stepping.
-     - Node sets for the loop's own nodes, or a preset that starts from the balance's side.
-   * - During source stepping a varactor body resistor of the extracted core overflowed once
-       (Error: out of range for ^), which stops the bench.
-     - The stepping passes through extreme node voltages.
-     - Node sets for the oscillator's main nodes, which removed the error on the failing deck.
+     - The corner-following coil came in together with the amplitude loop, which holds the swing.
+   * - The random-jitter estimate at tt was 2.04 ps against 1.5 ps. The tail line took 1.33 ps,
+       the amplitude loop 1.17 ps and the quiet rail 0.95 ps.
+     - The bandgap amplifier's loads and the core resistors carried their noise onto ibase and vq.
+       The tail line ran on units of 3.64 uA mirrored 200 times. The integrator and the detector
+       were held open in .noise, so the loop's own correction was missing.
+     - The bandgap runs at 40 uA a branch with large matched devices, and ibase's mirror gate is
+       filtered at 80 kHz. The tail line's sinks take a gate filtered at 0.13 MHz and four times
+       the current into four diode units. The tail deck of the noise estimate closes the
+       amplitude loop around the preset's own tank fit.
+   * - With the loop closed, the tail line still gave 1.22 ps.
+     - The amplitude loop raises the noise just above its 1.2 MHz crossover, near the PLL's
+       bandwidth.
+     - The line itself is filtered and scaled, as in the row above, rather than left to the loop.
+   * - Under fixed-seed mismatch vq spread with a sigma of 72 mV at tt, and the tap ran 0.994 to
+       1.108 V against 1.0 to 1.1 V.
+     - The amplifier pair's offset reached vq with a gain of about 29 (half-VBE taps, a 1:8 pnp
+       ratio and vq = 2 vbg).
+     - A 1:48 pnp ratio divides that gain by 1.86, and the pair (512 um2), loads (L = 8 um) and
+       core mirrors (144 um2) are sized for matching. The sigma is 11 to 13 mV.
+   * - With large matched devices at 10 uA a branch the bandgap loop rang for more than 5 us
+       (phase margin -26 deg), and with more compensation the core started after the filter's
+       bypass had ended.
+     - The devices' gate capacitance put poles at 1 to 3 MHz, and the start-up kick was weak.
+     - 40 uA a branch, 24 pF with a 1.35 kOhm zero, and a kick of w=4 l=0.5.
+   * - Long loads left the pair in triode at ff, 125 C, with a loop gain of 18 dB and 18 mV/V of
+       pushing on vq.
+     - The loads' gate-source voltage left the pair no drain room.
+     - Loads of w=48 l=8, whose offset still falls as 1/L.
+   * - Filters of 8 and 16 us on the reference gave taps of 0.95 V in 3 of 8 mismatch samples at
+       ff_cold.
+     - Where source stepping fails, ngspice falls back on a 10 us transient and keeps the state
+       of slower nodes at its end.
+     - Every filter of qref keeps its time constant near 2 us.
+   * - A pfet in the bypass of the tail line's gate filter made the operating point overflow in
+       vco_tail's bleed resistor at ss_hot.
+     - A wild iterate of the operating-point search.
+     - An nfet alone passes ibase during the start.
+   * - A 5 pF capacitor on the steering reference delayed the swing's settling to 2.06 us.
+     - The reference's RC follows the start.
+     - Removed.
+   * - Source stepping failed on the oscillator decks at ss_hot and ff_cold, and ngspice fell back
+       on its transient operating point. A support deck at ss_hot ran over 35 minutes and a
+       preset at ff_cold over 15 minutes.
+     - The .ic on the divider's outputs. Without it source stepping alone still failed on about
+       half of the trial decks at ff_cold.
+     - The divider's latch is tipped by a 1 mA, 100 ps pulse, and gmin stepping runs ahead of
+       source stepping (section 1).

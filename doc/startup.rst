@@ -45,15 +45,11 @@ of 2 ns. The final value of a quantity is its mean over the last 50 ns of the ru
      - Time after which the differential peak-to-peak swing stays above 90 % of its final value.
    * - tap_settled_us
      - Time after which the mean of vtap stays inside 1.0 to 1.1 V.
-     - 0.516
    * - tail_settled_us
-     - 1.074
      - Time after which the tail current stays within 2 % of its final value.
    * - startup_settled_us
      - The latest of the three times above.
-     - 0.723
    * - swing_diff_mv, vtap_v, tail_current_ma
-     - 1.074
      - Final swing (differential peak to peak), tap and tail current.
 
 A quantity that is still outside its band in the last 50 ns is not settled and has no time, and
