@@ -341,9 +341,10 @@ had only the specification, the plan and the proposal. The reviewer worked the c
 arithmetic on the kit's models and single-device operating points, and simulated no circuit of the
 project.
 
-The change was then built on a development line that is kept in the repository's history but is
-not part of this release, because its sign-off is not yet clean (Snib design failures, section 9).
-The last column names what covers each case on that line.
+The change was built on a development line, where its jitter estimate and its reference's matching
+were then mended (Snib design failures, section 10). The last column names what covers each case on
+that line, with figures from the blocks runs at tt, ss_hot and ff_cold
+(extracted core among schematic blocks) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -360,8 +361,8 @@ The last column names what covers each case on that line.
      - blocks the design
      - The core amplifier takes pfet_01v8_lvt inputs on taps at half of VBE, and the rail
        amplifier an nfet_01v8_lvt pair at 0.8 V.
-     - vq_dropout_vdd_v (1.589 to 1.600 V) and vq_startup_us (1.01 to 1.77 us) in the blocks
-       bench's reference part at tt, ss_hot, ff_cold, ss_cold and ff_hot_drift.
+     - Rows quiet_rail_dropout and quiet_rail_startup: 1.594 to 1.600 V and 0.96 to 1.06 us at
+       the three corners. At ss, -40 C, 1.71 V the reference part alone starts in 1.42 us.
    * - Q2
      - With the tap fixed at 1.06 V the native follower carries only 2.74 mA at ss, 125 C with its
        gate 0.25 V under 1.71 V, while the loop's ceiling asks for about 9 mA.
@@ -375,22 +376,22 @@ The last column names what covers each case on that line.
      - A fixed share plus a steered share of the base line. Built first as 0.3 plus 0 to 1.7
        times, which still railed on band 15 at ss_hot once the base took qref's spread, then as
        0.2 plus 0 to 1.8 times with a larger tail mirror.
-     - amp_vint_position_min and amp_vint_position_max (0.32 and 0.45 at tt; 0.51 and 0.88 at
-       ss_hot on bands 0 and 15).
+     - Rows amplitude_range_low and amplitude_range_high: 0.17 to 0.87 over the three corners,
+       and tail_mismatch_authority under 8 mismatch samples.
    * - Q4
      - The peak detector reads 0.26 to 0.29 V for a true 0.40 V peak, so a 0.40 V reference
        regulates to 0.53 to 0.57 V and a 1.63 V node.
      - costs a limit
      - The reference is a ratio of like resistors trimmed to the detector's reading at 0.40 V, and
        the replica shares the followers' current density.
-     - Swing 390 to 435 mV on every band and level at tt, and 389 to 430 mV on bands 0 and 15 at
-       the seven crossings with stand-in references.
+     - Rows vco_swing_low and vco_swing_high: 379 to 446 mV on every band and level over the three
+       corners.
    * - Q5
      - Where both gates pass the tap the tail node dips to 0.19 to 0.21 V at ss, although its
        cycle mean stays higher.
      - costs a limit
      - The row holds the cycle mean, as the plan states it. The dip stays a tight spot.
-     - tail_headroom and amp_tail_drain_min_v (0.405 V at tt).
+     - tail_headroom, 0.337 V at ss_hot.
    * - Q6
      - A preset interpolated to a 0.40 V swing leaves the loop 25 to 30 % away from its own
        balance.
@@ -401,10 +402,9 @@ The last column names what covers each case on that line.
    * - Q7
      - Holding the integrator with a source in .noise removes the amplitude loop's noise.
      - minor
-     - The integrator and the detector node are held through 1 MH inductors, so the loop's noise
-       reaches the tail.
-     - The jitter estimate's amplitude line, which is not yet within budget (section 9 of Snib
-       design failures).
+     - The tail deck of the noise estimate closes the loop around the preset's own fit of swing
+       against tail current, so the loop's noise and its correction both reach the tail.
+     - random_jitter: the amplitude line is 0.42 ps of 0.64 ps at tt.
    * - Q8
      - A drift of 50 ppm in 50 ns can leave a level 200 ppm from its settled frequency when the
        slowest node's time constant is 200 ns.
@@ -414,6 +414,62 @@ The last column names what covers each case on that line.
    * - Q9
      - The proposal adds presets and settling runs without moving work out of CI.
      - minor
-     - The presets run on four anchor bands only, and no settling run was added. The VCO part
-       still took about 17 CPU minutes at tt against about 8 before.
-     - CI's wall and CPU time, once the line is released.
+     - The presets run on four anchor bands only, the amplitude part reuses the VCO part's anchor
+       presets, and no settling run was added. The VCO part takes about 17 CPU minutes a corner
+       against about 8 before, and fault_c2_value moved to the short filter bench.
+     - CI's wall and CPU time (Snib datasheet, section 6).
+
+8 Coverage of the third review's findings
+=========================================
+
+The third review (the review of the calibrated, drawn and routed release) found M1 to M10, and the
+review of the plan's answer found P1 to P4. The table gives what covers each of those that the quiet
+reference and the amplitude loop answer on that line. M3, M4, M5, M7 and P4 belong to the lock
+that holds, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Case
+     - Finding
+     - Covered by
+   * - M1
+     - Supply pushing as large as KVCO.
+     - Row vco_pushing at the lock band, every block and the ladder on the moved supply: -1.51,
+       -14.95 and -1.88 MHz/V at tt, ss_hot and ff_cold. ss_hot misses and stands in
+       signoff/pending with its cause.
+   * - M2
+     - Swing, peak and tap follow the tail current and the coil's loss.
+     - The corner-following coil, and rows vco_swing_low, vco_swing_high, vco_peak, vco_oxide,
+       tap_voltage and tail_headroom at the three corners. make crossings has not run on this
+       release.
+   * - M6
+     - Mismatch of the bias is never sampled.
+     - Rows tap_mismatch_floor, tap_mismatch_ceiling and tail_mismatch_authority, 8 fixed-seed
+       samples a corner of bias, qref, tap_reg, amp_reg and the tail (mismatch bench).
+   * - M8
+     - The VCO bench reads before its bias settles.
+     - Not built: pending row vco_settled_levels.
+   * - M9
+     - The tail's gate filter is not where its comment puts it.
+     - vco_tail's 3.6 kOhm resistor sets the pole at 5 to 8 MHz with four diode units driving it,
+       above the amplitude loop's 0.3 to 1.9 MHz unity gain. Row amplitude_step holds the loop's
+       overshoot (at most 9.6 %).
+   * - M10
+     - Datasheet figures not from the release's run.
+     - Every figure in the datasheet names its run on this release's tree. The start-up record's
+       figure table renders with one definition a row.
+   * - P1
+     - A quiet VCO with a ladder still on VDD.
+     - The ladder hangs on vq, with the window fixed at 0.4275, 0.8075 and 1.1875 V, and
+       vco_pushing is judged with the ladder on the moved supply.
+   * - P2
+     - The reference's noise reaches the varactor gates unbudgeted.
+     - vq's filter (1 MOhm and 1.8 pF, bypassed by the one-shot at the start) and the quiet rail's
+       line in random_jitter, 0.31 ps at tt, plotted in doc/phase_noise.png.
+   * - P3
+     - An amplitude loop railed at every operating point.
+     - Bounded authority (0.2 to 1.75 times the base), the integrator preset at its balance and
+       held in .noise, and CI's wall time (Snib datasheet, section 6). make startup has run at tt
+       only.

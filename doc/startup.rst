@@ -12,7 +12,7 @@ Snib VCO start-up
 
 The calibration's start step enables the bias, tap_reg and the VCO and then waits 2.0 us before the
 band search counts the first window. The start-up run checks that the oscillator is settled by
-then. The deck holds bias, tap_reg, vco_tail, the coil and vco_core, with outbuf, div2_cml,
+then. The deck holds bias, qref, tap_reg, amp_reg, vco_tail, the coil and vco_core, with outbuf, div2_cml,
 cml2cmos and div2_tspc on the tank and their wiring capacitances as in the VCO bench. vco_core is
 the extracted layout (build/extracted/vco_core_folded.spice from ``make extract``), and every other
 block is simulated from its schematic. vctrl and vpark are held at V_mid (0.472 VDD) and the trim
@@ -57,10 +57,11 @@ then neither has startup_settled_us. A final swing under 100 mV (differential pe
 than 20 cycles in the last 50 ns, counts as no oscillation. The bench fails on any of these, after printing the figures
 it has, and prints startup_settled_us over both bands only when every band settles.
 
-3 Results
-=========
+3 Results before the quiet reference
+====================================
 
-The tables below give band 15 and band 0 from ``make startup`` at the three corners (extracted
+The tables below were taken on the release before the quiet reference and the amplitude loop, whose
+tail came from the beta multiplier. They give band 15 and band 0 from ``make startup`` at the three corners (extracted
 vco_core, every other block from its schematic). Band 15 comes from a first run, whose band 0 runs
 were stopped before they finished. A second run of ``make startup`` on the same tree repeated band 15
 to the printed digit and finished band 0, taking 53 to 65 minutes of wall time a corner.
@@ -155,3 +156,48 @@ Over both bands the start-up settles 1.243, 1.392 and 1.074 us after en at tt, s
 (startup_settled_us), at least 0.61 us inside the 2.0 us start step, so the open item on start-up
 was taken off signoff/pending. The run lies outside CI, because each corner costs about an hour of
 CPU, and the crossings have not been run.
+
+
+4 Results with the quiet reference and the amplitude loop
+==========================================================
+
+With qref and amp_reg the run starts the bandgap, the quiet rail and the amplitude loop from rest
+with the VCO. The loop's integrator is held at its floor while en is low, so the tail starts at 0.2
+times its base current. The table gives ``signoff sim benches/startup.toml startup --corner
+tt`` on this release's tree (extracted vco_core, every other block from its schematic), which took
+65 minutes of wall time on one ngspice thread. ss_hot and ff_cold have not run on this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - tt
+     - Band 15
+     - Band 0
+   * - swing_settled_us
+     - 1.585
+     - 1.457
+   * - tap_settled_us
+     - 0.955
+     - 0.957
+   * - tail_settled_us
+     - 1.801
+     - 1.657
+   * - startup_settled_us
+     - 1.801
+     - 1.657
+   * - swing_diff_mv
+     - 1633
+     - 1647
+   * - vtap_v
+     - 1.062
+     - 1.063
+   * - tail_current_ma
+     - 4.42
+     - 3.29
+   * - Highest tank node during the run
+     - 1.446 V
+     - 1.448 V
+
+Both bands settle inside the 2.0 us start step at tt, band 15 with 0.20 us to spare, and the tail is
+now the last quantity to settle. The tank's highest node stays under 1.6 V over the whole start.

@@ -34,7 +34,9 @@ loop gain hangs on vq: the control window (fixed at 0.4275, 0.8075 and 1.1875 V)
 reference and vco_core's varactor bias string, whose supply pin is tied to vq. amp_reg holds the
 tank's single-ended peak swing near 0.40 V on every band and corner. A peak detector on p and n,
 referred to a replica of itself at the tap, is compared with a ratio of like resistors on vq, and
-an integrator steers the tail line from 0.3 to about 1.75 times its base current, never more.
+an integrator steers the tail line from 0.2 to about 1.75 times its base current, never more.
+The bands, the corners and the coil's loss, which follows the kit's top metal, need a span of
+about 3.6 to 1 from the loop.
 
 Each varactor unit is a pair of pfet_01v8 halves whose gates are MIM-coupled to the tank and biased
 through res_xhigh_po about 0.65 V apart, around a level that follows a pfet replica inside vco_core.
@@ -59,64 +61,101 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 
 | Row | Worst figure | Corner | Limit | Source and run |
 |---|---|---|---|---|
-| Tuning range | 2.773 to 3.565 GHz over the corners | | covers 3.13 to 3.27 GHz | extracted, blocks (VCO part) |
-| Band overlap | 23.5 MHz | ff_cold | at least 10 MHz | extracted, blocks (VCO part) |
-| KVCO spread over all bands and corners | 1.303 | | at most 1.35 | extracted, blocks (VCO part) |
-| Loop bandwidth | 1.92 to 2.41 MHz over the lock window | ss_hot | 1.5 to 3 MHz | model on the extracted core, blocks |
-| Phase margin | 59.1 deg over the lock window | ss_hot | at least 55 deg | model on the extracted core, blocks |
-| Reference spur | -75.1 dBc at the lock point's KVCO, -65.0 dBc at 140 MHz/V with mismatch | ff_cold, ss_hot | at most -45 dBc | model on the extracted core, blocks; schematic pump, pfd_cp |
-| Static phase error, 8 mismatch samples | 23.5 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
-| Random jitter, 10 kHz to 50 MHz | 0.93 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
-| Power of the analog blocks | 19.5 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
+| Tuning range | 2.747 to 3.562 GHz over the corners | | covers 3.13 to 3.27 GHz | extracted, blocks (VCO part) |
+| Band overlap | 28.2 MHz | ff_cold | at least 10 MHz | extracted, blocks (VCO part) |
+| KVCO spread over all bands and corners | 1.225 | | at most 1.35 | extracted, blocks (VCO part) |
+| Loop bandwidth | 1.96 to 2.49 MHz over the lock window | ss_hot, ff_cold | 1.5 to 3 MHz | model on the extracted core, blocks |
+| Phase margin | 60.0 deg over the lock window | ss_hot | at least 55 deg | model on the extracted core, blocks |
+| Reference spur | -79.8 dBc at the lock point's KVCO, -65.3 dBc at 140 MHz/V with mismatch | tt, ss_hot | at most -45 dBc | model on the extracted core, blocks; schematic pump, pfd_cp |
+| Static phase error, 8 mismatch samples | 36.7 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
+| Random jitter, 10 kHz to 50 MHz | 0.64 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
+| Power of the analog blocks | 20.4 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
 | Power of the controller while locked | 0.973 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
 | clk1g6 duty cycle (stretch) | 50.1 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
+| VCO supply pushing at the lock point (own row) | -14.95 MHz/V | ss_hot | at most 10 MHz/V either way | extracted, blocks (pushing part) |
 
-The sign-off corners hold every built row. The crossings of section 2.8 do not: there the VCO's
-swing, peak, tap and KVCO rows miss, and calibration fails at ff, 125 C and 1.89 V. Codes
-calibrated at ff and -40 C lose lock at 125 C in the model (section 2.9).
+The sign-off corners hold every built row but one: the VCO's supply pushing at ss_hot, which
+signoff/pending lists with its cause (section 2.10). The crossings of section 2.8 and the drift of
+section 2.9 were run on the release before the quiet reference and the amplitude loop, and have not
+been run again.
 
 ### 2.2 VCO
 
 The tuning curves of all 16 bands over the control window, after the gain trim, are summarised
-below (extracted core, the blocks bench's VCO part at each corner on this release's tree, run in a
-configuration that holds that part alone). KVCO is the local slope over each 0.125 V step of V_mid
-plus or minus 0.25 V, which is what the loop sees. The secant from V_lo to V_hi, which the trim
-equalises, is given beside it. The schematic's figures before layout follow each row in
-parentheses.
+below (extracted core among schematic blocks, `signoff sim signoff/snib.toml blocks --corner CORNER`
+on this release's tree). KVCO is the local slope over each 0.125 V step of V_mid plus or minus
+0.25 V, which is what the loop sees. The secant from V_lo to V_hi, which the trim equalises, is given
+beside it. Each level holds the amplitude loop's integrator at its balance for the band, and the
+pushing part moves the supply with every block, reference and the ladder on it, vctrl held at the
+lock point.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lowest frequency (band 15 at V_lo) | 2.878 GHz (2.893) | 2.773 GHz (2.772) | 2.983 GHz (3.013) | at most 3.13 GHz |
-| Highest frequency (band 0 at V_hi) | 3.479 GHz (3.482) | 3.401 GHz (3.380) | 3.565 GHz (3.599) | at least 3.27 GHz |
-| Smallest overlap of adjacent bands | 27.7 MHz (27.3) | 29.3 MHz (30.0) | 23.5 MHz (20.7) | at least 10 MHz |
-| Local KVCO, smallest to largest | 97.7 to 113.1 MHz/V (98.1 to 112.9) | 99.4 to 122.0 MHz/V (95.3 to 124.8) | 93.6 to 109.6 MHz/V (92.8 to 105.5) | 70 to 140 MHz/V |
-| Local KVCO spread | 1.158 (1.151) | 1.227 (1.310) | 1.170 (1.137) | at most 1.35 |
-| Local KVCO over the band's trimmed secant | 0.977 to 1.114 | 0.959 to 1.160 | 0.996 to 1.154 | |
-| Secant KVCO, smallest to largest | 97.8 to 102.3 MHz/V | 103.7 to 107.1 MHz/V | 93.9 to 96.7 MHz/V | |
-| Trim codes chosen | 7 to 9 (5 to 7) | 9 to 10 (9 to 10) | 6 to 7 (3 to 5) | 0 to 15 |
-| Lock band and trim | 6 and 8 | 4 and 10 | 9 and 6 | |
-| Tank swing, single-ended peak, smallest | 372 mV | 331 mV | 398 mV | at least 300 mV |
-| Highest tank node | 1.502 V | 1.559 V | 1.457 V | at most 1.6 V |
-| Varactor oxide, gate to well | 1.528 V | 1.502 V | 1.551 V | at most 1.6 V |
-| Centre-tap voltage | 1.038 V | 1.083 V | 1.017 V | 1.0 to 1.1 V |
-| Tail drain voltage | 0.382 V | 0.393 V | 0.400 V | at least 0.25 V |
+| Lowest frequency (band 15 at V_lo) | 2.876 GHz | 2.747 GHz | 2.980 GHz | at most 3.13 GHz |
+| Highest frequency (band 0 at V_hi) | 3.487 GHz | 3.402 GHz | 3.562 GHz | at least 3.27 GHz |
+| Smallest overlap of adjacent bands | 28.6 MHz | 28.3 MHz | 28.2 MHz | at least 10 MHz |
+| Local KVCO, smallest to largest | 104.8 to 112.8 MHz/V | 101.8 to 119.3 MHz/V | 98.6 to 120.8 MHz/V | 70 to 140 MHz/V |
+| Local KVCO spread | 1.077 | 1.172 | 1.225 | at most 1.35 |
+| Local KVCO over the band's trimmed secant | 1.002 to 1.060 | 0.984 to 1.116 | 0.931 to 1.141 | |
+| Secant KVCO, smallest to largest | 103.2 to 106.9 MHz/V | 103.1 to 107.0 MHz/V | 103.6 to 107.1 MHz/V | |
+| Trim codes chosen | 7 to 10 | 8 to 12 | 7 to 9 | 0 to 15 |
+| Tank swing, single-ended peak, every band and level | 394 to 438 mV | 414 to 446 mV | 379 to 438 mV | 350 to 450 mV |
+| Highest tank node | 1.465 V | 1.456 V | 1.472 V | at most 1.6 V |
+| Varactor oxide, gate to well | 1.465 V | 1.470 V | 1.456 V | at most 1.6 V |
+| Centre-tap voltage | 1.062 V | 1.055 V | 1.059 V | 1.0 to 1.1 V |
+| Tail drain voltage | 0.410 V | 0.337 V | 0.468 V | at least 0.25 V |
+| Supply pushing at the lock point, 1.71 to 1.89 V | -1.51 MHz/V | -14.95 MHz/V | -1.88 MHz/V | at most 10 MHz/V either way |
+| Band and trim of the pushing run | 6 and 9 | 4 and 8 | 9 and 8 | |
 
-Over the three corners the largest local KVCO over the smallest is 122.0 / 93.6 = 1.303 against 1.35.
-The drawn core first gave 1.403, because its gate-plate wiring moved the varactors' accumulation edges
-against the window, and the bias string's taps were moved up to mend it (Snib design failures, section 7).
-The extracted core's trim uses about two more units at tt and ff_cold than the schematic did, because
-the same wiring dilutes each unit's capacitance step. The vctrl load of vco_core grew from 454 to 718
-fF on the schematic to 712 to 1043 fF extracted (blocks, before the taps were moved), because vctrl
-itself carries 167 fF of wiring.
+Over the three corners the largest local KVCO over the smallest is 120.8 / 98.6 = 1.225 against
+1.35. The swing stays inside 350 to 450 mV because the amplitude loop holds it, while the coil's
+series resistance runs from 1.221 Ohm a half at ff_cold to 3.135 Ohm at ss_hot. The vctrl load of
+vco_core is 652 to 1099 fF over the bands and corners.
 
-The tap, the tail and the swing hold at the three corners but not at every crossing of process,
-temperature and passives, where the beta-multiplier tail line moves 0.68 to 1.57 times nominal
-(section 2.8).
+At ss_hot the supply pushing misses its row. The swing at the lock band rises by about 110 mV per
+volt of VDD there, because the pfet mirror that sets the amplitude reference (xps in amp_reg) has
+only 0.25 V across it at 1.71 V and leaves saturation at ss and 125 C. A wider and longer mirror
+gives -8.2 MHz/V in a run of the pushing part alone, but raises the swing at ss_hot to 450 mV, so it
+must land together with a new trim of the reference resistor (signoff/pending).
 
-The table was measured with vco_core's vdd pin and the control window on VDD. The varactor string is
-now sized for the 1.60 V quiet rail and the fixed window of section 5, and the table will be measured
-again when the blocks bench runs the core on that rail.
+The quiet reference's own figures come from the reference part of the same runs (schematic).
+
+| Figure (schematic) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| vq | 1.601 V | 1.597 V | 1.595 V | |
+| Lowest VDD that holds vq (dropout) | 1.600 V | 1.594 V | 1.597 V | at most 1.71 V |
+| vq settled after en | 0.958 us | 1.060 us | 0.967 us | at most 2.0 us |
+| vq against VDD | 2.4 mV/V | 4.8 mV/V | 0.6 mV/V | |
+| vq dip at a bit step, and its recovery | 13.2 mV, 71 ns | 11.7 mV, 95 ns | 14.9 mV, 53 ns | |
+| Filter bypass (one-shot) | 1.00 us | 1.44 us | 0.70 us | |
+| ibase | 39.8 uA | 32.9 uA | 47.7 uA | |
+| V_lo, V_mid, V_hi | 0.4270, 0.8082, 1.1895 V | 0.4260, 0.8063, 1.1866 V | 0.4254, 0.8053, 1.1852 V | |
+| V_icp | 0.1982 V | 0.1978 V | 0.1975 V | |
+
+The amplitude part of the same runs checks the loop on its own: the detector against a driven sine,
+the integrator's position at the balance on bands 0, 5, 10 and 15, and a 10 % step of the detector's
+input with the loop closed around the preset's own fit of swing against tail current (extracted core
+for the tank, schematic loop).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Detector's reading below the true peak | 12.8 mV | 9.7 mV | 16.8 mV | |
+| Integrator position at the balance, bands 0 to 15 | 0.29 to 0.39 | 0.51 to 0.87 | 0.17 to 0.21 | 0.1 to 0.9 |
+| Swing at the balance, bands 0 and 15 | 406 and 406 mV | 422 and 427 mV | 392 and 390 mV | |
+| Overshoot after a step of the reference | 0.002 % | 0.29 % | 9.6 % | at most 10 % |
+| Unity-gain frequency of the loop | 1.08 MHz | 0.34 MHz | 1.88 MHz | |
+
+The mismatch bench samples bias, qref, tap_reg, amp_reg and the tail 8 times a corner with fixed
+seeds, with the amplitude loop's integrator held at each end of its range (schematic, `signoff run`
+of this release). The tail's ceiling over its floor must span the 3.6 to 1 that the bands and the
+coil's loss need.
+
+| Figure, 8 samples (schematic) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Tap, integrator at its floor | 1.048 to 1.071 V | 1.046 to 1.068 V | 1.044 to 1.068 V | 1.0 to 1.1 V |
+| Tap, integrator at its ceiling | 1.047 to 1.070 V | 1.044 to 1.066 V | 1.043 to 1.067 V | 1.0 to 1.1 V |
+| Tail at the ceiling over the tail at the floor | 5.98 to 7.00 | 5.05 to 5.76 | 6.66 to 7.92 | at least 3.6 |
 
 ### 2.3 Loop
 
@@ -128,24 +167,34 @@ of lf loaded by the pump and by vco_core. The loop delay is half the reference p
 divider's delay. The window figures hold over every vctrl at which calibration can leave the loop,
 with Icp moved 5 % by the supply. The spur uses the pump's steady current and the measured
 transimpedance at 100 MHz, and the lock time is the model's cold start with the controller's RTL.
-The table gives the runs `signoff sim signoff/snib.toml blocks --corner CORNER` made by
-`make model-cases` on this release's tree.
+The table gives the runs `signoff sim signoff/snib.toml blocks --corner CORNER` on this release's
+tree.
 
 | Figure (model, extracted core) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Loop bandwidth at the lock point | 2.10 MHz | 2.31 MHz | 2.26 MHz | 1.5 to 3 MHz |
-| Phase margin at the lock point | 63.8 deg | 60.3 deg | 64.1 deg | at least 55 deg |
-| Loop bandwidth over the lock window | 2.00 to 2.29 MHz | 1.92 to 2.41 MHz | 2.00 to 2.37 MHz | 1.5 to 3 MHz |
-| Smallest phase margin over the lock window | 62.9 deg | 59.1 deg | 62.9 deg | at least 55 deg |
-| Reference spur at the lock point | -78.1 dBc | -85.6 dBc | -75.1 dBc | at most -45 dBc |
+| Loop bandwidth at the lock point | 2.22 MHz | 2.06 MHz | 2.31 MHz | 1.5 to 3 MHz |
+| Phase margin at the lock point | 63.2 deg | 63.4 deg | 63.9 deg | at least 55 deg |
+| Loop bandwidth over the lock window | 2.04 to 2.33 MHz | 1.96 to 2.39 MHz | 2.08 to 2.49 MHz | 1.5 to 3 MHz |
+| Smallest phase margin over the lock window | 62.5 deg | 60.0 deg | 62.1 deg | at least 55 deg |
+| Reference spur at the lock point | -79.8 dBc | -86.2 dBc | -80.6 dBc | at most -45 dBc |
 | Lock time from reset release | 35.1 us | 35.1 us | 35.1 us | at most 50 us |
-| Lock band and trim code | 6 and 8 | 4 and 10 | 9 and 6 | |
-| Pump current, up and down | 397 and 398 uA | 315 and 316 uA | 501 and 502 uA | |
-| Filter fit R1, C1, C2, R3, C3 with the vctrl load | 11.0 kOhm, 60.1 pF, 0.64 pF, 1.99 kOhm, 1.09 pF | 13.2 kOhm, 67.4 pF, 0.72 pF, 2.36 kOhm, 1.08 pF | 9.14 kOhm, 53.2 pF, 0.54 pF, 1.59 kOhm, 1.10 pF | |
-| Divider delay, VCO edge to fb | 863 ps | 836 ps | 667 ps | |
+| Lock band and trim code | 6 and 8 | 4 and 8 | 9 and 8 | |
+| Pump current, up and down | 395 and 395 uA | 328 and 328 uA | 474 and 474 uA | |
+| Filter fit R1, C1, C2, R3, C3 with the vctrl load | 11.0 kOhm, 60.1 pF, 0.64 pF, 1.99 kOhm, 1.07 pF | 13.2 kOhm, 67.4 pF, 0.70 pF, 2.31 kOhm, 0.99 pF | 9.14 kOhm, 53.2 pF, 0.56 pF, 1.63 kOhm, 1.09 pF | |
+| Divider delay, VCO edge to fb | 863 ps | 830 ps | 667 ps | |
 
-The logic bench's corner parameter sets in tests/cases were written by `make model-cases` from these
-blocks runs.
+The logic bench's corner parameter sets in tests/cases were written from these blocks runs by
+model/case_params.py, as `make model-cases` does.
+
+The filter bench checks lf and cp alone at each corner, with the pump current and the filter's
+elements measured there, the design's KVCO of 100 MHz/V, a 0.60 pF MIM for the varactors and half a
+reference period of delay (model on schematic values, `signoff run` of this release). It takes a
+few seconds a corner, so the planted fault fault_c2_value is aimed at it.
+
+| Figure (model on schematic values) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Unity-gain frequency | 2.10 MHz | 2.07 MHz | 2.11 MHz | 1.5 to 3 MHz |
+| Phase margin | 67.2 deg | 65.6 deg | 67.6 deg | at least 55 deg |
 
 ### 2.4 Phase detector and pump
 
@@ -157,13 +206,12 @@ largest KVCO that the specification allows, 140 MHz/V.
 
 | Figure (schematic) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Static phase error, no mismatch | 3.7 ps | 6.0 ps | 3.8 ps | |
-| Static phase error, 8 mismatch samples | 13.2 ps | 23.5 ps | 12.0 ps | at most 40 ps |
-| Reference spur at 140 MHz/V, 8 samples | -67.7 dBc | -65.0 dBc | -68.3 dBc | at most -45 dBc |
-| pfd reset pulse | 231 ps | 312 ps | 167 ps | at least 150 ps |
-| vctrl step at pump enable (blocks) | 0.30 mV | 0.35 mV | 0.29 mV | at most 5 mV |
-| vctrl step at clamp release (blocks) | 4.2 mV | 2.4 mV | 6.7 mV | |
-| Clamp buffer output resistance (blocks) | 355 Ohm | 373 Ohm | 335 Ohm | at most 500 Ohm |
+| Static phase error, 8 mismatch samples | 2.3 to 23.9 ps | 3.1 to 36.7 ps | 5.3 to 19.7 ps | at most 40 ps |
+| Reference spur at 140 MHz/V, 8 samples, worst | -68.3 dBc | -65.3 dBc | -70.6 dBc | at most -45 dBc |
+| pfd reset pulse (blocks) | 232 ps | 312 ps | 168 ps | at least 150 ps |
+| vctrl step at pump enable (blocks) | 0.29 mV | 0.32 mV | 0.19 mV | at most 5 mV |
+| vctrl step at clamp release (blocks) | 4.8 mV | 2.4 mV | 6.8 mV | |
+| Clamp buffer output resistance (blocks) | 359 Ohm | 373 Ohm | 352 Ohm | at most 500 Ohm |
 
 ### 2.5 Closed loop on transistors
 
@@ -180,16 +228,16 @@ the loop bench of this release's CI run (`signoff run signoff/snib.toml` on a cl
 
 | Figure (extracted core among schematic blocks) | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Largest phase error, last 30 cycles | settling | 3.6 ps | 9.3 ps | 9.8 ps | at most 40 ps |
-| Drift of the mean over 0.3 us | settling | 0.13 ps | 0.32 ps | 0.49 ps | at most 1 ps |
-| Model against the settling run, share of the step | model and settling | 5.6 % | 10.1 % | 10.5 % | at most 20 % |
+| Largest phase error, last 30 cycles | settling | 3.3 ps | 5.7 ps | 8.0 ps | at most 40 ps |
+| Drift of the mean over 0.3 us | settling | 0.12 ps | 0.32 ps | 0.00 ps | at most 1 ps |
+| Model against the settling run, share of the step | model and settling | 5.8 % | 15.1 % | 11.2 % | at most 20 % |
 | VCO cycles per fb cycle, 12 cycles | transistor | 32 | 32 | 32 | 32 |
 | Pump charge of the wrong sign, 40 ps early and late | transistor | 0 of 2 | 0 of 2 | 0 of 2 | none |
-| Output frequency error, last locked cycles | transistor | 94 ppm | 36 ppm | 10 ppm | at most 100 ppm |
-| clk3g2 swing into 100 fF a side | transistor | 643 mVppd | 633 mVppd | 658 mVppd | at least 400 mV |
+| Output frequency error, last locked cycles | transistor | 64 ppm | 48 ppm | 42 ppm | at most 100 ppm |
+| clk3g2 swing into 100 fF a side | transistor | 630 mVppd | 614 mVppd | 640 mVppd | at least 400 mV |
 | clk1g6 swing, share of VDD | transistor | 102 % | 99 % | 103 % | at least 90 % |
-| clk1g6 duty cycle | transistor | 50.2 % | 50.2 % | 50.1 % | 48 to 52 % (stretch) |
-| Power of the analog blocks | transistor | 19.5 mW | 17.0 mW | 22.9 mW | at most 36 mW at tt |
+| clk1g6 duty cycle | transistor | 50.2 % | 50.1 % | 50.1 % | 48 to 52 % (stretch) |
+| Power of the analog blocks | transistor | 20.4 mW | 20.5 mW | 21.4 mW | at most 36 mW at tt |
 
 The settling run lasts 3.5 us. The transistor run starts from the voltage of every node of cp, lf and
 bias at the settling run's last point.
@@ -208,14 +256,20 @@ the architecture's budget (model estimate on the extracted core,
 | Source | Budget | Estimate at tt |
 |---|---|---|
 | VCO | 0.45 ps | 0.10 ps |
-| pump and PFD | 0.6 ps | 0.21 ps |
+| pump and PFD | 0.6 ps | 0.23 ps |
 | reference buffer and dividers | 0.3 ps | 0.02 ps |
-| bias, ladder and tap | 0.3 ps | 0.90 ps (tap 0.67, tail line 0.59, pump line 0.12) |
+| bias, ladder, tap, quiet rail and amplitude loop | 0.3 ps | 0.59 ps (amplitude loop 0.42, quiet rail 0.31, pump line 0.23, tap 0.11, tail line 0.07, vpark 0.03) |
 | filter resistors | 0.1 ps | 0.07 ps |
-| total | 0.9 ps | 0.93 ps, limit 1.5 ps |
+| total | 0.9 ps | 0.64 ps, limit 1.5 ps |
 
-The centre tap and the tail's bias line take more than their share, because the tap moves the VCO's
-frequency and the beta multiplier's core carries flicker noise onto the tail. The estimate leaves out
+The amplitude loop's line is closed in the estimate. Its tail deck drives the detector from the tail
+current through the preset's own fit of swing against tail current at the lock point, so the
+operating point finds the loop's balance and .noise sees the loop's correction of every source
+inside it. That deck's loop crosses unity at 1.17 MHz with 72 deg of margin at the lock band. The
+tail line is quiet because its sinks take a gate filtered at 0.13 MHz from ibase and run at four
+times the current into four diode units, and qref filters its own mirror gate onto ibase at 80 kHz.
+The bias lines still take more than their budget, most of it the amplitude loop's reference and
+detector and the quiet rail through the varactor string (-121 MHz/V on vq). The estimate leaves out
 supply noise and the inner stages of the dividers (signoff/pending).
 
 The phase noise of each source is plotted in doc/phase_noise.png.
@@ -248,7 +302,7 @@ locked. Averaged over the cold start with its calibration as well, an earlier la
 | Power while locked, clk_ref at 100 MHz | | | 0.973 mW | at most 1 mW |
 | Lock time of the routed netlist in the model | | | 35.071 us | as the RTL |
 
-The analog blocks draw 19.5 mW at tt (section 2.5), so the IP draws 20.5 mW in all against 36 mW.
+The analog blocks draw 20.4 mW at tt (section 2.5), so the IP draws 21.3 mW in all against 36 mW.
 The flow takes about 6 minutes on 2 cores, most of it in detailed routing, and the whole bench 8
 minutes of wall time and 13 minutes of CPU time.
 
@@ -259,7 +313,7 @@ corner's parameter set, and `logic_reset` checks that no output is unknown after
 |---|---|---|---|
 | Logic bench failures | 0 of 21 cases | at most 0 | logic (RTL and model, three corners' parameter sets) |
 | Outputs unknown after reset | 0 | at most 0 | logic_reset (Icarus) |
-| Cold-start band and trim, tt, ss_hot, ff_cold | 6 and 8, 4 and 10, 9 and 6 | as the VCO bench on the extracted core | logic |
+| Cold-start band and trim, tt, ss_hot, ff_cold | 6 and 8, 4 and 8, 9 and 8 | as the VCO bench on the extracted core | logic |
 | Lock time with a second trim | 47.3 us | at most 50 us | logic, case second_trim |
 
 ### 2.8 Corner crossings
@@ -314,17 +368,16 @@ signoff/pending.
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. Besides the crossings and the drift above, they are the clamp's release step, which no row
-holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time (section 6),
-and the VCO's supply pushing, a settled state for each VCO level, and rows on the tap and the tail
-under mismatch. The VCO starts from rest and settles 1.24, 1.39 and 1.07 us after en at tt, ss_hot
-and ff_cold on bands 15 and 0, inside the 2.0 us start step (`make startup`, extracted core among
-schematic blocks, Snib VCO start-up).
+prints. They are the VCO's supply pushing at ss_hot (section 2.2), the crossings and the drift above,
+which have not been run on the quiet reference and the amplitude loop, the clamp's release step,
+which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time
+(section 6), a settled state for each VCO level, and the start-up run at ss_hot, ff_cold and ss,
+-40 C, 1.71 V.
 
-A quiet reference for the VCO, an amplitude loop for its tail and a coil whose loss follows the
-corner are built and reviewed on a development line kept in the repository's history. They are not
-in this release, because that line's jitter estimate and its reference's matching still miss (Snib
-design failures, section 9, and Snib design review, section 7).
+The VCO starts from rest with the quiet reference and the amplitude loop and settles 1.80 us after
+en on band 15 and 1.66 us on band 0 at tt, inside the 2.0 us start step, and the tank's highest node
+stays at 1.448 V or less over the start (`make startup` at tt, extracted core among schematic blocks,
+Snib VCO start-up, section 4).
 
 ## 3 Changes from the published design
 
@@ -476,17 +529,18 @@ V_lo 0.4275 V, V_mid and vpark 0.8075 V, V_hi 1.1875 V. The string from the rail
 vbh and vbl 0.05 and 0.70 of the replica's Vsg below the rail, with 19.4 uA in all at tt. vbh must sit
 close to the rail to meet the window, so it follows the unit's C-V edge only at about 0.06 mV/K, while
 vbl follows at about 0.8 mV/K. The core bench drives the core's vdd pin and the window in this way,
-with the tail, tap and bias of the schematics on VDD. Its figures at the three corners are given in
-the table below, and core_coverage is the drawn core's own row.
+with bias, qref, tap_reg, amp_reg and the tail of the schematics around it and the amplitude loop at
+its balance. Its figures at the three corners are given in the table below (`signoff run
+signoff/vco_core.toml` in this tree's CI run), and core_coverage is the drawn core's own row.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| vbh | 1.548 V | 1.554 V | 1.544 V | |
-| vbl | 0.895 V | 0.976 V | 0.848 V | |
-| Upper halves' oxide, gate to well, band 15 at V_lo | 1.414 V | 1.365 V | 1.558 V | at most 1.6 V |
-| Band 0 at V_hi | 3474.9 MHz | 3409.9 MHz | 3491.3 MHz | |
-| Band 15 at V_lo | 2878.3 MHz | 2724.3 MHz | 2958.8 MHz | |
-| core_coverage | 204.9 MHz | 139.9 MHz | 171.2 MHz | at least 0 MHz |
+| vbh | 1.549 V | 1.551 V | 1.540 V | |
+| vbl | 0.896 V | 0.973 V | 0.845 V | |
+| Upper halves' oxide, gate to well, band 15 at V_lo | 1.451 V | 1.465 V | 1.430 V | at most 1.6 V |
+| Band 0 at V_hi | 3488.5 MHz | 3403.6 MHz | 3563.8 MHz | |
+| Band 15 at V_lo | 2878.5 MHz | 2750.2 MHz | 2981.6 MHz | |
+| core_coverage | 218.5 MHz | 133.6 MHz | 148.5 MHz | at least 0 MHz |
 
 ## 6 Set-up and use
 
@@ -518,16 +572,14 @@ bands on SNIB_JOBS ngspice runs at once (2 unless set), each in its own folder a
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
 then the whole sign-off of both configurations at the three corners with the planted faults. Each
-`signoff run` gets one job more than the machine has cores, so that each of snib's three planted
-faults gets three and fault_c2_value runs blocks at its three corners side by side. Two whole
-.ci/run passes on clean clones with an empty HOME took 37 minutes of wall time and 185 CPU minutes,
-and 42 minutes and 216 CPU minutes, on 8 cores (the second on the tree of this release less this
-sentence, the first on a tree that differs from it only in documents). Both ended SIGNOFF PASS for
-snib and vco_core (spec 51 of 51, the three planted faults and fault_bank_gate_open caught). The CPU
-time is over the 150 minutes aimed at, which signoff/pending lists. On a machine of 2 cores the same
-work would need about 93 minutes (an estimate from the CPU time, not a run), close to CI's limit of
-120. A blocks run takes about 20 CPU minutes a corner, a loop run about 12 and logic_flow 13, and
-fault_c2_value repeats blocks at every corner.
+`signoff run` gets one job more than the machine has cores. One whole .ci/run of this tree on a clean clone with an empty HOME took
+49 minutes of wall time (2936 s) and 232 CPU minutes on 8 cores, and ended SIGNOFF OPEN for snib
+(spec 64 of 65, the open row vco_pushing listed in signoff/pending, the three planted faults caught)
+and SIGNOFF PASS for vco_core (fault_bank_gate_open caught). The wall time is over the 45 minutes
+allowed, which signoff/pending lists. The spec checks took 40 minutes, set by the blocks run at tt,
+whose VCO, amplitude and noise parts run one after the other, and the planted faults a further 8
+minutes after them. A blocks run takes about 42 CPU minutes at tt and 33 to 35 at ss_hot and ff_cold, and
+fault_c2_value now runs the filter bench, a few seconds a corner.
 
 ## 7 Layout of the repository
 
