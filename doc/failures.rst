@@ -440,17 +440,21 @@ crossings, section 2.
 9 Development line of the quiet reference and the amplitude loop
 ================================================================
 
-The quiet reference, the amplitude loop and a coil whose loss follows the corner were built and run
+The quiet reference, the amplitude loop and a coil whose loss follows the corner are built and run
 on a development line kept in the repository's history (Snib design review, section 7). It is not
-part of this release, because the failures below are not fixed yet. The figures come from
-`signoff sim signoff/snib.toml blocks --corner tt` on that line (extracted core among schematic
-blocks, loop rows from the model) unless another run is named.
+part of this release. The figures come from `signoff sim signoff/snib.toml blocks --corner C` on
+that line at tt, ss_hot and ff_cold (extracted core among schematic blocks, loop rows from the
+model), and from one whole .ci/run of that line on a clean clone with an empty HOME.
 
-At tt the line meets every row of the blocks bench but one. KVCO spreads 1.068 (104.8 to
-111.9 MHz/V), the swing is 390 to 435 mV on every band and level, the highest node 1.464 V and the
-varactor oxide 1.465 V, the tap 1.062 V, the VCO's supply pushing at the lock point -1.2 MHz/V
-(against -86 MHz/V in this release), the amplitude loop's step overshoot 0.005 % with a 0.96 MHz
-unity gain, and the model gives 2.05 to 2.34 MHz and at least 62.4 deg over the lock window.
+On that line every row at the three corners is met but the VCO's supply pushing at ss_hot. The
+random-jitter estimate is 0.64 ps at tt, KVCO spreads 1.077 to 1.225, the swing is 379 to 446 mV on
+every band, level and corner, the highest node at most 1.472 V and the varactor oxide at most
+1.470 V, the tap 1.055 to 1.062 V, the supply pushing -1.51, -14.95 and -1.88 MHz/V at tt, ss_hot
+and ff_cold, and the loop 1.96 to 2.49 MHz with at least 60.0 deg over the lock window. Under 8
+mismatch samples a corner the tap runs 1.043 to 1.071 V. The VCO starts from rest in 1.80 us at tt.
+The line's CI run ended SIGNOFF OPEN for snib (vco_pushing listed) and SIGNOFF PASS for vco_core,
+with every planted fault caught, but took 49 minutes of wall time and 232 CPU minutes against the
+45 minutes allowed, so it is not released.
 
 .. list-table::
    :header-rows: 1
@@ -458,35 +462,31 @@ unity gain, and the model gives 2.05 to 2.34 MHz and at least 62.4 deg over the 
 
    * - Failure
      - Cause
-     - Next step
-   * - The coil's loss was that of tt at every corner. With the series resistance taken from the
-       kit's met5 sheet resistance and temperature coefficients (3.135 Ohm a half at ss_hot,
-       1.221 Ohm at ff_cold), band 15 swings 211 mV at ss_hot and the oxide reaches 1.666 V at
-       ff_cold on this release's tail (the blocks bench's VCO part, extracted core).
-     - The coil's resistor was a fixed value.
-     - The corner-following coil lands together with the amplitude loop, which holds the swing.
-   * - The random-jitter estimate at tt is 1.74 ps against 1.5 ps. The bias lines take 1.72 ps:
-       the tail line 1.17 ps, the amplitude loop 0.96 ps and the quiet rail 0.77 ps (noise part
-       run alone on the outputs of the earlier parts).
-     - The bandgap amplifier's loads and the core resistors carry their noise onto ibase and vq,
-       and the open-loop hold of the amplitude loop in .noise counts its integrator's noise below
-       the loop's bandwidth without the loop's own correction.
-     - An RC filter on the tail's base line, a quieter bandgap amplifier, and the amplitude loop
-       modelled closed in the noise estimate.
-   * - Under fixed-seed mismatch vq spreads 1.501 to 1.671 V over 8 samples at tt (sigma 72 mV),
-       so the tap runs 0.994 to 1.108 V against 1.0 to 1.1 V (mismatch bench).
-     - The bandgap amplifier pair's offset reaches vq with a gain of about 29 (half-VBE taps,
-       R3/R1 of 6.1 and vq = 2 vbg). The pair gives 51 mV of the sigma, its loads 32 mV and the
-       core mirrors 27 mV, found by sampling one group at a time.
-     - Larger devices bring the sigma to 12 to 26 mV, but the core then settles after the filter's
-       bypass ends, so vq takes 3.4 to 11 us to start at ff_cold or tt. The start-up and the
-       one-shot must be reworked together with the sizing.
-   * - At ff_cold the amplitude preset with the integrator at its floor finds no operating point
-       by source stepping and falls back to ngspice's slow transient operating point.
-     - Not established. A varactor gate node of the extracted core is reported singular during
+     - Fix or next step
+   * - The random-jitter estimate at tt was 2.04 ps against 1.5 ps (tail line 1.33 ps, amplitude
+       loop 1.17 ps, quiet rail 0.95 ps).
+     - The bandgap amplifier's loads and the core resistors carried their noise onto ibase and vq,
+       the tail line ran on units of 3.64 uA mirrored 200 times, and the amplitude loop was held
+       open in .noise.
+     - Fixed on the line: a bandgap at 40 uA a branch with ibase's mirror gate filtered at 80 kHz,
+       a tail line filtered at 0.13 MHz at four times the current, and the loop closed in the
+       noise estimate around the preset's tank fit. 0.64 ps at tt.
+   * - Under fixed-seed mismatch vq spread with a sigma of 72 mV at tt, and the tap ran 0.994 to
+       1.108 V.
+     - The amplifier pair's offset reached vq with a gain of about 29.
+     - Fixed on the line: a 1:48 pnp ratio and devices sized for matching, with a stronger start
+       kick and a damped core loop. Sigma 11 to 13 mV, vq settled 0.96 to 1.06 us after en.
+   * - At ss_hot and ff_cold the oscillator decks found no operating point by source stepping.
+     - The .ic on the divider's outputs.
+     - Fixed on the line: a start pulse tips the divider, and gmin stepping runs ahead of source
        stepping.
-     - Node sets for the loop's own nodes, or a preset that starts from the balance's side.
-   * - During source stepping a varactor body resistor of the extracted core overflowed once
-       (Error: out of range for ^), which stops the bench.
-     - The stepping passes through extreme node voltages.
-     - Node sets for the oscillator's main nodes, which removed the error on the failing deck.
+   * - The VCO's supply pushing at ss_hot is -14.95 MHz/V against 10 MHz/V either way.
+     - The swing at the lock band rises 110 mV per volt of VDD, because amp_reg's reference
+       mirror xps has 0.25 V across it at 1.71 V and leaves saturation at ss and 125 C.
+     - At w=32 l=4 a pushing run alone gives -8.2 MHz/V, but band 4's swing at ss_hot rises from
+       430 to 450 mV, so the reference resistor r2 must be trimmed again against the swing rows.
+   * - The line's CI run took 49 minutes of wall time.
+     - Each blocks run takes about twice as long as before, and at tt its VCO, amplitude and noise
+       parts run one after the other for 40 minutes.
+     - Run the noise decks and the amplitude part's decks side by side, and give the VCO part
+       more workers once the other benches end.

@@ -307,9 +307,11 @@ and ff_cold on bands 15 and 0, inside the 2.0 us start step (`make startup`, ext
 schematic blocks, Snib VCO start-up).
 
 A quiet reference for the VCO, an amplitude loop for its tail and a coil whose loss follows the
-corner are built and reviewed on a development line kept in the repository's history. They are not
-in this release, because that line's jitter estimate and its reference's matching still miss (Snib
-design failures, section 9, and Snib design review, section 7).
+corner are built and reviewed on a development line kept in the repository's history. On that line
+every row at the three corners holds but the VCO's supply pushing at ss_hot, and the jitter estimate
+is 0.64 ps at tt. They are not in this release, because that line's clean-clone CI run took 49
+minutes of wall time against the 45 allowed (Snib design failures, section 9, and Snib design review,
+section 7).
 
 ## 3 Changes from the published design
 
