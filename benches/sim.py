@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 
 SPICEINIT = """set num_threads=1
@@ -179,5 +180,7 @@ def read_columns(path):
 
 def report(figures, prefix=""):
     """Print figures as signoff reads them."""
+    # one write a line, so that parts running side by side never split one
     for name, value in figures.items():
-        print("%s%s = %.6g" % (prefix, name, value), flush=True)
+        sys.stdout.write("%s%s = %.6g\n" % (prefix, name, value))
+        sys.stdout.flush()
