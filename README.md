@@ -577,8 +577,9 @@ then the whole sign-off of both configurations at the three corners with the pla
 (spec 64 of 65, the open row vco_pushing listed in signoff/pending, the three planted faults caught)
 and SIGNOFF PASS for vco_core (fault_bank_gate_open caught). The wall time is over the 45 minutes
 allowed, which signoff/pending lists. The spec checks took 40 minutes, set by the blocks run at tt,
-whose VCO, amplitude and noise parts run one after the other, and the planted faults a further 8
-minutes after them. A blocks run takes about 42 CPU minutes at tt and 33 to 35 at ss_hot and ff_cold, and
+whose VCO, amplitude and noise parts then ran one after the other, and the planted faults a further
+8 minutes after them. The blocks bench now runs its pushing and amplitude parts beside the chain
+from the varactors to the noise estimate, which has not run in CI yet. A blocks run takes about 42 CPU minutes at tt and 33 to 35 at ss_hot and ff_cold, and
 fault_c2_value now runs the filter bench, a few seconds a corner.
 
 ## 7 Layout of the repository
