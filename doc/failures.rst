@@ -463,6 +463,13 @@ with every planted fault caught, but took 49 minutes of wall time and 232 CPU mi
    * - Failure
      - Cause
      - Fix or next step
+   * - The coil's loss was that of tt at every corner. With the series resistance taken from the
+       kit's met5 sheet resistance and temperature coefficients (3.135 Ohm a half at ss_hot,
+       1.221 Ohm at ff_cold), band 15 swings 211 mV at ss_hot and the oxide reaches 1.666 V at
+       ff_cold on this release's tail (the blocks bench's VCO part, extracted core).
+     - The coil's resistor was a fixed value.
+     - Fixed on the line: the corner-following coil with the amplitude loop, which holds the
+       swing at 379 to 446 mV.
    * - The random-jitter estimate at tt was 2.04 ps against 1.5 ps (tail line 1.33 ps, amplitude
        loop 1.17 ps, quiet rail 0.95 ps).
      - The bandgap amplifier's loads and the core resistors carried their noise onto ibase and vq,
@@ -488,5 +495,6 @@ with every planted fault caught, but took 49 minutes of wall time and 232 CPU mi
    * - The line's CI run took 49 minutes of wall time.
      - Each blocks run takes about twice as long as before, and at tt its VCO, amplitude and noise
        parts run one after the other for 40 minutes.
-     - Run the noise decks and the amplitude part's decks side by side, and give the VCO part
-       more workers once the other benches end.
+     - The line's blocks bench now runs its pushing and amplitude parts beside the chain from the
+       varactors to the noise estimate. Its run at tt gives the same figures, but it has not run
+       in CI yet.
