@@ -2,6 +2,7 @@
 #  pfd_cp.py    static phase error of the PFD and pump
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -77,12 +78,12 @@ def references():
 PFD_START = ".ic v(xpfd.qu)=0 v(xpfd.qd)=0\n"
 
 
-def deck(ctx):
+def deck(ctx, levels=WINDOW):
     # Measures live in the plot of their own run, so each result is kept in
     # a control variable before the next run replaces the plot.
     lines = []
     names = []
-    for label, level in WINDOW:
+    for label, level in levels:
         lines.append("alterparam vout = %.6g" % level)
         for index, offset in enumerate(PROBES):
             lines += run_lines("%s_%d" % (label, index), "%.6g" % offset, ctx.vdd / 2)
@@ -243,12 +244,25 @@ def worst(errors):
     return max(abs(error) for error in errors)
 
 
-def run(ctx):
-    found = sim.values(sim.run(filter_deck(ctx), "pfd_cp_filter", ctx.workdir))
-    zt = complex(*sim.need(found, "zt_re", "zt_im"))
+def level_runs(ctx):
+    """The filter's AC run and one run of the pump a window level, side by
+    side, each in its own folder. The values each run echoes carry its
+    level's name; the measures' own lines repeat, and are not read."""
+    workdir = pathlib.Path(ctx.workdir)
+    jobs = [(filter_deck(ctx), "pfd_cp_filter", workdir)]
+    jobs += [(deck(ctx, ((label, level),)), "pfd_cp", workdir / label)
+             for label, level in WINDOW]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        texts = list(pool.map(lambda job: sim.run(*job), jobs))
+    found = {}
+    for text in texts:
+        found.update(sim.values(text))
+    return found
 
-    text = sim.run(deck(ctx), "pfd_cp", ctx.workdir)
-    found = sim.values(text)
+
+def run(ctx):
+    found = level_runs(ctx)
+    zt = complex(*sim.need(found, "zt_re", "zt_im"))
     figures = {}
     signed = []
     spurs = []
@@ -273,7 +287,7 @@ def run(ctx):
         signed.append(error)
         figures["spe_%s_ps" % label] = error * 1e12
 
-        table = sim.read_table(pathlib.Path(ctx.workdir) / ("steady_%s.txt" % label))
+        table = sim.read_table(pathlib.Path(ctx.workdir) / label / ("steady_%s.txt" % label))
         time, current = last_period(table, *period_window(PERIODS - 1))
         try:
             spurs.append(spur.dbc(time, current, F_REF, zt, KVCO_MAX))

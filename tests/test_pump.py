@@ -276,3 +276,51 @@ def test_last_period_needs_the_whole_period():
         pfd_cp.last_period(np.column_stack([times, times]), 20.95e-9, 30.95e-9)
     with pytest.raises(sim.SimError):
         pfd_cp.last_period(np.column_stack([times]), 1e-9, 11e-9)
+
+
+# one run of the pump a window level
+
+def pump_context(tmp_path):
+    return sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
+                       corner="tt", vdd=VDD, temp=27.0, root=tmp_path)
+
+
+def test_level_deck_holds_its_own_level_only(tmp_path):
+    (label, level), other = pfd_cp.WINDOW[0], pfd_cp.WINDOW[1][0]
+    text = pfd_cp.deck(pump_context(tmp_path), ((label, level),))
+    assert "alterparam vout = %.6g" % level in text
+    assert "q_%s_2" % label in text
+    assert "q_%s_" % other not in text
+    assert "wrdata steady_%s.txt" % label in text
+
+
+def test_level_runs_use_a_folder_each_and_merge_the_echoes(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(deck, name, workdir):
+        seen.append((name, pathlib.Path(workdir)))
+        if name == "pfd_cp_filter":
+            return "zt_re = 1200\nzt_im = -300\n"
+        label = [label for label, _ in pfd_cp.WINDOW if "q_%s_0" % label in deck]
+        assert len(label) == 1
+        return "charge = 9\nq_%s_0 = 1e-15\nq_%s_2 = 2e-17\n" % (label[0], label[0])
+
+    monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
+    found = pfd_cp.level_runs(pump_context(tmp_path))
+    folders = [folder for name, folder in seen if name == "pfd_cp"]
+    assert sorted(folders) == sorted(tmp_path / label for label, _ in pfd_cp.WINDOW)
+    assert found["zt_re"] == 1200 and found["zt_im"] == -300
+    for label, _ in pfd_cp.WINDOW:
+        assert found["q_%s_0" % label] == 1e-15
+        assert found["q_%s_2" % label] == 2e-17
+
+
+def test_level_runs_fail_with_a_failed_level(tmp_path, monkeypatch):
+    def fake_run(deck, name, workdir):
+        if name == "pfd_cp" and pathlib.Path(workdir).name == pfd_cp.WINDOW[1][0]:
+            raise sim.SimError("pfd_cp failed")
+        return "zt_re = 1\nzt_im = 0\n"
+
+    monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
+    with pytest.raises(sim.SimError):
+        pfd_cp.level_runs(pump_context(tmp_path))
