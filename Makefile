@@ -93,7 +93,8 @@ extract: layout
 #  Corner crossings
 # ----------------------------------------------------------------------------
 
-CROSSINGS := ff_hot_drift ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low
+CROSSINGS := ff_hot_drift ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low \
+             tt_vdd_low tt_vdd_high
 
 .PHONY: $(CROSSINGS:%=crossing-%)
 
@@ -148,9 +149,9 @@ drift:
 #  Start-up from rest
 # ----------------------------------------------------------------------------
 
-STARTUP_CORNERS := tt ss_hot ff_cold
+STARTUP_CORNERS := tt ss_hot ff_cold ss_cold
 
-# The three corners run side by side, one ngspice each. Each corner's figures
+# The four corners run side by side, one ngspice each. Each corner's figures
 # are in its log, and a corner whose bench failed fails the target at the end.
 startup: extract
 	mkdir -p build/startup
