@@ -34,6 +34,9 @@ xamp   vtap vtap vtap vq ibase itail en vdd 0 amp_reg
 vhold  {amplitude.VINT} 0 {amplitude.VINT_LOW:.5f}
 xtail  tail itail en 0 vco_tail
 vpair  vtap tail {PAIR_DROP}
+* Without the nodeset, an op that follows the last one can settle with the
+* tail line's output below ground, a state no supply can hold.
+.nodeset v(itail)=0.8
 .options gminsteps=0
 .control
 op
