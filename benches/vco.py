@@ -106,6 +106,11 @@ cw800  clk800 0 6f
 """
 
 
+# Gmin stepping is tried first and source stepping after it. Either one can
+# end on a dead or failed operating point where the other finds the running one.
+STEPPINGS = {"gmin": "", "source": ".options gminsteps=0\n"}
+
+
 def window():
     """Measuring window of every level, from the start of its own transient."""
     start = T_START + T_SETTLE
@@ -118,7 +123,7 @@ def load_timing():
     return step_at, step_at + 0.1e-9 + (LOAD_CYCLES + 1) / F_SLOWEST
 
 
-def deck(ctx, band, code, controls, vint, load_at=None, ladder=False):
+def deck(ctx, band, code, controls, vint, load_at=None, ladder=False, stepping="gmin"):
     """One band at one trim code, one transient from its own operating point per level.
 
     Every level starts afresh, so no level inherits the settling tail of the
@@ -126,10 +131,13 @@ def deck(ctx, band, code, controls, vint, load_at=None, ladder=False):
     the charge measurement of the vctrl load. The amplitude loop's integrator
     starts at vint, its balance at V_mid, because a level is far shorter
     than the loop's settling. With ladder set, vpark comes from lf's ladder
-    on the deck's supply instead of a source.
+    on the deck's supply instead of a source. stepping "source" finds the
+    operating point by source stepping alone.
     """
     # An .ic on the tank would drive amperes through the coil from the tap, so
     # the oscillation is started by a short current pulse across the tank.
+    if stepping not in STEPPINGS:
+        raise sim.SimError("stepping must be one of %s, not %r" % (", ".join(STEPPINGS), stepping))
     vdd = ctx.vdd
     step_at, load_stop = load_timing()
     plain_stop = window()[1]
@@ -157,9 +165,7 @@ vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}
 {oscillator(tap_link=TAP_SENSE)}
 * tank loads as in the top
 {TANK_LOADS}{DIVIDER_START}.ic v(xamp.vint)={vint:.5f}
-{NODESET}
-* Gmin stepping is left on ahead of source stepping. Either one fails on some
-* band at ss_hot or ff_cold where the other succeeds.
+{NODESET}{STEPPINGS[stepping]}
 
 * start-up kick
 ikick  p n pwl(0 0 20p 0 30p {KICK} 130p {KICK} 140p 0)
@@ -330,11 +336,25 @@ def summarise(curves):
 # ----------------------------------------------------------------------------
 
 def simulate(ctx, band, code, controls, tag, vint, load_at=None, ladder=False):
+    """Every level of one deck, found by gmin stepping, or by source stepping
+    where the first run fails or a level does not oscillate."""
+    try:
+        return simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, "gmin")
+    except (sim.SimError, measure.MeasureError) as first:
+        print("%s: %s; run again with source stepping" % (tag, first), file=sys.stderr)
+        try:
+            return simulate_once(ctx, band, code, controls, tag + "_source", vint, load_at,
+                                 ladder, "source")
+        except (sim.SimError, measure.MeasureError) as second:
+            raise type(second)("%s, and with source stepping: %s" % (first, second)) from second
+
+
+def simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, stepping):
     workdir = pathlib.Path(ctx.workdir) / tag
     for index in range(len(controls)):
         (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
-    printed = sim.values(sim.run(deck(ctx, band, code, controls, vint, load_at, ladder), tag,
-                                 workdir))
+    printed = sim.values(sim.run(deck(ctx, band, code, controls, vint, load_at, ladder,
+                                      stepping), tag, workdir))
     bias = sim.need(printed, "vco_vbh", "vco_vbl", "vco_oxide")
     start, stop = window()
     results = []

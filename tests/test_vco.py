@@ -633,3 +633,40 @@ def test_interpolate_presets_bad_input():
     with pytest.raises(measure.MeasureError):
         vco.interpolate_presets({0: {"vint": 0.7, "detector": 1.3, "swing": 0.4},
                                  15: {"vint": float("nan"), "detector": 1.3, "swing": 0.4}})
+
+
+# operating point by gmin stepping, then by source stepping
+
+def test_source_stepping_deck_turns_gmin_stepping_off(tmp_path):
+    ctx = sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
+                      corner="tt", vdd=1.8, temp=27.0, root=tmp_path)
+    assert "gminsteps=0" not in vco.deck(ctx, 6, 8, [vco.V_MID], 0.9)
+    assert ".options gminsteps=0" in vco.deck(ctx, 6, 8, [vco.V_MID], 0.9, stepping="source")
+    with pytest.raises(sim.SimError):
+        vco.deck(ctx, 6, 8, [vco.V_MID], 0.9, stepping="none")
+
+
+def test_simulate_runs_again_with_source_stepping_only_after_a_failure(monkeypatch):
+    calls = []
+
+    def fake(ctx, band, code, controls, tag, vint, load_at, ladder, stepping):
+        calls.append((tag, stepping))
+        if stepping == "gmin" and band == 1:
+            raise measure.MeasureError("0 rising crossings, 2 cycles needed")
+        return [{"f_hz": 3.2e9, "stepping": stepping}]
+
+    monkeypatch.setattr(vco, "simulate_once", fake)
+    assert vco.simulate(None, 2, 8, [0.8], "b02_t08", 0.9)[0]["stepping"] == "gmin"
+    assert calls == [("b02_t08", "gmin")]
+    calls.clear()
+    assert vco.simulate(None, 1, 8, [0.8], "b01_t08", 0.9)[0]["stepping"] == "source"
+    assert calls == [("b01_t08", "gmin"), ("b01_t08_source", "source")]
+
+
+def test_simulate_fails_when_both_steppings_fail(monkeypatch):
+    def fake(ctx, band, code, controls, tag, vint, load_at, ladder, stepping):
+        raise sim.SimError("%s failed" % stepping)
+
+    monkeypatch.setattr(vco, "simulate_once", fake)
+    with pytest.raises(sim.SimError, match="gmin failed, and with source stepping: source failed"):
+        vco.simulate(None, 1, 8, [0.8], "b01_t08", 0.9)
