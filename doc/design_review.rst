@@ -438,7 +438,8 @@ that holds, which is not built yet.
      - Supply pushing as large as KVCO.
      - Row vco_pushing at the lock band, every block and the ladder on the moved supply: -1.51,
        -14.95 and -1.88 MHz/V at tt, ss_hot and ff_cold. ss_hot misses and stands in
-       signoff/pending with its cause.
+       signoff/pending with its cause and three attempts, the last a wider reference mirror in
+       amp_reg that was returned (Snib design failures, section 9).
    * - M2
      - Swing, peak and tap follow the tail current and the coil's loss.
      - The corner-following coil, and rows vco_swing_low, vco_swing_high, vco_peak, vco_oxide,
@@ -450,7 +451,9 @@ that holds, which is not built yet.
        samples a corner of bias, qref, tap_reg, amp_reg and the tail (mismatch bench).
    * - M8
      - The VCO bench reads before its bias settles.
-     - Not built: pending row vco_settled_levels.
+     - Not in this release: pending row vco_settled_levels. A settled start of every level was
+       tried at tt (+38.1 ppm over 50 ns) and lowers the swing by 25 to 30 mV (Snib design
+       failures, section 9).
    * - M9
      - The tail's gate filter is not where its comment puts it.
      - vco_tail's 3.6 kOhm resistor sets the pole at 5 to 8 MHz with four diode units driving it,

@@ -529,11 +529,37 @@ and the amplitude loop of section 10, and make crossings has not been run since.
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
-   * - CI took 110 minutes and 493 CPU minutes on 8 cores with the extracted core, and 39 minutes
-       and 201 CPU minutes once each planted fault had three cores.
-     - The coupled array doubled the cost of every VCO simulation, and blocks runs again at every
-       corner for fault_c2_value.
-     - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.
+   * - CI took 110 minutes and 493 CPU minutes on 8 cores with the extracted core, 39 minutes
+       and 201 CPU minutes once each planted fault had three cores, and 49 minutes and 232 CPU
+       minutes with the quiet reference and the amplitude loop. It now takes 38 minutes and 266
+       CPU minutes against the 150 CPU minutes aimed at.
+     - The coupled array doubled the cost of every VCO simulation, and the amplitude loop's
+       presets, step and noise decks doubled each blocks run again. The blocks run at tt ran its
+       parts one after the other, and fault_c2_value ran blocks again at every corner.
+     - fault_c2_value fails the short filter bench, the blocks bench runs its last parts side by
+       side and the pump bench its three levels, which brought the wall time under 45 minutes.
+       For the CPU time, fewer VCO curve points or cheaper presets, checked against the
+       measurement rules (not built).
+   * - The supply pushing at ss_hot is -14.95 MHz/V against 10 MHz/V either way, while tt and
+       ff_cold give -1.51 and -1.88 MHz/V.
+     - amp_reg's reference mirror xps (w=4 l=2) has 0.25 V across it at 1.71 V and leaves
+       saturation at ss and 125 C, so the amplitude reference, and with it the swing at the lock
+       band, follows VDD by about 110 mV/V.
+     - xpr and xps at w=32 l=4 with r2 at 35.0 um give -4.40 and -2.48 MHz/V at ss_hot and
+       ff_cold and a swing of 409 to 442 and 361 to 422 mV there, but at tt the VCO decks of bands
+       1 and 3 find no sound operating point with either homotopy (section 10). Band 3's source
+       stepping meets an overflow in a kit resistor inside a homotopy that completes, which the
+       log reader counts as an error. Find the operating point's fault before the mirror lands.
+   * - Each VCO level is read 2.6 to 5.2 ns after its own start. Over the next 50 ns band 6 at
+       V_mid and tt falls by 667 ppm in frequency and 6.5 % in swing, against the 50 ppm the
+       settling check allows.
+     - When the oscillation starts, the pair's source node rises from 0.40 to 0.42 V and pushes
+       the tail mirror's gate about 8 mV through its drain-to-gate capacitance, and the 15 ns
+       filter on that gate takes the tail current, the swing and the tap back over about 40 ns.
+     - Start every level from the mean state of a 40 ns run on the anchor bands, with the pair's
+       source node and the tail mirror's input among the nodes set. A trial of that start gives
+       +38.1 ppm over 50 ns at tt (blocks, extracted core), but lowers the swing by 25 to 30 mV on every band and doubles
+       the VCO part's CPU time, so it must land with a new trim of r2 and within CI's time.
 
 10 Quiet reference and amplitude loop
 ====================================
@@ -604,3 +630,13 @@ the mismatch bench, or from short decks of the block named in the row.
        half of the trial decks at ff_cold.
      - The divider's latch is tipped by a 1 mA, 100 ps pulse, and gmin stepping runs ahead of
        source stepping (section 1).
+   * - With a wider reference mirror in amp_reg (section 9) the VCO part stopped at tt on band 1:
+       once with the tank at 0.455 V, the tap at 0.556 V and 100 mA through it, so the level never
+       oscillated, and once on a failed first time point in qref's pnp.
+     - Gmin stepping ended on a dead or failed operating point.
+     - A VCO deck that fails, or has a level that does not oscillate, runs again in a folder of
+       its own with source stepping alone. Both failures stand if the second run fails too.
+   * - With the same mirror one mismatch sample at ss_hot gave a tail ceiling of 0.46 mA, under
+       its floor, with the tail line's output at -0.68 V.
+     - The op that follows the one before settled on a state that no supply can hold.
+     - A nodeset of 0.8 V on the tail line's output, as in the VCO decks.

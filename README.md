@@ -88,7 +88,8 @@ on this release's tree). KVCO is the local slope over each 0.125 V step of V_mid
 0.25 V, which is what the loop sees. The secant from V_lo to V_hi, which the trim equalises, is given
 beside it. Each level holds the amplitude loop's integrator at its balance for the band, and the
 pushing part moves the supply with every block, reference and the ladder on it, vctrl held at the
-lock point.
+lock point. A VCO deck whose operating point fails, or leaves a level that does not oscillate, runs
+again with source stepping alone, and the bench stops if that run fails too.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -115,9 +116,10 @@ vco_core is 652 to 1099 fF over the bands and corners.
 
 At ss_hot the supply pushing misses its row. The swing at the lock band rises by about 110 mV per
 volt of VDD there, because the pfet mirror that sets the amplitude reference (xps in amp_reg) has
-only 0.25 V across it at 1.71 V and leaves saturation at ss and 125 C. A wider and longer mirror
-gives -8.2 MHz/V in a run of the pushing part alone, but raises the swing at ss_hot to 450 mV, so it
-must land together with a new trim of the reference resistor (signoff/pending).
+only 0.25 V across it at 1.71 V and leaves saturation at ss and 125 C. With xpr and xps at w=32
+l=4 and r2 trimmed to 35.0 um, blocks runs at ss_hot and ff_cold gave -4.40 and -2.48 MHz/V with
+the swing inside 361 to 442 mV, but at tt the VCO decks of bands 1 and 3 found no sound operating
+point, so that mirror is not in this release (signoff/pending, Snib design failures, section 9).
 
 The quiet reference's own figures come from the reference part of the same runs (schematic).
 
@@ -566,21 +568,22 @@ bench's corner parameter sets from blocks runs, and `make plots` draws the tunin
 noise, the lock transient and the layout into doc/. `make flow` takes the controller through the
 OpenROAD flow into build/flow. Four targets run outside CI: `make crossings` runs the blocks bench
 at the corner crossings (Snib corner crossings), `make drift` runs the drift check in the model
-(Snib temperature drift), `make startup` starts the VCO from rest at the three corners (Snib VCO
-start-up), and `make loop-whole` runs the whole transistor deck. The VCO bench runs its 16
+(Snib temperature drift), `make startup` starts the VCO from rest at the three corners and at ss, -40 C,
+1.71 V with high passives (Snib VCO start-up), and `make loop-whole` runs the whole transistor deck. The VCO bench runs its 16
 bands on SNIB_JOBS ngspice runs at once (2 unless set), each in its own folder and on one thread.
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
 then the whole sign-off of both configurations at the three corners with the planted faults. Each
-`signoff run` gets one job more than the machine has cores. One whole .ci/run of this tree on a clean clone with an empty HOME took
-49 minutes of wall time (2936 s) and 232 CPU minutes on 8 cores, and ended SIGNOFF OPEN for snib
-(spec 64 of 65, the open row vco_pushing listed in signoff/pending, the three planted faults caught)
-and SIGNOFF PASS for vco_core (fault_bank_gate_open caught). The wall time is over the 45 minutes
-allowed, which signoff/pending lists. The spec checks took 40 minutes, set by the blocks run at tt,
-whose VCO, amplitude and noise parts then ran one after the other, and the planted faults a further
-8 minutes after them. The blocks bench now runs its pushing and amplitude parts beside the chain
-from the varactors to the noise estimate, which has not run in CI yet. A blocks run takes about 42 CPU minutes at tt and 33 to 35 at ss_hot and ff_cold, and
-fault_c2_value now runs the filter bench, a few seconds a corner.
+`signoff run` gets one job more than the machine has cores. One whole .ci/run of this tree on a
+clean clone with an empty HOME took 38 minutes of wall time (2286 s) and 266 CPU minutes on 8 cores,
+and ended SIGNOFF OPEN for snib (spec 64 of 65, the open row vco_pushing listed in signoff/pending,
+the three planted faults caught) and SIGNOFF PASS for vco_core (fault_bank_gate_open caught). The
+spec checks took 32 minutes, set by the blocks run at tt, the planted faults 4 minutes and vco_core
+1 minute. The blocks bench runs its pushing part, its amplitude part and its chain from the
+varactors to the noise estimate side by side once the VCO part is done, and the pump bench runs
+its three window levels side by side, which is what brought the planted faults down from 8
+minutes. Every figure of the blocks, loop, pump, filter, mismatch and logic benches in this
+datasheet is the same as in that run. The CPU time is over the 150 minutes aimed at (signoff/pending).
 
 ## 7 Layout of the repository
 
