@@ -18,8 +18,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# One job over the core count gives each of snib's three planted faults three
-# cores, so fault_c2_value runs blocks at its three corners side by side.
+# signoff's job count, one over the core count
 JOBS ?= $(shell expr $$(nproc) + 1)
 
 # every configuration runs, and any failure fails the target at the end
@@ -94,7 +93,8 @@ extract: layout
 #  Corner crossings
 # ----------------------------------------------------------------------------
 
-CROSSINGS := ff_hot_drift ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low
+CROSSINGS := ff_hot_drift ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low \
+             tt_vdd_low tt_vdd_high
 
 .PHONY: $(CROSSINGS:%=crossing-%)
 
@@ -149,9 +149,9 @@ drift:
 #  Start-up from rest
 # ----------------------------------------------------------------------------
 
-STARTUP_CORNERS := tt ss_hot ff_cold
+STARTUP_CORNERS := tt ss_hot ff_cold ss_cold
 
-# The three corners run side by side, one ngspice each. Each corner's figures
+# The four corners run side by side, one ngspice each. Each corner's figures
 # are in its log, and a corner whose bench failed fails the target at the end.
 startup: extract
 	mkdir -p build/startup

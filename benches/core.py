@@ -10,20 +10,23 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
 import sim      # noqa: E402
 import vco      # noqa: E402
+import window   # noqa: E402
+import amplitude  # noqa: E402
 
 TRIM_CODE     = 8
 F_TOP_MHZ     = 3270.0
 F_BOTTOM_MHZ  = 3130.0
 
 # cells of the VCO deck around the core, from the schematics
-SURROUNDINGS  = ("bias", "tap_reg", "vco_tail", "coil", "outbuf", "div2_cml", "cml2cmos",
-                 "div2_tspc")
+SURROUNDINGS  = ("bias", "qref", "tap_reg", "amp_reg", "vco_tail", "coil", "outbuf",
+                 "div2_cml", "cml2cmos", "div2_tspc")
 
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -79,17 +82,25 @@ def coverage(f_band0_vhi_hz, f_band15_vlo_hz):
 # ----------------------------------------------------------------------------
 
 def band_end(ctx, band, level, name):
-    """Settled frequency of one band at one control level, trim code 8."""
+    """Settled frequency of one band at one control level, trim code 8, with
+    the bias lines and the upper halves' oxide, the amplitude loop at its
+    balance."""
     tag = "b%02d_%s" % (band, name)
-    return vco.simulate(ctx, band, TRIM_CODE, [level * ctx.vdd], tag)[0]["f_hz"]
+    vint = amplitude.preset(ctx, band, TRIM_CODE, level)["vint"]
+    result = vco.simulate(ctx, band, TRIM_CODE, [level], tag, vint)[0]
+    return result["f_hz"], (result["vbh"], result["vbl"], result["oxide"])
 
 
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        top = pool.submit(band_end, ctx, 0, vco.V_HI, "vhi")
-        bottom = pool.submit(band_end, ctx, vco.BANDS - 1, vco.V_LO, "vlo")
-        figures = coverage(top.result(), bottom.result())
+        top = pool.submit(band_end, ctx, 0, window.V_HI, "vhi")
+        bottom = pool.submit(band_end, ctx, vco.BANDS - 1, window.V_LO, "vlo")
+        (f_top, _), (f_bottom, bias) = top.result(), bottom.result()
+    figures = coverage(f_top, f_bottom)
+
+    # V_lo puts the most voltage across the upper halves' oxide
+    figures["core_vbh_v"], figures["core_vbl_v"], figures["core_oxide_v"] = bias
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["core_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return figures

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import dataclasses
 import importlib.util
 import json
 import math
@@ -19,6 +20,8 @@ import measure  # noqa: E402
 import pump     # noqa: E402
 import sim      # noqa: E402
 import vco      # noqa: E402
+import amplitude  # noqa: E402
+import window   # noqa: E402
 
 # The loop bench in benches/ is also named loop, so the model's equations
 # are loaded from their path.
@@ -30,7 +33,7 @@ CORNER         = "tt"
 F_TARGET       = 3.2e9
 F_REF          = 100e6
 DIVIDE         = 32
-V_MID          = 0.472
+V_MID          = window.V_MID
 
 # integration band and grid
 F_START        = 10e3
@@ -61,15 +64,42 @@ STEP_V         = 10e-3
 STEP_HOLD      = 4e-9
 STEP_MEASURE   = 3e-9
 
+# The varactor gates follow vq through 147 kOhm (about 0.15 us), so a step
+# of vq would need a microsecond at 200 steps a cycle. vq is moved instead
+# in a second, short start of the same deck, whose operating point already
+# holds every node at the moved rail. vint starts at its preset in both, so
+# the amplitude loop's slow answer is left out; its reference reaches the
+# integrator only through a 40 kHz filter.
+RAIL_V         = 10e-3
+
 # frozen operating points over one cycle
 INSTANTS       = 12
 F_FLICKER      = 10e3
 SPOT_WIDTH     = 1e-3
 HARMONICS      = 200
 
+# tail deck's element table, ordered at the PLL's bandwidth
+SPOTS          = (100e3, 1e6, 3e6, 10e6)
+SPOT_ORDER     = 2e6
+
 # element groups by instance path
 TAIL_PATH      = ("xtail.xtail",)
-SWITCHED       = ("xbias.", "xtail.")
+AMPLITUDE_PATH = ("xamp.",)
+SWITCHED       = ("xbias.", "xqref.", "xamp.", "xtail.")
+REFERENCES     = ("xbias.", "xqref.")
+TAP_GROUP      = ("xtap.", "xbias.")
+PARK_GROUP     = ("xlf.", "xbias.", "xqref.")
+
+# tail deck's operating point and the amplitude loop's gain
+BALANCE_VINT   = 50e-3
+BALANCE_LIMIT  = 5e-3
+LOOP_START     = 1e3
+LOOP_STOP      = 1e9
+
+# A deck gives a block a separate copy of the references under this suffix
+# where the block's path through vq is already in the rail's sensitivity.
+COPY           = "c"
+COPIES         = ("xbias%s." % COPY, "xqref%s." % COPY)
 
 
 class NoiseError(measure.MeasureError):
@@ -331,6 +361,13 @@ cdivn  divn 0 20f
 """
 
 
+def hold(lock):
+    """The amplitude loop held at the lock band's preset, for decks whose VCO
+    does not swing. The tap, rail and port decks use it for their operating
+    point alone, because no element of amp_reg is in their groups."""
+    return amplitude.noise_hold(lock["preset"]["vint"], lock["preset"]["detector"])
+
+
 def kick_pwl(times, current):
     points = ["0 0"]
     for start in times:
@@ -357,23 +394,34 @@ def schedule(period):
     return diff, tail, tap_step, park_step, park_step + STEP_HOLD
 
 
-def isf_deck(ctx, lock):
+def step_source(name, plus, minus, at, step):
+    """A source that raises v(minus) above v(plus) by step at time at."""
+    edge = T_SETTLE / 1000
+    return "%s %s %s pwl(0 0 %.6g 0 %.6g %.5f)\n" % (name, plus, minus, at, at + edge, -step)
+
+
+def isf_deck(ctx, lock, rail=0.0, short=False):
     """The VCO at the lock point with its real loads: charge kicks across
-    the tank and into the tail, then small steps of the tap and of vpark."""
+    the tank and into the tail, then small steps of the tap and of vpark.
+    vq sits rail above qref's output, below every block that vq feeds. A
+    short run stops at the first kick."""
     period = 1 / F_TARGET
     diff, tail, tap_step, park_step, stop = schedule(period)
+    if short:
+        stop = T_SETTLE + period
     current = KICK / (KICK_RISE + KICK_FLAT)
-    vpark = V_MID * ctx.vdd
+    vpark = V_MID
     edge = T_SETTLE / 1000
+    tap_link = step_source("vtstep", "vtap", "ct", tap_step, STEP_V)
+    rail_link = "vqrail vqr vq dc %.5f\n" % (0.0 - rail)
+    table = "isf_rail.txt" if short else "isf.txt"
+    # The amplitude loop runs free from its preset, but it cannot move within
+    # the run's few tens of ns. The tail's sensitivity is then that of a held
+    # loop, and the loop's answer to the tail is left to the tail deck.
     return f"""* vco kicks and steps at the lock point
 {ctx.includes()}
 {controls(ctx, lock)}vpark vpark 0  pwl(0 {vpark:.5f} {park_step:.6g} {vpark:.5f} {park_step + edge:.6g} {vpark + STEP_V:.5f})
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtap   vdd 0 ib_reg vtap tap_reg
-vtstep vtap ct pwl(0 0 {tap_step:.6g} 0 {tap_step + edge:.6g} {-STEP_V:.5f})
-xtail  tail ib_vco en 0 vco_tail
-xcoil  p n ct 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
+{vco.oscillator(tap_link=tap_link, rail_link=rail_link)}.ic v(xamp.vint)={lock["preset"]["vint"]:.5f}
 {LOADS}
 * Source stepping finds the operating point where gmin stepping fails.
 .options gminsteps=0
@@ -385,7 +433,7 @@ ikt    0 tail {kick_pwl(tail, current)}
 
 .control
 tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}
-wrdata isf.txt v(p) v(n) v(tail) v(ct)
+wrdata {table} v(p) v(n) v(tail) v(ct) v(vq)
 .endc
 .end
 """
@@ -403,10 +451,11 @@ def port_deck(ctx, lock, instants):
     control = script.text()
     return f"""* tank devices at frozen instants of the cycle
 {ctx.includes()}
-{controls(ctx, lock)}vpark vpark 0  {V_MID * ctx.vdd:.5f}
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtail  tail ib_vco en 0 vco_tail
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
+{controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
+{window.references()}xamp   p n vtap vq ibase itail en vdd 0 amp_reg
+{hold(lock)}vtap   vtap 0 {lock["tap_v"]:.5f}
+xtail  tail itail en 0 vco_tail
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core
 {LOADS}
 vhp    hp 0 dc {instants[0][0]:.6f} ac 1
 vsp    hp p 0
@@ -474,47 +523,189 @@ def sweep_lines(output, source, name, freq):
     return script.spot(output, source, freq, name + "_carrier").text()
 
 
-def tail_deck(ctx, lock, tail_v):
-    """Bias lines and tail mirror, the tail held at its mean voltage in the
-    cycle; the output is the tail's noise current (1 V per A)."""
-    return f"""* tail current noise
-{ctx.includes()}
+def tank_lines(tank, break_ac=0):
+    """The tank as the amplitude loop sees it, at DC and at every offset.
+
+    The swing follows the tail current through the preset's own fit and the
+    envelope pole, as in the amplitude part's step. Both followers' gates sit
+    above the replica's (held at its DC level) by the swing less its balance
+    value, so at balance they carry the sink's current as they do at the
+    peaks. vloop breaks the loop for its gain, and carries 0 V elsewhere.
+    """
+    values = [tank[key] for key in ("slope", "offset", "swing")]
+    if not all(np.isfinite(values)) or not tank["slope"] > 0 or not tank["swing"] > 0:
+        raise NoiseError("tank model needs a rising fit and a positive swing")
+    ac = " ac %g" % break_ac if break_ac else ""
+    return f"""epk    pk0 0 xamp.g 0 1
+lpk    pk0 pk {amplitude.HOLD}
+cpk    pk 0 1
+genv   0 env cur = {{{tank["offset"]:.6g} + {tank["slope"]:.6g} * i(vst)}}
+renv   env 0 1 noisy=0
+cenv   env 0 {amplitude.ENVELOPE:g}
+vloop  seen env dc 0{ac}
+bdrive drive 0 v = v(pk) + v(seen) - {tank["swing"]:.5f}
+"""
+
+
+def tail_circuit(ctx, lock, tail_v, tank, loop_break=False):
+    ac = "" if loop_break else " ac 1"
+    return f"""{ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 ven   en    0  {ctx.vdd}
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtail  tail ib_vco en 0 vco_tail
-vht    ht 0 dc {tail_v:.5f} ac 1
+{window.references()}{window.references(suffix=COPY)}{tank_lines(tank, 1 if loop_break else 0)}xamp   drive drive vtap vq{COPY} ibase itail en vdd 0 amp_reg
+vtap   vtap 0 {lock["tap_v"]:.5f}
+xtail  tail itail en 0 vco_tail
+vht    ht 0 dc {tail_v:.5f}{ac}
 vst    ht tail 0
 hst    st 0 vst 1
-.control
+.nodeset v(xamp.vint)={lock["preset"]["vint"]:.5f} v(env)={tank["swing"]:.5f}
+"""
+
+
+def tail_deck(ctx, lock, tail_v, tank):
+    """Bias lines, amplitude loop and tail mirror, the tail held at its mean
+    voltage in the cycle and the loop closed around the tank model; the
+    output is the tail's noise current (1 V per A). amp_reg's vq comes from
+    a copy of the references, because its path through vq is in the rail's
+    sensitivity."""
+    return f"""* tail current noise
+{tail_circuit(ctx, lock, tail_v, tank)}.control
+op
+let tail_vint = v(xamp.vint)
+let tail_det = v(xamp.det)
+let tail_input = v(xamp.rs) - v(xamp.det)
+let tail_peak = v(drive) - v(vtap)
+let tail_swing = v(env)
+let tail_current = i(vst)
+print tail_vint
+print tail_det
+print tail_input
+print tail_peak
+print tail_swing
+print tail_current
 {sweep_lines("v(st)", "vht", "tail", lock["freq"])}.endc
 .end
 """
 
 
+def loop_break_deck(ctx, lock, tail_v, tank):
+    """The tail deck's amplitude loop broken at the tank model's swing; the
+    loop gain is what returns to env for a volt driven into the followers."""
+    return f"""* amplitude loop gain
+{tail_circuit(ctx, lock, tail_v, tank, loop_break=True)}.control
+ac dec {POINTS_DEC} {LOOP_START:g} {LOOP_STOP:g}
+let gain = -v(env) / v(seen)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata amp_loop.txt gain_re gain_im
+.endc
+.end
+"""
+
+
+def loop_break_gain(path):
+    """Frequency and complex gain of the loop-break run."""
+    table = np.asarray(sim.read_table(path))
+    if table.ndim != 2 or table.shape[1] != 4 or table.shape[0] < 2:
+        raise NoiseError("%s does not hold the loop gain's two columns"
+                         % pathlib.Path(path).name)
+    if not np.all(np.isfinite(table)):
+        raise NoiseError("%s holds a non-finite point" % pathlib.Path(path).name)
+    return table[:, 0], table[:, 1] + 1j * table[:, 3]
+
+
+def amplitude_unity(freq, gain):
+    """Unity-gain frequency and phase margin (deg) of the amplitude loop."""
+    # a finite DC gain starts near 0 degrees and an integrator near -90
+    start = math.degrees(np.angle(gain[0]))
+    if not -120 < start < 30:
+        raise NoiseError("amplitude loop gain starts at %.0f degrees, not negative feedback"
+                         % start)
+    try:
+        return loop.crossover(freq, gain)
+    except ValueError as error:
+        raise NoiseError("amplitude loop: %s" % error) from error
+
+
+def tank_model(ctx, lock, workdir):
+    """The amplitude loop's preset at the lock point and the tank model
+    through it (swing against tail current), from the amplitude part's own
+    runs."""
+    local = dataclasses.replace(ctx, workdir=pathlib.Path(workdir))
+    found = amplitude.preset(local, lock["band"], lock["trim"], lock["vctrl"])
+    fit = amplitude.step_fit(local, found)
+    preset = {key: found[key] for key in ("vint", "detector", "swing")}
+    return preset, {"slope": fit["slope"], "offset": fit["offset"], "swing": found["swing"]}
+
+
+def tail_point(found, preset):
+    """Operating point of the closed tail deck: the loop amplifier at balance
+    and vint near the preset, which the deck no longer holds. Returns the
+    tail current (A), the amplifier's input and the followers' gate above
+    the tap (V)."""
+    vint, offset, current, peak = sim.need(found, "tail_vint", "tail_input", "tail_current",
+                                           "tail_peak")
+    if abs(vint - preset["vint"]) > BALANCE_VINT:
+        raise NoiseError("vint balances at %.4f V, preset %.4f V" % (vint, preset["vint"]))
+    if abs(offset) > BALANCE_LIMIT:
+        raise NoiseError("loop amplifier input %.1f mV from balance" % (offset * 1e3))
+    if not current > 0:
+        raise NoiseError("tail draws %.4g A" % current)
+    if not peak > 0:
+        raise NoiseError("followers' gate sits %.1f mV from the tap" % (peak * 1e3))
+    return current, offset, peak
+
+
 def tap_deck(ctx, lock):
-    """The tap with the VCO at its DC point as load. The tail has bias lines
-    of its own, so this run sees only the tap's own reference path."""
+    """The tap with the VCO at its DC point as load. The tap's vq and every
+    other block hang on a copy of the references, so this run sees only the
+    tap's own devices and its bias line; its path through vq is in the
+    rail's sensitivity. The amplitude loop is held, because its answer to
+    the tap is slow beside the tap's sensitivity, which is taken over a few
+    ns with vint at its preset."""
     return f"""* tap noise
 {ctx.includes()}
-{controls(ctx, lock)}vpark vpark 0  {V_MID * ctx.vdd:.5f}
+{controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
 vnin  nin 0 dc 0 ac 1
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xbiast vdd 0 en ib_vcot ib_cmlt ib_buft ib_regt ib_cpt bias
-xtap   vdd 0 ib_reg vtap tap_reg
-xtail  tail ib_vcot en 0 vco_tail
+{window.references()}{window.references(suffix=COPY)}xtap   vdd 0 ib_reg vq{COPY} vtap tap_reg
+xamp   p n vtap vq{COPY} ibase{COPY} itail en vdd 0 amp_reg
+{hold(lock)}xtail  tail itail en 0 vco_tail
 xcoil  p n vtap 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
-xbuf   p n bufp bufn ib_buft vdd 0 outbuf
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq{COPY} 0 vco_core
+xbuf   p n bufp bufn ib_buf{COPY} vdd 0 outbuf
 cbufp  bufp 0 100f
 cbufn  bufn 0 100f
-xdiv   p n divp divn ib_cmlt vdd 0 div2_cml
+xdiv   p n divp divn ib_cml{COPY} vdd 0 div2_cml
 cdivp  divp 0 20f
 cdivn  divn 0 20f
 .nodeset v(vtap)=1.05 v(p)=1.05 v(n)=1.05 v(tail)=0.4
 .options gminsteps=0
 .control
 {sweep_lines("v(vtap)", "vnin", "tap", lock["freq"])}.endc
+.end
+"""
+
+
+def rail_deck(ctx, lock):
+    """The quiet rail with every block on it as load: tap, amplitude loop and
+    core at the VCO's DC point, and the ladder. The amplitude loop is held as
+    in the tap deck: the rail's sensitivity leaves the loop's answer out."""
+    return f"""* quiet rail noise
+{ctx.includes()}
+{controls(ctx, lock)}vpark vpark 0  {V_MID:.5f}
+vnin  nin 0 dc 0 ac 1
+{window.references()}xtap   vdd 0 ib_reg vq vtap tap_reg
+xamp   p n vtap vq ibase itail en vdd 0 amp_reg
+{hold(lock)}xtail  tail itail en 0 vco_tail
+xcoil  p n vtap 0 coil
+xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core
+{LOADS}xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
+vlfcp lfcp 0 {V_MID:.5f}
+vlfvc lfvc 0 {V_MID:.5f}
+.nodeset v(vtap)=1.05 v(p)=1.05 v(n)=1.05 v(tail)=0.4
+.options gminsteps=0
+.control
+{sweep_lines("v(vq)", "vnin", "rail", F_TARGET)}.endc
 .end
 """
 
@@ -532,12 +723,11 @@ def pump_deck(ctx, state):
     """Pump in lock at V_mid with both switches on or both off, its output
     held; the output is the pump's noise current (1 V per A)."""
     level = ctx.vdd if state == "on" else 0.0
-    vmid = V_MID * ctx.vdd
+    vmid = V_MID
     return f"""* pump noise, switches {state}
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+{window.references(en="vdd")}xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
 vlfcp lfcp 0 {vmid:.5f}
 vlfvc lfvc 0 {vmid:.5f}
 vup   up  0 {level:g}
@@ -558,15 +748,14 @@ def filter_deck(ctx):
     """The filter in lock: pump enabled with both switches off, the pump
     node held at V_mid through a noiseless 1 TOhm, vctrl loaded as by the
     varactors. The output is the open-loop noise at vctrl."""
-    vmid = V_MID * ctx.vdd
+    vmid = V_MID
     return f"""* filter noise at vctrl
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 vnin  nin 0 dc 0 ac 1
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-vlow  low 0 0
+{window.references(en="vdd")}vlow  low 0 0
 xcp   low vdd low vdd pump vicp ib_cp vdd vdd 0 cp
-xlf   pump vctrl low low low vlo vmid vhi vicp ib_reg vdd 0 lf
+xlf   pump vctrl low low low vlo vmid vhi vicp ib_reg vq vdd 0 lf
 {pump.vctrl_load("vctrl")}vhold hold 0 {vmid:.5f}
 rhold hold pump 1e12 noisy=0
 .control
@@ -601,13 +790,12 @@ print i_hold
 
 def park_deck(ctx):
     """The ladder's filtered V_mid, which parks the idle varactor units."""
-    vmid = V_MID * ctx.vdd
+    vmid = V_MID
     return f"""* vpark noise
 {ctx.includes()}
 vdd   vdd   0  {ctx.vdd}
 vnin  nin 0 dc 0 ac 1
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf
+{window.references(en="vdd")}xlf   lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf
 vlfcp lfcp 0 {vmid:.5f}
 vlfvc lfvc 0 {vmid:.5f}
 .control
@@ -694,12 +882,27 @@ def loop_values(figures, params_path):
 #  Runs
 # ----------------------------------------------------------------------------
 
+def isf_table(path):
+    """Time, v(p), v(n), v(tail), v(ct) and v(vq) of a kick run."""
+    table = np.asarray(sim.read_table(path))
+    if table.ndim != 2 or table.shape[1] != 10:
+        raise NoiseError("%s holds %d columns, 10 expected"
+                         % (pathlib.Path(path).name, table.shape[1] if table.ndim == 2 else 0))
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7], table[:, 9]
+
+
+def settled_point(time, p, n, rail):
+    """Frequency and vq over the last cycles before the first kick."""
+    start, stop = T_SETTLE - STEP_MEASURE, T_SETTLE
+    freq = measure.frequency(time, p - n, 0.0, start, stop, min_cycles=5)
+    return freq, mean_between(time, rail, start, stop)
+
+
 def isf_run(ctx, lock, workdir):
     sim.run(isf_deck(ctx, lock), "isf", workdir)
-    table = np.asarray(sim.read_table(workdir / "isf.txt"))
-    if table.ndim != 2 or table.shape[1] != 8:
-        raise NoiseError("isf.txt holds %d columns, 8 expected" % table.shape[1])
-    time, p, n, tail = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    sim.run(isf_deck(ctx, lock, rail=RAIL_V, short=True), "isf_rail", workdir)
+    time, p, n, tail, tap, rail = isf_table(workdir / "isf.txt")
+    moved = isf_table(workdir / "isf_rail.txt")
     diff = p - n
     period = 1 / F_TARGET
     kicks_diff, kicks_tail, tap_step, park_step, stop = schedule(period)
@@ -708,13 +911,15 @@ def isf_run(ctx, lock, workdir):
     result["diff"] = isf(time, diff, np.array(kicks_diff) + centre, KICK, HARMONICS_DIFF, centre)
     result["tail"] = isf(time, diff, np.array(kicks_tail) + centre, KICK, HARMONICS_TAIL, centre)
 
-    # sensitivities to the tap and to vpark
+    # sensitivities to the tap, to vpark and to vq
     def before(stop):
         return measure.frequency(time, diff, 0.0, stop - STEP_MEASURE, stop, min_cycles=5)
     base = before(tap_step)
     result["freq"] = base
     result["k_tap"] = (before(park_step) - base) / STEP_V
     result["k_park"] = (before(stop) - before(park_step)) / STEP_V
+    result["k_vq"] = rail_sensitivity(settled_point(time, p, n, rail),
+                                      settled_point(moved[0], moved[1], moved[2], moved[5]))
 
     # operating points of one settled cycle before the first kick
     rises = measure.crossings(time, diff, 0.0, rising=True)
@@ -723,8 +928,19 @@ def isf_run(ctx, lock, workdir):
     at = start + cycle * np.arange(INSTANTS) / INSTANTS
     result["instants"] = list(zip(np.interp(at, time, p), np.interp(at, time, n)))
     result["tail_v"] = mean_between(time, tail, T_SETTLE - 3e-9, T_SETTLE)
+    result["tap_v"] = mean_between(time, tap, T_SETTLE - 3e-9, T_SETTLE)
     result["swing"] = measure.swing(time, diff, T_SETTLE - 3e-9, T_SETTLE) / 2
     return result
+
+
+def rail_sensitivity(base, moved):
+    """Frequency change per volt of vq between two runs, each given as
+    (frequency, vq), over the rail's measured move rather than the one
+    asked for."""
+    move = moved[1] - base[1]
+    if not abs(move - RAIL_V) < 0.5 * RAIL_V:
+        raise NoiseError("vq moved %.4g V for a %.4g V offset" % (move, RAIL_V))
+    return (moved[0] - base[0]) / move
 
 
 def mean_between(time, values, start, stop):
@@ -791,20 +1007,62 @@ def vco_spectrum(freq, isf_diff, isf_tail, workdir, count):
     return tank + tail, corner, math.sqrt(h_square)
 
 
-def tail_bias_spectrum(freq, isf_tail, workdir):
-    """Bias lines and the tail's gate network, through the tail's mean
-    sensitivity (the gate filter removes them near the carrier)."""
+def tail_bias_spectrum(freq, isf_tail, workdir, include=None, exclude=()):
+    """A group of the tail deck's elements other than the tail device,
+    through the tail's mean sensitivity (the gate filter removes them near
+    the carrier)."""
     tail_total, _ = densities(workdir, "tail_offset")
     sweep = offsets(workdir, "tail_offset")
-    density = on_grid(freq, sweep, group(tail_total, exclude=TAIL_PATH))
+    found = group(tail_total, include=include, exclude=tuple(exclude) + TAIL_PATH)
+    if isinstance(found, float):
+        raise NoiseError("tail noise file lists no element of the group")
+    density = on_grid(freq, sweep, found)
     return float(isf_tail[0][0]) ** 2 * density / (2 * math.pi * freq) ** 2
+
+
+def line_of(path):
+    """The jitter line that counts an element of the tail deck."""
+    if path.startswith(TAIL_PATH):
+        return "vco"
+    if path.startswith(AMPLITUDE_PATH):
+        return "bias_amplitude"
+    if path.startswith(COPIES):
+        return "none"
+    return "bias_tail"
+
+
+def element_table(sweep, densities, spots=SPOTS):
+    """Rows of element, line and current density (A/rtHz) at each spot, the
+    largest at the PLL's bandwidth first."""
+    sweep = np.asarray(sweep, dtype=float)
+    if not densities:
+        raise NoiseError("no element to list")
+    if spots[0] < sweep[0] or spots[-1] > sweep[-1]:
+        raise NoiseError("noise sweep does not cover the spot frequencies")
+    rows = []
+    for path, values in densities.items():
+        spot = on_grid(np.asarray(spots, dtype=float), sweep, values)
+        rows.append((path, line_of(path), np.sqrt(spot)))
+    middle = int(np.argmin(np.abs(np.log(np.asarray(spots) / SPOT_ORDER))))
+    return sorted(rows, key=lambda row: -row[2][middle])
+
+
+def write_elements(path, rows, spots=SPOTS):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["element", "line"] + ["pa_rthz_%gk" % (spot / 1e3) for spot in spots])
+        for element, line, values in rows:
+            writer.writerow([element, line] + ["%.2f" % (value * 1e12) for value in values])
 
 
 def voltage_spectrum(freq, workdir, name, include, gain):
     """Phase noise (rad^2/Hz) of a noise voltage that moves the frequency by
     gain Hz/V."""
     total, _ = densities(workdir, name + "_offset")
-    density = on_grid(freq, offsets(workdir, name + "_offset"), group(total, include=include))
+    found = group(total, include=include)
+    if isinstance(found, float):
+        raise NoiseError("%s noise file lists no element of the group" % name)
+    density = on_grid(freq, offsets(workdir, name + "_offset"), found)
     return gain ** 2 * density / freq ** 2
 
 
@@ -937,11 +1195,29 @@ def edge_spectra(ctx, freq, workdir, blocks):
     return result
 
 
-def write_spectra(path, freq, sources, total):
+def spectra_columns(parts, total):
+    """Every part, each line of a part that has more than one, and the total,
+    in the order of the parts, as {name: phase density}."""
+    columns = {}
+    for name, share in parts.items():
+        if not share:
+            raise NoiseError("part %s has no line" % name)
+        columns[name] = sum(share.values())
+        if len(share) > 1:
+            for line, values in share.items():
+                if line in columns or line in parts:
+                    raise NoiseError("line %s repeats a name" % line)
+                columns[line] = values
+    columns["total"] = total
+    return columns
+
+
+def write_spectra(path, freq, parts, total):
+    columns = spectra_columns(parts, total)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["freq_hz"] + ["%s_dbc_hz" % name for name in sources] + ["total_dbc_hz"])
-        columns = [dbc(values) for values in sources.values()] + [dbc(total)]
+        writer.writerow(["freq_hz"] + ["%s_dbc_hz" % name for name in columns])
+        columns = [dbc(values) for values in columns.values()]
         for index, value in enumerate(freq):
             writer.writerow(["%.6e" % value] + ["%.3f" % column[index] for column in columns])
 
@@ -956,13 +1232,16 @@ def run(ctx):
     figures = ctx.figures
 
     # results of an earlier run must never stand in for a failed one
-    for stale in list(workdir.glob("*.raw")) + [workdir / "isf.txt", workdir / "phase_noise.csv"]:
+    for stale in list(workdir.glob("*.raw")) + [workdir / name for name in
+                                               ("isf.txt", "isf_rail.txt", "amp_loop.txt",
+                                                "phase_noise.csv", "tail_elements.csv")]:
         stale.unlink(missing_ok=True)
 
     if "band_3g2" not in figures:
         raise NoiseError("the VCO part printed no band_3g2")
     curves = read_curves(workdir.parent / "vco" / "vco_curves.csv")
     lock = lock_point(curves, int(figures["band_3g2"]))
+    lock["preset"], tank = tank_model(ctx, lock, workdir / "preset")
     icp, filter_values, _ = loop_values(figures, workdir.parent / "model" / "params.json")
     if "pfd_reset_ps" not in figures:
         raise NoiseError("the pump part printed no pfd_reset_ps")
@@ -971,13 +1250,18 @@ def run(ctx):
     # VCO kicks and steps, then the frozen cycle
     kicked = isf_run(ctx, lock, workdir)
     lock["freq"] = kicked["freq"]
+    lock["tap_v"] = kicked["tap_v"]
     sim.run(port_deck(ctx, lock, kicked["instants"]), "port", workdir)
     found = sim.values(sim.run(coil_deck(ctx, lock["freq"]), "coil", workdir))
     reactance = sim.need(found, "coil_x")[0]
     if not reactance > 0:
         raise NoiseError("coil reactance %.4g Ohm is not inductive" % reactance)
-    sim.run(tail_deck(ctx, lock, kicked["tail_v"]), "tail", workdir)
+    found = sim.values(sim.run(tail_deck(ctx, lock, kicked["tail_v"], tank), "tail", workdir))
+    tail_current, balance, peak = tail_point(found, lock["preset"])
+    sim.run(loop_break_deck(ctx, lock, kicked["tail_v"], tank), "amp_loop", workdir)
+    amp_unity, amp_margin = amplitude_unity(*loop_break_gain(workdir / "amp_loop.txt"))
     sim.run(tap_deck(ctx, lock), "tap", workdir)
+    sim.run(rail_deck(ctx, lock), "rail", workdir)
     sim.run(park_deck(ctx), "park", workdir)
     sim.run(pump_deck(ctx, "on"), "pump_on", workdir)
     sim.run(pump_deck(ctx, "off"), "pump_off", workdir)
@@ -989,9 +1273,15 @@ def run(ctx):
     freq = grid()
     vco_free, corner, isf_rms = vco_spectrum(freq, kicked["diff"], kicked["tail"], workdir,
                                              INSTANTS)
-    tail_free = tail_bias_spectrum(freq, kicked["tail"], workdir)
-    tap_free = voltage_spectrum(freq, workdir, "tap", ("xtap.", "xbias."), kicked["k_tap"])
-    park_free = voltage_spectrum(freq, workdir, "park", ("xlf.", "xbias."), kicked["k_park"])
+    tail_free = tail_bias_spectrum(freq, kicked["tail"], workdir,
+                                   exclude=AMPLITUDE_PATH + COPIES)
+    amplitude_free = tail_bias_spectrum(freq, kicked["tail"], workdir, include=AMPLITUDE_PATH)
+    tail_total, _ = densities(workdir, "tail_offset")
+    write_elements(workdir / "tail_elements.csv",
+                   element_table(offsets(workdir, "tail_offset"), tail_total))
+    tap_free = voltage_spectrum(freq, workdir, "tap", TAP_GROUP, kicked["k_tap"])
+    rail_free = voltage_spectrum(freq, workdir, "rail", REFERENCES, kicked["k_vq"])
+    park_free = voltage_spectrum(freq, workdir, "park", PARK_GROUP, kicked["k_park"])
     filter_free = voltage_spectrum(freq, workdir, "filter", ("xlf.",), lock["kvco"])
     pump_current = pump_spectrum(freq, workdir, duty, include=("xcp.",))
     vicp_current = pump_spectrum(freq, workdir, duty, exclude=("xcp.",))
@@ -1007,13 +1297,17 @@ def run(ctx):
         "pump": {"pump_current": pump_current * to_output,
                  "pump_pfd": timing["pump"] * edge_to_output},
         "ref_div": {"ref_div": timing["ref_div"] * edge_to_output},
-        "bias": {"bias_tail": tail_free * high_pass, "bias_tap": tap_free * high_pass,
-                 "bias_park": park_free * high_pass, "bias_pump": vicp_current * to_output},
+        "bias": {"bias_tail": tail_free * high_pass,
+                 "bias_amplitude": amplitude_free * high_pass,
+                 "bias_tap": tap_free * high_pass,
+                 "bias_vq": rail_free * high_pass,
+                 "bias_park": park_free * high_pass,
+                 "bias_pump": vicp_current * to_output},
         "filter": {"filter": filter_free * high_pass},
     }
     sources = {name: sum(share.values()) for name, share in parts.items()}
     total = sum(sources.values())
-    write_spectra(workdir / "phase_noise.csv", freq, sources, total)
+    write_spectra(workdir / "phase_noise.csv", freq, parts, total)
 
     result = {"rj_ps": jitter(freq, total) * 1e12}
     for name, values in sources.items():
@@ -1031,6 +1325,12 @@ def run(ctx):
     result["vco_isf_rms"] = isf_rms * charge
     result["vco_k_tap_mhz_per_v"] = kicked["k_tap"] / 1e6
     result["vco_k_park_mhz_per_v"] = kicked["k_park"] / 1e6
+    result["vco_k_vq_mhz_per_v"] = kicked["k_vq"] / 1e6
+    result["noise_tail_ma"] = tail_current * 1e3
+    result["noise_amp_balance_mv"] = balance * 1e3
+    result["noise_amp_peak_mv"] = peak * 1e3
+    result["noise_amp_unity_mhz"] = amp_unity / 1e6
+    result["noise_amp_margin_deg"] = amp_margin
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["noise_cpu_s"] = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
     return result

@@ -2,6 +2,7 @@
 #  pfd_cp.py    static phase error of the PFD and pump
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -9,11 +10,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import sim   # noqa: E402
-import spur  # noqa: E402
+import sim     # noqa: E402
+import spur    # noqa: E402
+import window  # noqa: E402
 
-# control window, fractions of VDD
-WINDOW = (("lo", 0.25), ("mid", 0.472), ("hi", 0.694))
+WINDOW = window.LEVELS
 
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
@@ -64,11 +65,11 @@ def clocks():
 
 
 def references():
-    """Bias lines and the lf ladder with its clamp off, as in the top level."""
-    return ("xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias\n"
-            "xlf lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vdd 0 lf\n"
-            "vlfcp lfcp 0 {0.472*vdd}\n"
-            "vlfvc lfvc 0 {0.472*vdd}\n")
+    """Bias lines, the quiet rail and the lf ladder with its clamp off, as in the top level."""
+    return (window.references(en="vdd")
+            + "xlf lfcp lfvc 0 0 0 vlo vmid vhi vicp ib_reg vq vdd 0 lf\n"
+            + "vlfcp lfcp 0 %.5f\n" % window.V_MID
+            + "vlfvc lfvc 0 %.5f\n" % window.V_MID)
 
 
 # The PFD's flip-flops start reset, as after any idle cycle. Without this
@@ -77,13 +78,13 @@ def references():
 PFD_START = ".ic v(xpfd.qu)=0 v(xpfd.qd)=0\n"
 
 
-def deck(ctx):
+def deck(ctx, levels=WINDOW):
     # Measures live in the plot of their own run, so each result is kept in
     # a control variable before the next run replaces the plot.
     lines = []
     names = []
-    for label, fraction in WINDOW:
-        lines.append("alterparam vout = %.6g" % (fraction * ctx.vdd))
+    for label, level in levels:
+        lines.append("alterparam vout = %.6g" % level)
         for index, offset in enumerate(PROBES):
             lines += run_lines("%s_%d" % (label, index), "%.6g" % offset, ctx.vdd / 2)
         lines.append("let zero = %.6g - $q_%s_0 * %.6g / ($q_%s_1 - $q_%s_0)"
@@ -97,7 +98,7 @@ def deck(ctx):
     control = "\n".join(lines)
     return f"""* pfd and cp, net charge against fb offset
 {ctx.includes()}
-.param toff=0 vout={{0.472*vdd}}
+.param toff=0 vout={window.V_MID:.6g}
 vdd vdd 0 {{vdd}}
 {references()}
 {clocks()}
@@ -113,16 +114,16 @@ vsense hold out 0
 """
 
 
-def steady_deck(ctx, fraction, data_file):
-    """One run at zero fb offset with the output held at fraction of VDD,
-    writing the current into the filter."""
+def steady_deck(ctx, level, data_file):
+    """One run at zero fb offset with the output held at level, writing the
+    current into the filter."""
     lines = run_lines("steady", "0", ctx.vdd / 2)
     lines += ["wrdata %s -i(vsense)" % data_file,
               "echo q_steady = $q_steady\necho p_steady = $p_steady"]
     control = "\n".join(lines)
     return f"""* pfd and cp in steady state at zero fb offset
 {ctx.includes()}
-.param toff=0 vout={fraction * ctx.vdd:.6g}
+.param toff=0 vout={level:.6g}
 vdd vdd 0 {{vdd}}
 {references()}
 {clocks()}
@@ -174,13 +175,12 @@ def settled(charge, previous, tolerance):
 
 def filter_deck(ctx):
     """AC run of lf from pump current to vctrl, loaded as in the top level."""
-    vmid = 0.472 * ctx.vdd
+    vmid = window.V_MID
     return f"""* lf transimpedance at the reference frequency
 {ctx.includes()}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_vco ib_cml ib_buf ib_reg ib_cp bias
-vlow low 0 0
-xlf pump vctrl low low low vlo vmid vhi vicp ib_reg vdd 0 lf
+{window.references(en="vdd")}vlow low 0 0
+xlf pump vctrl low low low vlo vmid vhi vicp ib_reg vq vdd 0 lf
 xcp low vdd low vdd pump vicp ib_cp low vdd 0 cp
 xvcl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={VCTRL_LOAD:g} l={VCTRL_LOAD:g}
 vbias bias 0 {vmid:.6g}
@@ -244,12 +244,25 @@ def worst(errors):
     return max(abs(error) for error in errors)
 
 
-def run(ctx):
-    found = sim.values(sim.run(filter_deck(ctx), "pfd_cp_filter", ctx.workdir))
-    zt = complex(*sim.need(found, "zt_re", "zt_im"))
+def level_runs(ctx):
+    """The filter's AC run and one run of the pump a window level, side by
+    side, each in its own folder. The values each run echoes carry its
+    level's name; the measures' own lines repeat, and are not read."""
+    workdir = pathlib.Path(ctx.workdir)
+    jobs = [(filter_deck(ctx), "pfd_cp_filter", workdir)]
+    jobs += [(deck(ctx, ((label, level),)), "pfd_cp", workdir / label)
+             for label, level in WINDOW]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        texts = list(pool.map(lambda job: sim.run(*job), jobs))
+    found = {}
+    for text in texts:
+        found.update(sim.values(text))
+    return found
 
-    text = sim.run(deck(ctx), "pfd_cp", ctx.workdir)
-    found = sim.values(text)
+
+def run(ctx):
+    found = level_runs(ctx)
+    zt = complex(*sim.need(found, "zt_re", "zt_im"))
     figures = {}
     signed = []
     spurs = []
@@ -274,7 +287,7 @@ def run(ctx):
         signed.append(error)
         figures["spe_%s_ps" % label] = error * 1e12
 
-        table = sim.read_table(pathlib.Path(ctx.workdir) / ("steady_%s.txt" % label))
+        table = sim.read_table(pathlib.Path(ctx.workdir) / label / ("steady_%s.txt" % label))
         time, current = last_period(table, *period_window(PERIODS - 1))
         try:
             spurs.append(spur.dbc(time, current, F_REF, zt, KVCO_MAX))

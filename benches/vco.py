@@ -17,13 +17,10 @@ sys.path.insert(0, str(HERE.parent / "model"))
 import measure  # noqa: E402
 import sim      # noqa: E402
 import trim     # noqa: E402
+import amplitude  # noqa: E402
+from window import V_HI, V_LO, V_MID, references  # noqa: E402
 
-# control window, fractions of VDD
-V_LO  = 0.25
-V_MID = 0.472
-V_HI  = 0.694
-
-# curve points around V_mid, volts at every supply
+# curve points around V_mid
 OFFSETS = (-0.25, -0.125, 0.0, 0.125, 0.25)
 LINEAR  = 0.25
 
@@ -45,16 +42,55 @@ F_SLOWEST   = 2.6e9
 #  Deck
 # ----------------------------------------------------------------------------
 
-def levels(vdd):
+def levels():
     """The seven curve points: V_lo, the linear window around V_mid, V_hi."""
-    mid = V_MID * vdd
-    return [V_LO * vdd] + [mid + offset for offset in OFFSETS] + [V_HI * vdd]
+    return [V_LO] + [V_MID + offset for offset in OFFSETS] + [V_HI]
 
 
 def bit_sources(prefix, code, vdd):
     return "".join("v%s%d %s%d 0 %g\n" % (prefix, k, prefix, k, vdd * ((code >> k) & 1))
                    for k in range(4))
 
+
+def oscillator(tap_link="", tail_link="", bias_supply="vdd", tap_supply="vdd", en="en",
+               rail_link=""):
+    """bias, qref, tap_reg, amp_reg, vco_tail, coil and vco_core as in the top.
+
+    tap_link joins vtap to the coil's centre tap ct, tail_link joins the
+    mirror's output tailm to the pair's tail and rail_link joins qref's
+    output vqr to the quiet rail vq (a sense source or a step); without them
+    each pair of nodes is one.
+    """
+    coil_tap = "ct" if tap_link else "vtap"
+    mirror = "tailm" if tail_link else "tail"
+    rail = "vqr" if rail_link else None
+    return (references(en=en, supply=bias_supply, rail=rail) + rail_link
+            + f"xtap   {tap_supply} 0 ib_reg vq vtap tap_reg\n{tap_link}"
+            + f"xamp   p n {coil_tap} vq ibase itail {en} vdd 0 amp_reg\n"
+            + f"xtail  {mirror} itail {en} 0 vco_tail\n{tail_link}"
+            + f"xcoil  p n {coil_tap} 0 coil\n"
+            + "xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vq 0 vco_core\n")
+
+
+TAP_SENSE = "vsense vtap ct 0\n"
+
+# Source stepping can pass through a varactor body resistor's overflow on
+# its way from zero, so the operating point starts near the oscillator's own.
+NODESET = (".nodeset v(vq)=1.6 v(vtap)=1.06 v(ct)=1.06 v(p)=1.06 v(n)=1.06 v(tail)=0.4"
+           " v(itail)=0.8\n")
+
+# bands whose amplitude loop is preset by its own runs; the others lie between
+ANCHORS     = (0, 5, 10, 15)
+ANCHOR_FILE = "amp_anchors.json"
+PARK_SOURCE = "vpark vpark 0  %.5f\n" % V_MID
+PARK_LADDER = ("xlf   lfcp lfvc 0 0 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf\n"
+               "vlfcp lfcp 0 {vc}\nvlfvc lfvc 0 {vc}\n")
+
+
+# The divider's latch is tipped by a short pulse rather than by an .ic on divp
+# and divn, because with that .ic source stepping fails at ss_hot and ff_cold
+# and leaves ngspice to its slow transient operating point.
+DIVIDER_START = "idiv   divn divp pwl(0 0 20p 0 30p 1m 130p 1m 140p 0)\n"
 
 # tank loads as in the top
 TANK_LOADS = """xbuf   p n bufp bufn ib_buf vdd 0 outbuf
@@ -70,6 +106,11 @@ cw800  clk800 0 6f
 """
 
 
+# Gmin stepping is tried first and source stepping after it. Either one can
+# end on a dead or failed operating point where the other finds the running one.
+STEPPINGS = {"gmin": "", "source": ".options gminsteps=0\n"}
+
+
 def window():
     """Measuring window of every level, from the start of its own transient."""
     start = T_START + T_SETTLE
@@ -82,15 +123,21 @@ def load_timing():
     return step_at, step_at + 0.1e-9 + (LOAD_CYCLES + 1) / F_SLOWEST
 
 
-def deck(ctx, band, code, controls, load_at=None):
+def deck(ctx, band, code, controls, vint, load_at=None, ladder=False, stepping="gmin"):
     """One band at one trim code, one transient from its own operating point per level.
 
     Every level starts afresh, so no level inherits the settling tail of the
     one before it. The level load_at ends with a LOAD_STEP rise of vctrl for
-    the charge measurement of the vctrl load.
+    the charge measurement of the vctrl load. The amplitude loop's integrator
+    starts at vint, its balance at V_mid, because a level is far shorter
+    than the loop's settling. With ladder set, vpark comes from lf's ladder
+    on the deck's supply instead of a source. stepping "source" finds the
+    operating point by source stepping alone.
     """
     # An .ic on the tank would drive amperes through the coil from the tap, so
     # the oscillation is started by a short current pulse across the tank.
+    if stepping not in STEPPINGS:
+        raise sim.SimError("stepping must be one of %s, not %r" % (", ".join(STEPPINGS), stepping))
     vdd = ctx.vdd
     step_at, load_stop = load_timing()
     plain_stop = window()[1]
@@ -113,22 +160,12 @@ def deck(ctx, band, code, controls, load_at=None):
 vdd   vdd   0  {vdd}
 ven   en    0  {vdd}
 vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}})
-vpark vpark 0  {V_MID * vdd:.5f}
-{bit_sources("b", band, vdd)}{bit_sources("t", code, vdd)}
+{PARK_LADDER if ladder else PARK_SOURCE}{bit_sources("b", band, vdd)}{bit_sources("t", code, vdd)}
 * oscillator
-xbias  vdd 0 en ib_vco ib_cml ib_buf ib_reg ib_cp bias
-xtap   vdd 0 ib_reg vtap tap_reg
-vsense vtap ct 0
-xtail  tail ib_vco en 0 vco_tail
-xcoil  p n ct 0 coil
-xcore  p n tail vctrl vpark b0 b1 b2 b3 t0 t1 t2 t3 vdd 0 vco_core
-
+{oscillator(tap_link=TAP_SENSE)}
 * tank loads as in the top
-{TANK_LOADS}.ic v(divp)={0.6 * vdd:.3f} v(divn)={0.4 * vdd:.3f}
-
-* Source stepping finds the operating point where dynamic gmin stepping fails
-* (ff_cold with every bank bit set).
-.options gminsteps=0
+{TANK_LOADS}{DIVIDER_START}.ic v(xamp.vint)={vint:.5f}
+{NODESET}{STEPPINGS[stepping]}
 
 * start-up kick
 ikick  p n pwl(0 0 20p 0 30p {KICK} 130p {KICK} 140p 0)
@@ -240,7 +277,7 @@ def nearest_band(f_mid, target=F_TARGET):
     return int(np.argmin(np.abs(f_mid - target)))
 
 
-def summarise(curves, vdd):
+def summarise(curves):
     """Figures over all bands from each band's trimmed curve.
 
     curves maps band to a dict with code, failed, controls, f_hz (ordered as
@@ -249,7 +286,7 @@ def summarise(curves, vdd):
     bands = sorted(curves)
     if bands != list(range(len(bands))) or len(bands) < 2:
         raise measure.MeasureError("curves must hold bands 0..n-1, two or more")
-    mid = V_MID * vdd
+    mid = V_MID
     f_lo = [curves[b]["f_hz"][0] for b in bands]
     f_hi = [curves[b]["f_hz"][-1] for b in bands]
     f_mid = [np.interp(mid, curves[b]["controls"], curves[b]["f_hz"]) for b in bands]
@@ -298,11 +335,26 @@ def summarise(curves, vdd):
 #  Runs
 # ----------------------------------------------------------------------------
 
-def simulate(ctx, band, code, controls, tag, load_at=None):
+def simulate(ctx, band, code, controls, tag, vint, load_at=None, ladder=False):
+    """Every level of one deck, found by gmin stepping, or by source stepping
+    where the first run fails or a level does not oscillate."""
+    try:
+        return simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, "gmin")
+    except (sim.SimError, measure.MeasureError) as first:
+        print("%s: %s; run again with source stepping" % (tag, first), file=sys.stderr)
+        try:
+            return simulate_once(ctx, band, code, controls, tag + "_source", vint, load_at,
+                                 ladder, "source")
+        except (sim.SimError, measure.MeasureError) as second:
+            raise type(second)("%s, and with source stepping: %s" % (first, second)) from second
+
+
+def simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, stepping):
     workdir = pathlib.Path(ctx.workdir) / tag
     for index in range(len(controls)):
         (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
-    printed = sim.values(sim.run(deck(ctx, band, code, controls, load_at), tag, workdir))
+    printed = sim.values(sim.run(deck(ctx, band, code, controls, vint, load_at, ladder,
+                                      stepping), tag, workdir))
     bias = sim.need(printed, "vco_vbh", "vco_vbl", "vco_oxide")
     start, stop = window()
     results = []
@@ -323,23 +375,67 @@ def simulate(ctx, band, code, controls, tag, load_at=None):
     return results
 
 
-def calibration_counts(ctx, band):
+def calibration_counts(ctx, band, vint):
     """V_lo and V_hi frequencies at the nominal code, and their counts."""
-    vdd = ctx.vdd
-    edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO * vdd, V_HI * vdd], "b%02d_cal" % band)
+    edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO, V_HI], "b%02d_cal" % band, vint)
     freqs = (edges[0]["f_hz"], edges[1]["f_hz"])
     return edges, freqs, {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[1])}
 
 
-def band_curve(ctx, band):
+def interpolate_presets(found, bands=range(BANDS)):
+    """Preset of every band, linear in the band number between the anchors' own.
+
+    found maps an anchor band to its preset (vint, detector and swing). The
+    tail current that a band needs changes smoothly with its bank code, so
+    the levels of a band between anchors start close to its balance and the
+    swing rows read what they then give.
+    """
+    anchors = sorted(found)
+    if len(anchors) < 2 or anchors[0] > min(bands) or anchors[-1] < max(bands):
+        raise measure.MeasureError("anchors %s do not span bands %d to %d"
+                                   % (anchors, min(bands), max(bands)))
+    result = {}
+    for band in bands:
+        result[band] = {}
+        for name in ("vint", "detector", "swing"):
+            values = [found[anchor][name] for anchor in anchors]
+            if not np.all(np.isfinite(values)):
+                raise measure.MeasureError("preset %s is not finite" % name)
+            result[band][name] = float(np.interp(band, anchors, values))
+    return result
+
+
+def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID):
+    """amplitude.preset of every anchor band, by band. The outer anchors search
+    the whole range, and the inner ones start from the line between them."""
+    ends = (ANCHORS[0], ANCHORS[-1])
+    found = dict(zip(ends, each_band(lambda band: amplitude.preset(ctx, band, code, vctrl),
+                                     ends)))
+
+    def guided(band):
+        guess = float(np.interp(band, ends, [found[end]["vint"] for end in ends]))
+        return amplitude.preset(ctx, band, code, vctrl, guess=guess)
+
+    inner = ANCHORS[1:-1]
+    found.update(zip(inner, each_band(guided, inner)))
+    return {band: found[band] for band in ANCHORS}
+
+
+def band_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID):
+    """The amplitude loop's balance on every band: the anchors' own runs, then
+    interpolate_presets."""
+    return interpolate_presets(anchor_presets(ctx, code, vctrl))
+
+
+def band_curve(ctx, band, preset):
     """Trim code by the calibration's rule, then the curve at that code.
 
     A band whose code leaves 0..15 is untrimmable. It is measured at the
     nominal code and marked failed, never clamped.
     """
-    vdd = ctx.vdd
-    points = levels(vdd)
-    cal_results, cal_freqs, counts = calibration_counts(ctx, band)
+    points = levels()
+    vint = preset["vint"]
+    cal_results, cal_freqs, counts = calibration_counts(ctx, band, vint)
     try:
         code = trim.code(counts["lo"], counts["hi"], c0=trim.CODE_NOMINAL)
         failed = False
@@ -350,11 +446,11 @@ def band_curve(ctx, band):
     # at the nominal code the calibration run already holds V_lo and V_hi
     mid_index = 3
     if code == trim.CODE_NOMINAL:
-        inner = simulate(ctx, band, code, points[1:-1], "b%02d_t%02d" % (band, code),
+        inner = simulate(ctx, band, code, points[1:-1], "b%02d_t%02d" % (band, code), vint,
                          load_at=mid_index - 1)
         results = [cal_results[0]] + inner + [cal_results[1]]
     else:
-        results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code),
+        results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code), vint,
                            load_at=mid_index)
     return {
         "code": code,
@@ -372,6 +468,9 @@ def band_curve(ctx, band):
         "vbh": cal_results[0]["vbh"],
         "vbl": cal_results[0]["vbl"],
         "oxide": max(cal_results[0]["oxide"], results[0]["oxide"]),
+        "vint": vint,
+        "detector": preset["detector"],
+        "preset_swing": preset["swing"],
     }
 
 
@@ -386,6 +485,31 @@ def write_curves(path, curves):
                 writer.writerow([band, curve["code"], "%.5f" % control, "%.6e" % freq])
             for control, freq in zip(curve["cal_controls"], curve["cal_f_hz"]):
                 writer.writerow([band, trim.CODE_NOMINAL, "%.5f" % control, "%.6e" % freq])
+
+
+def write_presets(path, curves):
+    """The amplitude loop's integrator preset and the swing there, a band a row."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vint_v", "detector_v", "swing_v"])
+        for band in sorted(curves):
+            writer.writerow([band, "%.5f" % curves[band]["vint"], "%.5f" % curves[band]["detector"],
+                             "%.5f" % curves[band]["preset_swing"]])
+
+
+def read_presets(path):
+    """{band: {"vint": V, "detector": V}} from write_presets' file."""
+    presets = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                presets[int(row["band"])] = {"vint": float(row["vint_v"]),
+                                             "detector": float(row["detector_v"])}
+            except (KeyError, TypeError, ValueError) as error:
+                raise measure.MeasureError("unreadable row in %s: %r" % (path, row)) from error
+    if sorted(presets) != list(range(BANDS)):
+        raise measure.MeasureError("%s does not hold every band" % path)
+    return presets
 
 
 def lock_calibration(curves, band):
@@ -428,9 +552,14 @@ def each_band(work, bands=range(BANDS)):
 
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band))))
+    anchors = anchor_presets(ctx)
+    presets = interpolate_presets(anchors)
+    curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band, presets[band]))))
+    amplitude.write_found(pathlib.Path(ctx.workdir) / ANCHOR_FILE, anchors, trim.CODE_NOMINAL,
+                          V_MID)
     write_curves(pathlib.Path(ctx.workdir) / "vco_curves.csv", curves)
-    figures = summarise(curves, ctx.vdd)
+    write_presets(pathlib.Path(ctx.workdir) / "amp_presets.csv", curves)
+    figures = summarise(curves)
     try:
         band, code = lock_calibration(curves, figures["band_nearest"])
         figures.update({"vco_cal_failures": 0, "band_3g2": band, "trim_3g2": code})
@@ -450,24 +579,27 @@ def lock_band(ctx):
     The search ends on the band whose V_mid frequency lies nearest 3.2 GHz,
     and the calibration's span check and trim rule take it from there.
     """
-    vdd = ctx.vdd
-    f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID * vdd],
-                                            "lock_b%02d" % band)[0]["f_hz"])
+    presets = band_presets(ctx)
+    f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID],
+                                            "lock_b%02d" % band, presets[band]["vint"])[0]["f_hz"])
     counted = {}
 
     def count(band, code, level):
         if (band, code) not in counted:
-            counted[band, code] = calibration_counts(ctx, band)[2]
+            counted[band, code] = calibration_counts(ctx, band, presets[band]["vint"])[2]
         return counted[band, code][level]
 
     try:
         band, code = trim.calibrate(count, nearest_band(f_mid))
     except trim.CalibrationFailure as error:
         raise measure.MeasureError("calibration fails: %s" % error) from error
-    points = levels(vdd)
-    freqs = [r["f_hz"] for r in simulate(ctx, band, code, points, "lock_b%02d_t%02d" % (band, code))]
+    points = levels()
+    vint = presets[band]["vint"]
+    freqs = [r["f_hz"] for r in simulate(ctx, band, code, points,
+                                         "lock_b%02d_t%02d" % (band, code), vint)]
     vctrl, slope = lock_point(points, freqs)
-    return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope,
+    return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope, "vint": vint,
+            "detector": presets[band]["detector"],
             "curve": {"code": code, "controls": points, "f_hz": freqs}}
 
 

@@ -40,7 +40,22 @@ gives the cause and the fix. The last section lists the failures that are still 
      - The direct connection (gate on the tank, source, drain and well on the control line).
    * - The operating point of the VCO bench failed at ff_cold with every bank bit set.
      - Dynamic gmin stepping did not converge.
-     - The bench uses source stepping (gminsteps=0).
+     - The bench used source stepping alone (gminsteps=0), until the row below.
+   * - With the quiet rail and the amplitude loop, source stepping failed on the oscillator decks
+       at ss_hot and ff_cold, and ngspice fell back on its transient operating point. One support
+       deck at ss_hot ran over 35 minutes and the preset at ff_cold with vint at 0.70 V over
+       15 minutes, both stopped unfinished.
+     - The .ic on divp and divn made source stepping fail on decks where it succeeds without it.
+       Without the .ic, source stepping alone still failed on about half of the trial decks at
+       ff_cold, after a singular varactor gate node was reported.
+     - The divider's latch is tipped by a 1 mA, 100 ps pulse from divn to divp, and gmin stepping
+       runs ahead of source stepping. True gmin stepping then finds the operating point of all
+       136 trial decks at ss_hot and ff_cold in about 5 s each.
+   * - A VCO band at ss_hot stopped on "out of range for ^" in the body expression of a
+       res_xhigh_po.
+     - A wild iterate of dynamic gmin stepping, which ngspice abandoned before true gmin stepping
+       converged.
+     - Error lines printed inside a homotopy that ngspice abandons are not counted.
 
    * - The local KVCO spread was 2.02 at ss_hot once the window was fixed at V_mid plus or minus
        0.25 V (1.33 at tt, 1.37 at ff_cold).
@@ -358,12 +373,79 @@ DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen).
      - A crossing less than half the pulse before the kick's centre counts as after it. The same
        record then fits at every kick.
 
-8 Open
+8 Coil loss over the corners
+============================
+
+The coil's series resistance was first a fixed 2.0106 Ohm a half, which gives Q = 10 at 3.2 GHz at tt
+and 27 C. It now follows the kit's met5 sheet resistance and temperature coefficients, so a half has
+3.135 Ohm at ss_hot (Q = 6.4) and 1.221 Ohm at ff_cold (Q = 16.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The tank's loss was that of tt at every corner, so ss_hot was simulated with too little loss
+       and ff_cold with too much.
+     - The coil's series resistor was a fixed value.
+     - The resistor is computed from sw_sky130_fd_pr__res_generic_m5_rs,
+       tc1sky130_fd_pr__res_generic_m5 and tc2sky130_fd_pr__res_generic_m5 of the corner's header.
+
+The table below compares the VCO figures before the change (Snib datasheet, section 2.2) with the
+blocks bench's VCO and support parts on the extracted core after it, run at each corner in a
+configuration that holds those parts alone. tt is unchanged, because the resistance there is the
+same. At ff_cold the bench's settling check stops the run (section 9), so those figures come from a
+run with that check at 1e-3 instead of 5e-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss_hot, before and after
+     - ff_cold, before and after
+   * - Smallest single-ended peak swing
+     - 331 and 211 mV
+     - 398 and 524 mV
+   * - Highest tank node
+     - 1.559 and 1.421 V
+     - 1.457 and 1.597 V
+   * - Varactor oxide, gate to well
+     - 1.502 and 1.431 V
+     - 1.551 and 1.666 V
+   * - Centre-tap voltage
+     - 1.083 and 1.084 V
+     - 1.017 and 1.017 V
+   * - Tail drain voltage
+     - 0.393 and 0.334 V
+     - 0.400 and 0.429 V
+   * - Local KVCO
+     - 99.4 to 122.0 and 90.7 to 113.3 MHz/V
+     - 93.6 to 109.6 and 88.0 to 112.9 MHz/V
+   * - Local KVCO spread
+     - 1.227 and 1.250
+     - 1.170 and 1.283
+   * - Tuning range
+     - 2.773 to 3.401 and 2.730 to 3.411 GHz
+     - 2.983 to 3.565 and 2.951 to 3.511 GHz
+   * - Smallest band overlap
+     - 29.3 and 28.7 MHz
+     - 23.5 and 3.8 MHz
+   * - Trim codes chosen
+     - 9 to 10 and 4 to 6
+     - 6 to 7 and 9 to 11
+
+The KVCO spread over the three corners is 1.288 (113.3 over 88.0 MHz/V) against 1.303 before.
+
+9 Open
 ======
 
 The failures below are not fixed yet. Each stands in signoff/pending with its figure. The figures
 at the corner crossings come from make crossings with the extracted core, as given in Snib corner
-crossings, section 2.
+crossings, section 2. They were taken with the fixed coil of section 8, before the quiet reference
+and the amplitude loop of section 10, and make crossings has not been run since.
 
 .. list-table::
    :header-rows: 1
@@ -386,6 +468,22 @@ crossings, section 2.
        to 1.366 of it at ss_cold).
      - Amplitude regulation as above (not built). Where band 15 swings 484 mV peak or more the
        crossings give a spread of 1.21 to 1.30.
+   * - With the corner-following coil band 15 swings 211 mV peak at ss_hot against 300 mV (blocks
+       VCO part, extracted core).
+     - Q falls to 6.4 at 125 C with high passives, while the beta-multiplier tail stays near 4.1 mA.
+     - Amplitude regulation as above (not built).
+   * - With the corner-following coil the VCO bench stops at ff_cold, because band 8 at V_mid plus
+       0.25 V runs at 3.1930 GHz and then 3.1914 GHz in the two halves of its window.
+     - At Q = 16.5 the swing is 0.52 to 0.59 V peak, and the frequency of every level of bands 8
+       to 10 still falls by 3.9e-4 to 5.1e-4 across the window against the 5e-4 check.
+     - Amplitude regulation as above, or a longer settling time before the window, checked against
+       the measurement rules (not built).
+   * - With the check at 1e-3, ff_cold then gives 3.8 MHz of overlap between bands 7 and 8 against
+       10 MHz, a calibration failure on band 8, and 1.666 V of varactor oxide against 1.6 V.
+     - The larger swing, which raises the oxide, lowers the range by 32 MHz at its bottom and 54 MHz
+       at its top and moves the trim to codes 9 to 11. How it closes the bit-3 carry was not
+       examined further.
+     - Amplitude regulation as above (not built).
    * - The centre tap leaves 1.0 to 1.1 V at five of the seven crossings, from 0.911 V at ss_cold
        to 1.200 V at ff_hot_drift.
      - The reference adds a beta-multiplier I x R share to a VDD fraction. The share falls as
@@ -431,30 +529,46 @@ crossings, section 2.
    * - The clamp release moves vctrl by up to 6.7 mV at ff_cold.
      - Channel charge of the clamp's output gates in lf.
      - Smaller or complementary output gates.
-   * - CI took 110 minutes and 493 CPU minutes on 8 cores with the extracted core, and 39 minutes
-       and 201 CPU minutes once each planted fault had three cores.
-     - The coupled array doubled the cost of every VCO simulation, and blocks runs again at every
-       corner for fault_c2_value.
-     - Fewer VCO curve points or a cheaper bias resistor, checked against the measurement rules.
+   * - CI took 110 minutes and 493 CPU minutes on 8 cores with the extracted core, 39 minutes
+       and 201 CPU minutes once each planted fault had three cores, and 49 minutes and 232 CPU
+       minutes with the quiet reference and the amplitude loop. It now takes 38 minutes and 266
+       CPU minutes against the 150 CPU minutes aimed at.
+     - The coupled array doubled the cost of every VCO simulation, and the amplitude loop's
+       presets, step and noise decks doubled each blocks run again. The blocks run at tt ran its
+       parts one after the other, and fault_c2_value ran blocks again at every corner.
+     - fault_c2_value fails the short filter bench, the blocks bench runs its last parts side by
+       side and the pump bench its three levels, which brought the wall time under 45 minutes.
+       For the CPU time, fewer VCO curve points or cheaper presets, checked against the
+       measurement rules (not built).
+   * - The supply pushing at ss_hot is -14.95 MHz/V against 10 MHz/V either way, while tt and
+       ff_cold give -1.51 and -1.88 MHz/V.
+     - amp_reg's reference mirror xps (w=4 l=2) has 0.25 V across it at 1.71 V and leaves
+       saturation at ss and 125 C, so the amplitude reference, and with it the swing at the lock
+       band, follows VDD by about 110 mV/V.
+     - xpr and xps at w=32 l=4 with r2 at 35.0 um give -4.40 and -2.48 MHz/V at ss_hot and
+       ff_cold and a swing of 409 to 442 and 361 to 422 mV there, but at tt the VCO decks of bands
+       1 and 3 find no sound operating point with either homotopy (section 10). Band 3's source
+       stepping meets an overflow in a kit resistor inside a homotopy that completes, which the
+       log reader counts as an error. Find the operating point's fault before the mirror lands.
+   * - Each VCO level is read 2.6 to 5.2 ns after its own start. Over the next 50 ns band 6 at
+       V_mid and tt falls by 667 ppm in frequency and 6.5 % in swing, against the 50 ppm the
+       settling check allows.
+     - When the oscillation starts, the pair's source node rises from 0.40 to 0.42 V and pushes
+       the tail mirror's gate about 8 mV through its drain-to-gate capacitance, and the 15 ns
+       filter on that gate takes the tail current, the swing and the tap back over about 40 ns.
+     - Start every level from the mean state of a 40 ns run on the anchor bands, with the pair's
+       source node and the tail mirror's input among the nodes set. A trial of that start gives
+       +38.1 ppm over 50 ns at tt (blocks, extracted core), but lowers the swing by 25 to 30 mV on every band and doubles
+       the VCO part's CPU time, so it must land with a new trim of r2 and within CI's time.
 
-9 Development line of the quiet reference and the amplitude loop
-================================================================
+10 Quiet reference and amplitude loop
+====================================
 
-The quiet reference, the amplitude loop and a coil whose loss follows the corner are built and run
-on a development line kept in the repository's history (Snib design review, section 7). It is not
-part of this release. The figures come from `signoff sim signoff/snib.toml blocks --corner C` on
-that line at tt, ss_hot and ff_cold (extracted core among schematic blocks, loop rows from the
-model), and from one whole .ci/run of that line on a clean clone with an empty HOME.
-
-On that line every row at the three corners is met but the VCO's supply pushing at ss_hot. The
-random-jitter estimate is 0.64 ps at tt, KVCO spreads 1.077 to 1.225, the swing is 379 to 446 mV on
-every band, level and corner, the highest node at most 1.472 V and the varactor oxide at most
-1.470 V, the tap 1.055 to 1.062 V, the supply pushing -1.51, -14.95 and -1.88 MHz/V at tt, ss_hot
-and ff_cold, and the loop 1.96 to 2.49 MHz with at least 60.0 deg over the lock window. Under 8
-mismatch samples a corner the tap runs 1.043 to 1.071 V. The VCO starts from rest in 1.80 us at tt.
-The line's CI run ended SIGNOFF OPEN for snib (vco_pushing listed) and SIGNOFF PASS for vco_core,
-with every planted fault caught, but took 49 minutes of wall time and 232 CPU minutes against the
-45 minutes allowed, so it is not released.
+The quiet reference, the amplitude loop and the corner-following coil were first built on a
+development line and held back (Snib design review, section 7). The table gives the failures met
+on that line, at its release and before it, with their causes and fixes. The figures come from
+`signoff sim signoff/snib.toml blocks --corner C` (extracted core among schematic blocks), from
+the mismatch bench, or from short decks of the block named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -462,39 +576,67 @@ with every planted fault caught, but took 49 minutes of wall time and 232 CPU mi
 
    * - Failure
      - Cause
-     - Fix or next step
+     - Fix
    * - The coil's loss was that of tt at every corner. With the series resistance taken from the
        kit's met5 sheet resistance and temperature coefficients (3.135 Ohm a half at ss_hot,
-       1.221 Ohm at ff_cold), band 15 swings 211 mV at ss_hot and the oxide reaches 1.666 V at
-       ff_cold on this release's tail (the blocks bench's VCO part, extracted core).
+       1.221 Ohm at ff_cold), band 15 swung 211 mV at ss_hot and the oxide reached 1.666 V at
+       ff_cold on the fixed tail.
      - The coil's resistor was a fixed value.
-     - Fixed on the line: the corner-following coil with the amplitude loop, which holds the
-       swing at 379 to 446 mV.
-   * - The random-jitter estimate at tt was 2.04 ps against 1.5 ps (tail line 1.33 ps, amplitude
-       loop 1.17 ps, quiet rail 0.95 ps).
-     - The bandgap amplifier's loads and the core resistors carried their noise onto ibase and vq,
-       the tail line ran on units of 3.64 uA mirrored 200 times, and the amplitude loop was held
-       open in .noise.
-     - Fixed on the line: a bandgap at 40 uA a branch with ibase's mirror gate filtered at 80 kHz,
-       a tail line filtered at 0.13 MHz at four times the current, and the loop closed in the
-       noise estimate around the preset's tank fit. 0.64 ps at tt.
+     - The corner-following coil came in together with the amplitude loop, which holds the swing.
+   * - The random-jitter estimate at tt was 2.04 ps against 1.5 ps. The tail line took 1.33 ps,
+       the amplitude loop 1.17 ps and the quiet rail 0.95 ps.
+     - The bandgap amplifier's loads and the core resistors carried their noise onto ibase and vq.
+       The tail line ran on units of 3.64 uA mirrored 200 times. The integrator and the detector
+       were held open in .noise, so the loop's own correction was missing.
+     - The bandgap runs at 40 uA a branch with large matched devices, and ibase's mirror gate is
+       filtered at 80 kHz. The tail line's sinks take a gate filtered at 0.13 MHz and four times
+       the current into four diode units. The tail deck of the noise estimate closes the
+       amplitude loop around the preset's own tank fit.
+   * - With the loop closed, the tail line still gave 1.22 ps.
+     - The amplitude loop raises the noise just above its 1.2 MHz crossover, near the PLL's
+       bandwidth.
+     - The line itself is filtered and scaled, as in the row above, rather than left to the loop.
    * - Under fixed-seed mismatch vq spread with a sigma of 72 mV at tt, and the tap ran 0.994 to
-       1.108 V.
-     - The amplifier pair's offset reached vq with a gain of about 29.
-     - Fixed on the line: a 1:48 pnp ratio and devices sized for matching, with a stronger start
-       kick and a damped core loop. Sigma 11 to 13 mV, vq settled 0.96 to 1.06 us after en.
-   * - At ss_hot and ff_cold the oscillator decks found no operating point by source stepping.
-     - The .ic on the divider's outputs.
-     - Fixed on the line: a start pulse tips the divider, and gmin stepping runs ahead of source
-       stepping.
-   * - The VCO's supply pushing at ss_hot is -14.95 MHz/V against 10 MHz/V either way.
-     - The swing at the lock band rises 110 mV per volt of VDD, because amp_reg's reference
-       mirror xps has 0.25 V across it at 1.71 V and leaves saturation at ss and 125 C.
-     - At w=32 l=4 a pushing run alone gives -8.2 MHz/V, but band 4's swing at ss_hot rises from
-       430 to 450 mV, so the reference resistor r2 must be trimmed again against the swing rows.
-   * - The line's CI run took 49 minutes of wall time.
-     - Each blocks run takes about twice as long as before, and at tt its VCO, amplitude and noise
-       parts run one after the other for 40 minutes.
-     - The line's blocks bench now runs its pushing and amplitude parts beside the chain from the
-       varactors to the noise estimate. Its run at tt gives the same figures, but it has not run
-       in CI yet.
+       1.108 V against 1.0 to 1.1 V.
+     - The amplifier pair's offset reached vq with a gain of about 29 (half-VBE taps, a 1:8 pnp
+       ratio and vq = 2 vbg).
+     - A 1:48 pnp ratio divides that gain by 1.86, and the pair (512 um2), loads (L = 8 um) and
+       core mirrors (144 um2) are sized for matching. The sigma is 11 to 13 mV.
+   * - With large matched devices at 10 uA a branch the bandgap loop rang for more than 5 us
+       (phase margin -26 deg), and with more compensation the core started after the filter's
+       bypass had ended.
+     - The devices' gate capacitance put poles at 1 to 3 MHz, and the start-up kick was weak.
+     - 40 uA a branch, 24 pF with a 1.35 kOhm zero, and a kick of w=4 l=0.5.
+   * - Long loads left the pair in triode at ff, 125 C, with a loop gain of 18 dB and 18 mV/V of
+       pushing on vq.
+     - The loads' gate-source voltage left the pair no drain room.
+     - Loads of w=48 l=8, whose offset still falls as 1/L.
+   * - Filters of 8 and 16 us on the reference gave taps of 0.95 V in 3 of 8 mismatch samples at
+       ff_cold.
+     - Where source stepping fails, ngspice falls back on a 10 us transient and keeps the state
+       of slower nodes at its end.
+     - Every filter of qref keeps its time constant near 2 us.
+   * - A pfet in the bypass of the tail line's gate filter made the operating point overflow in
+       vco_tail's bleed resistor at ss_hot.
+     - A wild iterate of the operating-point search.
+     - An nfet alone passes ibase during the start.
+   * - A 5 pF capacitor on the steering reference delayed the swing's settling to 2.06 us.
+     - The reference's RC follows the start.
+     - Removed.
+   * - Source stepping failed on the oscillator decks at ss_hot and ff_cold, and ngspice fell back
+       on its transient operating point. A support deck at ss_hot ran over 35 minutes and a
+       preset at ff_cold over 15 minutes.
+     - The .ic on the divider's outputs. Without it source stepping alone still failed on about
+       half of the trial decks at ff_cold.
+     - The divider's latch is tipped by a 1 mA, 100 ps pulse, and gmin stepping runs ahead of
+       source stepping (section 1).
+   * - With a wider reference mirror in amp_reg (section 9) the VCO part stopped at tt on band 1:
+       once with the tank at 0.455 V, the tap at 0.556 V and 100 mA through it, so the level never
+       oscillated, and once on a failed first time point in qref's pnp.
+     - Gmin stepping ended on a dead or failed operating point.
+     - A VCO deck that fails, or has a level that does not oscillate, runs again in a folder of
+       its own with source stepping alone. Both failures stand if the second run fails too.
+   * - With the same mirror one mismatch sample at ss_hot gave a tail ceiling of 0.46 mA, under
+       its floor, with the tail line's output at -0.68 V.
+     - The op that follows the one before settled on a state that no supply can hold.
+     - A nodeset of 0.8 V on the tail line's output, as in the VCO decks.
