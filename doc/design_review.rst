@@ -474,5 +474,6 @@ that holds, which is not built yet.
    * - P3
      - An amplitude loop railed at every operating point.
      - Bounded authority (0.2 to 1.75 times the base), the integrator preset at its balance and
-       held in .noise, and CI's wall time (Snib datasheet, section 6). make startup has run at tt
-       only.
+       held in .noise, and CI's wall time (Snib datasheet, section 6). make startup settles at tt
+       and ff_cold, misses at ss_hot, and settles on the loop's floor at ss, -40 C, 1.71 V (Snib
+       VCO start-up, section 4).

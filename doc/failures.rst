@@ -549,7 +549,10 @@ and the amplitude loop of section 10, and make crossings has not been run since.
        ff_cold and a swing of 409 to 442 and 361 to 422 mV there, but at tt the VCO decks of bands
        1 and 3 find no sound operating point with either homotopy (section 10). Band 3's source
        stepping meets an overflow in a kit resistor inside a homotopy that completes, which the
-       log reader counts as an error. Find the operating point's fault before the mirror lands.
+       log reader counts as an error. The same failed first time point in qref's pnp appears on
+       band 1 with the present mirror at tt and 1.89 V (make crossings), so the fault lies in the
+       operating point of qref inside the VCO deck rather than in the mirror. Find it before the
+       mirror lands.
    * - Each VCO level is read 2.6 to 5.2 ns after its own start. Over the next 50 ns band 6 at
        V_mid and tt falls by 667 ppm in frequency and 6.5 % in swing, against the 50 ppm the
        settling check allows.
@@ -632,7 +635,8 @@ the mismatch bench, or from short decks of the block named in the row.
        source stepping (section 1).
    * - With a wider reference mirror in amp_reg (section 9) the VCO part stopped at tt on band 1:
        once with the tank at 0.455 V, the tap at 0.556 V and 100 mA through it, so the level never
-       oscillated, and once on a failed first time point in qref's pnp.
+       oscillated, and once on a failed first time point in qref's pnp. The second also appears
+       with the present mirror at tt and 1.89 V.
      - Gmin stepping ended on a dead or failed operating point.
      - A VCO deck that fails, or has a level that does not oscillate, runs again in a folder of
        its own with source stepping alone. Both failures stand if the second run fails too.

@@ -24,9 +24,9 @@ tank, so the oscillation grows from the imbalance of the extracted core. Each ba
 with a 5 ps step and a 5 ps largest step on one ngspice thread.
 
 ``make startup`` runs
-``signoff sim benches/startup.toml startup --corner C --out build/startup/C`` for tt, ss_hot and
-ff_cold at the same time. benches/startup.toml holds the three corners of the sign-off with no
-rows, so the run stays out of CI.
+``signoff sim benches/startup.toml startup --corner C --out build/startup/C`` for tt, ss_hot,
+ff_cold and ss_cold (ss, -40 C, 1.71 V, high passives, where the tail current is least) at the same
+time. benches/startup.toml holds these corners with no rows, so the run stays out of CI.
 
 2 Figures
 =========
@@ -163,9 +163,10 @@ CPU, and the crossings have not been run.
 
 With qref and amp_reg the run starts the bandgap, the quiet rail and the amplitude loop from rest
 with the VCO. The loop's integrator is held at its floor while en is low, so the tail starts at 0.2
-times its base current. The table gives ``signoff sim benches/startup.toml startup --corner
-tt`` on this release's tree (extracted vco_core, every other block from its schematic), which took
-65 minutes of wall time on one ngspice thread. ss_hot and ff_cold have not run on this release.
+times its base current. The table gives ``make startup`` on this release's tree (extracted
+vco_core, every other block from its schematic), one ngspice thread a corner, which took 59, 64,
+75 and 59 minutes of wall time at tt, ss_hot, ff_cold and ss_cold. A quantity that is still
+outside its band at the end of the run is marked not settled.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +197,98 @@ tt`` on this release's tree (extracted vco_core, every other block from its sche
      - 4.42
      - 3.29
    * - Highest tank node during the run
-     - 1.446 V
-     - 1.448 V
+     - 1.447 V
+     - 1.449 V
+   * - ss_hot
+     - Band 15
+     - Band 0
+   * - swing_settled_us
+     - 1.929
+     - 1.850
+   * - tap_settled_us
+     - 1.141
+     - 1.147
+   * - tail_settled_us
+     - not settled
+     - not settled
+   * - startup_settled_us
+     - not settled
+     - not settled
+   * - swing_diff_mv
+     - 775
+     - 1445
+   * - vtap_v
+     - 1.044
+     - 1.054
+   * - tail_current_ma
+     - 3.77
+     - 4.16
+   * - Highest tank node during the run
+     - 1.235 V
+     - 1.393 V
+   * - ff_cold
+     - Band 15
+     - Band 0
+   * - swing_settled_us
+     - 1.423
+     - 1.370
+   * - tap_settled_us
+     - 0.860
+     - 0.877
+   * - tail_settled_us
+     - 1.502
+     - 1.481
+   * - startup_settled_us
+     - 1.502
+     - 1.481
+   * - swing_diff_mv
+     - 1612
+     - 1624
+   * - vtap_v
+     - 1.062
+     - 1.062
+   * - tail_current_ma
+     - 2.71
+     - 2.42
+   * - Highest tank node during the run
+     - 1.447 V
+     - 1.447 V
+   * - ss_cold
+     - Band 15
+     - Band 0
+   * - swing_settled_us
+     - 1.358
+     - 1.419
+   * - tap_settled_us
+     - 1.476
+     - 1.572
+   * - tail_settled_us
+     - 1.464
+     - 1.578
+   * - startup_settled_us
+     - 1.476
+     - 1.578
+   * - swing_diff_mv
+     - 259
+     - 497
+   * - vtap_v
+     - 1.058
+     - 1.058
+   * - tail_current_ma
+     - 0.95
+     - 0.96
+   * - Highest tank node during the run
+     - 1.121 V
+     - 1.178 V
 
-Both bands settle inside the 2.0 us start step at tt, band 15 with 0.20 us to spare, and the tail is
-now the last quantity to settle. The tank's highest node stays under 1.6 V over the whole start.
+Both bands settle inside the 2.0 us start step at tt and ff_cold, the latest band 15 at tt with
+0.20 us to spare, and the tail is the last quantity to settle. At ss_cold both bands settle in time
+but on the wrong state: the amplitude loop holds the tail at its floor (0.95 mA, 0.2 times the base)
+and the tank swings only 259 and 497 mV differential, a fifth to a third of its level at tt. The
+loop's detector and replica were not read in this run, so the cause is not established. At ss_hot
+the start misses:
+band 15's differential swing is still growing at 2.0 us (775 mV against 1633 mV at tt), and band
+0's tail current reaches its band only at 1.993 us, inside the last 50 ns, which the bench does not
+count as settled. At ss and 125 C the tank needs the most tail current, and the loop starts from its
+floor. The tank's highest node stays under 1.6 V over every start. The miss stands in
+signoff/pending, as does the state at ss_cold.

@@ -373,13 +373,15 @@ Rows that are not met or not built yet are listed, each with its reason, in sign
 prints. They are the VCO's supply pushing at ss_hot (section 2.2), the crossings and the drift above,
 which have not been run on the quiet reference and the amplitude loop, the clamp's release step,
 which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time
-(section 6), a settled state for each VCO level, and the start-up run at ss_hot, ff_cold and ss,
--40 C, 1.71 V.
+(section 6), a settled state for each VCO level, and the start-up at ss_hot and at ss, -40 C,
+1.71 V.
 
 The VCO starts from rest with the quiet reference and the amplitude loop and settles 1.80 us after
-en on band 15 and 1.66 us on band 0 at tt, inside the 2.0 us start step, and the tank's highest node
-stays at 1.448 V or less over the start (`make startup` at tt, extracted core among schematic blocks,
-Snib VCO start-up, section 4).
+en on band 15 and 1.66 us on band 0 at tt, and 1.50 and 1.48 us at ff_cold, inside the 2.0 us start
+step, with the tank's highest node at 1.449 V or less (`make startup`, extracted core among
+schematic blocks, Snib VCO start-up, section 4). At ss_hot band 15's swing is still growing at
+2.0 us, and at ss, -40 C, 1.71 V with high passives the loop settles at its floor with a fifth to a
+third of the swing. Both stand in signoff/pending.
 
 ## 3 Changes from the published design
 
