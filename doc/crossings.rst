@@ -26,6 +26,13 @@ The loop rows (bandwidth, phase margin, reference spur and lock time) come from 
 the block figures of the same run. The noise part runs at tt only, so random_jitter has no figure
 here.
 
+On this release make crossings has finished at four crossings, ss_cold, ff_hot_drift,
+ss_hot_rc_low and ff_cold_rc_high, run four at a time with SNIB_JOBS=2. A first attempt ran all
+nine crossings at once beside the start-up runs, and every one of them reached the bench's
+60-minute time-out inside its VCO part, so ff_hot, tt_rc_high, tt_rc_low, tt_vdd_low and
+tt_vdd_high (tt at 1.71 and 1.89 V) have no result on this release. Sections 4 to 6 keep the
+findings of the release before the quiet reference and the amplitude loop.
+
 crossings.toml holds no rows, so signoff sim judges nothing at these corners. Each figure is held
 instead against the limit of the row that holds it at the three sign-off corners, from
 signoff/snib.limits.toml and signoff/snib.toml. Rows restricted to named corners are left out.
@@ -42,67 +49,33 @@ that ``make crossings`` leaves.
 3 Results by block
 ==================
 
-3.1 VCO
--------
+With the quiet reference, the amplitude loop and the corner-following coil, the VCO rows that
+missed at these crossings on the release before now hold. The tap is 1.056 to 1.063 V, the tail's
+drain 0.348 to 0.446 V, the swing 374 to 439 mV at ss_cold, ss_hot_rc_low and ff_cold_rc_high, the
+tank's highest node 1.437 to 1.497 V and the oxide 1.448 to 1.481 V, and the KVCO spread 1.119 to
+1.234 with every local KVCO inside 99.4 to 122.6 MHz/V. The tuning range, the overlap (21.7 MHz or
+more), the dividers and the pump hold at all four. The loop rows hold wherever the model ran,
+2.26 to 2.44 MHz with at least 61.2 deg at the lock point.
 
-The tuning range and the band overlap hold at every crossing, with the lowest frequency between
-2.738 and 2.982 GHz, the highest between 3.382 and 3.528 GHz and the smallest overlap 13.2 MHz at
-ss_hot_rc_low. The trim finds a code inside 0 to 15 on every band.
+Four misses remain:
 
-The tail current runs from 2.41 mA at ss_cold to 6.23 mA at ss_hot_rc_low, and the swing and peak
-follow it. At the low-current crossings band 15 swings 212 mV peak at ss_cold, 234 mV at
-ff_cold_rc_high and 283 mV at tt_rc_high, under the 300 mV that div2_cml needs. At the same three
-corners the local KVCO leaves the trimmed secant, and kvco_spread reaches 2.004, 1.770 and 1.362. At
-the high-current crossings the tank peaks at 1.667 V (ff_hot), 1.749 V (ss_hot_rc_low) and 1.774 V
-(ff_hot_drift), and the coupled halves see 1.604 V and 1.700 V of oxide at the last two.
+- ss_cold: calibration fails. 3.2 GHz lies 20 MHz over the bottom of band 3 (3179.7 to
+  3258.5 MHz) and 18 MHz under the top of band 4 (3136.8 to 3218.1 MHz), inside the quarter
+  span that the rule keeps clear in both, so the model and the pushing part do not run there. The
+  clamp buffer still gives 892 Ohm against 500 Ohm.
+- ff_hot_drift: the largest swing over the bands and levels is 460.5 mV against 450 mV, and the supply pushing is
+  -24.61 MHz/V against 10 MHz/V. The pushing run moves the supply to 1.71 V at 125 C, where
+  amp_reg's reference mirror leaves saturation at ss_hot, but the cause was not examined here.
+- ss_hot_rc_low: the pushing part stopped, because one of its amplitude presets on band 9 found
+  no first time point, so vco_pushing has no figure there.
 
-Calibration fails at ff_hot_drift. 3.2 GHz falls into the 15 MHz overlap of bands 7 and 8, inside
-the quarter span that the rule keeps clear at either edge, so the second span check misses too.
-
-3.2 Centre tap, tail and bias
------------------------------
-
-The tap leaves its 1.0 to 1.1 V window at five crossings. It is 0.911 V at ss_cold and 0.995 V at
-ff_cold_rc_high, and 1.109 V at ff_hot, 1.125 V at ss_hot_rc_low and 1.200 V at ff_hot_drift. The
-error amplifier keeps its headroom everywhere, with 20 mV to spare at ss_hot_rc_low. The tail's
-drain is 0.171 V at ss_cold, under its 0.25 V, and 0.334 to 0.565 V at the other crossings.
-
-The beta multiplier's lines spread by a factor of 2.3 (ib_vco 17.0 to 39.1 uA, ib_reg and ib_cp
-3.43 to 7.87 uA a unit), while the V/R line ib_cml stays within 21.9 to 29.2 uA. The bias block
-draws 0.32 to 0.51 mA and starts from a supply ramp at every crossing.
-
-3.3 Dividers and buffers
-------------------------
-
-Every divider row holds at every crossing. The chain divides by 32 at 2.95, 3.2 and 3.45 GHz, and
-div8 reaches its main cycle within 5 clocks from each of its 8 unused states. clk1g6 keeps a duty
-cycle of 48.3 to 50.6 % and swings 99.2 to 102.8 % of VDD. outbuf swings 510 to 640 mV and
-div2_cml 653 to 1230 mV. The divider chain's delay is 672 to 921 ps, and refbuf's is 305 to 451 ps
-with 348 to 592 mV of hysteresis.
-
-3.4 Pump, filter and clamp
---------------------------
-
-The pump gives 336 to 464 uA with at most 0.37 % between up and down, and the pfd's reset pulse
-lasts 171 ps at ff_cold_rc_high and up to 308 ps elsewhere, against 150 ps. Enabling the pump moves
-vctrl by at most 0.60 mV. The clamp buffer misses at ss_cold, where its output resistance is
-894 Ohm against 500 Ohm and C1 is still 50 mV from its level after 0.3 us. At the other crossings
-it gives 253 to 441 Ohm. The clamp's release moves vctrl by 3.2 to 5.6 mV, which no row holds yet.
-
-3.5 Loop model
---------------
-
-The model finished at five crossings. There the unity-gain frequency is 1.845 to 2.329 MHz with
-63.3 to 65.5 deg of margin, and over the lock window 1.758 to 2.764 MHz with at least 57.6 deg, the
-least at ff_cold_rc_high. The reference spur is -76.9 to -83.9 dBc and lock takes 35.1 us. The
-model stopped at two crossings, so none of its rows has a figure there. At ss_cold the lumped
-filter missed the AC run of lf by 4.4 % at vctrl 1.024 V, against the fit's 3 %. At ff_hot_drift
-calibration failed as in section 3.1, and no model parameters were written.
+One VCO deck at ss_cold (band 11's calibration levels) ended on a dead operating point with gmin
+stepping and was run again with source stepping, as the VCO part allows.
 
 4 Review cases
 ==============
 
-The table below sets the findings of the design review's section 6, and case L8, against the runs.
+The table below, from the release before the quiet reference, sets the findings of the design review's section 6, and case L8, against the runs.
 
 .. list-table::
    :header-rows: 1

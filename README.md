@@ -320,27 +320,23 @@ corner's parameter set, and `logic_reset` checks that no output is unknown after
 
 ### 2.8 Corner crossings
 
-The blocks bench was run once at each crossing of process, temperature, supply and passives that the
-specification's ranges allow, outside CI, by `make crossings` (extracted core among schematic blocks,
-loop rows from the model). The corners and every figure are given in Snib corner crossings, and
+The blocks bench runs outside CI at the crossings of process, temperature, supply and passives that
+the specification's ranges allow, by `make crossings` (extracted core among schematic blocks, loop
+rows from the model). On this release it has finished at four of them (Snib corner crossings), and
 the table below gives the rows that miss there.
 
 | Corner | Process, temperature, supply, passives | Misses |
 |---|---|---|
-| ss_cold | ss, -40 C, 1.71 V, high | tap 0.911 V, tail drain 0.171 V, swing 212 mV, KVCO spread 2.004 and largest KVCO 146.4 MHz/V, clamp 894 Ohm, the model's filter fit 4.4 % against 3 % |
-| ff_hot | ff, 125 C, 1.71 V, low | tap 1.109 V, peak 1.667 V |
-| tt_rc_high | tt, 27 C, 1.80 V, high | KVCO spread 1.362, swing 283 mV |
-| tt_rc_low | tt, 27 C, 1.80 V, low | none |
-| ss_hot_rc_low | ss, 125 C, 1.71 V, low | tap 1.125 V, peak 1.749 V, oxide 1.604 V |
-| ff_cold_rc_high | ff, -40 C, 1.89 V, high | tap 0.996 V, swing 234 mV, KVCO spread 1.770 and largest KVCO 143.6 MHz/V |
-| ff_hot_drift | ff, 125 C, 1.89 V, low | tap 1.200 V, peak 1.774 V, oxide 1.700 V, calibration (3.2 GHz in the 15 MHz overlap of bands 7 and 8, inside neither band's quarter margin) |
+| ss_cold | ss, -40 C, 1.71 V, high | calibration (3.2 GHz inside the quarter margin of bands 3 and 4, so no loop rows and no pushing), clamp 892 Ohm |
+| ss_hot_rc_low | ss, 125 C, 1.71 V, low | pushing not measured (a preset of the pushing part failed) |
+| ff_cold_rc_high | ff, -40 C, 1.89 V, high | none |
+| ff_hot_drift | ff, 125 C, 1.89 V, low | largest swing 460.5 mV, pushing -24.61 MHz/V |
 
-Every divider, pump and reset-pulse row holds at every crossing, and so do the tuning range, the
-band overlap and the loop rows wherever the model finished (1.76 to 2.76 MHz over the lock window,
-at least 57.6 deg). The misses follow the VCO's tail current, which comes from the beta multiplier
-and runs from 2.41 mA at ss_cold to 6.23 mA at ss_hot_rc_low, and the tap regulator's reference.
-The swing and peak rows need amplitude regulation of the tail, which is not built. Every miss stands
-in signoff/pending as a row of its own.
+The tap (1.056 to 1.063 V), the tail's drain, the swing elsewhere, the peak and oxide, the KVCO
+spread (at most 1.234) and every divider and pump row now hold at these four, where the release
+before the quiet reference missed tap, tail, swing, peak, oxide or KVCO rows at each of them. ff_hot, tt_rc_high, tt_rc_low and tt at 1.71 and 1.89 V
+have no result on this release, because a run of all nine crossings at once reached the bench's
+60-minute time-out. The misses and the crossings not run stand in signoff/pending.
 
 ### 2.9 Temperature drift after calibration
 
