@@ -444,8 +444,10 @@ The KVCO spread over the three corners is 1.288 (113.3 over 88.0 MHz/V) against 
 
 The failures below are not fixed yet. Each stands in signoff/pending with its figure. The figures
 at the corner crossings come from make crossings with the extracted core, as given in Snib corner
-crossings, section 2. They were taken with the fixed coil of section 8, before the quiet reference
-and the amplitude loop of section 10, and make crossings has not been run since.
+crossings, section 2, as they stood with the fixed coil of section 8, before the quiet reference
+and the amplitude loop of section 10. On this release make crossings has run again at ss_cold,
+ff_hot_drift, ss_hot_rc_low and ff_cold_rc_high, where the tap, tail, swing, peak, oxide and KVCO
+rows now hold, and the calibration at ff_hot_drift with them (Snib corner crossings, section 3).
 
 .. list-table::
    :header-rows: 1
