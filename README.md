@@ -572,8 +572,9 @@ bands on SNIB_JOBS ngspice runs at once (2 unless set), each in its own folder a
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
 then the whole sign-off of both configurations at the three corners with the planted faults. Each
-`signoff run` gets one job more than the machine has cores. One whole .ci/run of this tree on a
-clean clone with an empty HOME took 38 minutes of wall time (2286 s) and 266 CPU minutes on 8 cores,
+`signoff run` gets one job more than the machine has cores. One whole .ci/run of this tree's code
+(commit c9e0118, after which only documents and signoff/pending's own rows changed) on a clean
+clone with an empty HOME took 38 minutes of wall time (2286 s) and 266 CPU minutes on 8 cores,
 and ended SIGNOFF OPEN for snib (spec 64 of 65, the open row vco_pushing listed in signoff/pending,
 the three planted faults caught) and SIGNOFF PASS for vco_core (fault_bank_gate_open caught). The
 spec checks took 32 minutes, set by the blocks run at tt, the planted faults 4 minutes and vco_core
