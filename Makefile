@@ -18,21 +18,30 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# signoff's job count, one over the core count
-JOBS ?= $(shell expr $$(nproc) + 1)
+# Cores of this machine, or of the cores the run is bound to (taskset). Inside
+# a bench signoff sets OMP_NUM_THREADS to 1, which plain nproc would follow.
+CORES      := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# The controller's flow routes on two cores where there are four or more, and
+# every other bench keeps to one ngspice run (SNIB_JOBS unset), so signoff's
+# job count keeps the runs at once within the cores: on 8 cores six
+# single-run benches beside the flow, on 2 cores two single-run benches.
+FLOW_CORES ?= $(shell [ $(CORES) -ge 4 ] && echo 2 || echo 1)
+JOBS       ?= $(shell expr $(CORES) - $(FLOW_CORES) + 1)
+export FLOW_CORES
 
 # every configuration runs, and any failure fails the target at the end
 signoff:
 	$(MAKE) extract
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@echo "signoff runs $(JOBS) jobs at once on $(CORES) cores, the flow on $(FLOW_CORES)"
 	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-# closed loop of the whole transistor deck at typical
+# closed loop of the whole transistor deck at typical, with its progress lines
 lock: extract
-	signoff sim $(CONFIG) loop --corner tt
+	benches/follow.sh $(CONFIG) loop tt $(SIMS).loop
 
 # The whole transistor deck for 2.2 us, which CI replaces by the two-run form.
 # It takes about an hour of CPU a corner. Every corner runs, and a missed row
@@ -44,7 +53,7 @@ loop-whole: extract
 	done; exit $$status
 
 blocks: extract
-	signoff sim $(CONFIG) blocks --corner tt
+	benches/follow.sh $(CONFIG) blocks tt $(SIMS).blocks
 
 # the loop on behavioural blocks at the typical design values
 behavioural:
@@ -187,9 +196,8 @@ rtl:
 #  Controller layout
 # ----------------------------------------------------------------------------
 
-# Plain nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its benches.
+# FLOW_CORES is set above from the cores, or handed down from make signoff.
 FLOW_WORK  := $(CURDIR)/build/flow
-FLOW_CORES ?= $(shell cores=$$(nproc --all); [ $$cores -gt 2 ] && cores=2; echo $$cores)
 
 # Every output of the stock flow goes under build/flow, none into $(FLOW_HOME).
 flow:

@@ -2,7 +2,6 @@
 #  blocks.py    block benches of every analog block at one corner
 # ----------------------------------------------------------------------------
 
-import concurrent.futures
 import dataclasses
 import sys
 
@@ -20,8 +19,8 @@ import varactor
 import vco
 
 # Each stage reads the figures and files of the stages before it. The chains
-# of one stage share nothing, so they run side by side, and each chain runs
-# its parts one after the other.
+# of one stage share nothing, so they run side by side when SNIB_JOBS allows
+# more than one run, and each chain runs its parts one after the other.
 STAGES = ((("reference", reference),),
           (("support", support),),
           (("vco", vco),),
@@ -36,8 +35,9 @@ def run_chain(ctx, chain, measured):
     measured = dict(measured)
     found = {}
     for name, part in chain:
-        figures = part.run(dataclasses.replace(ctx, workdir=ctx.workdir / name,
-                                               figures=dict(measured)))
+        with sim.step("%s part" % name):
+            figures = part.run(dataclasses.replace(ctx, workdir=ctx.workdir / name,
+                                                   figures=dict(measured)))
         sim.report(figures)
         measured.update(figures)
         found.update(figures)
@@ -49,7 +49,7 @@ def run_stage(ctx, stage, measured):
     if isinstance(stage[0][0], str):
         return run_chain(ctx, stage, measured)
     found = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(stage)) as pool:
+    with sim.pool(len(stage)) as pool:
         jobs = [pool.submit(run_chain, ctx, chain, measured) for chain in stage]
         for job in jobs:
             found.update(job.result())
@@ -61,6 +61,7 @@ def main():
     measured = {}
     for stage in STAGES:
         measured.update(run_stage(ctx, stage, measured))
+    sim.report_cpu()
 
 
 if __name__ == "__main__":

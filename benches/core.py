@@ -8,7 +8,6 @@ import pathlib
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -93,7 +92,7 @@ def band_end(ctx, band, level, name):
 
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with sim.step("band ends"), sim.pool(2) as pool:
         top = pool.submit(band_end, ctx, 0, window.V_HI, "vhi")
         bottom = pool.submit(band_end, ctx, vco.BANDS - 1, window.V_LO, "vlo")
         (f_top, _), (f_bottom, bias) = top.result(), bottom.result()
@@ -111,6 +110,7 @@ def main():
     ctx = CoreContext(**dataclasses.asdict(base),
                       schematics=surroundings(base.netlist, base.root))
     sim.report(run(ctx))
+    sim.report_cpu()
 
 
 if __name__ == "__main__":

@@ -56,14 +56,28 @@ def figures(icp, values, kvco=KVCO_DESIGN, load=VCTRL_LOAD, delay=DELAY):
 
 
 def run(ctx):
-    currents = sim.values(sim.run(pump.current_deck(ctx), "filter_currents", ctx.workdir))
-    network = sim.values(sim.run(pump.filter_deck(ctx), "filter_network", ctx.workdir))
-    return figures(pump_current(currents), elements(network))
+    """The pump's current match, then the loop figures. A pump that does not
+    both source and sink has no loop figures: the bench says why on stderr
+    and prints the match alone, so the filter rows read no value and fail
+    while the match row reads its figure."""
+    with sim.step("pump currents"):
+        currents = sim.values(sim.run(pump.current_deck(ctx), "filter_currents", ctx.workdir))
+    found = {"filter_icp_mismatch_pct": pump.mismatch_pct(pump.pump_currents(currents).values())}
+    with sim.step("filter network"):
+        network = sim.values(sim.run(pump.filter_deck(ctx), "filter_network", ctx.workdir))
+    try:
+        icp = pump_current(currents)
+    except measure.MeasureError as error:
+        print("filter bench: no loop figures: %s" % error, file=sys.stderr)
+        return found
+    found.update(figures(icp, elements(network)))
+    return found
 
 
 if __name__ == "__main__":
     try:
         sim.report(run(sim.Context.from_env()))
+        sim.report_cpu()
     except (sim.SimError, measure.MeasureError) as error:
         print("filter bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "model"))
 
 import run    # noqa: E402
+import sim    # noqa: E402
 import trim   # noqa: E402
 
 CORNERS      = ("tt", "ss_hot", "ff_cold")
@@ -238,7 +239,9 @@ def main():
     total_cpu = 0.0
     for name, scenario, params, plusargs, move in listed:
         try:
-            passed, detail, cpu = run_case(name, scenario, params, plusargs, move, images, workdir)
+            with sim.step("case %s" % name):
+                passed, detail, cpu = run_case(name, scenario, params, plusargs, move, images,
+                                               workdir)
         except run.ModelError as error:
             passed, detail, cpu = False, "model error: %s" % error, 0.0
             broken += 1
@@ -252,6 +255,7 @@ def main():
           % (total_cpu, usage.ru_utime + usage.ru_stime))
     print("failures = %d" % failures)
     print("cases = %d" % len(listed))
+    sim.report_cpu()
     if broken:
         raise BenchError("%d of %d cases could not be simulated" % (broken, len(listed)))
 

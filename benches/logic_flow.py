@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "model"))
 
 import run    # noqa: E402
+import sim    # noqa: E402
 
 BUILD   = ROOT / "build" / "flow"
 RESULTS = BUILD / "results" / "sky130hd" / "snib_ctrl" / "base"
@@ -282,7 +283,8 @@ def session(workdir, corner, extra):
 
 def measure(workdir):
     figures = {}
-    figures["flow_reused"] = 1 if run_flow(workdir) == "reused" else 0
+    with sim.step("stock flow"):
+        figures["flow_reused"] = 1 if run_flow(workdir) == "reused" else 0
 
     # routing and antennas
     drc = route_violations(read(REPORTS / "5_route_drc.rpt", "the router's DRC report"))
@@ -292,14 +294,16 @@ def measure(workdir):
     # setup and hold at each corner
     setup, hold = {}, {}
     for corner in ("slow", "fast"):
-        text = session(workdir, corner, {})
+        with sim.step("timing at the %s corner" % corner):
+            text = session(workdir, corner, {})
         setup[corner] = worst_slack(text, "max")
         hold[corner] = worst_slack(text, "min")
 
     # power at typical with the gate-level activities
-    vcd, lock_us = gate_activity(workdir)
-    text = session(workdir, "typical", {"SNIB_VCD": str(vcd), "SNIB_SCOPE": VCD_SCOPE,
-                                        "SNIB_LAYOUT": "1"})
+    with sim.step("gate-level activity and power"):
+        vcd, lock_us = gate_activity(workdir)
+        text = session(workdir, "typical", {"SNIB_VCD": str(vcd), "SNIB_SCOPE": VCD_SCOPE,
+                                            "SNIB_LAYOUT": "1"})
     share = annotated_share(text)
     if share < MIN_ANNOTATED:
         raise FlowError("only %.0f%% of pins took an activity from the VCD" % (100 * share))
@@ -339,6 +343,7 @@ def main():
         sys.exit("logic_flow: %s" % error)
     for name, number in figures.items():
         print("%s = %s" % (name, number if isinstance(number, int) else "%.6g" % number))
+    sim.report_cpu()
 
 
 if __name__ == "__main__":

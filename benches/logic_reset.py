@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+import sim
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / (name + ".sv") for name in
        ("snib_clock_gate", "snib_sync", "snib_reset_sync", "snib_fb_domain", "snib_phase", "snib_trim",
@@ -50,6 +52,7 @@ def main():
     except (ResetError, OSError, subprocess.SubprocessError) as error:
         sys.exit("logic_reset: %s" % error)
     print("unknown_outputs = %d" % count)
+    sim.report_cpu()
 
 
 if __name__ == "__main__":

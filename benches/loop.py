@@ -364,10 +364,6 @@ def whole_run(ctx):
 #  Two-run form
 # ----------------------------------------------------------------------------
 
-def label(run):
-    print("-- %s" % run, file=sys.stderr, flush=True)
-
-
 def pre_run(ctx, choice):
     """Open loop of the whole deck at the lock band's vctrl: the output
     frequency there, fb's edges and the reference path's lag."""
@@ -528,20 +524,23 @@ def two_run(ctx):
     """Settling run with behavioural oscillator and dividers, then ten
     reference cycles of the whole transistor deck started in lock."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    choice = vco.lock_band(ctx)
-    load = vco.simulate(ctx, choice["band"], choice["trim"], [choice["vctrl"]], "lock_load",
-                        choice["vint"], load_at=0)[0]["load_f"]
-    parts = block_figures(ctx)
-    frequency, _, lag, _ = pre_run(ctx, choice)
+    with sim.step("lock band search, VCO runs"):
+        choice = vco.lock_band(ctx)
+        load = vco.simulate(ctx, choice["band"], choice["trim"], [choice["vctrl"]], "lock_load",
+                            choice["vint"], load_at=0)[0]["load_f"]
+    with sim.step("pump and divider runs"):
+        parts = block_figures(ctx)
+    with sim.step("open loop of the whole deck"):
+        frequency, _, lag, _ = pre_run(ctx, choice)
     controls, freqs, offset, vctrl, _ = fitted_curve(choice, frequency)
     delay = parts["div_delay_ps"] * 1e-12
     sim.report({"band": choice["band"], "trim": choice["trim"], "vctrl_preset_v": vctrl,
                 "vco_fit_offset_mhz": offset / 1e6, "vco_load_ff": load * 1e15,
                 "div_delay_ps": parts["div_delay_ps"]})
 
-    label("settling run, behavioural oscillator and dividers")
-    table = settling.frequency_table(controls, freqs)
-    data, state, enable_at, stop, cpu = settling_run(ctx, table, load, delay, vctrl, lag)
+    with sim.step("settling run, behavioural oscillator and dividers"):
+        table = settling.frequency_table(controls, freqs)
+        data, state, enable_at, stop, cpu = settling_run(ctx, table, load, delay, vctrl, lag)
     figures, ref_edges, errors = settling_figures(data, ctx.vdd, stop)
     figures["settling_cpu_s"] = cpu
     sim.report(figures)
@@ -550,10 +549,10 @@ def two_run(ctx):
     final_error = settled_mean(ref_edges, errors)
     settled = (ref_edges, errors, enable_at)
 
-    label("transistor run, the whole deck started in lock")
-    fb_anchor, lag = align_run(ctx, choice, state)
-    plan = transistor_plan(fb_anchor, F_OUT, final_error, lag)
-    data, cpu = transistor_run(ctx, choice, state, plan)
+    with sim.step("transistor run, the whole deck started in lock"):
+        fb_anchor, lag = align_run(ctx, choice, state)
+        plan = transistor_plan(fb_anchor, F_OUT, final_error, lag)
+        data, cpu = transistor_run(ctx, choice, state, plan)
     capacitances = {"c1": parts["c1_pf"] * 1e-12, "pump": parts["c2_pf"] * 1e-12,
                     "vctrl": C3_DESIGN + load}
     figures = transistor_figures(data, ctx.vdd, plan, capacitances)
@@ -563,10 +562,10 @@ def two_run(ctx):
 
     # The model's comparison comes last, so that its failure leaves the
     # transistor run's figures printed.
-    label("settling run against the model")
     fitted = dict(choice, vctrl=vctrl, curve=dict(choice["curve"], f_hz=list(freqs)))
     try:
-        sim.report(model_comparison(ctx, fitted, vctrl, *settled, parts))
+        with sim.step("settling run against the model"):
+            sim.report(model_comparison(ctx, fitted, vctrl, *settled, parts))
     finally:
         sim.report({"loop_cpu_s": cpu_since(start)})
 
@@ -574,10 +573,11 @@ def two_run(ctx):
 def main():
     ctx = sim.Context.from_env()
     if os.environ.get("SNIB_LOOP_FORM", "two") == "whole":
-        label("whole run, every block as transistors")
-        whole_run(ctx)
+        with sim.step("whole run, every block as transistors"):
+            whole_run(ctx)
     else:
         two_run(ctx)
+    sim.report_cpu()
 
 
 if __name__ == "__main__":

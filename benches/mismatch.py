@@ -66,8 +66,10 @@ def figures(found):
 
 def main():
     ctx = sim.Context.from_env()
-    found = sim.values(sim.run(deck(ctx), "mismatch", ctx.workdir))
+    with sim.step("mismatch deck"):
+        found = sim.values(sim.run(deck(ctx), "mismatch", ctx.workdir))
     sim.report(figures(found))
+    sim.report_cpu()
 
 
 if __name__ == "__main__":

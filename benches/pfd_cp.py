@@ -2,7 +2,6 @@
 #  pfd_cp.py    static phase error of the PFD and pump
 # ----------------------------------------------------------------------------
 
-import concurrent.futures
 import math
 import pathlib
 import sys
@@ -246,13 +245,13 @@ def worst(errors):
 
 def level_runs(ctx):
     """The filter's AC run and one run of the pump a window level, side by
-    side, each in its own folder. The values each run echoes carry its
+    side as far as SNIB_JOBS allows, each in its own folder. The values each run echoes carry its
     level's name; the measures' own lines repeat, and are not read."""
     workdir = pathlib.Path(ctx.workdir)
     jobs = [(filter_deck(ctx), "pfd_cp_filter", workdir)]
     jobs += [(deck(ctx, ((label, level),)), "pfd_cp", workdir / label)
              for label, level in WINDOW]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with sim.pool(len(jobs)) as pool:
         texts = list(pool.map(lambda job: sim.run(*job), jobs))
     found = {}
     for text in texts:
@@ -261,7 +260,8 @@ def level_runs(ctx):
 
 
 def run(ctx):
-    found = level_runs(ctx)
+    with sim.step("filter and window level runs"):
+        found = level_runs(ctx)
     zt = complex(*sim.need(found, "zt_re", "zt_im"))
     figures = {}
     signed = []
@@ -304,6 +304,7 @@ def run(ctx):
 if __name__ == "__main__":
     try:
         sim.report(run(sim.Context.from_env()))
+        sim.report_cpu()
     except (sim.SimError, OSError) as error:
         print("pfd_cp: %s" % error, file=sys.stderr)
         sys.exit(1)

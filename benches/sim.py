@@ -2,11 +2,15 @@
 #  sim.py    ngspice runs and printed figures for the benches
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
+import contextlib
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 
 SPICEINIT = """set num_threads=1
@@ -22,6 +26,69 @@ VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
 
 class SimError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+#  Jobs and progress
+# ----------------------------------------------------------------------------
+
+def jobs():
+    """ngspice runs a bench may keep going at once, from SNIB_JOBS, one by
+    default. signoff runs as many benches at once as it is given jobs, so a
+    bench of its own keeps to one run unless told otherwise."""
+    setting = os.environ.get("SNIB_JOBS", "1")
+    try:
+        count = int(setting)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise SimError("SNIB_JOBS must be a whole number of 1 or more, not %r" % setting)
+    return count
+
+
+def pool(work_count):
+    """A thread pool of at most jobs() workers for work_count pieces of work."""
+    return concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs(), work_count)))
+
+
+STARTED = time.monotonic()
+
+
+def cpu_seconds():
+    """CPU seconds of this bench and of every run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+def report_cpu():
+    """The bench's CPU time as the figure bench_cpu_s, printed last."""
+    report({"bench_cpu_s": cpu_seconds()})
+
+
+def elapsed():
+    return time.monotonic() - STARTED
+
+
+@contextlib.contextmanager
+def step(name, stream=None):
+    """Lines 'progress: ... NAME started' and '... NAME ended after S s' on
+    stderr, each with the bench's elapsed time, so that a long run shows
+    where it stands. A step that raises says so and passes the error on."""
+    stream = stream or sys.stderr
+    began = time.monotonic()
+    stream.write("progress: %7.1f s  %s started\n" % (elapsed(), name))
+    stream.flush()
+    try:
+        yield
+    except BaseException:
+        stream.write("progress: %7.1f s  %s stopped by an error after %.1f s\n"
+                     % (elapsed(), name, time.monotonic() - began))
+        stream.flush()
+        raise
+    stream.write("progress: %7.1f s  %s ended after %.1f s\n"
+                 % (elapsed(), name, time.monotonic() - began))
+    stream.flush()
 
 
 @dataclass

@@ -187,7 +187,11 @@ def run(ctx):
     figures["bias_startup_ua"] = -sim.need(found, "bias_startup")[0] * 1e6
     figures["bias_supply_ma"] = sim.need(lines, "bias_supply_ma")[0]
 
-    vint = amplitude.preset(ctx, 15, trim.CODE_NOMINAL, vco.V_MID)["vint"]
+    found = amplitude.preset(ctx, vco.ANCHORS[-1], trim.CODE_NOMINAL, vco.V_MID)
+    # the VCO part takes this preset as its band-15 anchor instead of running it again
+    amplitude.write_found(workdir / vco.SUPPORT_FILE, {vco.ANCHORS[-1]: found},
+                          trim.CODE_NOMINAL, vco.V_MID)
+    vint = found["vint"]
     sim.run(oscillator_deck(ctx, vint), "oscillator", workdir)
     wave = columns(sim.read_table(workdir / "oscillator.txt"), COLUMNS)
     figures.update(oscillator_figures(wave, ctx.vdd, T_STOP))

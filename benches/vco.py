@@ -4,7 +4,6 @@
 
 import concurrent.futures
 import csv
-import os
 import pathlib
 import resource
 import sys
@@ -82,6 +81,7 @@ NODESET = (".nodeset v(vq)=1.6 v(vtap)=1.06 v(ct)=1.06 v(p)=1.06 v(n)=1.06 v(tai
 # bands whose amplitude loop is preset by its own runs; the others lie between
 ANCHORS     = (0, 5, 10, 15)
 ANCHOR_FILE = "amp_anchors.json"
+SUPPORT_FILE = "amp_b15.json"
 PARK_SOURCE = "vpark vpark 0  %.5f\n" % V_MID
 PARK_LADDER = ("xlf   lfcp lfvc 0 0 0 vlo vpark vhi vicp ib_reg vq vdd 0 lf\n"
                "vlfcp lfcp 0 {vc}\nvlfvc lfvc 0 {vc}\n")
@@ -277,6 +277,39 @@ def nearest_band(f_mid, target=F_TARGET):
     return int(np.argmin(np.abs(f_mid - target)))
 
 
+def search_nearest(frequency_of, bands=BANDS, target=F_TARGET):
+    """The band whose frequency lies nearest target, as nearest_band finds it
+    over every band, from a binary search as the controller's own: the
+    highest band still at or above target, then the nearer of it and the
+    band after it. frequency_of(band) runs once a band. The frequency falls
+    as the band rises, and a measured pair that does not raises."""
+    found = {}
+
+    def frequency(band):
+        if band not in found:
+            value = float(frequency_of(band))
+            if not np.isfinite(value):
+                raise measure.MeasureError("band %d has no finite frequency" % band)
+            found[band] = value
+            ordered = sorted(found)
+            if any(found[a] <= found[b] for a, b in zip(ordered, ordered[1:])):
+                raise measure.MeasureError("the frequency does not fall band by band: %s"
+                                           % ", ".join("%d: %.6g" % (k, found[k])
+                                                       for k in ordered))
+        return found[band]
+
+    # frequency(low) >= target > frequency(high), with the ends outside the range
+    low, high = -1, bands
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    candidates = [band for band in (low, high) if 0 <= band < bands]
+    return min(candidates, key=lambda band: (abs(frequency(band) - target), band))
+
+
 def summarise(curves):
     """Figures over all bands from each band's trimmed curve.
 
@@ -405,12 +438,16 @@ def interpolate_presets(found, bands=range(BANDS)):
     return result
 
 
-def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID):
+def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID, known=None):
     """amplitude.preset of every anchor band, by band. The outer anchors search
-    the whole range, and the inner ones start from the line between them."""
+    the whole range, and the inner ones start from the line between them.
+    known holds outer anchors already found at code and vctrl by the same
+    search (the support part's band 15), which are not run again."""
     ends = (ANCHORS[0], ANCHORS[-1])
-    found = dict(zip(ends, each_band(lambda band: amplitude.preset(ctx, band, code, vctrl),
-                                     ends)))
+    found = {band: preset for band, preset in (known or {}).items() if band in ends}
+    missing = [band for band in ends if band not in found]
+    found.update(zip(missing, each_band(lambda band: amplitude.preset(ctx, band, code, vctrl),
+                                        missing)))
 
     def guided(band):
         guess = float(np.interp(band, ends, [found[end]["vint"] for end in ends]))
@@ -521,25 +558,14 @@ def lock_calibration(curves, band):
     return trim.calibrate(counted, band)
 
 
-def jobs():
-    """Worker count from SNIB_JOBS, two by default."""
-    setting = os.environ.get("SNIB_JOBS", "2")
-    try:
-        count = int(setting)
-    except ValueError:
-        count = 0
-    if count < 1:
-        raise sim.SimError("SNIB_JOBS must be a whole number of 1 or more, not %r" % setting)
-    return count
-
-
 def each_band(work, bands=range(BANDS)):
     """work(band) for every band on a small pool, the results in band order.
 
     On a failure the bands not started yet are dropped, the running ones end,
     and the failure of the lowest band is raised, as a serial run would.
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+    bands = list(bands)
+    with sim.pool(len(bands)) as pool:
         futures = [pool.submit(work, band) for band in bands]
         concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
         for future in futures:
@@ -552,7 +578,11 @@ def each_band(work, bands=range(BANDS)):
 
 def run(ctx):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    anchors = anchor_presets(ctx)
+    # in the blocks bench the support part has already found band 15's preset
+    support = pathlib.Path(ctx.workdir).parent / "support" / SUPPORT_FILE
+    known = (amplitude.read_found(support, (ANCHORS[-1],), trim.CODE_NOMINAL, V_MID)
+             if support.is_file() else None)
+    anchors = anchor_presets(ctx, known=known)
     presets = interpolate_presets(anchors)
     curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band, presets[band]))))
     amplitude.write_found(pathlib.Path(ctx.workdir) / ANCHOR_FILE, anchors, trim.CODE_NOMINAL,
@@ -577,11 +607,13 @@ def lock_band(ctx):
     """Band, trim and vctrl at which the VCO sits at 3.2 GHz, with the local slope there.
 
     The search ends on the band whose V_mid frequency lies nearest 3.2 GHz,
-    and the calibration's span check and trim rule take it from there.
+    found by search_nearest in four or five runs at V_mid rather than one a
+    band, and the calibration's span check and trim rule take it from there.
     """
     presets = band_presets(ctx)
-    f_mid = each_band(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID],
-                                            "lock_b%02d" % band, presets[band]["vint"])[0]["f_hz"])
+    nearest = search_nearest(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID],
+                                                   "lock_b%02d" % band,
+                                                   presets[band]["vint"])[0]["f_hz"])
     counted = {}
 
     def count(band, code, level):
@@ -590,7 +622,7 @@ def lock_band(ctx):
         return counted[band, code][level]
 
     try:
-        band, code = trim.calibrate(count, nearest_band(f_mid))
+        band, code = trim.calibrate(count, nearest)
     except trim.CalibrationFailure as error:
         raise measure.MeasureError("calibration fails: %s" % error) from error
     points = levels()

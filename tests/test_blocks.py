@@ -4,6 +4,7 @@
 
 import pathlib
 import threading
+import time
 import types
 
 import pytest
@@ -45,13 +46,33 @@ def test_chain_passes_figures_on(ctx, capsys):
     assert capsys.readouterr().out.splitlines() == ["a = 1", "b = 2"]
 
 
-def test_stage_runs_chains_side_by_side(ctx, capsys):
+def test_stage_runs_chains_side_by_side(ctx, capsys, monkeypatch):
     # each chain waits for the other, so the stage ends only if both run at once
+    monkeypatch.setenv("SNIB_JOBS", "2")
     gate = threading.Barrier(2)
     stage = ((("left", part("l", 3.0, ("v",), gate=gate)),),
              (("right", part("r", 4.0, ("v",), gate=gate)),))
     assert blocks.run_stage(ctx, stage, {"v": 0.0}) == {"l": 3.0, "r": 4.0}
     assert sorted(capsys.readouterr().out.splitlines()) == ["l = 3", "r = 4"]
+
+
+def test_stage_runs_one_chain_at_a_time_by_default(ctx, monkeypatch):
+    monkeypatch.delenv("SNIB_JOBS", raising=False)
+    running, most = [], []
+
+    def counted(name, value):
+        def run(context):
+            running.append(name)
+            most.append(len(running))
+            time.sleep(0.02)
+            running.remove(name)
+            return {name: value}
+        return types.SimpleNamespace(run=run)
+
+    stage = ((("a", counted("a", 1.0)),), (("b", counted("b", 2.0)),),
+             (("c", counted("c", 3.0)),))
+    assert blocks.run_stage(ctx, stage, {}) == {"a": 1.0, "b": 2.0, "c": 3.0}
+    assert max(most) == 1
 
 
 def test_stage_failure_stops_the_bench(ctx):

@@ -69,3 +69,43 @@ def test_larger_c2_lowers_the_margin():
     bad = bench.figures(395e-6, (11e3, 60e-12, 6e-12, 2e3, 0.2e-12))
     assert good["filter_phase_margin_deg"] > 55 > bad["filter_phase_margin_deg"]
     assert bad["filter_c2_pf"] == pytest.approx(6.0)
+
+
+def run_with(monkeypatch, tmp_path, currents):
+    texts = {"filter_currents": currents, "filter_network": network()}
+    monkeypatch.setattr(sim, "run", lambda deck, name, workdir: name)
+    monkeypatch.setattr(sim, "values", lambda name: dict(texts[name]))
+    monkeypatch.setattr(pump, "current_deck", lambda ctx: "currents")
+    monkeypatch.setattr(pump, "filter_deck", lambda ctx: "network")
+    ctx = type("Ctx", (), {"workdir": tmp_path})()
+    return bench.run(ctx)
+
+
+def pump_found(up, net_by_level):
+    found = {}
+    for label, _ in pump.WINDOW:
+        found["up_%s" % label] = up
+        found["net_%s" % label] = net_by_level.get(label, 0.0)
+    return found
+
+
+def test_run_prints_the_match_and_the_loop(monkeypatch, tmp_path):
+    # down is up less net: 400 and 390 uA at the middle, 400 and 380 at the low end
+    figures = run_with(monkeypatch, tmp_path, pump_found(400e-6, {"mid": 10e-6, "lo": 20e-6}))
+    assert figures["filter_icp_mismatch_pct"] == pytest.approx(100 * 20 / 390)
+    assert figures["filter_icp_ua"] == pytest.approx(395)
+    assert "filter_phase_margin_deg" in figures
+
+
+def test_run_without_a_sinking_pump_prints_the_match_alone(monkeypatch, tmp_path):
+    # a down current of -2 uA, as the swapped replica amplifier gives
+    figures = run_with(monkeypatch, tmp_path, pump_found(400e-6, {"mid": 402e-6}))
+    assert figures["filter_icp_mismatch_pct"] == pytest.approx(100 * 402 / 199)
+    assert set(figures) == {"filter_icp_mismatch_pct"}
+
+
+def test_run_fails_on_garbled_currents(monkeypatch, tmp_path):
+    found = pump_found(400e-6, {})
+    del found["net_hi"]
+    with pytest.raises(sim.SimError):
+        run_with(monkeypatch, tmp_path, found)

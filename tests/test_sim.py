@@ -131,3 +131,45 @@ def test_read_columns_by_name(tmp_path):
     table.write_text(" time  v(a)\n")
     with pytest.raises(sim.SimError):
         sim.read_columns(table)
+
+
+def test_step_prints_start_and_end_with_times():
+    import io
+    stream = io.StringIO()
+    with sim.step("vco part", stream=stream):
+        pass
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith("progress:") and lines[0].endswith("vco part started")
+    assert lines[1].startswith("progress:") and "vco part ended after" in lines[1]
+
+
+def test_step_says_when_an_error_stops_it():
+    import io
+    stream = io.StringIO()
+    with pytest.raises(sim.SimError):
+        with sim.step("noise part", stream=stream):
+            raise sim.SimError("broken")
+    assert "noise part stopped by an error" in stream.getvalue().splitlines()[-1]
+
+
+def test_pool_keeps_to_the_jobs(monkeypatch):
+    monkeypatch.setenv("SNIB_JOBS", "3")
+    with sim.pool(8) as pool:
+        assert pool._max_workers == 3
+    with sim.pool(2) as pool:
+        assert pool._max_workers == 2
+    monkeypatch.delenv("SNIB_JOBS")
+    with sim.pool(8) as pool:
+        assert pool._max_workers == 1
+
+
+def test_report_cpu_prints_a_growing_figure(capsys):
+    sim.report_cpu()
+    first = sim.values(capsys.readouterr().out)["bench_cpu_s"]
+    total = 0
+    for number in range(300000):
+        total += number * number
+    sim.report_cpu()
+    second = sim.values(capsys.readouterr().out)["bench_cpu_s"]
+    assert 0 <= first < second

@@ -534,11 +534,13 @@ def test_each_band_stops_starting_bands_after_a_failure(monkeypatch):
 
 def test_jobs_refuses_a_bad_setting(monkeypatch):
     monkeypatch.delenv("SNIB_JOBS", raising=False)
-    assert vco.jobs() == 2
+    assert sim.jobs() == 1
+    monkeypatch.setenv("SNIB_JOBS", "3")
+    assert sim.jobs() == 3
     for setting in ("0", "-1", "two", ""):
         monkeypatch.setenv("SNIB_JOBS", setting)
         with pytest.raises(sim.SimError):
-            vco.jobs()
+            sim.jobs()
 
 
 def synthetic_curve(ctx, band, preset):
@@ -561,7 +563,7 @@ def synthetic_curve(ctx, band, preset):
 
 def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch):
     monkeypatch.setattr(vco, "band_curve", synthetic_curve)
-    monkeypatch.setattr(vco, "anchor_presets", lambda ctx: {
+    monkeypatch.setattr(vco, "anchor_presets", lambda ctx, known=None: {
         band: {"vint": 0.8, "detector": 1.3, "swing": 0.4, "position": 0.5, "tail_drain": 0.4,
                "levels": [0.95, 0.7, 0.8], "inputs": [-0.1, 0.05, 0.0],
                "swings": [0.5, 0.3, 0.4]} for band in vco.ANCHORS})
@@ -670,3 +672,33 @@ def test_simulate_fails_when_both_steppings_fail(monkeypatch):
     monkeypatch.setattr(vco, "simulate_once", fake)
     with pytest.raises(sim.SimError, match="gmin failed, and with source stepping: source failed"):
         vco.simulate(None, 1, 8, [0.8], "b01_t08", 0.9)
+
+
+def test_search_nearest_finds_the_band_of_a_whole_sweep():
+    # falling frequencies with unequal steps, the target inside, at and beyond the ends
+    curve = [3.45e9 - 35e6 * band - 0.4e6 * band * band for band in range(vco.BANDS)]
+    targets = [3.2e9, curve[0] + 1e6, curve[-1] - 1e6, curve[6], curve[7],
+               0.5 * (curve[6] + curve[7]) + 1.0, 0.5 * (curve[6] + curve[7]) - 1.0]
+    for target in targets:
+        runs = []
+
+        def frequency_of(band):
+            runs.append(band)
+            return curve[band]
+
+        assert vco.search_nearest(frequency_of, target=target) == vco.nearest_band(curve, target)
+        assert len(runs) <= 6 and len(set(runs)) == len(runs)
+
+
+def test_search_nearest_takes_the_lower_band_on_a_tie():
+    curve = [3.3e9, 3.25e9, 3.15e9, 3.1e9]
+    assert vco.search_nearest(lambda band: curve[band], bands=4, target=3.2e9) == 1
+    assert vco.nearest_band(curve, 3.2e9) == 1
+
+
+def test_search_nearest_refuses_a_curve_that_does_not_fall():
+    rising = [3.0e9 + 20e6 * band for band in range(vco.BANDS)]
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        vco.search_nearest(lambda band: rising[band])
+    with pytest.raises(measure.MeasureError, match="finite"):
+        vco.search_nearest(lambda band: float("nan"))
