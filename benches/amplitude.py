@@ -31,14 +31,13 @@ T_STEP      = 5e-12
 T_PRESET    = 10e-9
 T_AVERAGE   = 2e-9
 T_DETECT    = 40e-9
-# The loop settles from its preset within 0.4 us and answers the step
-# within 0.6 us at every corner (ff_cold is the slowest, with the most
-# overshoot), so 0.6 us before and 1.0 us after the step are enough; the
-# detector's 3.2 GHz drive is followed at 31 points a cycle. Against the
-# earlier 1.0 us, 3.0 us and 5 ps, overshoot and rise moved by less than
-# 0.01 % of the step and 0.05 ns at tt and ff_cold, for a quarter of the CPU.
-STEP_AT     = 0.6e-6
-STEP_STOP   = 1.6e-6
+# The detector's 3.2 GHz drive is followed at 31 points a cycle: against
+# 5 ps, the overshoot moved by less than 0.0001 % and the rise by less
+# than 0.06 ns at tt, ss_hot and ff_cold, for half the CPU. The step stays
+# 1.0 us after the start and is read for 2.0 us, because at ss_hot the
+# loop is still moving at 1.0 us and answers with a 0.34 MHz crossover.
+STEP_AT     = 1.0e-6
+STEP_STOP   = 3.0e-6
 T_STEP_RESP = 10e-12
 STEP_SIZE   = 0.02
 ENVELOPE    = 20e-9

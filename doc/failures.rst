@@ -646,3 +646,39 @@ the mismatch bench, or from short decks of the block named in the row.
        its floor, with the tail line's output at -0.68 V.
      - The op that follows the one before settled on a state that no supply can hold.
      - A nodeset of 0.8 V on the tail line's output, as in the VCO decks.
+
+11 Cost of the sign-off
+======================
+
+These failures were met while CI's CPU time was cut (Snib design review, section 5, S5). The
+figures come from scratch runs of the benches' own decks and from the clean-clone CI runs named in
+the datasheet's section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the amplitude step moved to 0.6 us after the start and read for 1.0 us, the clean-clone
+       run gave 1.55 % of overshoot and a 0.41 MHz crossover at ss_hot, against 0.29 % and
+       0.34 MHz before; tt and ff_cold held within 0.01 %.
+     - At ss_hot the loop is still moving from its preset at 1.0 us (the tank model's envelope
+       falls from 0.427 to 0.393 V by then and reaches 0.379 V at 3 us) and answers slowly, so
+       the shorter run read it less settled. The scratch runs that chose the timing covered tt
+       and ff_cold only.
+     - The step is back at 1.0 us and is read for 2.0 us; only the time step went from 5 to
+       10 ps, which moves the three corners' figures by less than 0.0001 % of overshoot. That
+       the ss_hot loop still moves at the step stands in signoff/pending.
+   * - A longer largest time step for the loop bench's settling run at ff_cold (60 ps against
+       30 ps) took 990 s of CPU against 626 s, and 100 ps ran for over 20 minutes.
+     - ngspice rejects and retries more steps at the pfd's and pump's edges.
+     - Not taken: the settling run keeps 30 ps.
+   * - The noise part's kick run at 100 steps a cycle instead of 200 (scratch run of its own deck
+       at tt) took 246 s against 519 s, but moved the DC term of the tail's ISF by 11 %, the DC
+       term of the tank's by a factor of 4 and the lock point's frequency by 250 ppm; the rms
+       ISF moved by 0.06 and 1.2 %.
+     - The DC terms, which carry the flicker noise's upconversion, need the finer step.
+     - Not taken: the kick run keeps 200 steps a cycle.
+

@@ -138,11 +138,10 @@ The quiet reference's own figures come from the reference part of the same runs 
 The amplitude part of the same runs checks the loop on its own: the detector against a driven sine,
 the integrator's position at the balance on bands 0, 5, 10 and 15, and a 2 % step of the detector's
 input with the loop closed around the preset's own fit of swing against tail current (extracted core
-for the tank, schematic loop). The step comes 0.6 us after the start and is read for 1.0 us, at a
-10 ps time step: the loop settles from its preset within 0.4 us and answers the step within 0.6 us at
-every corner. Against the earlier 1.0 us, 3.0 us and 5 ps, the overshoot and rise moved by less than
-0.01 % of the step and 0.05 ns at tt and ff_cold (scratch runs of the bench's own step deck), for a
-quarter of the CPU time.
+for the tank, schematic loop). The step comes 1.0 us after the start and is read for 2.0 us, at a
+10 ps time step, 31 points a cycle of the detector's drive: against 5 ps, the overshoot moved by
+less than 0.0001 % and the rise by less than 0.06 ns at the three corners (scratch runs of the
+bench's own step deck), for half the CPU time.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
