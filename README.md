@@ -73,6 +73,7 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 | Power of the controller while locked | 0.973 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
 | clk1g6 duty cycle (stretch) | 50.1 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
+| Pump current match over the window (own row) | 0.17 % | ss_hot | at most 5 % | schematic, filter |
 | VCO supply pushing at the lock point (own row) | -14.95 MHz/V | ss_hot | at most 10 MHz/V either way | extracted, blocks (pushing part) |
 
 The sign-off corners hold every built row but one: the VCO's supply pushing at ss_hot, which
@@ -193,13 +194,21 @@ model/case_params.py, as `make model-cases` does.
 
 The filter bench checks lf and cp alone at each corner, with the pump current and the filter's
 elements measured there, the design's KVCO of 100 MHz/V, a 0.60 pF MIM for the varactors and half a
-reference period of delay (model on schematic values, `signoff run` of this release). It takes a
-few seconds a corner, so the planted fault fault_c2_value is aimed at it.
+reference period of delay (model on schematic values, `signoff run` of this release). It also reads
+the pump's current match: the largest difference of up and down over their mean at the window's
+three levels, without mismatch, held to 5 % (own row pump_current_match; 5 % of a 150 ps reset pulse
+is 7.5 ps of static phase error, a fifth of its limit). A pump that does not both source and sink
+leaves the filter figures unprinted, so their rows fail, while the match row reads its figure. The
+bench takes a few seconds a corner, so the planted faults fault_c2_value and replica_swap are
+aimed at it; replica_swap, the replica amplifier's inputs swapped, gave a match of 202.9, 203.6
+and 76.7 % at tt, ss_hot and ff_cold against 5 % (the planted-fault runs of the six-core CI run in
+section 6.2).
 
 | Figure (model on schematic values) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Unity-gain frequency | 2.10 MHz | 2.07 MHz | 2.11 MHz | 1.5 to 3 MHz |
 | Phase margin | 67.2 deg | 65.6 deg | 67.6 deg | at least 55 deg |
+| Pump current match, up against down over the window (schematic) | 0.15 % | 0.17 % | 0.17 % | at most 5 % |
 
 ### 2.4 Phase detector and pump
 
@@ -371,9 +380,10 @@ signoff/pending.
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
 prints. They are the VCO's supply pushing at ss_hot (section 2.2), the crossings and the drift above,
 which have not been run on the quiet reference and the amplitude loop, the clamp's release step,
-which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time
-(section 6), a settled state for each VCO level, and the start-up at ss_hot and at ss, -40 C,
-1.71 V.
+which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time,
+the blocks run at tt against half of its time limit and the two-core run's wall time (section 6.2),
+the amplitude step at ss_hot, which comes while the loop is still moving, a settled state for each
+VCO level, and the start-up at ss_hot and at ss, -40 C, 1.71 V.
 
 The VCO starts from rest with the quiet reference and the amplitude loop and settles 1.80 us after
 en on band 15 and 1.66 us on band 0 at tt, and 1.50 and 1.48 us at ff_cold, inside the 2.0 us start
@@ -570,22 +580,91 @@ noise, the lock transient and the layout into doc/. `make flow` takes the contro
 OpenROAD flow into build/flow. Four targets run outside CI: `make crossings` runs the blocks bench
 at the corner crossings (Snib corner crossings), `make drift` runs the drift check in the model
 (Snib temperature drift), `make startup` starts the VCO from rest at the three corners and at ss, -40 C,
-1.71 V with high passives (Snib VCO start-up), and `make loop-whole` runs the whole transistor deck. The VCO bench runs its 16
-bands on SNIB_JOBS ngspice runs at once (2 unless set), each in its own folder and on one thread.
+1.71 V with high passives (Snib VCO start-up), and `make loop-whole` runs the whole transistor deck.
+
+Every bench prints a line as each of its steps starts and ends, with the time since the bench
+started, for example `progress:   204.3 s  vco part started`. `make lock` and `make blocks` show
+these lines as they are written (benches/follow.sh), then the figures; under `signoff run` they
+stand in each run's command.log. Each bench prints its CPU time last, as bench_cpu_s, and
+doc/cpu_table.py sums those of a sign-off run into the table below.
+
+### 6.1 Cores and jobs
+
+A bench keeps to one ngspice run at a time unless SNIB_JOBS says more (`make crossings` sets 2),
+and the controller's flow routes on two cores where the machine has four or more and on one
+otherwise. `make signoff` reads the cores it may use from nproc, which follows taskset, and gives
+`signoff run` as many jobs as leave the flow's second core free: 7 jobs on 8 cores, 2 on 2. So the
+runs at once never outnumber the cores, and a bench's wall time is its own CPU time whatever runs
+beside it. The blocks bench's chains and the VCO part's bands run side by side only with SNIB_JOBS
+above 1.
+
+### 6.2 CI runs and their cost
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
-then the whole sign-off of both configurations at the three corners with the planted faults. Each
-`signoff run` gets one job more than the machine has cores. One whole .ci/run of this tree's code
-(commit c9e0118, after which only documents and signoff/pending's own rows changed) on a clean
-clone with an empty HOME took 38 minutes of wall time (2286 s) and 266 CPU minutes on 8 cores,
-and ended SIGNOFF OPEN for snib (spec 64 of 65, the open row vco_pushing listed in signoff/pending,
-the three planted faults caught) and SIGNOFF PASS for vco_core (fault_bank_gate_open caught). The
-spec checks took 32 minutes, set by the blocks run at tt, the planted faults 4 minutes and vco_core
-1 minute. The blocks bench runs its pushing part, its amplitude part and its chain from the
-varactors to the noise estimate side by side once the VCO part is done, and the pump bench runs
-its three window levels side by side, which is what brought the planted faults down from 8
-minutes. Every figure of the blocks, loop, pump, filter, mismatch and logic benches in this
-datasheet is the same as in that run. The CPU time is over the 150 minutes aimed at (signoff/pending).
+then the whole sign-off of both configurations at the three corners with the planted faults.
+Three clean-clone runs with an empty HOME and CI=true were made of this tree's code. The two-core
+run, `taskset -c 0,1 bash .ci/run` of commit dd29795, ended with exit code 0, SIGNOFF OPEN for snib
+(spec 65 of 66, the open row vco_pushing listed in signoff/pending; the three planted faults caught)
+and SIGNOFF PASS for vco_core (fault_bank_gate_open caught), in 120.6 minutes of wall time (7234 s)
+and 228 CPU minutes; its spec checks took 113 minutes, the planted faults 2.5 and the 686 unit tests
+0.7. That is over the 100 minutes aimed at, and a hair over the 120 that CI is given, so a two-core
+machine does not yet finish CI. It ran beside a six-core run of the same tree (`taskset -c 2-7`),
+which ended the same way in 68 minutes and 245 CPU minutes. Side by side, each run's decks took about
+15 % more CPU than alone: the VCO part at ss_hot took 1216 to 1223 s there against 1068 s alone.
+Alone on 8 cores, a run of commit 96528ae, the same code but for a shorter amplitude step that was
+then returned (Snib design failures, section 11), took 43 minutes of wall time and 204 CPU minutes;
+the release before took 38 minutes and 266 CPU minutes there. Every figure of the blocks, loop, pump,
+mismatch and logic benches in this datasheet is the same in the two-core run as in the release
+before's run, except the amplitude step's overshoot and crossover, which moved in the fifth digit
+(the 10 ps time step, section 2.2).
+
+The tables give the CPU minutes of every bench and corner in the two-core run, from the
+bench_cpu_s lines of its command.log files (`python3 doc/cpu_table.py build/signoff/snib
+build/signoff/vco_core`). The pfd_cp and mismatch rows sum their 8 mismatch samples; the
+planted faults run the short filter bench and the logic bench.
+
+| snib | Bench | Corner | Runs | CPU minutes |
+|---|---|---|---|---|
+| faults/fault_band_search_sign/run | logic | tt | 1 | 1.7 |
+| faults/fault_c2_value/run | filter | ff_cold | 1 | 0.3 |
+| faults/fault_c2_value/run | filter | ss_hot | 1 | 0.3 |
+| faults/fault_c2_value/run | filter | tt | 1 | 0.3 |
+| faults/replica_swap/run | filter | ff_cold | 1 | 0.3 |
+| faults/replica_swap/run | filter | ss_hot | 1 | 0.3 |
+| faults/replica_swap/run | filter | tt | 1 | 0.2 |
+| spec | blocks | ff_cold | 1 | 36.0 |
+| spec | blocks | ss_hot | 1 | 34.7 |
+| spec | blocks | tt | 1 | 47.0 |
+| spec | filter | ff_cold | 1 | 0.4 |
+| spec | filter | ss_hot | 1 | 0.3 |
+| spec | filter | tt | 1 | 0.3 |
+| spec | logic | tt | 1 | 1.3 |
+| spec | logic_flow | tt | 1 | 11.4 |
+| spec | logic_reset | tt | 1 | 0.0 |
+| spec | loop | ff_cold | 1 | 23.5 |
+| spec | loop | ss_hot | 1 | 16.4 |
+| spec | loop | tt | 1 | 16.9 |
+| spec | mismatch | ff_cold | 8 | 0.2 |
+| spec | mismatch | ss_hot | 8 | 0.2 |
+| spec | mismatch | tt | 8 | 0.2 |
+| spec | pfd_cp | ff_cold | 8 | 10.0 |
+| spec | pfd_cp | ss_hot | 8 | 9.0 |
+| spec | pfd_cp | tt | 8 | 9.6 |
+| all | | | 67 | 220.6 |
+
+| vco_core | Bench | Corner | Runs | CPU minutes |
+|---|---|---|---|---|
+| spec | core | ff_cold | 1 | 1.9 |
+| spec | core | ss_hot | 1 | 1.8 |
+| spec | core | tt | 1 | 1.8 |
+| all | | | 3 | 5.5 |
+
+Where the CPU goes: the VCO part of the blocks bench (16 bands, 7 levels each, from its own
+operating point; about 18 CPU minutes a corner), the noise part's kick run at tt (about 9), the
+loop bench's settling and transistor runs (about 10 a corner) with its own lock-band search and
+presets (about 5), and the pump bench's 24 mismatch runs (about 28 in all). The total is over the
+150 CPU minutes aimed at, the blocks run at tt needs more than half of its 60-minute limit, and
+the two-core run takes more than 100 minutes; signoff/pending lists all three with their figures.
 
 ## 7 Layout of the repository
 
@@ -602,4 +681,4 @@ The folders are listed below.
 | behavioural/ | the behavioural loop deck used to close the loop before the transistors |
 | signoff/ | the sign-off configurations of the IP (snib.toml) and of the drawn core (vco_core.toml), the locked limits and the pending list |
 | tests/ | unit tests of every measurement, the trim rule and the controller; planted faults |
-| doc/ | design review, design failures, corner crossings, temperature drift, plots |
+| doc/ | design review, design failures, corner crossings, temperature drift, plots, and the table of a sign-off run's CPU minutes (cpu_table.py) |
