@@ -616,7 +616,7 @@ then returned (Snib design failures, section 11), took 43 minutes of wall time a
 the release before took 38 minutes and 266 CPU minutes there. Every figure of the blocks, loop, pump,
 mismatch and logic benches in this datasheet is the same in the two-core run as in the release
 before's run, except the amplitude step's overshoot and crossover, which moved in the fifth digit
-(the 10 ps time step, section 2.2).
+(the 10 ps time step, section 2.2). A last clean-clone run of commit 9b84c7b (the documents and signoff/pending's own rows of this release on top of dd29795) alone on 8 cores, `time bash .ci/run` with ../shared beside it, ended with exit code 0, SIGNOFF OPEN snib (not signed off) and SIGNOFF PASS vco_core, in 40.7 minutes of wall time and 194 CPU minutes (user and system), over the 150 CPU minutes aimed at.
 
 The tables give the CPU minutes of every bench and corner in the two-core run, from the
 bench_cpu_s lines of its command.log files (`python3 doc/cpu_table.py build/signoff/snib
