@@ -34,6 +34,12 @@ STOP       = FIRST_EDGE - QUIET + PERIODS * PERIOD
 SETTLED_FC = 0.1
 PROBE_FC   = 1.0
 
+# The window levels' runs stop TAIL after their third reference edge, where
+# the pump has gone quiet (0.002 fC more follows at ss_hot), and compare the
+# two whole periods that end there. They read the same edges as periods 1
+# and 2 above, to within 0.001 fC, and each run is 7 ns shorter.
+TAIL       = 2e-9
+
 # spur: the largest KVCO the specification allows, and the smallest vctrl
 # load of vco_core over the bands (0.32 pF at tt) as a MIM stand-in
 KVCO_MAX    = 140e6
@@ -85,11 +91,12 @@ def deck(ctx, levels=WINDOW):
     for label, level in levels:
         lines.append("alterparam vout = %.6g" % level)
         for index, offset in enumerate(PROBES):
-            lines += run_lines("%s_%d" % (label, index), "%.6g" % offset, ctx.vdd / 2)
+            lines += run_lines("%s_%d" % (label, index), "%.6g" % offset, ctx.vdd / 2,
+                               level_window)
         lines.append("let zero = %.6g - $q_%s_0 * %.6g / ($q_%s_1 - $q_%s_0)"
                      % (PROBES[0], label, PROBES[1] - PROBES[0], label, label))
         lines.append("set t_%s = $&zero" % label)
-        lines += run_lines("%s_2" % label, "$t_%s" % label, ctx.vdd / 2)
+        lines += run_lines("%s_2" % label, "$t_%s" % label, ctx.vdd / 2, level_window)
         lines.append("wrdata steady_%s.txt -i(vsense)" % label)
         names += ["%s_%d" % (label, index) for index in range(3)]
     lines += ["echo q_%s = $q_%s\necho p_%s = $p_%s\necho d_%s = $d_%s"
@@ -144,12 +151,20 @@ def period_window(index):
     return start, start + PERIOD
 
 
-def run_lines(tag, offset, level):
-    last = period_window(PERIODS - 1)
-    before = period_window(PERIODS - 2)
+def level_window(index):
+    """Start and end of the whole period of a window level's run that ends
+    TAIL after reference edge index (0 is the first)."""
+    # rounded to the femtosecond, so that the end is exactly the run's stop
+    stop = FIRST_EDGE + index * PERIOD + TAIL
+    return round(stop - PERIOD, 15), round(stop, 15)
+
+
+def run_lines(tag, offset, level, window=period_window):
+    last = window(PERIODS - 1)
+    before = window(PERIODS - 2)
     return ["alterparam toff = %s" % offset,
             "reset",
-            "tran %g %g" % (STEP, STOP),
+            "tran %g %g" % (STEP, last[1]),
             "meas tran charge integ i(vsense) from=%g to=%g" % last,
             "meas tran previous integ i(vsense) from=%g to=%g" % before,
             "meas tran skew trig v(ref) val=%g rise=%d targ v(fb) val=%g rise=%d"
@@ -288,7 +303,7 @@ def run(ctx):
         figures["spe_%s_ps" % label] = error * 1e12
 
         table = sim.read_table(pathlib.Path(ctx.workdir) / label / ("steady_%s.txt" % label))
-        time, current = last_period(table, *period_window(PERIODS - 1))
+        time, current = last_period(table, *level_window(PERIODS - 1))
         try:
             spurs.append(spur.dbc(time, current, F_REF, zt, KVCO_MAX))
         except spur.SpurError as failure:

@@ -682,3 +682,40 @@ the datasheet's section 6.
      - The DC terms, which carry the flicker noise's upconversion, need the finer step.
      - Not taken: the kick run keeps 200 steps a cycle.
 
+   * - The pfd_cp bench took 54 to 60 CPU seconds a sample (scratch runs base_tt and
+       base_corners, samples 1 and 2 at every corner), nearly all of it in nine transient runs of
+       31 ns at a 10 ps step.
+     - Each run went on for 7 ns past the pump's last activity, because its periods were measured
+       from 1 ns before a reference edge. After the third edge the pump is quiet within 2 ns
+       (0.002 fC more follows at ss_hot).
+     - The window levels' runs stop 2 ns after their third reference edge and compare the two
+       whole periods that end there (scratch runs final_tt and final_corners). Every figure
+       moved by at most 0.032 ps and 0.011 dB, against the 0.1 fC (0.26 ps) settling bound and
+       the 0.2 to 0.3 ps by which a 5 ps step moves the figures. Run side by side at tt
+       (scratch runs ab_base_tt and ab_new_tt), a sample took 48.0 and 49.4 CPU seconds against
+       58.4 and 59.8 s, so the bench stays above the 25 s aimed at.
+   * - The KLU solver (scratch runs new1_tt and new1_corners) kept every tt figure to six digits
+       and cut 12 % of the transient time, but at ss_hot sample 2 the hi zero run read 0.529 fC
+       then 0.261 fC, so unsettled_runs became 1.
+     - KLU reaches a different operating point within the tolerances, up to 0.6 mV at xcp.dum
+       and xcp.su, and the pump's slow loops then move the first periods.
+     - Not taken: the bench keeps the default solver. For the same reason a .nodeset of every
+       node, which makes the operating point 7 Newton iterations instead of 1286 (0.5 s a
+       run), was not taken either.
+   * - Two periods a run instead of three (scratch runs p2 and p2s25 at tt sample 1) left the
+       slope probes 0.94 fC apart against their 1 fC bound, and with the probes at 25 ps the mid
+       zero run differed by 0.097 fC against its 0.1 fC bound.
+     - The replica loop is still taking up the probes' charge in the second period.
+     - Not taken: the runs keep three reference edges.
+   * - A largest step of 100 ps with the step set by truncation error (scratch runs lte and lte1
+       at tt sample 1) halved the transient time, but with trtol at 0.5 the probes' skew moved by
+       0.7 ps, and with trtol at 0.1 the hi zero run read 0.138 fC between its periods. A largest
+       step of 20 ps moved the mid zero run's charge from 0.32 to -0.97 fC.
+     - With a fixed 10 ps step every period is integrated on the same time points, so their
+       errors cancel in the settling check. A step chosen anew in each period does not.
+     - Not taken: the runs keep the 10 ps step.
+   * - Moving fb with alter instead of alterparam and a reset (scratch run ab3 at tt sample 1)
+       gave the same figures but took 16.1 CPU seconds a level against 14.3 s with a reset
+       before each run. Saving only the current and the two clocks changed nothing.
+     - Without a reset each run is slower, so the parse it saves does not pay.
+     - Not taken: each run still starts with alterparam and a reset.

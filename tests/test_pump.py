@@ -294,6 +294,64 @@ def test_level_deck_holds_its_own_level_only(tmp_path):
     assert "wrdata steady_%s.txt" % label in text
 
 
+def control_lines(text):
+    return text.split(".control\n")[1].split(".endc")[0].splitlines()
+
+
+def test_level_runs_stop_two_ns_after_the_third_edge(tmp_path):
+    lines = control_lines(pfd_cp.deck(pump_context(tmp_path), (("lo", pfd_cp.window.V_LO),)))
+    assert [line for line in lines if line.startswith("tran")] == ["tran 1e-11 2.4e-08"] * 3
+    assert lines.count("meas tran charge integ i(vsense) from=1.4e-08 to=2.4e-08") == 3
+    assert lines.count("meas tran previous integ i(vsense) from=4e-09 to=1.4e-08") == 3
+    assert lines.count("meas tran skew trig v(ref) val=0.9 rise=3 targ v(fb) val=0.9 rise=3") == 3
+    assert lines.count("reset") == 3
+
+
+def test_steady_run_keeps_its_periods(tmp_path):
+    lines = control_lines(pfd_cp.steady_deck(pump_context(tmp_path), pfd_cp.window.V_MID,
+                                             "steady.txt"))
+    assert "tran 1e-11 3.1e-08" in lines
+    assert "meas tran charge integ i(vsense) from=2.1e-08 to=3.1e-08" in lines
+    assert "meas tran previous integ i(vsense) from=1.1e-08 to=2.1e-08" in lines
+
+
+def test_level_windows_are_whole_periods_after_the_first_edge():
+    assert pfd_cp.level_window(pfd_cp.PERIODS - 1) == (14e-9, 24e-9)
+    assert pfd_cp.level_window(pfd_cp.PERIODS - 2) == (4e-9, 14e-9)
+    for edge in (1, 2, 5):
+        start, stop = pfd_cp.level_window(edge)
+        assert stop - start == pytest.approx(pfd_cp.PERIOD)
+        assert start > pfd_cp.FIRST_EDGE
+        assert stop - (pfd_cp.FIRST_EDGE + edge * pfd_cp.PERIOD) == pytest.approx(pfd_cp.TAIL)
+
+
+def charge_pulses(charges_fc, stop, width=1.5e-9, step=10e-12):
+    """Current of one square pulse of each charge, starting at each reference edge."""
+    times = np.round(np.arange(0, stop + step / 2, step), 15)
+    current = np.zeros_like(times)
+    for index, charge in enumerate(charges_fc):
+        edge = pfd_cp.FIRST_EDGE + index * pfd_cp.PERIOD
+        on = (times > edge) & (times < edge + width)
+        current[on] = charge * 1e-15 / width
+    return np.column_stack([times, current])
+
+
+def test_level_windows_hold_one_whole_pulse_each():
+    # an edge that still drifts must show in the earlier window, not leak into the last
+    table = charge_pulses([9.0, 3.0, 1.0], pfd_cp.level_window(2)[1])
+    charges = []
+    for edge in (1, 2):
+        times, current = pfd_cp.last_period(table, *pfd_cp.level_window(edge))
+        charges.append(np.trapezoid(current, times) * 1e15)
+    assert charges == [pytest.approx(3.0, rel=0.01), pytest.approx(1.0, rel=0.01)]
+
+
+def test_level_window_needs_the_whole_run():
+    table = charge_pulses([1.0, 1.0, 1.0], 23e-9)
+    with pytest.raises(sim.SimError):
+        pfd_cp.last_period(table, *pfd_cp.level_window(2))
+
+
 def test_level_runs_use_a_folder_each_and_merge_the_echoes(tmp_path, monkeypatch):
     seen = []
 
