@@ -4,7 +4,9 @@
 
 import concurrent.futures
 import csv
+import math
 import pathlib
+import re
 import resource
 import sys
 
@@ -110,6 +112,11 @@ cw800  clk800 0 6f
 # end on a dead or failed operating point where the other finds the running one.
 STEPPINGS = {"gmin": "", "source": ".options gminsteps=0\n"}
 
+# band operating point
+OP_FILE   = "op.txt"
+OP_MARGIN = 0.1
+OP_LINE   = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
 
 def window():
     """Measuring window of every level, from the start of its own transient."""
@@ -123,7 +130,8 @@ def load_timing():
     return step_at, step_at + 0.1e-9 + (LOAD_CYCLES + 1) / F_SLOWEST
 
 
-def deck(ctx, band, code, controls, vint, load_at=None, ladder=False, stepping="gmin"):
+def deck(ctx, band, code, controls, vint, load_at=None, ladder=False, stepping="gmin",
+         nodeset="", control=None):
     """One band at one trim code, one transient from its own operating point per level.
 
     Every level starts afresh, so no level inherits the settling tail of the
@@ -132,7 +140,9 @@ def deck(ctx, band, code, controls, vint, load_at=None, ladder=False, stepping="
     starts at vint, its balance at V_mid, because a level is far shorter
     than the loop's settling. With ladder set, vpark comes from lf's ladder
     on the deck's supply instead of a source. stepping "source" finds the
-    operating point by source stepping alone.
+    operating point by source stepping alone. nodeset, the band's own
+    operating point from nodeset_lines, replaces the few nodesets of a cold
+    start, and control replaces the levels' runs.
     """
     # An .ic on the tank would drive amperes through the coil from the tap, so
     # the oscillation is started by a short current pulse across the tank.
@@ -165,15 +175,26 @@ vctrl vctrl 0  pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.1e-9:.6g} {{vc+dv}
 {oscillator(tap_link=TAP_SENSE)}
 * tank loads as in the top
 {TANK_LOADS}{DIVIDER_START}.ic v(xamp.vint)={vint:.5f}
-{NODESET}{STEPPINGS[stepping]}
+{nodeset or NODESET}{STEPPINGS[stepping]}
 
 * start-up kick
 ikick  p n pwl(0 0 20p 0 30p {KICK} 130p {KICK} 140p 0)
 
 .control
-{runs}.endc
+{runs if control is None else control}.endc
 .end
 """
+
+
+def operating_point_deck(ctx, band, code, vint, stepping="gmin"):
+    """The band's operating point at V_mid, every node printed to OP_FILE.
+
+    A plain op ignores .ic, so vint is held by a source, as the level's .ic
+    holds it for the operating point that starts its transient.
+    """
+    text = deck(ctx, band, code, [V_MID], vint, stepping=stepping,
+                control="op\nprint all > %s\n" % OP_FILE)
+    return text.replace("\n.control\n", "\nvophold xamp.vint 0 %.5f\n.control\n" % vint, 1)
 
 
 # ----------------------------------------------------------------------------
@@ -209,6 +230,45 @@ def oscillation(rows, start, stop):
         "peak": float(max(p_part.max(), n_part.max())),
         "supply": float(tap_part.mean()),
     }
+
+
+def read_operating_point(path, vdd, margin=OP_MARGIN):
+    """Node voltages of an operating point printed by 'print all', less the
+    branch currents and device-internal nodes (names holding #).
+
+    A node outside -margin to vdd + margin fails with its name: the kit's
+    high-value resistors lose resistance at very high voltage, so an
+    operating point can converge on a node at hundreds of volts with no
+    warning from ngspice.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise sim.SimError("operating point file %s is missing" % path)
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = OP_LINE.match(line)
+        try:
+            name, value = match.group(1), float(match.group(2))
+        except (AttributeError, ValueError) as error:
+            raise sim.SimError("unparsed line in %s: %r" % (path, line[:80])) from error
+        if "#" in name:
+            continue
+        if not math.isfinite(value) or not -margin <= value <= vdd + margin:
+            raise sim.SimError("operating point in %s puts %s at %.6g V, outside %.2f to %.2f V"
+                               % (path, name, value, -margin, vdd + margin))
+        nodes[name.lower()] = value
+    if not nodes:
+        raise sim.SimError("no node voltage in %s" % path)
+    return nodes
+
+
+def nodeset_lines(nodes):
+    """One .nodeset line a node, in name order."""
+    if not nodes:
+        raise sim.SimError("no nodes to set")
+    return "".join(".nodeset v(%s)=%.10g\n" % (name, nodes[name]) for name in sorted(nodes))
 
 
 def integral(time, values, start, stop):
@@ -368,26 +428,27 @@ def summarise(curves):
 #  Runs
 # ----------------------------------------------------------------------------
 
-def simulate(ctx, band, code, controls, tag, vint, load_at=None, ladder=False):
+def simulate(ctx, band, code, controls, tag, vint, load_at=None, ladder=False, nodeset=""):
     """Every level of one deck, found by gmin stepping, or by source stepping
     where the first run fails or a level does not oscillate."""
     try:
-        return simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, "gmin")
+        return simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, "gmin",
+                             nodeset=nodeset)
     except (sim.SimError, measure.MeasureError) as first:
         print("%s: %s; run again with source stepping" % (tag, first), file=sys.stderr)
         try:
             return simulate_once(ctx, band, code, controls, tag + "_source", vint, load_at,
-                                 ladder, "source")
+                                 ladder, "source", nodeset=nodeset)
         except (sim.SimError, measure.MeasureError) as second:
             raise type(second)("%s, and with source stepping: %s" % (first, second)) from second
 
 
-def simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, stepping):
+def simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, stepping, nodeset=""):
     workdir = pathlib.Path(ctx.workdir) / tag
     for index in range(len(controls)):
         (workdir / ("level%d.txt" % index)).unlink(missing_ok=True)
     printed = sim.values(sim.run(deck(ctx, band, code, controls, vint, load_at, ladder,
-                                      stepping), tag, workdir))
+                                      stepping, nodeset), tag, workdir))
     bias = sim.need(printed, "vco_vbh", "vco_vbl", "vco_oxide")
     start, stop = window()
     results = []
@@ -408,9 +469,32 @@ def simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, steppin
     return results
 
 
-def calibration_counts(ctx, band, vint):
+def band_operating_point(ctx, band, vint, tag=None):
+    """Node voltages of the band's operating point at the nominal code and
+    V_mid, by gmin stepping or else by source stepping, checked by
+    read_operating_point. A deck of the band that sets them all as nodesets
+    finds its own operating point in a few Newton steps instead of a
+    stepping homotopy."""
+    tag = tag or "b%02d_op" % band
+    failures = []
+    for stepping in STEPPINGS:
+        name = tag if stepping == "gmin" else "%s_%s" % (tag, stepping)
+        workdir = pathlib.Path(ctx.workdir) / name
+        (workdir / OP_FILE).unlink(missing_ok=True)
+        try:
+            sim.run(operating_point_deck(ctx, band, trim.CODE_NOMINAL, vint, stepping), name,
+                    workdir)
+            return read_operating_point(workdir / OP_FILE, ctx.vdd)
+        except sim.SimError as error:
+            failures.append(str(error))
+            print("%s: %s" % (name, error), file=sys.stderr)
+    raise sim.SimError("no operating point of band %d: %s" % (band, "; ".join(failures)))
+
+
+def calibration_counts(ctx, band, vint, nodeset=""):
     """V_lo and V_hi frequencies at the nominal code, and their counts."""
-    edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO, V_HI], "b%02d_cal" % band, vint)
+    edges = simulate(ctx, band, trim.CODE_NOMINAL, [V_LO, V_HI], "b%02d_cal" % band, vint,
+                     nodeset=nodeset)
     freqs = (edges[0]["f_hz"], edges[1]["f_hz"])
     return edges, freqs, {"lo": trim.count(freqs[0]), "hi": trim.count(freqs[1])}
 
@@ -472,7 +556,8 @@ def band_curve(ctx, band, preset):
     """
     points = levels()
     vint = preset["vint"]
-    cal_results, cal_freqs, counts = calibration_counts(ctx, band, vint)
+    nodeset = nodeset_lines(band_operating_point(ctx, band, vint))
+    cal_results, cal_freqs, counts = calibration_counts(ctx, band, vint, nodeset)
     try:
         code = trim.code(counts["lo"], counts["hi"], c0=trim.CODE_NOMINAL)
         failed = False
@@ -484,11 +569,11 @@ def band_curve(ctx, band, preset):
     mid_index = 3
     if code == trim.CODE_NOMINAL:
         inner = simulate(ctx, band, code, points[1:-1], "b%02d_t%02d" % (band, code), vint,
-                         load_at=mid_index - 1)
+                         load_at=mid_index - 1, nodeset=nodeset)
         results = [cal_results[0]] + inner + [cal_results[1]]
     else:
         results = simulate(ctx, band, code, points, "b%02d_t%02d" % (band, code), vint,
-                           load_at=mid_index)
+                           load_at=mid_index, nodeset=nodeset)
     return {
         "code": code,
         "failed": failed,
@@ -627,8 +712,10 @@ def lock_band(ctx):
         raise measure.MeasureError("calibration fails: %s" % error) from error
     points = levels()
     vint = presets[band]["vint"]
+    nodeset = nodeset_lines(band_operating_point(ctx, band, vint, "lock_b%02d_op" % band))
     freqs = [r["f_hz"] for r in simulate(ctx, band, code, points,
-                                         "lock_b%02d_t%02d" % (band, code), vint)]
+                                         "lock_b%02d_t%02d" % (band, code), vint,
+                                         nodeset=nodeset)]
     vctrl, slope = lock_point(points, freqs)
     return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope, "vint": vint,
             "detector": presets[band]["detector"],

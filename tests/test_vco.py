@@ -651,7 +651,7 @@ def test_source_stepping_deck_turns_gmin_stepping_off(tmp_path):
 def test_simulate_runs_again_with_source_stepping_only_after_a_failure(monkeypatch):
     calls = []
 
-    def fake(ctx, band, code, controls, tag, vint, load_at, ladder, stepping):
+    def fake(ctx, band, code, controls, tag, vint, load_at, ladder, stepping, nodeset=""):
         calls.append((tag, stepping))
         if stepping == "gmin" and band == 1:
             raise measure.MeasureError("0 rising crossings, 2 cycles needed")
@@ -666,7 +666,7 @@ def test_simulate_runs_again_with_source_stepping_only_after_a_failure(monkeypat
 
 
 def test_simulate_fails_when_both_steppings_fail(monkeypatch):
-    def fake(ctx, band, code, controls, tag, vint, load_at, ladder, stepping):
+    def fake(ctx, band, code, controls, tag, vint, load_at, ladder, stepping, nodeset=""):
         raise sim.SimError("%s failed" % stepping)
 
     monkeypatch.setattr(vco, "simulate_once", fake)
@@ -702,3 +702,120 @@ def test_search_nearest_refuses_a_curve_that_does_not_fall():
         vco.search_nearest(lambda band: rising[band])
     with pytest.raises(measure.MeasureError, match="finite"):
         vco.search_nearest(lambda band: float("nan"))
+
+
+# ----------------------------------------------------------------------------
+#  Band operating point
+# ----------------------------------------------------------------------------
+
+OP_PRINT = """b0 = 0.0000000000e+00
+ct = 1.0631885895e+00
+l.xcoil.ln#branch = -4.706516667e-03
+m.xamp.xaa.msky130_fd_pr__nfet_01v8_lvt#body = 1.5318289618e-11
+vdd = 1.8000000000e+00
+xamp.vint = 8.9080000000e-01
+
+xtail.gate = 7.4645579518e-01
+"""
+
+
+def test_read_operating_point_known(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(OP_PRINT)
+    nodes = vco.read_operating_point(path, 1.8)
+    assert nodes == {"b0": 0.0, "ct": pytest.approx(1.0631885895), "vdd": 1.8,
+                     "xamp.vint": pytest.approx(0.8908), "xtail.gate": pytest.approx(0.74645579518)}
+
+
+def test_read_operating_point_fails_on_a_wild_node_either_side(tmp_path):
+    path = tmp_path / "op.txt"
+    for value, vdd in (("1.6550000000e+03", 1.8), ("-1.2000000000e-01", 1.8),
+                       ("1.8600000000e+00", 1.71), ("nan", 1.8)):
+        path.write_text(OP_PRINT.replace("7.4645579518e-01", value))
+        with pytest.raises(sim.SimError, match="xtail.gate"):
+            vco.read_operating_point(path, vdd)
+
+    # just inside the margin on both sides
+    path.write_text(OP_PRINT.replace("7.4645579518e-01", "1.89").replace("0.0000000000e+00", "-0.09"))
+    assert vco.read_operating_point(path, 1.8)["xtail.gate"] == pytest.approx(1.89)
+
+
+def test_read_operating_point_bad_input(tmp_path):
+    path = tmp_path / "op.txt"
+    with pytest.raises(sim.SimError, match="missing"):
+        vco.read_operating_point(path, 1.8)
+    for text in ("ct 1.06\n", "ct = one\n", "ct = 1.06 V\n", "", "l.xcoil.ln#branch = 1e-3\n"):
+        path.write_text(text)
+        with pytest.raises(sim.SimError):
+            vco.read_operating_point(path, 1.8)
+
+
+def test_nodeset_lines_sorted_and_exact():
+    text = vco.nodeset_lines({"xtail.gate": 0.74645579518, "ct": 1.0631885895})
+    assert text == ".nodeset v(ct)=1.063188589\n.nodeset v(xtail.gate)=0.7464557952\n"
+    with pytest.raises(sim.SimError):
+        vco.nodeset_lines({})
+
+
+def test_operating_point_deck_holds_vint_and_prints_every_node(tmp_path):
+    ctx = sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
+                      corner="tt", vdd=1.8, temp=27.0, root=tmp_path)
+    text = vco.operating_point_deck(ctx, 6, 8, 0.9123)
+    control = text.split(".control\n")[1]
+    assert control.startswith("op\nprint all > %s\n.endc" % vco.OP_FILE)
+    assert "tran" not in control
+    assert "vophold xamp.vint 0 0.91230\n.control" in text
+    assert "alterparam vc = %.5f" % vco.V_MID not in text
+    assert ".param vc=%.5f" % vco.V_MID in text
+    assert ".options gminsteps=0" in vco.operating_point_deck(ctx, 6, 8, 0.9, "source")
+
+
+def test_deck_takes_the_band_nodeset_instead_of_the_cold_one(tmp_path):
+    ctx = sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
+                      corner="tt", vdd=1.8, temp=27.0, root=tmp_path)
+    nodeset = vco.nodeset_lines({"ct": 1.0632, "xtail.gate": 0.7465})
+    text = vco.deck(ctx, 6, 9, [vco.V_LO, vco.V_HI], 0.9, nodeset=nodeset)
+    assert nodeset in text and vco.NODESET not in text
+    assert vco.NODESET in vco.deck(ctx, 6, 9, [vco.V_LO], 0.9)
+
+
+def test_band_operating_point_falls_back_to_source_stepping(tmp_path, monkeypatch):
+    ctx = sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
+                      corner="tt", vdd=1.8, temp=27.0, root=tmp_path)
+    runs = []
+
+    def fake_run(deck, name, workdir):
+        runs.append(name)
+        if "gminsteps=0" not in deck:
+            raise sim.SimError("%s failed" % name)
+        pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
+        (pathlib.Path(workdir) / vco.OP_FILE).write_text(OP_PRINT)
+        return ""
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    assert vco.band_operating_point(ctx, 6, 0.9)["ct"] == pytest.approx(1.0631885895)
+    assert runs == ["b06_op", "b06_op_source"]
+
+    def failing(deck, name, workdir):
+        raise sim.SimError("%s failed" % name)
+
+    monkeypatch.setattr(sim, "run", failing)
+    with pytest.raises(sim.SimError, match="no operating point of band 6"):
+        vco.band_operating_point(ctx, 6, 0.9)
+
+
+def test_band_curve_starts_every_deck_from_the_band_operating_point(monkeypatch):
+    seen = []
+
+    def fake_simulate(ctx, band, code, controls, tag, vint, load_at=None, ladder=False,
+                      nodeset=""):
+        seen.append((tag, nodeset))
+        return [{"f_hz": 3.2e9 + 140e6 * (level - vco.V_MID), "amplitude": 0.4, "swing_diff": 0.8,
+                 "peak": 1.46, "supply": 6e-3, "load_f": 1e-12, "vbh": 1.5, "vbl": 0.9,
+                 "oxide": 1.4} for level in controls]
+
+    monkeypatch.setattr(vco, "simulate", fake_simulate)
+    monkeypatch.setattr(vco, "band_operating_point", lambda ctx, band, vint, tag=None: {"ct": 1.06})
+    vco.band_curve(None, 6, {"vint": 0.9, "detector": 0.76, "swing": 0.4})
+    assert len(seen) >= 2
+    assert all(nodeset == ".nodeset v(ct)=1.06\n" for _, nodeset in seen)
