@@ -681,4 +681,41 @@ the datasheet's section 6.
        ISF moved by 0.06 and 1.2 %.
      - The DC terms, which carry the flicker noise's upconversion, need the finer step.
      - Not taken: the kick run keeps 200 steps a cycle.
-
+   * - On one core the logic_flow bench took 10.4 minutes of wall time and 621 s of CPU, 611 s of
+       it in the stock flow (scratch run of 056d3ab with FLOW_CORES=1), and 11.5 minutes in the
+       two-core CI run, against 10, half of its 20-minute limit.
+     - Global routing took 107 s and detailed routing 441 s. Each searched every pin's access
+       points for about 95 s. The global router filled met1 to 48 %, so the detailed router's
+       first pass left 1615 errors, mostly met1 shorts, and five passes of 14 to 92 s followed.
+     - The detailed router takes the access points that global routing keeps in the database
+       (-no_pin_access in DETAILED_ROUTE_ARGS), which alone gave the same routed DEF in 343 s
+       instead of 441 s. Global routing holds back 0.8 of met1 instead of 0.2 (the design's own
+       FASTROUTE_TCL), so the first pass leaves 939 errors and detailed routing takes 214 s. The
+       bench then took 6.5 minutes and 392 s of CPU with 0 violations, 0.656 ns of setup slack,
+       0.119 ns of hold slack and 0.971 mW. Two more runs, one of them with the antenna repair
+       after routing left out (see below), gave the same databases at every stage and the same
+       figures in 6.9 minutes and 401 s at the most.
+   * - A met1 adjustment handed to the global routing stage alone, in a run from the tree's
+       results, changed neither the guides nor the routing time.
+     - The flow sources FASTROUTE_TCL in the floorplan stage and keeps the adjustments in the
+       database.
+     - The adjustment is set in the design's configuration, so every stage sees it.
+   * - With 0.5 of met1 held back, the first pass left 1301 errors, detailed routing took 270 s
+       and the bench 458 s of CPU, with 0.548 ns of setup slack and 0.967 mW (scratch run with
+       the access points taken from the database).
+     - met1 still carried 66 % of what was left of it, and the second and third passes each
+       still found several hundred errors.
+     - Not taken: 0.8.
+   * - With 0.9 of met1 held back, the first pass left 851 errors, but 3 were still open after
+       five passes, by which time detailed routing had taken longer than all of it at 0.8
+       (scratch run as above).
+     - met1 ran at 96 % of what was left of it, and the remaining errors need the slower
+       passes that work on single errors.
+     - Not taken: 0.8.
+   * - In that run the antenna repair after routing added 2 diodes, and the router's second
+       pass stopped on an assertion after 345 s of routing, so the bench failed.
+     - With the access points taken from the database, the router has none for cells that
+       its own session adds.
+     - The repair after routing is left out (SKIP_ANTENNA_REPAIR_POST_DRT), so an antenna
+       violation there is counted by the bench's check_antennas instead. Global routing's own
+       repair still runs, and at 0.8 the repair after routing had found nothing to repair.

@@ -70,7 +70,7 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 | Static phase error, 8 mismatch samples | 36.7 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
 | Random jitter, 10 kHz to 50 MHz | 0.64 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
 | Power of the analog blocks | 20.4 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
-| Power of the controller while locked | 0.973 mW | tt | at most 1 mW | routed layout, logic_flow |
+| Power of the controller while locked | 0.971 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
 | clk1g6 duty cycle (stretch) | 50.1 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
 | Pump current match over the window (own row) | 0.17 % | ss_hot | at most 5 % | schematic, filter |
@@ -295,7 +295,10 @@ sky130hd) into build/flow. Synthesis reads the SystemVerilog with slang, and the
 library's dlclkp_1 cells. Timing is repaired after the clock tree at the slow (ss_100C_1v60) and fast
 (ff_n40C_1v95) Liberty corners with a 5 % derate, early and late. Both corners lie outside the 1.71
 to 1.89 V supply range, so their slack is pessimistic. The clock tree is built from clkbuf_2 and
-clkbuf_4 cells without delay buffers, because the tree is a large share of the power.
+clkbuf_4 cells without delay buffers, because the tree is a large share of the power. Global
+routing holds back 0.8 of met1 for pin access. The detailed router reuses the access points that
+global routing found, so the antenna repair after routing, which would add cells without them, is
+left out (Snib design failures, section 11).
 
 The logic_flow bench times the routed layout with the flow's extracted parasitics, one OpenROAD
 session for each corner, and counts the router's DRC and check_antennas. Power is taken at typical
@@ -308,17 +311,18 @@ locked. Averaged over the cold start with its calibration as well, an earlier la
 
 | Figure (routed layout) | Slow corner | Fast corner | Typical | Limit |
 |---|---|---|---|---|
-| Cells, without fill, taps and diodes | | | 3106 | |
-| Cell area and utilisation | | | 30,891 um2, 66 % | |
+| Cells, without fill, taps and diodes | | | 3119 | |
+| Cell area and utilisation | | | 31,015 um2, 66 % | |
 | Routing DRC and antenna violations | | | 0 | at most 0 |
-| Worst setup slack | 0.703 ns | 6.142 ns | | at least 0 |
-| Worst hold slack | 0.420 ns | 0.117 ns | | at least 0 |
-| Power while locked, clk_ref at 100 MHz | | | 0.973 mW | at most 1 mW |
+| Worst setup slack | 0.656 ns | 6.115 ns | | at least 0 |
+| Worst hold slack | 0.605 ns | 0.119 ns | | at least 0 |
+| Power while locked, clk_ref at 100 MHz | | | 0.971 mW | at most 1 mW |
 | Lock time of the routed netlist in the model | | | 35.071 us | as the RTL |
 
 The analog blocks draw 20.4 mW at tt (section 2.5), so the IP draws 21.3 mW in all against 36 mW.
-The flow takes about 6 minutes on 2 cores, most of it in detailed routing, and the whole bench 8
-minutes of wall time and 13 minutes of CPU time.
+On one core (FLOW_CORES=1) the flow takes 382 to 400 s, of which global routing takes 106 s and
+detailed routing 214 to 220 s, and the whole bench 6.5 to 6.9 minutes of wall time and 392 to 401 s
+of CPU time, in two runs beside other work on 8 cores.
 
 The logic bench closes the controller's loops around the real-number model in 21 cases, using each
 corner's parameter set, and `logic_reset` checks that no output is unknown after reset in Icarus.
