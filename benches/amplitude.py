@@ -33,15 +33,28 @@ T_AVERAGE   = 2e-9
 T_DETECT    = 40e-9
 # The detector's 3.2 GHz drive is followed at 31 points a cycle: against
 # 5 ps, the overshoot moved by less than 0.0001 % and the rise by less
-# than 0.06 ns at tt, ss_hot and ff_cold, for half the CPU. The step stays
-# 1.0 us after the start and is read for 2.0 us, because at ss_hot the
-# loop is still moving at 1.0 us and answers with a 0.34 MHz crossover.
-STEP_AT     = 1.0e-6
-STEP_STOP   = 3.0e-6
-T_STEP_RESP = 10e-12
-STEP_SIZE   = 0.02
-ENVELOPE    = 20e-9
-HOLD        = "1e6"
+# than 0.06 ns at tt, ss_hot and ff_cold, for half the CPU. The step is
+# read for 2.0 us, because ss_hot's loop answers with a 0.34 MHz crossover.
+STEP_AT      = 0.1e-6
+STEP_STOP    = 2.1e-6
+T_STEP_RESP  = 10e-12
+STEP_SIZE    = 0.02
+ENVELOPE     = 20e-9
+HOLD         = "1e6"
+
+# The step starts from the tank model's own balance, which can lie 40 mV of
+# swing from the oscillator's preset (ss_hot), so vint is first held at the
+# levels of a secant search. The detector's node takes tens of ns to settle,
+# so each held run lasts 40 ns and is read over its last 10 ns.
+T_BALANCE    = 40e-9
+T_READ       = 10e-9
+BALANCE_TRY  = 0.02
+BALANCE_TOL  = 0.2e-3
+BALANCE_RUNS = 6
+
+# largest move just before the step, as a share of the step's answer
+LEAD_SPAN    = 50e-9
+LEAD_LIMIT   = 0.05
 
 # ----------------------------------------------------------------------------
 #  Decks
@@ -126,23 +139,24 @@ vtail tail 0 0.4
 """
 
 
-def step_deck(ctx, fit, vint):
-    """The loop closed around a tank model, and a step of the detector's input.
-
-    The tank is the preset's own fit of swing against tail current with an
-    envelope pole, so the run needs no oscillator start and stays short.
-    The detector sees the swing scaled up by STEP_SIZE from STEP_AT, which
-    the loop answers like a step of its reference down by the same share.
-    vq stays fixed because it also sets the steering reference.
-    """
+def model_deck(ctx, fit, rails, title, lines, control):
+    """The loop closed around a tank model: the preset's own fit of swing
+    against tail current with an envelope pole, so a run needs no oscillator
+    start. With rails, bias and qref give way to sources at their operating
+    point (vq and the current into ibase), which the loop never moves and
+    which cost more than the loop itself in every step."""
     vtap = fit["vtap"]
     slope, offset = fit["slope"], fit["offset"]
-    return f"""* amplitude loop step
+    if rails is None:
+        references = window.references() + "vibase ibase ibin 0\n"
+    else:
+        references = "vqrail vq 0 %.6f\niibase 0 ibin %.6g\n" % (rails["vq"], rails["ibase"])
+    return f"""* {title}
 {ctx.includes()}
 vdd   vdd  0 {ctx.vdd}
 ven   en   0 {ctx.vdd}
-{window.references()}vtap  vtap 0 {vtap:.5f}
-xamp  p n vtap vq ibase itail en vdd 0 amp_reg
+{references}vtap  vtap 0 {vtap:.5f}
+xamp  p n vtap vq ibin itail en vdd 0 amp_reg
 xtail tail itail en 0 vco_tail
 vtail tail 0 {fit["tail"]:.4f}
 
@@ -150,16 +164,45 @@ vtail tail 0 {fit["tail"]:.4f}
 genv  0 env cur = {{{offset:.6g} + {slope:.6g} * -i(vtail)}}
 renv  env 0 1
 cenv  env 0 {ENVELOPE:g}
-vseen seen 0 pwl(0 1 {STEP_AT:.4g} 1 {STEP_AT + 1e-9:.4g} {1 + STEP_SIZE})
 bp    p 0 v = {{{vtap:.5f} + v(env) * v(seen) * sin(2 * pi * {F_DRIVE:g} * time)}}
 bn    n 0 v = {{{vtap:.5f} - v(env) * v(seen) * sin(2 * pi * {F_DRIVE:g} * time)}}
-.ic v({VINT})={vint:.5f} v(env)={fit["swing"]:.5f}
-.control
-tran {T_STEP_RESP:g} {STEP_STOP:.4g} 0 {T_STEP_RESP:g}
-wrdata step.txt v(env) v({VINT})
-.endc
+{lines}.control
+{control}.endc
 .end
 """
+
+
+def rails_deck(ctx, fit, vint):
+    """Operating point of bias and qref with the model loop as their load."""
+    lines = "vseen seen 0 1\nvhold %s 0 %.5f\n" % (VINT, vint)
+    control = ("op\nlet rail_vq = v(vq)\nlet rail_ibase = i(vibase)\n"
+               "print rail_vq\nprint rail_ibase\n")
+    return model_deck(ctx, fit, None, "references under the amplitude loop", lines, control)
+
+
+def balance_deck(ctx, fit, rails, level, detector=None):
+    """vint held at level, the amplifier's output current written out."""
+    lines = "vseen seen 0 1\nvhold %s 0 %.5f\n" % (VINT, level)
+    if detector is not None:
+        lines += ".ic v(xamp.det)=%.5f\n" % detector
+    control = ("tran %g %.4g 0 %g\nwrdata balance.txt i(vhold) v(xamp.det)\n"
+               % (T_STEP_RESP, T_BALANCE, T_STEP_RESP))
+    return model_deck(ctx, fit, rails, "amplitude loop held at %.4f V" % level, lines, control)
+
+
+def step_deck(ctx, fit, rails, start):
+    """The model loop from its own balance, and a step of the detector's input.
+
+    The detector sees the swing scaled up by STEP_SIZE from STEP_AT, which
+    the loop answers like a step of its reference down by the same share.
+    vq stays fixed because it also sets the steering reference.
+    """
+    lines = ("vseen seen 0 pwl(0 1 %.4g 1 %.4g %g)\n.ic v(%s)=%.5f v(xamp.det)=%.5f\n"
+             % (STEP_AT, STEP_AT + 1e-9, 1 + STEP_SIZE, VINT, start["vint"],
+                start["detector"]))
+    control = ("tran %g %.4g 0 %g\nwrdata step.txt v(env) v(%s)\n"
+               % (T_STEP_RESP, STEP_STOP, T_STEP_RESP, VINT))
+    return model_deck(ctx, fit, rails, "amplitude loop step", lines, control)
 
 
 # ----------------------------------------------------------------------------
@@ -250,6 +293,65 @@ def step_response(times, values, step_at):
     if rising.size == 0:
         raise measure.MeasureError("step response never reaches 63 %")
     return overshoot, float(rising[0] - step_at)
+
+
+def held_current(times, current, detector, read=T_READ):
+    """Mean output current of the held amplifier and its detector's level
+    over the last read seconds."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    detector = np.asarray(detector, dtype=float)
+    if times.ndim != 1 or times.shape != current.shape or times.shape != detector.shape:
+        raise measure.MeasureError("held run needs equal columns of time, current and detector")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(detector))):
+        raise measure.MeasureError("held run holds a non-finite point")
+    keep = times >= times[-1] - read
+    if times[-1] - times[0] < 2 * read or np.count_nonzero(keep) < 10:
+        raise measure.MeasureError("held run too short to read its last %g s" % read)
+    part = times[keep]
+    weight = np.gradient(part)
+    return (float(np.sum(current[keep] * weight) / np.sum(weight)),
+            float(np.sum(detector[keep] * weight) / np.sum(weight)))
+
+
+def secant(levels, currents):
+    """Next vint level: the secant's zero through the last two held runs,
+    or BALANCE_TRY below the first."""
+    if len(levels) != len(currents) or not levels:
+        raise measure.MeasureError("secant needs one current a level")
+    if len(levels) == 1:
+        return levels[0] - BALANCE_TRY
+    slope = (currents[-1] - currents[-2]) / (levels[-1] - levels[-2])
+    if not np.isfinite(slope) or slope == 0:
+        raise measure.MeasureError("held current does not change from %.4f to %.4f V of vint"
+                                   % (levels[-2], levels[-1]))
+    return levels[-1] - currents[-1] / slope
+
+
+def lead_drift(times, values, step_at, span=LEAD_SPAN):
+    """Move of a step response over span just before the step, as a share of
+    the step's own change."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times[0] > step_at - span:
+        raise measure.MeasureError("step response starts less than %g s before the step" % span)
+    before = np.interp([step_at - span, step_at], times, values)
+    after = values[times > step_at]
+    if after.size < 10:
+        raise measure.MeasureError("step response needs points after the step")
+    change = float(after[-max(after.size // 10, 2):].mean()) - before[1]
+    if not abs(change) > 1e-6 * abs(before[1]):
+        raise measure.MeasureError("step response does not move")
+    return float(abs(before[1] - before[0]) / abs(change))
+
+
+def settled_step(times, values, step_at=STEP_AT):
+    """step_response of a loop that is at rest when the step comes."""
+    drift = lead_drift(times, values, step_at)
+    if drift > LEAD_LIMIT:
+        raise measure.MeasureError("the loop moves by %.1f %% of the step in the %g s before it"
+                                   % (drift * 100, LEAD_SPAN))
+    return step_response(times, values, step_at)
 
 
 # ----------------------------------------------------------------------------
@@ -428,14 +530,56 @@ def run(ctx):
     # the step runs at band 15, where the loop gain is least
     found = presets[vco.BANDS - 1]
     fit = step_fit(ctx, found)
+    rails = reference_point(ctx, fit, found["vint"])
+    start = model_balance(ctx, fit, rails, found["vint"])
     workdir = pathlib.Path(ctx.workdir) / "step"
     (workdir / "step.txt").unlink(missing_ok=True)
-    sim.run(step_deck(ctx, fit, found["vint"]), "step", workdir)
+    sim.run(step_deck(ctx, fit, rails, start), "step", workdir)
     columns = np.asarray(sim.read_table(workdir / "step.txt"))
-    overshoot, rise = step_response(columns[:, 0], columns[:, 1], STEP_AT)
+    if columns.ndim != 2 or columns.shape[1] != 4:
+        raise sim.SimError("step/step.txt does not hold 4 columns")
+    overshoot, rise = settled_step(columns[:, 0], columns[:, 1])
     figures["amp_step_overshoot_pct"] = overshoot
     figures["amp_loop_ugf_mhz"] = 1e-6 / (2 * np.pi * rise)
     return figures
+
+
+def reference_point(ctx, fit, vint):
+    """vq and the current into ibase that bias and qref give the model loop."""
+    workdir = pathlib.Path(ctx.workdir) / "rails"
+    found = sim.values(sim.run(rails_deck(ctx, fit, vint), "rails", workdir))
+    vq, ibase = sim.need(found, "rail_vq", "rail_ibase")
+    if not (1.0 < vq < ctx.vdd and 0 < ibase < 1e-3):
+        raise measure.MeasureError("references give vq = %.4g V and ibase = %.4g A" % (vq, ibase))
+    return {"vq": vq, "ibase": ibase}
+
+
+def model_balance(ctx, fit, rails, guess):
+    """vint and the detector's level at which the model loop's amplifier
+    gives no current, by a secant search of held runs from guess."""
+    workdir = pathlib.Path(ctx.workdir) / "balance"
+    levels, currents, detectors = [], [], []
+    level, detector = float(guess), None
+    for _ in range(BALANCE_RUNS):
+        (workdir / "balance.txt").unlink(missing_ok=True)
+        sim.run(balance_deck(ctx, fit, rails, level, detector), "balance", workdir)
+        columns = np.asarray(sim.read_table(workdir / "balance.txt"))
+        if columns.ndim != 2 or columns.shape[1] != 4:
+            raise sim.SimError("balance/balance.txt does not hold 4 columns")
+        current, detector = held_current(columns[:, 0], columns[:, 1], columns[:, 3])
+        levels.append(level)
+        currents.append(current)
+        detectors.append(detector)
+        level = secant(levels, currents)
+        if len(levels) > 1 and abs(level - levels[-1]) < BALANCE_TOL:
+            share = (level - levels[-1]) / (levels[-1] - levels[-2])
+            return {"vint": level,
+                    "detector": detectors[-1] + share * (detectors[-1] - detectors[-2]),
+                    "levels": levels, "currents": currents}
+        if not VINT_LOW - 0.2 < level < VINT_HIGH + 0.2:
+            raise measure.MeasureError("model loop balance runs off to %.3f V of vint" % level)
+    raise measure.MeasureError("model loop balance not found in %d runs (vint %s)"
+                               % (BALANCE_RUNS, ", ".join("%.4f" % v for v in levels)))
 
 
 def tail_deck(ctx, drain, levels):

@@ -682,3 +682,21 @@ the datasheet's section 6.
      - The DC terms, which carry the flicker noise's upconversion, need the finer step.
      - Not taken: the kick run keeps 200 steps a cycle.
 
+   * - The amplitude part took 296 s at tt (this tree's blocks run), nearly all of it the step's
+       3.0 us at 10 ps, 0.89 ms a step; at ss_hot the step came while the loop was still moving.
+     - bias and qref hold more than half the step deck's devices and give the loop only vq and
+       ibase, which it never moves (scratch runs cost/base and cost/ideal: 0.33 ms a step without
+       them). The tank model balances up to 8 mV of swing from the oscillator's preset (0.386 V
+       against 0.427 V at ss_hot), which the loop needs more than 3 us to reach.
+     - Taken: a secant over 40 ns runs with vint held finds the model's own balance, sources at
+       the references' operating point replace bias and qref, and the step comes 0.1 us after
+       the start and is read for 2.0 us. Scratch runs a1_tt, a1_ss_hot and a1_ff_cold on the
+       blocks runs' folders took 99 s at each corner. The envelope stays within 20 uV of the
+       old run's, and overshoot and crossover moved from 0.0015 to 0.0108 % and 1.0807 to
+       1.0808 MHz at tt and from 9.630 to 9.639 % and 1.8767 to 1.8752 MHz at ff_cold. At
+       ss_hot, now at rest at the step (0.007 % of the step in the last 50 ns), they moved
+       from 0.294 to 0.298 % and 0.345 to 0.330 MHz.
+   * - A 20 ps time step for the whole step deck (scratch run cost/c20) took half the CPU of
+       10 ps.
+     - The detector's drive would be followed at 16 points a cycle.
+     - Not taken: without bias and qref the step fits the CPU aimed at, and keeps 10 ps.

@@ -346,3 +346,159 @@ def test_noise_hold_uses_large_inductors():
 def test_noise_hold_rejects_a_missing_preset(vint, detector):
     with pytest.raises(measure.MeasureError):
         amplitude.noise_hold(vint, detector)
+
+
+# ----------------------------------------------------------------------------
+#  Model loop's own balance
+# ----------------------------------------------------------------------------
+
+def model_fit():
+    return {"slope": 91.0, "offset": 0.034, "vtap": 1.06, "tail": 0.4064, "swing": 0.4064}
+
+
+RAILS = {"vq": 1.60143, "ibase": 39.8e-6}
+
+
+def test_held_current_reads_the_last_window():
+    time = np.linspace(0, 40e-9, 4001)
+    # settles from 1 uA to -2 uA, with a 3.2 GHz ripple of whole cycles
+    current = -2e-6 + 3e-6 * np.exp(-time / 2e-9) + 1e-6 * np.sin(2 * np.pi * 3.2e9 * time)
+    detector = 0.80 + 0.01 * (time > 20e-9)
+    mean, level = amplitude.held_current(time, current, detector)
+    assert mean == pytest.approx(-2e-6, abs=2e-8)
+    assert level == pytest.approx(0.81, abs=1e-6)
+
+
+@pytest.mark.parametrize("time, current", [
+    (np.linspace(0, 15e-9, 1501), np.zeros(1501)),
+    (np.linspace(0, 40e-9, 4001), np.full(4001, np.nan)),
+    (np.linspace(0, 40e-9, 4001), np.zeros(4000)),
+])
+def test_held_current_rejects_short_or_garbled_runs(time, current):
+    with pytest.raises(measure.MeasureError):
+        amplitude.held_current(time, current, np.zeros_like(time))
+
+
+def test_secant_lands_on_the_zero_from_either_side():
+    # current falls 40 uA per volt of vint and is zero at 1.157 V
+    def current(level):
+        return 40e-6 * (1.157 - level)
+    assert amplitude.secant([1.256], [current(1.256)]) == pytest.approx(1.236)
+    for levels in ([1.256, 1.236], [1.10, 1.20]):
+        assert amplitude.secant(levels, [current(v) for v in levels]) == pytest.approx(1.157)
+
+
+def test_secant_refuses_a_flat_current():
+    with pytest.raises(measure.MeasureError):
+        amplitude.secant([1.0, 1.02], [1e-6, 1e-6])
+    with pytest.raises(measure.MeasureError):
+        amplitude.secant([], [])
+
+
+def fake_balance(tmp_path, monkeypatch, current):
+    """model_balance over held runs that write current(level) and a detector
+    level of 0.7 V plus a tenth of vint."""
+    runs = []
+
+    def fake_run(deck, name, workdir, timeout=3600):
+        level = float(deck.split("vhold xamp.vint 0 ")[1].split()[0])
+        runs.append(level)
+        time = np.linspace(0, amplitude.T_BALANCE, 401)
+        rows = ["%.6e %.6e %.6e %.6e" % (t, current(level), t, 0.7 + 0.1 * level)
+                for t in time]
+        pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
+        (pathlib.Path(workdir) / "balance.txt").write_text("\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(amplitude.sim, "run", fake_run)
+    return runs, amplitude.model_balance(context(tmp_path), model_fit(), RAILS, 1.256)
+
+
+def test_model_balance_finds_the_zero(tmp_path, monkeypatch):
+    runs, found = fake_balance(tmp_path, monkeypatch, lambda v: 40e-6 * (1.157 - v))
+    assert found["vint"] == pytest.approx(1.157, abs=1e-6)
+    assert found["detector"] == pytest.approx(0.8157, abs=1e-6)
+    assert runs[:2] == pytest.approx([1.256, 1.236])
+    assert len(runs) == 3
+
+
+def test_model_balance_of_a_bent_current_converges(tmp_path, monkeypatch):
+    runs, found = fake_balance(tmp_path, monkeypatch,
+                               lambda v: 40e-6 * (1.157 - v) + 100e-6 * (1.157 - v) ** 2)
+    assert found["vint"] == pytest.approx(1.157, abs=amplitude.BALANCE_TOL)
+    assert len(runs) <= amplitude.BALANCE_RUNS
+
+
+@pytest.mark.parametrize("current", [lambda v: 1e-6, lambda v: 1e-6 * np.sin(200 * v) + 2e-6])
+def test_model_balance_without_a_zero_fails(tmp_path, monkeypatch, current):
+    with pytest.raises(measure.MeasureError):
+        fake_balance(tmp_path, monkeypatch, current)
+
+
+def test_lead_drift_known_answer():
+    time = np.linspace(0, 2.1e-6, 21001)
+    # drifts 0.1 mV in the 50 ns before a step of 8 mV
+    values = np.where(time <= 0.1e-6, 0.39 + 0.1e-3 * time / 50e-9, 0.39 + 0.2e-3 + 8e-3)
+    assert amplitude.lead_drift(time, values, 0.1e-6) == pytest.approx(0.1 / 8.0, rel=1e-3)
+    falling = 0.78 - values
+    assert amplitude.lead_drift(time, falling, 0.1e-6) == pytest.approx(0.1 / 8.0, rel=1e-3)
+
+
+def test_lead_drift_needs_a_lead_and_a_step():
+    time = np.linspace(0, 2.1e-6, 21001)
+    with pytest.raises(measure.MeasureError):
+        amplitude.lead_drift(time, np.full(time.size, 0.4), 0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        amplitude.lead_drift(time, time, 0.02e-6)
+
+
+def test_settled_step_refuses_a_loop_still_moving():
+    time, values = second_order(1.0, 0.16e-6, step_at=0.1e-6)
+    overshoot, rise = amplitude.settled_step(time, values, 0.1e-6)
+    assert rise == pytest.approx(0.16e-6, rel=0.01)
+    # a lead that falls by a tenth of the step in its last 50 ns
+    moving = values - np.where(time < 0.1e-6, 0.001 * (time - 0.1e-6) / 50e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        amplitude.settled_step(time, moving, 0.1e-6)
+    rising = values + np.where(time < 0.1e-6, 0.001 * (time - 0.1e-6) / 50e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        amplitude.settled_step(time, rising, 0.1e-6)
+
+
+def test_model_deck_holds_the_rails_in_place_of_the_references(tmp_path):
+    start = {"vint": 1.15733, "detector": 0.81234}
+    deck = amplitude.step_deck(context(tmp_path), model_fit(), RAILS, start)
+    assert "xbias" not in deck and "xqref" not in deck
+    assert "vqrail vq 0 1.601430" in deck
+    assert "iibase 0 ibin 3.98e-05" in deck
+    assert "xamp  p n vtap vq ibin itail en vdd 0 amp_reg" in deck
+    assert ".ic v(xamp.vint)=1.15733 v(xamp.det)=0.81234" in deck
+    assert "vseen seen 0 pwl(0 1 %.4g 1 " % amplitude.STEP_AT in deck
+    assert "tran 1e-11 %.4g 0 1e-11" % amplitude.STEP_STOP in deck
+    # the tank's swing grows with the tail's current, which leaves through vtail
+    assert "cur = {0.034 + 91 * -i(vtail)}" in deck
+
+
+def test_rails_deck_reads_the_references_own_point(tmp_path):
+    deck = amplitude.rails_deck(context(tmp_path), model_fit(), 1.256)
+    assert "xbias" in deck and "xqref" in deck
+    assert "vibase ibase ibin 0" in deck
+    assert "vhold xamp.vint 0 1.25600" in deck
+    assert "let rail_ibase = i(vibase)" in deck
+
+
+def test_balance_deck_holds_vint_and_starts_the_detector(tmp_path):
+    deck = amplitude.balance_deck(context(tmp_path), model_fit(), RAILS, 1.2, 0.81)
+    assert "vhold xamp.vint 0 1.20000" in deck
+    assert ".ic v(xamp.det)=0.81000" in deck
+    assert "vseen seen 0 1" in deck
+    assert "ic v(xamp.det)" not in amplitude.balance_deck(context(tmp_path), model_fit(),
+                                                          RAILS, 1.2)
+
+
+@pytest.mark.parametrize("text", ["rail_vq = 1.6\n", "rail_vq = 0.2\nrail_ibase = 4e-05\n",
+                                  "rail_vq = 1.6\nrail_ibase = -4e-05\n"])
+def test_reference_point_missing_or_out_of_place_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(amplitude.sim, "run", lambda deck, name, workdir: text)
+    with pytest.raises((sim.SimError, measure.MeasureError)):
+        amplitude.reference_point(context(tmp_path), model_fit(), 1.256)

@@ -139,7 +139,9 @@ The quiet reference's own figures come from the reference part of the same runs 
 The amplitude part of the same runs checks the loop on its own: the detector against a driven sine,
 the integrator's position at the balance on bands 0, 5, 10 and 15, and a 2 % step of the detector's
 input with the loop closed around the preset's own fit of swing against tail current (extracted core
-for the tank, schematic loop). The step comes 1.0 us after the start and is read for 2.0 us, at a
+for the tank, schematic loop). The loop starts at the model's own balance, which a secant search
+over short runs with vint held finds first, and bias and qref are replaced by sources at their
+operating point under the loop. The step comes 0.1 us after the start and is read for 2.0 us, at a
 10 ps time step, 31 points a cycle of the detector's drive: against 5 ps, the overshoot moved by
 less than 0.0001 % and the rise by less than 0.06 ns at the three corners (scratch runs of the
 bench's own step deck), for half the CPU time.
