@@ -40,10 +40,13 @@ F_START        = 10e3
 F_STOP         = 50e6
 POINTS_DEC     = 20
 
-# kicks, in one transient at 200 steps a cycle
-STEPS          = 200
+# Kicks, in one transient at 150 steps a cycle. The tail's DC term, which
+# carries the upconversion of its flicker noise, moved by 2.6 % against 200
+# steps, as much as it moves when the kicks come 20 cycles earlier in the
+# run, and by 5 % at 125 steps and 11 % at 100.
+STEPS          = 150
 T_SETTLE       = 6e-9
-SPACING        = 12
+SPACING        = 11
 KICK           = 10e-15
 KICK_RISE      = 2e-12
 KICK_FLAT      = 4e-12
@@ -446,8 +449,8 @@ def port_deck(ctx, lock, instants):
     script = NoiseScript()
     for index, (vp, vn) in enumerate(instants):
         script.lines += ["alter vhp dc=%.6f" % vp, "alter vhn dc=%.6f" % vn]
-        script.spot("v(sd)", "vhp", F_FLICKER, "port_%02d_low" % index)
-        script.spot("v(sd)", "vhp", lock["freq"], "port_%02d_carrier" % index)
+        script.run("v(sd)", "vhp", "lin 2 %.6g %.6g" % (F_FLICKER, lock["freq"]),
+                   "port_%02d" % index)
     control = script.text()
     return f"""* tank devices at frozen instants of the cycle
 {ctx.includes()}
@@ -968,6 +971,22 @@ def on_grid(freq, sweep, density):
     return np.exp(np.interp(np.log(freq), np.log(sweep), np.log(density)))
 
 
+def port_point(workdir, name):
+    """White density at the carrier and each element's flicker density at
+    F_FLICKER, the switched blocks left out, from a port run whose two
+    points are those frequencies."""
+    vectors = read_raw(pathlib.Path(workdir) / (name + ".raw"))
+    freq = vectors.get("frequency")
+    if freq is None or freq.size != 2 or abs(freq[0] / F_FLICKER - 1) > 1e-6 \
+            or not freq[1] > 1e8:
+        raise NoiseError("%s.raw is not listed at %g Hz and the carrier" % (name, F_FLICKER))
+    total, flicker = element_densities(vectors)
+    white = float(group(total, exclude=SWITCHED)[1])
+    low = {path: float(value[0]) for path, value in flicker.items()
+           if not path.startswith(SWITCHED)}
+    return white, low
+
+
 def vco_spectrum(freq, isf_diff, isf_tail, workdir, count):
     """Free-running phase noise (rad^2/Hz) of the tank devices, the coil and
     the tail device, and the flicker corner of the tank devices."""
@@ -977,12 +996,9 @@ def vco_spectrum(freq, isf_diff, isf_tail, workdir, count):
     white = np.zeros(count)
     flicker = {}
     for index in range(count):
-        total, _ = densities(workdir, "port_%02d_carrier" % index)
-        _, low = densities(workdir, "port_%02d_low" % index)
-        white[index] = float(group(total, exclude=SWITCHED)[0])
+        white[index], low = port_point(workdir, "port_%02d" % index)
         for path, value in low.items():
-            if not path.startswith(SWITCHED):
-                flicker.setdefault(path, np.zeros(count))[index] = float(value[0]) * F_FLICKER
+            flicker.setdefault(path, np.zeros(count))[index] = value * F_FLICKER
     white_term = float(np.mean(h ** 2 * white))
     flicker_term = sum(float(np.mean(h * np.sqrt(values))) ** 2 for values in flicker.values())
 

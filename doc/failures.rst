@@ -700,3 +700,43 @@ the datasheet's section 6.
        10 ps.
      - The detector's drive would be followed at 16 points a cycle.
      - Not taken: without bias and qref the step fits the CPU aimed at, and keeps 10 ps.
+   * - The ISF's DC terms read from steps of DC current after the vpark step (200 uA across the
+       tank and 50 uA into the tail), with 12 and 10 kicks at 100 steps a cycle (scratch run
+       n1), gave -4.95e10 rad/C for the tail against -6.27e10 from the same run's kicks.
+     - The frequency in a 3 ns window still moves by up to 90 kHz a ns after the vpark step and
+       by about 10 kHz a ns through the run, as much as the tank's step itself moves it.
+     - Not taken.
+   * - Kicks of alternate sign at 100 steps a cycle, 12 across the tank and 10 into the tail
+       (scratch run n2), moved the tail's DC term from -5.87e10 to -6.59e10 rad/C,
+       rj_bias_amplitude_ps from 0.420 to 0.471 and the tank's first harmonic by 2.5 %.
+     - The DC term's error at 100 steps goes with the charge, so it is not a phase error at the
+       kicks' corners, which alternate signs would cancel. With 12 kicks the tank's harmonics
+       7 to 11 fold onto those fitted.
+     - Not taken.
+   * - The tank's 20 kicks at 100 steps a cycle and the tail's 10 in a run of their own at 200
+       steps from 6 ns (scratch run n3) took 329 s, but 16 tail kicks in the same place (scratch
+       run t16) read the tail's DC term as -7.27e10 rad/C against -5.69e10 (n3) and -5.87e10
+       before.
+     - In the first 40 ns the tap settles by 10 mV and the swing by 7 %, so kicks there scatter
+       about the fit by up to 7.6e10 rad/C, against 0.4e10 once the tank's kicks have let it
+       settle.
+     - Not taken: the tail's kicks stay after the tank's in one run.
+   * - With the kicks 11 cycles apart instead of 12 at 200 steps a cycle (scratch run n5), the
+       tail's DC term moved by 3.1 % (rj_bias_amplitude_ps from 0.420 to 0.433),
+       vco_flicker_corner_khz from 0.22 to 1.56 and vco_k_tap_mhz_per_v by 1.3 %. Against that
+       run, 125 steps (scratch run n6) moved the tail's DC term by a further 5.2 %.
+     - Both DC terms depend on where the kicks fall in the run's slow settling. The tank's lies
+       within the fit's own scatter (about 1.5e10 rad/C, most of it the first kick's), and 3 %
+       is the tail's own accuracy.
+     - 125 steps is not taken. 150 steps, which moved the tail's term by 2.6 %, is taken.
+   * - The noise part took 509 s at tt (this tree's blocks run), 390 s of it the kick run at 200
+       steps a cycle, and each port instant ran .noise twice.
+     - The kick run's cost goes with its steps (about 4 ms each), and a .noise run finds its
+       operating point again.
+     - Taken: the kick run at 150 steps a cycle with the kicks 11 cycles apart, and one .noise
+       run at 10 kHz and the carrier for each port instant. Scratch run n7 on this tree's blocks
+       run took 391 s beside other runs: rj_ps moved from 0.6429 to 0.6438 ps,
+       rj_bias_amplitude_ps from 0.4197 to 0.4216 ps, vco_isf_rms from 0.7442 to 0.7471,
+       vco_k_tap_mhz_per_v and vco_k_park_mhz_per_v by 1.4 and 1.0 %, and
+       vco_flicker_corner_khz from 0.22 to 0.59, all within the spread of the row above. The
+       part stays above the 300 s aimed at.

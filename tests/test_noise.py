@@ -153,6 +153,32 @@ def test_raw_elements():
     assert noise.group(total, exclude=("xlf.",)) == pytest.approx([25e-18, 9e-18])
 
 
+def port_raw(tmp_path, low="1.0e+04", carrier="3.2e+09"):
+    text = (CASES / "noise_two_elements.txt").read_text()
+    text = text.replace(" 0\t1.0e+04", " 0\t" + low).replace(" 1\t1.0e+06", " 1\t" + carrier)
+    (tmp_path / "port_00.raw").write_text(text)
+    return tmp_path
+
+
+def test_port_point_reads_each_frequency(tmp_path):
+    # white from the carrier's point, flicker from the 10 kHz point
+    white, low = noise.port_point(port_raw(tmp_path), "port_00")
+    assert white == pytest.approx(25e-18)
+    assert low == {"xcp.xm1": pytest.approx(16e-18)}
+
+
+@pytest.mark.parametrize("low, carrier", [("1.0e+04", "1.0e+06"), ("3.2e+09", "1.0e+04"),
+                                          ("2.0e+04", "3.2e+09")])
+def test_port_point_at_other_frequencies_fails(tmp_path, low, carrier):
+    with pytest.raises(noise.NoiseError):
+        noise.port_point(port_raw(tmp_path, low, carrier), "port_00")
+
+
+def test_port_point_missing_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.port_point(tmp_path, "port_00")
+
+
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "absent.raw")
@@ -408,6 +434,16 @@ def test_isf_deck_holds_vq_at_its_offset_below_every_load():
     # the two runs differ in the rail's offset, the table and the stop time only
     differ = [pair for pair in zip(full.splitlines(), short.splitlines()) if pair[0] != pair[1]]
     assert len(differ) == 3
+
+
+def test_port_deck_reads_both_frequencies_in_one_run():
+    lock = dict(LOCK, freq=3.2e9, tap_v=1.06)
+    deck = noise.port_deck(DeckContext(), lock, [(1.2, 0.9), (0.9, 1.2)])
+    runs = [line for line in deck.splitlines() if line.startswith("noise ")]
+    assert runs == ["noise v(sd) vhp lin 2 10000 3.2e+09 1"] * 2
+    assert "setplot noise1\nwrite port_00.raw" in deck
+    assert "setplot noise3\nwrite port_01.raw" in deck
+    assert deck.index("alter vhp dc=0.900000") > deck.index("write port_00.raw")
 
 
 def test_isf_table_columns(tmp_path):
