@@ -681,13 +681,13 @@ the datasheet's section 6.
        ISF moved by 0.06 and 1.2 %.
      - The DC terms, which carry the flicker noise's upconversion, need the finer step.
      - Not taken: the kick run keeps 200 steps a cycle.
-
-   * - The amplitude part took 296 s at tt (this tree's blocks run), nearly all of it the step's
-       3.0 us at 10 ps, 0.89 ms a step; at ss_hot the step came while the loop was still moving.
+   * - The amplitude part took 296 s at tt (this tree's blocks run) and 299 and 302 s at ss_hot
+       and ff_cold (scratch runs a0_ss_hot and a0_ff_cold), nearly all of it the step's 3.0 us
+       at 10 ps, 0.89 ms a step. At ss_hot the step came while the loop was still moving.
      - bias and qref hold more than half the step deck's devices and give the loop only vq and
        ibase, which it never moves (scratch runs cost/base and cost/ideal: 0.33 ms a step without
-       them). The tank model balances up to 8 mV of swing from the oscillator's preset (0.386 V
-       against 0.427 V at ss_hot), which the loop needs more than 3 us to reach.
+       them). At ss_hot the tank model balances 41 mV of swing below the oscillator's preset
+       (0.386 V against 0.427 V), which the loop needs more than 3 us to reach.
      - Taken: a secant over 40 ns runs with vint held finds the model's own balance, sources at
        the references' operating point replace bias and qref, and the step comes 0.1 us after
        the start and is read for 2.0 us. Scratch runs a1_tt, a1_ss_hot and a1_ff_cold on the
