@@ -816,3 +816,31 @@ the datasheet's section 6.
        vco_k_tap_mhz_per_v and vco_k_park_mhz_per_v by 1.4 and 1.0 %, and
        vco_flicker_corner_khz from 0.22 to 0.59, all within the spread of the row above. The
        part stays above the 300 s aimed at.
+   * - Each VCO level found its operating point by gmin stepping from a few nodesets, 1.3 to 2.1 s
+       of a level of about 6 s (scratch runs of the blocks deck of band 6 at tt), and the VCO part
+       took about 1040 CPU seconds a corner alone.
+     - Dynamic gmin stepping often fails on these decks before true gmin stepping succeeds, and
+       every level repeats it.
+     - One operating point a band at V_mid and the nominal code, with vint held at its preset as
+       the level's .ic holds it, is set on every node of the band's decks as a nodeset, so each
+       level takes a few Newton steps (0.1 s against 2.1 s). Every figure of the blocks bench at
+       ss_hot and ff_cold and of the loop bench at tt stayed within 1e-4 of the run before, and
+       the VCO part took 790 to 840 CPU seconds beside other runs.
+   * - A shorter measuring window of each VCO level (2.0 ns instead of 2.6 ns, or starting 0.4 to
+       0.6 ns earlier), read again from the levels of the two-core CI run of dd29795, would have
+       saved 10 to 25 % of the VCO part.
+     - The lowest bands then hold too few cycles for the check that both halves agree, the
+       frequencies move by up to 104 ppm and the swings by up to 3.7 mV, and one to three
+       calibration counts change a corner.
+     - Not taken: the window stays at 2.6 ns from 2.6 ns after the start.
+   * - A start of every VCO level from a settled state (scratch runs of the blocks deck of band 6
+       at tt): a 40 ns run with vint held at the preset read the mean of 24 nodes of tap_reg,
+       amp_reg and vco_tail and the loop's input (+22 mV), and levels started from that state
+       with vint moved by the input over the preset search's slope (-1.3 V/V) to 0.908 V still
+       drifted +364 ppm at V_mid and +833 ppm at V_lo over 44 ns.
+     - The moved vint changes the swing, so the tail's gate filter (about 20 ns) settles again,
+       and each level has its own amplitude balance, about 13 mV of vint from V_mid's at the
+       window's ends. A held vint a level also leaves the loop's input off zero.
+     - Not taken: a settled start of its own for every level would need about 50 ns a level, about
+       100 CPU minutes a corner. The levels keep their own start, and signoff/pending keeps the
+       row with both attempts.

@@ -89,8 +89,11 @@ on this release's tree). KVCO is the local slope over each 0.125 V step of V_mid
 0.25 V, which is what the loop sees. The secant from V_lo to V_hi, which the trim equalises, is given
 beside it. Each level holds the amplitude loop's integrator at its balance for the band, and the
 pushing part moves the supply with every block, reference and the ladder on it, vctrl held at the
-lock point. A VCO deck whose operating point fails, or leaves a level that does not oscillate, runs
-again with source stepping alone, and the bench stops if that run fails too.
+lock point. Every level starts from its own operating point, which is found from the band's
+operating point at V_mid and the nominal code, set on every node as a nodeset, so it takes a few
+Newton steps instead of a gmin-stepping homotopy. The bench stops if that operating point puts any
+node outside -0.1 V to VDD + 0.1 V. A VCO deck whose operating point fails, or leaves a level that
+does not oscillate, runs again with source stepping alone, and the bench stops if that run fails too.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
