@@ -824,8 +824,9 @@ the datasheet's section 6.
      - One operating point a band at V_mid and the nominal code, with vint held at its preset as
        the level's .ic holds it, is set on every node of the band's decks as a nodeset, so each
        level takes a few Newton steps (0.1 s against 2.1 s). Every figure of the blocks bench at
-       ss_hot and ff_cold and of the loop bench at tt stayed within 1e-4 of the run before, and
-       the VCO part took 790 to 840 CPU seconds beside other runs.
+       tt, ss_hot and ff_cold and of the loop bench at tt stayed within 2e-4 of the run before
+       (the smallest local KVCO at tt moved from 104.768 to 104.789 MHz/V), and the VCO part
+       took 790 to 840 CPU seconds beside other runs.
    * - A shorter measuring window of each VCO level (2.0 ns instead of 2.6 ns, or starting 0.4 to
        0.6 ns earlier), read again from the levels of the two-core CI run of dd29795, would have
        saved 10 to 25 % of the VCO part.
