@@ -391,8 +391,7 @@ prints. They are the VCO's supply pushing at ss_hot (section 2.2), the crossings
 which have not been run on the quiet reference and the amplitude loop, the clamp's release step,
 which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time,
 the blocks run at tt against half of its time limit and the two-core run's wall time (section 6.2),
-the amplitude step at ss_hot, which comes while the loop is still moving, a settled state for each
-VCO level, and the start-up at ss_hot and at ss, -40 C, 1.71 V.
+a settled state for each VCO level, and the start-up at ss_hot and at ss, -40 C, 1.71 V.
 
 The VCO starts from rest with the quiet reference and the amplitude loop and settles 1.80 us after
 en on band 15 and 1.66 us on band 0 at tt, and 1.50 and 1.48 us at ff_cold, inside the 2.0 us start
