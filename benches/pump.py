@@ -361,7 +361,9 @@ def steady_current(ctx):
 #  Bench
 # ----------------------------------------------------------------------------
 
-def run(ctx):
+def model_parts(ctx):
+    """Currents, reset pulse, filter, window and steady current, which the
+    loop model reads."""
     figures = {}
 
     found = sim.values(sim.run(current_deck(ctx), "pump_currents", ctx.workdir))
@@ -386,12 +388,19 @@ def run(ctx):
     figures["r3_kohm"] = r3 / 1e3
     figures["c3_pf"] = c3_im / (2 * math.pi * F_C3) * 1e12
     figures["vlo_v"], figures["vmid_v"], figures["vhi_v"], figures["vicp_v"] = vlo, vmid, vhi, vicp
+    figures["clamp_rout_ohm"] = rout
+
+    figures["steady_charge_fc"] = steady_current(ctx) * 1e15
+    return figures
+
+
+def run(ctx):
+    figures = model_parts(ctx)
 
     found = sim.values(sim.run(clamp_deck(ctx), "pump_clamp", ctx.workdir))
     pump_at, c1_at, vhi_at = sim.need(found, "pump_at", "c1_at", "vhi_at")
     figures["clamp_pump_error_mv"] = abs(pump_at - vhi_at) * 1e3
     figures["clamp_c1_error_mv"] = abs(c1_at - vhi_at) * 1e3
-    figures["clamp_rout_ohm"] = rout
 
     sim.run(enable_deck(ctx), "pump_enable", ctx.workdir)
     table = sim.read_table(pathlib.Path(ctx.workdir) / "enable.txt")
@@ -399,6 +408,4 @@ def run(ctx):
     figures["vctrl_enable_step_mv"] = enable_step(table, ENABLE_AT, release) * 1e3
     figures["vctrl_release_step_mv"] = enable_step(table, release,
                                                    ENABLE_AT + ENABLE_WATCH) * 1e3
-
-    figures["steady_charge_fc"] = steady_current(ctx) * 1e15
     return figures

@@ -324,3 +324,62 @@ def test_level_runs_fail_with_a_failed_level(tmp_path, monkeypatch):
     monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
     with pytest.raises(sim.SimError):
         pfd_cp.level_runs(pump_context(tmp_path))
+
+
+# parts for the loop model
+
+def canned_runs(monkeypatch, tmp_path, currents):
+    """sim.run answered from canned figures, with the names of the decks run."""
+    network = {"r3": 2e3, "rout": 360.0, "vlo_v": 0.43, "vmid_v": 0.81, "vhi_v": 1.19,
+               "vicp_v": 0.2, "y_c3_im": 2 * math.pi * pump.F_C3 * 0.2e-12}
+    for name, frequency in (("low", pump.F_LOW), ("high", pump.F_HIGH)):
+        value = admittance(frequency, 11e3, 60e-12, 0.6e-12, 2e3)
+        network["y_%s_re" % name], network["y_%s_im" % name] = value.real, value.imag
+    answers = {"pump_currents": currents, "pump_filter": network,
+               "pump_clamp": {"pump_at": 1.19, "c1_at": 1.18, "vhi_at": 1.19}}
+    names = []
+
+    def run(deck, name, workdir):
+        names.append(name)
+        return "".join("%s = %.9g\n" % item for item in answers.get(name, {}).items())
+
+    monkeypatch.setattr(sim, "run", run)
+    monkeypatch.setattr(sim, "read_table", lambda path: [[0.0, 0.0]])
+    monkeypatch.setattr(pump, "ripple_figures", lambda table, vdd: (2e-3, 230e-12))
+    monkeypatch.setattr(pump, "enable_step", lambda table, start, stop: 0.3e-3)
+    monkeypatch.setattr(pump, "steady_current", lambda ctx: -0.5e-15)
+    ctx = sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
+                      corner="tt", vdd=VDD, temp=27, root=tmp_path)
+    return ctx, names
+
+
+def test_model_parts_give_the_model_its_figures_without_the_clamp_and_enable_runs(
+        monkeypatch, tmp_path):
+    ctx, names = canned_runs(monkeypatch, tmp_path, held_currents(400.0, 380.0))
+    figures = pump.model_parts(ctx)
+    assert names == ["pump_currents", "pump_ripple", "pump_filter"]
+    assert (figures["icp_up_ua"], figures["icp_dn_ua"]) == pytest.approx((400.0, 380.0))
+    assert figures["pfd_reset_ps"] == pytest.approx(230)
+    assert figures["clamp_rout_ohm"] == pytest.approx(360)
+    assert figures["c1_pf"] == pytest.approx(60, rel=1e-3)
+    assert figures["c2_pf"] == pytest.approx(0.6, rel=1e-3)
+    assert (figures["vlo_v"], figures["vmid_v"], figures["vhi_v"]) == \
+        pytest.approx((0.43, 0.81, 1.19))
+    assert figures["steady_charge_fc"] == pytest.approx(-0.5)
+
+
+def test_run_adds_the_clamp_and_enable_figures(monkeypatch, tmp_path):
+    ctx, names = canned_runs(monkeypatch, tmp_path, held_currents(400.0, 380.0))
+    figures = pump.run(ctx)
+    assert names == ["pump_currents", "pump_ripple", "pump_filter", "pump_clamp", "pump_enable"]
+    assert figures["clamp_c1_error_mv"] == pytest.approx(10)
+    assert figures["vctrl_enable_step_mv"] == pytest.approx(0.3)
+    assert set(pump.model_parts(ctx)) < set(figures)
+
+
+def test_model_parts_fail_on_a_missing_current(monkeypatch, tmp_path):
+    currents = held_currents(400.0, 380.0)
+    del currents["up_mid"]
+    ctx, _ = canned_runs(monkeypatch, tmp_path, currents)
+    with pytest.raises(sim.SimError):
+        pump.model_parts(ctx)
