@@ -20,6 +20,7 @@ PERIOD     = 1 / F_REF
 FB_OHMS    = 1000
 FB_LOAD    = 37e-15
 FB_SHARP   = 40
+LINE_OHMS  = 1000
 
 # transistor run
 DISPLACE   = 40e-12
@@ -78,17 +79,28 @@ def oscillator(table, load, delay, first_edge, vdd, vctrl="vctrl", fb="fb"):
     """
     points = ", ".join("%.6f, %.9f" % point for point in table)
     shift = delay - rc_delay()
+    if shift <= 0:
+        raise measure.MeasureError("divider delay %.3g s is shorter than fb's own RC lag" % delay)
     return f"""* behavioural oscillator, frequency in GHz from the lock band's curve
-bvco_f   vco_f   0       v = pwl(v({vctrl}), {points})
-cvco     {vctrl} 0       {load:.4g}
-bvco_dev 0       vco_dev i = 1e-3 * (v(vco_f) - {F_OUT / 1e9:.6f})
-cvco_dev vco_dev 0       1p
-
-* behavioural dividers, fb delayed by the chain and driven through a source resistance
-bdiv     fb_src  0       v = {vdd / 2:.4f} * (1 + tanh({FB_SHARP} * sin(2 * pi *
-+ ({F_REF:.6g} * (time - {first_edge - rc_delay():.6e}) + (v(vco_dev) - 1e9 * (v(vco_f) - {F_OUT / 1e9:.6f}) * {shift:.6e}) / {DIVIDE}))))
-rdiv     fb_src  {fb}    {FB_OHMS}
+bvco_f    vco_f    0        v = pwl(v({vctrl}), {points})
+cvco      {vctrl} 0        {load:.4g}
+bvco_dev  0        vco_dev  i = 1e-3 * (v(vco_f) - {F_OUT / 1e9:.6f})
+cvco_dev  vco_dev  0        1p
 .ic v(vco_dev)=0
+
+* The chain's delay is a matched lossless line from vco_dev, so fb's edge
+* reads the phase of an earlier time point and is not solved together with
+* vctrl. Read at the same time point, it cost a quarter of the run's
+* Newton iterations.
+evco_late vco_send 0        vco_dev 0 2
+rvco_send vco_send vco_line {LINE_OHMS}
+tvco_late vco_line 0        vco_late 0 z0={LINE_OHMS} td={shift:.6e}
+rvco_late vco_late 0        {LINE_OHMS}
+
+* behavioural dividers, fb driven through a source resistance
+bdiv      fb_src   0        v = {vdd / 2:.4f} * (1 + tanh({FB_SHARP} * sin(2 * pi *
++ ({F_REF:.6g} * (time - {first_edge - rc_delay():.6e}) + v(vco_late) / {DIVIDE}))))
+rdiv      fb_src   {fb}     {FB_OHMS}
 """
 
 

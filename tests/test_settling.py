@@ -66,6 +66,27 @@ def test_fb_edge_at_lock_lands_on_its_place(tmp_path):
     assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 10e-9), abs=1e-13)
 
 
+@pytest.mark.parametrize("delay", [3e-9, 6e-9])
+def test_fb_takes_a_frequency_step_the_chain_delay_late(tmp_path, delay):
+    # vctrl moves the oscillator from 3.2 to 3.29 GHz at 22 ns, and fb's
+    # phase must start to gain only once the step has passed the chain
+    step_at, gain = 22e-9, 0.09e9 / 32
+    steady = oscillator_run(tmp_path, 0.8, delay=delay, stop=100e-9)
+    stepped = oscillator_run(tmp_path, "pwl(0 0.8 %g 0.8 %g 0.95)" % (step_at, step_at + 1e-12),
+                             delay=delay, stop=100e-9)
+    late = np.maximum(steady - step_at - (delay - settling.rc_delay()), 0)
+    expected = steady - gain * late / (settling.F_REF + gain)
+    assert stepped.size == steady.size
+    assert stepped == pytest.approx(expected, abs=2e-12)
+    assert stepped[-1] < steady[-1] - 50e-12
+
+
+def test_oscillator_needs_a_delay_past_the_rc_lag():
+    table = settling.frequency_table(CONTROLS, FREQS)
+    with pytest.raises(measure.MeasureError):
+        settling.oscillator(table, 400e-15, 0.5 * settling.rc_delay(), 5e-9, VDD)
+
+
 def test_table_extends_the_end_segments():
     table = settling.frequency_table(CONTROLS, FREQS, reach=0.5)
     assert table[0] == pytest.approx((0.1, 2.85))
