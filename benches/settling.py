@@ -90,8 +90,8 @@ cvco_dev  vco_dev  0        1p
 
 * The chain's delay is a matched lossless line from vco_dev, so fb's edge
 * reads the phase of an earlier time point and is not solved together with
-* vctrl. Read at the same time point, it cost a quarter of the run's
-* Newton iterations.
+* vctrl. Read at the same time point, it cost a third of the run's Newton
+* iterations at ff_cold.
 evco_late vco_send 0        vco_dev 0 2
 rvco_send vco_send vco_line {LINE_OHMS}
 tvco_late vco_line 0        vco_late 0 z0={LINE_OHMS} td={shift:.6e}

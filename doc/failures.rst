@@ -682,3 +682,58 @@ the datasheet's section 6.
      - The DC terms, which carry the flicker noise's upconversion, need the finer step.
      - Not taken: the kick run keeps 200 steps a cycle.
 
+   * - The loop bench's settling run took 552 s of CPU at ff_cold against 253 s at tt, over
+       nearly the same 124,000 time points. Its first microsecond took 5.2 Newton iterations a
+       time point at ff_cold and 3.4 at tt (scratch runs loop_ff30_1us and loop_s30_1us).
+     - fb's source read the oscillator's phase node at the same time point, so near each fb
+       edge a move of that node within its own tolerance moved fb by more than fb's, and ngspice
+       iterated again. In 0.2 us at ff_cold, fb as a function of time alone took 27,100
+       iterations against 37,000 (loop_diag_timefb, loop_diag_base), and an integrating current
+       1,000 or 10^6 times smaller changed nothing (loop_diag_i6, loop_diag_i9).
+     - A matched lossless line from the phase node gives fb the chain's delay, so fb reads an
+       earlier time point and the delay is exact rather than taken from the frequency at that
+       moment. ff_cold takes 3.5 iterations a time point and 275 s in the bench (loop_tline_*
+       at all three corners), tt 249 s and ss_hot SSHOT_SETTLE s. The largest phase error at
+       ff_cold went from 7.96 to 6.32 ps, because two cycles of the old form jumped by 1.6 ps,
+       and every other settling figure moved by less than 0.2 ps.
+   * - The loop bench ran the pump part's clamp and enable decks, whose figures only the blocks
+       bench prints.
+     - The loop bench called the whole pump part to get the model's inputs.
+     - The loop bench runs the currents, reset pulse, filter and steady current alone, 66 s of
+       CPU at tt against 81 s and 72 s at ff_cold against 90 s for the pump and divider runs.
+   * - ngspice's bypass option cut the settling run's first microsecond at tt from 70 to 57 s
+       (loop_byp1_1us), but at ff_cold its operating point met a singular matrix at qref's pnp
+       and the loop ended 725 ps out of lock (loop_ffbyp_1us).
+     - The operating point took 329,000 iterations and the run started from another state.
+     - Not taken.
+   * - Gear integration for the settling run's first microsecond at ff_cold took 128 s against
+       105 s, with 1,529 rejected time points, and moved the mean phase error by 7 ps
+       (loop_ffgear_1us).
+     - Gear's truncation estimate rejects more steps at the pfd's and pump's edges.
+     - Not taken: the settling run keeps trapezoidal integration.
+   * - A 60 ps largest step at tt, with a pulse source placing a breakpoint 0.7 ns ahead of each
+       reference edge at the pfd, took 58 s against 70 s for the first microsecond but rejected
+       730 time points and moved the phase error by up to 19 ps (loop_s60m_1us).
+     - The breakpoints cut the step ahead of the reference edges alone, and fb's edges and the
+       pfd's reset still meet the longer step.
+     - Not taken.
+   * - With the delay line, a 45 ps largest step at tt took 54 s against 75 s for the first
+       microsecond, but moved the first phase error by 5.6 ps and later ones by up to 5 ps
+       (loop_tl45_1us_tt, loop_tl30_1us_tt).
+     - fb's 80 ps edge is integrated in fewer and longer steps through its RC load.
+     - Not taken: the settling run keeps 30 ps.
+   * - fb from ngspice's digital oscillator (d_osc) through a DAC bridge took 19.3 s against
+       22.3 s for 0.2 us at ff_cold, but rejected 987 time points and placed fb 0.6 ns early
+       (loop_diag_dosc).
+     - ngspice's d_osc ignores its rise and fall delays (a unit deck gave the same edges with 1 ps
+       and 1 ns), and its edge events forced the rejected steps.
+     - Not taken.
+   * - Saving only the seven vectors that the aligning run reads took 47.8 s against 44.7 s at
+       tt (loop_align_save, loop_align_base).
+     - The whole deck's time goes to device evaluation (27 of 39 s), not to stored vectors.
+     - Not taken.
+   * - Reading the open loop's frequency from 15 to 30 ns instead of 15 to 40 ns would have
+       allowed a 30 ns run, but the kept runs give -641 against -726 ppm at tt and -236 against
+       -277 ppm at ff_cold.
+     - The oscillator's frequency still moves by about 300 ppm between 10 and 40 ns.
+     - Not taken: the open loop keeps 40 ns.
