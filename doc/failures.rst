@@ -681,26 +681,27 @@ the datasheet's section 6.
        ISF moved by 0.06 and 1.2 %.
      - The DC terms, which carry the flicker noise's upconversion, need the finer step.
      - Not taken: the kick run keeps 200 steps a cycle.
-
    * - The loop bench's settling run took 552 s of CPU at ff_cold against 253 s at tt, over
        nearly the same 124,000 time points. Its first microsecond took 5.2 Newton iterations a
        time point at ff_cold and 3.4 at tt (scratch runs loop_ff30_1us and loop_s30_1us).
-     - fb's source read the oscillator's phase node at the same time point, so near each fb
-       edge a move of that node within its own tolerance moved fb by more than fb's, and ngspice
-       iterated again. In 0.2 us at ff_cold, fb as a function of time alone took 27,100
+     - fb's source read the oscillator's phase node at the same time point. Near each fb edge,
+       a move of that node within its own tolerance moves fb by more than fb's tolerance, so
+       ngspice iterates again. In 0.2 us at ff_cold, fb as a function of time alone took 27,100
        iterations against 37,000 (loop_diag_timefb, loop_diag_base), and an integrating current
        1,000 or 10^6 times smaller changed nothing (loop_diag_i6, loop_diag_i9).
      - A matched lossless line from the phase node gives fb the chain's delay, so fb reads an
        earlier time point and the delay is exact rather than taken from the frequency at that
        moment. ff_cold takes 3.5 iterations a time point and 275 s in the bench (loop_tline_*
-       at all three corners), tt 249 s and ss_hot SSHOT_SETTLE s. The largest phase error at
-       ff_cold went from 7.96 to 6.32 ps, because two cycles of the old form jumped by 1.6 ps,
-       and every other settling figure moved by less than 0.2 ps.
+       at all three corners), and tt and ss_hot 249 and 243 s, as before within the spread of a
+       shared machine. The largest phase error at ff_cold went from 7.96 to 6.32 ps, because two
+       cycles of the old form jumped by 1.6 ps, and every other settling figure moved by less
+       than 0.2 ps. Single cycles of the step's steep part moved by up to 4 ps, and the model's
+       difference at ss_hot went from 15.1 to 15.7 % of the step.
    * - The loop bench ran the pump part's clamp and enable decks, whose figures only the blocks
        bench prints.
      - The loop bench called the whole pump part to get the model's inputs.
-     - The loop bench runs the currents, reset pulse, filter and steady current alone, 66 s of
-       CPU at tt against 81 s and 72 s at ff_cold against 90 s for the pump and divider runs.
+     - The loop bench runs the currents, reset pulse, filter and steady current alone. Its pump
+       and divider runs take 66 s at tt against 81 s, and 72 s at ff_cold against 90 s.
    * - ngspice's bypass option cut the settling run's first microsecond at tt from 70 to 57 s
        (loop_byp1_1us), but at ff_cold its operating point met a singular matrix at qref's pnp
        and the loop ended 725 ps out of lock (loop_ffbyp_1us).
