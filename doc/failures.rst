@@ -567,7 +567,7 @@ rows now hold, and the calibration at ff_hot_drift with them (Snib corner crossi
        the VCO part's CPU time, so it must land with a new trim of r2 and within CI's time.
 
 10 Quiet reference and amplitude loop
-====================================
+=====================================
 
 The quiet reference, the amplitude loop and the corner-following coil were first built on a
 development line and held back (Snib design review, section 7). The table gives the failures met
@@ -648,7 +648,7 @@ the mismatch bench, or from short decks of the block named in the row.
      - A nodeset of 0.8 V on the tail line's output, as in the VCO decks.
 
 11 Cost of the sign-off
-======================
+=======================
 
 These failures were met while CI's CPU time was cut (Snib design review, section 5, S5). The
 figures come from scratch runs of the benches' own decks and from the clean-clone CI runs named in
