@@ -415,8 +415,9 @@ that line, with figures from the blocks runs at tt, ss_hot and ff_cold
      - The proposal adds presets and settling runs without moving work out of CI.
      - minor
      - The presets run on four anchor bands only, the amplitude part reuses the VCO part's anchor
-       presets, and no settling run was added. The VCO part takes about 17 CPU minutes a corner
-       against about 8 before, and fault_c2_value moved to the short filter bench.
+       presets, and no settling run was added. The VCO part took about 17 CPU minutes a corner
+       against about 8 before, and takes about 13 since each band's decks start from the band's
+       own operating point. fault_c2_value moved to the short filter bench.
      - CI's wall and CPU time (Snib datasheet, section 6).
 
 8 Coverage of the third review's findings

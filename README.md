@@ -101,7 +101,7 @@ does not oscillate, runs again with source stepping alone, and the bench stops i
 | Highest frequency (band 0 at V_hi) | 3.487 GHz | 3.402 GHz | 3.562 GHz | at least 3.27 GHz |
 | Smallest overlap of adjacent bands | 28.6 MHz | 28.3 MHz | 28.2 MHz | at least 10 MHz |
 | Local KVCO, smallest to largest | 104.8 to 112.8 MHz/V | 101.8 to 119.3 MHz/V | 98.6 to 120.8 MHz/V | 70 to 140 MHz/V |
-| Local KVCO spread | 1.077 | 1.172 | 1.225 | at most 1.35 |
+| Local KVCO spread | 1.076 | 1.172 | 1.225 | at most 1.35 |
 | Local KVCO over the band's trimmed secant | 1.002 to 1.060 | 0.984 to 1.116 | 0.931 to 1.141 | |
 | Secant KVCO, smallest to largest | 103.2 to 106.9 MHz/V | 103.1 to 107.0 MHz/V | 103.6 to 107.1 MHz/V | |
 | Trim codes chosen | 7 to 10 | 8 to 12 | 7 to 9 | 0 to 15 |
@@ -154,8 +154,8 @@ bench's own step deck), for half the CPU time.
 | Detector's reading below the true peak | 12.8 mV | 9.7 mV | 16.8 mV | |
 | Integrator position at the balance, bands 0 to 15 | 0.29 to 0.39 | 0.51 to 0.87 | 0.17 to 0.21 | 0.1 to 0.9 |
 | Swing at the balance, bands 0 and 15 | 406 and 406 mV | 422 and 427 mV | 392 and 390 mV | |
-| Overshoot after a step of the reference | 0.002 % | 0.29 % | 9.6 % | at most 10 % |
-| Unity-gain frequency of the loop | 1.08 MHz | 0.34 MHz | 1.88 MHz | |
+| Overshoot after a step of the reference | 0.011 % | 0.30 % | 9.6 % | at most 10 % |
+| Unity-gain frequency of the loop | 1.08 MHz | 0.33 MHz | 1.88 MHz | |
 
 The mismatch bench samples bias, qref, tap_reg, amp_reg and the tail 8 times a corner with fixed
 seeds, with the amplitude loop's integrator held at each end of its range (schematic, `signoff run`
@@ -206,7 +206,7 @@ is 7.5 ps of static phase error, a fifth of its limit). A pump that does not bot
 leaves the filter figures unprinted, so their rows fail, while the match row reads its figure. The
 bench takes a few seconds a corner, so the planted faults fault_c2_value and replica_swap are
 aimed at it; replica_swap, the replica amplifier's inputs swapped, gave a match of 202.9, 203.6
-and 76.7 % at tt, ss_hot and ff_cold against 5 % (the planted-fault runs of the six-core CI run in
+and 76.7 % at tt, ss_hot and ff_cold against 5 % (the planted-fault runs of the two-core CI run in
 section 6.2).
 
 | Figure (model on schematic values) | tt | ss_hot | ff_cold | Limit |
@@ -247,12 +247,12 @@ the loop bench of this release's CI run (`signoff run signoff/snib.toml` on a cl
 
 | Figure (extracted core among schematic blocks) | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Largest phase error, last 30 cycles | settling | 3.3 ps | 5.7 ps | 8.0 ps | at most 40 ps |
-| Drift of the mean over 0.3 us | settling | 0.12 ps | 0.32 ps | 0.00 ps | at most 1 ps |
-| Model against the settling run, share of the step | model and settling | 5.8 % | 15.1 % | 11.2 % | at most 20 % |
+| Largest phase error, last 30 cycles | settling | 3.4 ps | 5.6 ps | 6.3 ps | at most 40 ps |
+| Drift of the mean over 0.3 us | settling | 0.10 ps | 0.40 ps | 0.02 ps | at most 1 ps |
+| Model against the settling run, share of the step | model and settling | 5.8 % | 15.7 % | 11.1 % | at most 20 % |
 | VCO cycles per fb cycle, 12 cycles | transistor | 32 | 32 | 32 | 32 |
 | Pump charge of the wrong sign, 40 ps early and late | transistor | 0 of 2 | 0 of 2 | 0 of 2 | none |
-| Output frequency error, last locked cycles | transistor | 64 ppm | 48 ppm | 42 ppm | at most 100 ppm |
+| Output frequency error, last locked cycles | transistor | 64 ppm | 47 ppm | 41 ppm | at most 100 ppm |
 | clk3g2 swing into 100 fF a side | transistor | 630 mVppd | 614 mVppd | 640 mVppd | at least 400 mV |
 | clk1g6 swing, share of VDD | transistor | 102 % | 99 % | 103 % | at least 90 % |
 | clk1g6 duty cycle | transistor | 50.2 % | 50.1 % | 50.1 % | 48 to 52 % (stretch) |
@@ -288,7 +288,7 @@ inside it. That deck's loop crosses unity at 1.17 MHz with 72 deg of margin at t
 tail line is quiet because its sinks take a gate filtered at 0.13 MHz from ibase and run at four
 times the current into four diode units, and qref filters its own mirror gate onto ibase at 80 kHz.
 The bias lines still take more than their budget, most of it the amplitude loop's reference and
-detector and the quiet rail through the varactor string (-121 MHz/V on vq). The estimate leaves out
+detector and the quiet rail through the varactor string (-120 MHz/V on vq). The estimate leaves out
 supply noise and the inner stages of the dividers (signoff/pending).
 
 The phase noise of each source is plotted in doc/phase_noise.png.
@@ -325,9 +325,10 @@ locked. Averaged over the cold start with its calibration as well, an earlier la
 | Lock time of the routed netlist in the model | | | 35.071 us | as the RTL |
 
 The analog blocks draw 20.4 mW at tt (section 2.5), so the IP draws 21.3 mW in all against 36 mW.
-On one core (FLOW_CORES=1) the flow takes 382 to 400 s, of which global routing takes 106 s and
-detailed routing 214 to 220 s, and the whole bench 6.5 to 6.9 minutes of wall time and 392 to 401 s
-of CPU time, in two runs beside other work on 8 cores.
+In the two-core CI run of section 6.2, where the flow routes on one core (FLOW_CORES=1), the flow
+took 397 s and the whole bench 6.8 minutes of wall time and 406 s of CPU time. In two scratch runs
+on one core beside other work, global routing took 106 s of the flow and detailed routing 214 to
+220 s.
 
 The logic bench closes the controller's loops around the real-number model in 21 cases, using each
 corner's parameter set, and `logic_reset` checks that no output is unknown after reset in Icarus.
@@ -389,9 +390,9 @@ signoff/pending.
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
 prints. They are the VCO's supply pushing at ss_hot (section 2.2), the crossings and the drift above,
 which have not been run on the quiet reference and the amplitude loop, the clamp's release step,
-which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time,
-the blocks run at tt against half of its time limit and the two-core run's wall time (section 6.2),
-a settled state for each VCO level, and the start-up at ss_hot and at ss, -40 C, 1.71 V.
+which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time
+(section 6.2), a settled state for each VCO level, and the start-up at ss_hot and at ss, -40 C,
+1.71 V.
 
 The VCO starts from rest with the quiet reference and the amplitude loop and settles 1.80 us after
 en on band 15 and 1.66 us on band 0 at tt, and 1.50 and 1.48 us at ff_cold, inside the 2.0 us start
@@ -609,27 +610,30 @@ above 1.
 ### 6.2 CI runs and their cost
 
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
-then the whole sign-off of both configurations at the three corners with the planted faults.
-Three clean-clone runs with an empty HOME and CI=true were made of this tree's code. The two-core
-run, `taskset -c 0,1 bash .ci/run` of commit dd29795, ended with exit code 0, SIGNOFF OPEN for snib
-(spec 65 of 66, the open row vco_pushing listed in signoff/pending; the three planted faults caught)
-and SIGNOFF PASS for vco_core (fault_bank_gate_open caught), in 120.6 minutes of wall time (7234 s)
-and 228 CPU minutes; its spec checks took 113 minutes, the planted faults 2.5 and the 686 unit tests
-0.7. That is over the 100 minutes aimed at, and a hair over the 120 that CI is given, so a two-core
-machine does not yet finish CI. It ran beside a six-core run of the same tree (`taskset -c 2-7`),
-which ended the same way in 68 minutes and 245 CPU minutes. Side by side, each run's decks took about
-15 % more CPU than alone: the VCO part at ss_hot took 1216 to 1223 s there against 1068 s alone.
-Alone on 8 cores, a run of commit 96528ae, the same code but for a shorter amplitude step that was
-then returned (Snib design failures, section 11), took 43 minutes of wall time and 204 CPU minutes;
-the release before took 38 minutes and 266 CPU minutes there. Every figure of the blocks, loop, pump,
-mismatch and logic benches in this datasheet is the same in the two-core run as in the release
-before's run, except the amplitude step's overshoot and crossover, which moved in the fifth digit
-(the 10 ps time step, section 2.2). A last clean-clone run of commit 9b84c7b (the documents and signoff/pending's own rows of this release on top of dd29795) alone on 8 cores, `time bash .ci/run` with ../shared beside it, ended with exit code 0, SIGNOFF OPEN snib (not signed off) and SIGNOFF PASS vco_core, in 40.7 minutes of wall time and 194 CPU minutes (user and system), over the 150 CPU minutes aimed at.
+then the whole sign-off of both configurations at the three corners with the planted faults. The
+run of this release was made on two cores, `taskset -c 0,1 bash .ci/run` on a clean clone of commit
+52ab0f5 with an empty HOME and CI=true, a copy of the shared lock beside it and nothing else running
+on the machine. It ended with exit code 0, SIGNOFF OPEN for snib (spec 65 of 66, the open row
+vco_pushing listed in signoff/pending; the three planted faults caught) and SIGNOFF PASS for
+vco_core (fault_bank_gate_open caught), in 83.9 minutes of wall time (5032 s) and 158.5 CPU minutes
+(9380 s of user and 130 s of system time). Its spec checks took 77 minutes, the planted faults 2.5
+and the 730 unit tests 0.7. That is inside the 100 minutes aimed at on two cores, but over the 150
+CPU minutes aimed at, which signoff/pending keeps open (ci_cpu_time). The release before took 120.6
+minutes and 228 CPU minutes on two cores beside a six-core run, and 194 CPU minutes alone on 8
+cores.
 
-The tables give the CPU minutes of every bench and corner in the two-core run, from the
-bench_cpu_s lines of its command.log files (`python3 doc/cpu_table.py build/signoff/snib
-build/signoff/vco_core`). The pfd_cp and mismatch rows sum their 8 mismatch samples; the
-planted faults run the short filter bench and the logic bench.
+Every bench's longest corner needs at most half of its time limit in this run, so a host twice as
+slow still finishes: the blocks bench at tt 27.0 of its 60 minutes, the loop bench at tt 16.2 of 60,
+logic_flow 6.8 of 20 on one core, and a pfd_cp sample under 1 of 10. Every figure of the blocks,
+loop and pfd_cp benches is the same as in the release before's two-core run to within 2e-4, except
+the amplitude step's, the jitter estimate's, the loop bench's settling and transistor figures and
+the pfd_cp window levels' (by at most 0.03 ps), which sections 2.2, 2.5 and 2.6 give and Snib design
+failures, section 11, compares.
+
+The tables give the CPU minutes of every bench and corner in this run, from the bench_cpu_s lines
+of its command.log files (`python3 doc/cpu_table.py build/signoff/snib build/signoff/vco_core`).
+The pfd_cp and mismatch rows sum their 8 mismatch samples, and the planted faults run the short
+filter bench and the logic bench.
 
 | snib | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|---|
@@ -640,39 +644,50 @@ planted faults run the short filter bench and the logic bench.
 | faults/replica_swap/run | filter | ff_cold | 1 | 0.3 |
 | faults/replica_swap/run | filter | ss_hot | 1 | 0.3 |
 | faults/replica_swap/run | filter | tt | 1 | 0.2 |
-| spec | blocks | ff_cold | 1 | 36.0 |
-| spec | blocks | ss_hot | 1 | 34.7 |
-| spec | blocks | tt | 1 | 47.0 |
-| spec | filter | ff_cold | 1 | 0.4 |
+| spec | blocks | ff_cold | 1 | 22.9 |
+| spec | blocks | ss_hot | 1 | 20.8 |
+| spec | blocks | tt | 1 | 27.0 |
+| spec | filter | ff_cold | 1 | 0.3 |
 | spec | filter | ss_hot | 1 | 0.3 |
 | spec | filter | tt | 1 | 0.3 |
 | spec | logic | tt | 1 | 1.3 |
-| spec | logic_flow | tt | 1 | 11.4 |
+| spec | logic_flow | tt | 1 | 6.8 |
 | spec | logic_reset | tt | 1 | 0.0 |
-| spec | loop | ff_cold | 1 | 23.5 |
-| spec | loop | ss_hot | 1 | 16.4 |
-| spec | loop | tt | 1 | 16.9 |
+| spec | loop | ff_cold | 1 | 15.2 |
+| spec | loop | ss_hot | 1 | 16.1 |
+| spec | loop | tt | 1 | 16.2 |
 | spec | mismatch | ff_cold | 8 | 0.2 |
 | spec | mismatch | ss_hot | 8 | 0.2 |
 | spec | mismatch | tt | 8 | 0.2 |
-| spec | pfd_cp | ff_cold | 8 | 10.0 |
-| spec | pfd_cp | ss_hot | 8 | 9.0 |
-| spec | pfd_cp | tt | 8 | 9.6 |
-| all | | | 67 | 220.6 |
+| spec | pfd_cp | ff_cold | 8 | 7.6 |
+| spec | pfd_cp | ss_hot | 8 | 7.0 |
+| spec | pfd_cp | tt | 8 | 6.8 |
+| all | | | 67 | 152.6 |
 
 | vco_core | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|---|
-| spec | core | ff_cold | 1 | 1.9 |
-| spec | core | ss_hot | 1 | 1.8 |
-| spec | core | tt | 1 | 1.8 |
-| all | | | 3 | 5.5 |
+| spec | core | ff_cold | 1 | 1.6 |
+| spec | core | ss_hot | 1 | 1.5 |
+| spec | core | tt | 1 | 1.4 |
+| all | | | 3 | 4.6 |
 
-Where the CPU goes: the VCO part of the blocks bench (16 bands, 7 levels each, from its own
-operating point; about 18 CPU minutes a corner), the noise part's kick run at tt (about 9), the
-loop bench's settling and transistor runs (about 10 a corner) with its own lock-band search and
-presets (about 5), and the pump bench's 24 mismatch runs (about 28 in all). The total is over the
-150 CPU minutes aimed at, the blocks run at tt needs more than half of its 60-minute limit, and
-the two-core run takes more than 100 minutes; signoff/pending lists all three with their figures.
+The CPU time against the release before was cut in these places, each checked against the figures
+of the run before it (Snib design failures, section 11). The CPU seconds before are those of the
+release before's two-core run, which ran beside a six-core run and took about 15 % more than alone.
+
+| Change | Bench and part | CPU seconds before | This run |
+|---|---|---|---|
+| One operating point a band, set on every node of the band's VCO decks as nodesets | blocks, VCO part | 1198 to 1268 a corner | 764 to 811 a corner |
+| The same, in the loop bench's lock band search | loop, lock search | 258 to 268 a corner | 229 to 230 a corner |
+| The amplitude step from the tank model's own balance, with bias and qref as sources | blocks, amplitude part | 341 to 390 a corner | 98 to 114 a corner |
+| The kick run at 150 steps a cycle, one .noise run a port instant | blocks, noise part at tt | 748 | 390 |
+| fb's delay through a lossless line, and only the pump decks that the model reads | loop at ff_cold | 1410 | 914 |
+| Window level runs stopped 2 ns after their third reference edge | pfd_cp, a sample | 56 to 84 | 47 to 63 |
+| met1 held back for the global router, access points reused by the detailed router | logic_flow | 685 | 406 |
+
+The rest of the CPU time goes to the VCO part's 16 bands of 7 levels (about 13 minutes a corner),
+the noise part's kick run at tt, the loop bench's settling and transistor runs (about 5 and 4
+minutes a corner) and the pfd_cp bench's 24 mismatch samples (21 minutes in all).
 
 ## 7 Layout of the repository
 
