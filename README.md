@@ -627,8 +627,8 @@ slow still finishes: the blocks bench at tt 27.0 of its 60 minutes, the loop ben
 logic_flow 6.8 of 20 on one core, and a pfd_cp sample under 1 of 10. Every figure of the blocks,
 loop and pfd_cp benches is the same as in the release before's two-core run to within 2e-4, except
 the amplitude step's, the jitter estimate's, the loop bench's settling and transistor figures and
-the pfd_cp window levels' (by at most 0.03 ps), which sections 2.2, 2.5 and 2.6 give and Snib design
-failures, section 11, compares.
+the pfd_cp window levels' (static phase error by at most 0.09 ps), which sections 2.2, 2.5 and 2.6
+give and Snib design failures, section 11, compares.
 
 The tables give the CPU minutes of every bench and corner in this run, from the bench_cpu_s lines
 of its command.log files (`python3 doc/cpu_table.py build/signoff/snib build/signoff/vco_core`).
