@@ -456,7 +456,9 @@ that holds, which is not built yet.
        tried at tt (+38.1 ppm over 50 ns) and lowers the swing by 25 to 30 mV (Snib design
        failures, section 9). A start from a settled V_mid state with vint moved to the settled
        balance still drifted 364 ppm at V_mid and 833 ppm at V_lo over 44 ns, because each
-       level has its own amplitude balance (Snib design failures, section 11).
+       level has its own amplitude balance. A third start, from a settled V_mid state with the
+       integrator held, drifted 17 to 117 ppm over 44 ns, and its settled run costs 136 CPU s a
+       band (Snib design failures, section 11).
    * - M9
      - The tail's gate filter is not where its comment puts it.
      - vco_tail's 3.6 kOhm resistor sets the pole at 5 to 8 MHz with four diode units driving it,

@@ -845,6 +845,21 @@ the datasheet's section 6.
      - Not taken: a settled start of its own for every level would need about 50 ns a level, about
        100 CPU minutes a corner. The levels keep their own start, and signoff/pending keeps the
        row with both attempts.
+   * - A start of every VCO level from a settled state with the integrator held (scratch runs of
+       the blocks deck of band 6 at tt, vint held at its preset of 0.8908 V by a source): from
+       the operating point the level falls 900 ppm and settles within 4 ppm over the last 10 of
+       110 ns, the tail's gate 6 mV lower and the tap 8 mV higher. Levels started from the
+       mean of 28 nodes of that state, vint still held, moved -17, -71 and -117 ppm at V_lo,
+       V_mid and V_hi over 44 ns.
+     - The varactor gates still relax through 147 kOhm over about 0.15 us, and the tail's
+       3.6 kOhm filter with the mirror's 9 pF takes about 40 ns with the integrator held. With
+       that resistor shorted the level settles within about 20 ns to the same fall, and a 4 pF
+       capacitor on the tail leaves -535 ppm still moving at 55 ns. A free integrator moves a
+       level by about 36 ppm a millivolt of vint toward its own balance (the free and held runs
+       at 55 ns).
+     - Not taken: the settled run alone costs 136 CPU s a band, 36 CPU minutes a corner or 9 on
+       the anchor bands, and still misses 50 ppm at V_mid and V_hi. signoff/pending keeps the row
+       with three attempts.
    * - The loop bench's settling run took 552 s of CPU at ff_cold against 253 s at tt, over
        nearly the same 124,000 time points. Its first microsecond took 5.2 Newton iterations a
        time point at ff_cold and 3.4 at tt (scratch runs loop_ff30_1us and loop_s30_1us).
