@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -83,28 +84,10 @@ def references():
 PFD_START = ".ic v(xpfd.qu)=0 v(xpfd.qd)=0\n"
 
 
-def deck(ctx, levels=WINDOW):
-    # Measures live in the plot of their own run, so each result is kept in
-    # a control variable before the next run replaces the plot.
-    lines = []
-    names = []
-    for label, level in levels:
-        lines.append("alterparam vout = %.6g" % level)
-        for index, offset in enumerate(PROBES):
-            lines += run_lines("%s_%d" % (label, index), "%.6g" % offset, ctx.vdd / 2,
-                               level_window)
-        lines.append("let zero = %.6g - $q_%s_0 * %.6g / ($q_%s_1 - $q_%s_0)"
-                     % (PROBES[0], label, PROBES[1] - PROBES[0], label, label))
-        lines.append("set t_%s = $&zero" % label)
-        lines += run_lines("%s_2" % label, "$t_%s" % label, ctx.vdd / 2, level_window)
-        lines.append("wrdata steady_%s.txt -i(vsense)" % label)
-        names += ["%s_%d" % (label, index) for index in range(3)]
-    lines += ["echo q_%s = $q_%s\necho p_%s = $p_%s\necho d_%s = $d_%s"
-              % ((name,) * 6) for name in names]
-    control = "\n".join(lines)
-    return f"""* pfd and cp, net charge against fb offset
-{ctx.includes()}
-.param toff=0 vout={window.V_MID:.6g}
+def circuit(start=PFD_START):
+    """Supply, references, clocks, pfd and pump with the output held at the
+    parameter vout, and the lines that set the transient's start."""
+    return f""".param toff=0 vout={window.V_MID:.6g}
 vdd vdd 0 {{vdd}}
 {references()}
 {clocks()}
@@ -112,12 +95,134 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb out vicp ib_cp vdd vdd 0 cp
 vout hold 0 {{vout}}
 vsense hold out 0
-{PFD_START}
+{start}"""
+
+
+def deck(ctx, levels=WINDOW, start=PFD_START):
+    # Measures live in the plot of their own run, so each result is kept in
+    # a control variable before the next run replaces the plot.
+    lines = []
+    names = []
+    for index, (label, level) in enumerate(levels):
+        lines.append("alterparam vout = %.6g" % level)
+        lines.append("alterparam %s = %d" % (START_LEVEL, index))
+        for probe, offset in enumerate(PROBES):
+            lines += run_lines("%s_%d" % (label, probe), "%.6g" % offset, ctx.vdd / 2,
+                               level_window)
+        lines.append("let zero = %.6g - $q_%s_0 * %.6g / ($q_%s_1 - $q_%s_0)"
+                     % (PROBES[0], label, PROBES[1] - PROBES[0], label, label))
+        lines.append("set t_%s = $&zero" % label)
+        lines += run_lines("%s_2" % label, "$t_%s" % label, ctx.vdd / 2, level_window)
+        lines.append("wrdata steady_%s.txt -i(vsense)" % label)
+        names += ["%s_%d" % (label, probe) for probe in range(3)]
+    lines += ["echo q_%s = $q_%s\necho p_%s = $p_%s\necho d_%s = $d_%s"
+              % ((name,) * 6) for name in names]
+    control = "\n".join(lines)
+    return f"""* pfd and cp, net charge against fb offset
+{ctx.includes()}
+.param {START_LEVEL}=0
+{circuit(start)}
 .control
 {control}
 .endc
 .end
 """
+
+
+# ----------------------------------------------------------------------------
+#  Operating points
+# ----------------------------------------------------------------------------
+
+# Every run of a level starts from the same operating point. The start deck
+# finds it once by gmin stepping, and the level deck pins every node to it
+# with .ic, so that the runs' own operating points take a few Newton steps.
+# Nodesets are not enough, because Newton then stops at another point
+# within its tolerance (tens of uV at xcp.dum) and the replica loop carries
+# that into the read periods.
+START_LEVEL = "start_level"
+START_FILE  = "start_%s.raw"
+
+
+def start_deck(ctx, levels=WINDOW):
+    """The operating point of each level's runs, from a run of one step,
+    written with all its vectors to START_FILE."""
+    lines = ["set filetype=ascii"]
+    for label, level in levels:
+        lines += ["alterparam vout = %.6g" % level,
+                  "reset",
+                  "tran %g %g" % (STEP, STEP),
+                  "write %s" % (START_FILE % label)]
+    control = "\n".join(lines)
+    return f"""* pfd and cp, operating points of the window levels
+{ctx.includes()}
+{circuit()}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def read_start(path):
+    """Node voltages of the first point of an ASCII raw file, less the
+    device-internal nodes (names holding #)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise sim.SimError("operating point file %s is missing" % path)
+    lines = path.read_text().splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        last = lines.index("Values:")
+        names = [line.split()[1] for line in lines[first:last]]
+        fields = " ".join(lines[last + 1:]).split()
+        # the point's index comes first, then one value a vector
+        values = [float(field) for field in fields[1:len(names) + 1]]
+    except (ValueError, IndexError) as error:
+        raise sim.SimError("unreadable raw file %s" % path) from error
+    if len(values) < len(names) or not names or names[0] != "time" or values[0] != 0:
+        raise sim.SimError("%s does not start with a point at time 0" % path)
+    nodes = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if not match:
+            continue
+        if not math.isfinite(value):
+            raise sim.SimError("operating point in %s puts %s at %r" % (path, name, value))
+        nodes[match.group(1).lower()] = value
+    if not nodes:
+        raise sim.SimError("no node voltage in %s" % path)
+    return nodes
+
+
+def held_nets(text):
+    """Nets of the top level's voltage sources, ground left out."""
+    nets = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower().startswith("v") and "." not in fields[0]:
+            nets.update(field.lower() for field in fields[1:3])
+    nets.discard("0")
+    return nets
+
+
+def pin_lines(points, held):
+    """One .ic line a node that holds it at each level's operating point,
+    chosen by the parameter START_LEVEL. points are the levels' node
+    voltages in level order, and held the nets that a source sets already."""
+    if not points or not points[0]:
+        raise sim.SimError("no operating point to start from")
+    names = sorted(points[0])
+    if any(sorted(nodes) != names for nodes in points):
+        raise sim.SimError("the levels' operating points have different nodes")
+    lines = []
+    for name in names:
+        if name in held:
+            continue
+        value = "%.17g" % points[-1][name]
+        for index in range(len(points) - 2, -1, -1):
+            value = "%s==%d ? %.17g : (%s)" % (START_LEVEL, index, points[index][name], value)
+        lines.append(".ic v(%s)={%s}\n" % (name, value))
+    return "".join(lines)
 
 
 def steady_deck(ctx, level, data_file):
@@ -201,7 +306,6 @@ vbias bias 0 {vmid:.6g}
 rbias bias pump 1e12
 iac 0 pump dc 0 ac 1
 .control
-op
 ac lin 1 {F_REF:g} {F_REF:g}
 let zt_re = real(v(vctrl))
 let zt_im = imag(v(vctrl))
@@ -258,25 +362,38 @@ def worst(errors):
     return max(abs(error) for error in errors)
 
 
-def level_runs(ctx):
-    """The filter's AC run and one run of the pump a window level, side by
-    side as far as SNIB_JOBS allows, each in its own folder. The values each run echoes carry its
-    level's name; the measures' own lines repeat, and are not read."""
+def start_runs(ctx):
+    """The filter's AC run and the levels' operating points, side by side
+    as far as SNIB_JOBS allows."""
     workdir = pathlib.Path(ctx.workdir)
-    jobs = [(filter_deck(ctx), "pfd_cp_filter", workdir)]
-    jobs += [(deck(ctx, ((label, level),)), "pfd_cp", workdir / label)
-             for label, level in WINDOW]
+    jobs = [(filter_deck(ctx), "pfd_cp_filter", workdir),
+            (start_deck(ctx), "pfd_cp_start", workdir)]
     with sim.pool(len(jobs)) as pool:
         texts = list(pool.map(lambda job: sim.run(*job), jobs))
-    found = {}
-    for text in texts:
-        found.update(sim.values(text))
-    return found
+    points = []
+    for label, _ in WINDOW:
+        path = workdir / (START_FILE % label)
+        points.append(read_start(path))
+        # the level deck's .ic lines hold the same values
+        path.unlink()
+    return sim.values(texts[0]), points
+
+
+def level_runs(ctx, points):
+    """All runs of the window levels, in one deck that starts each level
+    from its operating point. The values each run echoes carry its level's
+    name; the measures' own lines repeat, and are not read."""
+    held = held_nets(circuit())
+    text = sim.run(deck(ctx, WINDOW, pin_lines(points, held)), "pfd_cp",
+                   ctx.workdir)
+    return sim.values(text)
 
 
 def run(ctx):
-    with sim.step("filter and window level runs"):
-        found = level_runs(ctx)
+    with sim.step("filter and operating point runs"):
+        found, points = start_runs(ctx)
+    with sim.step("window level runs"):
+        found.update(level_runs(ctx, points))
     zt = complex(*sim.need(found, "zt_re", "zt_im"))
     figures = {}
     signed = []
@@ -302,7 +419,7 @@ def run(ctx):
         signed.append(error)
         figures["spe_%s_ps" % label] = error * 1e12
 
-        table = sim.read_table(pathlib.Path(ctx.workdir) / label / ("steady_%s.txt" % label))
+        table = sim.read_table(pathlib.Path(ctx.workdir) / ("steady_%s.txt" % label))
         time, current = last_period(table, *level_window(PERIODS - 1))
         try:
             spurs.append(spur.dbc(time, current, F_REF, zt, KVCO_MAX))

@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -352,36 +353,155 @@ def test_level_window_needs_the_whole_run():
         pfd_cp.last_period(table, *pfd_cp.level_window(2))
 
 
-def test_level_runs_use_a_folder_each_and_merge_the_echoes(tmp_path, monkeypatch):
+def start_raw(nodes, time=0.0):
+    """An ASCII raw file as ngspice writes it, with one point of nodes and a
+    branch current, then a second point that must not be read."""
+    names = ["time"] + ["v(%s)" % name for name in nodes] + ["i(vdd)"]
+    kinds = ["time"] + ["voltage"] * len(nodes) + ["current"]
+    first = [time] + list(nodes.values()) + [-1.3e-3]
+    second = [1e-13] + [value + 0.5 for value in nodes.values()] + [-1.2e-3]
+    lines = ["Title: * pfd and cp, operating points of the window levels",
+             "Plotname: Transient Analysis", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: 2", "Variables:"]
+    lines += ["\t%d\t%s\t%s" % (index, name, kind)
+              for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for index, point in enumerate((first, second)):
+        lines.append(" %d\t%.15e" % (index, point[0]))
+        lines += ["\t%.15e" % value for value in point[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+START_NODES = {"vdd": 1.8, "xcp.dum": 0.4256991234567891,
+               "m.xcp.xa1.msky130_fd_pr__nfet_01v8#body": 0.0, "xpfd.qu": 0.0}
+
+
+def test_read_start_takes_the_first_point_less_internal_nodes(tmp_path):
+    path = tmp_path / "start_lo.raw"
+    path.write_text(start_raw(START_NODES))
+    assert pfd_cp.read_start(path) == {"vdd": 1.8, "xcp.dum": 0.4256991234567891,
+                                       "xpfd.qu": 0.0}
+
+
+def test_read_start_fails_on_a_missing_or_broken_file(tmp_path):
+    path = tmp_path / "start_lo.raw"
+    with pytest.raises(sim.SimError):
+        pfd_cp.read_start(path)
+    text = start_raw(START_NODES)
+    for broken in (text.split("Values:")[0],
+                   text.replace("4.256991234567891e-01", "4.2569912x4567891e-01"),
+                   text.split("\t1.800000000000000e+00")[0],
+                   start_raw(START_NODES, time=1e-13),
+                   start_raw({"xcp.dum": float("nan")}),
+                   start_raw({})):
+        path.write_text(broken)
+        with pytest.raises(sim.SimError):
+            pfd_cp.read_start(path)
+
+
+def test_held_nets_are_the_top_level_sources_nets():
+    assert pfd_cp.held_nets(pfd_cp.circuit()) == {"vdd", "refs", "fbs", "hold", "out",
+                                                  "lfcp", "lfvc"}
+    assert pfd_cp.held_nets("xbias vdd 0 vdd a b c d e bias\nr1 a 0 1k\n") == set()
+
+
+def test_pin_lines_choose_each_levels_value_to_the_last_digit():
+    points = [{"a": 0.1, "b": 1.8, "c": 1 / 3}, {"a": 0.2, "b": 1.8, "c": 2 / 3},
+              {"a": 0.3, "b": 1.8, "c": 0.123456789012345678}]
+    lines = pfd_cp.pin_lines(points, {"b"}).splitlines()
+    assert [line.split("=")[0] for line in lines] == [".ic v(a)", ".ic v(c)"]
+    expression = lines[1].split("={")[1].rstrip("}")
+    for index, nodes in enumerate(points):
+        # numparam's own ternary, written the Python way
+        text = expression.replace(pfd_cp.START_LEVEL, str(index))
+        while "?" in text:
+            text = re.sub(r"(\d+)==(\d+) \? ([^ ]+) : \((.*)\)$",
+                          lambda match: match.group(3) if match.group(1) == match.group(2)
+                          else match.group(4), text)
+        assert float(text) == nodes["c"]
+
+
+def test_pin_lines_need_the_same_nodes_at_every_level():
+    with pytest.raises(sim.SimError):
+        pfd_cp.pin_lines([{"a": 0.1}, {"b": 0.1}], set())
+    with pytest.raises(sim.SimError):
+        pfd_cp.pin_lines([], set())
+    with pytest.raises(sim.SimError):
+        pfd_cp.pin_lines([{}], set())
+
+
+def test_start_deck_shares_the_level_decks_circuit(tmp_path):
+    ctx = pump_context(tmp_path)
+    start = pfd_cp.start_deck(ctx)
+    level = pfd_cp.deck(ctx, pfd_cp.WINDOW, ".ic v(xpfd.qu)={start_level==0 ? 0 : (0)}\n")
+    # the mismatch of a sample follows the order of the devices
+    assert pfd_cp.circuit() in start
+    assert pfd_cp.circuit("") in level and pfd_cp.PFD_START not in level
+    lines = control_lines(start)
+    for label, value in pfd_cp.WINDOW:
+        at = lines.index("alterparam vout = %.6g" % value)
+        assert lines[at + 1:at + 4] == ["reset", "tran 1e-11 1e-11", "write start_%s.raw" % label]
+    for index, (label, value) in enumerate(pfd_cp.WINDOW):
+        lines = control_lines(level)
+        at = lines.index("alterparam vout = %.6g" % value)
+        assert lines[at + 1] == "alterparam start_level = %d" % index
+
+
+def test_start_runs_read_and_remove_each_levels_operating_point(tmp_path, monkeypatch):
     seen = []
 
     def fake_run(deck, name, workdir):
-        seen.append((name, pathlib.Path(workdir)))
+        seen.append(name)
         if name == "pfd_cp_filter":
             return "zt_re = 1200\nzt_im = -300\n"
-        label = [label for label, _ in pfd_cp.WINDOW if "q_%s_0" % label in deck]
-        assert len(label) == 1
-        return "charge = 9\nq_%s_0 = 1e-15\nq_%s_2 = 2e-17\n" % (label[0], label[0])
+        for index, (label, _) in enumerate(pfd_cp.WINDOW):
+            nodes = {"xcp.dum": 0.4 + index / 10, "vdd": 1.8}
+            (pathlib.Path(workdir) / ("start_%s.raw" % label)).write_text(start_raw(nodes))
+        return ""
 
     monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
-    found = pfd_cp.level_runs(pump_context(tmp_path))
-    folders = [folder for name, folder in seen if name == "pfd_cp"]
-    assert sorted(folders) == sorted(tmp_path / label for label, _ in pfd_cp.WINDOW)
-    assert found["zt_re"] == 1200 and found["zt_im"] == -300
-    for label, _ in pfd_cp.WINDOW:
-        assert found["q_%s_0" % label] == 1e-15
-        assert found["q_%s_2" % label] == 2e-17
+    found, points = pfd_cp.start_runs(pump_context(tmp_path))
+    assert sorted(seen) == ["pfd_cp_filter", "pfd_cp_start"]
+    assert found == {"zt_re": 1200, "zt_im": -300}
+    assert [nodes["xcp.dum"] for nodes in points] == pytest.approx([0.4, 0.5, 0.6])
+    assert not list(tmp_path.glob("*.raw"))
 
 
-def test_level_runs_fail_with_a_failed_level(tmp_path, monkeypatch):
+def test_start_runs_fail_without_a_levels_operating_point(tmp_path, monkeypatch):
     def fake_run(deck, name, workdir):
-        if name == "pfd_cp" and pathlib.Path(workdir).name == pfd_cp.WINDOW[1][0]:
-            raise sim.SimError("pfd_cp failed")
+        if name == "pfd_cp_start":
+            (pathlib.Path(workdir) / "start_lo.raw").write_text(start_raw({"a": 0.5}))
         return "zt_re = 1\nzt_im = 0\n"
 
     monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
     with pytest.raises(sim.SimError):
-        pfd_cp.level_runs(pump_context(tmp_path))
+        pfd_cp.start_runs(pump_context(tmp_path))
+
+
+def test_level_runs_pin_every_node_that_no_source_holds(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, name, workdir):
+        decks.append(deck)
+        return "charge = 9\nq_lo_0 = 1e-15\nq_hi_2 = 2e-17\n"
+
+    monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
+    points = [{"vdd": 1.8, "xcp.dum": value} for value in (0.4, 0.5, 0.6)]
+    found = pfd_cp.level_runs(pump_context(tmp_path), points)
+    assert found["q_lo_0"] == 1e-15 and found["q_hi_2"] == 2e-17
+    assert ".ic v(xcp.dum)={start_level==0 ? 0.40000000000000002 : (start_level==1 ? " \
+        "0.5 : (0.59999999999999998))}" in decks[0]
+    assert ".ic v(vdd)" not in decks[0]
+
+
+def test_level_runs_fail_with_a_failed_run(tmp_path, monkeypatch):
+    def fake_run(deck, name, workdir):
+        raise sim.SimError("pfd_cp failed")
+
+    monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
+    with pytest.raises(sim.SimError):
+        pfd_cp.level_runs(pump_context(tmp_path), [{"a": 0.1}] * 3)
 
 
 # parts for the loop model
