@@ -366,13 +366,15 @@ def start_runs(ctx):
     """The filter's AC run and the levels' operating points, side by side
     as far as SNIB_JOBS allows."""
     workdir = pathlib.Path(ctx.workdir)
+    paths = [workdir / (START_FILE % label) for label, _ in WINDOW]
+    for path in paths:
+        path.unlink(missing_ok=True)
     jobs = [(filter_deck(ctx), "pfd_cp_filter", workdir),
             (start_deck(ctx), "pfd_cp_start", workdir)]
     with sim.pool(len(jobs)) as pool:
         texts = list(pool.map(lambda job: sim.run(*job), jobs))
     points = []
-    for label, _ in WINDOW:
-        path = workdir / (START_FILE % label)
+    for path in paths:
         points.append(read_start(path))
         # the level deck's .ic lines hold the same values
         path.unlink()

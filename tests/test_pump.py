@@ -469,9 +469,14 @@ def test_start_runs_read_and_remove_each_levels_operating_point(tmp_path, monkey
 
 
 def test_start_runs_fail_without_a_levels_operating_point(tmp_path, monkeypatch):
+    # a file left by an earlier run in the folder must not stand in
+    (tmp_path / "start_hi.raw").write_text(start_raw({"a": 0.7}))
+
     def fake_run(deck, name, workdir):
         if name == "pfd_cp_start":
-            (pathlib.Path(workdir) / "start_lo.raw").write_text(start_raw({"a": 0.5}))
+            for label in ("lo", "mid"):
+                path = pathlib.Path(workdir) / ("start_%s.raw" % label)
+                path.write_text(start_raw({"a": 0.5}))
         return "zt_re = 1\nzt_im = 0\n"
 
     monkeypatch.setattr(pfd_cp.sim, "run", fake_run)
