@@ -437,10 +437,9 @@ that holds, which is not built yet.
      - Covered by
    * - M1
      - Supply pushing as large as KVCO.
-     - Row vco_pushing at the lock band, every block and the ladder on the moved supply: -1.51,
-       -14.95 and -1.88 MHz/V at tt, ss_hot and ff_cold. ss_hot misses and stands in
-       signoff/pending with its cause and three attempts, the last a wider reference mirror in
-       amp_reg that was returned (Snib design failures, section 9).
+     - Row vco_pushing at the lock band, every block and the ladder on the moved supply: -0.61,
+       -4.40 and -2.48 MHz/V at tt, ss_hot and ff_cold with amp_reg's wider reference mirror,
+       which stays saturated at 1.71 V and 125 C (Snib design failures, section 9).
    * - M2
      - Swing, peak and tap follow the tail current and the coil's loss.
      - The corner-following coil, and rows vco_swing_low, vco_swing_high, vco_peak, vco_oxide,

@@ -553,8 +553,14 @@ rows now hold, and the calibration at ff_hot_drift with them (Snib corner crossi
        stepping meets an overflow in a kit resistor inside a homotopy that completes, which the
        log reader counts as an error. The same failed first time point in qref's pnp appears on
        band 1 with the present mirror at tt and 1.89 V (make crossings), so the fault lies in the
-       operating point of qref inside the VCO deck rather than in the mirror. Find it before the
-       mirror lands.
+       operating point of qref inside the VCO deck rather than in the mirror. Since every VCO
+       deck starts from its band's own operating point, checked node by node (section 11), every
+       band at tt finds it with the wider mirror, and the mirror lands: -0.61, -4.40 and
+       -2.48 MHz/V at tt, ss_hot and ff_cold, with the swing at 379 to 425, 409 to 442 and 361 to
+       422 mV (blocks at each corner, extracted core, before the release's CI). The same decks
+       with the few nodesets of a cold start and the wider mirror also found a sound operating
+       point on band 1 at tt (scratch decks), so the failure of the release before was not
+       reproduced, and whether the kit resistor's high-voltage solution caused it stays open.
    * - Each VCO level is read 2.6 to 5.2 ns after its own start. Over the next 50 ns band 6 at
        V_mid and tt falls by 667 ppm in frequency and 6.5 % in swing, against the 50 ppm the
        settling check allows.
