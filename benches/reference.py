@@ -18,6 +18,7 @@ HIGH_VDD     = 1.89
 SWEEP_START  = 1.50
 SWEEP_STOP   = 1.95
 SWEEP_STEP   = 0.005
+COARSE_STEP  = 0.03
 TOLERANCE    = 0.01
 TAIL_BASE    = 4.5e-3
 TAIL_CEILING = 9.0e-3
@@ -82,13 +83,18 @@ print vtap_base_v
 """
 
 
-def sweep_deck(ctx):
+# Every point of the sweep falls back to gmin stepping, so each one costs a
+# fresh operating point and gives the same vq whatever point comes before it.
+# The whole range is therefore swept at COARSE_STEP, which holds the nominal
+# and both pushing supplies, and only the coarse interval that holds the
+# dropout edge is swept again at SWEEP_STEP.
+def sweep_deck(ctx, start=SWEEP_START, stop=SWEEP_STOP, step=COARSE_STEP, name="sweep"):
     return f"""* vq against the supply
 {blocks(ctx, "vdd", TAIL_BASE)}
 vdd    vdd 0 {ctx.vdd}
 .control
-dc vdd {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}
-wrdata sweep.txt v(vq)
+dc vdd {start:.4f} {stop:.4f} {step:g}
+wrdata {name}.txt v(vq)
 .endc
 .end
 """
@@ -144,12 +150,9 @@ def pushing(vdd, vq, low=LOW_VDD, high=HIGH_VDD):
     return (at(vdd, vq, high) - at(vdd, vq, low)) / (high - low) * 1e3
 
 
-def dropout(vdd, vq, nominal=NOMINAL_VDD, tolerance=TOLERANCE):
-    """Lowest supply above which vq stays within tolerance of its value at nominal.
-
-    The edge is interpolated between the last point outside the band and the
-    first one inside it, walking down from the nominal supply.
-    """
+def band_exit(vdd, vq, nominal=NOMINAL_VDD, tolerance=TOLERANCE):
+    """Index of the last point outside the band, walking down from the
+    nominal supply, and each point's distance outside the band."""
     vdd, vq = measure._arrays(vdd, vq)
     reference = at(vdd, vq, nominal)
     error = np.abs(vq - reference) - tolerance * abs(reference)
@@ -157,12 +160,49 @@ def dropout(vdd, vq, nominal=NOMINAL_VDD, tolerance=TOLERANCE):
     outside = below[error[below] > 0]
     if outside.size == 0:
         raise measure.MeasureError("vq stays within the band down to the sweep's start")
-    last = outside[-1]
-    if last == below[-1]:
+    if outside[-1] == below[-1]:
         raise measure.MeasureError("vq is outside the band at the nominal supply")
+    return int(outside[-1]), error
+
+
+def dropout(vdd, vq, nominal=NOMINAL_VDD, tolerance=TOLERANCE):
+    """Lowest supply above which vq stays within tolerance of its value at nominal.
+
+    The edge is interpolated between the last point outside the band and the
+    first one inside it, walking down from the nominal supply.
+    """
+    last, error = band_exit(vdd, vq, nominal, tolerance)
+    vdd = np.asarray(vdd, dtype=float)
     first = last + 1
     share = error[last] / (error[last] - error[first])
     return float(vdd[last] + share * (vdd[first] - vdd[last]))
+
+
+def edge_interval(vdd, vq, nominal=NOMINAL_VDD, tolerance=TOLERANCE):
+    """The two sweep points on either side of the dropout edge."""
+    last, _ = band_exit(vdd, vq, nominal, tolerance)
+    return float(vdd[last]), float(vdd[last + 1])
+
+
+def read_sweep(path, points):
+    """Supply and vq columns of a sweep that must hold the given number of points."""
+    table = np.asarray(sim.read_table(path), dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise measure.MeasureError("%s needs two columns" % path.name)
+    if table.shape[0] != points:
+        raise measure.MeasureError("%s holds %d points, %d expected"
+                                   % (path.name, table.shape[0], points))
+    return table
+
+
+def merged(coarse, fine):
+    """Both sweeps as one, in supply order. The fine one lies strictly
+    between two neighbouring coarse points."""
+    inside = (coarse[:, 0] > fine[0, 0]) & (coarse[:, 0] < fine[-1, 0])
+    if np.any(inside) or np.any(np.diff(fine[:, 0]) <= 0):
+        raise measure.MeasureError("fine sweep does not fit between two coarse points")
+    table = np.concatenate([coarse, fine])
+    return table[np.argsort(table[:, 0], kind="stable")]
 
 
 def settling(times, values, start, tolerance=TOLERANCE):
@@ -243,10 +283,16 @@ def run(ctx):
                  "ladder_vlo_v", "ladder_vmid_v", "ladder_vhi_v", "ladder_vicp_v"):
         figures[name] = sim.need(found, name)[0]
 
+    for name in ("sweep.txt", "edge.txt"):
+        (workdir / name).unlink(missing_ok=True)
     sim.run(sweep_deck(ctx), "reference_sweep", workdir)
-    sweep = np.asarray(sim.read_table(workdir / "sweep.txt"), dtype=float)
-    if sweep.ndim != 2 or sweep.shape[1] != 2:
-        raise measure.MeasureError("sweep table needs two columns")
+    coarse = read_sweep(workdir / "sweep.txt",
+                        round((SWEEP_STOP - SWEEP_START) / COARSE_STEP) + 1)
+    low, high = edge_interval(coarse[:, 0], coarse[:, 1])
+    sim.run(sweep_deck(ctx, low + SWEEP_STEP, high - SWEEP_STEP, SWEEP_STEP, "edge"),
+            "reference_edge", workdir)
+    fine = read_sweep(workdir / "edge.txt", round((high - low) / SWEEP_STEP) - 1)
+    sweep = merged(coarse, fine)
     figures["vq_pushing_mv_per_v"] = pushing(sweep[:, 0], sweep[:, 1])
     figures["vq_dropout_vdd_v"] = dropout(sweep[:, 0], sweep[:, 1])
 

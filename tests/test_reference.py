@@ -119,6 +119,72 @@ def test_dropout_rejects_garbled_input():
         reference.dropout(vdd, vq[:-3])
 
 
+def coarse_and_fine(vdd, vq):
+    """The coarse sweep and the fine one across its edge interval, as run."""
+    coarse = np.arange(reference.SWEEP_START, reference.SWEEP_STOP + 1e-9, reference.COARSE_STEP)
+    pick = [int(np.argmin(np.abs(vdd - point))) for point in coarse]
+    coarse = np.column_stack([vdd[pick], vq[pick]])
+    low, high = reference.edge_interval(coarse[:, 0], coarse[:, 1])
+    inside = (vdd > low + 1e-9) & (vdd < high - 1e-9)
+    return coarse, np.column_stack([vdd[inside], vq[inside]])
+
+
+def test_coarse_grid_holds_the_nominal_and_pushing_supplies():
+    steps = [(supply - reference.SWEEP_START) / reference.COARSE_STEP
+             for supply in (reference.LOW_VDD, reference.NOMINAL_VDD, reference.HIGH_VDD,
+                            reference.SWEEP_STOP)]
+    assert steps == pytest.approx([round(step) for step in steps], abs=1e-9)
+    ratio = reference.COARSE_STEP / reference.SWEEP_STEP
+    assert ratio == pytest.approx(round(ratio), abs=1e-9)
+
+
+def test_coarse_and_fine_sweeps_give_the_figures_of_the_fine_one():
+    for level, knee in ((1.6, 1.62), (1.55, 1.57), (1.62, 1.70)):
+        vdd, vq = sweep(slope_mv_per_v=3.0, level=level, knee=knee)
+        coarse, fine = coarse_and_fine(vdd, vq)
+        assert len(fine) == round(reference.COARSE_STEP / reference.SWEEP_STEP) - 1
+        table = reference.merged(coarse, fine)
+        assert reference.dropout(table[:, 0], table[:, 1]) == pytest.approx(
+            reference.dropout(vdd, vq), abs=1e-12)
+        assert reference.pushing(table[:, 0], table[:, 1]) == pytest.approx(
+            reference.pushing(vdd, vq), abs=1e-12)
+
+
+def test_edge_interval_brackets_the_edge():
+    vdd, vq = sweep(slope_mv_per_v=0.0, level=1.6, knee=1.605)
+    low, high = reference.edge_interval(vdd, vq)
+    assert low < reference.dropout(vdd, vq) < high
+    assert high - low == pytest.approx(reference.SWEEP_STEP)
+    with pytest.raises(measure.MeasureError):
+        reference.edge_interval(vdd, np.full_like(vdd, 1.2))
+
+
+def test_merged_refuses_a_fine_sweep_across_a_coarse_point():
+    vdd, vq = sweep()
+    coarse, fine = coarse_and_fine(vdd, vq)
+    wide = np.column_stack([vdd[(vdd > 1.55) & (vdd < 1.70)], vq[(vdd > 1.55) & (vdd < 1.70)]])
+    with pytest.raises(measure.MeasureError):
+        reference.merged(coarse, wide)
+    with pytest.raises(measure.MeasureError):
+        reference.merged(coarse, fine[::-1])
+
+
+def test_read_sweep_needs_its_points_and_two_columns(tmp_path):
+    path = tmp_path / "edge.txt"
+    path.write_text("".join(" %.10e  %.10e \n" % (1.595 + 0.005 * k, 1.58 + 0.001 * k)
+                            for k in range(5)))
+    table = reference.read_sweep(path, 5)
+    assert table.shape == (5, 2) and table[4, 0] == pytest.approx(1.615)
+    with pytest.raises(measure.MeasureError):
+        reference.read_sweep(path, 6)
+    path.write_text("1.595 1.58 0.1\n1.600 1.59 0.1\n")
+    with pytest.raises(measure.MeasureError):
+        reference.read_sweep(path, 2)
+    path.write_text("1.595 n/a\n")
+    with pytest.raises(reference.sim.SimError):
+        reference.read_sweep(path, 1)
+
+
 # ----------------------------------------------------------------------------
 #  Settling
 # ----------------------------------------------------------------------------
