@@ -635,7 +635,9 @@ def tank_model(ctx, lock, workdir):
     through it (swing against tail current), from the amplitude part's own
     runs."""
     local = dataclasses.replace(ctx, workdir=pathlib.Path(workdir))
-    found = amplitude.preset(local, lock["band"], lock["trim"], lock["vctrl"])
+    nodes = vco.stored_operating_point(pathlib.Path(ctx.workdir).parent / "vco", lock["band"],
+                                       ctx.vdd)
+    found = amplitude.preset(local, lock["band"], lock["trim"], lock["vctrl"], nodes=nodes)
     fit = amplitude.step_fit(local, found)
     preset = {key: found[key] for key in ("vint", "detector", "swing")}
     return preset, {"slope": fit["slope"], "offset": fit["offset"], "swing": found["swing"]}

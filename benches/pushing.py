@@ -55,12 +55,13 @@ def run(ctx):
     controls, freqs = lock_curve(folder / "vco_curves.csv", band, code)
     vctrl, _ = vco.lock_point(controls, freqs)
     guess = vco.read_presets(folder / "amp_presets.csv")[band]["vint"]
+    nodes = vco.stored_operating_point(folder, band, ctx.vdd)
 
     # every block, reference and the ladder on the moved supply, vctrl held
     points = []
     for supply in SUPPLIES:
         moved = dataclasses.replace(ctx, vdd=supply)
-        vint = amplitude.preset(moved, band, code, vctrl, guess=guess)["vint"]
+        vint = amplitude.preset(moved, band, code, vctrl, guess=guess, nodes=nodes)["vint"]
         tag = "push_%dmv" % round(supply * 1e3)
         result = vco.simulate(moved, band, code, [vctrl], tag, vint, ladder=True)[0]
         points.append((supply, result["f_hz"]))

@@ -264,6 +264,16 @@ def read_operating_point(path, vdd, margin=OP_MARGIN):
     return nodes
 
 
+def stored_operating_point(folder, band, vdd):
+    """The node voltages that band_operating_point left in folder for band,
+    from its gmin stepping run or else its source stepping one."""
+    for name in ("b%02d_op" % band, "b%02d_op_source" % band):
+        path = pathlib.Path(folder) / name / OP_FILE
+        if path.is_file():
+            return read_operating_point(path, vdd)
+    raise sim.SimError("no operating point of band %d in %s" % (band, folder))
+
+
 def nodeset_lines(nodes):
     """One .nodeset line a node, in name order."""
     if not nodes:
@@ -522,20 +532,22 @@ def interpolate_presets(found, bands=range(BANDS)):
     return result
 
 
-def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID, known=None):
+def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID, known=None, nodes=None):
     """amplitude.preset of every anchor band, by band. The outer anchors search
     the whole range, and the inner ones start from the line between them.
     known holds outer anchors already found at code and vctrl by the same
-    search (the support part's band 15), which are not run again."""
+    search (the support part's band 15), which are not run again. nodes, an
+    operating point of the oscillator, starts every run."""
     ends = (ANCHORS[0], ANCHORS[-1])
     found = {band: preset for band, preset in (known or {}).items() if band in ends}
     missing = [band for band in ends if band not in found]
-    found.update(zip(missing, each_band(lambda band: amplitude.preset(ctx, band, code, vctrl),
+    found.update(zip(missing, each_band(lambda band: amplitude.preset(ctx, band, code, vctrl,
+                                                                      nodes=nodes),
                                         missing)))
 
     def guided(band):
         guess = float(np.interp(band, ends, [found[end]["vint"] for end in ends]))
-        return amplitude.preset(ctx, band, code, vctrl, guess=guess)
+        return amplitude.preset(ctx, band, code, vctrl, guess=guess, nodes=nodes)
 
     inner = ANCHORS[1:-1]
     found.update(zip(inner, each_band(guided, inner)))
@@ -667,7 +679,8 @@ def run(ctx):
     support = pathlib.Path(ctx.workdir).parent / "support" / SUPPORT_FILE
     known = (amplitude.read_found(support, (ANCHORS[-1],), trim.CODE_NOMINAL, V_MID)
              if support.is_file() else None)
-    anchors = anchor_presets(ctx, known=known)
+    nodes = band_operating_point(ctx, ANCHORS[0], amplitude.VINT_FIRST, "anchor_op")
+    anchors = anchor_presets(ctx, known=known, nodes=nodes)
     presets = interpolate_presets(anchors)
     curves = dict(zip(range(BANDS), each_band(lambda band: band_curve(ctx, band, presets[band]))))
     amplitude.write_found(pathlib.Path(ctx.workdir) / ANCHOR_FILE, anchors, trim.CODE_NOMINAL,

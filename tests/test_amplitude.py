@@ -152,7 +152,7 @@ def test_preset_from_a_guess_brackets_in_two_runs(tmp_path, monkeypatch):
     # input falls 0.5 V per volt of vint and crosses zero at 1.02 V
     held = []
 
-    def fake(ctx, band, code, vctrl, level, instances):
+    def fake(ctx, band, code, vctrl, level, instances, nodeset=""):
         held.append(level)
         return {"input": 0.5 * (1.02 - level), "swing": 0.40 + 0.8 * (level - 1.02),
                 "reference": 1.3, "vsref": 1.0, "tail_drain": 0.4}
@@ -172,6 +172,36 @@ def test_preset_from_a_guess_brackets_in_two_runs(tmp_path, monkeypatch):
     assert len(held) == 3 and held[0] == amplitude.VINT_FIRST
     with pytest.raises(measure.MeasureError):
         amplitude.preset(context(tmp_path), 5, 8, 0.8075, guess=float("nan"))
+
+
+def test_preset_starts_every_run_from_the_given_nodes(tmp_path, monkeypatch):
+    starts = []
+
+    def fake(ctx, band, code, vctrl, level, instances, nodeset=""):
+        starts.append(nodeset)
+        return {"input": 0.5 * (0.90 - level), "swing": 0.40, "reference": 1.3,
+                "vsref": 1.0, "tail_drain": 0.4}
+
+    monkeypatch.setattr(amplitude, "held", fake)
+    nodes = {"ct": 1.06, "xamp.vint": 0.95, "xtail.gate": 0.75}
+    amplitude.preset(context(tmp_path), 5, 8, 0.8075, nodes=nodes)
+    amplitude.preset(context(tmp_path), 5, 8, 0.8075, guess=0.88, nodes=nodes)
+    # vint is held by its own source in every run, so it is never set
+    assert starts == [".nodeset v(ct)=1.06\n.nodeset v(xtail.gate)=0.75\n"] * 5
+    starts.clear()
+    amplitude.preset(context(tmp_path), 5, 8, 0.8075)
+    assert starts == [""] * 3
+
+
+def test_preset_deck_takes_the_nodesets_in_place_of_a_cold_start(tmp_path):
+    cold = amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 0.70)
+    assert vco.NODESET in cold
+    lines = amplitude.start_lines({"ct": 1.06, "xamp.vint": 0.95})
+    warm = amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 0.70, nodeset=lines)
+    assert vco.NODESET not in warm
+    assert ".nodeset v(ct)=1.06\n" in warm and "v(xamp.vint)=0.95" not in warm
+    assert "vpreset xamp.vint 0 0.70000" in warm
+    assert amplitude.start_lines(None) == ""
 
 
 def test_position_spans_the_steering_range():

@@ -552,17 +552,21 @@ def test_tank_model_from_the_presets_own_runs(monkeypatch, tmp_path):
              "swings": [0.44, 0.2, 0.40], "tail_drain": 0.42}
     calls = []
 
-    def preset(ctx, band, code, vctrl):
-        calls.append((ctx.workdir, band, code, vctrl))
+    def preset(ctx, band, code, vctrl, nodes=None):
+        calls.append((ctx.workdir, band, code, vctrl, nodes))
         return found
 
     monkeypatch.setattr(noise.amplitude, "preset", preset)
+    monkeypatch.setattr(noise.vco, "stored_operating_point",
+                        lambda folder, band, vdd: {"folder": folder, "band": band})
     monkeypatch.setattr(noise.amplitude, "step_fit",
                         lambda ctx, given: {"slope": 90.0, "offset": 0.1, "swing": 0.41})
     context = noise.sim.Context(header="h", netlist="n", workdir=tmp_path, corner="tt",
                                 vdd=1.8, temp=27.0, root=tmp_path)
     preset_found, tank = noise.tank_model(context, LOCK, tmp_path / "preset")
-    assert calls == [(tmp_path / "preset", 7, 8, 0.8)]
+    # the runs start from the VCO part's own operating point of the band
+    assert calls == [(tmp_path / "preset", 7, 8, 0.8,
+                      {"folder": tmp_path.parent / "vco", "band": 7})]
     assert preset_found == {"vint": 0.91, "detector": 0.75, "swing": 0.41}
     assert tank == {"slope": 90.0, "offset": 0.1, "swing": 0.41}
 

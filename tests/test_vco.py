@@ -562,11 +562,19 @@ def synthetic_curve(ctx, band, preset):
 
 
 def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch):
+    starts = []
+
+    def anchors(ctx, known=None, nodes=None):
+        starts.append(nodes)
+        return {band: {"vint": 0.8, "detector": 1.3, "swing": 0.4, "position": 0.5,
+                       "tail_drain": 0.4, "levels": [0.95, 0.7, 0.8],
+                       "inputs": [-0.1, 0.05, 0.0], "swings": [0.5, 0.3, 0.4]}
+                for band in vco.ANCHORS}
+
     monkeypatch.setattr(vco, "band_curve", synthetic_curve)
-    monkeypatch.setattr(vco, "anchor_presets", lambda ctx, known=None: {
-        band: {"vint": 0.8, "detector": 1.3, "swing": 0.4, "position": 0.5, "tail_drain": 0.4,
-               "levels": [0.95, 0.7, 0.8], "inputs": [-0.1, 0.05, 0.0],
-               "swings": [0.5, 0.3, 0.4]} for band in vco.ANCHORS})
+    monkeypatch.setattr(vco, "band_operating_point",
+                        lambda ctx, band, vint, tag: {"band": band, "vint": vint, "tag": tag})
+    monkeypatch.setattr(vco, "anchor_presets", anchors)
     found = {}
     for jobs in ("1", "4"):
         monkeypatch.setenv("SNIB_JOBS", jobs)
@@ -578,6 +586,9 @@ def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch)
     assert found["1"] == found["4"]
     assert found["1"][0]["trim_code_min"] == 6 and found["1"][0]["vco_trim_failures"] == 1
 
+    # the anchors' runs start from an operating point of their own
+    assert starts == [{"band": 0, "vint": amplitude.VINT_FIRST, "tag": "anchor_op"}] * 2
+
     # the anchors go on to the amplitude part
     anchors = amplitude.read_found(tmp_path / "1" / vco.ANCHOR_FILE, (0, 15), 8, vco.V_MID)
     assert anchors[15]["levels"] == [0.95, 0.7, 0.8]
@@ -586,15 +597,27 @@ def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch)
 def test_anchor_presets_guide_the_inner_anchors(monkeypatch):
     calls = {}
 
-    def fake(ctx, band, code, vctrl, instances=None, guess=None):
+    def fake(ctx, band, code, vctrl, instances=None, guess=None, nodes=None):
         calls[band] = guess
+        starts[band] = nodes
         return {"vint": 0.70 + 0.04 * band, "detector": 1.3, "swing": 0.4}
 
+    starts = {}
     monkeypatch.setattr(amplitude, "preset", fake)
     found = vco.anchor_presets(None)
     assert sorted(found) == list(vco.ANCHORS)
     assert calls[0] is None and calls[15] is None
     assert calls[5] == pytest.approx(0.90) and calls[10] == pytest.approx(1.10)
+    assert all(nodes is None for nodes in starts.values())
+
+    # an operating point given starts every anchor, and a known end is not run
+    known = {15: {"vint": 1.30, "detector": 1.3, "swing": 0.4}}
+    calls.clear()
+    starts.clear()
+    found = vco.anchor_presets(None, known=known, nodes={"ct": 1.06})
+    assert sorted(calls) == [0, 5, 10]
+    assert all(nodes == {"ct": 1.06} for nodes in starts.values())
+    assert found[15] is known[15]
 
 
 def test_presets_round_trip_and_bad_input(tmp_path):
@@ -748,6 +771,24 @@ def test_read_operating_point_bad_input(tmp_path):
         path.write_text(text)
         with pytest.raises(sim.SimError):
             vco.read_operating_point(path, 1.8)
+
+
+def test_stored_operating_point_prefers_the_gmin_run(tmp_path):
+    with pytest.raises(sim.SimError, match="band 6"):
+        vco.stored_operating_point(tmp_path, 6, 1.8)
+    source = tmp_path / "b06_op_source"
+    source.mkdir()
+    (source / vco.OP_FILE).write_text(OP_PRINT.replace("7.4645579518e-01", "0.7"))
+    assert vco.stored_operating_point(tmp_path, 6, 1.8)["xtail.gate"] == pytest.approx(0.7)
+    gmin = tmp_path / "b06_op"
+    gmin.mkdir()
+    (gmin / vco.OP_FILE).write_text(OP_PRINT)
+    assert vco.stored_operating_point(tmp_path, 6, 1.8)["xtail.gate"] == pytest.approx(0.74645579518)
+    with pytest.raises(sim.SimError):
+        vco.stored_operating_point(tmp_path, 7, 1.8)
+    (gmin / vco.OP_FILE).write_text("ct 1.06\n")
+    with pytest.raises(sim.SimError):
+        vco.stored_operating_point(tmp_path, 6, 1.8)
 
 
 def test_nodeset_lines_sorted_and_exact():
