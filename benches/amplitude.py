@@ -60,17 +60,19 @@ LEAD_LIMIT   = 0.05
 #  Decks
 # ----------------------------------------------------------------------------
 
-def oscillator(ctx, band, code, vctrl, instances=None, extra="", control=""):
+def oscillator(ctx, band, code, vctrl, instances=None, extra="", control="", nodeset=""):
     """The oscillator at one band, code and vctrl, wired by instances.
 
     instances holds every block line of the oscillator and its references,
     with the tank on p and n and the amplitude loop as xamp. extra adds
     element lines and control the .control body. By default the blocks are
-    wired as in the top.
+    wired as in the top. nodeset, an operating point from vco.nodeset_lines,
+    replaces the few nodesets of a cold start.
     """
     vdd = ctx.vdd
     if instances is None:
         instances = vco.oscillator(tap_link=vco.TAP_SENSE)
+    start = nodeset or vco.NODESET
     return f"""* oscillator band {band} trim {code} vctrl {vctrl:.4f}
 {ctx.includes()}
 * supplies and controls
@@ -82,7 +84,7 @@ vpark vpark 0  {vco.V_MID:.5f}
 * oscillator
 {instances}
 * tank loads as in the top
-{vco.TANK_LOADS}{vco.DIVIDER_START}{vco.NODESET}ikick  p n pwl(0 0 20p 0 30p {vco.KICK} 130p {vco.KICK} 140p 0)
+{vco.TANK_LOADS}{vco.DIVIDER_START}{start}ikick  p n pwl(0 0 20p 0 30p {vco.KICK} 130p {vco.KICK} 140p 0)
 {extra}
 .control
 {control}.endc
@@ -90,13 +92,13 @@ vpark vpark 0  {vco.V_MID:.5f}
 """
 
 
-def preset_deck(ctx, band, code, vctrl, level, instances=None):
+def preset_deck(ctx, band, code, vctrl, level, instances=None, nodeset=""):
     """vint held at level, the detector and tank written out."""
     run = ("tran %.4g %.6g 0 %.4g\n"
            "wrdata preset.txt v(xamp.rs) v(xamp.det) v(p) v(n) v(xamp.vsref) v(tail)\n"
            % (T_STEP, T_PRESET, T_STEP))
     extra = "vpreset %s 0 %.5f\n" % (VINT, level)
-    return oscillator(ctx, band, code, vctrl, instances, extra, run)
+    return oscillator(ctx, band, code, vctrl, instances, extra, run, nodeset)
 
 
 def noise_hold(vint, detector, instance="xamp"):
@@ -358,13 +360,13 @@ def settled_step(times, values, step_at=STEP_AT):
 #  Runs
 # ----------------------------------------------------------------------------
 
-def held(ctx, band, code, vctrl, level, instances):
+def held(ctx, band, code, vctrl, level, instances, nodeset=""):
     """Amplifier input, swing, steering reference and tail drain with vint
     held at level."""
     tag = "preset_b%02d_t%02d_v%04d_i%04d" % (band, code, round(vctrl * 1e4), round(level * 1e4))
     workdir = pathlib.Path(ctx.workdir) / tag
     (workdir / "preset.txt").unlink(missing_ok=True)
-    sim.run(preset_deck(ctx, band, code, vctrl, level, instances), tag, workdir)
+    sim.run(preset_deck(ctx, band, code, vctrl, level, instances, nodeset), tag, workdir)
     columns = np.asarray(sim.read_table(workdir / "preset.txt"))
     if columns.ndim != 2 or columns.shape[1] != 12:
         raise sim.SimError("%s/preset.txt does not hold 12 columns" % tag)
@@ -421,7 +423,7 @@ def next_guided(levels, inputs):
     return float(np.clip(step, min(end, levels[0]), max(end, levels[0])))
 
 
-def preset(ctx, band, code, vctrl, instances=None, guess=None):
+def preset(ctx, band, code, vctrl, instances=None, guess=None, nodeset=""):
     """vint at the loop's balance for the band, code and vctrl, with the swing,
     tail drain and vint's position there.
 
@@ -429,25 +431,26 @@ def preset(ctx, band, code, vctrl, instances=None, guess=None):
     the side of the balance and at the secant's zero. With a guess the runs
     follow next_guided instead, which usually brackets the balance in two. A
     deck then starts from the result with .ic v(xamp.vint)=vint, or holds it
-    in .noise through noise_hold(vint, detector).
+    in .noise through noise_hold(vint, detector). Every held run starts from
+    nodeset where one is given.
     """
     if guess is None:
-        levels, found = [VINT_FIRST], [held(ctx, band, code, vctrl, VINT_FIRST, instances)]
+        levels, found = [VINT_FIRST], [held(ctx, band, code, vctrl, VINT_FIRST, instances, nodeset)]
         levels.append(next_level(levels[0], found[0]["input"]))
-        found.append(held(ctx, band, code, vctrl, levels[1], instances))
+        found.append(held(ctx, band, code, vctrl, levels[1], instances, nodeset))
         levels.append(next_level(levels[0], found[0]["input"], levels[1], found[1]["input"]))
-        found.append(held(ctx, band, code, vctrl, levels[2], instances))
+        found.append(held(ctx, band, code, vctrl, levels[2], instances, nodeset))
     else:
         if not np.isfinite(guess):
             raise measure.MeasureError("vint guess is not finite")
         levels = [float(np.clip(guess, VINT_LOW, VINT_HIGH))]
-        found = [held(ctx, band, code, vctrl, levels[0], instances)]
+        found = [held(ctx, band, code, vctrl, levels[0], instances, nodeset)]
         while True:
             level = next_guided(levels, [point["input"] for point in found])
             if level is None:
                 break
             levels.append(level)
-            found.append(held(ctx, band, code, vctrl, level, instances))
+            found.append(held(ctx, band, code, vctrl, level, instances, nodeset))
     inputs = [point["input"] for point in found]
     vint, swing = balance(levels, inputs, [point["swing"] for point in found])
     order = np.argsort(levels)

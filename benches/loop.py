@@ -322,8 +322,14 @@ def model_comparison(ctx, choice, vctrl, ref_edges, errors, enable_at, figures=N
     return {"model_error_pct": 100 * share, "model_cpu_s": cpu}
 
 
+def search_context(ctx):
+    """Context of the lock search's VCO decks, which run faster under KLU
+    than under the default solver."""
+    return dataclasses.replace(ctx, options="klu")
+
+
 def whole_run(ctx):
-    choice = vco.lock_band(ctx)
+    choice = vco.lock_band(search_context(ctx))
     vctrl, open_data = preset(ctx, choice["band"], choice["trim"], choice["vctrl"], choice["vint"],
                               choice["slope"])
     ref_delay, enable_at = align(open_data, ctx.vdd)
@@ -525,9 +531,10 @@ def two_run(ctx):
     reference cycles of the whole transistor deck started in lock."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with sim.step("lock band search, VCO runs"):
-        choice = vco.lock_band(ctx)
-        load = vco.simulate(ctx, choice["band"], choice["trim"], [choice["vctrl"]], "lock_load",
-                            choice["vint"], load_at=0)[0]["load_f"]
+        search = search_context(ctx)
+        choice = vco.lock_band(search)
+        load = vco.simulate(search, choice["band"], choice["trim"], [choice["vctrl"]], "lock_load",
+                            choice["vint"], load_at=0, nodeset=choice["nodeset"])[0]["load_f"]
     with sim.step("pump and divider runs"):
         parts = block_figures(ctx)
     with sim.step("open loop of the whole deck"):

@@ -101,6 +101,7 @@ class Context:
     temp: float
     root: pathlib.Path
     figures: dict = field(default_factory=dict)
+    options: str = ""
 
     @classmethod
     def from_env(cls):
@@ -119,7 +120,8 @@ class Context:
                    root=pathlib.Path(__file__).resolve().parent.parent)
 
     def includes(self):
-        return ".include %s\n.include %s\n" % (self.header, self.netlist)
+        text = ".include %s\n.include %s\n" % (self.header, self.netlist)
+        return text + (".options %s\n" % self.options if self.options else "")
 
 
 def run(deck, name, workdir, timeout=3600):

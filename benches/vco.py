@@ -186,13 +186,13 @@ ikick  p n pwl(0 0 20p 0 30p {KICK} 130p {KICK} 140p 0)
 """
 
 
-def operating_point_deck(ctx, band, code, vint, stepping="gmin"):
+def operating_point_deck(ctx, band, code, vint, stepping="gmin", nodeset=""):
     """The band's operating point at V_mid, every node printed to OP_FILE.
 
     A plain op ignores .ic, so vint is held by a source, as the level's .ic
     holds it for the operating point that starts its transient.
     """
-    text = deck(ctx, band, code, [V_MID], vint, stepping=stepping,
+    text = deck(ctx, band, code, [V_MID], vint, stepping=stepping, nodeset=nodeset,
                 control="op\nprint all > %s\n" % OP_FILE)
     return text.replace("\n.control\n", "\nvophold xamp.vint 0 %.5f\n.control\n" % vint, 1)
 
@@ -469,12 +469,12 @@ def simulate_once(ctx, band, code, controls, tag, vint, load_at, ladder, steppin
     return results
 
 
-def band_operating_point(ctx, band, vint, tag=None):
+def band_operating_point(ctx, band, vint, tag=None, nodeset=""):
     """Node voltages of the band's operating point at the nominal code and
     V_mid, by gmin stepping or else by source stepping, checked by
     read_operating_point. A deck of the band that sets them all as nodesets
     finds its own operating point in a few Newton steps instead of a
-    stepping homotopy."""
+    stepping homotopy. nodeset starts the search itself."""
     tag = tag or "b%02d_op" % band
     failures = []
     for stepping in STEPPINGS:
@@ -482,8 +482,8 @@ def band_operating_point(ctx, band, vint, tag=None):
         workdir = pathlib.Path(ctx.workdir) / name
         (workdir / OP_FILE).unlink(missing_ok=True)
         try:
-            sim.run(operating_point_deck(ctx, band, trim.CODE_NOMINAL, vint, stepping), name,
-                    workdir)
+            sim.run(operating_point_deck(ctx, band, trim.CODE_NOMINAL, vint, stepping, nodeset),
+                    name, workdir)
             return read_operating_point(workdir / OP_FILE, ctx.vdd)
         except sim.SimError as error:
             failures.append(str(error))
@@ -522,30 +522,31 @@ def interpolate_presets(found, bands=range(BANDS)):
     return result
 
 
-def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID, known=None):
+def anchor_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID, known=None, nodeset=""):
     """amplitude.preset of every anchor band, by band. The outer anchors search
     the whole range, and the inner ones start from the line between them.
     known holds outer anchors already found at code and vctrl by the same
-    search (the support part's band 15), which are not run again."""
+    search (the support part's band 15), which are not run again. nodeset
+    starts every held run."""
     ends = (ANCHORS[0], ANCHORS[-1])
     found = {band: preset for band, preset in (known or {}).items() if band in ends}
     missing = [band for band in ends if band not in found]
-    found.update(zip(missing, each_band(lambda band: amplitude.preset(ctx, band, code, vctrl),
-                                        missing)))
+    found.update(zip(missing, each_band(
+        lambda band: amplitude.preset(ctx, band, code, vctrl, nodeset=nodeset), missing)))
 
     def guided(band):
         guess = float(np.interp(band, ends, [found[end]["vint"] for end in ends]))
-        return amplitude.preset(ctx, band, code, vctrl, guess=guess)
+        return amplitude.preset(ctx, band, code, vctrl, guess=guess, nodeset=nodeset)
 
     inner = ANCHORS[1:-1]
     found.update(zip(inner, each_band(guided, inner)))
     return {band: found[band] for band in ANCHORS}
 
 
-def band_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID):
+def band_presets(ctx, code=trim.CODE_NOMINAL, vctrl=V_MID, nodeset=""):
     """The amplitude loop's balance on every band: the anchors' own runs, then
     interpolate_presets."""
-    return interpolate_presets(anchor_presets(ctx, code, vctrl))
+    return interpolate_presets(anchor_presets(ctx, code, vctrl, nodeset=nodeset))
 
 
 def band_curve(ctx, band, preset):
@@ -694,16 +695,21 @@ def lock_band(ctx):
     The search ends on the band whose V_mid frequency lies nearest 3.2 GHz,
     found by search_nearest in four or five runs at V_mid rather than one a
     band, and the calibration's span check and trim rule take it from there.
+    The result also holds the lock band's operating point as nodeset lines.
     """
-    presets = band_presets(ctx)
+    # A cold start takes a stepping homotopy of a few seconds in every deck,
+    # so the first held run's operating point starts all of them.
+    start = nodeset_lines(band_operating_point(ctx, ANCHORS[0], amplitude.VINT_FIRST,
+                                               "lock_start"))
+    presets = band_presets(ctx, nodeset=start)
     nearest = search_nearest(lambda band: simulate(ctx, band, trim.CODE_NOMINAL, [V_MID],
-                                                   "lock_b%02d" % band,
-                                                   presets[band]["vint"])[0]["f_hz"])
+                                                   "lock_b%02d" % band, presets[band]["vint"],
+                                                   nodeset=start)[0]["f_hz"])
     counted = {}
 
     def count(band, code, level):
         if (band, code) not in counted:
-            counted[band, code] = calibration_counts(ctx, band, presets[band]["vint"])[2]
+            counted[band, code] = calibration_counts(ctx, band, presets[band]["vint"], start)[2]
         return counted[band, code][level]
 
     try:
@@ -712,13 +718,13 @@ def lock_band(ctx):
         raise measure.MeasureError("calibration fails: %s" % error) from error
     points = levels()
     vint = presets[band]["vint"]
-    nodeset = nodeset_lines(band_operating_point(ctx, band, vint, "lock_b%02d_op" % band))
+    nodeset = nodeset_lines(band_operating_point(ctx, band, vint, "lock_b%02d_op" % band, start))
     freqs = [r["f_hz"] for r in simulate(ctx, band, code, points,
                                          "lock_b%02d_t%02d" % (band, code), vint,
                                          nodeset=nodeset)]
     vctrl, slope = lock_point(points, freqs)
     return {"band": band, "trim": code, "vctrl": vctrl, "slope": slope, "vint": vint,
-            "detector": presets[band]["detector"],
+            "detector": presets[band]["detector"], "nodeset": nodeset,
             "curve": {"code": code, "controls": points, "f_hz": freqs}}
 
 

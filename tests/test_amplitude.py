@@ -151,9 +151,11 @@ def test_next_guided_keeps_inside_the_range_and_refuses_a_rail():
 def test_preset_from_a_guess_brackets_in_two_runs(tmp_path, monkeypatch):
     # input falls 0.5 V per volt of vint and crosses zero at 1.02 V
     held = []
+    starts = set()
 
-    def fake(ctx, band, code, vctrl, level, instances):
+    def fake(ctx, band, code, vctrl, level, instances, nodeset=""):
         held.append(level)
+        starts.add(nodeset)
         return {"input": 0.5 * (1.02 - level), "swing": 0.40 + 0.8 * (level - 1.02),
                 "reference": 1.3, "vsref": 1.0, "tail_drain": 0.4}
 
@@ -172,6 +174,12 @@ def test_preset_from_a_guess_brackets_in_two_runs(tmp_path, monkeypatch):
     assert len(held) == 3 and held[0] == amplitude.VINT_FIRST
     with pytest.raises(measure.MeasureError):
         amplitude.preset(context(tmp_path), 5, 8, 0.8075, guess=float("nan"))
+    assert starts == {""}
+
+    # a given operating point starts every held run
+    starts.clear()
+    amplitude.preset(context(tmp_path), 5, 8, 0.8075, guess=1.20, nodeset=".nodeset v(ct)=1.06\n")
+    assert starts == {".nodeset v(ct)=1.06\n"}
 
 
 def test_position_spans_the_steering_range():
@@ -332,6 +340,13 @@ def test_preset_deck_starts_the_divider_without_an_ic(tmp_path):
     assert vco.DIVIDER_START in deck
     assert ".ic" not in deck
     assert "gminsteps" not in deck
+
+
+def test_preset_deck_takes_a_nodeset_instead_of_the_cold_one(tmp_path):
+    nodeset = vco.nodeset_lines({"ct": 1.0632, "xtail.gate": 0.7465})
+    deck = amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 0.70, nodeset=nodeset)
+    assert nodeset in deck and vco.NODESET not in deck
+    assert vco.NODESET in amplitude.preset_deck(context(tmp_path), 15, 8, 0.85, 0.70)
 
 
 def test_noise_hold_uses_large_inductors():

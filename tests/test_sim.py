@@ -2,6 +2,8 @@
 #  test_sim.py    ngspice runner and printed values
 # ----------------------------------------------------------------------------
 
+import dataclasses
+
 import pytest
 
 import sim
@@ -119,6 +121,24 @@ def test_context_refuses_a_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(sim.SimError):
         sim.Context.from_env()
+
+
+def test_includes_carry_the_context_options(tmp_path):
+    plain = sim.Context(header="h.spice", netlist="n.spice", workdir=tmp_path, corner="tt",
+                        vdd=1.8, temp=27.0, root=tmp_path)
+    assert plain.includes() == ".include h.spice\n.include n.spice\n"
+    solved = dataclasses.replace(plain, options="klu")
+    assert solved.includes() == ".include h.spice\n.include n.spice\n.options klu\n"
+    assert plain.options == ""
+
+
+def test_options_reach_ngspice(tmp_path):
+    ctx = sim.Context(header="h.spice", netlist="n.spice", workdir=tmp_path, corner="tt",
+                      vdd=1.8, temp=27.0, root=tmp_path, options="klu")
+    deck = DIVIDER.replace(".tran", ctx.includes().split("\n")[2] + "\n.tran", 1)
+    text = sim.run(deck, "divider_klu", tmp_path)
+    assert sim.values(text)["half"] == pytest.approx(1.2)
+    assert "KLU" in text
 
 
 def test_read_columns_by_name(tmp_path):

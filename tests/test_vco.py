@@ -586,15 +586,21 @@ def test_run_figures_and_curves_do_not_depend_on_the_pool(tmp_path, monkeypatch)
 def test_anchor_presets_guide_the_inner_anchors(monkeypatch):
     calls = {}
 
-    def fake(ctx, band, code, vctrl, instances=None, guess=None):
-        calls[band] = guess
+    def fake(ctx, band, code, vctrl, instances=None, guess=None, nodeset=""):
+        calls[band] = (guess, nodeset)
         return {"vint": 0.70 + 0.04 * band, "detector": 1.3, "swing": 0.4}
 
     monkeypatch.setattr(amplitude, "preset", fake)
     found = vco.anchor_presets(None)
     assert sorted(found) == list(vco.ANCHORS)
-    assert calls[0] is None and calls[15] is None
-    assert calls[5] == pytest.approx(0.90) and calls[10] == pytest.approx(1.10)
+    assert calls[0] == (None, "") and calls[15] == (None, "")
+    assert calls[5][0] == pytest.approx(0.90) and calls[10][0] == pytest.approx(1.10)
+
+    # a nodeset reaches every anchor's runs and leaves the guesses as they were
+    seeded = vco.anchor_presets(None, nodeset=".nodeset v(ct)=1.06\n")
+    assert seeded == found
+    assert all(nodeset == ".nodeset v(ct)=1.06\n" for _, nodeset in calls.values())
+    assert calls[5][0] == pytest.approx(0.90) and calls[10][0] == pytest.approx(1.10)
 
 
 def test_presets_round_trip_and_bad_input(tmp_path):
@@ -819,3 +825,45 @@ def test_band_curve_starts_every_deck_from_the_band_operating_point(monkeypatch)
     vco.band_curve(None, 6, {"vint": 0.9, "detector": 0.76, "swing": 0.4})
     assert len(seen) >= 2
     assert all(nodeset == ".nodeset v(ct)=1.06\n" for _, nodeset in seen)
+
+
+def test_lock_band_starts_every_deck_from_an_operating_point(monkeypatch):
+    ops, decks, presets_seen = [], [], []
+
+    def fake_op(ctx, band, vint, tag=None, nodeset=""):
+        ops.append((band, tag, nodeset))
+        return {"ct": 1.06} if tag == "lock_start" else {"ct": 1.07}
+
+    def fake_presets(ctx, nodeset=""):
+        presets_seen.append(nodeset)
+        return {band: {"vint": 0.9, "detector": 1.3, "swing": 0.4} for band in range(16)}
+
+    def fake_simulate(ctx, band, code, controls, tag, vint, load_at=None, ladder=False,
+                      nodeset=""):
+        decks.append((tag, nodeset))
+        return [{"f_hz": 4.0e9 - 0.12e9 * band + 0.2e9 * (level - vco.V_MID)}
+                for level in controls]
+
+    def fake_counts(ctx, band, vint, nodeset=""):
+        decks.append(("b%02d_cal" % band, nodeset))
+        return None, None, {"lo": 300, "hi": 340}
+
+    def fake_calibrate(count, band):
+        count(band, trim.CODE_NOMINAL, "lo")
+        return band, 9
+
+    monkeypatch.setattr(vco, "band_operating_point", fake_op)
+    monkeypatch.setattr(vco, "band_presets", fake_presets)
+    monkeypatch.setattr(vco, "simulate", fake_simulate)
+    monkeypatch.setattr(vco, "calibration_counts", fake_counts)
+    monkeypatch.setattr(trim, "calibrate", fake_calibrate)
+    choice = vco.lock_band(None)
+
+    start = ".nodeset v(ct)=1.06\n"
+    assert choice["band"] == 7 and choice["trim"] == 9
+    assert ops == [(0, "lock_start", ""), (7, "lock_b07_op", start)]
+    assert presets_seen == [start]
+    searched = [nodeset for tag, nodeset in decks if tag != "lock_b07_t09"]
+    assert len(searched) >= 4 and set(searched) == {start}
+    assert dict(decks)["lock_b07_t09"] == ".nodeset v(ct)=1.07\n"
+    assert choice["nodeset"] == ".nodeset v(ct)=1.07\n"
