@@ -281,7 +281,7 @@ def align(data, vdd):
 def block_figures(ctx):
     """Pump part figures and the divider chain's delay at this corner."""
     workdir = ctx.workdir / "model"
-    figures = pump.model_parts(dataclasses.replace(ctx, workdir=workdir / "pump"))
+    figures = pump.model_parts(dataclasses.replace(ctx, workdir=workdir / "pump"), ripple=False)
     chain_ctx = dataclasses.replace(ctx, workdir=workdir / "dividers")
     time, waves, _ = dividers.chain(chain_ctx, dividers.F_NOMINAL, "chain_nominal")
     fb_edges = measure.crossings(*measure.window(time, waves["fb"], dividers.SETTLE, time[-1]),

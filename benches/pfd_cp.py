@@ -120,12 +120,14 @@ vsense hold out 0
 """
 
 
-def steady_deck(ctx, level, data_file):
+def steady_deck(ctx, level, data_file, pulse_file=None):
     """One run at zero fb offset with the output held at level, writing the
-    current into the filter."""
+    current into the filter, and the pfd's outputs to pulse_file if given."""
     lines = run_lines("steady", "0", ctx.vdd / 2)
-    lines += ["wrdata %s -i(vsense)" % data_file,
-              "echo q_steady = $q_steady\necho p_steady = $p_steady"]
+    lines += ["wrdata %s -i(vsense)" % data_file]
+    if pulse_file:
+        lines += ["wrdata %s v(up) v(dn)" % pulse_file]
+    lines += ["echo q_steady = $q_steady\necho p_steady = $p_steady"]
     control = "\n".join(lines)
     return f"""* pfd and cp in steady state at zero fb offset
 {ctx.includes()}

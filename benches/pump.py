@@ -30,6 +30,9 @@ RIPPLE_CYCLES = 8
 RIPPLE_LAST = 3
 RIPPLE_STEP = 5e-12
 
+# the pfd's outputs in the steady run
+PULSE_FILE = "steady_pulses.txt"
+
 # stand-in for the varactors on vctrl, within their 0.45 to 0.75 pF
 VCTRL_LOAD_W = 17.17
 
@@ -165,9 +168,16 @@ def pulse_widths(times, values, level, start):
     return np.asarray(widths)
 
 
+def reset_width(times, up, down, vdd, start):
+    """The pfd's reset pulse: the narrower of the mean up and the mean dn
+    pulse widths after start."""
+    up = pulse_widths(times, up, vdd / 2, start)
+    down = pulse_widths(times, down, vdd / 2, start)
+    return min(up.mean(), down.mean())
+
+
 def ripple_figures(table, vdd):
-    """Ripple of vctrl over the last cycles and the narrower of the up and
-    dn pulse widths."""
+    """Ripple of vctrl over the last cycles and the reset pulse there."""
     data = np.asarray(table, dtype=float)
     if data.ndim != 2 or data.shape[1] < 6:
         raise measure.MeasureError("ripple table needs time and three signals")
@@ -175,9 +185,7 @@ def ripple_figures(table, vdd):
     stop = times[-1]
     start = stop - RIPPLE_LAST * pfd_cp.PERIOD
     ripple = measure.swing(times, data[:, 1], start, stop)
-    up = pulse_widths(times, data[:, 3], vdd / 2, start)
-    down = pulse_widths(times, data[:, 5], vdd / 2, start)
-    return ripple, min(up.mean(), down.mean())
+    return ripple, reset_width(times, data[:, 3], data[:, 5], vdd, start)
 
 
 # ----------------------------------------------------------------------------
@@ -207,6 +215,10 @@ vvcb vcb 0 dc {vmid:.6g} ac 1
 xlfc pc vcc low low vdd vloc vmidc vhic vicpc ib_reg vq vdd 0 lf
 xcpc low vdd low vdd pc vicpc ib_cp low vdd 0 cp
 {vctrl_load("vcc")}iinj 0 xlfc.c1 0
+
+* Every analysis below finds its own operating point, and KLU finds it
+* in fewer iterations than the default solver.
+.options klu
 
 .control
 op
@@ -342,11 +354,14 @@ def enable_step(table, enable_at, stop, before=pfd_cp.PERIOD):
 #  Steady current for the model
 # ----------------------------------------------------------------------------
 
-def steady_current(ctx):
+def steady_current(ctx, pulses=False):
     """Last whole period of the current into the held output at V_mid and
-    zero fb offset, written as steady_current.csv."""
-    found = sim.values(sim.run(pfd_cp.steady_deck(ctx, MID, "steady.txt"), "pump_steady",
-                               ctx.workdir))
+    zero fb offset, written as steady_current.csv. With pulses the pfd's
+    outputs go to PULSE_FILE."""
+    if pulses:
+        (pathlib.Path(ctx.workdir) / PULSE_FILE).unlink(missing_ok=True)
+    deck = pfd_cp.steady_deck(ctx, MID, "steady.txt", PULSE_FILE if pulses else None)
+    found = sim.values(sim.run(deck, "pump_steady", ctx.workdir))
     charge, previous = sim.need(found, "q_steady", "p_steady")
     pfd_cp.settled(charge, previous, pfd_cp.SETTLED_FC * 1e-15)
     table = sim.read_table(pathlib.Path(ctx.workdir) / "steady.txt")
@@ -357,13 +372,30 @@ def steady_current(ctx):
     return -charge
 
 
+def steady_reset(ctx):
+    """Reset pulse of the steady run's last whole period."""
+    path = pathlib.Path(ctx.workdir) / PULSE_FILE
+    if not path.is_file():
+        raise sim.SimError("the steady run wrote no %s" % PULSE_FILE)
+    data = np.asarray(sim.read_table(path), dtype=float)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise sim.SimError("%s does not hold time, up and dn" % PULSE_FILE)
+    start, _ = pfd_cp.period_window(pfd_cp.PERIODS - 1)
+    return reset_width(data[:, 0], data[:, 1], data[:, 3], ctx.vdd, start)
+
+
 # ----------------------------------------------------------------------------
 #  Bench
 # ----------------------------------------------------------------------------
 
-def model_parts(ctx):
+def model_parts(ctx, ripple=True):
     """Currents, reset pulse, filter, window and steady current, which the
-    loop model reads."""
+    loop model reads.
+
+    Without ripple the locked-like run, which gives only the ripple beyond
+    what the model reads, is left out, and the reset pulse comes from the
+    steady run at the same zero offset.
+    """
     figures = {}
 
     found = sim.values(sim.run(current_deck(ctx), "pump_currents", ctx.workdir))
@@ -371,10 +403,12 @@ def model_parts(ctx):
     figures["icp_up_ua"], figures["icp_dn_ua"] = currents["mid"]
     figures["icp_mismatch_pct"] = mismatch_pct(currents.values())
 
-    sim.run(ripple_deck(ctx), "pump_ripple", ctx.workdir)
-    ripple, reset = ripple_figures(sim.read_table(pathlib.Path(ctx.workdir) / "ripple.txt"), ctx.vdd)
-    figures["pfd_reset_ps"] = reset * 1e12
-    figures["cp_ripple_mv"] = ripple * 1e3
+    if ripple:
+        sim.run(ripple_deck(ctx), "pump_ripple", ctx.workdir)
+        swing, reset = ripple_figures(sim.read_table(pathlib.Path(ctx.workdir) / "ripple.txt"),
+                                      ctx.vdd)
+        figures["pfd_reset_ps"] = reset * 1e12
+        figures["cp_ripple_mv"] = swing * 1e3
 
     found = sim.values(sim.run(filter_deck(ctx), "pump_filter", ctx.workdir))
     (r3, low_re, low_im, high_re, high_im, c3_im, rout, vlo, vmid, vhi, vicp) = sim.need(
@@ -390,7 +424,9 @@ def model_parts(ctx):
     figures["vlo_v"], figures["vmid_v"], figures["vhi_v"], figures["vicp_v"] = vlo, vmid, vhi, vicp
     figures["clamp_rout_ohm"] = rout
 
-    figures["steady_charge_fc"] = steady_current(ctx) * 1e15
+    figures["steady_charge_fc"] = steady_current(ctx, pulses=not ripple) * 1e15
+    if not ripple:
+        figures["pfd_reset_ps"] = steady_reset(ctx) * 1e12
     return figures
 
 

@@ -405,7 +405,8 @@ def canned_runs(monkeypatch, tmp_path, currents):
     monkeypatch.setattr(sim, "read_table", lambda path: [[0.0, 0.0]])
     monkeypatch.setattr(pump, "ripple_figures", lambda table, vdd: (2e-3, 230e-12))
     monkeypatch.setattr(pump, "enable_step", lambda table, start, stop: 0.3e-3)
-    monkeypatch.setattr(pump, "steady_current", lambda ctx: -0.5e-15)
+    monkeypatch.setattr(pump, "steady_current", lambda ctx, pulses=False: -0.5e-15)
+    monkeypatch.setattr(pump, "steady_reset", lambda ctx: 232e-12)
     ctx = sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
                       corner="tt", vdd=VDD, temp=27, root=tmp_path)
     return ctx, names
@@ -424,6 +425,64 @@ def test_model_parts_give_the_model_its_figures_without_the_clamp_and_enable_run
     assert (figures["vlo_v"], figures["vmid_v"], figures["vhi_v"]) == \
         pytest.approx((0.43, 0.81, 1.19))
     assert figures["steady_charge_fc"] == pytest.approx(-0.5)
+
+
+def test_model_parts_without_ripple_read_the_reset_from_the_steady_run(monkeypatch, tmp_path):
+    ctx, names = canned_runs(monkeypatch, tmp_path, held_currents(400.0, 380.0))
+    seen = []
+    monkeypatch.setattr(pump, "steady_current",
+                        lambda ctx, pulses=False: seen.append(pulses) or -0.5e-15)
+    figures = pump.model_parts(ctx, ripple=False)
+    assert names == ["pump_currents", "pump_filter"]
+    assert seen == [True]
+    assert figures["pfd_reset_ps"] == pytest.approx(232)
+    assert "cp_ripple_mv" not in figures
+    assert figures["steady_charge_fc"] == pytest.approx(-0.5)
+
+
+def test_filter_deck_is_solved_by_klu(tmp_path):
+    text = pump.filter_deck(pump_context(tmp_path))
+    assert "\n.options klu\n" in text.split(".control")[0]
+
+
+def test_steady_deck_writes_the_pfd_outputs_only_when_asked(tmp_path):
+    plain = control_lines(pfd_cp.steady_deck(pump_context(tmp_path), pfd_cp.window.V_MID,
+                                             "steady.txt"))
+    asked = control_lines(pfd_cp.steady_deck(pump_context(tmp_path), pfd_cp.window.V_MID,
+                                             "steady.txt", pump.PULSE_FILE))
+    assert [line for line in asked if line not in plain] == \
+        ["wrdata %s v(up) v(dn)" % pump.PULSE_FILE]
+    assert "wrdata steady.txt -i(vsense)" in plain
+
+
+def test_steady_run_clears_an_old_pulse_file(tmp_path, monkeypatch):
+    (tmp_path / pump.PULSE_FILE).write_text("0 0 0 0\n")
+    decks = []
+
+    def run(deck, name, workdir):
+        decks.append(deck)
+        raise sim.SimError("pump_steady failed")
+
+    monkeypatch.setattr(sim, "run", run)
+    with pytest.raises(sim.SimError):
+        pump.steady_current(pump_context(tmp_path), pulses=True)
+    assert not (tmp_path / pump.PULSE_FILE).exists()
+    assert "wrdata %s v(up) v(dn)" % pump.PULSE_FILE in decks[0]
+
+
+def test_steady_reset_reads_the_last_period(tmp_path):
+    # the pulses of the last period are narrower than the first ones
+    times, up = pulse_train([300e-12, 300e-12, 240e-12], first=pfd_cp.FIRST_EDGE)
+    _, down = pulse_train([420e-12, 420e-12, 430e-12], first=pfd_cp.FIRST_EDGE)
+    np.savetxt(tmp_path / pump.PULSE_FILE, np.column_stack([times, up, times, down]))
+    ctx = pump_context(tmp_path)
+    assert pump.steady_reset(ctx) == pytest.approx(240e-12, abs=2e-12)
+    np.savetxt(tmp_path / pump.PULSE_FILE, np.column_stack([times, up]))
+    with pytest.raises(sim.SimError):
+        pump.steady_reset(ctx)
+    (tmp_path / pump.PULSE_FILE).unlink()
+    with pytest.raises(sim.SimError, match="wrote no"):
+        pump.steady_reset(ctx)
 
 
 def test_run_adds_the_clamp_and_enable_figures(monkeypatch, tmp_path):
