@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import math
 import os
 import pathlib
 import resource
@@ -38,6 +39,8 @@ PRE_TIME      = 40e-9
 PRE_FROM      = 15e-9
 PRE_REF_DELAY = 5e-9
 ALIGN_TIME    = 31e-9
+# fb's last edge before ALIGN_TIME comes less than this before it
+FB_SPAN       = 0.99 / F_REF
 # fb must sit low at the operating point, or the pfd can start a cycle out of step
 FB_FIRST      = 2.5e-9
 SETTLE_STEP   = 30e-12
@@ -49,13 +52,16 @@ C3_DESIGN     = 0.2e-12
 
 REF_LOADS = ("clk_ref", "fb", "ph0", "ph1", "ph2", "ph3")
 
+# nodes that every deck sets by .ic besides the state
+IC_NODES = ("xsnib.xamp.vint", "xsnib.half_p", "xsnib.half_n")
+
 
 # ----------------------------------------------------------------------------
 #  Deck
 # ----------------------------------------------------------------------------
 
 def deck(ctx, band, trim, vctrl, vint, ref_delay, enable_at, stop, data_file, state=None,
-         reference=None, probes=()):
+         reference=None, probes=(), start=None, stops=()):
     vdd = ctx.vdd
     bits = {"band%d" % k: (band >> k) & 1 for k in range(4)}
     bits.update({"trim%d" % k: (trim >> k) & 1 for k in range(4)})
@@ -68,6 +74,11 @@ def deck(ctx, band, trim, vctrl, vint, ref_delay, enable_at, stop, data_file, st
         state = {"xsnib.vctrl": vctrl, "xsnib.pump": vctrl, "xsnib.xlf.%s" % LF_C1_TOP: vctrl}
     preset = " ".join("v(%s)=%.6f" % item for item in state.items())
     preset += " v(xsnib.xamp.vint)=%.6f" % vint
+    nodeset = ""
+    if start:
+        held = {name.lower() for name in state} | set(IC_NODES)
+        nodeset = vco.nodeset_lines({node: value for node, value in start.items()
+                                     if node not in held})
     return f"""* snib loop bench at {ctx.corner}
 {ctx.includes()}.include {ctx.root}/spice/snib.spice
 
@@ -104,12 +115,11 @@ vcp_en cp_en 0 pwl({enable})
 * An .ic across the tank would drive amperes through the coil, so a short
 * current pulse starts the oscillator.
 ikick xsnib.p xsnib.n pwl(0 0 20p 0 30p 10m 130p 10m 140p 0)
-
+{nodeset}
 .options method=trap klu
 .tran 2p {stop} 0 {T_STEP_MAX}
 .control
-run
-set wr_singlescale
+{sim.stop_lines(stops, stop)}set wr_singlescale
 set wr_vecnames
 wrdata {data_file} v(clk_ref) v(fb) v(clk3g2_p) v(clk3g2_n) v(clk1g6) i(vdd) v(xsnib.vctrl) {" ".join(probes)}
 .endc
@@ -391,23 +401,34 @@ def pre_run(ctx, choice):
 
 def align_run(ctx, choice, state):
     """The whole deck from the settled state, pump off, up to the enable:
-    fb's last edge and the reference path's lag.
+    fb's last edge, the reference path's lag and the operating point.
 
-    It must start from exactly the transistor run's operating point,
+    The transistor run starts its own operating point from this one,
     because the dividers' states there decide fb's phase (a different
-    preset moved fb by two div8 steps at tt).
+    preset moved fb by two div8 steps at tt). The run ends once fb's and
+    the reference's last edges before ALIGN_TIME have passed.
     """
+    half = ctx.vdd / 2
+    period = 1 / F_REF
+    last_source = PRE_REF_DELAY + period * math.floor((ALIGN_TIME - PRE_REF_DELAY) / period)
+    stops = ("v(fb) < %g when time > %.6e" % (half, ALIGN_TIME - FB_SPAN), "v(fb) > %g" % half,
+             "v(clk_ref) > %g when time > %.6e" % (half, last_source))
     data, cpu = simulate(ctx, "align", band=choice["band"], trim=choice["trim"],
                          vctrl=state["xsnib.vctrl"], vint=choice["vint"], ref_delay=PRE_REF_DELAY,
-                         enable_at=2 * ALIGN_TIME, stop=ALIGN_TIME, state=state)
+                         enable_at=2 * ALIGN_TIME, stop=ALIGN_TIME, state=state, stops=stops)
     time = data["time"]
-    fb_edges = measure.crossings(time, data["fb"], ctx.vdd / 2)
-    ref_edges = measure.crossings(time, data["clk_ref"], ctx.vdd / 2)
+    fb_edges = measure.crossings(time, data["fb"], half)
+    ref_edges = measure.crossings(time, data["clk_ref"], half)
     if fb_edges.size == 0 or fb_edges[-1] < PRE_FROM or ref_edges.size == 0:
         raise measure.MeasureError("the aligning run gave no fb edge after %.3g s" % PRE_FROM)
-    lag = (ref_edges[-1] - PRE_REF_DELAY) % (1 / F_REF)
+    stopped = time[-1] < ALIGN_TIME * (1 - 1e-9)
+    if stopped and (fb_edges.size < 2 or 2 * fb_edges[-1] - fb_edges[-2] <= ALIGN_TIME):
+        raise measure.MeasureError("the aligning run ended at %.4g s, before fb's last edge"
+                                   % time[-1])
+    lag = (ref_edges[-1] - PRE_REF_DELAY) % period
+    start = sim.initial_solution((ctx.workdir / "align.log").read_text())
     print("aligning run: fb at %.4f ns, %.0f s" % (fb_edges[-1] * 1e9, cpu), file=sys.stderr)
-    return fb_edges[-1], lag
+    return fb_edges[-1], lag, start
 
 
 def fitted_curve(choice, frequency):
@@ -472,12 +493,13 @@ def transistor_plan(fb_anchor, frequency, final_error, lag):
     return {"enable_at": enable_at, "pfd_edges": pfd_edges, "sources": sources, "stop": stop}
 
 
-def transistor_run(ctx, choice, state, plan):
+def transistor_run(ctx, choice, state, plan, start=None):
     probes = ("v(xsnib.pump)", "v(xsnib.xlf.%s)" % LF_C1_TOP)
     reference = settling.reference_pwl(plan["sources"], ctx.vdd)
     return simulate(ctx, "transistor", band=choice["band"], trim=choice["trim"],
                     vctrl=state["xsnib.vctrl"], vint=choice["vint"], ref_delay=None, enable_at=plan["enable_at"],
-                    stop=plan["stop"], state=state, reference=reference, probes=probes)
+                    stop=plan["stop"], state=state, reference=reference, probes=probes,
+                    start=start)
 
 
 def transistor_figures(data, vdd, plan, capacitances):
@@ -557,9 +579,9 @@ def two_run(ctx):
     settled = (ref_edges, errors, enable_at)
 
     with sim.step("transistor run, the whole deck started in lock"):
-        fb_anchor, lag = align_run(ctx, choice, state)
+        fb_anchor, lag, operating_point = align_run(ctx, choice, state)
         plan = transistor_plan(fb_anchor, F_OUT, final_error, lag)
-        data, cpu = transistor_run(ctx, choice, state, plan)
+        data, cpu = transistor_run(ctx, choice, state, plan, operating_point)
     capacitances = {"c1": parts["c1_pf"] * 1e-12, "pump": parts["c2_pf"] * 1e-12,
                     "vctrl": C3_DESIGN + load}
     figures = transistor_figures(data, ctx.vdd, plan, capacitances)

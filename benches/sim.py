@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import contextlib
+import math
 import os
 import pathlib
 import re
@@ -193,6 +194,54 @@ def is_error(line):
         return False
     return any(word in lowered for word in ("error", "failed", "fatal", "singular matrix",
                                             "timestep too small"))
+
+
+def stop_lines(conditions, stop):
+    """Control lines that run the deck's transient until each condition in
+    turn holds and end it there, or at stop where one never holds.
+
+    A finished run is never resumed, because resume would start it again
+    from zero.
+    """
+    if not conditions:
+        return "run\n"
+    lines = ["stop when %s" % conditions[0], "run"]
+    for condition in conditions[1:]:
+        lines += ["if time[length(time) - 1] < %s" % stop, "delete all",
+                  "stop when %s" % condition, "resume", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def initial_solution(text):
+    """Node voltages of the 'Initial Transient Solution' table that ngspice
+    prints in batch mode, less the branch currents."""
+    lines = text.splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError as error:
+        raise SimError("no initial transient solution printed") from error
+    nodes, rows = {}, False
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields:
+            if rows:
+                break
+            continue
+        if fields == ["Node", "Voltage"] or set("".join(fields)) == {"-"}:
+            continue
+        rows = True
+        try:
+            name, value = fields
+            value = float(value)
+        except ValueError as error:
+            raise SimError("unparsed solution line %r" % line[:80]) from error
+        if not math.isfinite(value):
+            raise SimError("the initial solution puts %s at %s" % (name, value))
+        if "#" not in name:
+            nodes[name.lower()] = value
+    if not nodes:
+        raise SimError("the initial transient solution holds no node")
+    return nodes
 
 
 def values(text):

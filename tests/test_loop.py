@@ -7,6 +7,7 @@ import pytest
 
 import loop
 import measure
+import sim
 
 VDD = 1.8
 
@@ -201,3 +202,82 @@ def test_mean_and_drift_reject_garbled_input():
     errors[-32] = float("nan")
     with pytest.raises(measure.MeasureError):
         loop.phase_drift(edges, errors)
+
+
+# decks and the aligning run
+
+def context(tmp_path):
+    return sim.Context(header="header.spice", netlist="cells.spice", workdir=tmp_path,
+                       corner="tt", vdd=VDD, temp=27.0, root=tmp_path)
+
+
+def test_deck_starts_from_a_given_operating_point_less_its_ic_nodes(tmp_path):
+    state = {"xsnib.vctrl": 0.72, "xsnib.pump": 0.72, "xsnib.xlf.c1": 0.72}
+    start = {"xsnib.vctrl": 0.5, "xsnib.half_p": 1.0, "xsnib.xamp.vint": 0.9,
+             "xsnib.xdiv8.m0": 1.8, "vdd": 1.8}
+    text = loop.deck(context(tmp_path), 6, 9, 0.72, 0.89, 5e-9, 62e-9, 31e-9, "align.txt",
+                     state=state, start=start)
+    assert ".nodeset v(vdd)=1.8\n.nodeset v(xsnib.xdiv8.m0)=1.8\n" in text
+    assert text.count(".nodeset") == 2
+    assert "\nrun\n" in text
+    cold = loop.deck(context(tmp_path), 6, 9, 0.72, 0.89, 5e-9, 62e-9, 31e-9, "align.txt",
+                     state=state)
+    assert ".nodeset" not in cold and "stop when" not in cold
+
+
+def test_deck_stops_at_its_conditions(tmp_path):
+    text = loop.deck(context(tmp_path), 6, 9, 0.72, 0.89, 5e-9, 62e-9, 31e-9, "align.txt",
+                     stops=("v(fb) > 0.9",))
+    control = text.split(".control\n")[1]
+    assert control.startswith("stop when v(fb) > 0.9\nrun\nset wr_singlescale\n")
+
+
+def aligning(monkeypatch, tmp_path, fb_edges, ref_edges, stop):
+    seen = {}
+    time, feedback = clock(fb_edges, stop)
+    _, reference = clock(ref_edges, stop)
+
+    def fake_simulate(ctx, name, **settings):
+        seen.update(settings)
+        (tmp_path / "align.log").write_text(SOLUTION)
+        return {"time": time, "fb": feedback, "clk_ref": reference}, 40.0
+
+    monkeypatch.setattr(loop, "simulate", fake_simulate)
+    choice = {"band": 6, "trim": 9, "vint": 0.89}
+    result = loop.align_run(context(tmp_path), choice, {"xsnib.vctrl": 0.72})
+    return result, seen
+
+
+SOLUTION = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+xsnib.xdiv8.m0                             1.8
+vdd#branch                          -0.0106889
+
+"""
+
+
+def test_align_run_stops_after_the_last_edges(monkeypatch, tmp_path):
+    fb_edges = 6.8e-9 + np.arange(3) / loop.F_REF
+    ref_edges = 5.64e-9 + np.arange(3) / loop.F_REF
+    (anchor, lag, start), seen = aligning(monkeypatch, tmp_path, fb_edges, ref_edges, 26.9e-9)
+    assert anchor == pytest.approx(26.8e-9, abs=2e-11)
+    assert lag == pytest.approx(0.64e-9, abs=2e-11)
+    assert start == {"xsnib.xdiv8.m0": 1.8}
+    assert seen["stop"] == loop.ALIGN_TIME
+    assert seen["stops"] == ("v(fb) < 0.9 when time > 2.110000e-08", "v(fb) > 0.9",
+                             "v(clk_ref) > 0.9 when time > 2.500000e-08")
+
+
+def test_align_run_refuses_a_stop_before_the_last_fb_edge(monkeypatch, tmp_path):
+    # fb at 9.6 ns a period would have one more edge before ALIGN_TIME
+    fb_edges = 2.2e-9 + np.arange(3) * 9.6e-9
+    ref_edges = 5.64e-9 + np.arange(3) / loop.F_REF
+    with pytest.raises(measure.MeasureError, match="before fb's last edge"):
+        aligning(monkeypatch, tmp_path, fb_edges, ref_edges, 25.9e-9)
+    # a run that reached ALIGN_TIME saw every edge
+    (anchor, _, _), _ = aligning(monkeypatch, tmp_path, fb_edges, ref_edges,
+                                 loop.ALIGN_TIME + 5e-12)
+    assert anchor == pytest.approx(21.4e-9, abs=2e-11)

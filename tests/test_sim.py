@@ -141,6 +141,81 @@ def test_options_reach_ngspice(tmp_path):
     assert "KLU" in text
 
 
+SOLUTION = """Circuit: * snib loop bench at tt
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xsnib.xbias.vp                        0.588883
+XSNIB.FB                               1.8
+l.xsnib.xcoil.ln#branch             -0.0018559
+vdd#branch                          -0.0106889
+
+
+No. of Data Rows : 5223
+"""
+
+
+def test_initial_solution_reads_the_node_voltages():
+    nodes = sim.initial_solution(SOLUTION)
+    assert nodes == {"vdd": 1.8, "xsnib.xbias.vp": 0.588883, "xsnib.fb": 1.8}
+
+
+def test_initial_solution_refuses_a_missing_or_garbled_table():
+    with pytest.raises(sim.SimError, match="no initial"):
+        sim.initial_solution("No. of Data Rows : 5223\n")
+    with pytest.raises(sim.SimError, match="unparsed"):
+        sim.initial_solution(SOLUTION.replace("0.588883", "0.58 8883"))
+    with pytest.raises(sim.SimError, match="unparsed"):
+        sim.initial_solution(SOLUTION.replace("0.588883", "high"))
+    with pytest.raises(sim.SimError, match="puts"):
+        sim.initial_solution(SOLUTION.replace("0.588883", "nan"))
+    branches = "\n".join(line for line in SOLUTION.splitlines()
+                         if "#" in line or not line.startswith(("vdd ", "xsnib", "XSNIB")))
+    with pytest.raises(sim.SimError, match="no node"):
+        sim.initial_solution(branches)
+
+
+def test_stop_lines_without_conditions_only_run():
+    assert sim.stop_lines((), 3.1e-08) == "run\n"
+
+
+def test_stop_lines_resume_only_an_unfinished_run():
+    lines = sim.stop_lines(("v(a) < 0.9 when time > 2e-08", "v(a) > 0.9"), 3.1e-08).splitlines()
+    assert lines == ["stop when v(a) < 0.9 when time > 2e-08", "run",
+                     "if time[length(time) - 1] < 3.1e-08", "delete all",
+                     "stop when v(a) > 0.9", "resume", "end"]
+
+
+STOPPED = """* stopped divider
+v1 a 0 pulse(0 1.8 1n 0.5n 0.5n 4.5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.tran 2p 31n 0 6p
+.control
+{control}set wr_singlescale
+wrdata {name}.txt v(b)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("after, stop_at", [(21.1e-9, 21.95e-9), (29.1e-9, 31e-9)])
+def test_stop_lines_keep_the_run_as_it_was(tmp_path, after, stop_at):
+    sim.run(STOPPED.format(control="run\n", name="whole"), "whole", tmp_path)
+    conditions = ("v(b) < 0.9 when time > %.6e" % after, "v(b) > 0.9")
+    text = sim.run(STOPPED.format(control=sim.stop_lines(conditions, 31e-9), name="cut"), "cut",
+                   tmp_path)
+    whole = sim.read_table(tmp_path / "whole.txt")
+    cut = sim.read_table(tmp_path / "cut.txt")
+    assert cut == whole[:len(cut)]
+    assert cut[-1][0] == pytest.approx(stop_at, abs=0.1e-9)
+    # a run that ended at its stop time is not started again
+    assert text.count("Initial Transient Solution") == 1
+
+
 def test_read_columns_by_name(tmp_path):
     table = tmp_path / "table.txt"
     table.write_text(" time  v(a)  v(b)\n 0 1 2\n 1 3 4\n")
