@@ -923,3 +923,39 @@ the datasheet's section 6.
        -277 ppm at ff_cold.
      - The oscillator's frequency still moves by about 300 ppm between 10 and 40 ns.
      - Not taken: the open loop keeps 40 ns.
+   * - Every pfd_cp level run found its own operating point by gmin stepping (1,450 to 1,970
+       iterations, 1.1 to 1.5 s, nine runs a sample).
+     - Nodesets alone let Newton stop at another point inside its tolerance (up to 40 uV at
+       xcp.dum), which moved the probe charge by 0.01 fC and spe by several percent.
+     - A start deck finds each level's operating point once by gmin stepping and writes every
+       node, and the three levels run in one deck with every node pinned by .ic. Side by side
+       at tt the samples took 54.0 CPU s against 59.9, with every figure identical at the three
+       corners. Not taken: the first edge at 0.5 ns (figures moved by up to 4e-3), KLU (0.9 s a
+       sample, inside the spread), and alter instead of a reset (six digits only).
+   * - The reference part's sweep of vq against the supply took 41 to 57 CPU s a corner, every
+       one of its 91 points a fresh gmin stepping.
+     - Each DC point starts afresh, and a point's vq does not depend on the point before it.
+     - 30 mV points, and 5 mV points only across the dropout edge: 21 points, with the pushing
+       and dropout figures identical (8 to 16 s a corner).
+   * - The amplitude presets of the VCO, pushing and noise parts started every held run from
+       the few nodesets of a cold start.
+     - Each held run repeated gmin stepping.
+     - Every held run starts from a stored operating point of the oscillator (the VCO part's
+       anchor and band operating points). With the sweep above, 50 to 65 CPU s a corner in
+       paired runs, every blocks figure within 6.2e-4 of the run before (amp_vint_position_min
+       at tt). Not taken: the support part's band-15 preset from the same start, which moved
+       the amplitude step's overshoot by 2.6 % at ss_hot, and a shorter or coarser support run,
+       which moved its figures by more than 1e-3.
+   * - The loop bench's lock search took about 230 CPU s a corner, its held, search and
+       calibration runs each from a cold start; pump_ripple ran only for the pfd's reset, the
+       aligning run went on after its last edges and the transistor run's operating point took
+       222 iterations.
+     - Cold starts and runs whose figures were already in hand.
+     - One operating point of band 0 starts every run of the search, under KLU; the model takes
+       the reset from the steady pump run; the aligning run stops once the last edges have
+       passed, and the transistor run starts from its printed solution (7 iterations). Side by
+       side at tt the bench took 773.6 CPU s against 868.5. tt and ff_cold held within 1e-3
+       except phase_drift_ps (0.1029 to 0.1043 ps). At ss_hot the settling figures moved by up
+       to 6.5 % (settled phase 5.63 to 6.00 ps), as a 2 uV move of vctrl's start alone moves
+       them in the deck before. Not taken: anchors found only where the search needs them,
+       because the inner anchors' guesses need both ends.
