@@ -404,7 +404,7 @@ that line, with figures from the blocks runs at tt, ss_hot and ff_cold
      - minor
      - The tail deck of the noise estimate closes the loop around the preset's own fit of swing
        against tail current, so the loop's noise and its correction both reach the tail.
-     - random_jitter: the amplitude line is 0.42 ps of 0.64 ps at tt.
+     - random_jitter: the amplitude line is 0.58 ps of 0.82 ps at tt.
    * - Q8
      - A drift of 50 ppm in 50 ns can leave a level 200 ppm from its settled frequency when the
        slowest node's time constant is 200 ns.
@@ -461,8 +461,8 @@ that holds, which is not built yet.
    * - M9
      - The tail's gate filter is not where its comment puts it.
      - vco_tail's 3.6 kOhm resistor sets the pole at 5 to 8 MHz with four diode units driving it,
-       above the amplitude loop's 0.3 to 1.9 MHz unity gain. Row amplitude_step holds the loop's
-       overshoot (at most 9.6 %).
+       above the amplitude loop's 0.3 to 1.8 MHz unity gain. Row amplitude_step holds the loop's
+       overshoot (at most 7.6 %).
    * - M10
      - Datasheet figures not from the release's run.
      - Every figure in the datasheet names its run on this release's tree. The start-up record's

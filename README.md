@@ -61,25 +61,24 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 
 | Row | Worst figure | Corner | Limit | Source and run |
 |---|---|---|---|---|
-| Tuning range | 2.747 to 3.562 GHz over the corners | | covers 3.13 to 3.27 GHz | extracted, blocks (VCO part) |
-| Band overlap | 28.2 MHz | ff_cold | at least 10 MHz | extracted, blocks (VCO part) |
-| KVCO spread over all bands and corners | 1.225 | | at most 1.35 | extracted, blocks (VCO part) |
-| Loop bandwidth | 1.96 to 2.49 MHz over the lock window | ss_hot, ff_cold | 1.5 to 3 MHz | model on the extracted core, blocks |
-| Phase margin | 60.0 deg over the lock window | ss_hot | at least 55 deg | model on the extracted core, blocks |
-| Reference spur | -79.8 dBc at the lock point's KVCO, -65.3 dBc at 140 MHz/V with mismatch | tt, ss_hot | at most -45 dBc | model on the extracted core, blocks; schematic pump, pfd_cp |
+| Tuning range | 2.747 to 3.561 GHz over the corners | | covers 3.13 to 3.27 GHz | extracted, blocks (VCO part) |
+| Band overlap | 28.9 MHz | ss_hot | at least 10 MHz | extracted, blocks (VCO part) |
+| KVCO spread over all bands and corners | 1.302 | | at most 1.35 | extracted, blocks (VCO part) |
+| Loop bandwidth | 1.97 to 2.49 MHz over the lock window | ss_hot, ff_cold | 1.5 to 3 MHz | model on the extracted core, blocks |
+| Phase margin | 59.9 deg over the lock window | ss_hot | at least 55 deg | model on the extracted core, blocks |
+| Reference spur | -79.7 dBc at the lock point's KVCO, -65.3 dBc at 140 MHz/V with mismatch | tt, ss_hot | at most -45 dBc | model on the extracted core, blocks; schematic pump, pfd_cp |
 | Static phase error, 8 mismatch samples | 36.7 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
-| Random jitter, 10 kHz to 50 MHz | 0.64 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
+| Random jitter, 10 kHz to 50 MHz | 0.82 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
 | Power of the analog blocks | 20.4 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
 | Power of the controller while locked | 0.971 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
 | clk1g6 duty cycle (stretch) | 50.1 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
 | Pump current match over the window (own row) | 0.17 % | ss_hot | at most 5 % | schematic, filter |
-| VCO supply pushing at the lock point (own row) | -14.95 MHz/V | ss_hot | at most 10 MHz/V either way | extracted, blocks (pushing part) |
+| VCO supply pushing at the lock point (own row) | -4.40 MHz/V | ss_hot | at most 10 MHz/V either way | extracted, blocks (pushing part) |
 
-The sign-off corners hold every built row but one: the VCO's supply pushing at ss_hot, which
-signoff/pending lists with its cause (section 2.10). The crossings of section 2.8 and the drift of
-section 2.9 were run on the release before the quiet reference and the amplitude loop, and have not
-been run again.
+The sign-off corners hold every built row. The crossings of section 2.8 were run before amp_reg's
+wider reference mirror and the drift of section 2.9 before the quiet reference and the amplitude
+loop, and neither has been run again.
 
 ### 2.2 VCO
 
@@ -98,32 +97,33 @@ does not oscillate, runs again with source stepping alone, and the bench stops i
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Lowest frequency (band 15 at V_lo) | 2.876 GHz | 2.747 GHz | 2.980 GHz | at most 3.13 GHz |
-| Highest frequency (band 0 at V_hi) | 3.487 GHz | 3.402 GHz | 3.562 GHz | at least 3.27 GHz |
-| Smallest overlap of adjacent bands | 28.6 MHz | 28.3 MHz | 28.2 MHz | at least 10 MHz |
-| Local KVCO, smallest to largest | 104.8 to 112.8 MHz/V | 101.8 to 119.3 MHz/V | 98.6 to 120.8 MHz/V | 70 to 140 MHz/V |
-| Local KVCO spread | 1.076 | 1.172 | 1.225 | at most 1.35 |
-| Local KVCO over the band's trimmed secant | 1.002 to 1.060 | 0.984 to 1.116 | 0.931 to 1.141 | |
-| Secant KVCO, smallest to largest | 103.2 to 106.9 MHz/V | 103.1 to 107.0 MHz/V | 103.6 to 107.1 MHz/V | |
-| Trim codes chosen | 7 to 10 | 8 to 12 | 7 to 9 | 0 to 15 |
-| Tank swing, single-ended peak, every band and level | 394 to 438 mV | 414 to 446 mV | 379 to 438 mV | 350 to 450 mV |
-| Highest tank node | 1.465 V | 1.456 V | 1.472 V | at most 1.6 V |
-| Varactor oxide, gate to well | 1.465 V | 1.470 V | 1.456 V | at most 1.6 V |
+| Highest frequency (band 0 at V_hi) | 3.487 GHz | 3.403 GHz | 3.561 GHz | at least 3.27 GHz |
+| Smallest overlap of adjacent bands | 31.1 MHz | 28.9 MHz | 31.4 MHz | at least 10 MHz |
+| Local KVCO, smallest to largest | 104.0 to 113.5 MHz/V | 102.5 to 119.2 MHz/V | 95.4 to 124.2 MHz/V | 70 to 140 MHz/V |
+| Local KVCO spread | 1.092 | 1.163 | 1.302 | at most 1.35 |
+| Local KVCO over the band's trimmed secant | 0.985 to 1.068 | 0.985 to 1.113 | 0.898 to 1.170 | |
+| Secant KVCO, smallest to largest | 103.0 to 107.3 MHz/V | 103.8 to 107.6 MHz/V | 103.0 to 107.5 MHz/V | |
+| Trim codes chosen | 7 to 9 | 8 to 12 | 7 to 8 | 0 to 15 |
+| Tank swing, single-ended peak, every band and level | 379 to 425 mV | 409 to 442 mV | 361 to 422 mV | 350 to 450 mV |
+| Highest tank node | 1.452 V | 1.452 V | 1.456 V | at most 1.6 V |
+| Varactor oxide, gate to well | 1.463 V | 1.469 V | 1.453 V | at most 1.6 V |
 | Centre-tap voltage | 1.062 V | 1.055 V | 1.059 V | 1.0 to 1.1 V |
-| Tail drain voltage | 0.410 V | 0.337 V | 0.468 V | at least 0.25 V |
-| Supply pushing at the lock point, 1.71 to 1.89 V | -1.51 MHz/V | -14.95 MHz/V | -1.88 MHz/V | at most 10 MHz/V either way |
-| Band and trim of the pushing run | 6 and 9 | 4 and 8 | 9 and 8 | |
+| Tail drain voltage | 0.407 V | 0.337 V | 0.463 V | at least 0.25 V |
+| Supply pushing at the lock point, 1.71 to 1.89 V | -0.61 MHz/V | -4.40 MHz/V | -2.48 MHz/V | at most 10 MHz/V either way |
+| Band and trim of the pushing run | 6 and 8 | 4 and 8 | 9 and 7 | |
 
-Over the three corners the largest local KVCO over the smallest is 120.8 / 98.6 = 1.225 against
+Over the three corners the largest local KVCO over the smallest is 124.2 / 95.4 = 1.302 against
 1.35. The swing stays inside 350 to 450 mV because the amplitude loop holds it, while the coil's
 series resistance runs from 1.221 Ohm a half at ff_cold to 3.135 Ohm at ss_hot. The vctrl load of
-vco_core is 652 to 1099 fF over the bands and corners.
+vco_core is 651 to 1099 fF over the bands and corners.
 
-At ss_hot the supply pushing misses its row. The swing at the lock band rises by about 110 mV per
-volt of VDD there, because the pfet mirror that sets the amplitude reference (xps in amp_reg) has
-only 0.25 V across it at 1.71 V and leaves saturation at ss and 125 C. With xpr and xps at w=32
-l=4 and r2 trimmed to 35.0 um, blocks runs at ss_hot and ff_cold gave -4.40 and -2.48 MHz/V with
-the swing inside 361 to 442 mV, but at tt the VCO decks of bands 1 and 3 found no sound operating
-point, so that mirror is not in this release (signoff/pending, Snib design failures, section 9).
+The pfet mirror that sets the amplitude reference (xpr and xps in amp_reg) is w=32 l=4, so xps
+stays saturated with 0.25 V across it at 1.71 V and 125 C, and r2 is trimmed to 35.0 um to centre
+the swing rows over the corners. With the w=4 l=2 mirror of the release before, xps left saturation
+at ss and 125 C, the swing at the lock band rose by about 110 mV per volt of VDD there and the
+pushing at ss_hot was -14.95 MHz/V. The wider mirror was held back then because the VCO decks of
+bands 1 and 3 found no sound operating point at tt, which they now find from the band's own
+operating point (Snib design failures, section 9).
 
 The quiet reference's own figures come from the reference part of the same runs (schematic).
 
@@ -151,11 +151,11 @@ bench's own step deck), for half the CPU time.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Detector's reading below the true peak | 12.8 mV | 9.7 mV | 16.8 mV | |
-| Integrator position at the balance, bands 0 to 15 | 0.29 to 0.39 | 0.51 to 0.87 | 0.17 to 0.21 | 0.1 to 0.9 |
-| Swing at the balance, bands 0 and 15 | 406 and 406 mV | 422 and 427 mV | 392 and 390 mV | |
-| Overshoot after a step of the reference | 0.011 % | 0.30 % | 9.6 % | at most 10 % |
-| Unity-gain frequency of the loop | 1.08 MHz | 0.33 MHz | 1.88 MHz | |
+| Detector's reading below the true peak | 24.1 mV | 11.6 mV | 31.8 mV | |
+| Integrator position at the balance, bands 0 to 15 | 0.28 to 0.38 | 0.50 to 0.86 | 0.16 to 0.19 | 0.1 to 0.9 |
+| Swing at the balance, bands 0 and 15 | 391 and 391 mV | 418 and 423 mV | 373 and 371 mV | |
+| Overshoot after a step of the reference | 0.040 % | 0.28 % | 7.6 % | at most 10 % |
+| Unity-gain frequency of the loop | 1.10 MHz | 0.33 MHz | 1.79 MHz | |
 
 The mismatch bench samples bias, qref, tap_reg, amp_reg and the tail 8 times a corner with fixed
 seeds, with the amplitude loop's integrator held at each end of its range (schematic, `signoff run`
@@ -183,15 +183,15 @@ tree.
 
 | Figure (model, extracted core) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Loop bandwidth at the lock point | 2.22 MHz | 2.06 MHz | 2.31 MHz | 1.5 to 3 MHz |
-| Phase margin at the lock point | 63.2 deg | 63.4 deg | 63.9 deg | at least 55 deg |
-| Loop bandwidth over the lock window | 2.04 to 2.33 MHz | 1.96 to 2.39 MHz | 2.08 to 2.49 MHz | 1.5 to 3 MHz |
-| Smallest phase margin over the lock window | 62.5 deg | 60.0 deg | 62.1 deg | at least 55 deg |
-| Reference spur at the lock point | -79.8 dBc | -86.2 dBc | -80.6 dBc | at most -45 dBc |
+| Loop bandwidth at the lock point | 2.26 MHz | 2.07 MHz | 2.28 MHz | 1.5 to 3 MHz |
+| Phase margin at the lock point | 63.0 deg | 63.3 deg | 63.8 deg | at least 55 deg |
+| Loop bandwidth over the lock window | 2.04 to 2.37 MHz | 1.97 to 2.39 MHz | 1.97 to 2.49 MHz | 1.5 to 3 MHz |
+| Smallest phase margin over the lock window | 62.1 deg | 59.9 deg | 62.0 deg | at least 55 deg |
+| Reference spur at the lock point | -79.7 dBc | -86.1 dBc | -80.8 dBc | at most -45 dBc |
 | Lock time from reset release | 35.1 us | 35.1 us | 35.1 us | at most 50 us |
-| Lock band and trim code | 6 and 8 | 4 and 8 | 9 and 8 | |
+| Lock band and trim code | 6 and 8 | 4 and 8 | 9 and 7 | |
 | Pump current, up and down | 395 and 395 uA | 328 and 328 uA | 474 and 474 uA | |
-| Filter fit R1, C1, C2, R3, C3 with the vctrl load | 11.0 kOhm, 60.1 pF, 0.64 pF, 1.99 kOhm, 1.07 pF | 13.2 kOhm, 67.4 pF, 0.70 pF, 2.31 kOhm, 0.99 pF | 9.14 kOhm, 53.2 pF, 0.56 pF, 1.63 kOhm, 1.09 pF | |
+| Filter fit R1, C1, C2, R3, C3 with the vctrl load | 11.0 kOhm, 60.1 pF, 0.64 pF, 1.99 kOhm, 1.07 pF | 13.2 kOhm, 67.4 pF, 0.70 pF, 2.31 kOhm, 0.99 pF | 9.14 kOhm, 53.2 pF, 0.56 pF, 1.63 kOhm, 1.11 pF | |
 | Divider delay, VCO edge to fb | 863 ps | 830 ps | 667 ps | |
 
 The logic bench's corner parameter sets in tests/cases were written from these blocks runs by
@@ -274,21 +274,22 @@ the architecture's budget (model estimate on the extracted core,
 
 | Source | Budget | Estimate at tt |
 |---|---|---|
-| VCO | 0.45 ps | 0.10 ps |
+| VCO | 0.45 ps | 0.11 ps |
 | pump and PFD | 0.6 ps | 0.23 ps |
 | reference buffer and dividers | 0.3 ps | 0.02 ps |
-| bias, ladder, tap, quiet rail and amplitude loop | 0.3 ps | 0.59 ps (amplitude loop 0.42, quiet rail 0.31, pump line 0.23, tap 0.11, tail line 0.07, vpark 0.03) |
+| bias, ladder, tap, quiet rail and amplitude loop | 0.3 ps | 0.78 ps (amplitude loop 0.58, quiet rail 0.45, pump line 0.23, tap 0.10, tail line 0.09, vpark 0.03) |
 | filter resistors | 0.1 ps | 0.07 ps |
-| total | 0.9 ps | 0.64 ps, limit 1.5 ps |
+| total | 0.9 ps | 0.82 ps, limit 1.5 ps |
 
 The amplitude loop's line is closed in the estimate. Its tail deck drives the detector from the tail
 current through the preset's own fit of swing against tail current at the lock point, so the
 operating point finds the loop's balance and .noise sees the loop's correction of every source
-inside it. That deck's loop crosses unity at 1.17 MHz with 72 deg of margin at the lock band. The
+inside it. That deck's loop crosses unity at 1.20 MHz with 72 deg of margin at the lock band. The
 tail line is quiet because its sinks take a gate filtered at 0.13 MHz from ibase and run at four
 times the current into four diode units, and qref filters its own mirror gate onto ibase at 80 kHz.
 The bias lines still take more than their budget, most of it the amplitude loop's reference and
-detector and the quiet rail through the varactor string (-120 MHz/V on vq). The estimate leaves out
+detector and the quiet rail through the varactor string (-173 MHz/V on vq). The wider reference
+mirror in amp_reg raised both, from 0.42 and 0.31 ps with the mirror of the release before. The estimate leaves out
 supply noise and the inner stages of the dividers (signoff/pending).
 
 The phase noise of each source is plotted in doc/phase_noise.png.
@@ -344,8 +345,10 @@ corner's parameter set, and `logic_reset` checks that no output is unknown after
 
 The blocks bench runs outside CI at the crossings of process, temperature, supply and passives that
 the specification's ranges allow, by `make crossings` (extracted core among schematic blocks, loop
-rows from the model). On this release it has finished at four of them (Snib corner crossings), and
-the table below gives the rows that miss there.
+rows from the model). Before amp_reg's wider reference mirror it finished at four of them (Snib
+corner crossings), and the table below gives the rows that missed there. It has not run with the
+wider mirror, which moved the swing by -1 % at ss_hot and -4 % at tt and ff_cold and the pushing at
+the three corners (section 2.2).
 
 | Corner | Process, temperature, supply, passives | Misses |
 |---|---|---|
@@ -357,8 +360,8 @@ the table below gives the rows that miss there.
 The tap (1.056 to 1.063 V), the tail's drain, the swing elsewhere, the peak and oxide, the KVCO
 spread (at most 1.234) and every divider and pump row now hold at these four, where the release
 before the quiet reference missed tap, tail, swing, peak, oxide or KVCO rows at each of them. ff_hot, tt_rc_high, tt_rc_low and tt at 1.71 and 1.89 V
-have no result on this release, because a run of all nine crossings at once reached the bench's
-60-minute time-out. The misses and the crossings not run stand in signoff/pending.
+had no result, because a run of all nine crossings at once reached the bench's 60-minute
+time-out. The misses and the crossings not run stand in signoff/pending.
 
 ### 2.9 Temperature drift after calibration
 
@@ -388,8 +391,8 @@ signoff/pending.
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. They are the VCO's supply pushing at ss_hot (section 2.2), the crossings and the drift above,
-which have not been run on the quiet reference and the amplitude loop, the clamp's release step,
+prints. They are the crossings and the drift above, which have not been run on this release's amp_reg
+and references, the clamp's release step,
 which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time
 (section 6.2), a settled state for each VCO level, and the start-up at ss_hot and at ss, -40 C,
 1.71 V.
