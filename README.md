@@ -69,7 +69,7 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 | Reference spur | -79.7 dBc at the lock point's KVCO, -65.3 dBc at 140 MHz/V with mismatch | tt, ss_hot | at most -45 dBc | model on the extracted core, blocks; schematic pump, pfd_cp |
 | Static phase error, 8 mismatch samples | 36.7 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
 | Random jitter, 10 kHz to 50 MHz | 0.82 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
-| Power of the analog blocks | 20.4 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
+| Power of the analog blocks | 20.1 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
 | Power of the controller while locked | 0.971 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
 | clk1g6 duty cycle (stretch) | 50.1 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
@@ -247,19 +247,24 @@ the loop bench of this release's CI run (`signoff run signoff/snib.toml` on a cl
 
 | Figure (extracted core among schematic blocks) | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Largest phase error, last 30 cycles | settling | 3.4 ps | 5.6 ps | 6.3 ps | at most 40 ps |
-| Drift of the mean over 0.3 us | settling | 0.10 ps | 0.40 ps | 0.02 ps | at most 1 ps |
-| Model against the settling run, share of the step | model and settling | 5.8 % | 15.7 % | 11.1 % | at most 20 % |
+| Largest phase error, last 30 cycles | settling | 3.0 ps | 5.7 ps | 6.5 ps | at most 40 ps |
+| Drift of the mean over 0.3 us | settling | 0.03 ps | 0.31 ps | 0.02 ps | at most 1 ps |
+| Model against the settling run, share of the step | model and settling | 5.6 % | 15.7 % | 11.4 % | at most 20 % |
 | VCO cycles per fb cycle, 12 cycles | transistor | 32 | 32 | 32 | 32 |
 | Pump charge of the wrong sign, 40 ps early and late | transistor | 0 of 2 | 0 of 2 | 0 of 2 | none |
-| Output frequency error, last locked cycles | transistor | 64 ppm | 47 ppm | 41 ppm | at most 100 ppm |
-| clk3g2 swing into 100 fF a side | transistor | 630 mVppd | 614 mVppd | 640 mVppd | at least 400 mV |
+| Output frequency error, last locked cycles | transistor | 97 ppm | 15 ppm | 87 ppm | at most 100 ppm |
+| clk3g2 swing into 100 fF a side | transistor | 622 mVppd | 611 mVppd | 631 mVppd | at least 400 mV |
 | clk1g6 swing, share of VDD | transistor | 102 % | 99 % | 103 % | at least 90 % |
 | clk1g6 duty cycle | transistor | 50.2 % | 50.1 % | 50.1 % | 48 to 52 % (stretch) |
-| Power of the analog blocks | transistor | 20.4 mW | 20.5 mW | 21.4 mW | at most 36 mW at tt |
+| Power of the analog blocks | transistor | 20.1 mW | 20.4 mW | 21.2 mW | at most 36 mW at tt |
 
 The settling run lasts 3.5 us. The transistor run starts from the voltage of every node of cp, lf and
 bias at the settling run's last point.
+
+The output frequency error at tt, 97 ppm against 100, is the smallest margin of the loop bench. It is
+the mean frequency over the last locked cycles, so it reads the loop still pulling in the transistor
+run's start error, -12.6 ps at tt and -15.2 ps at ff_cold with the wider reference mirror against
+-9.4 and -12.7 ps with the mirror of the release before (64 and 41 ppm then).
 
 `make loop-whole` runs the whole transistor deck for 2.2 us at each corner outside CI.
 
@@ -292,7 +297,9 @@ detector and the quiet rail through the varactor string (-173 MHz/V on vq). The 
 mirror in amp_reg raised both, from 0.42 and 0.31 ps with the mirror of the release before. The estimate leaves out
 supply noise and the inner stages of the dividers (signoff/pending).
 
-The phase noise of each source is plotted in doc/phase_noise.png.
+The phase noise of each source is plotted in doc/phase_noise.png. It, the tuning curves in
+doc/vco_curves.png and the lock transient in doc/lock_transient.png were drawn by doc/plots.py
+from the outputs of the CI run of section 6.2, as `make plots` draws them.
 
 ### 2.7 Controller
 
@@ -391,16 +398,17 @@ signoff/pending.
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. They are the crossings and the drift above, which have not been run on this release's amp_reg
-and references, the clamp's release step,
-which no row holds yet, the jitter estimate's missing divider stages and supply noise, CI's CPU time
-(section 6.2), a settled state for each VCO level, and the start-up at ss_hot and at ss, -40 C,
-1.71 V.
+prints. They are the crossings and the drift above, which have not been run on this release's
+amp_reg and references, the clamp's release step, which no row holds yet, the jitter estimate's
+missing divider stages and supply noise, a settled state for each VCO level, which three attempts
+show out of reach inside CI's budget with the present tail and varactor bias (Snib design failures,
+section 11), and the start-up at ss_hot and at ss, -40 C, 1.71 V, recorded before the wider
+reference mirror.
 
 The VCO starts from rest with the quiet reference and the amplitude loop and settles 1.80 us after
 en on band 15 and 1.66 us on band 0 at tt, and 1.50 and 1.48 us at ff_cold, inside the 2.0 us start
-step, with the tank's highest node at 1.449 V or less (`make startup`, extracted core among
-schematic blocks, Snib VCO start-up, section 4). At ss_hot band 15's swing is still growing at
+step, with the tank's highest node at 1.449 V or less (`make startup` before amp_reg's wider
+reference mirror, extracted core among schematic blocks, Snib VCO start-up, section 4). At ss_hot band 15's swing is still growing at
 2.0 us, and at ss, -40 C, 1.71 V with high passives the loop settles at its floor with a fifth to a
 third of the swing. Both stand in signoff/pending.
 
@@ -615,23 +623,21 @@ above 1.
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
 then the whole sign-off of both configurations at the three corners with the planted faults. The
 run of this release was made on two cores, `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-52ab0f5 with an empty HOME and CI=true, a copy of the shared lock beside it and nothing else running
-on the machine. It ended with exit code 0, SIGNOFF OPEN for snib (spec 65 of 66, the open row
-vco_pushing listed in signoff/pending; the three planted faults caught) and SIGNOFF PASS for
-vco_core (fault_bank_gate_open caught), in 83.9 minutes of wall time (5032 s) and 158.5 CPU minutes
-(9380 s of user and 130 s of system time). Its spec checks took 77 minutes, the planted faults 2.5
-and the 730 unit tests 0.7. That is inside the 100 minutes aimed at on two cores, but over the 150
-CPU minutes aimed at, which signoff/pending keeps open (ci_cpu_time). The release before took 120.6
-minutes and 228 CPU minutes on two cores beside a six-core run, and 194 CPU minutes alone on 8
-cores.
+4572211 with an empty HOME and CI=true, a copy of the shared lock beside it and nothing else running
+on the machine. It ended with exit code 0, SIGNOFF PASS for snib (spec 66 of 66, the three planted
+faults caught) and SIGNOFF PASS for vco_core (fault_bank_gate_open caught), in 73.9 minutes of wall
+time (4433 s) and 139.7 CPU minutes (8264 s of user and 119 s of system time). Its spec checks took
+67 minutes, the planted faults 2.5 and the 765 unit tests 0.8. That is inside the 100 minutes aimed
+at on two cores and the 150 CPU minutes aimed at. The release before took 83.9 minutes and 158.5
+CPU minutes in the same kind of run.
 
 Every bench's longest corner needs at most half of its time limit in this run, so a host twice as
-slow still finishes: the blocks bench at tt 27.0 of its 60 minutes, the loop bench at tt 16.2 of 60,
-logic_flow 6.8 of 20 on one core, and a pfd_cp sample under 1 of 10. Every figure of the blocks,
-loop and pfd_cp benches is the same as in the release before's two-core run to within 2e-4, except
-the amplitude step's, the jitter estimate's, the loop bench's settling and transistor figures and
-the pfd_cp window levels' (static phase error by at most 0.09 ps), which sections 2.2, 2.5 and 2.6
-give and Snib design failures, section 11, compares.
+slow still finishes: the blocks bench at tt 26.2 of its 60 minutes, the loop bench at ff_cold 13.0
+of 60, logic_flow 6.3 of 20 on one core, and a pfd_cp sample under 1 of 10. The figures that moved
+against the release before's run are those of amp_reg's wider reference mirror (sections 2.2, 2.3,
+2.5 and 2.6) and, within 1e-3 apart from the settling figures at ss_hot, those of the cheaper
+starts below (Snib design failures, section 11). The pfd_cp, mismatch, filter and logic_flow
+figures are identical.
 
 The tables give the CPU minutes of every bench and corner in this run, from the bench_cpu_s lines
 of its command.log files (`python3 doc/cpu_table.py build/signoff/snib build/signoff/vco_core`).
@@ -640,57 +646,53 @@ filter bench and the logic bench.
 
 | snib | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|---|
-| faults/fault_band_search_sign/run | logic | tt | 1 | 1.7 |
+| faults/fault_band_search_sign/run | logic | tt | 1 | 1.6 |
 | faults/fault_c2_value/run | filter | ff_cold | 1 | 0.3 |
 | faults/fault_c2_value/run | filter | ss_hot | 1 | 0.3 |
-| faults/fault_c2_value/run | filter | tt | 1 | 0.3 |
+| faults/fault_c2_value/run | filter | tt | 1 | 0.2 |
 | faults/replica_swap/run | filter | ff_cold | 1 | 0.3 |
 | faults/replica_swap/run | filter | ss_hot | 1 | 0.3 |
 | faults/replica_swap/run | filter | tt | 1 | 0.2 |
-| spec | blocks | ff_cold | 1 | 22.9 |
+| spec | blocks | ff_cold | 1 | 21.1 |
 | spec | blocks | ss_hot | 1 | 20.8 |
-| spec | blocks | tt | 1 | 27.0 |
+| spec | blocks | tt | 1 | 26.2 |
 | spec | filter | ff_cold | 1 | 0.3 |
-| spec | filter | ss_hot | 1 | 0.3 |
-| spec | filter | tt | 1 | 0.3 |
+| spec | filter | ss_hot | 1 | 0.2 |
+| spec | filter | tt | 1 | 0.2 |
 | spec | logic | tt | 1 | 1.3 |
-| spec | logic_flow | tt | 1 | 6.8 |
+| spec | logic_flow | tt | 1 | 6.3 |
 | spec | logic_reset | tt | 1 | 0.0 |
-| spec | loop | ff_cold | 1 | 15.2 |
-| spec | loop | ss_hot | 1 | 16.1 |
-| spec | loop | tt | 1 | 16.2 |
+| spec | loop | ff_cold | 1 | 13.0 |
+| spec | loop | ss_hot | 1 | 11.4 |
+| spec | loop | tt | 1 | 11.5 |
 | spec | mismatch | ff_cold | 8 | 0.2 |
-| spec | mismatch | ss_hot | 8 | 0.2 |
+| spec | mismatch | ss_hot | 8 | 0.1 |
 | spec | mismatch | tt | 8 | 0.2 |
-| spec | pfd_cp | ff_cold | 8 | 7.6 |
-| spec | pfd_cp | ss_hot | 8 | 7.0 |
-| spec | pfd_cp | tt | 8 | 6.8 |
-| all | | | 67 | 152.6 |
+| spec | pfd_cp | ff_cold | 8 | 6.0 |
+| spec | pfd_cp | ss_hot | 8 | 5.9 |
+| spec | pfd_cp | tt | 8 | 6.0 |
+| all | | | 67 | 133.9 |
 
 | vco_core | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|---|
 | spec | core | ff_cold | 1 | 1.6 |
-| spec | core | ss_hot | 1 | 1.5 |
-| spec | core | tt | 1 | 1.4 |
-| all | | | 3 | 4.6 |
+| spec | core | ss_hot | 1 | 1.4 |
+| spec | core | tt | 1 | 1.3 |
+| all | | | 3 | 4.3 |
 
 The CPU time against the release before was cut in these places, each checked against the figures
-of the run before it (Snib design failures, section 11). The CPU seconds before are those of the
-release before's two-core run, which ran beside a six-core run and took about 15 % more than alone.
+of the run before it (Snib design failures, section 11).
 
 | Change | Bench and part | CPU seconds before | This run |
 |---|---|---|---|
-| One operating point a band, set on every node of the band's VCO decks as nodesets | blocks, VCO part | 1198 to 1268 a corner | 764 to 811 a corner |
-| The same, in the loop bench's lock band search | loop, lock search | 258 to 268 a corner | 229 to 230 a corner |
-| The amplitude step from the tank model's own balance, with bias and qref as sources | blocks, amplitude part | 341 to 390 a corner | 98 to 114 a corner |
-| The kick run at 150 steps a cycle, one .noise run a port instant | blocks, noise part at tt | 748 | 390 |
-| fb's delay through a lossless line, and only the pump decks that the model reads | loop at ff_cold | 1410 | 914 |
-| Window level runs stopped 2 ns after their third reference edge | pfd_cp, a sample | 56 to 84 | 47 to 63 |
-| met1 held back for the global router, access points reused by the detailed router | logic_flow | 685 | 406 |
+| Each window level's operating point found once and pinned on every node, the three levels in one deck | pfd_cp, a sample | 47 to 63 | 40 to 53 |
+| The vq sweep against the supply at 30 mV, and at 5 mV only across the dropout edge | blocks, reference part | 33 to 54 a corner | 15 to 20 a corner |
+| The amplitude presets of the VCO, pushing and noise parts from a stored operating point | blocks | | 50 to 65 a corner less, with the sweep, in paired runs |
+| The lock search from one operating point under KLU, the model's reset from the steady pump run, the aligning run stopped after its last edges and the transistor run from its solution | loop | 914 to 972 a corner | 684 to 782 a corner |
 
 The rest of the CPU time goes to the VCO part's 16 bands of 7 levels (about 13 minutes a corner),
-the noise part's kick run at tt, the loop bench's settling and transistor runs (about 5 and 4
-minutes a corner) and the pfd_cp bench's 24 mismatch samples (21 minutes in all).
+the noise part's kick run at tt (about 6 minutes), the loop bench's settling and transistor runs
+(about 5 and 4 minutes a corner) and the pfd_cp bench's 24 mismatch samples (18 minutes in all).
 
 ## 7 Layout of the repository
 
