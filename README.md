@@ -332,9 +332,9 @@ locked. Averaged over the cold start with its calibration as well, an earlier la
 | Power while locked, clk_ref at 100 MHz | | | 0.971 mW | at most 1 mW |
 | Lock time of the routed netlist in the model | | | 35.071 us | as the RTL |
 
-The analog blocks draw 20.4 mW at tt (section 2.5), so the IP draws 21.3 mW in all against 36 mW.
+The analog blocks draw 20.1 mW at tt (section 2.5), so the IP draws 21.1 mW in all against 36 mW.
 In the two-core CI run of section 6.2, where the flow routes on one core (FLOW_CORES=1), the flow
-took 397 s and the whole bench 6.8 minutes of wall time and 406 s of CPU time. In two scratch runs
+took 368 s and the whole bench 6.3 minutes of wall time and 377 s of CPU time. In two scratch runs
 on one core beside other work, global routing took 106 s of the flow and detailed routing 214 to
 220 s.
 
