@@ -50,9 +50,9 @@ Each figure below names its source: the model (loop equations and the real-numbe
 parameters measured at the corner), the schematic (ngspice on the kit's models, with junction areas
 and estimated wire loads) or the extracted layout. vco_core is drawn (section 5), and every bench
 that holds it simulates its extracted netlist with the other blocks as schematics, so "extracted" in
-the tables below means the extracted core among schematic blocks. The runs are
-`signoff sim signoff/snib.toml BENCH --corner CORNER` on the tree of this release, one run a bench
-and corner, after `make extract`.
+the tables below means the extracted core among schematic blocks. The figures are those of the CI
+run of section 6.2, which runs every bench once a corner after `make extract` on a clean clone of this
+release's tree, and `signoff sim signoff/snib.toml BENCH --corner CORNER` repeats one of its runs.
 
 ### 2.1 Summary
 
