@@ -354,8 +354,8 @@ The blocks bench runs outside CI at the crossings of process, temperature, suppl
 the specification's ranges allow, by `make crossings` (extracted core among schematic blocks, loop
 rows from the model). Before amp_reg's wider reference mirror it finished at four of them (Snib
 corner crossings), and the table below gives the rows that missed there. It has not run with the
-wider mirror, which moved the swing by -1 % at ss_hot and -4 % at tt and ff_cold and the pushing at
-the three corners (section 2.2).
+wider mirror, which lowered the swing by 1 % at ss_hot and 3 to 5 % at tt and ff_cold and moved
+the pushing at the three corners (section 2.2).
 
 | Corner | Process, temperature, supply, passives | Misses |
 |---|---|---|
