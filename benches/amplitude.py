@@ -72,7 +72,6 @@ def oscillator(ctx, band, code, vctrl, instances=None, extra="", control="", nod
     vdd = ctx.vdd
     if instances is None:
         instances = vco.oscillator(tap_link=vco.TAP_SENSE)
-    start = nodeset or vco.NODESET
     return f"""* oscillator band {band} trim {code} vctrl {vctrl:.4f}
 {ctx.includes()}
 * supplies and controls

@@ -84,10 +84,11 @@ def references():
 PFD_START = ".ic v(xpfd.qu)=0 v(xpfd.qd)=0\n"
 
 
-def circuit(start=PFD_START):
+def circuit(start=PFD_START, level=window.V_MID):
     """Supply, references, clocks, pfd and pump with the output held at the
-    parameter vout, and the lines that set the transient's start."""
-    return f""".param toff=0 vout={window.V_MID:.6g}
+    parameter vout, first at level, and the lines that set the transient's
+    start."""
+    return f""".param toff=0 vout={level:.6g}
 vdd vdd 0 {{vdd}}
 {references()}
 {clocks()}
@@ -236,15 +237,7 @@ def steady_deck(ctx, level, data_file, pulse_file=None):
     control = "\n".join(lines)
     return f"""* pfd and cp in steady state at zero fb offset
 {ctx.includes()}
-.param toff=0 vout={level:.6g}
-vdd vdd 0 {{vdd}}
-{references()}
-{clocks()}
-xpfd ref fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb out vicp ib_cp vdd vdd 0 cp
-vout hold 0 {{vout}}
-vsense hold out 0
-{PFD_START}
+{circuit(level=level)}
 .control
 {control}
 .endc
