@@ -469,7 +469,7 @@ The registers are 8 bits wide, and unused bits read 0.
 | Address | Name | Access | Content | Reset |
 |---|---|---|---|---|
 | 0 | CTRL | read/write | bit 0 start (writing 1 restarts calibration, reads 0), bit 1 auto_recal, bit 2 manual | 0x00 |
-| 1 | STATUS | read only | bit 0 lock, bit 1 cal_done, bit 2 cal_fail, bit 3 loss of lock (sticky, cleared by a read that returned it set) | 0x00 |
+| 1 | STATUS | read only | bit 0 lock, bit 1 cal_done, bit 2 cal_fail, bit 3 loss of lock after a bad lock window (sticky, cleared by a read that returned it set); a watchdog event leaves it clear | 0x00 |
 | 2 | BAND | read/write | bits 3:0 band on the output; a write sets the manual band | manual band 0 |
 | 3 | TRIM | read/write | bits 3:0 trim on the output; a write sets the manual trim | manual trim 8 |
 | 4 | COUNT0 | read only | fine count of the last window, bits 7:0; reading it latches bits 15:8 | 0x00 |
