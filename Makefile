@@ -102,8 +102,8 @@ extract: layout
 #  Corner crossings
 # ----------------------------------------------------------------------------
 
-CROSSINGS := ff_hot_drift ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low \
-             tt_vdd_low tt_vdd_high
+CROSSINGS := ff_hot_drift ff_warm_rc_high ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high \
+             tt_rc_high tt_rc_low tt_vdd_low tt_vdd_high
 
 .PHONY: $(CROSSINGS:%=crossing-%)
 
