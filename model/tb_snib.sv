@@ -165,6 +165,26 @@ module tb_snib;
     locked = (lock === 1'b1);
   endtask
 
+  // As wait_lock, but STATUS is read every 2 us and the wait ends early on
+  // cal_fail, which only a start write, a reference outage or a reset clears.
+  // A read clears the sticky loss-of-lock bit, so only the cold start polls.
+  task automatic wait_lock_or_fail(input real limit_us, output bit locked);
+    real        deadline;
+    real        next_poll;
+    logic [7:0] status;
+    deadline  = now_us() + limit_us;
+    next_poll = now_us() + 2.0;
+    status    = '0;
+    while (lock !== 1'b1 && now_us() < deadline && status[2] !== 1'b1) begin
+      #(PERIOD_NS);
+      if (now_us() >= next_poll) begin
+        read_reg(STATUS, status);
+        next_poll = now_us() + 2.0;
+      end
+    end
+    locked = (lock === 1'b1);
+  endtask
+
   // fb edge minus ref edge, from the latest pair
   real ref_edge = 0.0;
   real fb_edge  = 0.0;
@@ -249,7 +269,7 @@ module tb_snib;
     wait_us(1.0);
     release_reset();
     if (auto_recal != 0) write_reg(CTRL, 8'h02);
-    wait_lock(expect_lock ? 70.0 : 60.0, locked);
+    wait_lock_or_fail(expect_lock ? 70.0 : 60.0, locked);
     if (locked) begin
       $display("lock_time_us = %.4f", lock_at - released);
       check(lock_at - released <= LOCK_US, "lock later than the limit");
