@@ -127,6 +127,19 @@ $(CROSSINGS:%=crossing-%): crossing-%: extract
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
 	@echo "crossing $* ran, see build/crossings/$*.log"
 
+# The logic bench's parameter set of each crossing that it runs, from that
+# crossing's blocks run.
+CROSSING_CASES := ff_warm_rc_high
+
+.PHONY: crossing-cases
+
+crossing-cases: $(CROSSING_CASES:%=crossing-%)
+	for corner in $(CROSSING_CASES); do \
+	  $(PYTHON) model/case_params.py \
+	    build/crossings/$$corner/spec/blocks/$$corner/model/params.json $$corner \
+	    tests/cases/model_params_$$corner.json || exit 1; \
+	done
+
 # ----------------------------------------------------------------------------
 #  Temperature drift
 # ----------------------------------------------------------------------------

@@ -20,6 +20,8 @@ import sim    # noqa: E402
 import trim   # noqa: E402
 
 CORNERS      = ("tt", "ss_hot", "ff_cold")
+# crossings whose blocks runs once failed calibration
+CROSSINGS    = ("ff_warm_rc_high",)
 TARGET       = 3.2e9
 SEARCH_CYCLE = 256
 CASE_TIMEOUT = 300
@@ -39,7 +41,7 @@ class BenchError(RuntimeError):
 def load_corner(folder, corner):
     path = pathlib.Path(folder) / ("model_params_%s.json" % corner)
     if not path.is_file():
-        raise BenchError("%s is missing; make model-cases writes it" % path)
+        raise BenchError("%s is missing; make model-cases or make crossing-cases writes it" % path)
     params = run.load(path)
     run.curves(params)
     return params
@@ -98,10 +100,11 @@ def bent(params, curvature):
 def expected(params):
     """Band and code that the calibration rule gives on exact counts.
 
-    Returns (band, code, moved, difference): code is None for a calibration
-    that must fail, moved tells a band move after the span check, and
-    difference is the V_hi minus V_lo count of the last trim (None if the
-    search itself fails).
+    Returns (band, code, second, difference, searched): code is None for a
+    calibration that must fail, second tells whether a second band was
+    trimmed, difference is the V_hi minus V_lo count of the last band
+    trimmed, which KMEAS reads (None where calibration fails), and searched
+    is the band that the search ended on.
     """
     fref = run.positive(params, "fref")
     window = {"lo": run.value(params, "window", "v_lo"),
@@ -115,27 +118,30 @@ def expected(params):
 
     # a search that ends on the last band must be within a band step
     if band == 0 and mids[0] < TARGET - (mids[0] - mids[1]):
-        return band, None, False, None
+        return band, None, False, None, band
     if band == 15 and mids[15] > TARGET + (mids[14] - mids[15]):
-        return band, None, False, None
+        return band, None, False, None, band
 
     def measure(b, code, level):
         return trim.count(run.frequency(params, b, code, window[level]), trim.WINDOW, fref)
 
-    # the rule's own steps, so that a failure still names the band it left
-    start = band
-    for attempt in range(2):
-        n_lo, n_hi = measure(band, trim.CODE_NOMINAL, "lo"), measure(band, trim.CODE_NOMINAL, "hi")
-        try:
-            move = trim.span_move(n_lo, n_hi)
-            if not move:
-                return band, trim.code(n_lo, n_hi), band != start, n_hi - n_lo
-        except trim.CalibrationFailure:
-            return band, None, band != start, n_hi - n_lo
-        if attempt or not 0 <= band + move <= 15:
-            return band, None, band != start, n_hi - n_lo
-        band += move
-    return band, None, True, None
+    try:
+        chosen, tried = trim.sequence(measure, band)
+    except trim.CalibrationFailure as error:
+        return error.band, None, error.band != band, None, band
+    return chosen.band, chosen.code, len(tried) > 1, tried[-1].difference, band
+
+
+def outcome(result):
+    """How expected's result ends: "one band", "moved" (a second band trimmed
+    and kept), "back" (a second band trimmed, the searched one kept) or
+    "fails"."""
+    band, code, second, _, searched = result
+    if code is None:
+        return "fails"
+    if not second:
+        return "one band"
+    return "back" if band == searched else "moved"
 
 
 # ----------------------------------------------------------------------------
@@ -143,26 +149,33 @@ def expected(params):
 # ----------------------------------------------------------------------------
 
 def cases(sets):
-    """(name, scenario, parameter set, plusargs, expected move) of every case."""
+    """(name, scenario, parameter set, plusargs, intended outcome) of every case."""
     typical = sets["tt"]
     listed = []
 
-    def add(name, scenario, params, move=None, **plusargs):
-        listed.append((name, scenario, params, plusargs, move))
+    def add(name, scenario, params, intent=None, **plusargs):
+        listed.append((name, scenario, params, plusargs, intent))
 
     for corner in CORNERS:
-        add("cold_start_" + corner, "cold_start", sets[corner], move=False)
-    add("between_bands_nearer_upper", "cold_start", between(typical, 7, 0.3), move=False)
-    add("between_bands_nearer_lower", "cold_start", between(typical, 7, 0.7), move=False)
+        add("cold_start_" + corner, "cold_start", sets[corner], "one band")
+    add("between_bands_nearer_upper", "cold_start", between(typical, 7, 0.3), "one band")
+    add("between_bands_nearer_lower", "cold_start", between(typical, 7, 0.7), "one band")
     mids = mid_frequencies(typical)
-    add("band_0_end", "cold_start", scaled(typical, (TARGET - 8e6) / mids[0]), move=False)
-    add("band_15_end", "cold_start", scaled(typical, (TARGET + 8e6) / mids[15]), move=False)
+    add("band_0_end", "cold_start", scaled(typical, (TARGET - 8e6) / mids[0]), "one band")
+    add("band_15_end", "cold_start", scaled(typical, (TARGET + 8e6) / mids[15]), "one band")
     curved = bent(typical, 1.0)
     curved_mids = mid_frequencies(curved)
-    add("second_trim", "cold_start", scaled(curved, TARGET / (curved_mids[7] + 10e6)), move=True)
+    add("second_trim", "cold_start", scaled(curved, TARGET / (curved_mids[7] + 10e6)), "moved")
+
+    # 3.2 GHz between the middle halves of bands 7 and 8, where the 51 MHz
+    # carry step leaves neither band a quarter, and at a crossing where
+    # bands 3 and 4 leave the same gap
+    add("middle_gap_moved", "cold_start", scaled(typical, TARGET / 3151.4e6), "moved")
+    for corner in CROSSINGS:
+        add("cold_start_" + corner, "cold_start", sets[corner], "back")
     clamp_limit = copy.deepcopy(typical)
     clamp_limit["clamp"]["rout"] = CLAMP_ROUT_MAX
-    add("trim_with_clamp_at_limit", "cold_start", clamp_limit, move=False)
+    add("trim_with_clamp_at_limit", "cold_start", clamp_limit, "one band")
     add("band_search_out_of_range", "cold_start", scaled(typical, (TARGET + 60e6) / mids[15]))
     add("trim_out_of_range", "cold_start", flattened(typical, 0.5))
     add("loss_of_lock", "loss_of_lock", typical, auto_recal=0)
@@ -179,11 +192,13 @@ def cases(sets):
     return listed
 
 
-def run_case(name, scenario, params, plusargs, move, images, workdir):
+def run_case(name, scenario, params, plusargs, intent, images, workdir):
     """One case in Icarus; returns (passed, detail, cpu seconds)."""
-    band, code, moved, difference = expected(params)
-    if move is not None and moved != move:
-        return False, "parameter set does not give the intended case (band move %s)" % moved, 0.0
+    result = expected(params)
+    band, code, _, difference, _ = result
+    if intent is not None and outcome(result) != intent:
+        return False, ("parameter set does not give the intended case (%s, not %s)"
+                       % (outcome(result), intent)), 0.0
     settings = {"case": scenario, "expect_band": band, "trim_slack": 1}
     settings["expect_lock"] = 0 if code is None else 1
     if code is not None:
@@ -226,7 +241,7 @@ def main():
     workdir = pathlib.Path(options.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
-    sets = {corner: load_corner(options.cases, corner) for corner in CORNERS}
+    sets = {corner: load_corner(options.cases, corner) for corner in CORNERS + CROSSINGS}
     listed = cases(sets)
     if options.only:
         listed = [item for item in listed if item[0] in options.only]
@@ -237,10 +252,10 @@ def main():
     failures = 0
     broken = 0
     total_cpu = 0.0
-    for name, scenario, params, plusargs, move in listed:
+    for name, scenario, params, plusargs, intent in listed:
         try:
             with sim.step("case %s" % name):
-                passed, detail, cpu = run_case(name, scenario, params, plusargs, move, images,
+                passed, detail, cpu = run_case(name, scenario, params, plusargs, intent, images,
                                                workdir)
         except run.ModelError as error:
             passed, detail, cpu = False, "model error: %s" % error, 0.0

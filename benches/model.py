@@ -191,8 +191,8 @@ def local_slope(controls, freqs, vctrl):
 def lock_window(controls, freqs, window, supply=SUPPLY):
     """vctrl range the loop can sit in after calibration.
 
-    The calibration keeps a band only while 3.2 GHz lies a quarter of the
-    V_lo..V_hi span inside both ends, which bounds the lock point on the
+    The calibration keeps no band with 3.2 GHz less than a sixteenth of the
+    V_lo..V_hi span inside either end, which bounds the lock point on the
     curve. A supply move after calibration takes the clamps and the tap
     with it, and is taken to move the lock point by the same share.
     """
@@ -202,7 +202,8 @@ def lock_window(controls, freqs, window, supply=SUPPLY):
     span = f_hi - f_lo
     if not span > 0:
         raise measure.MeasureError("lock band's span %.4g Hz is not positive" % span)
-    low, high = np.interp([f_lo + span / 4, f_hi - span / 4], freqs, controls)
+    inside = span / trim.FLOOR
+    low, high = np.interp([f_lo + inside, f_hi - inside], freqs, controls)
     low, high = low * (1 - supply), high * (1 + supply)
     return float(max(low, controls[0])), float(min(high, controls[-1]))
 

@@ -147,9 +147,9 @@ def lock_margin(v_lock, limits):
 def drift_window(calibrated, held, window, limits, supply=SUPPLY):
     """vctrl range of the loop at the run corner.
 
-    The calibration accepts a band while 3.2 GHz lies a quarter of the
-    V_lo..V_hi span inside both ends, so at the calibration corner the VCO
-    can sit anywhere between those two frequencies of the held curve. Each
+    The calibration keeps no band with 3.2 GHz less than a sixteenth of
+    the V_lo..V_hi span inside either end, so at the calibration corner the
+    VCO can sit anywhere between those two frequencies of the held curve. Each
     such point is carried to the run corner at its own frequency, and the
     supply share then widens the range as in the model's own window.
     Returns (low, high, held) with held false where the carried range
@@ -161,7 +161,7 @@ def drift_window(calibrated, held, window, limits, supply=SUPPLY):
     span = f_hi - f_lo
     if not span > 0:
         raise DriftError("calibrated band's span %.4g Hz is not positive" % span)
-    f_inner = np.array([f_lo + span / 4, f_hi - span / 4])
+    f_inner = np.array([f_lo + span / trim.FLOOR, f_hi - span / trim.FLOOR])
     reach_f = np.interp(limits, run_controls, run_freqs)
     inside = bool(reach_f[0] <= f_inner[0] and f_inner[1] <= reach_f[1])
     low, high = np.interp(f_inner, run_freqs, run_controls)

@@ -2,6 +2,7 @@
 #  trim.py    gain trim rule shared by controller and benches
 # ----------------------------------------------------------------------------
 
+import collections
 import math
 
 # ----------------------------------------------------------------------------
@@ -19,10 +20,19 @@ CODE_MIN     = 0
 CODE_MAX     = 15
 BAND_MIN     = 0
 BAND_MAX     = 15
+QUARTER      = 4        # a band holding 3.2 GHz D/4 inside is kept at once
+FLOOR        = 16       # no band is kept with 3.2 GHz under D/16 inside
 
 
 class CalibrationFailure(Exception):
-    pass
+    """A failed calibration; band is the band it ended on, where known."""
+
+    def __init__(self, message, band=None):
+        super().__init__(message)
+        self.band = band
+
+
+Trial = collections.namedtuple("Trial", "band move code margin difference usable")
 
 
 # ----------------------------------------------------------------------------
@@ -53,11 +63,18 @@ def span_move(n_lo, n_hi):
     +1 is one band up in code (lower frequency), -1 one band down.
     """
     difference = _difference(n_lo, n_hi)
-    if 4 * (COUNT_TARGET - n_lo) < difference:
+    if QUARTER * (COUNT_TARGET - n_lo) < difference:
         return +1
-    if 4 * (n_hi - COUNT_TARGET) < difference:
+    if QUARTER * (n_hi - COUNT_TARGET) < difference:
         return -1
     return 0
+
+
+def margin(n_lo, n_hi):
+    """Steps by which 3.2 GHz lies inside the nearer end of the span,
+    negative outside it."""
+    _difference(n_lo, n_hi)
+    return min(COUNT_TARGET - n_lo, n_hi - COUNT_TARGET)
 
 
 def code(n_lo, n_hi, c0=CODE_NOMINAL):
@@ -79,24 +96,58 @@ def code(n_lo, n_hi, c0=CODE_NOMINAL):
 #  Sequence
 # ----------------------------------------------------------------------------
 
+def trial(measure, band):
+    """The V_lo and V_hi windows of one band at the nominal code, judged."""
+    n_lo = measure(band, CODE_NOMINAL, "lo")
+    n_hi = measure(band, CODE_NOMINAL, "hi")
+    try:
+        move = span_move(n_lo, n_hi)
+    except CalibrationFailure as error:
+        raise CalibrationFailure(str(error), band) from error
+    try:
+        result = code(n_lo, n_hi)
+    except CalibrationFailure:
+        result = None
+    inside = margin(n_lo, n_hi)
+    difference = n_hi - n_lo
+    return Trial(band, move, result, inside, difference,
+                 result is not None and FLOOR * inside >= difference)
+
+
+def sequence(measure, band):
+    """The trial that calibration keeps from band, and every trial made.
+
+    A band that holds the quarter with a code in range is kept at once.
+    Otherwise its neighbour toward 3.2 GHz is tried, and where neither
+    holds the quarter the deeper usable one is kept.
+    """
+    if not BAND_MIN <= band <= BAND_MAX:
+        raise CalibrationFailure("band %d outside %d..%d" % (band, BAND_MIN, BAND_MAX), band)
+
+    first = trial(measure, band)
+    if not first.move and first.code is not None:
+        return first, [first]
+    tried = [first]
+    if first.move and BAND_MIN <= band + first.move <= BAND_MAX:
+        second = trial(measure, band + first.move)
+        tried.append(second)
+        if not second.move and second.code is not None:
+            return second, tried
+
+    # max keeps the first of equal margins, so a tie keeps the band moved to
+    usable = [item for item in reversed(tried) if item.usable]
+    if not usable:
+        raise CalibrationFailure("no band holds 3.2 GHz a sixteenth of its span inside with a "
+                                 "code in %d..%d (bands %s)"
+                                 % (CODE_MIN, CODE_MAX, ", ".join(str(item.band) for item in tried)),
+                                 tried[-1].band)
+    return max(usable, key=lambda item: item.margin), tried
+
+
 def calibrate(measure, band):
-    """Band and trim code after the span check and at most one band move.
+    """Band and trim code that calibration keeps from band.
 
     measure(band, code, level) returns the count at level "lo" or "hi".
     """
-    if not BAND_MIN <= band <= BAND_MAX:
-        raise CalibrationFailure("band %d outside %d..%d" % (band, BAND_MIN, BAND_MAX))
-
-    n_lo = measure(band, CODE_NOMINAL, "lo")
-    n_hi = measure(band, CODE_NOMINAL, "hi")
-    move = span_move(n_lo, n_hi)
-    if move:
-        band += move
-        if not BAND_MIN <= band <= BAND_MAX:
-            raise CalibrationFailure("span miss moves the band outside %d..%d" % (BAND_MIN, BAND_MAX))
-        n_lo = measure(band, CODE_NOMINAL, "lo")
-        n_hi = measure(band, CODE_NOMINAL, "hi")
-        if span_move(n_lo, n_hi):
-            raise CalibrationFailure("second span miss at band %d" % band)
-
-    return band, code(n_lo, n_hi)
+    kept, _ = sequence(measure, band)
+    return kept.band, kept.code

@@ -54,6 +54,8 @@ module snib_ctrl (
     logic                  trim_move_up;
     logic                  trim_move_down;
     logic                  trim_fail;
+    logic                  trim_thin;
+    logic [5:0]            trim_margin;
     logic [3:0]            trim_code;
 
     logic                  start;
@@ -164,6 +166,8 @@ module snib_ctrl (
         .move_up   (trim_move_up),
         .move_down (trim_move_down),
         .fail      (trim_fail),
+        .thin      (trim_thin),
+        .margin    (trim_margin),
         .code      (trim_code)
     );
 
@@ -192,6 +196,8 @@ module snib_ctrl (
         .trim_move_up   (trim_move_up),
         .trim_move_down (trim_move_down),
         .trim_fail      (trim_fail),
+        .trim_thin      (trim_thin),
+        .trim_margin    (trim_margin),
         .trim_code      (trim_code),
         .band           (band_cal),
         .trim           (trim_cal),

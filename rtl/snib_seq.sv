@@ -46,6 +46,8 @@ module snib_seq #(
     input  logic                  trim_move_up,
     input  logic                  trim_move_down,
     input  logic                  trim_fail,
+    input  logic                  trim_thin,
+    input  logic [5:0]            trim_margin,
     input  logic [3:0]            trim_code,
 
     output logic [3:0]            band,
@@ -108,6 +110,13 @@ module snib_seq #(
     logic                    compare_clk;
     logic                    capture;
     logic                    capture_clk;
+    logic                    usable;
+    logic                    at_end;
+    logic                    keep_first;
+    logic [3:0]              first_band;
+    logic [3:0]              first_code;
+    logic [5:0]              first_margin;
+    logic                    first_usable;
 
     // ------------------------------------------------------------------------
     //  Window
@@ -171,6 +180,18 @@ module snib_seq #(
     endfunction
 
     // ------------------------------------------------------------------------
+    //  Band choice after the trim
+    // ------------------------------------------------------------------------
+
+    // A band that misses the quarter moves once. Where neither band holds
+    // the quarter, the one with 3.2 GHz deeper inside is kept, provided its
+    // code is in range and it is not thin. The first band's code and margin
+    // are held, so going back to it takes no further window.
+    assign usable     = !trim_fail && !trim_thin;
+    assign at_end     = (trim_move_up && band == 4'd15) || (trim_move_down && band == 4'd0);
+    assign keep_first = second && first_usable && (!usable || first_margin > trim_margin);
+
+    // ------------------------------------------------------------------------
     //  Captured counts
     // ------------------------------------------------------------------------
 
@@ -189,6 +210,10 @@ module snib_seq #(
             n_hi          <= '0;
             difference    <= '0;
             kmeas         <= '0;
+            first_band    <= '0;
+            first_code    <= '0;
+            first_margin  <= '0;
+            first_usable  <= 1'b0;
         end else begin
             if (fine_clear)
                 coarse_start <= coarse_now;
@@ -210,8 +235,15 @@ module snib_seq #(
             if (trim_start)
                 difference <= {1'b0, n_hi} - {1'b0, n_lo};
 
-            if (state == S_TRIM_CALC && trim_done)
+            if (state == S_TRIM_CALC && trim_done) begin
                 kmeas <= difference[FINE_BITS] ? 8'd0 : (difference > 255) ? 8'd255 : difference[7:0];
+                if (!second) begin
+                    first_band   <= band;
+                    first_code   <= trim_code;
+                    first_margin <= trim_margin;
+                    first_usable <= usable;
+                end
+            end
         end
     end
 
@@ -333,20 +365,25 @@ module snib_seq #(
                     timer <= 10'(TRIM_SETTLE - 1);
                     if (trim_no_span) begin
                         state <= S_FAIL;
-                    end else if (trim_move_up || trim_move_down) begin
-                        if (second || (trim_move_up && band == 4'd15) || (trim_move_down && band == 4'd0)) begin
-                            state <= S_FAIL;
-                        end else begin
-                            band   <= trim_move_up ? band + 4'd1 : band - 4'd1;
-                            second <= 1'b1;
-                            state  <= S_TRIM_LO;
-                        end
-                    end else if (trim_fail) begin
-                        state <= S_FAIL;
-                    end else begin
+                    end else if (!trim_move_up && !trim_move_down && !trim_fail) begin
                         trim  <= trim_code;
                         state <= S_RELEASE;
                         timer <= 10'(RELEASE_CYCLES - 1);
+                    end else if ((trim_move_up || trim_move_down) && !second && !at_end) begin
+                        band   <= trim_move_up ? band + 4'd1 : band - 4'd1;
+                        second <= 1'b1;
+                        state  <= S_TRIM_LO;
+                    end else if (keep_first) begin
+                        band  <= first_band;
+                        trim  <= first_code;
+                        state <= S_RELEASE;
+                        timer <= 10'(RELEASE_CYCLES - 1);
+                    end else if (usable) begin
+                        trim  <= trim_code;
+                        state <= S_RELEASE;
+                        timer <= 10'(RELEASE_CYCLES - 1);
+                    end else begin
+                        state <= S_FAIL;
                     end
                 end
 

@@ -22,6 +22,8 @@ module snib_trim #(
     output logic                  move_up,
     output logic                  move_down,
     output logic                  fail,
+    output logic                  thin,
+    output logic [5:0]            margin,
     output logic [3:0]            code
 );
 
@@ -45,6 +47,8 @@ module snib_trim #(
     logic signed [DW-1:0]  difference;
     logic signed [DW+2:0]  span_lo;
     logic signed [DW+2:0]  span_hi;
+    logic                  low_side;
+    logic signed [DW+2:0]  near;
     logic [PW-1:0]         product;
     logic [1:0]            pass;
     logic [5:0]            bit_count;
@@ -76,6 +80,11 @@ module snib_trim #(
     // ------------------------------------------------------------------------
 
     assign sum     = n_lo + n_hi;
+
+    // The spans are four times the steps from each end to 3.2 GHz. A band
+    // that misses the quarter lies nearer the end that its move names.
+    assign low_side = span_lo < difference;
+    assign near     = low_side ? span_lo : span_hi;
     assign partial = product[PW-2:XW] + (product[0] ? {1'b0, middle} : '0);
     assign unit    = 13'(product >> UNIT_SHIFT);
 
@@ -108,6 +117,8 @@ module snib_trim #(
             move_up    <= 1'b0;
             move_down  <= 1'b0;
             fail       <= 1'b0;
+            thin       <= 1'b0;
+            margin     <= '0;
             code       <= '0;
         end else begin
             done <= 1'b0;
@@ -123,11 +134,16 @@ module snib_trim #(
                     state      <= T_LOAD;
                 end
 
-                // span check, numerator base
+                // Span check and numerator base. thin marks 3.2 GHz less than a
+                // sixteenth of D inside the nearer end, and margin gives the
+                // steps to it, held at 63, above a quarter of any D whose code
+                // lies in 0 to 15. Both are read only with a move.
                 T_LOAD: begin
                     no_span   <= (difference <= 0);
-                    move_up   <= (difference > 0) && (span_lo < difference);
-                    move_down <= (difference > 0) && (span_lo >= difference) && (span_hi < difference);
+                    move_up   <= (difference > 0) && low_side;
+                    move_down <= (difference > 0) && !low_side && (span_hi < difference);
+                    thin      <= 4 * near < difference;
+                    margin    <= (near < 0) ? '0 : (near >= 4 * 63) ? 6'd63 : 6'(near >>> 2);
                     numerator <= $signed(NW'(2 * TARGET_Q)) - 32 * NW'(difference);
                     state     <= T_MULTIPLY;
                 end

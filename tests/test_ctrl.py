@@ -73,8 +73,32 @@ def test_span_miss_moves_one_band(image):
     assert values["lock_time_us"] < 50.0
 
 
-def test_second_span_miss_fails(image):
+def test_second_miss_with_codes_out_of_range_fails(image):
+    # a 48 MHz span asks for code 20 in bands 7 and 8
     values = simulate(image, "kvco=60e6", "f_top=3.44975e9")
+    assert (values["lock"], values["cal_fail"]) == (0, 1)
+
+
+# Steps of 50 MHz against a 76 MHz span leave 3.2 GHz outside the middle half
+# of bands 7 and 8 at these tops. The search ends on band 7, then band 8 is
+# trimmed too. The deeper of the two is kept.
+@pytest.mark.parametrize("f_top, band", [
+    # 21 steps inside band 7, 12 inside band 8
+    (3.572e9, 7),
+    # 16 inside band 7, 17 inside band 8
+    (3.576e9, 8),
+])
+def test_second_miss_keeps_the_deeper_band(image, f_top, band):
+    values = simulate(image, "f_step=50e6", "f_top=%g" % f_top)
+    assert (values["band"], values["lock"], values["cal_fail"]) == (band, 1, 0)
+    # D = 97 in both bands: 8 + (2 (1638 - 1552) + 52) // 104
+    assert values["trim"] == 10
+    assert values["lock_time_us"] < 50.0
+
+
+def test_bands_that_do_not_overlap_fail(image):
+    # 90 MHz steps against a 76 MHz span leave 3.2 GHz in neither band
+    values = simulate(image, "f_step=90e6", "f_top=3.87e9")
     assert (values["lock"], values["cal_fail"]) == (0, 1)
 
 

@@ -10,7 +10,8 @@ import trim
 
 BENCH = icarus.ROOT / "tests" / "rtl" / "trim_tb.sv"
 
-# half-way, both ends, each failure, a band move each way
+# half-way, both ends, each failure, a band move each way, each side of the
+# sixteenth floor and 3.2 GHz outside the span each way
 CASES = [
     (4045, 4147, 8), (4005, 4096, 8), (3998, 4102, 8),
     (4057, 4135, 8), (4031, 4162, 8), (4058, 4135, 8), (4030, 4162, 8),
@@ -18,20 +19,29 @@ CASES = [
     (0, 16383, 8), (16383, 0, 8),
     (4080, 4182, 8), (3990, 4100, 8), (4071, 4171, 8), (4072, 4172, 8),
     (4045, 4147, 0), (4045, 4147, 15),
+    (4089, 4200, 8), (4090, 4192, 8), (3990, 4103, 8), (3990, 4102, 8),
+    (3990, 4094, 8), (4100, 4200, 8), (4041, 4151, 8), (4033, 4160, 8), (4032, 4160, 8),
 ]
 
 
 def expected(n_lo, n_hi, c0):
+    """(no_span, move_up, move_down, fail, code, thin, margin); thin and
+    margin are only compared where the band moves, which is where the
+    controller reads them, and the RTL's margin stops at 0 and 63 steps."""
     try:
         move = trim.span_move(n_lo, n_hi)
     except trim.CalibrationFailure:
-        return (1, 0, 0, 1, None)
+        return (1, 0, 0, 1, None, None, None)
     try:
         code = trim.code(n_lo, n_hi, c0)
         fail = 0
     except trim.CalibrationFailure:
         code, fail = None, 1
-    return (0, int(move == 1), int(move == -1), fail, code)
+    if not move:
+        return (0, 0, 0, fail, code, None, None)
+    inside = trim.margin(n_lo, n_hi)
+    thin = int(trim.FLOOR * inside < n_hi - n_lo)
+    return (0, int(move == 1), int(move == -1), fail, code, thin, min(max(inside, 0), 63))
 
 
 def random_cases(seed=20261):
@@ -61,9 +71,11 @@ def run_rtl(tmp_path, cases):
 def compare(tmp_path, cases):
     misses = []
     for row in run_rtl(tmp_path, cases):
-        n_lo, n_hi, c0, no_span, move_up, move_down, fail, code = row
+        n_lo, n_hi, c0, no_span, move_up, move_down, fail, code, thin, margin = row
         want = expected(n_lo, n_hi, c0)
-        got = (no_span, move_up, move_down, fail, None if fail else code)
+        moved = move_up or move_down
+        got = (no_span, move_up, move_down, fail, None if fail else code,
+               thin if moved else None, margin if moved else None)
         if got != want:
             misses.append((n_lo, n_hi, c0, got, want))
     return misses
@@ -75,14 +87,20 @@ def test_hand_cases_match(tmp_path):
 
 def test_random_cases_match(tmp_path):
     cases = random_cases()
-    outcomes = {expected(*case)[3] for case in cases}
-    assert outcomes == {0, 1}
+    assert {expected(*case)[3] for case in cases} == {0, 1}
+    assert {expected(*case)[5] for case in cases} >= {0, 1, None}
     assert compare(tmp_path, cases) == []
 
 
 def test_comparison_catches_a_difference(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "TARGET_Q", trim.TARGET_Q + 54)
     assert compare(tmp_path, [(4045, 4147, 8)]) != []
+
+
+def test_comparison_catches_a_floor_of_an_eighth(tmp_path, monkeypatch):
+    # 3.2 GHz 10 steps inside a span of 102: thin at an eighth, not at a sixteenth
+    monkeypatch.setattr(trim, "FLOOR", 8)
+    assert compare(tmp_path, [(4086, 4188, 8)]) != []
 
 
 def test_garbled_vectors_fail(tmp_path):

@@ -43,7 +43,9 @@ def test_one_corner_gives_the_model_row(corner):
     values, icp, delay = drift.loop_setting(params)
     bandwidth, margin = model.loop_figures(values, icp, kvco, delay)
     window = {key: params["window"][key] for key in ("v_lo", "v_mid", "v_hi")}
+    # the model's window stops at the curve's ends, the drift's at the clamps
     low, high = model.lock_window(controls, freqs, window)
+    low, high = max(low, window["v_lo"]), min(high, window["v_hi"])
 
     assert found["lock"] == 1 and found["window_held"] == 1
     assert found["vctrl_v"] == pytest.approx(v_lock, abs=1e-9)
@@ -63,7 +65,7 @@ def test_controller_picks_the_rule_codes(tmp_path):
 
 def test_relative_folder_holds_the_cold_start(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
-    assert drift.main([str(LINEAR), str(UP), "--workdir", "cold"]) == 0
+    assert drift.main([str(LINEAR), str(LINEAR), "--workdir", "cold"]) == 0
     assert (tmp_path / "cold" / "cold_start.log").is_file()
 
 
@@ -96,7 +98,10 @@ def test_faster_run_corner_locks_lower():
     assert found["f_mid_shift_mhz"] == pytest.approx(10, abs=1e-6)
     assert found["secant_run_mhz_per_v"] == pytest.approx(100, rel=1e-9)
     assert found["lock_margin_mv"] == pytest.approx(300, abs=1e-6)
-    assert (found["window_lo_v"], found["window_hi_v"]) == pytest.approx((0.55 * 0.95, 0.95 * 1.05))
+    # a sixteenth of the span, 5 MHz, from each end at calibration lies at
+    # 0.4 and 1.1 V once 10 MHz faster, and the lower one is out of reach
+    assert (found["window_lo_v"], found["window_hi_v"]) == pytest.approx((0.45, 1.1 * 1.05))
+    assert found["window_held"] == 0
 
 
 def test_slower_run_corner_locks_higher():
@@ -105,7 +110,8 @@ def test_slower_run_corner_locks_higher():
     assert found["cal_vctrl_v"] == pytest.approx(0.75, abs=1e-9)
     assert found["vctrl_shift_mv"] == pytest.approx(100, abs=1e-6)
     assert found["f_mid_shift_mhz"] == pytest.approx(-10, abs=1e-6)
-    assert (found["window_lo_v"], found["window_hi_v"]) == pytest.approx((0.75 * 0.95, 1.15 * 1.05))
+    assert (found["window_lo_v"], found["window_hi_v"]) == pytest.approx((0.6 * 0.95, 1.25))
+    assert found["window_held"] == 0
 
 
 def test_band_out_of_reach_loses_lock():
@@ -129,7 +135,8 @@ def test_lock_margin_takes_the_nearer_end():
 def test_window_leaving_the_band_is_flagged():
     calibrated = (np.array([0.45, 1.25]), np.array([3.16e9, 3.24e9]))
     window = {"v_lo": 0.45, "v_mid": 0.85, "v_hi": 1.25}
-    for shift, held in ((15e6, True), (25e6, False), (-25e6, False)):
+    # a sixteenth of the 80 MHz span is 5 MHz
+    for shift, held in ((4e6, True), (6e6, False), (-6e6, False)):
         moved = (calibrated[0], calibrated[1] + shift)
         assert drift.drift_window(calibrated, moved, window, (0.45, 1.25))[2] is held
 
@@ -147,7 +154,8 @@ def test_window_misses_are_reported():
 # ----------------------------------------------------------------------------
 
 def test_command_prints_figures(capsys):
-    assert drift.main([str(LINEAR), str(UP), "--no-cold-start"]) == 0
+    # the window carried from calibration leaves the band, a miss
+    assert drift.main([str(LINEAR), str(UP), "--no-cold-start"]) == 1
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["vctrl_v"]) == pytest.approx(0.75)
     assert lines["lock"] == "1"

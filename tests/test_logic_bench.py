@@ -2,9 +2,11 @@
 #  test_logic_bench.py    expected calibration of the logic bench
 # ----------------------------------------------------------------------------
 
+import copy
 import json
 import pathlib
 
+import numpy as np
 import pytest
 
 import logic
@@ -15,7 +17,8 @@ LINEAR = json.loads((CASES / "model_params_linear.json").read_text())
 
 
 def test_exact_band_and_nominal_code():
-    assert logic.expected(LINEAR) == (7, 8, False, 4147 - 4044)
+    assert logic.expected(LINEAR) == (7, 8, False, 4147 - 4044, 7)
+    assert logic.outcome(logic.expected(LINEAR)) == "one band"
 
 
 def test_between_bands_in_both_orders():
@@ -27,8 +30,9 @@ def test_between_bands_in_both_orders():
 
 def test_every_band_too_fast_fails_at_band_15():
     mids = logic.mid_frequencies(LINEAR)
-    band, code, moved, _ = logic.expected(logic.scaled(LINEAR, (3.2e9 + 60e6) / mids[15]))
-    assert (band, code) == (15, None)
+    result = logic.expected(logic.scaled(LINEAR, (3.2e9 + 60e6) / mids[15]))
+    assert result[:2] == (15, None)
+    assert logic.outcome(result) == "fails"
 
 
 def test_band_15_near_enough_calibrates():
@@ -38,21 +42,47 @@ def test_band_15_near_enough_calibrates():
 
 
 def test_half_the_gain_is_a_trim_failure():
-    band, code, moved, _ = logic.expected(logic.flattened(LINEAR, 0.5))
-    assert code is None
+    assert logic.expected(logic.flattened(LINEAR, 0.5))[1] is None
 
 
 def test_less_gain_raises_the_code():
-    band, code, moved, _ = logic.expected(logic.flattened(LINEAR, 0.9))
     # 8 MHz short of 80 MHz is about three units of 2.64 MHz
-    assert (band, code) == (7, 11)
+    assert logic.expected(logic.flattened(LINEAR, 0.9))[:2] == (7, 11)
 
 
 def test_bent_curves_move_one_band_down():
     curved = logic.bent(LINEAR, 1.0)
     mids = logic.mid_frequencies(curved)
-    band, code, moved, _ = logic.expected(logic.scaled(curved, 3.2e9 / (mids[7] + 10e6)))
-    assert moved and band == 6 and code is not None
+    result = logic.expected(logic.scaled(curved, 3.2e9 / (mids[7] + 10e6)))
+    assert result[2] and result[0] == 6 and result[1] is not None
+    assert logic.outcome(result) == "moved"
+
+
+def stepped(params, step):
+    """LINEAR with a band step of step Hz about band 7."""
+    moved = copy.deepcopy(params)
+    for entry in moved["vco"]["bands"]:
+        shift = (entry["band"] - 7) * (step - 30e6)
+        entry["freq"] = [f - shift for f in entry["freq"]]
+    return moved
+
+
+def outcomes(params, low, high, points=200):
+    """Outcome at each place of 3.2 GHz from low to high on the unscaled curves."""
+    return [logic.outcome(logic.expected(logic.scaled(params, 3.2e9 / place)))
+            for place in np.linspace(low, high, points)]
+
+
+def test_gaps_between_middle_halves_calibrate():
+    # 50 MHz steps against 80 MHz spans leave 10 MHz gaps between middle halves
+    found = outcomes(stepped(LINEAR, 50e6), 3.0e9, 3.4e9)
+    assert "fails" not in found
+    assert {"back", "moved"} <= set(found)
+
+
+def test_bands_apart_fail():
+    # 90 MHz steps leave 10 MHz that no band reaches
+    assert "fails" in outcomes(stepped(LINEAR, 90e6), 3.0e9, 3.4e9)
 
 
 def test_missing_corner_file_fails(tmp_path):
@@ -78,7 +108,7 @@ def verdict(monkeypatch, tmp_path, lines):
     monkeypatch.setattr(run, "compile_model", lambda *args, **kwargs: tmp_path / "x.vvp")
     monkeypatch.setattr(run, "controller_sources", lambda: [])
     monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (lines, 1.0))
-    return logic.run_case("cold", "cold_start", LINEAR, {}, False, {}, tmp_path)
+    return logic.run_case("cold", "cold_start", LINEAR, {}, "one band", {}, tmp_path)
 
 
 def test_clean_run_passes(monkeypatch, tmp_path):
@@ -102,5 +132,5 @@ def test_run_without_result_fails(monkeypatch, tmp_path):
 
 def test_wrong_case_build_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: (PASSED, 1.0))
-    passed, detail, _ = logic.run_case("moved", "cold_start", LINEAR, {}, True, {}, tmp_path)
+    passed, detail, _ = logic.run_case("moved", "cold_start", LINEAR, {}, "moved", {}, tmp_path)
     assert not passed and "intended" in detail

@@ -201,10 +201,12 @@ def test_calibration_failure_is_a_measurement_error():
 def test_lock_window_on_a_straight_curve():
     controls = np.linspace(0.45, 1.25, 9)
     freqs = 3.2e9 + 100e6 * (controls - 0.85)
+    # a sixteenth of the 80 MHz span is 50 mV at 100 MHz/V
     low, high = model.lock_window(controls, freqs, WINDOW, supply=0.0)
-    assert (low, high) == pytest.approx((0.65, 1.05))
+    assert (low, high) == pytest.approx((0.5, 1.2))
+    # the supply's 5 % takes the top past the curve's end, where it stops
     low, high = model.lock_window(controls, freqs, WINDOW)
-    assert (low, high) == pytest.approx((0.65 * 0.95, 1.05 * 1.05))
+    assert (low, high) == pytest.approx((0.5 * 0.95, 1.25))
 
 
 def test_local_slope_takes_the_segment_that_holds_vctrl():

@@ -126,16 +126,78 @@ def test_calibrate_moves_once():
     assert trim.calibrate(measure, 5) == (4, 8)
 
 
-def test_calibrate_second_miss_fails():
-    measure, _ = bands({5: (4080, 4182), 6: (4075, 4177)})
+def test_margin_both_ends():
+    assert trim.margin(4045, 4147) == 51
+    assert trim.margin(4080, 4182) == 16
+    assert trim.margin(3990, 4100) == 4
+    assert trim.margin(3990, 4094) == -2
+    with pytest.raises(trim.CalibrationFailure):
+        trim.margin(4100, 4100)
+
+
+def test_second_miss_keeps_the_deeper_band():
+    # band 4 holds 3.2 GHz 21 steps under its top, band 3 19 over its bottom
+    measure, calls = bands({4: (4016, 4117), 3: (4077, 4177)})
+    assert trim.calibrate(measure, 4) == (4, trim.code(4016, 4117))
+    assert [call[0] for call in calls] == [4, 4, 3, 3]
+    # the same pair searched from the other side
+    measure, _ = bands({3: (4077, 4177), 4: (4016, 4117)})
+    assert trim.calibrate(measure, 3) == (4, trim.code(4016, 4117))
+    # and with the margins the other way round
+    measure, _ = bands({4: (4020, 4113), 3: (4073, 4177)})
+    assert trim.calibrate(measure, 4) == (3, trim.code(4073, 4177))
+    measure, _ = bands({3: (4073, 4177), 4: (4020, 4113)})
+    assert trim.calibrate(measure, 3) == (3, trim.code(4073, 4177))
+
+
+def test_equal_margins_keep_the_band_moved_to():
+    measure, _ = bands({4: (3997, 4116), 3: (4076, 4177)})
+    assert trim.calibrate(measure, 4) == (3, trim.code(4076, 4177))
+
+
+def test_deeper_band_with_a_code_out_of_range_gives_way():
+    # band 3 is deeper but needs code 16; band 4 is usable
+    measure, _ = bands({4: (4008, 4112), 3: (4076, 4153)})
+    assert trim.calibrate(measure, 4) == (4, trim.code(4008, 4112))
+    # band 3 holds the quarter but needs code 16
+    measure, _ = bands({4: (4008, 4112), 3: (4058, 4135)})
+    assert trim.calibrate(measure, 4) == (4, trim.code(4008, 4112))
+
+
+def test_sixteenth_floor():
+    # 16 * 7 = 112 >= 111 is kept, 16 * 6 = 96 under 108 and 102 is not
+    measure, _ = bands({15: (4089, 4200)})
+    assert trim.calibrate(measure, 15)[0] == 15
+    measure, _ = bands({5: (3994, 4102), 4: (4090, 4192)})
+    with pytest.raises(trim.CalibrationFailure) as caught:
+        trim.calibrate(measure, 5)
+    assert caught.value.band == 4
+
+
+def test_bands_that_do_not_overlap_fail():
+    # 3.2 GHz 2 steps over band 6 and 4 steps over the bottom of band 5
+    measure, _ = bands({5: (4092, 4194), 6: (3990, 4094)})
     with pytest.raises(trim.CalibrationFailure):
         trim.calibrate(measure, 5)
 
 
-def test_calibrate_band_off_the_end_fails():
-    measure, _ = bands({15: (4080, 4182)})
-    with pytest.raises(trim.CalibrationFailure):
-        trim.calibrate(measure, 15)
+def test_end_band_is_judged_alone():
+    measure, calls = bands({15: (4080, 4182)})
+    assert trim.calibrate(measure, 15) == (15, 8)
+    assert len(calls) == 2
     measure, _ = bands({0: (3990, 4100)})
-    with pytest.raises(trim.CalibrationFailure):
+    with pytest.raises(trim.CalibrationFailure) as caught:
         trim.calibrate(measure, 0)
+    assert caught.value.band == 0
+
+
+def test_no_span_names_its_band():
+    measure, _ = bands({5: (4080, 4182), 6: (4100, 4100)})
+    with pytest.raises(trim.CalibrationFailure) as caught:
+        trim.calibrate(measure, 5)
+    assert caught.value.band == 6
+
+
+def test_band_outside_the_bank_fails():
+    with pytest.raises(trim.CalibrationFailure):
+        trim.calibrate(bands({})[0], 16)

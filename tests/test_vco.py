@@ -462,7 +462,8 @@ def test_lock_calibration_moves_band_both_ways():
 
 
 def test_lock_calibration_failures():
-    curves = counted_curves({5: (4080, 4180), 6: (4090, 4190)})
+    # 3.2 GHz 6 and 4 steps inside spans of 100, both under a sixteenth
+    curves = counted_curves({5: (4090, 4190), 6: (4092, 4192)})
     with pytest.raises(trim.CalibrationFailure):
         vco.lock_calibration(curves, 5)
     with pytest.raises(measure.MeasureError):

@@ -17,6 +17,8 @@ module trim_tb;
     logic        move_up;
     logic        move_down;
     logic        fail;
+    logic        thin;
+    logic [5:0]  margin;
     logic [3:0]  code;
 
     integer      input_file;
@@ -70,8 +72,9 @@ module trim_tb;
                     $finish(1);
                 end
             end
-            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d",
-                      lo_value, hi_value, c0_value, no_span, move_up, move_down, fail, code);
+            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                      lo_value, hi_value, c0_value, no_span, move_up, move_down, fail, code,
+                      thin, margin);
         end
         $fclose(output_file);
         $display("DONE");
