@@ -94,7 +94,9 @@ export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 
 # Diodes added by the antenna repair after routing have no access points, and
 # the router's second pass over them stops on an assertion. The repair is left
 # out, so such a violation is counted by the bench's check_antennas instead.
-# Global routing's own antenna repair still runs.
+# Global routing's own antenna repair still runs, with a margin on every
+# ratio so that the detailed router's moves stay inside the rule.
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export PRE_GLOBAL_ROUTE_TCL         = $(SNIB_FLOW)/pre_global_route.tcl
 
 export OR_SEED ?= 1
