@@ -14,7 +14,9 @@ The sign-off corners pair slow devices with a low supply, heat and high passives
 devices with a high supply, cold and low passives (ff_cold). The crossings take the other pairings
 that the specification's ranges allow: slow devices at -40 C, fast devices at 125 C and 1.71 V, and
 each process against the opposite passives. ff_hot_drift holds ff_cold's supply and passives at
-125 C and is the hot end of the drift runs. The corners are defined in benches/crossings.toml.
+125 C and is the hot end of the drift runs. ff_warm_rc_high puts fast devices at 1.89 V and 90 C
+against high passives, inside the window of temperature where 3.2 GHz falls between the middle
+halves of bands 3 and 4. The corners are defined in benches/crossings.toml.
 
 Every figure in this document comes from one run of the blocks bench at each corner, made by
 ``make crossings``. For each corner it runs
@@ -26,12 +28,13 @@ The loop rows (bandwidth, phase margin, reference spur and lock time) come from 
 the block figures of the same run. The noise part runs at tt only, so random_jitter has no figure
 here.
 
-On this release make crossings has finished at four crossings, ss_cold, ff_hot_drift,
-ss_hot_rc_low and ff_cold_rc_high, run four at a time with SNIB_JOBS=2. A first attempt ran all
-nine crossings at once beside the start-up runs, and every one of them reached the bench's
-60-minute time-out inside its VCO part, so ff_hot, tt_rc_high, tt_rc_low, tt_vdd_low and
-tt_vdd_high (tt at 1.71 and 1.89 V) have no result on this release. Sections 4 to 6 keep the
-findings of the release before the quiet reference and the amplitude loop.
+On this release make crossings has run at two crossings, ss_cold and ff_warm_rc_high, side by side
+with SNIB_JOBS=2, and section 2 gives their figures. ff_hot_drift, ss_hot_rc_low and
+ff_cold_rc_high last ran before amp_reg's wider reference mirror, and section 3 gives what they
+showed then. ff_hot, tt_rc_high, tt_rc_low, tt_vdd_low and tt_vdd_high (tt at 1.71 and 1.89 V) have
+no result since the release before the quiet reference, because a run of all nine crossings at once
+beside the start-up runs reached the bench's 60-minute time-out inside every VCO part. Sections 4
+to 6 keep the findings of the release before the quiet reference and the amplitude loop.
 
 crossings.toml holds no rows, so signoff sim judges nothing at these corners. Each figure is held
 instead against the limit of the row that holds it at the three sign-off corners, from
@@ -49,28 +52,25 @@ that ``make crossings`` leaves.
 3 Results by block
 ==================
 
-With the quiet reference, the amplitude loop and the corner-following coil, the VCO rows that
-missed at these crossings on the release before now hold. The tap is 1.056 to 1.063 V, the tail's
-drain 0.348 to 0.446 V, the swing 374 to 439 mV at ss_cold, ss_hot_rc_low and ff_cold_rc_high, the
-tank's highest node 1.437 to 1.497 V and the oxide 1.448 to 1.481 V, and the KVCO spread 1.119 to
-1.234 with every local KVCO inside 99.4 to 122.6 MHz/V. The tuning range, the overlap (21.7 MHz or
-more), the dividers and the pump hold at all four. The loop rows hold wherever the model ran,
-2.26 to 2.44 MHz with at least 61.2 deg at the lock point.
+At ss_cold and ff_warm_rc_high every row of section 2.2 holds but the clamp buffer's output
+resistance at ss_cold, 892 Ohm against 500 Ohm. Both calibrate, to band 3 with code 10 at ss_cold
+and band 3 with code 8 at ff_warm_rc_high, and the loop rows hold over the lock window, at least
+1.62 MHz and 59.7 deg. At ff_warm_rc_high, at code 8, band 3 runs 3184.2 to 3263.5 MHz and band 4
+3136.4 to 3215.3 MHz, so 3.2 GHz lies 0.20 of a span inside band 3 and 0.19 inside band 4, and
+neither band holds the quarter. The calibration keeps band 3, the deeper one, and locks at
+47.3 us. The supply pushing is 4.26 and -3.64 MHz/V, and the smallest overlap of adjacent bands
+27.6 MHz at ff_warm_rc_high.
 
-Four misses remain:
+Before amp_reg's wider reference mirror, ff_hot_drift, ss_hot_rc_low and ff_cold_rc_high held the
+tap (1.056 to 1.063 V), the tail's drain, the peak and oxide and the KVCO spread (at most 1.234),
+with every divider and pump row. Three misses remained there:
 
-- ss_cold: calibration fails. 3.2 GHz lies 20 MHz over the bottom of band 3 (3179.7 to
-  3258.5 MHz) and 18 MHz under the top of band 4 (3136.8 to 3218.1 MHz), inside the quarter
-  span that the rule keeps clear in both, so the model and the pushing part do not run there. The
-  clamp buffer still gives 892 Ohm against 500 Ohm.
-- ff_hot_drift: the largest swing over the bands and levels is 460.5 mV against 450 mV, and the supply pushing is
-  -24.61 MHz/V against 10 MHz/V. The pushing run moves the supply to 1.71 V at 125 C, where
-  amp_reg's reference mirror leaves saturation at ss_hot, but the cause was not examined here.
+- ff_hot_drift: the largest swing over the bands and levels was 460.5 mV against 450 mV, and the
+  supply pushing -24.61 MHz/V against 10 MHz/V. The pushing run moves the supply to 1.71 V at
+  125 C, where amp_reg's reference mirror of that release left saturation at ss_hot, but the cause
+  was not examined.
 - ss_hot_rc_low: the pushing part stopped, because one of its amplitude presets on band 9 found
-  no first time point, so vco_pushing has no figure there.
-
-One VCO deck at ss_cold (band 11's calibration levels) ended on a dead operating point with gmin
-stepping and was run again with source stepping, as the VCO part allows.
+  no first time point, so vco_pushing had no figure there.
 
 4 Review cases
 ==============

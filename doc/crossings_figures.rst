@@ -25,9 +25,9 @@ Each corner below was run once by make crossings. Times are those of the whole r
      - 1.71 V
      - -40 C
      - high
-     - stopped: pushing needs band_3g2, trim_3g2 from the VCO part
-     - 23.5
-     - 33.9
+     - finished
+     - 14.7
+     - 24.2
    * - ff_hot
      - ff
      - 1.71 V
@@ -57,17 +57,17 @@ Each corner below was run once by make crossings. Times are those of the whole r
      - 1.71 V
      - 125 C
      - low
-     - stopped: preset_b09_t05_v8196_i8570 failed (doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.; Error: incomplete or empty netlist), log in /work/wt/line/build/crossings/ss_hot_rc_low/spec/blocks/ss_hot_rc_low/pushing/preset_b09_t05_v8196_i8570/preset_b09_t05_v8196_i8570.log
-     - 22.3
-     - 32.6
+     - not run
+     - 
+     - 
    * - ff_cold_rc_high
      - ff
      - 1.89 V
      - -40 C
      - high
-     - finished
-     - 24.7
-     - 38.6
+     - not run
+     - 
+     - 
    * - tt_vdd_low
      - tt
      - 1.71 V
@@ -89,9 +89,17 @@ Each corner below was run once by make crossings. Times are those of the whole r
      - 1.89 V
      - 125 C
      - low
+     - not run
+     - 
+     - 
+   * - ff_warm_rc_high
+     - ff
+     - 1.89 V
+     - 90 C
+     - high
      - finished
-     - 21.9
-     - 32.6
+     - 14.2
+     - 23.2
 
 2.2 Rows
 --------
@@ -100,96 +108,70 @@ The table below gives each row's figure at every crossing. A figure outside its 
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 12 8 8 8 8
+   :widths: 16 16 12 8 8
 
    * - Row
      - Figure
      - Limit
      - ss_cold
-     - ss_hot_rc_low
-     - ff_cold_rc_high
-     - ff_hot_drift
+     - ff_warm_rc_high
    * - vco_f_low
      - vco_f_low_ghz
      - at most 3.13 GHz
-     - 2.769
-     - 2.991
-     - 2.763
-     - 2.971
+     - 2.767
+     - 2.733
    * - vco_f_high
      - vco_f_high_ghz
      - at least 3.27 GHz
-     - 3.385
-     - 3.564
-     - 3.413
-     - 3.562
+     - 3.382
+     - 3.402
    * - vco_band_overlap
      - vco_overlap_min_mhz
      - at least 10 MHz
-     - 35.02
-     - 27.87
-     - 29.43
-     - 21.67
+     - 35.41
+     - 27.63
    * - kvco_spread
      - kvco_spread
      - at most 1.35
-     - 1.234
-     - 1.119
-     - 1.149
-     - 1.152
+     - 1.275
+     - 1.12
    * - kvco_max
      - kvco_max_mhz_per_v
      - at most 140 MHz/V
-     - 122.6
-     - 115.1
-     - 117.4
-     - 118.4
+     - 123.5
+     - 117.6
    * - kvco_min
      - kvco_min_mhz_per_v
      - at least 70 MHz/V
-     - 99.39
-     - 102.8
-     - 102.2
-     - 102.8
+     - 96.83
+     - 105
    * - loop_bandwidth
      - loop_bw_mhz
      - 1.5 to 3 MHz
-     - none
-     - 2.257
-     - 2.3
-     - 2.435
+     - 2.135
+     - 2.155
    * - phase_margin
      - phase_margin_deg
      - at least 55 deg
-     - none
-     - 63.66
-     - 61.23
-     - 62.59
+     - 61.73
+     - 61.99
    * - ref_spur
      - ref_spur_dbc
      - at most -45 dBc
-     - none
-     - -83.67
-     - -87.17
-     - -99.4
+     - -82.81
+     - -97.93
    * - lock_time
      - lock_time_us
      - at most 50 us
-     - none
      - 35.07
-     - 35.07
-     - 35.07
+     - 47.31
    * - div8_recovery
      - div8_recovery_max_clocks
      - at most 8
      - 5
      - 5
-     - 5
-     - 5
    * - divide_ratio
      - div_ratio
-     - 32
-     - 32
      - 32
      - 32
      - 32
@@ -198,12 +180,8 @@ The table below gives each row's figure at every crossing. A figure outside its 
      - 32
      - 32
      - 32
-     - 32
-     - 32
    * - divide_ratio_high
      - div_ratio_high
-     - 32
-     - 32
      - 32
      - 32
      - 32
@@ -211,156 +189,112 @@ The table below gives each row's figure at every crossing. A figure outside its 
      - vtap_v
      - 1 to 1.1 V
      - 1.056
-     - 1.059
-     - 1.059
      - 1.063
    * - tap_headroom
      - tap_amp_headroom_v
      - at least 0 V
-     - 0.2797
-     - 0.4031
-     - 0.5628
-     - 0.7127
+     - 0.282
+     - 0.6342
    * - tail_headroom
      - tail_drain_v
      - at least 0.25 V
-     - 0.3483
-     - 0.3985
-     - 0.4341
-     - 0.4464
+     - 0.3445
+     - 0.4003
    * - pfd_reset
      - pfd_reset_ps
      - at least 150 ps
      - 286.6
-     - 307.4
-     - 171.5
-     - 202.1
+     - 198.6
    * - clamp_output_resistance
      - clamp_rout_ohm
      - at most 500 Ohm
      - 892.1 miss
-     - 313.2
-     - 409.6
-     - 261.9
+     - 320.2
    * - loop_bandwidth_window_min
      - loop_bw_min_mhz
      - at least 1.5 MHz
-     - none
-     - 2.01
-     - 2.083
-     - 2.096
+     - 1.617
+     - 1.848
    * - loop_bandwidth_window_max
      - loop_bw_max_mhz
      - at most 3 MHz
-     - none
-     - 2.387
-     - 2.441
-     - 2.552
+     - 2.401
+     - 2.405
    * - phase_margin_window
      - phase_margin_min_deg
      - at least 55 deg
-     - none
-     - 62.7
-     - 59.2
-     - 61.94
+     - 59.71
+     - 60.6
    * - pump_enable_step
      - vctrl_enable_step_mv
      - at most 5 mV
      - 0.4621
-     - 0.599
-     - 0.1407
-     - 0.2843
+     - 0.1312
    * - vco_swing_min
      - vco_swing_min_mv
      - at least 300 mV
-     - 374.3
-     - 392.6
-     - 384.9
-     - 413.8
+     - 361.5
+     - 401.4
    * - vco_peak
      - vco_peak_v
      - at most 1.6 V
-     - 1.437
-     - 1.46
-     - 1.458
-     - 1.497
+     - 1.423
+     - 1.467
    * - vco_oxide
      - vco_oxide_v
      - at most 1.6 V
-     - 1.448
-     - 1.47
-     - 1.455
-     - 1.481
+     - 1.446
+     - 1.473
    * - vco_swing_low
      - vco_swing_min_mv
      - at least 350 mV
-     - 374.3
-     - 392.6
-     - 384.9
-     - 413.8
+     - 361.5
+     - 401.4
    * - vco_swing_high
      - vco_swing_max_mv
      - at most 450 mV
-     - 415.4
-     - 438.5
-     - 426.2
-     - 460.5 miss
+     - 399.5
+     - 436.8
    * - vco_pushing
      - vco_pushing_mhz_per_v
      - -10 to 10 MHz/V
-     - none
-     - none
-     - -1.603
-     - -24.61 miss
+     - 4.265
+     - -3.641
    * - vco_trim_failures
      - vco_trim_failures
      - at most 0
      - 0
      - 0
-     - 0
-     - 0
    * - vco_calibration
      - vco_cal_failures
      - at most 0
-     - 1 miss
-     - 0
      - 0
      - 0
    * - quiet_rail_dropout
      - vq_dropout_vdd_v
      - at most 1.71 V
      - 1.595
-     - 1.6
-     - 1.593
-     - 1.598
+     - 1.595
    * - quiet_rail_startup
      - vq_startup_us
      - at most 2 us
      - 1.42
-     - 0.6903
-     - 1.404
-     - 0.6569
+     - 1.102
    * - amplitude_step
      - amp_step_overshoot_pct
      - at most 10 %
-     - 2.839
-     - 0.004366
-     - 0.7528
-     - 0.002134
+     - 2.759
+     - 0.09264
    * - amplitude_range_low
      - amp_vint_position_min
      - at least 0.1
-     - 0.32
-     - 0.2324
-     - 0.3329
-     - 0.2629
+     - 0.3112
+     - 0.4567
    * - amplitude_range_high
      - amp_vint_position_max
      - at most 0.9
-     - 0.4333
-     - 0.3403
-     - 0.4248
-     - 0.3504
+     - 0.4237
+     - 0.686
 
 2.3 Other figures
 -----------------
@@ -369,893 +303,542 @@ The bench also printed the figures below, which no row holds. A name ends in its
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 8 8 8 8
+   :widths: 24 8 8
 
    * - Figure
      - ss_cold
-     - ss_hot_rc_low
-     - ff_cold_rc_high
-     - ff_hot_drift
+     - ff_warm_rc_high
    * - vq_v
      - 1.596
-     - 1.6
-     - 1.595
-     - 1.6
+     - 1.599
    * - ibase_ua
      - 35.97
-     - 44.08
-     - 35.73
-     - 43.8
+     - 33.57
    * - vtap_ref_v
      - 1.064
-     - 1.067
-     - 1.063
      - 1.066
    * - vtap_load_v
      - 1.056
-     - 1.06
-     - 1.059
      - 1.064
    * - vtap_base_v
      - 1.057
-     - 1.06
-     - 1.06
      - 1.065
    * - tap_load_headroom_v
      - 0.4485
-     - 0.5536
-     - 0.7432
-     - 0.8791
+     - 0.8462
    * - ladder_vlo_v
      - 0.4257
-     - 0.4268
-     - 0.4254
-     - 0.4266
+     - 0.4265
    * - ladder_vmid_v
      - 0.8058
-     - 0.8078
-     - 0.8052
-     - 0.8074
+     - 0.8073
    * - ladder_vhi_v
      - 1.186
-     - 1.189
-     - 1.185
      - 1.188
    * - ladder_vicp_v
      - 0.1976
-     - 0.1981
-     - 0.1975
      - 0.198
    * - vq_pushing_mv_per_v
      - 0.5947
-     - 5.758
-     - 0.4965
-     - 6.948
+     - 4.049
    * - oneshot_us
      - 1.26
-     - 0.8445
-     - 1.205
-     - 0.781
+     - 1.307
    * - oneshot_rearm_us
      - 1.261
-     - 0.8438
-     - 1.204
-     - 0.7818
+     - 1.309
    * - vq_step_mv
      - 11.73
-     - 14.71
      - 11.8
-     - 14.93
    * - vq_recovery_ns
      - 73.1
-     - 73.6
-     - 71.6
-     - 71.6
+     - 90.1
    * - ib_ref_ua
      - 3.639
-     - 7.866
-     - 3.434
-     - 7.082
+     - 4.561
    * - ib_cml_ua
      - 21.94
-     - 27.06
-     - 22.9
-     - 28.35
+     - 21.82
    * - ib_buf_ua
      - 21.94
-     - 27.06
-     - 22.9
-     - 28.35
+     - 21.82
    * - ib_reg_ua
      - 3.639
-     - 7.866
-     - 3.434
-     - 7.082
+     - 4.561
    * - ib_cp_ua
      - 3.639
-     - 7.866
-     - 3.434
-     - 7.082
+     - 4.561
    * - bias_startup_ua
      - 3.639
-     - 7.866
-     - 3.434
-     - 7.082
+     - 4.561
    * - bias_supply_ma
      - 0.2654
-     - 0.3812
-     - 0.2737
-     - 0.3818
+     - 0.2794
    * - tail_current_ma
-     - 3.682
-     - 4.371
-     - 3.983
-     - 4.874
+     - 3.555
+     - 6.833
    * - tap_supply_ma
-     - 3.801
-     - 4.543
-     - 4.097
-     - 5.048
+     - 3.672
+     - 6.955
    * - kvco_secant_max_mhz_per_v
-     - 107.5
-     - 106.5
-     - 107.1
-     - 106.9
+     - 107.7
+     - 107.8
    * - kvco_secant_min_mhz_per_v
-     - 103.7
+     - 104
      - 103.4
-     - 103.9
-     - 103.3
    * - kvco_ratio_max
-     - 1.147
-     - 1.092
-     - 1.111
-     - 1.115
+     - 1.156
+     - 1.095
    * - kvco_ratio_min
-     - 0.9407
-     - 0.9944
-     - 0.9823
-     - 0.9946
+     - 0.9184
+     - 1.01
    * - trim_code_min
      - 9
-     - 5
-     - 9
-     - 6
+     - 7
    * - trim_code_max
      - 15
-     - 6
-     - 15
-     - 7
+     - 13
    * - band_nearest
      - 3
-     - 9
-     - 4
-     - 8
+     - 3
    * - f_mid_nearest_ghz
-     - 3.219
-     - 3.199
-     - 3.193
-     - 3.211
+     - 3.217
+     - 3.224
    * - div_in_swing_mv
-     - 1531
-     - 1599
-     - 1569
-     - 1682
+     - 1478
+     - 1640
    * - vco_supply_ma
-     - 2.981
-     - 4.214
-     - 3.475
-     - 4.625
+     - 2.866
+     - 5.352
    * - vctrl_load_min_ff
-     - 663.7
-     - 652
-     - 766.1
-     - 637.7
+     - 662.7
+     - 705.2
    * - vctrl_load_max_ff
-     - 1059
-     - 961.8
-     - 1304
-     - 986.8
+     - 1057
+     - 1147
    * - vco_swing_b00_mv
-     - 396.1
-     - 409.8
-     - 407.4
-     - 432.6
-   * - vco_swing_b01_mv
-     - 392.1
-     - 408.3
-     - 404.1
-     - 430.8
-   * - vco_swing_b02_mv
-     - 390.6
-     - 408.1
-     - 402.4
-     - 430
-   * - vco_swing_b03_mv
-     - 388.9
-     - 407.4
-     - 400.4
-     - 428.7
-   * - vco_swing_b04_mv
-     - 386.6
-     - 411.7
-     - 401.7
-     - 433.1
-   * - vco_swing_b05_mv
-     - 385.6
-     - 411.4
-     - 399.9
-     - 432.2
-   * - vco_swing_b06_mv
-     - 380.2
-     - 402.7
-     - 392.8
-     - 423.4
-   * - vco_swing_b07_mv
-     - 374.3
-     - 392.6
-     - 384.9
-     - 413.8
-   * - vco_swing_b08_mv
-     - 390
-     - 425.3
-     - 408.8
-     - 447.4
-   * - vco_swing_b09_mv
-     - 384.9
-     - 416.7
-     - 401.3
-     - 438.2
-   * - vco_swing_b10_mv
-     - 380.8
-     - 408.8
-     - 395
-     - 429.9
-   * - vco_swing_b11_mv
-     - 380.1
-     - 406.7
-     - 393.3
-     - 427.9
-   * - vco_swing_b12_mv
-     - 379.7
-     - 410.6
-     - 395.5
-     - 432.5
-   * - vco_swing_b13_mv
-     - 379.3
-     - 409.3
-     - 394.2
-     - 430.9
-   * - vco_swing_b14_mv
      - 380
-     - 408.9
-     - 394.3
-     - 430.4
+     - 411.3
+   * - vco_swing_b01_mv
+     - 377
+     - 410.1
+   * - vco_swing_b02_mv
+     - 375.9
+     - 410.2
+   * - vco_swing_b03_mv
+     - 374.6
+     - 409.7
+   * - vco_swing_b04_mv
+     - 373
+     - 412.1
+   * - vco_swing_b05_mv
+     - 372
+     - 411.7
+   * - vco_swing_b06_mv
+     - 366.7
+     - 406.8
+   * - vco_swing_b07_mv
+     - 361.5
+     - 401.4
+   * - vco_swing_b08_mv
+     - 375.9
+     - 419.3
+   * - vco_swing_b09_mv
+     - 371
+     - 414.3
+   * - vco_swing_b10_mv
+     - 367.6
+     - 410.2
+   * - vco_swing_b11_mv
+     - 366.5
+     - 410.3
+   * - vco_swing_b12_mv
+     - 366
+     - 413.3
+   * - vco_swing_b13_mv
+     - 365.5
+     - 413.6
+   * - vco_swing_b14_mv
+     - 366.1
+     - 414.3
    * - vco_swing_b15_mv
-     - 380.2
-     - 407.6
-     - 393.6
-     - 428.9
+     - 366.2
+     - 414
+   * - band_3g2
+     - 3
+     - 3
+   * - trim_3g2
+     - 10
+     - 8
    * - vco_vbh_v
      - 1.541
-     - 1.553
-     - 1.54
-     - 1.554
+     - 1.552
    * - vco_vbl_v
-     - 0.842
-     - 0.9643
-     - 0.8496
-     - 0.9794
+     - 0.8421
+     - 0.9599
    * - vco_cpu_s
-     - 1079
-     - 986.2
-     - 1252
-     - 969.2
+     - 944.6
+     - 891.1
+   * - pushing_vctrl_v
+     - 0.6649
+     - 0.5887
+   * - pushing_f_low_mhz
+     - 3200
+     - 3200
+   * - pushing_f_high_mhz
+     - 3201
+     - 3199
    * - varactor_direct_low_c_lo_ff
-     - 7.721
-     - 6.609
-     - 7.681
-     - 6.462
+     - 7.724
+     - 6.832
    * - varactor_direct_low_c_mid_ff
-     - 6.12
-     - 4.011
-     - 5.93
-     - 3.932
+     - 6.144
+     - 4.298
    * - varactor_direct_low_c_hi_ff
-     - 3.265
-     - 2.513
-     - 3.162
-     - 2.545
+     - 3.236
+     - 2.53
    * - varactor_direct_low_slope_ff_per_v
-     - 5.863
-     - 5.39
-     - 5.945
-     - 5.154
+     - 5.905
+     - 5.66
    * - varactor_direct_low_slope_max_ff_per_v
-     - 7.83
-     - 7.122
-     - 7.597
-     - 6.908
+     - 8.007
+     - 7.114
    * - varactor_direct_low_slope_min_ff_per_v
-     - 4.217
-     - 4.06
-     - 4.753
-     - 3.769
+     - 4.093
+     - 4.892
    * - varactor_direct_low_slope_ratio
-     - 1.857
-     - 1.754
-     - 1.598
-     - 1.833
+     - 1.956
+     - 1.454
    * - varactor_direct_low_secant_ratio_max
-     - 1.335
-     - 1.321
-     - 1.278
-     - 1.34
+     - 1.356
+     - 1.257
    * - varactor_direct_low_secant_ratio_min
-     - 0.7193
-     - 0.7532
-     - 0.7995
-     - 0.7314
+     - 0.693
+     - 0.8643
    * - varactor_direct_low_centre_offset_mv
-     - 83.4
-     - -78.42
-     - 68.01
-     - -85.5
+     - 86.79
+     - -53.89
    * - varactor_direct_high_c_lo_ff
-     - 7.709
-     - 6.53
-     - 7.663
-     - 6.388
+     - 7.714
+     - 6.768
    * - varactor_direct_high_c_mid_ff
-     - 6.048
-     - 4.072
-     - 5.87
-     - 3.997
+     - 6.075
+     - 4.332
    * - varactor_direct_high_c_hi_ff
-     - 3.356
-     - 2.578
-     - 3.253
-     - 2.616
+     - 3.322
+     - 2.582
    * - varactor_direct_high_slope_ff_per_v
-     - 5.728
-     - 5.2
-     - 5.802
-     - 4.963
+     - 5.779
+     - 5.509
    * - varactor_direct_high_slope_max_ff_per_v
-     - 7.318
-     - 6.687
-     - 7.12
-     - 6.486
+     - 7.508
+     - 6.764
    * - varactor_direct_high_slope_min_ff_per_v
-     - 4.52
-     - 4.147
-     - 4.925
-     - 3.845
+     - 4.417
+     - 4.892
    * - varactor_direct_high_slope_ratio
-     - 1.619
-     - 1.613
-     - 1.446
-     - 1.687
+     - 1.7
+     - 1.383
    * - varactor_direct_high_secant_ratio_max
-     - 1.278
-     - 1.286
-     - 1.227
-     - 1.307
+     - 1.299
+     - 1.228
    * - varactor_direct_high_secant_ratio_min
-     - 0.7892
-     - 0.7975
-     - 0.8489
-     - 0.7746
+     - 0.7643
+     - 0.8881
    * - varactor_direct_high_centre_offset_mv
-     - 72.62
-     - -73.16
-     - 58.61
-     - -80.19
+     - 76.83
+     - -50.68
    * - varactor_direct_probe_c_lo_ff
      - 7.762
-     - 7.069
-     - 7.728
-     - 6.978
+     - 7.236
    * - varactor_direct_probe_c_mid_ff
      - 6.884
-     - 3.545
-     - 6.68
-     - 3.441
+     - 3.859
    * - varactor_direct_probe_c_hi_ff
-     - 2.804
-     - 2.289
-     - 2.742
-     - 2.293
+     - 2.805
+     - 2.303
    * - varactor_direct_probe_slope_ff_per_v
      - 6.523
-     - 6.289
-     - 6.561
-     - 6.165
+     - 6.491
    * - varactor_direct_probe_slope_max_ff_per_v
      - 13.65
-     - 11.88
-     - 14.25
-     - 11.84
+     - 11.21
    * - varactor_direct_probe_slope_min_ff_per_v
-     - 2.152
-     - 3.016
-     - 2.216
-     - 2.783
+     - 2.151
+     - 3.678
    * - varactor_direct_probe_slope_ratio
-     - 6.343
-     - 3.941
-     - 6.432
-     - 4.255
+     - 6.347
+     - 3.048
    * - varactor_direct_probe_secant_ratio_max
-     - 2.092
-     - 1.89
-     - 2.172
-     - 1.921
+     - 2.093
+     - 1.727
    * - varactor_direct_probe_secant_ratio_min
      - 0.3298
-     - 0.4795
-     - 0.3377
-     - 0.4515
+     - 0.5666
    * - varactor_direct_probe_centre_offset_mv
-     - 127.5
-     - -117.9
-     - 101.4
-     - -132.9
+     - 127.6
+     - -81.27
    * - varactor_coupled_low_c_lo_ff
-     - 11.81
-     - 10.31
-     - 11.76
-     - 10.26
+     - 11.83
+     - 11.06
    * - varactor_coupled_low_c_mid_ff
-     - 9.62
-     - 8.001
-     - 9.549
-     - 7.938
+     - 9.612
+     - 8.687
    * - varactor_coupled_low_c_hi_ff
-     - 7.455
-     - 5.819
-     - 7.346
-     - 5.762
+     - 7.466
+     - 6.325
    * - varactor_coupled_low_slope_ff_per_v
-     - 5.735
-     - 5.909
-     - 5.803
-     - 5.921
+     - 5.742
+     - 6.224
    * - varactor_coupled_low_slope_max_ff_per_v
-     - 6.513
-     - 6.268
-     - 6.442
-     - 6.45
+     - 6.634
+     - 6.678
    * - varactor_coupled_low_slope_min_ff_per_v
-     - 5.45
-     - 5.927
-     - 5.591
-     - 5.908
+     - 5.346
+     - 6.319
    * - varactor_coupled_low_slope_ratio
-     - 1.195
-     - 1.058
-     - 1.152
-     - 1.092
+     - 1.241
+     - 1.057
    * - varactor_coupled_low_secant_ratio_max
-     - 1.136
-     - 1.061
-     - 1.11
-     - 1.089
+     - 1.155
+     - 1.073
    * - varactor_coupled_low_secant_ratio_min
-     - 0.9503
-     - 1.003
-     - 0.9635
-     - 0.9978
+     - 0.9309
+     - 1.015
    * - varactor_coupled_low_centre_offset_mv
-     - -2.15
-     - -10.14
-     - -0.3239
-     - -11.57
+     - -5.375
+     - -0.595
    * - varactor_coupled_high_c_lo_ff
-     - 11.76
-     - 10.27
-     - 11.7
-     - 10.22
+     - 11.78
+     - 11.02
    * - varactor_coupled_high_c_mid_ff
-     - 9.641
-     - 8.01
-     - 9.573
-     - 7.944
+     - 9.634
+     - 8.697
    * - varactor_coupled_high_c_hi_ff
-     - 7.424
-     - 5.874
-     - 7.32
-     - 5.826
+     - 7.435
+     - 6.36
    * - varactor_coupled_high_slope_ff_per_v
-     - 5.7
-     - 5.784
-     - 5.761
-     - 5.786
+     - 5.715
+     - 6.127
    * - varactor_coupled_high_slope_max_ff_per_v
-     - 6.163
-     - 6.351
-     - 6.106
-     - 6.464
+     - 6.293
+     - 6.764
    * - varactor_coupled_high_slope_min_ff_per_v
-     - 5.761
-     - 5.793
-     - 5.803
-     - 5.747
+     - 5.647
+     - 6.135
    * - varactor_coupled_high_slope_ratio
-     - 1.07
-     - 1.096
-     - 1.052
-     - 1.125
+     - 1.114
+     - 1.103
    * - varactor_coupled_high_secant_ratio_max
-     - 1.081
-     - 1.098
-     - 1.06
-     - 1.117
+     - 1.101
+     - 1.104
    * - varactor_coupled_high_secant_ratio_min
-     - 1.011
-     - 1.002
-     - 1.007
-     - 0.9933
+     - 0.988
+     - 1.001
    * - varactor_coupled_high_centre_offset_mv
-     - 8.349
-     - -9.816
-     - 10.68
-     - -12.41
+     - 4.334
+     - 1.197
    * - varactor_coupled_probe_c_lo_ff
-     - 11.99
-     - 10.62
-     - 11.98
-     - 10.59
+     - 12
+     - 11.44
    * - varactor_coupled_probe_c_mid_ff
      - 9.312
-     - 7.922
-     - 9.229
-     - 7.878
+     - 8.531
    * - varactor_coupled_probe_c_hi_ff
      - 7.669
-     - 5.516
-     - 7.617
-     - 5.394
+     - 6.11
    * - varactor_coupled_probe_slope_ff_per_v
      - 5.693
-     - 6.721
-     - 5.742
-     - 6.832
+     - 7.009
    * - varactor_coupled_probe_slope_max_ff_per_v
      - 10.47
-     - 7.607
-     - 9.962
-     - 7.562
+     - 8.836
    * - varactor_coupled_probe_slope_min_ff_per_v
      - 3.936
-     - 4.584
-     - 3.863
-     - 4.832
+     - 4.715
    * - varactor_coupled_probe_slope_ratio
      - 2.66
-     - 1.659
-     - 2.579
-     - 1.565
+     - 1.874
    * - varactor_coupled_probe_secant_ratio_max
-     - 1.839
-     - 1.132
-     - 1.735
-     - 1.107
+     - 1.84
+     - 1.261
    * - varactor_coupled_probe_secant_ratio_min
-     - 0.6914
-     - 0.6821
+     - 0.6915
      - 0.6728
-     - 0.7072
    * - varactor_coupled_probe_centre_offset_mv
-     - -49.69
-     - -27.54
-     - -57.2
-     - -20.6
+     - -49.68
+     - -39.31
+   * - amp_detector_error_mv
+     - 41.43
+     - 9.158
+   * - amp_detector_gain
+     - 0.8339
+     - 0.8247
+   * - amp_tail_drain_min_v
+     - 0.3444
+     - 0.3921
+   * - amp_swing_b00_mv
+     - 364.3
+     - 414.1
+   * - amp_swing_b15_mv
+     - 371
+     - 413.6
+   * - amp_loop_ugf_mhz
+     - 1.06
+     - 0.421
    * - div2_cml_out_swing_mv
      - 1127
-     - 695.3
-     - 1228
-     - 845.7
+     - 1101
    * - clk1g6_swing_pct
      - 100.5
-     - 99.25
-     - 102.8
-     - 102
+     - 102.3
    * - duty_1g6_pct
      - 48.34
-     - 49.23
-     - 49.86
-     - 50.55
+     - 50.33
    * - outbuf_swing_mv
      - 619.2
-     - 527.1
-     - 637.6
-     - 566.4
+     - 608.7
    * - div_delay_ps
      - 915.6
-     - 867.6
-     - 671.6
-     - 700.7
+     - 690.8
    * - div8_unused_states_tried
-     - 8
-     - 8
      - 8
      - 8
    * - refbuf_delay_ps
      - 450.5
-     - 429
-     - 320.4
-     - 304.9
+     - 306.8
    * - refbuf_hysteresis_mv
      - 592.3
-     - 396.3
-     - 494.2
-     - 366.1
+     - 388.8
    * - outbuf_ma
      - 2.054
-     - 2.454
-     - 2.214
-     - 2.732
+     - 2.125
    * - div2_cml_ma
      - 2.031
-     - 2.367
-     - 2.193
-     - 2.701
+     - 2.107
    * - cml2cmos_ma
      - 0.6732
-     - 0.7081
-     - 0.7933
-     - 0.8791
+     - 0.8475
    * - div2_tspc_ma
      - 0.03624
-     - 0.03836
-     - 0.04009
-     - 0.04409
+     - 0.04293
    * - div8_ma
      - 0.07655
-     - 0.08104
-     - 0.08763
-     - 0.09801
+     - 0.09449
    * - refbuf_ma
      - 0.01397
-     - 0.01481
-     - 0.01704
-     - 0.01869
+     - 0.01778
    * - icp_up_ua
      - 349.1
-     - 434.1
-     - 356.5
-     - 438.5
+     - 337.6
    * - icp_dn_ua
      - 349.2
-     - 434.6
-     - 356.7
-     - 439.1
+     - 337.9
    * - icp_mismatch_pct
      - 0.07624
-     - 0.276
-     - 0.1125
-     - 0.287
+     - 0.184
    * - cp_ripple_mv
      - 0.5964
-     - 1.133
-     - 0.2291
-     - 0.2185
+     - 0.09132
    * - r1_kohm
      - 12.25
-     - 9.959
-     - 12.37
-     - 10.06
+     - 13.22
    * - c1_pf
      - 67.38
-     - 53.16
      - 67.38
-     - 53.19
    * - c2_pf
      - 0.6712
-     - 0.5423
-     - 0.6593
-     - 0.5314
+     - 0.6604
    * - r3_kohm
      - 2.206
-     - 1.797
-     - 2.23
-     - 1.817
+     - 2.368
    * - c3_pf
      - 0.2339
-     - 0.1808
      - 0.2339
-     - 0.1808
    * - vlo_v
      - 0.4257
-     - 0.4268
-     - 0.4254
-     - 0.4266
+     - 0.4265
    * - vmid_v
      - 0.8058
-     - 0.8078
-     - 0.8052
-     - 0.8075
+     - 0.8073
    * - vhi_v
      - 1.186
-     - 1.189
-     - 1.185
      - 1.188
    * - vicp_v
      - 0.1977
-     - 0.1981
-     - 0.1975
-     - 0.1981
-   * - clamp_pump_error_mv
-     - 35.22
-     - 9.208
-     - 9.632
-     - 10.15
-   * - clamp_c1_error_mv
-     - 49.84
-     - 9.209
-     - 9.658
-     - 10.15
-   * - vctrl_release_step_mv
-     - 3.462
-     - 3.187
-     - 6.097
-     - 3.451
+     - 0.198
    * - steady_charge_fc
      - 0.7909
-     - -0.1877
-     - 0.4735
-     - -0.04648
-   * - amp_detector_error_mv
-     - 31.35
-     - 13.7
-     - 17.65
-     - -10.06
-   * - amp_detector_gain
-     - 0.8339
-     - 0.8063
-     - 0.8417
-     - 0.8167
-   * - amp_tail_drain_min_v
-     - 0.3481
-     - 0.3945
-     - 0.432
-     - 0.4413
-   * - amp_swing_b00_mv
-     - 378.6
-     - 407.5
-     - 393.1
-     - 431.6
-   * - amp_swing_b15_mv
-     - 385
-     - 409
-     - 396.4
-     - 431.2
-   * - amp_loop_ugf_mhz
-     - 1.057
-     - 0.9283
-     - 1.192
-     - 0.9207
-   * - band_3g2
-     - none
-     - 9
-     - 4
-     - 8
-   * - trim_3g2
-     - none
-     - 5
-     - 10
-     - 7
+     - 0.1236
+   * - clamp_pump_error_mv
+     - 35.22
+     - 10.82
+   * - clamp_c1_error_mv
+     - 49.84
+     - 10.82
+   * - vctrl_release_step_mv
+     - 3.462
+     - 4.28
    * - cold_band
-     - none
-     - 9
-     - 4
-     - 8
+     - 3
+     - 3
    * - cold_trim
-     - none
-     - 5
-     - 11
-     - 7
+     - 10
+     - 8
    * - cold_cal_fail
-     - none
-     - 0
      - 0
      - 0
    * - cold_lock
-     - none
-     - 1
      - 1
      - 1
    * - lock_band
-     - none
-     - 9
-     - 4
-     - 8
+     - 3
+     - 3
    * - lock_trim
-     - none
-     - 5
-     - 11
-     - 7
+     - 10
+     - 8
    * - lock_vctrl_v
-     - none
-     - 0.8196
-     - 0.8702
-     - 0.7122
+     - 0.6649
+     - 0.5887
    * - kvco_lock_mhz_per_v
-     - none
-     - 111.2
-     - 114.5
-     - 118.4
+     - 109.5
+     - 105.9
    * - lock_window_lo_v
-     - none
-     - 0.5881
-     - 0.6053
-     - 0.5906
+     - 0.4609
+     - 0.4552
    * - lock_window_hi_v
-     - none
-     - 1.026
-     - 1.046
-     - 1.021
+     - 1.188
+     - 1.188
    * - fit_r1_kohm
-     - none
-     - 9.867
-     - 12.22
-     - 9.974
+     - 12.08
+     - 13.02
    * - fit_c1_pf
-     - none
-     - 53.18
-     - 67.41
-     - 53.2
+     - 67.43
+     - 67.42
    * - fit_c2_pf
-     - none
-     - 0.5539
-     - 0.7112
-     - 0.5771
+     - 0.7091
+     - 0.7249
    * - fit_r3_kohm
-     - none
-     - 1.709
-     - 2.229
-     - 1.79
+     - 2.188
+     - 2.392
    * - fit_c3_pf
-     - none
-     - 1.079
-     - 1.109
-     - 1.082
+     - 1.188
+     - 1.051
    * - fit_error_pct
-     - none
-     - 0.7292
-     - 0.8564
-     - 0.4859
+     - 0.9734
+     - 0.2969
    * - pump_offset_ps
-     - none
-     - 0.44
-     - -1.533
-     - -0.1101
+     - -2.316
+     - -0.4921
    * - loop_delay_ns
-     - none
-     - 5.868
-     - 5.672
-     - 5.701
+     - 5.916
+     - 5.691
    * - model_cpu_s
-     - none
-     - 24.72
-     - 24.44
-     - 28.15
-   * - pushing_vctrl_v
-     - none
-     - none
-     - 0.8722
-     - 0.7122
-   * - pushing_f_low_mhz
-     - none
-     - none
-     - 3200
-     - 3208
-   * - pushing_f_high_mhz
-     - none
-     - none
-     - 3200
-     - 3203
+     - 23.08
+     - 22.57
+   * - bench_cpu_s
+     - 1449
+     - 1387
 
 2.4 Misses
 ----------
@@ -1271,54 +854,6 @@ The table below repeats every miss of section 2.2, corner by corner.
      - Figure
      - Limit
    * - ss_cold
-     - loop_bandwidth
-     - none
-     - 1.5 to 3 MHz
-   * - ss_cold
-     - phase_margin
-     - none
-     - at least 55 deg
-   * - ss_cold
-     - ref_spur
-     - none
-     - at most -45 dBc
-   * - ss_cold
-     - lock_time
-     - none
-     - at most 50 us
-   * - ss_cold
      - clamp_output_resistance
      - 892.1
      - at most 500 Ohm
-   * - ss_cold
-     - loop_bandwidth_window_min
-     - none
-     - at least 1.5 MHz
-   * - ss_cold
-     - loop_bandwidth_window_max
-     - none
-     - at most 3 MHz
-   * - ss_cold
-     - phase_margin_window
-     - none
-     - at least 55 deg
-   * - ss_cold
-     - vco_pushing
-     - none
-     - -10 to 10 MHz/V
-   * - ss_cold
-     - vco_calibration
-     - 1
-     - at most 0
-   * - ss_hot_rc_low
-     - vco_pushing
-     - none
-     - -10 to 10 MHz/V
-   * - ff_hot_drift
-     - vco_swing_high
-     - 460.5
-     - at most 450 mV
-   * - ff_hot_drift
-     - vco_pushing
-     - -24.61
-     - -10 to 10 MHz/V

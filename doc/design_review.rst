@@ -481,3 +481,71 @@ that holds, which is not built yet.
        held in .noise, and CI's wall time (Snib datasheet, section 6). make startup settles at tt
        and ff_cold, misses at ss_hot, and settles on the loop's floor at ss, -40 C, 1.71 V (Snib
        VCO start-up, section 4).
+
+9 Review of the calibration's band choice
+=========================================
+
+Calibration failed wherever 3.2 GHz fell between the middle halves of two adjacent bands, first
+seen at ff, 1.89 V, 90 C with high passives. The change that keeps the deeper of the two bands
+there was read, before it was built, by a fresh reviewer who had only the specification, the plan
+and the proposal with the band tables of the three corners. The reviewer worked the cases below
+with arithmetic on those tables and simulated nothing. The last column gives the runs of this
+release that cover each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The lock window from a sixteenth of the span reaches the outer segments of the curve,
+       where ss_hot's band 4 falls to 84.9 MHz/V near V_hi. Extrapolated to the window's end
+       that gives about 1.54 MHz of bandwidth.
+     - costs a limit
+     - The floor stays at a sixteenth, because an eighth fails calibration where bands overlap by
+       less than about 25 MHz, and the supply's 5 % takes the window's top to V_hi at either
+       floor. The model judges the loop on the measured curve over the whole window. The KVCO
+       rows stay over V_mid plus or minus 0.25 V, where the specification's rows are read.
+     - loop_bandwidth_window_min, 1.84, 1.68 and 1.73 MHz at tt, ss_hot and ff_cold.
+   * - C2
+     - The second trim seldom changes the band and costs 12.2 us, so a return to the first band
+       locks at 47.3 us with room for one failed lock window.
+     - costs margin
+     - None. Keeping the first band without the second trim would drop the move where the
+       neighbour holds the quarter and up to 4 MHz of margin. The path is the second trim's,
+       already within 50 us.
+     - Logic cases second_trim, middle_gap_moved and cold_start_ff_warm_rc_high, each 47.3 us.
+   * - C3
+     - A band kept below the quarter leaves less reserve for a later move of temperature, at the
+       floor 5 MHz against 20 MHz.
+     - costs margin
+     - None here. make drift now carries the window from a sixteenth of the span, so its rows
+       show that reserve.
+     - Pending rows drift_runs, drift_ss_window and drift_ff_lock.
+   * - C4
+     - With whole counts, bands that overlap by D/8 can leave the deeper one a step short of
+       D/16.
+     - minor
+     - The datasheet gives the bound as D/8 and two steps, about 12 MHz.
+     - vco_band_overlap, at least 28.9 MHz at the corners, 35.4 MHz at ss_cold and 27.6 MHz at
+       ff_warm_rc_high.
+   * - C5
+     - The floor is judged on counts at code 8, and a trim to code 7 takes about one step off
+       each end of the span.
+     - minor
+     - None. The model's window is read on the trimmed curve's span.
+     - The window rows at each corner.
+   * - C6
+     - A trim division that truncates toward zero gives code 7 where D = 110 needs code 6.
+     - minor
+     - None needed. The controller adds c0 times the divisor before an unsigned division, which
+       floors. A vector at D = 110 was added to the comparison of the controller with the
+       Python rule.
+     - test_ctrl_trim.
+
+The held band, code and margin of the first band are read only after a second trim, and every
+restart clears the flag that marks one, so no earlier calibration's figures can be taken up.

@@ -36,8 +36,9 @@ as the real-number model does.
 
 The lock point is where the held curve crosses 3.2 GHz inside V_lo to V_hi. The window carries the
 model's own lock window across the move. At the calibration corner the loop can sit anywhere between
-the frequencies a quarter of the V_lo to V_hi span inside the band's two ends, because the calibration
-accepts no band that holds 3.2 GHz closer to an end. Each of these points keeps its frequency at the
+the frequencies a sixteenth of the V_lo to V_hi span inside the band's two ends, because the
+calibration keeps no band that holds 3.2 GHz closer to an end. It keeps a band a quarter of the span
+inside where one does, and the deeper of two bands where neither does (Snib datasheet, section 4.4). Each of these points keeps its frequency at the
 run corner, so the temperature is taken to move the curve and not the point's offset from it. The
 window is then widened by 5 % of vctrl both ways for the supply, and bandwidth and phase margin are
 read over it with Icp moved 5 % both ways. Pump currents, filter and divider delay are the run
@@ -94,7 +95,9 @@ extracted core after the estimate below was made, and the estimate has not been 
 4 Estimate from the VCO curves
 ==============================
 
-The estimate below was made by a scratch run of the functions of model/drift.py, not by `make drift`.
+The estimate below was made by a scratch run of the functions of model/drift.py, not by `make drift`,
+when the calibration kept a band only a quarter of the span inside and the window was carried from
+there.
 It takes the VCO curves of the two blocks runs of section 3 (vco/vco_curves.csv, extracted core) with
 their clamp levels, pump currents and divider delay, and the earlier tests/cases sets for ss_hot and
 ff_cold (schematic VCO). Where a crossing corner is the run corner, the filter of its partner corner stands in
@@ -152,8 +155,9 @@ only the part that the band reaches.
 ==========
 
 The held band's frequency at V_mid moves by +23.1 MHz from -40 to 125 C at ss (band 3, trim 9) and
-by -20.0 MHz the other way (band 4, trim 9). The calibration keeps 3.2 GHz at least a quarter of the
-80 MHz span, 20 MHz, from either end, so a move of this size uses the whole reserve. The lock point
+by -20.0 MHz the other way (band 4, trim 9). Where a band holds the quarter, the calibration keeps
+3.2 GHz at least a quarter of the 80 MHz span, 20 MHz, from either end, so a move of this size uses
+the whole reserve. Where it keeps the deeper of two bands the reserve can be as small as 5 MHz. The lock point
 itself holds, 109 mV from V_lo and 21 mV from V_hi (34 mV with the extracted core's band 4 and trim 10
 at ss_hot from the datasheet's VCO table). A calibration that ends a quarter span from an end, or a
 supply that moves after it, would leave 3.2 GHz outside the band. The trimmed secant moves by about
@@ -173,7 +177,9 @@ to the calibration rule or window is therefore made.
 The hot ff case fails earlier. At ff_hot_drift the step from band 7 to band 8 is 66 MHz at V_mid,
 more than twice the neighbouring steps, because all four bank bits change there, and the two bands
 overlap by only 13.4 MHz. 3.2 GHz lies 14 MHz below band 8's top and 0.6 MHz below band 7's bottom, so
-neither band holds it a quarter span inside and the calibration ends in cal_fail.
+neither band held it a quarter span inside and, with the rule of that time, the calibration ended
+in cal_fail. The calibration now keeps the deeper of the two bands there, band 8 with 14 MHz of
+reserve.
 
 The move is the VCO's own, since the loop does not enter it. Case B5 of the design review gives one
 cause. The varactor string hangs on the beta multiplier's current, whose temperature term moves each

@@ -263,6 +263,25 @@ gives the cause and the fix. The last section lists the failures that are still 
      - CTS with -no_insertion_delay and the core at 60 % utilisation, and the power taken over
        10 us held in lock with the serial port idle: 0.973 mW (3106 cells, setup slack 0.70 ns,
        hold slack 0.12 ns).
+   * - Calibration failed at ff, 1.89 V, 90 C with high passives (crossing ff_warm_rc_high,
+       blocks bench, extracted core). At code 8 band 3 ran 3184.2 to 3263.5 MHz and band 4
+       3136.4 to 3215.3 MHz, so 3.2 GHz lay at 0.20 and 0.81 of their spans. The search kept
+       band 3, the trim moved to band 4, and the second miss set cal_fail. The same gap failed
+       ss_cold and, on an earlier release, ff_hot_drift.
+     - A band was kept only with 3.2 GHz a quarter of its span inside, which needs adjacent bands
+       to overlap by half a span. The spans stay near 80 MHz, while the steps grow to 46 MHz near
+       band 0 and 51 to 53 MHz at the carry from band 7 to band 8.
+     - Where neither band holds the quarter, the controller and the Python rule keep the one with
+       3.2 GHz deeper inside, if it lies a sixteenth of the span inside with a code in range. The
+       model judges the loop over that wider window.
+   * - With that change the routed controller had two antenna violations after detailed routing
+       (logic_flow on one core), and 0.993 mW while locked where the thin and margin flags were
+       decoded from the trim's span registers without a register of their own.
+     - Global routing's repair had left none, and the repair after detailed routing is left out.
+       The decoded flags lay on a path of two comparisons into the sequencer, with 0.305 ns of
+       setup slack, and the layout came out at 33,385 um2 against 32,902 um2 with them registered.
+     - The flags are registered with the move flags, and global routing's repair keeps a margin
+       of 30 % on every ratio (10 % left the same two violations): no violation, 0.977 mW.
 
 6 Closed loop
 =============
@@ -504,22 +523,13 @@ rows now hold, and the calibration at ff_hot_drift with them (Snib corner crossi
        matters as well as the current. This was not examined further.
      - Size the clamp's output stage at ss_cold, or feed it from a V/R line, which spreads 21.9
        to 29.2 uA over the crossings (not built).
-   * - Calibration fails at ff_hot_drift, where 3.2 GHz lies 14 MHz under the top of band 8
-       (3133.8 to 3214.0 MHz at code 8) and 0.9 MHz over the bottom of band 7 (3199.1 to
-       3280.9 MHz). Neither band keeps the quarter span the rule asks for, and the model writes
-       no parameters.
-     - Bands 7 and 8 overlap by 15 MHz at the bit-3 carry, while the rule needs an overlap of
-       half a band's span (about 40 MHz) to find a band for every frequency. The overlap row
-       (10 MHz) holds, so the gap shows only where 3.2 GHz falls into it.
-     - An overlap of at least half a span at every carry, or a rule that keeps the band with the
-       larger margin after a second span miss, changed in the controller and in the Python rule
-       together (not built).
    * - The model stopped at ss_cold because the lumped R1 C1 C2 R3 C3 missed the AC run of lf by
        4.4 % at vctrl 1.024 V, against its 3 %, so no loop row was printed there.
      - Not established. The coupled varactors' bias resistors, which bend the response above the
        fit band at the three corners, are the likely cause at high passives and -40 C.
      - Read the fit's residual at ss_cold, then fit a lower band or model the varactors' load
-       (not built).
+       (not built). In make crossings at ss_cold on the release with the deeper-band choice the
+       fit held, 0.97 % over levels of 0.461 to 1.1875 V, so the case is not reproduced there.
    * - With the band and trim calibrated at ff, 1.89 V, -40 C, the loop loses lock at 125 C, where
        the held band's top lies 42.6 MHz below 3.2 GHz. At ss the lock point holds but uses the
        whole 20 MHz reserve of the calibration's window (Snib temperature drift).

@@ -76,9 +76,9 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 | Pump current match over the window (own row) | 0.17 % | ss_hot | at most 5 % | schematic, filter |
 | VCO supply pushing at the lock point (own row) | -4.40 MHz/V | ss_hot | at most 10 MHz/V either way | extracted, blocks (pushing part) |
 
-The sign-off corners hold every built row. The crossings of section 2.8 were run before amp_reg's
-wider reference mirror and the drift of section 2.9 before the quiet reference and the amplitude
-loop, and neither has been run again.
+The sign-off corners hold every built row. Two crossings of section 2.8 were run on this release
+and three before amp_reg's wider reference mirror, and the drift of section 2.9 was run before the
+quiet reference and the amplitude loop and has not been run again.
 
 ### 2.2 VCO
 
@@ -116,6 +116,12 @@ Over the three corners the largest local KVCO over the smallest is 124.2 / 95.4 
 1.35. The swing stays inside 350 to 450 mV because the amplitude loop holds it, while the coil's
 series resistance runs from 1.221 Ohm a half at ff_cold to 3.135 Ohm at ss_hot. The vctrl load of
 vco_core is 651 to 1099 fF over the bands and corners.
+
+The step from band to band at V_mid grows from 25 to 29 MHz at band 15 to 38 to 46 MHz at band 0,
+because a fixed step of capacitance moves the frequency in proportion to its cube. From band 7 to
+band 8, where bit 3 takes over from bits 0 to 2, it is 51.1 to 53.2 MHz. Every band spans 78 to
+81 MHz after the trim, so where a step passes half a span 3.2 GHz can lie less than a quarter of
+the span inside both bands, and the calibration then keeps the deeper one (section 4.4).
 
 The pfet mirror that sets the amplitude reference (xpr and xps in amp_reg) is w=32 l=4, so xps
 stays saturated with 0.25 V across it at 1.71 V and 125 C, and r2 is trimmed to 35.0 um to centre
@@ -176,7 +182,8 @@ picks from the measured curves, KVCO is the local slope where that band's curve 
 is the mean of the up and down currents, and the filter is fitted from 10 kHz to 30 MHz to an AC run
 of lf loaded by the pump and by vco_core. The loop delay is half the reference period plus the
 divider's delay. The window figures hold over every vctrl at which calibration can leave the loop,
-with Icp moved 5 % by the supply. The spur uses the pump's steady current and the measured
+from 3.2 GHz a sixteenth of the lock band's span inside V_lo to a sixteenth inside V_hi
+(section 4.4), widened 5 % each way and with Icp moved 5 % by the supply. The spur uses the pump's steady current and the measured
 transimpedance at 100 MHz, and the lock time is the model's cold start with the controller's RTL.
 The table gives the runs `signoff sim signoff/snib.toml blocks --corner CORNER` on this release's
 tree.
@@ -311,7 +318,8 @@ to 1.89 V supply range, so their slack is pessimistic. The clock tree is built f
 clkbuf_4 cells without delay buffers, because the tree is a large share of the power. Global
 routing holds back 0.8 of met1 for pin access. The detailed router reuses the access points that
 global routing found, so the antenna repair after routing, which would add cells without them, is
-left out (Snib design failures, section 11).
+left out (Snib design failures, section 11). Global routing's own repair keeps a margin of 30 % on
+every antenna ratio instead, so that the detailed router's moves stay inside the rule.
 
 The logic_flow bench times the routed layout with the flow's extracted parasitics, one OpenROAD
 session for each corner, and counts the router's DRC and check_antennas. Power is taken at typical
@@ -338,37 +346,45 @@ took 368 s and the whole bench 6.3 minutes of wall time and 377 s of CPU time. I
 on one core beside other work, global routing took 106 s of the flow and detailed routing 214 to
 220 s.
 
-The logic bench closes the controller's loops around the real-number model in 21 cases, using each
-corner's parameter set, and `logic_reset` checks that no output is unknown after reset in Icarus.
+The logic bench closes the controller's loops around the real-number model in 23 cases, using each
+corner's parameter set and that of the crossing at ff, 1.89 V, 90 C with high passives
+(ff_warm_rc_high, section 2.8), and `logic_reset` checks that no output is unknown after reset in
+Icarus. Two cases put 3.2 GHz where neither band holds the quarter: at the crossing, where the
+controller goes back to the band it searched, and between bands 7 and 8 of the typical set, where it
+keeps the band it moved to.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Logic bench failures | 0 of 21 cases | at most 0 | logic (RTL and model, three corners' parameter sets) |
+| Logic bench failures | 0 of 23 cases | at most 0 | logic (RTL and model, three corners' and one crossing's parameter sets) |
 | Outputs unknown after reset | 0 | at most 0 | logic_reset (Icarus) |
 | Cold-start band and trim, tt, ss_hot, ff_cold | 6 and 8, 4 and 8, 9 and 8 | as the VCO bench on the extracted core | logic |
 | Lock time with a second trim | 47.3 us | at most 50 us | logic, case second_trim |
+| Lock time where neither band holds the quarter | 47.3 us | at most 50 us | logic, cases middle_gap_moved and cold_start_ff_warm_rc_high |
 
 ### 2.8 Corner crossings
 
 The blocks bench runs outside CI at the crossings of process, temperature, supply and passives that
 the specification's ranges allow, by `make crossings` (extracted core among schematic blocks, loop
-rows from the model). Before amp_reg's wider reference mirror it finished at four of them (Snib
-corner crossings), and the table below gives the rows that missed there. It has not run with the
-wider mirror, which lowered the swing by 1 % at ss_hot and 3 to 5 % at tt and ff_cold and moved
-the pushing at the three corners (section 2.2).
+rows from the model). The table below gives the rows that missed at each crossing with a result,
+and the run that gave it (Snib corner crossings).
 
-| Corner | Process, temperature, supply, passives | Misses |
-|---|---|---|
-| ss_cold | ss, -40 C, 1.71 V, high | calibration (3.2 GHz inside the quarter margin of bands 3 and 4, so no loop rows and no pushing), clamp 892 Ohm |
-| ss_hot_rc_low | ss, 125 C, 1.71 V, low | pushing not measured (a preset of the pushing part failed) |
-| ff_cold_rc_high | ff, -40 C, 1.89 V, high | none |
-| ff_hot_drift | ff, 125 C, 1.89 V, low | largest swing 460.5 mV, pushing -24.61 MHz/V |
+| Corner | Process, temperature, supply, passives | Misses | Run |
+|---|---|---|---|
+| ss_cold | ss, -40 C, 1.71 V, high | clamp 892 Ohm | this release |
+| ff_warm_rc_high | ff, 90 C, 1.89 V, high | none | this release |
+| ss_hot_rc_low | ss, 125 C, 1.71 V, low | pushing not measured (a preset of the pushing part failed) | before amp_reg's wider reference mirror |
+| ff_cold_rc_high | ff, -40 C, 1.89 V, high | none | before amp_reg's wider reference mirror |
+| ff_hot_drift | ff, 125 C, 1.89 V, low | largest swing 460.5 mV, pushing -24.61 MHz/V | before amp_reg's wider reference mirror |
 
-The tap (1.056 to 1.063 V), the tail's drain, the swing elsewhere, the peak and oxide, the KVCO
-spread (at most 1.234) and every divider and pump row now hold at these four, where the release
-before the quiet reference missed tap, tail, swing, peak, oxide or KVCO rows at each of them. ff_hot, tt_rc_high, tt_rc_low and tt at 1.71 and 1.89 V
-had no result, because a run of all nine crossings at once reached the bench's 60-minute
-time-out. The misses and the crossings not run stand in signoff/pending.
+ff_warm_rc_high lies in the window of temperature, about 75 to 105 C at that supply and those
+passives, where 3.2 GHz falls between the middle halves of bands 3 and 4. There it lies 0.20 of a
+span inside band 3 and 0.19 inside band 4, and the calibration keeps band 3 (section 4.4). Both
+crossings of this release calibrate, and their loop rows hold over the lock window, at least
+1.62 MHz and 59.7 deg. The tap, the tail's drain, the swing, the peak and oxide, the KVCO spread (at
+most 1.275) and every divider and pump row hold at all five. ff_hot, tt_rc_high, tt_rc_low and tt
+at 1.71 and 1.89 V have no result since the release before the quiet reference, because a run of
+all nine crossings at once reached the bench's 60-minute time-out. The misses and the crossings not
+run stand in signoff/pending.
 
 ### 2.9 Temperature drift after calibration
 
@@ -376,9 +392,11 @@ The controller calibrates once and then holds band and trim while the die may mo
 -40 to 125 C range. `make drift` checks this in the model with model/drift.py: it calibrates on the
 parameter set of one temperature with the project's rule, holds the codes at the other temperature of
 the same process, supply and passives, and reads the lock point, the bandwidth and the phase margin
-there. It has not produced a result yet, because the blocks runs at ss_cold and ff_hot_drift stopped
-in their model part (section 2.8). The estimate below comes from a scratch run of the same functions
-on the VCO curves of those two runs (extracted core) with the earlier ss_hot and ff_cold sets of the
+there. The lock window that it carries from the calibration corner starts a sixteenth of the span
+inside each end of the band, as the model's does (section 2.3). It has not produced a result yet.
+The estimate below comes from a scratch run of the same functions, with the quarter window of the
+rule of that time, on the VCO curves of the blocks runs at ss_cold and ff_hot_drift of the release
+before the quiet reference (extracted core) with the earlier ss_hot and ff_cold sets of the
 schematic VCO, as given in Snib temperature drift.
 
 | Case | Band and trim | vctrl before and after | Bandwidth and phase margin at lock | Lock |
@@ -389,7 +407,8 @@ schematic VCO, as given in Snib temperature drift.
 | ff, 125 to -40 C | | | | calibration fails at 125 C |
 
 At ss the held band moves by 20 to 23 MHz, the whole reserve that calibration keeps at either end of
-the band. At ff it falls by 30 to 60 MHz between extracted runs, more than half a band's span, so no
+a band that holds the quarter, and more than the 5 MHz it keeps where it takes the deeper of two
+bands. At ff it falls by 30 to 60 MHz between extracted runs, more than half a band's span, so no
 choice of band at calibration holds it, and the extracted core's lock codes at ff_cold reach only
 3.186 GHz at 125 C. The cause is the varactor string and the tail, which hang on the beta multiplier's
 current. A V/R line of its own for the varactor string is the next step, and the cases stand in
@@ -398,8 +417,8 @@ signoff/pending.
 ### 2.10 Open items
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
-prints. They are the crossings and the drift above, which have not been run on this release's
-amp_reg and references, the clamp's release step, which no row holds yet, the jitter estimate's
+prints. They are the crossings and the drift above, most of which have not been run on this
+release's amp_reg and references, the clamp's release step, which no row holds yet, the jitter estimate's
 missing divider stages and supply noise, a settled state for each VCO level, which three attempts
 show out of reach inside CI's budget with the present tail and varactor bias (Snib design failures,
 section 11), and the start-up at ss_hot and at ss, -40 C, 1.71 V, recorded before the wider
@@ -501,12 +520,22 @@ reference cycles of 10 ns.
 
 The trim rule works on integer counts. With n_lo and n_hi the counts at V_lo and V_hi over 512 cycles
 at code 8, D = n_hi - n_lo, and u = (54 x m^3) >> 36 one unit's share in sixteenths of a step for
-m = (n_lo + n_hi) >> 1, the code is 8 + floor((2 (1638 - 16 D) + u) / (2u)). Before that, 3.2 GHz
-(4096 steps) must lie a quarter of D inside n_lo and n_hi, or the band moves one step and the trim is
-repeated once. Calibration fails (cal_fail set, lock low, pump off, vctrl at V_mid, codes readable)
-when a window's fine count disagrees with eight times its fb count, when the search ends on band 0 or
-15 more than a band step from 3.2 GHz, when D is not positive, the code leaves 0 to 15 or the span
-misses twice. A stalled VCO or a divider that runs on its own therefore fails calibration.
+m = (n_lo + n_hi) >> 1, the code is 8 + floor((2 (1638 - 16 D) + u) / (2u)).
+
+A trimmed band is kept at once when 3.2 GHz (4096 steps) lies at least a quarter of D inside n_lo and
+n_hi and its code lies in 0 to 15. Otherwise the neighbour toward 3.2 GHz is trimmed and kept on the
+same terms. Where neither band holds the quarter, the one with the larger margin
+min(4096 - n_lo, n_hi - 4096) is kept, provided that the margin is at least D/16 and the code lies
+in 0 to 15, and a tie keeps the neighbour. The first band's code and margin are held, so going back to it takes no further
+window. An end band whose move would leave the bank is judged alone in the same way. The steps between
+bands reach 46 MHz near band 0 and 51 to 53 MHz at the carry from band 7 to band 8 against spans near
+80 MHz (section 2.2), so 3.2 GHz can fall where neither band holds the quarter. Two bands that overlap
+by D/8 and two steps of count, about 12 MHz, always leave one of them D/16 inside.
+
+Calibration fails (cal_fail set, lock low, pump off, vctrl at V_mid, codes readable) when a window's
+fine count disagrees with eight times its fb count, when the search ends on band 0 or 15 more than a
+band step from 3.2 GHz, when D is not positive, or when no band trimmed is kept. A stalled VCO or a
+divider that runs on its own therefore fails calibration.
 
 After lock every window is checked. A bad one clears lock and sets loss of lock, and calibration
 restarts when auto_recal is set. If the reference stops, a watchdog clocked by fb (16 fb cycles
