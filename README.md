@@ -64,13 +64,13 @@ ff_cold). The figures with the extracted core come from the runs named in sectio
 | Tuning range | 2.747 to 3.561 GHz over the corners | | covers 3.13 to 3.27 GHz | extracted, blocks (VCO part) |
 | Band overlap | 28.9 MHz | ss_hot | at least 10 MHz | extracted, blocks (VCO part) |
 | KVCO spread over all bands and corners | 1.302 | | at most 1.35 | extracted, blocks (VCO part) |
-| Loop bandwidth | 1.97 to 2.49 MHz over the lock window | ss_hot, ff_cold | 1.5 to 3 MHz | model on the extracted core, blocks |
+| Loop bandwidth | 1.68 to 2.49 MHz over the lock window | ss_hot, ff_cold | 1.5 to 3 MHz | model on the extracted core, blocks |
 | Phase margin | 59.9 deg over the lock window | ss_hot | at least 55 deg | model on the extracted core, blocks |
 | Reference spur | -79.7 dBc at the lock point's KVCO, -65.3 dBc at 140 MHz/V with mismatch | tt, ss_hot | at most -45 dBc | model on the extracted core, blocks; schematic pump, pfd_cp |
 | Static phase error, 8 mismatch samples | 36.7 ps | ss_hot | at most 40 ps | schematic, pfd_cp |
 | Random jitter, 10 kHz to 50 MHz | 0.82 ps | tt | at most 1.5 ps | model estimate on the extracted core, blocks |
 | Power of the analog blocks | 20.1 mW | tt | at most 36 mW | extracted core among schematic blocks, loop (transistor run) |
-| Power of the controller while locked | 0.971 mW | tt | at most 1 mW | routed layout, logic_flow |
+| Power of the controller while locked | 0.977 mW | tt | at most 1 mW | routed layout, logic_flow |
 | Lock time | 35.1 us | every corner | at most 50 us | model with the RTL, blocks |
 | clk1g6 duty cycle (stretch) | 50.1 to 50.2 % | | 48 to 52 % | extracted core among schematic blocks, loop (transistor run) |
 | Pump current match over the window (own row) | 0.17 % | ss_hot | at most 5 % | schematic, filter |
@@ -176,24 +176,24 @@ coil's loss need.
 
 ### 2.3 Loop
 
-The loop figures come from the model: the loop equations on parameters that the blocks bench
-measures at each corner with the extracted core. The lock band and code are those that the trim rule
-picks from the measured curves, KVCO is the local slope where that band's curve crosses 3.2 GHz, Icp
-is the mean of the up and down currents, and the filter is fitted from 10 kHz to 30 MHz to an AC run
-of lf loaded by the pump and by vco_core. The loop delay is half the reference period plus the
-divider's delay. The window figures hold over every vctrl at which calibration can leave the loop,
-from 3.2 GHz a sixteenth of the lock band's span inside V_lo to a sixteenth inside V_hi
-(section 4.4), widened 5 % each way and with Icp moved 5 % by the supply. The spur uses the pump's steady current and the measured
-transimpedance at 100 MHz, and the lock time is the model's cold start with the controller's RTL.
-The table gives the runs `signoff sim signoff/snib.toml blocks --corner CORNER` on this release's
-tree.
+The loop figures come from the model: the loop equations on parameters that the blocks bench measures
+at each corner with the extracted core. The lock band and code are those that the trim rule picks
+from the measured curves, KVCO is the local slope where that band's curve crosses 3.2 GHz, Icp is the
+mean of the up and down currents, and the filter is fitted from 10 kHz to 30 MHz to an AC run of lf
+loaded by the pump and by vco_core. The loop delay is half the reference period plus the divider's
+delay. The window figures hold over every vctrl at which calibration can leave the loop, from 3.2 GHz
+a sixteenth of the lock band's span inside V_lo to a sixteenth inside V_hi (section 4.4), widened 5 %
+each way and with Icp moved 5 % by the supply. The spur uses the pump's steady current and the
+measured transimpedance at 100 MHz, and the lock time is the model's cold start with the controller's
+RTL. The table gives the runs `signoff sim signoff/snib.toml blocks --corner CORNER` on this
+release's tree.
 
 | Figure (model, extracted core) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Loop bandwidth at the lock point | 2.26 MHz | 2.07 MHz | 2.28 MHz | 1.5 to 3 MHz |
 | Phase margin at the lock point | 63.0 deg | 63.3 deg | 63.8 deg | at least 55 deg |
-| Loop bandwidth over the lock window | 2.04 to 2.37 MHz | 1.97 to 2.39 MHz | 1.97 to 2.49 MHz | 1.5 to 3 MHz |
-| Smallest phase margin over the lock window | 62.1 deg | 59.9 deg | 62.0 deg | at least 55 deg |
+| Loop bandwidth over the lock window | 1.84 to 2.37 MHz | 1.68 to 2.39 MHz | 1.73 to 2.49 MHz | 1.5 to 3 MHz |
+| Smallest phase margin over the lock window | 62.2 deg | 59.9 deg | 62.1 deg | at least 55 deg |
 | Reference spur at the lock point | -79.7 dBc | -86.1 dBc | -80.8 dBc | at most -45 dBc |
 | Lock time from reset release | 35.1 us | 35.1 us | 35.1 us | at most 50 us |
 | Lock band and trim code | 6 and 8 | 4 and 8 | 9 and 7 | |
@@ -332,17 +332,17 @@ locked. Averaged over the cold start with its calibration as well, an earlier la
 
 | Figure (routed layout) | Slow corner | Fast corner | Typical | Limit |
 |---|---|---|---|---|
-| Cells, without fill, taps and diodes | | | 3119 | |
-| Cell area and utilisation | | | 31,015 um2, 66 % | |
+| Cells, without fill, taps and diodes | | | 3317 | |
+| Cell area and utilisation | | | 32,922 um2, 66 % | |
 | Routing DRC and antenna violations | | | 0 | at most 0 |
-| Worst setup slack | 0.656 ns | 6.115 ns | | at least 0 |
-| Worst hold slack | 0.605 ns | 0.119 ns | | at least 0 |
-| Power while locked, clk_ref at 100 MHz | | | 0.971 mW | at most 1 mW |
+| Worst setup slack | 0.480 ns | 5.787 ns | | at least 0 |
+| Worst hold slack | 0.409 ns | 0.118 ns | | at least 0 |
+| Power while locked, clk_ref at 100 MHz | | | 0.977 mW | at most 1 mW |
 | Lock time of the routed netlist in the model | | | 35.071 us | as the RTL |
 
 The analog blocks draw 20.1 mW at tt (section 2.5), so the IP draws 21.1 mW in all against 36 mW.
 In the two-core CI run of section 6.2, where the flow routes on one core (FLOW_CORES=1), the flow
-took 368 s and the whole bench 6.3 minutes of wall time and 377 s of CPU time. In two scratch runs
+took 505 s and the whole bench 8.6 minutes of wall time and 517 s of CPU time. In two scratch runs
 on one core beside other work, global routing took 106 s of the flow and detailed routing 214 to
 220 s.
 
@@ -418,11 +418,12 @@ signoff/pending.
 
 Rows that are not met or not built yet are listed, each with its reason, in signoff/pending, which CI
 prints. They are the crossings and the drift above, most of which have not been run on this
-release's amp_reg and references, the clamp's release step, which no row holds yet, the jitter estimate's
-missing divider stages and supply noise, a settled state for each VCO level, which three attempts
-show out of reach inside CI's budget with the present tail and varactor bias (Snib design failures,
-section 11), and the start-up at ss_hot and at ss, -40 C, 1.71 V, recorded before the wider
-reference mirror.
+release's amp_reg and references, the clamp's release step, which no row holds yet, the jitter
+estimate's missing divider stages and supply noise, a settled state for each VCO level, which three
+attempts show out of reach inside CI's budget with the present tail and varactor bias (Snib design
+failures, section 11), the start-up at ss_hot and at ss, -40 C, 1.71 V, recorded before the wider
+reference mirror, and CI's CPU time and the blocks bench's wall time on the host of this release's
+run (section 6.2).
 
 The VCO starts from rest with the quiet reference and the amplitude loop and settles 1.80 us after
 en on band 15 and 1.66 us on band 0 at tt, and 1.50 and 1.48 us at ff_cold, inside the 2.0 us start
@@ -524,13 +525,14 @@ m = (n_lo + n_hi) >> 1, the code is 8 + floor((2 (1638 - 16 D) + u) / (2u)).
 
 A trimmed band is kept at once when 3.2 GHz (4096 steps) lies at least a quarter of D inside n_lo and
 n_hi and its code lies in 0 to 15. Otherwise the neighbour toward 3.2 GHz is trimmed and kept on the
-same terms. Where neither band holds the quarter, the one with the larger margin
-min(4096 - n_lo, n_hi - 4096) is kept, provided that the margin is at least D/16 and the code lies
-in 0 to 15, and a tie keeps the neighbour. The first band's code and margin are held, so going back to it takes no further
-window. An end band whose move would leave the bank is judged alone in the same way. The steps between
-bands reach 46 MHz near band 0 and 51 to 53 MHz at the carry from band 7 to band 8 against spans near
-80 MHz (section 2.2), so 3.2 GHz can fall where neither band holds the quarter. Two bands that overlap
-by D/8 and two steps of count, about 12 MHz, always leave one of them D/16 inside.
+same terms. Where neither band holds the quarter, the one with the larger margin min(4096 - n_lo,
+n_hi - 4096) is kept, provided that the margin is at least D/16 and the code lies in 0 to 15, and a
+tie keeps the neighbour. The first band's code and margin are held, so going back to it takes no
+further window. An end band whose move would leave the bank is judged alone in the same way. The
+steps between bands reach 46 MHz near band 0 and 51 to 53 MHz at the carry from band 7 to band 8
+against spans near 80 MHz (section 2.2), so 3.2 GHz can fall where neither band holds the quarter.
+Two bands that overlap by D/8 and two steps of count, about 12 MHz, always leave one of them D/16
+inside.
 
 Calibration fails (cal_fail set, lock low, pump off, vctrl at V_mid, codes readable) when a window's
 fine count disagrees with eight times its fb count, when the search ends on band 0 or 15 more than a
@@ -652,21 +654,23 @@ above 1.
 CI runs `make setup test` through .ci/run: the unit tests, then `make layout` and `make extract`,
 then the whole sign-off of both configurations at the three corners with the planted faults. The
 run of this release was made on two cores, `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-4572211 with an empty HOME and CI=true, a copy of the shared lock beside it and nothing else running
+433ed47 with an empty HOME and CI=true, a copy of the shared lock beside it and nothing else running
 on the machine. It ended with exit code 0, SIGNOFF PASS for snib (spec 66 of 66, the three planted
-faults caught) and SIGNOFF PASS for vco_core (fault_bank_gate_open caught), in 73.9 minutes of wall
-time (4433 s) and 139.7 CPU minutes (8264 s of user and 119 s of system time). Its spec checks took
-67 minutes, the planted faults 2.5 and the 765 unit tests 0.8. That is inside the 100 minutes aimed
-at on two cores and the 150 CPU minutes aimed at. The release before took 83.9 minutes and 158.5
-CPU minutes in the same kind of run.
+faults caught) and SIGNOFF PASS for vco_core (fault_bank_gate_open caught), in 88.6 minutes of wall
+time (5318 s) and 169.1 CPU minutes (10007 s of user and 141 s of system time). Its spec checks took
+81.9 minutes, the planted faults 2.3 and the 778 unit tests 0.7. That is inside the 100 minutes
+aimed at on two cores but over the 150 CPU minutes aimed at, and the blocks bench at tt took 30.2 of
+its 60 minutes, just over half (signoff/pending).
 
-Every bench's longest corner needs at most half of its time limit in this run, so a host twice as
-slow still finishes: the blocks bench at tt 26.2 of its 60 minutes, the loop bench at ff_cold 13.0
-of 60, logic_flow 6.3 of 20 on one core, and a pfd_cp sample under 1 of 10. The figures that moved
-against the release before's run are those of amp_reg's wider reference mirror (sections 2.2, 2.3,
-2.5 and 2.6) and, within 1e-3 apart from the settling figures at ss_hot, those of the cheaper
-starts below (Snib design failures, section 11). The pfd_cp, mismatch, filter and logic_flow
-figures are identical.
+The rise against the 139.7 CPU minutes of the release before comes from the host. On this host, in
+runs side by side on one core each, the blocks bench at tt took 28.4 CPU minutes for the release
+before and 28.0 for this release. The logic bench took 85.6 and 85.1 CPU seconds with its two new
+cases, because a cold start now stops at cal_fail, and its rerun under fault_band_search_sign 106.7
+and 88.4 s. The controller's flow took 494 and 504 s. Against the release before's own run on
+another host, every bench took longer here, the loop bench 16.3 to 17.6 CPU minutes a corner against
+11.4 to 13.0. The loop bench at ff_cold took 16.3 of its 60 minutes and logic_flow 8.6 of 20 on one
+core. The figures of this run equal those of the release before's run but for the lock window's
+bandwidth and margin, the routed controller's and the logic bench's (sections 2.3 and 2.7).
 
 The tables give the CPU minutes of every bench and corner in this run, from the bench_cpu_s lines
 of its command.log files (`python3 doc/cpu_table.py build/signoff/snib build/signoff/vco_core`).
@@ -675,53 +679,55 @@ filter bench and the logic bench.
 
 | snib | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|---|
-| faults/fault_band_search_sign/run | logic | tt | 1 | 1.6 |
-| faults/fault_c2_value/run | filter | ff_cold | 1 | 0.3 |
+| faults/fault_band_search_sign/run | logic | tt | 1 | 1.4 |
+| faults/fault_c2_value/run | filter | ff_cold | 1 | 0.4 |
 | faults/fault_c2_value/run | filter | ss_hot | 1 | 0.3 |
 | faults/fault_c2_value/run | filter | tt | 1 | 0.2 |
 | faults/replica_swap/run | filter | ff_cold | 1 | 0.3 |
 | faults/replica_swap/run | filter | ss_hot | 1 | 0.3 |
 | faults/replica_swap/run | filter | tt | 1 | 0.2 |
-| spec | blocks | ff_cold | 1 | 21.1 |
-| spec | blocks | ss_hot | 1 | 20.8 |
-| spec | blocks | tt | 1 | 26.2 |
+| spec | blocks | ff_cold | 1 | 23.2 |
+| spec | blocks | ss_hot | 1 | 23.9 |
+| spec | blocks | tt | 1 | 30.2 |
 | spec | filter | ff_cold | 1 | 0.3 |
-| spec | filter | ss_hot | 1 | 0.2 |
+| spec | filter | ss_hot | 1 | 0.3 |
 | spec | filter | tt | 1 | 0.2 |
-| spec | logic | tt | 1 | 1.3 |
-| spec | logic_flow | tt | 1 | 6.3 |
+| spec | logic | tt | 1 | 1.8 |
+| spec | logic_flow | tt | 1 | 8.6 |
 | spec | logic_reset | tt | 1 | 0.0 |
-| spec | loop | ff_cold | 1 | 13.0 |
-| spec | loop | ss_hot | 1 | 11.4 |
-| spec | loop | tt | 1 | 11.5 |
+| spec | loop | ff_cold | 1 | 16.3 |
+| spec | loop | ss_hot | 1 | 17.6 |
+| spec | loop | tt | 1 | 17.6 |
 | spec | mismatch | ff_cold | 8 | 0.2 |
-| spec | mismatch | ss_hot | 8 | 0.1 |
+| spec | mismatch | ss_hot | 8 | 0.2 |
 | spec | mismatch | tt | 8 | 0.2 |
-| spec | pfd_cp | ff_cold | 8 | 6.0 |
-| spec | pfd_cp | ss_hot | 8 | 5.9 |
-| spec | pfd_cp | tt | 8 | 6.0 |
-| all | | | 67 | 133.9 |
+| spec | pfd_cp | ff_cold | 8 | 6.4 |
+| spec | pfd_cp | ss_hot | 8 | 6.3 |
+| spec | pfd_cp | tt | 8 | 6.2 |
+| all | | | 67 | 162.7 |
 
 | vco_core | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|---|
-| spec | core | ff_cold | 1 | 1.6 |
-| spec | core | ss_hot | 1 | 1.4 |
-| spec | core | tt | 1 | 1.3 |
-| all | | | 3 | 4.3 |
+| spec | core | ff_cold | 1 | 1.8 |
+| spec | core | ss_hot | 1 | 1.7 |
+| spec | core | tt | 1 | 1.6 |
+| all | | | 3 | 5.0 |
 
-The CPU time against the release before was cut in these places, each checked against the figures
-of the run before it (Snib design failures, section 11).
+The release before cut the CPU time in these places, each checked against the figures of the run
+before it (Snib design failures, section 11). The figures of the table come from its own runs on
+another host.
 
-| Change | Bench and part | CPU seconds before | This run |
+| Change | Bench and part | CPU seconds before | After |
 |---|---|---|---|
 | Each window level's operating point found once and pinned on every node, the three levels in one deck | pfd_cp, a sample | 47 to 63 | 40 to 53 |
 | The vq sweep against the supply at 30 mV, and at 5 mV only across the dropout edge | blocks, reference part | 33 to 54 a corner | 15 to 20 a corner |
 | The amplitude presets of the VCO, pushing and noise parts from a stored operating point | blocks | | 50 to 65 a corner less, with the sweep, in paired runs |
 | The lock search from one operating point under KLU, the model's reset from the steady pump run, the aligning run stopped after its last edges and the transistor run from its solution | loop | 914 to 972 a corner | 684 to 782 a corner |
 
-The rest of the CPU time goes to the VCO part's 16 bands of 7 levels (about 13 minutes a corner),
-the noise part's kick run at tt (about 6 minutes), the loop bench's settling and transistor runs
-(about 5 and 4 minutes a corner) and the pfd_cp bench's 24 mismatch samples (18 minutes in all).
+In this run the rest of the CPU time goes to the VCO part's 16 bands of 7 levels (about 15 minutes a
+corner), the noise part's kick run at tt (about 7 minutes), the loop bench's settling and
+transistor runs (about 5 and 7 minutes at tt) and the pfd_cp bench's 24 mismatch samples
+(19 minutes in all).
 
 ## 7 Layout of the repository
 
