@@ -20,7 +20,7 @@ import sim    # noqa: E402
 import trim   # noqa: E402
 
 CORNERS      = ("tt", "ss_hot", "ff_cold")
-# crossings whose blocks runs once failed calibration
+# crossing sets with a cold start of their own
 CROSSINGS    = ("ff_warm_rc_high",)
 TARGET       = 3.2e9
 SEARCH_CYCLE = 256
